@@ -1,0 +1,44 @@
+# Every target rebuilds from source, so a patched copy of the tree never reuses stale output.
+PYTHON ?= build/venv/bin/python
+BUILD := build
+CELL := fc_ota
+
+.PHONY: all setup netlist layout check-layout headroom views signoff test lock clean
+
+all: check-layout signoff
+
+setup: $(BUILD)/venv/.done
+
+$(BUILD)/venv/.done: pyproject.toml
+	python3 -m venv --system-site-packages $(BUILD)/venv
+	$(BUILD)/venv/bin/python -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+netlist: setup
+	$(PYTHON) -m nascol.schematic xschem/$(CELL).sch $(BUILD)/netlist
+
+layout: netlist
+	$(PYTHON) -m nascol.layout.fc_ota $(BUILD)/netlist/$(CELL).spice --build $(BUILD)
+
+check-layout: layout
+	$(PYTHON) -m nascol.layoutcheck $(BUILD)/gds/$(CELL).gds --cell $(CELL)
+
+headroom: netlist
+	$(PYTHON) -m nascol.headroom $(BUILD)/netlist/$(CELL).spice
+
+# refresh the committed LEF after a layout change
+views: layout
+	cp $(BUILD)/lef/$(CELL).lef views/lef/$(CELL).lef
+
+signoff: layout
+	signoff run signoff/column.toml
+
+test: netlist
+	$(PYTHON) -m pytest -q tests
+
+# developers only: CI uses the committed copy
+lock:
+	cp ../shared/lock/signoff/column.limits.toml signoff/column.limits.toml
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,238 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from nascol import schematic
+from nascol.pdk import model_header, pdk_root
+from nascol.schematic import NetlistError, check_netlist, netlist, read_records, run_xschem, symbol_pins
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "schematic"
+FC_OTA = ROOT / "xschem" / "fc_ota.sch"
+
+FC_OTA_PORTS = ["inp", "inn", "outp", "outn", "vdd", "vss", "vbn", "vbp", "vcp", "vcn", "cmfb"]
+FOLLOWER_PORTS = ["in", "out", "vb", "vdd", "vss"]
+
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
+FC_OTA_DEVICES = {  # model, then D G S B
+    "XM0": (NFET, ("tail", "vbn", "vss", "vss")),
+    "XM1": (NFET, ("fn", "inp", "tail", "vss")),
+    "XM2": (NFET, ("fp", "inn", "tail", "vss")),
+    "XM3": (PFET, ("fn", "vbp", "vdd", "vdd")),
+    "XM4": (PFET, ("fp", "vbp", "vdd", "vdd")),
+    "XM5": (PFET, ("outn", "vcp", "fn", "vdd")),
+    "XM6": (PFET, ("outp", "vcp", "fp", "vdd")),
+    "XM7": (NFET, ("outn", "vcn", "sn", "vss")),
+    "XM8": (NFET, ("outp", "vcn", "sp", "vss")),
+    "XM9": (NFET, ("sn", "cmfb", "vss", "vss")),
+    "XM10": (NFET, ("sp", "cmfb", "vss", "vss")),
+}
+
+
+def stage(case, folder):
+    """Copy a case schematic into FOLDER with the follower symbol under its own name."""
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(CASES / f"{case}.sch", folder / f"{case}.sch")
+    shutil.copy(CASES / "follower.sym", folder / f"{case}.sym")
+    return folder / f"{case}.sch"
+
+
+def stub_xschem(folder, body):
+    folder.mkdir(parents=True, exist_ok=True)
+    stub = folder / "xschem"
+    stub.write_text("#!/bin/sh\n" + body)
+    stub.chmod(0o755)
+    return folder
+
+
+# FC_OTA
+
+@pytest.fixture(scope="module")
+def fc_ota_netlist(tmp_path_factory):
+    return netlist(FC_OTA, tmp_path_factory.mktemp("fc_ota") / "netlist")
+
+
+def test_fc_ota_symbol_port_order():
+    assert symbol_pins(FC_OTA.with_suffix(".sym")) == FC_OTA_PORTS
+
+
+def test_fc_ota_subckt_line(fc_ota_netlist):
+    lines = [line for line in fc_ota_netlist.read_text().splitlines() if line.lower().startswith(".subckt")]
+    assert lines == [".subckt fc_ota " + " ".join(FC_OTA_PORTS)]
+
+
+def test_fc_ota_devices(fc_ota_netlist):
+    devices = {device.name: device for device in check_netlist(fc_ota_netlist.read_text(), "fc_ota", FC_OTA_PORTS)}
+    assert sorted(devices) == sorted(FC_OTA_DEVICES)
+    for name, (model, nodes) in FC_OTA_DEVICES.items():
+        device = devices[name]
+        assert (device.model, device.nodes) == (model, nodes), name
+        assert float(device.params["W"]) > 0 and float(device.params["L"]) > 0, name
+        assert int(device.params["nf"]) >= 1, name
+        assert device.params.get("m") == "1" and device.params.get("mult", "1") == "1", name
+
+
+def test_fc_ota_netlist_simulates(fc_ota_netlist, tmp_path):
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    deck = tmp_path / "op.spice"
+    deck.write_text(
+        "fc_ota schematic netlist operating point\n"
+        + model_header("tt", 27)
+        + f".include {fc_ota_netlist}\n"
+        "xdut inp inn outp outn vdd vss vbn vbp vcp vcn cmfb fc_ota\n"
+        "vdd vdd 0 1.8\nvss vss 0 0\nvinp inp 0 1.0\nvinn inn 0 1.0\n"
+        "vbn vbn 0 0.8\nvbp vbp 0 0.5\nvcp vcp 0 0.3\nvcn vcn 0 1.1\nvcmfb cmfb 0 0.8\n"
+        ".control\nop\nprint i(vdd) v(xdut.tail) v(xdut.fn) v(xdut.sn)\n.endc\n.end\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=120, stdin=subprocess.DEVNULL)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert not re.search(r"error|could not find|unknown subckt", output, re.IGNORECASE), output
+    current = re.search(r"^i\(vdd\) = (\S+)", output, re.MULTILINE)
+    assert current, output
+    assert abs(float(current[1])) > 1e-6
+
+
+# COMMAND LINE
+
+def run_command(arguments, home):
+    environment = {name: value for name, value in os.environ.items() if name != "DISPLAY"}
+    environment["HOME"] = str(home)
+    return subprocess.run([sys.executable, "-m", "nascol.schematic", *arguments], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=300, stdin=subprocess.DEVNULL)
+
+
+def test_command_with_empty_home(tmp_path):
+    home = tmp_path / "home"
+    home.mkdir()
+    result = run_command([str(FC_OTA), str(tmp_path / "netlist")], home)
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "netlist" / "fc_ota.spice").is_file()
+    assert (home / ".xschem").is_dir()
+
+
+def test_command_missing_schematic(tmp_path):
+    result = run_command([str(tmp_path / "absent.sch"), str(tmp_path / "netlist")], tmp_path)
+    assert result.returncode == 1
+    assert "not found" in result.stderr
+    assert not (tmp_path / "netlist" / "absent.spice").exists()
+
+
+def test_command_usage(tmp_path):
+    assert run_command([str(FC_OTA)], tmp_path).returncode == 2
+
+
+# BROKEN INPUTS
+
+def test_follower_netlists(tmp_path):
+    target = netlist(stage("follower", tmp_path), tmp_path / "netlist")
+    devices = check_netlist(target.read_text(), "follower", FOLLOWER_PORTS)
+    assert [(device.name, device.nodes) for device in devices] == [
+        ("XM1", ("vdd", "in", "out", "vss")), ("XM2", ("out", "vb", "vss", "vss"))]
+
+
+def test_missing_schematic(tmp_path):
+    with pytest.raises(NetlistError, match="not found"):
+        netlist(tmp_path / "absent.sch", tmp_path / "netlist")
+
+
+def test_missing_symbol(tmp_path):
+    shutil.copy(CASES / "follower.sch", tmp_path / "follower.sch")
+    with pytest.raises(NetlistError, match=r"symbol .* not found"):
+        netlist(tmp_path / "follower.sch", tmp_path / "netlist")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("garbled", r"unknown record '\*'"),
+    ("truncated", "not closed"),
+    ("stray_line", "unknown record 'R'"),
+    ("unknown_symbol", "Symbol not found: nokit/nfet_01v8.sym"),
+    ("missing_pin", "pin: vb not in schematic"),
+])
+def test_broken_schematic_fails(case, message, tmp_path):
+    target = tmp_path / "netlist" / f"{case}.spice"
+    target.parent.mkdir()
+    target.write_text("* stale netlist of an earlier run\n")
+    with pytest.raises(NetlistError, match=message):
+        netlist(stage(case, tmp_path / "input"), tmp_path / "netlist")
+    assert not target.exists()
+
+
+@pytest.mark.parametrize("case, message", [
+    ("garbled", "exited with"),
+    ("truncated", "malformed"),
+    ("stray_line", r"skipped record: R 320"),
+    ("unknown_symbol", "Symbol not found"),
+    ("missing_pin", "exited with"),
+])
+def test_xschem_reports_broken_schematic(case, message, tmp_path):
+    with pytest.raises(NetlistError, match=message):
+        run_xschem(stage(case, tmp_path / "input"), tmp_path / "run")
+
+
+def test_xschem_missing(tmp_path, monkeypatch):
+    (tmp_path / "bin").mkdir()
+    monkeypatch.setenv("PATH", str(tmp_path / "bin"))
+    with pytest.raises(NetlistError, match="xschem not found"):
+        netlist(stage("follower", tmp_path / "input"), tmp_path / "netlist")
+
+
+def test_xschem_writes_no_netlist(tmp_path, monkeypatch):
+    stub = stub_xschem(tmp_path / "bin", "exit 0\n")
+    monkeypatch.setenv("PATH", f"{stub}:{os.environ['PATH']}")
+    with pytest.raises(NetlistError, match="wrote no netlist"):
+        netlist(stage("follower", tmp_path / "input"), tmp_path / "netlist")
+
+
+def test_xschem_writes_no_subckt(tmp_path, monkeypatch):
+    source = CASES / "netlists" / "commented_subckt.spice"
+    stub = stub_xschem(tmp_path / "bin", (
+        'while [ $# -gt 1 ]; do [ "$1" = -o ] && out=$2; shift; done\n'
+        f'cp {source} "$out/$(basename "$1" .sch).spice"\n'))
+    monkeypatch.setenv("PATH", f"{stub}:{os.environ['PATH']}")
+    with pytest.raises(NetlistError, match="no .subckt line"):
+        netlist(stage("follower", tmp_path / "input"), tmp_path / "netlist")
+    assert not (tmp_path / "netlist" / "follower.spice").exists()
+
+
+def test_xschem_time_out(tmp_path, monkeypatch):
+    stub = stub_xschem(tmp_path / "bin", "exec sleep 30\n")
+    monkeypatch.setenv("PATH", f"{stub}:{os.environ['PATH']}")
+    monkeypatch.setattr(schematic, "XSCHEM_SECONDS", 1)
+    with pytest.raises(NetlistError, match="did not finish"):
+        netlist(stage("follower", tmp_path / "input"), tmp_path / "netlist")
+
+
+# NETLIST CHECK
+
+def test_check_accepts_follower():
+    devices = check_netlist((CASES / "netlists" / "follower.spice").read_text(), "follower", FOLLOWER_PORTS)
+    assert [device.name for device in devices] == ["XM1", "XM2"]
+
+
+@pytest.mark.parametrize("case, message", [
+    ("empty_subckt", "subcircuit line is '.subckt follower'"),
+    ("commented_subckt", "no .subckt line"),
+    ("missing_instance", "left out instances"),
+    ("model_include", "outside the subcircuit"),
+    ("port_order", "expected '.subckt follower in out vb vdd vss'"),
+])
+def test_check_rejects(case, message):
+    with pytest.raises(NetlistError, match=re.escape(message)):
+        check_netlist((CASES / "netlists" / f"{case}.spice").read_text(), "follower", FOLLOWER_PORTS)
+
+
+# FORMAT CHECK
+
+def test_format_check_accepts_kit_files():
+    folder = pdk_root() / "sky130A" / "libs.tech" / "xschem"
+    files = sorted(folder.rglob("*.sch")) + sorted(folder.rglob("*.sym"))
+    assert len(files) > 100
+    for path in files:
+        read_records(path.read_text(errors="replace"), str(path))
