@@ -1,0 +1,78 @@
+import math
+
+import pytest
+
+from nascol import pdk, spice, switch
+
+MINIMUM = switch.CANDIDATES[0]
+LVT = next(gate for gate in switch.CANDIDATES if gate.name == "tg_lvt")
+
+
+def test_limit_by_hand():
+    # 1 us / (100 fF * ln 1000) = 1 / (1e-13 * 6.9078) ohm
+    assert switch.R_LIMIT == pytest.approx(1.4476e6, rel=1e-4)
+
+
+def test_judge_just_past_the_limit():
+    assert switch.judge(switch.R_LIMIT * 0.999)
+    assert not switch.judge(switch.R_LIMIT * 1.001)
+
+
+@pytest.mark.parametrize("ron", [None, float("nan"), float("inf"), 0.0, -5e3])
+def test_judge_refuses_a_non_measurement(ron):
+    with pytest.raises(ValueError):
+        switch.judge(ron)
+
+
+def test_worst_in_both_orders():
+    readings = [(0.8, 1.0e6), (0.9, 2.0e6)]
+    assert switch.worst(readings) == (0.9, 2.0e6)
+    assert switch.worst(list(reversed(readings))) == (0.9, 2.0e6)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(ValueError):
+        switch.worst([])
+
+
+def test_worst_with_a_garbled_reading_fails():
+    with pytest.raises(ValueError):
+        switch.worst([(0.8, 1.0e6), (0.9, float("nan"))])
+
+
+def test_dead_zone_of_the_minimum_gate(tmp_path):
+    # the plain 1.8 V gate stops conducting just below vcm at ss, -40 C, 1.62 V
+    ron = switch.measure(MINIMUM, switch.CORNER, 0.85, tmp_path / "minimum")
+    assert not switch.judge(ron)
+    ron = switch.measure(LVT, switch.CORNER, 0.85, tmp_path / "lvt")
+    assert switch.judge(ron)
+
+
+def test_on_resistance_against_a_discharge(tmp_path):
+    # second source: the time constant of 100 fF discharged through the same gate
+    node = 0.6
+    ron = switch.measure(MINIMUM, switch.CORNER, node, tmp_path / "dc")
+    corner = switch.CORNER
+    deck = "\n".join([
+        "discharge through the minimum gate",
+        pdk.model_header(corner.process, corner.temp),
+        f"vdd vdd 0 {corner.vdd:g}",
+        f"vleft a 0 {node:g}",
+        f"vphi phi 0 {corner.vdd:g}",
+        "vphib phib 0 0",
+        f"xn a phi b 0 {MINIMUM.nmos} w={MINIMUM.wn:g} l={MINIMUM.ln:g} nf=1",
+        f"xp a phib b vdd {MINIMUM.pmos} w={MINIMUM.wp:g} l={MINIMUM.lp:g} nf=1",
+        "cload b 0 100f",
+        f".ic v(b)={node - 0.002:g}",
+        ".control",
+        "tran 10p 50n",
+        f"meas tran tcross when v(b)={node - 0.002 * math.exp(-1):.9f} cross=1",
+        "let tau = tcross",
+        'echo "tau_s = $&tau"',
+        ".endc",
+        ".end",
+        "",
+    ])
+    tau = spice.run(deck, tmp_path / "tran", ["tau_s"])["tau_s"]
+    # the drain and source junctions add a few fF to the 100 fF, so allow 15%
+    assert tau / 100e-15 == pytest.approx(ron, rel=0.15)

@@ -1,0 +1,50 @@
+# Nascol
+
+Nascol sizes the CDS amplifier of an image-sensor column and its constant-gm bias on SKY130 1.8 V devices, and proves the result on a laid-out column slice. The amplifier is a fully differential folded-cascode OTA with an NMOS input pair and a switched-capacitor CMFB, used as an autozeroed amplifier with a gain of 4 on MIM capacitors.
+
+This first cut carries the OTA core of fc_ota from an xschem schematic through a Magic layout to sign-off. What is not built yet is listed in signoff/pending.
+
+## Commands
+
+Run the main job on the default specification (netlist, layout, our layout check and the whole sign-off):
+
+    make all
+
+Run the tests:
+
+    make test
+
+Both commands set themselves up: they make a virtual environment in build/venv and install the package with its test extra (numpy, scipy, pandas, klayout, pytest) from PyPI. CI runs .ci/run, which calls `make test` and then builds and signs off everything from source.
+
+## Tools
+
+The project needs these tools on PATH, as installed on the design machine:
+
+| tool | used for |
+|---|---|
+| signoff | the sign-off: DRC, LVS, extraction, LEF, the specification's rows and the faults |
+| xschem | schematics and their netlists |
+| Magic | the layout, drawn with the PDK's device generators, and the LEF |
+| netgen | LVS, run by signoff |
+| ngspice | operating points and benches |
+| KLayout (the klayout Python module) | our own layout check |
+
+The PDK is sky130A under PDK_ROOT (default /opt/pdk).
+
+`signoff run signoff/column.toml` is the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), and CI prints that list.
+
+## Layout
+
+| path | contents |
+|---|---|
+| xschem/ | schematics and symbols |
+| nascol/ | the Python package |
+| nascol/layout/ | Python that writes the Magic Tcl of each cell |
+| signoff/column.toml | the sign-off configuration |
+| signoff/column.limits.toml | exact copy of the locked specification (`make lock` refreshes it) |
+| signoff/pending | every unmet row and everything of the plan not built yet |
+| views/lef/ | committed LEF, rebuilt and compared in every sign-off |
+| doc/ | design notes and the design review table |
+| tests/ | tests, test inputs we wrote (cases/) and planted faults (faults/) |
+
+Generated output goes to build/ and is never committed.
