@@ -1,0 +1,54 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the statement of work, the specification and the plan. Each finding below came with a failing case, and the plan was fixed before any circuit was drawn. A second review of the plan added the cases C1 onward. The table says which test or run covers each finding, and whether that test exists yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1 headroom at 1.62 V
+     - ss, -40 C, 1.62 V: the input needs vcm near 1.0 V, so a 1 V differential step from zero would drive one output to about 1.45 V and leave 0.17 V for M3 and M5. A settle bench that measures to its own final value would pass a clipped step.
+     - high
+     - The reference line steps by 125 mV at the start of amplify, so each output moves only 0.25 V around vcm. The headroom is checked as one joint inequality with the body effect, and the pair moves to nfet_01v8_lvt only if it fails.
+     - ``python3 -m nascol.headroom`` and tests/test_headroom.py hold every device of the core at VDS above VDSsat plus 50 mV with the outputs at vcm +- 0.25 V, at ss, -40 C, 1.62 V and at ff, 125 C, 1.98 V (results in doc/fc_ota.md). The settle bench and the settling_step row belong to the benches part and are not built yet.
+   * - R2 CMFB node without a DC path
+     - Any bench on cds_column: the SC CMFB leaves the sink gates floating at DC, and a gain of about 3,900 from that node to the output common mode parks the outputs at a rail.
+     - high
+     - fc_ota and cds_column bring out cmfb as a labelled port. Benches hold it through 1 Tohm from a common-mode servo, run 10 refresh cycles first and print cm_start_mv.
+     - The cmfb port exists on fc_ota, is labelled on metal4 in the top cell and matches in signoff's lvs. The servo, the preamble and cm_start_mv belong to the benches part and are not built yet.
+   * - R3 no source-bulk axis in the tables
+     - cgm_bias at tt, 27 C: a table at VSB = 0 predicts the constant-gm current about 40% high, so the agreement test misses at every corner and hides the swapped-corner fault.
+     - high
+     - The sweeps add VSB of 0, 0.1, 0.2 and 0.4 V and store gmb. A listed miss carries its error and fails when it grows.
+     - The device tables and the agreement test are not built yet.
+   * - R4 one-sided start-up check
+     - ff or ss at -40 C: a started bias settles at 0.74 to 0.80 of its 27 C current and fails a 90% bound, while a run that converged to zero current passes against itself.
+     - medium
+     - The startup deck solves the on-state with .nodeset as its reference, both ramps must settle within 5% of it, the reference must exceed half the prediction, and the start-up leg must carry under 1% afterwards.
+     - The startup bench and cgm_bias are not built yet.
+   * - R5 starved folding branch
+     - A 0.25 V input step steers the whole 8 uA tail into one folding node fed by 6 uA, M5 cuts off and each output slews at Ip / (2 CLeff).
+     - medium
+     - Ip is at least 1.25 Itail, and the slew budget uses the per-side rate.
+     - The headroom run checks Ip against 1.25 Itail at both crossing corners. The slew budget belongs to the sizing part and is not built yet.
+   * - R6 CI time budget
+     - About 685 signoff runs were costed at 3 to 4 s of model parsing each.
+     - low (partly refuted)
+     - signoff's decks include the model files directly and one operating point takes 0.17 s of CPU. The spec step is budgeted as counted runs times one run's CPU, a transient short form over 2 s of CPU is shortened first, and our own decks use the same include form.
+     - CI prints the time of each step. The spec step has no benches yet, so its budget is not measured yet.
+   * - R7 offset estimate without the OTA's own offset
+     - The OTA offset reaches the input as Vos / 4, about 0.95 mV for a sigma of 3.8 mV, half the offset row.
+     - low
+     - cds.py includes the term, and the pair is sized for matching as well as for gm.
+     - The first-cut pair size and its Pelgrom estimate are in doc/fc_ota.md. cds.py and the offset bench are not built yet.
+   * - C1 switches near vcm at 1.62 V
+     - ss, -40 C, 1.62 V: the case said that a minimum transmission gate at vcm = 1.0 V is below threshold on both sides. Our run (``python3 -m nascol.switch``) gives 245 kohm at 1.0 V, under the 1.45 Mohm that clears Cf to 0.1% in 1 us, but 4.0 Mohm at 0.85 V, with failures from 0.80 V to 0.90 V. A wider gate (4.2 um each) stays under 351 kohm, a minimum low-threshold gate under 84 kohm, and a gate driven 0.5 V beyond the rails under 13 kohm.
+     - high
+     - Every switch that passes a node between 0.7 V and 1.0 V (vcm, vbcm and the outputs) is built from low-threshold devices or widened, and must pass the switch run over its node range before layout.
+     - tests/test_switch.py holds the dead zone of the minimum gate and compares the on-resistance with an RC discharge. The switches themselves are not built yet and the case stays on the pending list (nascol:case:switch_ron).
