@@ -16,7 +16,7 @@ The plan was reviewed before design work by readers who had only the statement o
      - ss, -40 C, 1.62 V: the input needs vcm near 1.0 V, so a 1 V differential step from zero would drive one output to about 1.45 V and leave 0.17 V for M3 and M5. A settle bench that measures to its own final value would pass a clipped step.
      - high
      - The reference line steps by 125 mV at the start of amplify, so each output moves only 0.25 V around vcm. The headroom is checked as one joint inequality with the body effect, and the pair moves to nfet_01v8_lvt only if it fails.
-     - ``python3 -m nascol.headroom`` and tests/test_headroom.py hold every device of the core at VDS above VDSsat plus 50 mV with the outputs at vcm +- 0.25 V, at ss, -40 C, 1.62 V and at ff, 125 C, 1.98 V (results in doc/fc_ota.md). The settle bench and the settling_step row belong to the benches part and are not built yet.
+     - ``python3 -m nascol.headroom`` and tests/test_headroom.py hold every device of the core at VDS above VDSsat plus 50 mV with the outputs at vcm +- 0.25 V, at ss, -40 C, 1.62 V and at ff, 125 C, 1.98 V. On the schematic's netlist the worst margins are 40.0 mV (M4, ss, -40 C) and 96.3 mV (M4, ff, 125 C), from ``python3 -m nascol.headroom build/netlist/fc_ota.spice``. At ff, 125 C, 1.62 V with 1.8 times the bias current M7 falls 66 mV short; that case is a listed miss and on the pending list (nascol:case:headroom_hot_1v62). The settle bench and the settling_step row belong to the benches part and are not built yet.
    * - R2 CMFB node without a DC path
      - Any bench on cds_column: the SC CMFB leaves the sink gates floating at DC, and a gain of about 3,900 from that node to the output common mode parks the outputs at a rail.
      - high
@@ -36,7 +36,7 @@ The plan was reviewed before design work by readers who had only the statement o
      - A 0.25 V input step steers the whole 8 uA tail into one folding node fed by 6 uA, M5 cuts off and each output slews at Ip / (2 CLeff).
      - medium
      - Ip is at least 1.25 Itail, and the slew budget uses the per-side rate.
-     - The headroom run checks Ip against 1.25 Itail at both crossing corners. The slew budget belongs to the sizing part and is not built yet.
+     - The headroom run checks Ip against 1.25 Itail at both crossing corners (1.331 at both on the schematic's netlist, with Itail 7.5 uA and Ip 10 uA). The slew budget belongs to the sizing part and is not built yet.
    * - R6 CI time budget
      - About 685 signoff runs were costed at 3 to 4 s of model parsing each.
      - low (partly refuted)
@@ -48,7 +48,7 @@ The plan was reviewed before design work by readers who had only the statement o
      - cds.py includes the term, and the pair is sized for matching as well as for gm.
      - The first-cut pair size and its Pelgrom estimate are in doc/fc_ota.md. cds.py and the offset bench are not built yet.
    * - C1 switches near vcm at 1.62 V
-     - ss, -40 C, 1.62 V: the case said that a minimum transmission gate at vcm = 1.0 V is below threshold on both sides. Our run (``python3 -m nascol.switch``) gives 245 kohm at 1.0 V, under the 1.45 Mohm that clears Cf to 0.1% in 1 us, but 4.0 Mohm at 0.85 V, with failures from 0.80 V to 0.90 V. A wider gate (4.2 um each) stays under 351 kohm, a minimum low-threshold gate under 84 kohm, and a gate driven 0.5 V beyond the rails under 13 kohm.
+     - ss, -40 C, 1.62 V: the case said that a minimum transmission gate at vcm = 1.0 V is below threshold on both sides. Our run (``python3 -m nascol.switch``) gives 245 kohm at 1.0 V, under the 1.45 Mohm that clears Cf to 0.1% in 1 us, but 4.0 Mohm at 0.85 V, with failures from 0.80 V to 0.90 V. A wider gate (4.2 um each) stays under 351 kohm, a minimum low-threshold gate under 84 kohm, and a gate driven 0.5 V beyond the rails under 13 kohm. The first-cut vcm at 1.62 V is 0.90 V (doc/fc_ota.md), inside the failing range, so the case holds for the plan.
      - high
      - Every switch that passes a node between 0.7 V and 1.0 V (vcm, vbcm and the outputs) is built from low-threshold devices or widened, and must pass the switch run over its node range before layout.
      - tests/test_switch.py holds the dead zone of the minimum gate and compares the on-resistance with an RC discharge. The switches themselves are not built yet and the case stays on the pending list (nascol:case:switch_ron).

@@ -54,9 +54,9 @@ C {devices/ipin.sym} 100 -330 0 0 {name=p9 lab=vcp}
 C {devices/ipin.sym} 100 -300 0 0 {name=p10 lab=vcn}
 C {devices/iopin.sym} 100 -260 0 1 {name=p11 lab=cmfb}
 C {sky130_fd_pr/nfet_01v8.sym} 680 -120 0 0 {name=M0
-W=8
-L=2
-nf=4
+W=16
+L=1
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -96,9 +96,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 400 -560 0 0 {name=M3
-W=16
-L=2
-nf=4
+W=32
+L=1.5
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -110,9 +110,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -560 0 1 {name=M4
-W=16
-L=2
-nf=4
+W=32
+L=1.5
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -124,9 +124,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 400 -440 0 0 {name=M5
-W=16
+W=32
 L=1
-nf=4
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -138,9 +138,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -440 0 1 {name=M6
-W=16
+W=32
 L=1
-nf=4
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -152,9 +152,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 400 -240 0 0 {name=M7
-W=4
+W=8
 L=1
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -166,9 +166,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -240 0 1 {name=M8
-W=4
+W=8
 L=1
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

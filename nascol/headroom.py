@@ -1,0 +1,440 @@
+import argparse
+import math
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import netlist, pdk, spice
+from .firstcut import IP, ITAIL
+
+ROOT = Path(__file__).resolve().parents[1]
+PORTS = ("inp", "inn", "outp", "outn", "vdd", "vss", "vbn", "vbp", "vcp", "vcn", "cmfb")
+DEVICES = ("M0", "M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M10")
+QUANTITIES = ("vds", "vdsat", "id", "gm")
+
+LIMIT = 0.050  # V, |VDS| - |VDSsat| must exceed this
+RATIO = 1.25  # Ip against Itail
+SWING = 0.25  # V, each output either side of vcm
+HOLD = 1e-9  # A, largest current left in an output source
+SERVO_GAIN = 1e8  # V/A
+CASES = {"hi": 1, "lo": -1}  # outp above or below vcm
+NODES = ("outp", "outn", "inp", "inn", "cmfb")
+BIAS_LINES = ("vbn", "vbp", "vcp", "vcn", "vbcm")
+
+
+@dataclass(frozen=True)
+class Corner:
+    process: str
+    temp: float
+    vdd: float
+    vcm: float
+    current_scale: float  # bias current against its 27 C value
+
+    @property
+    def name(self):
+        return f"{self.process}_{self.temp:g}C_{self.vdd:g}V".replace("-", "m")
+
+    def __str__(self):
+        return f"{self.process} {self.temp:g} C {self.vdd:g} V"
+
+
+# vcm is the middle of the window that the probed corners share at each supply.
+VCM = {1.62: 0.90, 1.8: 0.99, 1.98: 1.08}
+
+CORNERS = (
+    Corner("ss", -40, 1.62, VCM[1.62], 1.0),
+    Corner("ff", 125, 1.98, VCM[1.98], 1.8),
+)
+TYPICAL = Corner("tt", 27, 1.8, VCM[1.8], 1.0)
+
+
+@dataclass(frozen=True)
+class BenchBias:
+    itail: float  # A at 27 C
+    ip: float  # A at 27 C
+    vcp_from: str = "XM5"  # device whose finger makes the vcp diode
+    vcp_stretch: float = 2.0  # diode length against that finger's
+    vcp_current: float = 1.0  # diode current against the branch current
+    vcn_from: str = "XM9"
+    vcn_stretch: float = 4.0
+    vcn_current: float = 1.0
+
+
+# Each cascode gate comes from a diode of one finger of a core device, made longer and run at a multiple of
+# the branch current, as in a wide-swing bias.
+BENCH_BIAS = BenchBias(ITAIL, IP)
+
+
+class NetlistError(RuntimeError):
+    pass
+
+
+# NETLIST
+
+@dataclass
+class Netlist:
+    text: str  # every .subckt block of the file
+    ports: tuple
+    instances: dict  # "XM0": netlist.Device
+
+
+def subcircuit_text(path):
+    kept, inside = [], False
+    for line in Path(path).read_text().splitlines():
+        keyword = line.split()[0].lower() if line.split() else ""
+        if keyword == ".subckt":
+            inside = True
+        if inside:
+            kept.append(line)
+        if keyword == ".ends":
+            inside = False
+    return "\n".join(kept) + "\n"
+
+
+def read_netlist(path):
+    try:
+        cell = netlist.read_subcircuit(path, "fc_ota")
+    except (OSError, ValueError) as error:
+        raise NetlistError(str(error)) from None
+
+    ports = tuple(port.lower() for port in cell.ports)
+    if sorted(ports) != sorted(PORTS):
+        raise NetlistError(f"fc_ota ports are {' '.join(ports)}, the bench drives {' '.join(PORTS)}")
+    for name in DEVICES:
+        device = cell.devices.get("X" + name)
+        if device is None:
+            raise NetlistError(f"{path}: fc_ota has no instance X{name}")
+        if model_name(device) not in pdk.DEVICES.values():
+            raise NetlistError(f"X{name} is a {model_name(device)}, not a kit 1.8 V FET")
+        for key in ("m", "mult"):
+            if key in device.params and number(device, key) != 1:
+                raise NetlistError(f"X{name} has {key}={device.params[key]}, the bench takes m=1 only")
+    return Netlist(subcircuit_text(path), ports, cell.devices)
+
+
+def model_name(device):
+    return netlist.KIT_PREFIX + device.model
+
+
+def number(device, key):
+    try:
+        return device.number(key.lower())
+    except ValueError as error:
+        raise NetlistError(str(error)) from None
+
+
+# BENCH
+
+def replica(name, device, drain, gate, source, bulk):
+    """A bench copy of a netlist device."""
+    return (
+        f"x{name} {drain} {gate} {source} {bulk} {model_name(device)} "
+        f"L={number(device, 'L'):g} W={number(device, 'W'):g} nf={number(device, 'nf'):g}"
+    )
+
+
+def long_finger(name, device, drain, gate, source, bulk, stretch):
+    """One finger of a netlist device with its length multiplied by stretch."""
+    finger = number(device, "W") / number(device, "nf")
+    length = number(device, "L") * stretch
+    return f"x{name} {drain} {gate} {source} {bulk} {model_name(device)} L={length:g} W={finger:g} nf=1"
+
+
+def device_path(case, name, cell):
+    return f"m.x{case}.x{name.lower()}.m{model_name(cell.instances['X' + name])}"
+
+
+def value_name(case, name, quantity):
+    return f"{case}_{name}_{quantity}".lower()
+
+
+def bench_deck(cell, corner, bias=BENCH_BIAS):
+    cells = cell.instances
+    scale = corner.current_scale
+    itail, ip = bias.itail * scale, bias.ip * scale
+    branch = ip - itail / 2
+
+    lines = [
+        f"* fc_ota headroom bench, {corner}",
+        pdk.model_header(corner.process, corner.temp).rstrip(),
+        ".option itl1=500",
+        ".include fc_ota.spice",
+        f"vdd vdd 0 {corner.vdd:g}",
+        "vss vss 0 0",
+        f"vcm vcm 0 {corner.vcm:g}",
+        "",
+        "* TAIL REFERENCE",
+        f"itail vdd vbn {itail:g}",
+        replica("rpa", cells["XM1"], "vbn", "vcm", "rtail", "vss"),
+        replica("rpb", cells["XM2"], "vbn", "vcm", "rtail", "vss"),
+        replica("r0", cells["XM0"], "rtail", "vbn", "vss", "vss"),
+        "",
+        "* PMOS SOURCE REFERENCE",
+        f"ip vbp vss {branch:g}",
+        f"ipair rfold vss {itail / 2:g}",
+        replica("r3", cells["XM3"], "rfold", "vbp", "vdd", "vdd"),
+        replica("r5", cells["XM5"], "vbp", "vcp", "rfold", "vdd"),
+        "",
+        "* CASCODE REFERENCES",
+        f"icp vcp vss {branch * bias.vcp_current:g}",
+        long_finger("rcp", cells[bias.vcp_from], "vcp", "vcp", "vdd", "vdd", bias.vcp_stretch),
+        f"icn vdd vcn {branch * bias.vcn_current:g}",
+        long_finger("rcn", cells[bias.vcn_from], "vcn", "vcn", "vss", "vss", bias.vcn_stretch),
+        "",
+        "* SINK GATE REFERENCE, START OF THE COMMON-MODE SERVO",
+        f"ibcm vdd vbcm {branch:g}",
+        replica("r9", cells["XM9"], "vbcm", "vbcm", "vss", "vss"),
+    ]
+
+    # The servo outputs are clamped to the rails. Unclamped, Newton can settle on a false solution with a sink
+    # gate at hundreds of volts, where the model's current folds back.
+    for case, sign in CASES.items():
+        pins = {port: f"{port}_{case}" for port in PORTS}
+        pins.update(vdd="vdd", vss="vss", vbn="vbn", vbp="vbp", vcp="vcp", vcn="vcn")
+        high, low = corner.vcm + SWING * sign, corner.vcm - SWING * sign
+        lines += [
+            "",
+            f"* SERVOED CORE, OUTP {'ABOVE' if sign > 0 else 'BELOW'} VCM",
+            f"x{case} {' '.join(pins[port] for port in cell.ports)} fc_ota",
+            f"vop_{case} {pins['outp']} 0 {high:g}",
+            f"von_{case} {pins['outn']} 0 {low:g}",
+            f"bdiff_{case} vid_{case} 0 v = max(-0.5, min(0.5, {-SERVO_GAIN:g}*(i(vop_{case}) - i(von_{case}))))",
+            f"einp_{case} {pins['inp']} vcm vid_{case} 0 0.5",
+            f"einn_{case} {pins['inn']} vcm vid_{case} 0 -0.5",
+            f"bcm_{case} {pins['cmfb']} 0 v = max(0, min({corner.vdd:g}, v(vbcm) + {SERVO_GAIN:g}*(i(vop_{case}) + i(von_{case}))))",
+        ]
+
+    control = ["op"]
+    for case in CASES:
+        for name in DEVICES:
+            path = device_path(case, name, cell)
+            for quantity in QUANTITIES:
+                control.append(f"let {value_name(case, name, quantity)} = @{path}[{quantity}]")
+        for port in NODES:
+            control.append(f"let {case}_{port} = v({port}_{case})")
+        for port, source in (("outp", "vop"), ("outn", "von")):
+            control.append(f"let {case}_{port}_current = i({source}_{case})")
+    for node in BIAS_LINES:
+        control.append(f"let bias_{node} = v({node})")
+    control += [f"print {name}" for name in output_names()]
+
+    lines += ["", ".control", *control, ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def output_names():
+    names = []
+    for case in CASES:
+        names += [value_name(case, name, quantity) for name in DEVICES for quantity in QUANTITIES]
+        names += [f"{case}_{port}" for port in NODES]
+        names += [f"{case}_{port}_current" for port in ("outp", "outn")]
+    names += [f"bias_{node}" for node in BIAS_LINES]
+    return names
+
+
+# JUDGEMENT
+
+@dataclass
+class Row:
+    case: str
+    device: str
+    vds: float
+    vdsat: float
+
+    @property
+    def headroom(self):
+        return abs(self.vds) - abs(self.vdsat)
+
+    @property
+    def margin(self):
+        return self.headroom - LIMIT
+
+
+@dataclass
+class Verdict:
+    rows: list
+    ratios: dict
+    problems: list
+
+    @property
+    def worst(self):
+        return min(self.rows, key=lambda row: row.margin) if self.rows else None
+
+    @property
+    def passed(self):
+        return not self.problems and bool(self.rows)
+
+
+def _number(value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        return None
+    return float(value) if math.isfinite(value) else None
+
+
+def judge(table):
+    """table: {case: {device: {"vds", "vdsat", "id"}}}. Every device must clear LIMIT and Ip must reach RATIO * Itail."""
+    rows, ratios, problems = [], {}, []
+    if not table:
+        return Verdict(rows, ratios, ["no device table"])
+
+    for case in CASES:
+        devices = table.get(case)
+        if devices is None:
+            problems.append(f"{case}: no devices")
+            continue
+        usable = {}
+        for name in DEVICES:
+            values = devices.get(name)
+            if values is None:
+                problems.append(f"{case}: {name} missing")
+                continue
+            numbers = {key: _number(values.get(key)) for key in ("vds", "vdsat", "id")}
+            bad = [key for key, number in numbers.items() if number is None]
+            if bad:
+                problems.append(f"{case}: {name} {', '.join(bad)} not a number")
+                continue
+            usable[name] = numbers
+            row = Row(case, name, numbers["vds"], numbers["vdsat"])
+            rows.append(row)
+            if not row.margin > 0:
+                problems.append(f"{case}: {name} |VDS| - |VDSsat| = {row.headroom * 1e3:.1f} mV, needs more than {LIMIT * 1e3:g} mV")
+
+        if all(name in usable for name in ("M0", "M3", "M4")):
+            tail = abs(usable["M0"]["id"])
+            source = min(abs(usable["M3"]["id"]), abs(usable["M4"]["id"]))
+            ratio = source / tail if tail > 0 else math.nan
+            ratios[case] = ratio
+            if not ratio >= RATIO:
+                problems.append(f"{case}: Ip/Itail = {ratio:.4f}, needs at least {RATIO:g}")
+        else:
+            problems.append(f"{case}: Ip/Itail cannot be formed")
+
+    return Verdict(rows, ratios, problems)
+
+
+def table_from_values(values):
+    table = {}
+    for case in CASES:
+        table[case] = {
+            name: {quantity: values.get(value_name(case, name, quantity)) for quantity in QUANTITIES}
+            for name in DEVICES
+        }
+    return table
+
+
+def held(values):
+    """The outputs are pinned by sources, and the servos must leave no current in them."""
+    problems = []
+    for case in CASES:
+        for port in ("outp", "outn"):
+            current = values[f"{case}_{port}_current"]
+            if not abs(current) < HOLD:
+                problems.append(f"{case}: servo left {current * 1e9:.3f} nA in the {port} source")
+    return problems
+
+
+@dataclass
+class CornerResult:
+    corner: Corner
+    verdict: Verdict
+    values: dict
+    bias: BenchBias = BENCH_BIAS
+
+
+def judge_output(text):
+    """Verdict on the printed output of one bench run."""
+    try:
+        values = spice.parse_values(text, output_names())
+    except spice.SpiceError as error:
+        return Verdict([], {}, [str(error)]), {}
+    verdict = judge(table_from_values(values))
+    verdict.problems += held(values)
+    return verdict, values
+
+
+def run_corner(cell, corner, folder, bias=BENCH_BIAS):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "fc_ota.spice").write_text(cell.text)
+    try:
+        text = spice.run_deck(bench_deck(cell, corner, bias), folder)
+    except (spice.SpiceError, pdk.KitMissing) as error:
+        return CornerResult(corner, Verdict([], {}, [str(error)]), {}, bias)
+    verdict, values = judge_output(text)
+    return CornerResult(corner, verdict, values, bias)
+
+
+def run_all(netlist_path, corners=CORNERS, build=None, bias=BENCH_BIAS):
+    build = Path(build) if build else ROOT / "build" / "headroom"
+    cell = read_netlist(netlist_path)
+    with ThreadPoolExecutor(2) as pool:
+        return list(pool.map(lambda corner: run_corner(cell, corner, build / corner.name, bias), corners))
+
+
+def print_result(result, out=sys.stdout):
+    corner, verdict, values = result.corner, result.verdict, result.values
+    bias = result.bias
+    print(f"\n{corner}, vcm {corner.vcm:g} V", file=out)
+    print(
+        f"bench references: Itail {bias.itail * corner.current_scale * 1e6:g} uA, Ip {bias.ip * corner.current_scale * 1e6:g} uA "
+        f"(x{corner.current_scale:g} of 27 C)",
+        file=out,
+    )
+    print(
+        f"cascode diodes: vcp from one finger of {bias.vcp_from} at L x{bias.vcp_stretch:g} and I x{bias.vcp_current:g}, "
+        f"vcn from one finger of {bias.vcn_from} at L x{bias.vcn_stretch:g} and I x{bias.vcn_current:g}",
+        file=out,
+    )
+    if values:
+        print("bias: " + ", ".join(f"{node} {values[f'bias_{node}']:.3f} V" for node in BIAS_LINES), file=out)
+        for case in CASES:
+            print(
+                f"{case}: outp {values[f'{case}_outp']:.3f} V, outn {values[f'{case}_outn']:.3f} V, "
+                f"inp-inn {(values[f'{case}_inp'] - values[f'{case}_inn']) * 1e3:.3f} mV, cmfb {values[f'{case}_cmfb']:.3f} V",
+                file=out,
+            )
+    if verdict.rows:
+        header = f"{'device':6}" + "".join(f"{case + ' |VDS|':>11}{'|VDSsat|':>10}{'margin':>8}" for case in CASES)
+        print(header + "   (margin = |VDS| - |VDSsat| - 50 mV, in mV)", file=out)
+        by_key = {(row.case, row.device): row for row in verdict.rows}
+        for name in DEVICES:
+            cells = []
+            for case in CASES:
+                row = by_key.get((case, name))
+                cells.append(
+                    f"{abs(row.vds):11.3f}{abs(row.vdsat):10.3f}{row.margin * 1e3:8.1f}" if row else f"{'-':>11}{'-':>10}{'-':>8}"
+                )
+            print(f"{name:6}" + "".join(cells), file=out)
+        worst = verdict.worst
+        print(f"worst margin {worst.margin * 1e3:.1f} mV ({worst.device}, {worst.case})", file=out)
+        if values:
+            for case in CASES:
+                tail = values[value_name(case, "M0", "id")]
+                source = values[value_name(case, "M3", "id")]
+                print(f"{case}: Itail {abs(tail) * 1e6:.3f} uA, Ip {abs(source) * 1e6:.3f} uA, Ip/Itail {verdict.ratios.get(case, math.nan):.4f}", file=out)
+    for problem in verdict.problems:
+        print(f"FAIL {problem}", file=out)
+    print(f"{corner}: {'PASS' if verdict.passed else 'FAIL'}", file=out)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m nascol.headroom", description="operating-point headroom check of fc_ota")
+    parser.add_argument("netlist", help="netlist holding .subckt fc_ota (build/netlist/fc_ota.spice)")
+    parser.add_argument("--build", help="run folder root (build/headroom)")
+    arguments = parser.parse_args(argv)
+
+    try:
+        results = run_all(arguments.netlist, build=arguments.build)
+    except (NetlistError, pdk.KitMissing, spice.SpiceError) as error:
+        print(f"FAIL {error}")
+        return 1
+    for result in results:
+        print_result(result)
+    passed = len(results) == len(CORNERS) and all(result.verdict.passed for result in results)
+    print(f"\nheadroom: {'PASS' if passed else 'FAIL'}")
+    return 0 if passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,78 @@
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+
+class KitMissing(RuntimeError):
+    pass
+
+
+DEVICES = {
+    "nfet": "sky130_fd_pr__nfet_01v8",
+    "pfet": "sky130_fd_pr__pfet_01v8",
+    "nfet_lvt": "sky130_fd_pr__nfet_01v8_lvt",
+}
+
+PROCESS_CORNERS = ("tt", "ss", "ff", "sf", "fs")
+TEMPERATURES = (-40, 27, 125)
+VDD_NOMINAL = 1.8
+VDD_RANGE = (1.62, 1.98)
+
+
+@dataclass(frozen=True)
+class Corner:
+    process: str
+    temp: float
+    vdd: float
+
+    @property
+    def name(self):
+        return f"{self.process}_{self.temp:g}C_{self.vdd:g}V".replace("-", "m")
+
+
+def pdk_root():
+    return Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
+
+
+def combined_models():
+    folder = pdk_root() / "sky130A" / "libs.tech" / "combined"
+    if not (folder / "continuous" / "models_fet.spice").is_file():
+        raise KitMissing(f"sky130A combined models not found under {folder} (set PDK_ROOT)")
+    return folder
+
+
+def model_header(process, temp):
+    """Model cards of one process corner, included file by file as signoff does."""
+    if process not in PROCESS_CORNERS:
+        raise ValueError(f"unknown process corner {process!r}, expected one of {', '.join(PROCESS_CORNERS)}")
+    folder = combined_models()
+    continuous = folder / "continuous"
+    files = [
+        continuous / f"parameters_fet_{process}.spice",
+        continuous / "parameters_res_nom.spice",
+        continuous / "parameters_cap_nom.spice",
+        continuous / "models_global.spice",
+        continuous / "models_fet.spice",
+        continuous / "models_bjt.spice",
+        continuous / "models_diodes.spice",
+        continuous / "models_resistors.spice",
+        continuous / "models_capacitors.spice",
+        folder / "corners" / f"{process}.spice",
+        folder / "corners" / process / "specialized_cells.spice",
+        folder / "rescap" / "res_typical__cap_typical.spice",
+        folder / "rescap" / "res_typical__cap_typical__lin.spice",
+    ]
+    for path in files:
+        if not path.is_file():
+            raise KitMissing(f"model file {path} is missing")
+
+    lines = [
+        ".param MC_MM_SWITCH=0",
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+    ]
+    lines += [f".include {path}" for path in files]
+    lines.append(f".temp {temp:g}")
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,277 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from nascol import firstcut, headroom
+
+ROOT = Path(__file__).resolve().parents[1]
+HAND_NETLIST = ROOT / "tests" / "cases" / "headroom" / "fc_ota_hand.spice"
+
+# Built by `make netlist` from the xschem schematic. The test fails while it is missing.
+BUILT_NETLIST = ROOT / "build" / "netlist" / "fc_ota.spice"
+
+# gm of one pair device at tt, 27 C: gm/ID of 19.3 /V from the single-device probe, times 3.75 uA
+HAND_GM_PAIR = 19.3 * 3.75e-6
+
+
+def device_table(headroom_v=0.2, tail=7.5e-6, source=10e-6):
+    devices = {}
+    for name in headroom.DEVICES:
+        current = {"M0": tail, "M3": source, "M4": source}.get(name, 5e-6)
+        devices[name] = {"vds": 0.1 + headroom_v, "vdsat": 0.1, "id": current}
+    return {case: {name: dict(values) for name, values in devices.items()} for case in headroom.CASES}
+
+
+def set_headroom(table, case, name, value):
+    table[case][name]["vds"] = table[case][name]["vdsat"] + value
+
+
+# MARGIN LIMIT
+
+def test_margin_of_49_mv_fails():
+    table = device_table()
+    set_headroom(table, "hi", "M6", 0.049)
+    verdict = headroom.judge(table)
+    assert not verdict.passed
+    assert any("M6" in problem for problem in verdict.problems)
+
+
+def test_margin_of_51_mv_passes():
+    table = device_table()
+    set_headroom(table, "hi", "M6", 0.051)
+    assert headroom.judge(table).passed
+
+
+def test_pmos_signs_are_taken_as_magnitudes():
+    table = device_table()
+    table["lo"]["M4"].update(vds=-0.149, vdsat=-0.1)
+    assert not headroom.judge(table).passed
+    table["lo"]["M4"].update(vds=-0.151, vdsat=-0.1)
+    assert headroom.judge(table).passed
+
+
+# CURRENT RATIO
+
+def test_ratio_just_under_limit_fails():
+    verdict = headroom.judge(device_table(tail=8e-6, source=9.992e-6))
+    assert not verdict.passed
+    assert any("Ip/Itail" in problem for problem in verdict.problems)
+
+
+def test_ratio_just_above_limit_passes():
+    assert headroom.judge(device_table(tail=8e-6, source=10.008e-6)).passed
+
+
+@pytest.mark.parametrize("low, high", [("M3", "M4"), ("M4", "M3")])
+def test_ratio_uses_the_smaller_source(low, high):
+    table = device_table(tail=8e-6, source=11e-6)
+    table["hi"][low]["id"] = 9.9e-6
+    table["hi"][high]["id"] = 11e-6
+    verdict = headroom.judge(table)
+    assert verdict.ratios["hi"] == pytest.approx(9.9 / 8)
+    assert not verdict.passed
+
+
+# WORST MARGIN
+
+@pytest.mark.parametrize("smaller, larger", [("M3", "M5"), ("M5", "M3")])
+def test_worst_margin_is_the_smallest(smaller, larger):
+    table = device_table()
+    set_headroom(table, "lo", smaller, 0.060)
+    set_headroom(table, "lo", larger, 0.080)
+    worst = headroom.judge(table).worst
+    assert (worst.case, worst.device) == ("lo", smaller)
+    assert worst.margin == pytest.approx(0.010)
+
+
+@pytest.mark.parametrize("first, second", [("hi", "lo"), ("lo", "hi")])
+def test_worst_margin_across_cases(first, second):
+    table = device_table()
+    set_headroom(table, first, "M9", 0.070)
+    set_headroom(table, second, "M9", 0.090)
+    assert headroom.judge(table).worst.case == first
+
+
+# MISSING OR GARBLED INPUT
+
+def test_missing_device_fails():
+    table = device_table()
+    del table["hi"]["M5"]
+    verdict = headroom.judge(table)
+    assert not verdict.passed
+    assert "hi: M5 missing" in verdict.problems
+
+
+@pytest.mark.parametrize("garbled", ["0.3", None, math.nan, math.inf, True])
+def test_non_number_fails(garbled):
+    table = device_table()
+    table["lo"]["M7"]["vdsat"] = garbled
+    assert not headroom.judge(table).passed
+
+
+def test_empty_table_fails():
+    assert not headroom.judge({}).passed
+
+
+def printed_log(values):
+    return "".join(f"{name} = {value:.10e}\n" for name, value in values.items())
+
+
+def good_values():
+    values = {}
+    for name in headroom.output_names():
+        if name.endswith("_current"):
+            values[name] = 1e-12
+        elif name.endswith("_vds"):
+            values[name] = 0.3
+        elif name.endswith("_vdsat"):
+            values[name] = 0.1
+        elif name.endswith("_id"):
+            values[name] = 10e-6 if "_m3_" in name or "_m4_" in name else 7.5e-6
+        else:
+            values[name] = 0.9
+    return values
+
+
+def test_good_log_passes():
+    verdict, _ = headroom.judge_output(printed_log(good_values()))
+    assert verdict.passed
+
+
+def test_log_with_a_device_missing_fails():
+    log = "".join(line for line in printed_log(good_values()).splitlines(True) if not line.startswith("lo_m8_"))
+    verdict, _ = headroom.judge_output(log)
+    assert not verdict.passed
+    assert "lo_m8_vds" in verdict.problems[0]
+
+
+def test_log_with_a_garbled_number_fails():
+    log = printed_log(good_values()).replace("hi_m2_vdsat = 1.0000000000e-01", "hi_m2_vdsat = 1.0e-01.5")
+    verdict, _ = headroom.judge_output(log)
+    assert not verdict.passed
+
+
+@pytest.mark.parametrize("current, passes", [(0.9e-9, True), (1.1e-9, False), (-1.1e-9, False)])
+def test_servo_residual_limit(current, passes):
+    values = good_values()
+    values["lo_outn_current"] = current
+    verdict, _ = headroom.judge_output(printed_log(values))
+    assert verdict.passed == passes
+
+
+# NETLIST
+
+def edited_netlist(tmp_path, old, new):
+    text = HAND_NETLIST.read_text()
+    assert old in text
+    path = tmp_path / "fc_ota.spice"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_hand_netlist_matches_its_generator():
+    assert HAND_NETLIST.read_text() == firstcut.hand_netlist()
+
+
+def test_hand_netlist_is_read():
+    cell = headroom.read_netlist(HAND_NETLIST)
+    assert cell.ports == headroom.PORTS
+    assert headroom.number(cell.instances["XM1"], "W") == 8
+    assert headroom.number(cell.instances["XM1"], "nf") == 4
+
+
+def test_netlist_without_a_device_fails(tmp_path):
+    path = edited_netlist(tmp_path, "XM5 ", "XM15 ")
+    with pytest.raises(headroom.NetlistError, match="XM5"):
+        headroom.read_netlist(path)
+
+
+def test_netlist_with_other_ports_fails(tmp_path):
+    path = edited_netlist(tmp_path, " vcn cmfb\n", " vcn\n")
+    with pytest.raises(headroom.NetlistError, match="ports"):
+        headroom.read_netlist(path)
+
+
+def test_netlist_with_a_multiplier_fails(tmp_path):
+    path = edited_netlist(tmp_path, "L=1.5 W=32 nf=8\n", "L=1.5 W=32 nf=8 m=2\n")
+    with pytest.raises(headroom.NetlistError, match="m=2"):
+        headroom.read_netlist(path)
+
+
+def test_netlist_with_a_garbled_width_fails(tmp_path):
+    path = edited_netlist(tmp_path, "L=2 W=4 nf=2", "L=2 W=4u4 nf=2")
+    cell = headroom.read_netlist(path)
+    with pytest.raises(headroom.NetlistError, match="not a number"):
+        headroom.bench_deck(cell, headroom.TYPICAL)
+
+
+def test_missing_netlist_exits_nonzero(tmp_path, capsys):
+    assert headroom.main([str(tmp_path / "fc_ota.spice")]) == 1
+    assert "FAIL" in capsys.readouterr().out
+
+
+# BENCH RUNS
+
+def test_bench_passes_on_hand_netlist():
+    results = headroom.run_all(HAND_NETLIST, build=ROOT / "build" / "test_headroom" / "hand")
+    for result in results:
+        assert result.verdict.passed, result.verdict.problems
+
+
+class HeadroomMiss(Exception):
+    pass
+
+
+def test_bench_passes_on_built_netlist():
+    assert BUILT_NETLIST.is_file(), f"{BUILT_NETLIST} is missing, run make netlist first"
+    results = headroom.run_all(BUILT_NETLIST, build=ROOT / "build" / "test_headroom" / "built")
+    assert len(results) == len(headroom.CORNERS)
+    problems = [f"{result.corner}: {problem}" for result in results for problem in result.verdict.problems]
+    if problems:
+        raise HeadroomMiss("; ".join(problems))
+
+
+def test_pair_gm_agrees_with_hand_calculation():
+    cell = headroom.read_netlist(HAND_NETLIST)
+    result = headroom.run_corner(cell, headroom.TYPICAL, ROOT / "build" / "test_headroom" / "typical")
+    assert result.verdict.passed, result.verdict.problems
+    for case in headroom.CASES:
+        gm = result.values[headroom.value_name(case, "M1", "gm")]
+        assert 0.8 < gm / HAND_GM_PAIR < 1.25
+
+
+# FIRST-CUT SIZES
+
+def test_first_cut_follows_the_sizing_rules():
+    for item in firstcut.DEVICES:
+        assert item.kind in ("nfet", "pfet")
+        assert round(item.wf / 0.005, 6) == round(item.wf / 0.005)
+        assert 1 <= item.nf <= 8
+        if item.role != "pair":
+            assert item.length >= 1.0
+    assert {firstcut.device("M1").nf, firstcut.device("M2").nf} == {4}
+    assert len({item.wf for item in firstcut.DEVICES}) <= 2
+    assert firstcut.IP >= 1.25 * firstcut.ITAIL
+
+
+def test_table_without_a_case_fails():
+    table = device_table()
+    del table["lo"]
+    assert not headroom.judge(table).passed
+
+
+# Listed miss (signoff/pending nascol:case:headroom_hot_1v62): the spec grid runs ff at 125 C and 1.62 V, where a
+# constant-gm bias can carry 1.8 times its 27 C current and the bench's cascode diodes outgrow VDSsat.
+@pytest.mark.xfail(
+    raises=HeadroomMiss,
+    strict=False,
+    reason="ff, 125 C, 1.62 V with 1.8 times the bias current leaves M7 short of VDSsat + 50 mV",
+)
+def test_hot_corner_at_low_supply():
+    assert BUILT_NETLIST.is_file(), f"{BUILT_NETLIST} is missing, run make netlist first"
+    cell = headroom.read_netlist(BUILT_NETLIST)
+    corner = headroom.Corner("ff", 125, 1.62, headroom.VCM[1.62], 1.8)
+    result = headroom.run_corner(cell, corner, ROOT / "build" / "test_headroom" / "hot")
+    if result.verdict.problems:
+        raise HeadroomMiss("; ".join(result.verdict.problems))

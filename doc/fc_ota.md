@@ -1,0 +1,181 @@
+# fc_ota core, first cut
+
+The core is a fully differential folded cascode with an NMOS input pair. M1 and M2 sit on the tail M0 and fold into the PMOS sources M3 and M4. The PMOS cascodes M5 and M6 carry the signal to the outputs, and the NMOS cascodes M7 and M8 stand on the sinks M9 and M10, whose gates form the CMFB node. Every device is nfet_01v8 or pfet_01v8. The pair stays on nfet_01v8 because the headroom check below passes at ss, -40 C and 1.62 V without nfet_01v8_lvt.
+
+The subcircuit is `fc_ota` with the ports inp inn outp outn vdd vss vbn vbp vcp vcn cmfb, in that order. A rise of inp makes outp rise.
+
+## Sizes
+
+Every device is built from whole fingers of one width per device type, 2 um for NMOS and 4 um for PMOS. W is the total width (nf times wf). The operating figures are from the tt, 27 C single-device run described below, at the currents of the table.
+
+| device | role | type | W (um) | L (um) | nf | wf (um) | ID (uA) | gm/ID (1/V) | VDSsat (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| M0 | tail | nfet_01v8 | 16 | 1 | 8 | 2 | 7.5 | 19.0 | 0.077 |
+| M1, M2 | pair | nfet_01v8 | 8 | 1 | 4 | 2 | 3.75 | 19.3 | 0.075 |
+| M3, M4 | source | pfet_01v8 | 32 | 1.5 | 8 | 4 | 10 | 13.3 | 0.120 |
+| M5, M6 | cascode | pfet_01v8 | 32 | 1 | 8 | 4 | 6.25 | 16.1 | 0.091 |
+| M7, M8 | cascode | nfet_01v8 | 8 | 1 | 4 | 2 | 6.25 | 17.5 | 0.092 |
+| M9, M10 | sink | nfet_01v8 | 4 | 2 | 2 | 2 | 6.25 | 11.4 | 0.151 |
+
+The currents at 27 C are Itail = 7.5 uA and Ip = 10 uA, so Ip/Itail is 1.33 and each output branch carries 6.25 uA. The supply current of the core is 2 Ip, 20 uA at the typical corner and 36 uA when the bias current rises by 1.8 times at 125 C.
+
+The first cut of the plan had Itail = 8 uA. That is exactly 1.25 Itail and leaves no room for mirror error, and the bench measured 1.248 (attempts 1 and 2 below), so we lowered the tail to 7.5 uA. Ip stays at 10 uA to keep the slew rate of the plan. The ratio 4 to 3 is easy to build from unit fingers in the bias.
+
+The sizes and currents live in `nascol.firstcut`, which also writes the hand netlist of the core (`python3 -m nascol.firstcut netlist`). That netlist is a test input of the headroom bench. The schematic (xschem/fc_ota.sch) carries the same sizes, typed in from the table above, and its netlist gives the same headroom figures.
+
+## Bias voltages
+
+The bench of the headroom check makes the bias lines from replica devices (see below). At tt, 27 C and 1.8 V with vcm = 0.99 V it gives these values (run `python3 -m nascol.firstcut corners`).
+
+| line | value (V) |
+|---|---|
+| vbn | 0.619 |
+| vbp | 0.695 |
+| vcp | 0.487 |
+| vcn | 1.017 |
+| cmfb (sink gates) | 0.722 |
+| vcm | 0.99 |
+
+## How the sizes were found
+
+### Single-device operating points
+
+`python3 -m nascol.firstcut probe` runs one ngspice operating point per device and corner. A gate servo (a VCVS of gain 1000 from the drain error) holds the device at its drain current and at a chosen |VDS| and |VSB|, and the deck prints id, gm, gds, vgs, vth, vdsat and cgg of the BSIM4 instance. The bias points are estimates made before the core was simulated.
+
+| device | ID at 27 C | VDS (V) | VSB (V) |
+|---|---|---|---|
+| M0 | Itail | 0.20 | 0 |
+| M1 | Itail / 2 | 1.00 | 0.20 |
+| M3 | Ip | 0.25 | 0 |
+| M5 | Ip - Itail / 2 | 0.30 | 0.25 |
+| M7 | Ip - Itail / 2 | 0.30 | 0.25 |
+| M9 | Ip - Itail / 2 | 0.25 | 0 |
+
+The corners were tt at 27 C, ss at -40 C and at 125 C with the 27 C currents, and ff at 125 C with 1.8 times the currents. The Budgets section of the architecture note gives 1.5 to 1.8 times for the constant-gm current at ff and 125 C, and we take the top of that range.
+
+| device | figure | tt 27 C | ss -40 C | ss 125 C | ff 125 C, x1.8 |
+|---|---|---|---|---|---|
+| M0 | VGS / VDSsat (V) | 0.620 / 0.077 | 0.682 / 0.062 | 0.581 / 0.100 | 0.586 / 0.119 |
+| M1 | VGS / VDSsat (V) | 0.657 / 0.075 | 0.720 / 0.060 | 0.619 / 0.098 | 0.622 / 0.116 |
+| M1 | gm/ID (1/V) / gm (uS) | 19.3 / 72.3 | 21.9 / 82.2 | 16.1 / 60.2 | 14.7 / 99.2 |
+| M3 | VGS / VDSsat (V) | 1.105 / 0.120 | 1.217 / 0.104 | 0.968 / 0.143 | 1.002 / 0.179 |
+| M3 | gm (uS) / gm/gds | 132.5 / 107 | 157.7 / 145 | 108.0 / 66 | 164.8 / 35 |
+| M5 | VGS / VDSsat (V) | 1.095 / 0.091 | 1.216 / 0.078 | 0.949 / 0.110 | 0.970 / 0.133 |
+| M7 | VGS / VDSsat (V) | 0.701 / 0.092 | 0.760 / 0.074 | 0.668 / 0.119 | 0.676 / 0.143 |
+| M9 | VGS / VDSsat (V) | 0.723 / 0.151 | 0.773 / 0.124 | 0.703 / 0.194 | 0.737 / 0.245 |
+| M9 | gm (uS) / gm/gds | 71.4 / 47 | 81.7 / 65 | 58.2 / 23 | 76.6 / 8 |
+
+The gm/gds of M9 at ff and 125 C is low only because the probe holds it at 0.25 V, close to its VDSsat there. In the core it sits above 0.5 V.
+
+### Hand arithmetic
+
+- Pair gm. The slowest corner for gm at a fixed current is 125 C. At ss, 125 C the pair device has gm/ID = 16.1 /V, so 3.75 uA gives 60.2 uS against the 36 uS that the settling budget needs.
+- Offset. The kit draws the threshold mismatch of each device as sw_mm_vth0 / sqrt(W L), scaled by the small shape terms of its delvto (3.356 mV um for nfet_01v8 and 5.856 mV um for pfet_01v8). This gives sigma(Vth) of 1.25 mV for M1, 0.91 mV for M3 and 1.25 mV for M9. Referred to the input, the OTA offset is sqrt(2) times the root sum of squares of sigma1, sigma3 gm3/gm1 and sigma9 gm9/gm1. At tt, 27 C the terms are 1.77 mV, 2.36 mV (gm3/gm1 = 1.83) and 1.75 mV (gm9/gm1 = 0.99), so sigma is 3.43 mV and 0.86 mV at the CDS input. The other probed corners give 3.10 mV to 3.51 mV. No Monte Carlo run has been made.
+- Why the PMOS sources are long and wide. In strong inversion the input-referred term of a current source scales as 1/L at a fixed current, and it dominates here. L = 1.5 um and W/L = 21 keep it near 2.4 mV while VDSsat stays near 0.12 V.
+- Why the cascodes are wide. M5 and M6 run at moderate inversion (VDSsat 0.08 V to 0.13 V) to leave room for M3 and M4 under outp at 1.62 V. The NMOS cascodes have room to spare.
+- Why the sinks are strong. M9 and M10 at L = 2 um keep their offset term near 1.75 mV. W/L = 2 rather than 1 keeps VDSsat at 0.25 V in the hot, fast corner with the same offset term, because the term scales as 1/L only.
+- Window. The input needs vcm above VGS1 + VDSsat0 + 50 mV. The NMOS output stack needs vcm above 0.25 V + VDSsat9 + VDSsat7 + 100 mV, and the PMOS stack needs vcm below vdd - 0.25 V - VDSsat3 - VDSsat5 - 100 mV. At ss, -40 C and 1.62 V this gives 0.720 + 0.062 + 0.050 = 0.832 V at the bottom and 1.62 - 0.25 - 0.104 - 0.078 - 0.100 = 1.088 V at the top. At ff, 125 C and 1.62 V with 1.8 times the current, the top falls to 0.959 V.
+
+## Choice of vcm
+
+We take vcm at the centre of the window that all probed corners share at each supply, rounded to 10 mV. The floor is set by the input pair at ss, -40 C and the ceiling by the PMOS output stack at ff, 125 C with the raised current, so centring splits the margin between the tail and the PMOS devices.
+
+| vdd (V) | shared window (V) | vcm (V) |
+|---|---|---|
+| 1.62 | 0.832 to 0.959 | 0.90 |
+| 1.8 | 0.832 to 1.139 | 0.99 |
+| 1.98 | 0.832 to 1.319 | 1.08 |
+
+The values lie near vdd/2 + 90 mV.
+
+## Headroom check
+
+`python3 -m nascol.headroom NETLIST` (also `make headroom`) answers design review items R1 and R5 in operating points. It runs two crossing corners, each as one ngspice run with one thread in its own folder under build/headroom.
+
+| corner | vdd (V) | vcm (V) | bias currents |
+|---|---|---|---|
+| ss, -40 C | 1.62 | 0.90 | 27 C values (above the 0.75 times of a constant-gm bias, so VGS and VDSsat are pessimistic) |
+| ff, 125 C | 1.98 | 1.08 | 1.8 times the 27 C values |
+
+The bench takes the fc_ota subcircuit from the netlist and sizes its own references from the netlist devices, so the bias tracks the corner and the sizes under test.
+
+- vbn comes from a copy of M0 under two copies of the pair device, whose gates sit at vcm, with Itail forced in. M0 then sees the same VDS as in the core.
+- vbp comes from a copy of M3 under a copy of M5, with Ip forced through M3 and Itail/2 drawn off between them, so both see the core's currents and voltages.
+- vcp comes from a diode of one finger of M5 at twice its length, and vcn from a diode of one finger of M9 at four times its length, both at the branch current (a wide-swing bias).
+- The outputs are held by voltage sources at vcm + 0.25 V and vcm - 0.25 V, and the mirror case sits in the same deck. A differential servo drives the inputs around vcm from the difference of the two source currents, and a common-mode servo drives cmfb from their sum, starting from a diode copy of M9 at the branch current. Both have a gain of 1e8 V/A and are clamped to the rails, because without the clamp Newton can settle on a false solution with the sink gates at hundreds of volts. A run counts only when each output source carries less than 1 nA.
+
+The check reads vds, vdsat, id and gm of every BSIM4 instance (for example `@m.xhi.xm1.msky130_fd_pr__nfet_01v8[vdsat]`). BSIM4 reports these in the device's own polarity, so a conducting PMOS shows positive vds, vdsat and id (at tt, M3 reports vds = 0.287 V while its drain sits 0.287 V below vdd). The check uses magnitudes. It fails unless, at both corners and in both cases, every device keeps |VDS| above |VDSsat| + 50 mV and the smaller of the M3 and M4 currents is at least 1.25 times the M0 current. A missing value, a number that does not parse, an ngspice error, a transient operating point or a servo that does not settle fails the corner. The command exits 0 only when both corners pass.
+
+The operating point is bounded by counts (itl1 = 500 and ngspice's default gmin and source stepping). When both stepping methods fail, ngspice falls back to a transient operating point that can run for minutes, so the runner also ends a run after 300 s as a hang guard, and that is a failure.
+
+### Results
+
+From `python3 -m nascol.headroom build/netlist/fc_ota.spice` on the schematic's netlist, which printed the same figures as the hand netlist (`tests/cases/headroom/fc_ota_hand.spice`). Margin is |VDS| - |VDSsat| - 50 mV for the case with outp above vcm. The mirror case gives the same figures with M3 to M10 swapped in pairs.
+
+| device | ss -40 C 1.62 V, VDS / VDSsat (V) | margin (mV) | ff 125 C 1.98 V, VDS / VDSsat (V) | margin (mV) |
+|---|---|---|---|---|
+| M0 | 0.184 / 0.063 | 71.9 | 0.416 / 0.117 | 248.9 |
+| M1 | 1.240 / 0.060 | 1129.6 | 1.238 / 0.116 | 1071.6 |
+| M2 | 1.241 / 0.060 | 1130.9 | 1.240 / 0.116 | 1073.7 |
+| M3 | 0.196 / 0.104 | 41.3 | 0.326 / 0.178 | 98.3 |
+| M4 | 0.194 / 0.104 | 40.0 | 0.324 / 0.178 | 96.3 |
+| M5 | 0.774 / 0.077 | 647.1 | 0.824 / 0.132 | 641.5 |
+| M6 | 0.275 / 0.078 | 147.6 | 0.326 / 0.133 | 142.3 |
+| M7 | 0.397 / 0.074 | 273.1 | 0.307 / 0.145 | 112.2 |
+| M8 | 0.894 / 0.072 | 771.9 | 0.802 / 0.141 | 611.2 |
+| M9 | 0.253 / 0.124 | 79.0 | 0.523 / 0.238 | 234.4 |
+| M10 | 0.256 / 0.124 | 81.9 | 0.527 / 0.238 | 238.8 |
+
+| corner | worst margin | Itail (uA) | Ip (uA) | Ip/Itail | bias lines vbn, vbp, vcp, vcn (V) | result |
+|---|---|---|---|---|---|---|
+| ss, -40 C, 1.62 V | 40.0 mV (M4) | 7.512 | 9.999 | 1.331 | 0.683, 0.402, 0.222, 1.012 | pass |
+| ff, 125 C, 1.98 V | 96.3 mV (M4) | 13.520 | 18.001 | 1.331 | 0.583, 0.979, 0.668, 1.252 | pass |
+
+The tail keeps 71.9 mV at ss, -40 C and 1.62 V, so the input common mode fits nfet_01v8 and the pair does not move to nfet_01v8_lvt.
+
+### Attempts
+
+Each attempt can be run again with `python3 -m nascol.firstcut attempt N`, and the figures below are from those runs with the present vcm values. Margins are |VDS| - |VDSsat| - 50 mV.
+
+| attempt | change | ss -40 C 1.62 V | ff 125 C 1.98 V | result |
+|---|---|---|---|---|
+| 1 | plan currents (Itail 8 uA, Ip 10 uA), M7 and M8 nf = 2, M9 and M10 nf = 1, vcp diode from M3 at 4 times its length | M6 -22.6 mV, M9 -0.1 mV, Ip/Itail 1.2481 | M6 -146.5 mV, Ip/Itail 1.2468 | fail |
+| 2 | vcp diode from M3 at twice its length | M9 -0.05 mV (49.95 mV above VDSsat), Ip/Itail 1.2478 | worst 56.7 mV (M6), Ip/Itail 1.2481 | fail |
+| 3 | Itail 7.5 uA, M7 and M8 nf = 4, M9 and M10 nf = 2 | worst 71.6 mV (M0) | worst 47.5 mV (M6) | pass |
+| 4 | vcp diode from M5 at twice its length (final) | worst 40.0 mV (M4) | worst 96.3 mV (M4) | pass |
+
+- In attempt 1 the long vcp diode placed too much of the supply across M3 and M4 and starved M6.
+- In attempts 1 and 2 the mirrors gave Ip/Itail just under 1.25 (the pair's drain voltage moves the tail node by a few millivolts, and M0 follows). The ratio needs margin, not equality.
+- Attempt 3 passes both corners, but its vcp diode does not follow temperature. At ss, 125 C and 1.62 V (outside the check) it leaves M6 at -23.7 mV (`python3 -m nascol.firstcut corners --attempt 3`). Attempt 4 takes the vcp diode from the cascode itself, which gives 46.7 mV there and 40.0 mV at the cold corner.
+
+### Corners outside the check
+
+`python3 -m nascol.firstcut corners` runs the same bench on the hand netlist at corners that the check does not cover. Gain is the ratio of the 0.5 V differential output to the servoed input difference, a large-signal figure over the swing and not the ac_open result.
+
+| corner | bias currents | vcm (V) | worst margin | gain (dB) | gm of M1 (uS) | result |
+|---|---|---|---|---|---|---|
+| tt, 27 C, 1.8 V | x1 | 0.99 | 53.8 mV (M4) | 76.0 | 72.5 | pass |
+| ss, 125 C, 1.62 V | x1 | 0.90 | 46.7 mV (M6) | 72.5 | 60.5 | pass |
+| ss, 125 C, 1.62 V | x1.8 | 0.90 | -89.1 mV (M7) | 64.7 | 98.1 | fail |
+| ff, 125 C, 1.62 V | x1.8 | 0.90 | -66.0 mV (M7) | 66.1 | 99.7 | fail |
+| ff, -40 C, 1.62 V | x0.75 | 0.90 | 34.0 mV (M4) | 74.2 | 64.6 | pass |
+| ss, -40 C, 1.98 V | x1 | 1.08 | 40.6 mV (M4) | 77.1 | 82.4 | pass |
+
+The hot corners at 1.62 V fail when the bias current rises by 1.8 times. The window shared at 1.62 V is only 0.83 V to 0.96 V, and the bench's cascode diodes grow faster with temperature than the VDSsat they protect, so M7 (and M6) lose their margin. These corners are in the signoff grid. Before signoff, the cascode bias of cgm_bias must hold VDS of M3 and M9 within about 60 mV to 80 mV above VDSsat over temperature, or the current rise at 125 C must stay nearer 1.5 times, or M3 to M6 must become wider.
+
+## Second source for the pair gm
+
+The hand figure is the tt, 27 C probe result, gm/ID = 19.3 /V times 3.75 uA, that is 72.4 uS. The operating point of M1 inside the full core on the headroom bench at tt, 27 C, 1.8 V gives 72.5 uS in both cases. The test `test_pair_gm_agrees_with_hand_calculation` runs that bench and requires the ratio to lie between 0.8 and 1.25, which catches a factor of 2 (for example W read per finger instead of in total).
+
+## Tests
+
+`python3 -m pytest tests/test_headroom.py tests/test_spice.py` gave 54 passed and 1 expected failure.
+
+- The judging function is tested on made-up device tables: 49 mV above VDSsat fails and 51 mV passes (also with PMOS signs), Ip/Itail of 1.249 fails and 1.251 passes, the smaller of the M3 and M4 currents is used in both orders, and the worst margin is picked with unequal values in both orders and across the two cases.
+- A missing device, a non-number (text, None, NaN, infinity, a boolean), a missing case and an empty table fail. A printed log with a device's lines removed or with a garbled number fails, and a servo residual of 1.1 nA fails while 0.9 nA passes.
+- The netlist reader rejects a missing instance, other ports, m=2 and a width that is not a number.
+- The bench runs for real on the hand netlist and on build/netlist/fc_ota.spice, which `make netlist` builds from the schematic. Both corners pass on both. The test fails when the file is missing.
+- The hot corner at low supply (ff, 125 C, 1.62 V with 1.8 times the current) runs on the schematic's netlist as a listed miss (`test_hot_corner_at_low_supply`, on the pending list as nascol:case:headroom_hot_1v62).
+- The parser tests cover a good line, garbled numbers, a missing name, a name printed twice, an ngspice error exit, a value that was never printed, ngspice missing from PATH and a missing kit.
+
+Not run: Monte Carlo of the offset, the AC, noise and transient benches, the CMFB, and any extracted netlist.
