@@ -48,7 +48,7 @@ The plan was reviewed before design work by readers who had only the statement o
      - cds.py includes the term, and the pair is sized for matching as well as for gm.
      - The first-cut pair size and its Pelgrom estimate are in doc/fc_ota.md. cds.py and the offset bench are not built yet.
    * - C1 switches near vcm at 1.62 V
-     - ss, -40 C, 1.62 V: the case said that a minimum transmission gate at vcm = 1.0 V is below threshold on both sides. Our run (``python3 -m nascol.switch``) gives 245 kohm at 1.0 V, under the 1.45 Mohm that clears Cf to 0.1% in 1 us, but 4.0 Mohm at 0.85 V, with failures from 0.80 V to 0.90 V. A wider gate (4.2 um each) stays under 351 kohm, a minimum low-threshold gate under 84 kohm, and a gate driven 0.5 V beyond the rails under 13 kohm. The first-cut vcm at 1.62 V is 0.90 V (doc/fc_ota.md), inside the failing range, so the case holds for the plan.
+     - ss, -40 C, 1.62 V: the case said that a minimum transmission gate at vcm = 1.0 V is below threshold on both sides. Our run (``python3 -m nascol.switch``) gives 245 kohm at 1.0 V, under the 1.45 Mohm that clears Cf to 0.1% in 1 us, but 4.0 Mohm at 0.85 V, and the limit is crossed at 0.771 V and 0.907 V. A wider gate (4.2 um each) stays under 351 kohm, a minimum low-threshold gate under 84 kohm, and a gate driven 0.5 V beyond the rails under 13 kohm. The first-cut vcm at 1.62 V is 0.90 V (doc/fc_ota.md), inside the failing range, so the case holds for the plan.
      - high
      - Every switch that passes a node between 0.7 V and 1.0 V (vcm, vbcm and the outputs) is built from low-threshold devices or widened, and must pass the switch run over its node range before layout.
      - tests/test_switch.py holds the dead zone of the minimum gate and compares the on-resistance with an RC discharge. The switches themselves are not built yet and the case stays on the pending list (nascol:case:switch_ron).

@@ -5,6 +5,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+from scipy.optimize import brentq
+
 from nascol import pdk, spice
 
 # Cf is cleared through the switch in the autozero phase: 0.1% in 1 us
@@ -93,6 +96,15 @@ def sweep(gate, corner, nodes, build, workers=2):
     return list(zip(nodes, rons))
 
 
+def edges(readings, resistance):
+    """Nodes where the on-resistance crosses the limit, refined between the sweep points that bracket them."""
+    crossings = []
+    for (low, r_low), (high, r_high) in zip(readings, readings[1:]):
+        if judge(r_low) != judge(r_high):
+            crossings.append(brentq(lambda node: resistance(node) - R_LIMIT, low, high, xtol=1e-3, maxiter=40))
+    return crossings
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m nascol.switch")
     parser.add_argument("--build", default="build/switch")
@@ -101,14 +113,17 @@ def main(argv=None):
     parser.add_argument("--step", type=float, default=0.05)
     args = parser.parse_args(argv)
     count = int(round((args.high - args.low) / args.step)) + 1
-    nodes = [round(args.low + k * args.step, 4) for k in range(count)]
+    nodes = [round(float(node), 4) for node in np.linspace(args.low, args.high, count)]
     print(f"switch on-resistance at {CORNER.name}, nodes {args.low:g} V to {args.high:g} V; "
           f"limit {R_LIMIT / 1e6:.3f} Mohm (Cf {CF * 1e15:g} fF to {RESIDUE:g} in {T_AUTOZERO * 1e6:g} us)")
     for gate in CANDIDATES:
         readings = sweep(gate, CORNER, nodes, args.build)
         node, ron = worst(readings)
-        failing = [n for n, r in readings if not judge(r)]
-        span = f"fails from {min(failing):g} V to {max(failing):g} V" if failing else "passes at every node"
+        folder = Path(args.build) / gate.name / "edge"
+        crossings = edges(readings, lambda node: measure(gate, CORNER, node, folder))
+        span = "crosses the limit at " + ", ".join(f"{x:.3f} V" for x in crossings) if crossings else "passes at every node"
+        if not crossings and not judge(ron):
+            span = "fails at every node"
         print(f"{gate.name:14s} n {gate.wn:g}/{gate.ln:g} p {gate.wp:g}/{gate.lp:g} boost {gate.boost:g} V: "
               f"worst {ron / 1e3:9.1f} kohm at {node:g} V, {span}")
     return 0

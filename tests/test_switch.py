@@ -76,3 +76,25 @@ def test_on_resistance_against_a_discharge(tmp_path):
     tau = spice.run(deck, tmp_path / "tran", ["tau_s"])["tau_s"]
     # the drain and source junctions add a few fF to the 100 fF, so allow 15%
     assert tau / 100e-15 == pytest.approx(ron, rel=0.15)
+
+
+def test_edges_of_a_made_up_dead_zone():
+    # a tent of resistance peaking at 3 Mohm at 0.85 V and falling by 15 Mohm/V, so R_LIMIT is crossed at
+    # 0.85 -+ (3 Mohm - R_LIMIT) / 15 Mohm/V
+    def resistance(node):
+        return 3.0e6 - 15e6 * abs(node - 0.85)
+
+    readings = [(node, resistance(node)) for node in (0.7, 0.75, 0.8, 0.85, 0.9, 0.95, 1.0)]
+    offset = (3.0e6 - switch.R_LIMIT) / 15e6
+    crossings = switch.edges(readings, resistance)
+    assert crossings == pytest.approx([0.85 - offset, 0.85 + offset], abs=2e-3)
+
+
+def test_no_edges_when_every_node_passes():
+    readings = [(0.7, 1e5), (0.8, 2e5)]
+    assert switch.edges(readings, lambda node: 1e5) == []
+
+
+def test_edges_with_a_garbled_reading_fail():
+    with pytest.raises(ValueError):
+        switch.edges([(0.7, 1e5), (0.8, float("nan"))], lambda node: 1e5)
