@@ -275,3 +275,24 @@ def test_hot_corner_at_low_supply():
     result = headroom.run_corner(cell, corner, ROOT / "build" / "test_headroom" / "hot")
     if result.verdict.problems:
         raise HeadroomMiss("; ".join(result.verdict.problems))
+
+
+def test_device_vds_adds_up_to_the_output_voltages():
+    # second source for the VDS readings: the stacks between the pinned outputs and the rails. The model's
+    # source and drain resistance takes a fraction of a millivolt outside the intrinsic device, hence 1 mV.
+    cell = headroom.read_netlist(BUILT_NETLIST)
+    corner = headroom.TYPICAL
+    result = headroom.run_corner(cell, corner, ROOT / "build" / "test_headroom" / "stack")
+    values = result.values
+    assert result.verdict.passed, result.verdict.problems
+    for case in headroom.CASES:
+        outp = values[f"{case}_outp"]
+        outn = values[f"{case}_outn"]
+
+        def vds(name):
+            return abs(values[headroom.value_name(case, name, "vds")])
+
+        assert vds("M4") + vds("M6") == pytest.approx(corner.vdd - outp, abs=1e-3)
+        assert vds("M3") + vds("M5") == pytest.approx(corner.vdd - outn, abs=1e-3)
+        assert vds("M8") + vds("M10") == pytest.approx(outp, abs=1e-3)
+        assert vds("M7") + vds("M9") == pytest.approx(outn, abs=1e-3)

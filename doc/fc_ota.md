@@ -179,3 +179,26 @@ The hand figure is the tt, 27 C probe result, gm/ID = 19.3 /V times 3.75 uA, tha
 - The parser tests cover a good line, garbled numbers, a missing name, a name printed twice, an ngspice error exit, a value that was never printed, ngspice missing from PATH and a missing kit.
 
 Not run: Monte Carlo of the offset, the AC, noise and transient benches, the CMFB, and any extracted netlist.
+
+## Layout
+
+`make layout` runs nascol/layout/fc_ota.py, which reads the sizes from the schematic's netlist, has Magic draw each kind of device once with its own generator to read the terminal positions, and then writes the Magic Tcl of the cell. Magic saves build/mag/fc_ota.mag, build/gds/fc_ota.gds and build/lef/fc_ota.lef.
+
+- Every device other than the pair is one generator device with all its fingers and its own guard ring (p-tap on vss for NMOS, n-tap on vdd for PMOS).
+- The devices stand in three columns. The left column holds the output branch of outn (M9, M7, M5, M3 from the bottom), the right one mirrors it for outp, and the middle holds M0 under the pair. The PMOS wells of each column merge.
+- The pair is two rows of single fingers, ABBA over BAAB, with a dummy at each end of each row whose gate, source and drain are strapped to the ring. Every finger has its source on the left, so all fingers carry current in the same direction. A p-tap ring on li and met1, drawn by the kit's ring procedure, surrounds the pair and the dummies.
+- Inside each device met1 joins the gate contacts and met2 straps join the sources, the drains and the gates. Between devices each terminal rises on a met3 stub to a met4 trunk, one trunk per net.
+- The ports are labelled on their met4 trunks in the top cell, and the internal nets tail, fn, fp, sn and sp carry plain labels.
+
+The layout routes on met3 and met4 over the devices. The plan puts the MIM capacitors of cds_column on met3 and met4 above the OTA, so the column slice will need the OTA re-routed below met3 or the capacitors placed beside it.
+
+`signoff run signoff/column.toml` gave these figures for the first cut, with drc, lvs, pex and lef passing.
+
+| figure | value |
+|---|---|
+| cell size | 47.97 um by 25.315 um |
+| fc_ota.area_um2 | 1211.7 |
+| fc_ota.wiring_fF (rc extraction) | 182.8 |
+| LVS | 11 devices and 11 ports match |
+
+`make check-layout` runs our own check of the pair (nascol/layoutcheck.py) on the GDS. It reported a closed p-tap ring on vss around all 12 pair and dummy gates, a dummy at both ends of both rows, and the centroids of M1 and M2 both at (23.985, 8.280) um, so dx and dy are 0.
