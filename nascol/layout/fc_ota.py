@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from nascol.layout import magic
-from nascol.layout.devices import Spec, read_geometry
+from nascol.layout.devices import GENERATORS, Spec, read_geometry
 from nascol.netlist import read_subcircuit
 
 CELL = "fc_ota"
@@ -116,39 +116,30 @@ def probe(specs, workdir):
 
 
 def spec_generator(spec):
-    from nascol.layout.devices import GENERATORS
-
     return GENERATORS[spec.model]
 
 
 # LAYOUT
 
 class Builder:
-    def __init__(self, specs, geometry):
-        self.specs = specs
+    def __init__(self, geometry):
         self.geometry = geometry
         self.tcl = magic.Tcl()
-        self.places = []  # (def name, ox, oy)
+        self.places = []  # (spec, origin x, origin y)
         self.met1 = []
         self.met2 = []
         self.met3 = []  # (rect, net)
         self.met4 = []
         self.vias = []  # (layer, rect)
         self.terminals = []
-        self.labels = []
-        self.rings = []  # tcl lines for drawn guard rings
-        self.wells = []  # nwell boxes for spacing
+        self.rings = []  # pair ring: centre x, centre y, width, height
         self.extent = None
 
     def geom(self, spec):
         return self.geometry[spec.key()][1]
 
-    def def_name(self, spec):
-        return self.geometry[spec.key()][0]
-
     def place(self, spec, ox, oy):
         self.places.append((spec, ox, oy))
-        return ox, oy
 
     # MULTI-FINGER DEVICE
 
@@ -189,8 +180,6 @@ class Builder:
 
         # guard ring to the bulk net
         self.ring_terminals(bulk, [shift(r, ox, oy) for r in geometry.ring])
-        if spec.model.startswith("pfet"):
-            self.wells.append(shift(geometry.bbox, ox, oy))
 
     def ring_terminals(self, net, pieces):
         """Offer the bottom and top sides of a guard ring as landing places."""
@@ -295,7 +284,7 @@ class Builder:
 
     # FLOORPLAN
 
-    def floorplan(self, circuit, specs):
+    def floorplan(self, specs):
         pair_spec = specs["XM1"][1]
         size = {}
         for name, (_, spec) in specs.items():
@@ -513,15 +502,15 @@ def build(netlist, build_dir):
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
-    circuit, specs = device_specs(netlist)
+    _, specs = device_specs(netlist)
     pair = specs["XM1"][1]
     kinds = {spec.key(): spec for _, spec in specs.values()}
     for gate in ("top", "bottom"):
         unit = Builder.pair_spec(pair, gate)
         kinds[unit.key()] = unit
     geometry = probe(list(kinds.values()), work / "probe")
-    builder = Builder(kinds, geometry)
-    builder.floorplan(circuit, specs)
+    builder = Builder(geometry)
+    builder.floorplan(specs)
     builder.route()
     script = work / f"{CELL}.tcl"
     script.write_text(builder.script())
