@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the statement of work, the specification and the plan. Each finding below came with a failing case, and the plan was fixed before any circuit was drawn. A second review of the plan added the cases C1 onward. The table says which test or run covers each finding, and whether that test exists yet.
+Each finding R1 to R7 was raised against the plan, with its failing case, before design work, and the plan was fixed before any circuit was drawn. The cases C1 onward come from a second reading of the plan and were checked here by the shortest simulation that shows them. The table says which test or run covers each finding, and whether that test exists yet.
 
 .. list-table::
    :header-rows: 1
