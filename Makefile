@@ -1,8 +1,8 @@
-# Every target rebuilds from source, so a patched copy of the tree never reuses stale output.
 PYTHON ?= build/venv/bin/python
 BUILD := build
 CELL := fc_ota
 
+# Every target rebuilds from source, so a patched copy of the tree never reuses stale output
 .PHONY: all setup netlist layout check-layout headroom views signoff test lock clean
 
 all: check-layout signoff
