@@ -201,4 +201,14 @@ The layout routes on met3 and met4 over the devices. The plan puts the MIM capac
 | fc_ota.wiring_fF (rc extraction) | 182.8 |
 | LVS | 11 devices and 11 ports match |
 
+The two halves load their nets almost equally. Summing the capacitors of the extracted netlist (build/signoff/column/netlists/fc_ota.spice, from `signoff run signoff/column.toml --only pex`) that touch each net, coupling counted on both sides, gives the figures below. The capacitors add up to 182.8 fF, the same as signoff's wiring_fF.
+
+| net pair | wiring capacitance (fF) |
+|---|---|
+| fn, fp | 25.1, 24.5 |
+| outn, outp | 10.6, 10.6 |
+| sn, sp | 5.3, 5.2 |
+| inp, inn | 8.1, 8.0 |
+| tail | 15.2 |
+
 `make check-layout` runs our own check of the pair (nascol/layoutcheck.py) on the GDS. It reported a closed p-tap ring on vss around all 12 pair and dummy gates, a dummy at both ends of both rows, and the centroids of M1 and M2 both at (23.985, 8.280) um, so dx and dy are 0.
