@@ -6,10 +6,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import netlist, pdk, spice
-from .firstcut import IP, ITAIL
+from .firstcut import IP, ITAIL, PORTS
 
 ROOT = Path(__file__).resolve().parents[1]
-PORTS = ("inp", "inn", "outp", "outn", "vdd", "vss", "vbn", "vbp", "vcp", "vcn", "cmfb")
 DEVICES = ("M0", "M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M10")
 QUANTITIES = ("vds", "vdsat", "id", "gm")
 

@@ -41,7 +41,7 @@ def test_garbled_numbers_fail(text):
 
 def test_core_with_a_continuation_line(tmp_path):
     circuit = read_subcircuit(write(tmp_path, CORE), "fc_ota")
-    assert circuit.ports == fc_ota.PORTS
+    assert circuit.ports == list(fc_ota.PORTS)
     assert len(circuit.devices) == 11
     assert circuit.devices["XM10"].model == "nfet_01v8"
     assert circuit.devices["XM10"].pins == ["sp", "cmfb", "vss", "vss"]

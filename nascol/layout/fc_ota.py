@@ -5,12 +5,12 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from nascol.firstcut import PORTS
 from nascol.layout import magic
 from nascol.layout.devices import GENERATORS, Spec, read_geometry
 from nascol.netlist import read_subcircuit
 
 CELL = "fc_ota"
-PORTS = ["inp", "inn", "outp", "outn", "vdd", "vss", "vbn", "vbp", "vcp", "vcn", "cmfb"]
 INTERNAL = ["tail", "fn", "fp", "sn", "sp"]
 UM = 200  # internal units per um
 
@@ -65,7 +65,7 @@ class Terminal:
 
 def device_specs(netlist):
     circuit = read_subcircuit(netlist, CELL)
-    if circuit.ports != PORTS:
+    if circuit.ports != list(PORTS):
         raise ValueError(f"{CELL} ports are {circuit.ports}, expected {PORTS}")
     expected = {f"XM{n}" for n in range(11)}
     if set(circuit.devices) != expected:
