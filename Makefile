@@ -3,9 +3,9 @@ BUILD := build
 CELL := fc_ota
 
 # Every target rebuilds from source, so a patched copy of the tree never reuses stale output
-.PHONY: all setup netlist layout check-layout headroom views signoff test lock clean
+.PHONY: all setup tables netlist layout check-layout headroom views signoff test lock clean
 
-all: check-layout signoff
+all: tables check-layout signoff
 
 setup: $(BUILD)/venv/.done
 
@@ -13,6 +13,9 @@ $(BUILD)/venv/.done: pyproject.toml
 	python3 -m venv --system-site-packages $(BUILD)/venv
 	$(BUILD)/venv/bin/python -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
+
+tables: setup
+	$(BUILD)/venv/bin/nascol tables --out $(BUILD)/tables --runs $(BUILD)/sweep
 
 netlist: setup
 	$(PYTHON) -m nascol.schematic xschem/$(CELL).sch $(BUILD)/netlist

@@ -34,18 +34,22 @@ def pdk_root():
     return Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
 
 
-def combined_models():
-    folder = pdk_root() / "sky130A" / "libs.tech" / "combined"
+KIT = "sky130A"
+
+
+def combined_models(kit=None):
+    kit = kit or KIT
+    folder = pdk_root() / kit / "libs.tech" / "combined"
     if not (folder / "continuous" / "models_fet.spice").is_file():
-        raise KitMissing(f"sky130A combined models not found under {folder} (set PDK_ROOT)")
+        raise KitMissing(f"{kit} combined models not found under {folder} (set PDK_ROOT)")
     return folder
 
 
-def model_header(process, temp):
+def model_header(process, temp, kit=None):
     """Model cards of one process corner, included file by file as signoff does."""
     if process not in PROCESS_CORNERS:
         raise ValueError(f"unknown process corner {process!r}, expected one of {', '.join(PROCESS_CORNERS)}")
-    folder = combined_models()
+    folder = combined_models(kit)
     continuous = folder / "continuous"
     files = [
         continuous / f"parameters_fet_{process}.spice",

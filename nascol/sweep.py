@@ -1,0 +1,182 @@
+import os
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from . import pdk, spice
+
+# SWEPT AXES
+FINGER_WIDTH = {  # um, the unit finger of each device in the layout
+    "nfet_01v8": 2.0,
+    "pfet_01v8": 4.0,
+    "nfet_01v8_lvt": 2.0,
+}
+DEVICES = tuple(FINGER_WIDTH)
+LENGTHS = (0.15, 0.25, 0.5, 1.0, 1.5, 2.0, 4.0)  # um
+VGS_STEP = 0.01
+VGS = tuple(round(step * VGS_STEP, 4) for step in range(181))  # 0 to 1.8 V
+VDS = (0.05, 0.1, 0.2, 0.3, 0.5, 0.9, 1.5)
+VSB = (0.0, 0.1, 0.2, 0.3, 0.45, 0.6)
+CORNERS = pdk.PROCESS_CORNERS
+TEMPERATURES = pdk.TEMPERATURES
+
+# BSIM4 instance values, and the names they are stored under
+QUANTITIES = {"id": "id", "gm": "gm", "gds": "gds", "gmbs": "gmb", "cgg": "cgg", "vth": "vth", "vdsat": "vdsat"}
+AXES = ("device", "corner", "temp", "l", "vds", "vsb", "vgs")
+COLUMNS = AXES + tuple(QUANTITIES.values())
+
+
+class SweepError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Deck:
+    device: str
+    corner: str
+    temp: float
+    length: float
+
+    @property
+    def name(self):
+        return f"{self.device}_{self.corner}_{self.temp:g}C_L{self.length:g}".replace("-", "m")
+
+    @property
+    def pmos(self):
+        return self.device.startswith("p")
+
+    @property
+    def model(self):
+        return "sky130_fd_pr__" + self.device
+
+
+def instance_path(deck):
+    return f"@m.xdut.m{deck.model}"
+
+
+def data_file(vsb_index, vds_index):
+    return f"vsb{vsb_index}_vds{vds_index}.dat"
+
+
+def deck_text(deck, kit=None):
+    """One device, one finger, swept in VGS at every VDS and VSB; magnitudes for the PMOS."""
+    if deck.device not in FINGER_WIDTH:
+        raise SweepError(f"no finger width for device {deck.device!r}")
+    width = FINGER_WIDTH[deck.device]
+
+    # The PMOS sources are reversed, so each sweeps the magnitude of its voltage from 0 upwards.
+    if deck.pmos:
+        sources = ["vg 0 g 0", f"vd 0 d {VDS[0]:g}", "vb b 0 0"]
+    else:
+        sources = ["vg g 0 0", f"vd d 0 {VDS[0]:g}", "vb 0 b 0"]
+
+    path = instance_path(deck)
+    vectors = " ".join(f"{path}[{name}]" for name in QUANTITIES)
+    control = ["set wr_singlescale", "set wr_vecnames", f"save {vectors}"]
+    for vsb_index, vsb in enumerate(VSB):
+        control.append(f"alter vb dc={vsb:g}")
+        for vds_index, vds in enumerate(VDS):
+            control += [
+                f"alter vd dc={vds:g}",
+                f"dc vg {VGS[0]:g} {VGS[-1]:g} {VGS_STEP:g}",
+                f"wrdata {data_file(vsb_index, vds_index)} {vectors}",
+                "destroy all",
+            ]
+
+    return "\n".join([
+        f"* {deck.model} W={width:g} L={deck.length:g} nf=1, {deck.corner} {deck.temp:g} C",
+        pdk.model_header(deck.corner, deck.temp, kit=kit).rstrip(),
+        *sources,
+        f"xdut d g 0 b {deck.model} l={deck.length:g} w={width:g} nf=1",
+        ".control",
+        *control,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def read_points(deck, folder):
+    """The points of one finished deck; a missing file, row or column fails."""
+    folder = Path(folder)
+    expected_header = ["v-sweep"] + [f"{instance_path(deck)}[{name}]" for name in QUANTITIES]
+    frames = []
+    for vsb_index, vsb in enumerate(VSB):
+        for vds_index, vds in enumerate(VDS):
+            path = folder / data_file(vsb_index, vds_index)
+            if not path.is_file():
+                raise SweepError(f"{folder}: {path.name} was not written")
+            lines = path.read_text().split("\n")
+            header = lines[0].split()
+            if header != expected_header:
+                raise SweepError(f"{path}: unexpected columns {' '.join(header)}")
+            rows = [line.split() for line in lines[1:] if line.strip()]
+            if len(rows) != len(VGS):
+                raise SweepError(f"{path}: {len(rows)} points, the sweep has {len(VGS)}")
+            try:
+                values = np.array(rows, dtype=float)
+            except ValueError:
+                raise SweepError(f"{path}: a value does not parse") from None
+            if values.shape[1] != len(expected_header) or not np.all(np.isfinite(values)):
+                raise SweepError(f"{path}: a row is short or not finite")
+            if not np.allclose(values[:, 0], VGS, rtol=0, atol=1e-6):
+                raise SweepError(f"{path}: the VGS points are not the swept grid")
+
+            frame = pd.DataFrame(np.abs(values[:, 1:]), columns=list(QUANTITIES.values()))
+            frame.insert(0, "vgs", np.array(VGS))
+            frame.insert(0, "vsb", vsb)
+            frame.insert(0, "vds", vds)
+            frames.append(frame)
+
+    points = pd.concat(frames, ignore_index=True)
+    points.insert(0, "l", deck.length)
+    points.insert(0, "temp", float(deck.temp))
+    points.insert(0, "corner", deck.corner)
+    points.insert(0, "device", deck.device)
+    return points[list(COLUMNS)]
+
+
+def run_one(deck, build, kit=None):
+    folder = Path(build) / deck.name
+    try:
+        spice.run_deck(deck_text(deck, kit=kit), folder)
+        return read_points(deck, folder)
+    except (pdk.KitMissing, spice.SpiceError, OSError) as error:
+        raise SweepError(f"deck {deck.name} failed in {folder}: {error}") from None
+
+
+def plan(devices=DEVICES, corners=CORNERS, temps=TEMPERATURES, lengths=LENGTHS):
+    return [Deck(device, corner, temp, length)
+            for device in devices for corner in corners for temp in temps for length in lengths]
+
+
+def run(decks, build, jobs=None, kit=None, progress=True):
+    """Run the decks through a pool and return their points; one failed deck fails the whole sweep."""
+    if not decks:
+        raise SweepError("no decks to run")
+    jobs = jobs or os.cpu_count() or 1
+    results = {}
+    bar = None
+    if progress:
+        from tqdm import tqdm
+        bar = tqdm(total=len(decks), unit="deck", desc="sweep", disable=None)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {pool.submit(run_one, deck, build, kit): deck for deck in decks}
+        try:
+            for future in as_completed(futures):
+                results[futures[future]] = future.result()
+                if bar is not None:
+                    bar.update()
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
+        finally:
+            if bar is not None:
+                bar.close()
+
+    return pd.concat([results[deck] for deck in decks], ignore_index=True)
