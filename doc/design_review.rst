@@ -25,8 +25,8 @@ Each finding R1 to R7 was raised against the plan, with its failing case, before
    * - R3 no source-bulk axis in the tables
      - cgm_bias at tt, 27 C: a table at VSB = 0 predicts the constant-gm current about 40% high, so the agreement test misses at every corner and hides the swapped-corner fault.
      - high
-     - The sweeps add VSB of 0, 0.1, 0.2 and 0.4 V and store gmb. A listed miss carries its error and fails when it grows.
-     - The device tables and the agreement test are not built yet.
+     - The sweeps add a VSB axis and store gmb. A listed miss carries its error and fails when it grows.
+     - The tables sweep VSB of 0, 0.1, 0.2, 0.3, 0.45 and 0.6 V (doc/tables.md). tests/test_tables.py compares gm/ID, gm/gds and VA with a direct operating point within 1% at VSB of 0.1 V (ss, 125 C), 0.2 V (tt, 27 C), 0.45 V (ff, -40 C) and 0.3 V (pfet_01v8, tt, 27 C), and requires vth to rise at every VSB step for both types. The bias loop solved with the body effect and the agreement test are not built yet.
    * - R4 one-sided start-up check
      - ff or ss at -40 C: a started bias settles at 0.74 to 0.80 of its 27 C current and fails a 90% bound, while a run that converged to zero current passes against itself.
      - medium
@@ -50,5 +50,20 @@ Each finding R1 to R7 was raised against the plan, with its failing case, before
    * - C1 switches near vcm at 1.62 V
      - ss, -40 C, 1.62 V: the case said that a minimum transmission gate at vcm = 1.0 V is below threshold on both sides. Our run (``python3 -m nascol.switch``) gives 245 kohm at 1.0 V, under the 1.45 Mohm that clears Cf to 0.1% in 1 us, but 4.0 Mohm at 0.85 V, and the limit is crossed at 0.771 V and 0.907 V. A wider gate (4.2 um each) stays under 351 kohm, a minimum low-threshold gate under 84 kohm, and a gate driven 0.5 V beyond the rails under 13 kohm. The first-cut vcm at 1.62 V is 0.90 V (doc/fc_ota.md), inside the failing range, so the case holds for the plan.
      - high
-     - Every switch that passes a node between 0.7 V and 1.0 V (vcm, vbcm and the outputs) is built from low-threshold devices or widened, and must pass the switch run over its node range before layout.
+     - Every switch that passes vcm, vbcm, an output or a summing node is built from nfet_01v8_lvt and pfet_01v8_lvt (W of at least 0.42 um), and must pass the switch run over its own node range, with the limit set by its own capacitor and time, before layout.
      - tests/test_switch.py holds the dead zone of the minimum gate and compares the on-resistance with an RC discharge. The switches themselves are not built yet and the case stays on the pending list (nascol:case:switch_ron).
+   * - C2 loop closed inside cds_column
+     - The phase margin row runs on the extracted cds_column, whose feedback through Cf runs from each output to the opposite input inside the cell. A probe at outp or outn sits between the cell and CL, outside the loop, and no deck reaches a net inside a subcircuit.
+     - high
+     - cds_column brings out fbp and fbn, the output ends of Cf and of the autozero switches. Every other bench ties them to outp and outn, and ac_loop places its probes there.
+     - No simulation is needed to show it, because ngspice cannot address an inner net of an instance. cds_column and ac_loop are not built yet. The port rule stands in the pending rows of the cell and the bench, and the case stays on the pending list (nascol:case:ac_loop_break).
+   * - C3 summing nodes unset in the AC benches
+     - ss, -40 C, 1.62 V, phi_az low: with the autozero gates off nothing but leakage and gmin sets the summing nodes, so the pair runs at the wrong common mode while the output common mode, which a servo holds, looks right.
+     - high (measured smaller than stated)
+     - cds_column brings out sump and sumn. ac_loop and noise hold them at their amplify-phase level through 1 Gohm in series with 1e13 H from a servo, print in_cm_mv, and print no figure when they are more than 30 mV off.
+     - tests/test_review_c3.py runs the first-cut core with fixed bias lines and off low-threshold gates. The summing nodes settle at 0.810 V, half of vdd, set by the gmin of the junctions, against 0.900 V when held, while both output common modes read 0.900 V. The tail current falls 4.4% and gm of M1 4.1%. The tail node drops from 184 mV to 112 mV, and M0 stays just in saturation at this vcm, so the tail does not collapse as the case said. The benches are not built yet, and the case stays on the pending list (nascol:case:summing_nodes).
+   * - C4 ramps start the bias without its start-up leg
+     - ss, -40 C, 1.62 V: the displacement current of a fast supply ramp can start the constant-gm loop even when the start-up leg never conducts, so a startup bench with ramps alone passes a dead leg.
+     - medium (partly confirmed)
+     - The startup bench adds a start at full vdd from the zero-current state (vbp at vdd, vbn at 0 V by .ic, without uic) and started = 1 needs every case.
+     - tests/test_review_c4.py runs a constant-gm core with no start-up leg and 0.1 pF on vbp. The 1 ns and 10 us ramps start it (4.64 uA), as the case said. The 1 ms ramp starts it too, because this core leaves its zero-current state by itself once vdd passes about 1.2 V. The start from the zero-current state without uic stays at 1.5 pA, and with uic at 3.9 pA, because the supply step pushes vbp above vdd. Only the case without ramps separates a working leg from a dead one here, which supports the fix. The two claims that this core does not show are kept as expected failures in the test. The startup bench and cgm_bias are not built yet, and the case stays on the pending list (nascol:case:startup_dead_state).

@@ -25,8 +25,14 @@ class Worst:
 
 
 def check_range(axis, value, low, high):
+    """Refuse a value outside [low, high]; ID/W and IC are compared by their logarithms."""
     unit = UNITS.get(axis, "")
-    if not math.isfinite(value) or value < low - SLACK * max(1, abs(low)) or value > high + SLACK * max(1, abs(high)):
+    if axis in ("ic", "id_w"):
+        inside = value > 0 and math.log(low) - SLACK <= math.log(value) <= math.log(high) + SLACK
+    else:
+        slack = SLACK * max(high - low, 1e-12)
+        inside = math.isfinite(value) and low - slack <= value <= high + slack
+    if not inside:
         raise LookupRangeError(f"{axis} = {value:g}{unit} is outside the swept range {low:g}{unit} to {high:g}{unit}")
 
 

@@ -2,11 +2,11 @@
 
 Nascol sizes the CDS amplifier of an image-sensor column and its constant-gm bias on SKY130 1.8 V devices, and proves the result on a laid-out column slice. The amplifier is a fully differential folded-cascode OTA with an NMOS input pair and a switched-capacitor CMFB, used as an autozeroed amplifier with a gain of 4 on MIM capacitors.
 
-This first cut carries the OTA core of fc_ota from an xschem schematic through a Magic layout to sign-off. What is not built yet is listed in signoff/pending.
+So far the project carries the device tables of the kit's 1.8 V FETs (doc/tables.md) and the OTA core of fc_ota from an xschem schematic through a Magic layout to sign-off. What is not built yet is listed in signoff/pending.
 
 ## Commands
 
-Run the main job on the default specification (netlist, layout, our layout check and the whole sign-off):
+Run the main job on the default specification (device tables, netlist, layout, our layout check and the whole sign-off):
 
     make all
 
@@ -14,7 +14,9 @@ Run the tests:
 
     make test
 
-Both commands set themselves up: they make a virtual environment in build/venv and install the package with its test extra (numpy, scipy, pandas, klayout, pytest) from PyPI. CI runs .ci/run, which calls `make test` and then builds and signs off everything from source.
+Both commands set themselves up: they make a virtual environment in build/venv and install the package with its test extra (numpy, scipy, pandas, pyarrow, tqdm, klayout, pytest) from PyPI. CI runs .ci/run, which calls `make test` and then builds the tables and signs off everything from source.
+
+`make tables` (or `build/venv/bin/nascol tables`, with `-j N` for the number of ngspice runs at once) sweeps the devices into build/tables. The plots in doc/tables are redrawn by `python3 -m nascol.plots` after `pip install -e '.[plot]'`.
 
 ## Tools
 
