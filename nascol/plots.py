@@ -47,6 +47,16 @@ def draw(folder, out):
         figure.savefig(out / name, dpi=90)
         plt.close(figure)
 
+    def against_gm_id(name, quantity, title, ylabel):
+        figure, axes = plt.subplots(figsize=(6, 4))
+        for device in DEVICES:
+            for corner, temp, style in CASES:
+                curve, _ = branch(table, device, corner, temp, LENGTH)
+                axes.plot(curve["gm_id"], curve[quantity], style, color=colours[device], label=f"{device} {corner} {temp} C")
+        axes.set_yscale("log")
+        axes.set_title(f"{title} against gm/ID, L = {LENGTH:g} um, VDS = {VDS:g} V, VSB = 0")
+        finish(figure, axes, name, "gm/ID (1/V)", ylabel)
+
     # GM/ID AGAINST IC, FULL CURVE
     figure, axes = plt.subplots(figsize=(6, 4))
     for device in DEVICES:
@@ -57,16 +67,6 @@ def draw(folder, out):
     axes.set_title(f"gm/ID against IC, L = {LENGTH:g} um, VDS = {VDS:g} V, VSB = 0")
     finish(figure, axes, "gm_id_ic.png", "inversion coefficient IC", "gm/ID (1/V)", log_x=True)
 
-    # INTRINSIC GAIN AGAINST GM/ID
-    figure, axes = plt.subplots(figsize=(6, 4))
-    for device in DEVICES:
-        for corner, temp, style in CASES:
-            curve, _ = branch(table, device, corner, temp, LENGTH)
-            axes.plot(curve["gm_id"], curve["gm_gds"], style, color=colours[device], label=f"{device} {corner} {temp} C")
-    axes.set_yscale("log")
-    axes.set_title(f"gm/gds against gm/ID, L = {LENGTH:g} um, VDS = {VDS:g} V, VSB = 0")
-    finish(figure, axes, "gm_gds_gm_id.png", "gm/ID (1/V)", "gm/gds")
-
     # EARLY VOLTAGE AGAINST L AT GM/ID 10
     figure, axes = plt.subplots(figsize=(6, 4))
     for device in DEVICES:
@@ -76,15 +76,9 @@ def draw(folder, out):
     axes.set_yscale("log")
     axes.set_title(f"VA against L at gm/ID = 10 /V, VDS = {VDS:g} V, VSB = 0")
     finish(figure, axes, "va_l.png", "L (um)", "VA = ID/gds (V)", log_x=True)
-    # TRANSIT FREQUENCY AGAINST GM/ID
-    figure, axes = plt.subplots(figsize=(6, 4))
-    for device in DEVICES:
-        for corner, temp, style in CASES:
-            curve, _ = branch(table, device, corner, temp, LENGTH)
-            axes.plot(curve["gm_id"], curve["ft"], style, color=colours[device], label=f"{device} {corner} {temp} C")
-    axes.set_yscale("log")
-    axes.set_title(f"fT against gm/ID, L = {LENGTH:g} um, VDS = {VDS:g} V, VSB = 0")
-    finish(figure, axes, "ft_gm_id.png", "gm/ID (1/V)", "fT = gm / (2 pi cgg) (Hz)")
+
+    against_gm_id("gm_gds_gm_id.png", "gm_gds", "gm/gds", "gm/gds")
+    against_gm_id("ft_gm_id.png", "ft", "fT", "fT = gm / (2 pi cgg) (Hz)")
 
 
 def main(argv=None):
