@@ -3,9 +3,9 @@ BUILD := build
 CELL := fc_ota
 
 # Every target rebuilds from source, so a patched copy of the tree never reuses stale output
-.PHONY: all setup tables netlist layout check-layout headroom views signoff test lock clean
+.PHONY: all setup tables agree netlist layout check-layout headroom views signoff test lock clean
 
-all: tables check-layout signoff
+all: tables agree check-layout signoff
 
 setup: $(BUILD)/venv/.done
 
@@ -15,13 +15,16 @@ $(BUILD)/venv/.done: pyproject.toml
 	touch $@
 
 tables: setup
-	$(BUILD)/venv/bin/nascol tables --out $(BUILD)/tables --runs $(BUILD)/sweep
+	$(PYTHON) -m nascol.cli tables --out $(BUILD)/tables --runs $(BUILD)/sweep
 
 netlist: setup
 	$(PYTHON) -m nascol.schematic xschem/$(CELL).sch $(BUILD)/netlist
 
 layout: netlist
 	$(PYTHON) -m nascol.layout.fc_ota $(BUILD)/netlist/$(CELL).spice --build $(BUILD)
+
+agree: netlist
+	$(PYTHON) -m nascol.cli agree --netlist $(BUILD)/netlist/$(CELL).spice --tables $(BUILD)/tables --out $(BUILD)/agreement
 
 check-layout: layout
 	$(PYTHON) -m nascol.layoutcheck $(BUILD)/gds/$(CELL).gds --cell $(CELL)

@@ -148,21 +148,10 @@ def value_name(case, name, quantity):
     return f"{case}_{name}_{quantity}".lower()
 
 
-def bench_deck(cell, corner, bias=BENCH_BIAS):
-    cells = cell.instances
-    scale = corner.current_scale
-    itail, ip = bias.itail * scale, bias.ip * scale
+def bias_lines(cells, itail, ip, bias=BENCH_BIAS):
+    """Replica references that make vbn, vbp, vcp, vcn and vbcm from forced currents; vcm, vdd and vss are nets."""
     branch = ip - itail / 2
-
-    lines = [
-        f"* fc_ota headroom bench, {corner}",
-        pdk.model_header(corner.process, corner.temp).rstrip(),
-        ".option itl1=500",
-        ".include fc_ota.spice",
-        f"vdd vdd 0 {corner.vdd:g}",
-        "vss vss 0 0",
-        f"vcm vcm 0 {corner.vcm:g}",
-        "",
+    return [
         "* TAIL REFERENCE",
         f"itail vdd vbn {itail:g}",
         replica("rpa", cells["XM1"], "vbn", "vcm", "rtail", "vss"),
@@ -184,6 +173,23 @@ def bench_deck(cell, corner, bias=BENCH_BIAS):
         "* SINK GATE REFERENCE, START OF THE COMMON-MODE SERVO",
         f"ibcm vdd vbcm {branch:g}",
         replica("r9", cells["XM9"], "vbcm", "vbcm", "vss", "vss"),
+    ]
+
+
+def bench_deck(cell, corner, bias=BENCH_BIAS):
+    scale = corner.current_scale
+    itail, ip = bias.itail * scale, bias.ip * scale
+
+    lines = [
+        f"* fc_ota headroom bench, {corner}",
+        pdk.model_header(corner.process, corner.temp).rstrip(),
+        ".option itl1=500",
+        ".include fc_ota.spice",
+        f"vdd vdd 0 {corner.vdd:g}",
+        "vss vss 0 0",
+        f"vcm vcm 0 {corner.vcm:g}",
+        "",
+        *bias_lines(cell.instances, itail, ip, bias),
     ]
 
     # The servo outputs are clamped to the rails. Unclamped, Newton can settle on a false solution with a sink

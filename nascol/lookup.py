@@ -118,6 +118,10 @@ class Tables:
         """One quantity at a device, corner, temperature, L, VDS and VSB, given one of vgs, gm_id, ic or id_w."""
         if quantity not in QUANTITIES:
             raise ValueError(f"unknown quantity {quantity!r}, expected one of {', '.join(QUANTITIES)}")
+        return self.point(device, corner, temp, l, vds, vsb, quantities=(quantity,), **by)[quantity]
+
+    def point(self, device, corner, temp, l, vds, vsb, quantities=QUANTITIES, **by):
+        """Several quantities at one bias point, from one interpolated curve."""
         if len(by) != 1 or next(iter(by)) not in BY:
             raise ValueError(f"give exactly one of {', '.join(BY)}")
         axis, value = next(iter(by.items()))
@@ -140,12 +144,21 @@ class Tables:
         position = math.log(value) if axis in ("ic", "id_w") else value
         position = float(np.clip(position, x[0], x[-1]))
 
-        y = curve[quantity][start:]
-        if axis == "gm_id":
-            y = y[::-1]
-        if quantity in LINEAR:
-            return float(PchipInterpolator(x, y)(position))
-        return float(np.exp(PchipInterpolator(x, np.log(y))(position)))
+        # A PCHIP piece depends only on the two points either side of its interval, so a window of six
+        # points gives the same value as the whole curve at a small fraction of the cost.
+        index = int(np.clip(np.searchsorted(x, position) - 1, 0, len(x) - 2))
+        window = slice(max(0, index - 2), min(len(x), index + 4))
+        values = {}
+        for quantity in quantities:
+            y = curve[quantity][start:]
+            if axis == "gm_id":
+                y = y[::-1]
+            y = y[window]
+            if quantity in LINEAR:
+                values[quantity] = float(PchipInterpolator(x[window], y)(position))
+            else:
+                values[quantity] = float(np.exp(PchipInterpolator(x[window], np.log(y))(position)))
+        return values
 
     def worst(self, quantity, device, corners, temps, l, vds, vsb, sense, **by):
         """The least (sense min) or greatest (sense max) value over a set of corners and temperatures."""
