@@ -36,7 +36,7 @@ Each finding R1 to R7 was raised against the plan, with its failing case, before
      - A 0.25 V input step steers the whole 8 uA tail into one folding node fed by 6 uA, M5 cuts off and each output slews at Ip / (2 CLeff).
      - medium
      - Ip is at least 1.25 Itail, and the slew budget uses the per-side rate.
-     - The headroom run checks Ip against 1.25 Itail at both crossing corners (1.331 at both on the schematic's netlist, with Itail 7.5 uA and Ip 10 uA). The slew budget belongs to the sizing part and is not built yet.
+     - The headroom run checks Ip against 1.25 Itail at both crossing corners (1.331 at both on the schematic's netlist, with Itail 7.5 uA and Ip 10 uA). nascol/cds.py takes the per-side slew rate as min(Itail, Ip) / (2 CLeff): with Ip above Itail each output moves with Itail / 2, so Ip / (2 CLeff) holds only for a starved branch. It gives 5.84 V/us and 476 ns for a 0.5 V step per side slewed whole at ss, 125 C (doc/equations.md). No transient bench measures it yet.
    * - R6 CI time budget
      - About 685 signoff runs were costed at 3 to 4 s of model parsing each.
      - low (partly refuted)
@@ -46,7 +46,7 @@ Each finding R1 to R7 was raised against the plan, with its failing case, before
      - The OTA offset reaches the input as Vos / 4, about 0.95 mV for a sigma of 3.8 mV, half the offset row.
      - low
      - cds.py includes the term, and the pair is sized for matching as well as for gm.
-     - The first-cut pair size and its Pelgrom estimate are in doc/fc_ota.md. cds.py and the offset bench are not built yet.
+     - The first-cut pair size and its Pelgrom estimate are in doc/fc_ota.md. nascol/cds.py refers the OTA offset to the column input as Vos Cf / Cs and gives 3.43 mV and 0.86 mV for the first cut, and tests/test_cds.py holds both figures. The offset bench is not built yet.
    * - C1 switches near vcm at 1.62 V
      - ss, -40 C, 1.62 V: the case said that a minimum transmission gate at vcm = 1.0 V is below threshold on both sides. Our run (``python3 -m nascol.switch``) gives 245 kohm at 1.0 V, under the 1.45 Mohm that clears Cf to 0.1% in 1 us, but 4.0 Mohm at 0.85 V, and the limit is crossed at 0.771 V and 0.907 V. A wider gate (4.2 um each) stays under 351 kohm, a minimum low-threshold gate under 84 kohm, and a gate driven 0.5 V beyond the rails under 13 kohm. The first-cut vcm at 1.62 V is 0.90 V (doc/fc_ota.md), inside the failing range, so the case holds for the plan.
      - high

@@ -32,7 +32,10 @@ def run_agree(args):
     for corner, prediction in predictions.items():
         figures = prediction.figures
         print(f"{corner}: paper-form gain {figures['gain_paper_db']:.2f} dB, folding pole {figures['fold_pole_hz'] / 1e6:.1f} MHz, "
-              f"vcm window {figures['window_low_v']:.3f} V to {figures['window_high_v']:.3f} V")
+              f"slew {figures['slew_v_per_us']:.2f} V/us per side, vcm {prediction.corner.vcm:g} V in "
+              f"{figures['window_low_v']:.3f} V to {figures['window_high_v']:.3f} V")
+    worst = fc_ota.tightest(predictions)
+    print(f"tightest vcm window: {worst.corner}, {worst.value * 1e3:.1f} mV from its edge")
     print(f"agreement: {len(rows)} figures written to {args.out}/ota.csv")
     for problem in problems:
         print(f"agreement: {problem}")

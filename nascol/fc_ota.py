@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 
 from scipy.optimize import brentq
 
-from . import headroom, lookup, netlist, sweep
+from . import cds, headroom, lookup, netlist, sweep
 from .firstcut import IP, ITAIL
 
 DEVICE_NAMES = ("M0", "M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M10")
@@ -336,11 +336,6 @@ def folding_pole(gm_cascode, capacitance):
     return gm_cascode / (2 * math.pi * capacitance)
 
 
-def slew_rate(ip, load):
-    """Per-side slew rate of R5: the CMFB holds the common mode, so each output moves at Ip / (2 CLeff)."""
-    return ip / (2 * load)
-
-
 @dataclass(frozen=True)
 class Window:
     low: float
@@ -358,6 +353,17 @@ def window(vdd, vgs_pair, vdsat_tail, vdsat_sink, vdsat_cascode_n, vdsat_source,
     output_floor = swing + vdsat_sink + vdsat_cascode_n + 2 * margin
     high = vdd - swing - vdsat_source - vdsat_cascode_p - 2 * margin
     return Window(max(input_floor, output_floor), high, input_floor, output_floor)
+
+
+def margin(limits, vcm):
+    """Distance of vcm from the nearer edge of its window; negative outside."""
+    return min(vcm - limits.low, limits.high - vcm)
+
+
+def tightest(predictions):
+    """The corner whose vcm sits nearest an edge of its window."""
+    return lookup.pick_worst([(name, prediction.corner.temp, prediction.figures["window_margin_v"])
+                              for name, prediction in predictions.items()], "min")
 
 
 def point_window(point):
@@ -381,6 +387,8 @@ def predict(tables, sizes, corner, load=LOAD + WIRING_OUT):
     gm = sum(half.pair["gm"] for half in rest.halves) / 2
     half = rest.halves[0]
     limits = point_window(rest)
+    beta = cds.feedback_factor(cds.CS, cds.CF, cds.CIN)
+    column_load = cds.effective_load(cds.CL, cds.CF, beta, cds.CC[1], WIRING_OUT)
     figures = {
         "gain_db": decibels(gain_full(rest)),
         "gain_paper_db": decibels(gain_paper(rest)),
@@ -390,8 +398,10 @@ def predict(tables, sizes, corner, load=LOAD + WIRING_OUT):
         "idd_ua": rest.supply_current * 1e6,
         "itail_ua": rest.itail * 1e6,
         "ip_ua": rest.ip * 1e6,
+        "slew_v_per_us": cds.slew_rate(rest.itail, rest.ip, column_load) * 1e-6,
         "window_low_v": limits.low,
         "window_high_v": limits.high,
+        "window_margin_v": margin(limits, corner.vcm),
         **{name: value for name, value in rest.lines.items() if name != "vbcm"},
     }
     return Prediction(corner, rest, spread, figures)

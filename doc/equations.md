@@ -95,3 +95,93 @@ The estimates stand far from the tables in these places:
 The estimates are for first cuts and hand checks. Sizing reads gm/ID and vdsat from the tables.
 
 tests/test_ic.py checks each equation against a hand calculation, the region boundaries on both sides of 0.1 and 10, and the n0 and I0 lookup on the committed slice (tests/cases/tables), including its range limits and a missing or garbled i0 file. It does not check the comparison table against build/tables.
+
+## Folded-cascode core
+
+nascol/fc_ota.py predicts the first-cut core from the device tables at any corner, temperature and supply of the locked table. It reads the device sizes from the netlist, and every device must be whole fingers of the table's finger width.
+
+### Operating point
+
+The bias lines are those of the headroom bench (doc/fc_ota.md), made by replica devices from forced currents (Itail = 7.5 uA, Ip = 10 uA). The solver finds vbn from the tail replica under two pair replicas at vcm, vbp from the M3 replica under the M5 replica, and vcp, vcn and vbcm from diodes. The vcn diode is one finger of M9 at four times its length (8 um), beyond the longest table (4 um), so we solve it as two 4 um devices in series with a common gate. That split reads 15 mV to 22 mV above ngspice at every corner (table below), inside the 25 mV bound but by only 3 mV at fs.
+
+The core is then solved node by node, every device looked up at its own VDS and VSB: the tail node from the tail current and the pair, the folding nodes from the PMOS cascodes, the cascode sources from the NMOS cascodes, and the sink gate so that the two branches share the tail current. The outputs sit at vcm (at rest) or at vcm + 0.25 V and vcm - 0.25 V (spread), as the servos of the agreement bench hold them.
+
+### Gain
+
+We give the gain in two forms. The first is the reference paper's (A High-Temperature Folded-Cascode Operational Transconductance Amplifier in 0.8-um BCD-on-SOI, section II, equations 2 to 4), rewritten for an NMOS pair that folds into PMOS sources:
+
+    Av = (gm/ID)1 (Ipair / Ibranch) (VA,pcas || VA,ncas)
+    VA,pcas = (gm/ID)5 VA5 VA3 VA1 Ibranch / (Ipair VA3 + Ip VA1)
+    VA,ncas = (gm/ID)7 VA7 VA9
+
+Here VA = ID / gds of each device, Ipair = Itail / 2 and Ibranch = Ip - Itail / 2. Each cascode Early voltage is the branch current times the resistance looking into that cascode. In the paper's currents the folding source carries twice the branch current and the pair carries the branch current, so Ipair / Ibranch = 1 and VA,pcas = (gm/ID)5 VA5 VA3 VA1 / (VA3 + 2 VA1), which is equation 4 with the paper's devices renamed. tests/test_fc_ota.py checks that reduction. Our currents give Ipair / Ibranch = 0.6.
+
+The second form is gm1 times the full output resistance with the body effect of the cascodes:
+
+    Rup = ro5 + (ro3 || ro1) + (gm5 + gmb5) ro5 (ro3 || ro1)
+    Rdown = ro7 + ro9 + (gm7 + gmb7) ro7 ro9
+    Av = gm1 (Rup || Rdown)
+
+With the outputs spread, each branch has its own resistance, and the differential gain is the mean pair gm times the mean of the two branch resistances. The paper's form leaves out gmb and reads 1.8 dB to 1.9 dB below the full form at every corner, as the open-loop run cited in the plan found (1.7 dB). The full form is the one compared with ngspice.
+
+| corner | full form (dB) | paper form (dB) | difference (dB) | spread, full form (dB) |
+|---|---|---|---|---|
+| tt, 27 C, 1.8 V | 75.86 | 74.00 | -1.86 | 74.60 |
+| ss, 125 C, 1.62 V | 72.76 | 70.83 | -1.93 | 67.41 |
+| ff, -40 C, 1.98 V | 76.55 | 74.73 | -1.82 | 76.02 |
+| sf, -40 C, 1.62 V | 75.16 | 73.32 | -1.84 | 73.50 |
+| fs, 125 C, 1.98 V | 74.93 | 73.02 | -1.90 | 73.68 |
+
+### Other figures
+
+| figure | equation | at tt, 27 C, 1.8 V |
+|---|---|---|
+| unity-gain frequency | gm1 / (2 pi (CL + Cwire)), CL = 500 fF, Cwire = 10.6 fF on each output | 22.6 MHz |
+| folding-node pole | gm5 / (2 pi (cgg5 + 25.1 fF)) | 98.3 MHz |
+| slew rate per side | min(Itail, Ip) / (2 CLeff), CLeff = 641.7 fF | 5.85 V/us |
+| supply current of the core | 2 Ip | 20.0 uA |
+| vcm window | from max(VGS1 + VDSsat0 + 50 mV, 0.25 V + VDSsat9 + VDSsat7 + 100 mV) to vdd - 0.25 V - VDSsat3 - VDSsat5 - 100 mV | 0.805 V to 1.239 V |
+
+The slew rate differs from R5's Ip / (2 CLeff). With Ip above Itail the fully steered pair takes Itail from one folding node and gives it to the other, so the cascodes carry Ip - Itail and Ip while the sinks stay at Ip - Itail / 2, and each output moves with Itail / 2. Ip / (2 CLeff) holds only while a branch starves, which R5's fix (Ip at least 1.25 Itail) prevents. The window is evaluated at the bench's 27 C currents, and its tightest corner is sf, -40 C, 1.62 V (vcm 0.90 V, 113 mV from the edge). The hot corners with 1.8 times the current stay a listed miss of the headroom bench (nascol:case:headroom_hot_1v62).
+
+## CDS amplifier
+
+nascol/cds.py holds the closed-loop budget. Cs = 4 Cf from one unit capacitor, beta = Cf / (Cf + Cs + Cin), CLeff = CL + Cf (1 - beta) + Cc + Cpar, the settling time as a slew part and a linear part of ln(1/error) CLeff / (beta gm1), the kT/C noise of both phases, and the offset.
+
+| figure | value | inputs |
+|---|---|---|
+| beta | 0.1887 | Cs 400 fF, Cf 100 fF, Cin 30 fF |
+| CLeff | 641.7 fF | CL 500 fF, Cc 50 fF, Cpar 10.6 fF |
+| time constant, 0.1% linear settling | 56.5 ns, 390 ns | gm1 60.2 uS (ss, 125 C) |
+| settling of a 0.5 V step per side, whole step slewing | 476 ns | slew rate 5.84 V/us |
+| kT/C noise of autozero, input-referred | 149 uVrms | sqrt(2 kT (Cs + Cin)) / Cs at 300 K |
+| kT/C noise of amplify, input-referred | 65 uVrms | sqrt(2 kT / (beta CLeff)) Cf / Cs |
+| OTA offset sigma | 3.43 mV | sigma(Vth) of M1, M3, M9 and gm ratios of doc/fc_ota.md |
+| column offset sigma (R7) | 0.86 mV | Vos Cf / Cs, charge-injection term left at zero |
+
+The offset reaches the column input as Vos Cf / Cs because the autozero stores it at unity gain, the term that R7 added. A charge-injection mismatch can be added in quadrature as a voltage. The kT/C figures leave out the OTA's own noise during autozero.
+
+## Agreement with ngspice
+
+`make agree` (nascol/agreement.py) simulates the schematic netlist of fc_ota (build/netlist/fc_ota.spice) at the five corners of the locked table and compares each figure with the prediction. The bench builds the bias as the headroom bench does, gives each core its own supply, loads each output with 510.6 fF, and holds the outputs by two servos through 1 Tohm and 1 F, which are inert above a few picohertz: a differential one on the inputs (outputs at vcm, or spread by 0.5 V) and a common-mode one on cmfb. A run whose servo leaves an output more than 1 mV off fails. The gain is read at 10 Hz and the unity-gain frequency where the differential gain crosses 0 dB.
+
+| bound | figures |
+|---|---|
+| 3 dB | gain at rest, gain with the outputs spread |
+| 25% | unity-gain frequency |
+| 15% | supply current of the core |
+| 25 mV | vbn, vbp, vcp, vcn |
+
+From `make agree` on commit 10110b0 (prediction minus ngspice):
+
+| corner | gain (dB) | spread gain (dB) | UGF (MHz) | current (uA) | vbn, vbp, vcp, vcn error (mV) |
+|---|---|---|---|---|---|
+| tt, 27 C, 1.8 V | 75.86 / 76.43 | 74.60 / 75.16 | 22.57 / 21.65 (+4.2%) | 20.00 / 20.00 | 0.0, -0.1, -0.1, +21.3 |
+| ss, 125 C, 1.62 V | 72.76 / 73.97 | 67.41 / 69.16 | 18.82 / 18.02 (+4.5%) | 20.00 / 20.00 | +2.3, -0.8, -0.1, +21.5 |
+| ff, -40 C, 1.98 V | 76.55 / 76.88 | 76.02 / 76.28 | 25.84 / 24.86 (+4.0%) | 19.99 / 20.00 | -2.1, +0.4, -0.0, +14.9 |
+| sf, -40 C, 1.62 V | 75.16 / 75.59 | 73.50 / 74.06 | 25.71 / 24.61 (+4.5%) | 19.99 / 20.00 | -3.8, -2.2, -0.0, +15.6 |
+| fs, 125 C, 1.98 V | 74.93 / 76.21 | 73.68 / 74.96 | 18.98 / 18.27 (+3.9%) | 20.00 / 20.00 | +4.0, +1.7, -0.1, +21.8 |
+
+Every figure agrees, so no agreement row is on the pending list. The supply current agrees by construction here, because the bench forces Ip through the vbp replica. It becomes a test of the bias block once the core runs on cgm_bias.
+
+The test fails on a miss that is not listed as `nascol:agree:ota:CORNER:FIGURE` in signoff/pending with its error ('error N dB', '%' or 'mV'), on a listed miss whose error has grown past the recorded one, and on a listed row that now agrees. The constant Itail and Ip of the bench make the gain and the current nearly blind to the corner, so the bias lines carry the check. With ss and ff exchanged in the table lookup (tests/faults/swap_ss_ff.patch, the swap_ss_ff fault of signoff) vbn misses by 36 mV at ss and at ff, vcn by 62 mV at ff, and vbp and vcp by 25 mV to 28 mV.
