@@ -172,7 +172,7 @@ The offset reaches the column input as Vos Cf / Cs because the autozero stores i
 | 15% | supply current of the core |
 | 25 mV | vbn, vbp, vcp, vcn |
 
-From `make agree` on commit 10110b0 (prediction minus ngspice):
+From `make agree` on commit cb3d50c (prediction and ngspice, and the error of the bias lines):
 
 | corner | gain (dB) | spread gain (dB) | UGF (MHz) | current (uA) | vbn, vbp, vcp, vcn error (mV) |
 |---|---|---|---|---|---|
