@@ -143,19 +143,7 @@ class Technology:
         from . import tables
 
         if self._frame is None:
-            path = self.folder / tables.I0_FILE
-            frame = tables.read(path)
-            missing = [name for name in [*tables.I0_KEYS, "n0", "i0"] if name not in frame.columns]
-            if missing:
-                raise tables.TableError(f"{path}: columns {' '.join(missing)} are missing")
-            tables.check_numbers(frame, ["temp", "l", "vsb", "n0", "i0"], path)
-            if frame.empty:
-                raise tables.TableError(f"{path}: the table is empty")
-            if (frame[["n0", "i0", "l"]] <= 0).any().any():
-                raise tables.TableError(f"{path}: n0, I0 and L must be positive")
-            if frame.duplicated(subset=tables.I0_KEYS).any():
-                raise tables.TableError(f"{path}: a key is stored twice")
-            self._frame = frame
+            self._frame = tables.read_technology(self.folder)
         return self._frame
 
     def grid(self, device, corner, temp):

@@ -118,14 +118,21 @@ def load(device, folder=DEFAULT_FOLDER):
     frame = read(path)
     check_points(frame, device, path)
 
-    i0_path = Path(folder) / I0_FILE
-    technology = read(i0_path)
-    for name in I0_KEYS:
-        if name not in technology.columns:
-            raise TableError(f"{i0_path}: column {name} is missing")
-    check_numbers(technology, ["temp", "l", "vsb", "n0", "i0"], i0_path)
-    if (technology[["n0", "i0"]] <= 0).any().any():
-        raise TableError(f"{i0_path}: n0 and I0 must be positive")
+    return derive(frame, read_technology(folder), device)
+
+
+def read_technology(folder):
+    """The n0 and I0 file of a table folder; a missing, garbled or doubled entry fails."""
+    path = Path(folder) / I0_FILE
+    technology = read(path)
+    missing = [name for name in [*I0_KEYS, "n0", "i0"] if name not in technology.columns]
+    if missing:
+        raise TableError(f"{path}: columns {' '.join(missing)} are missing")
+    check_numbers(technology, ["temp", "l", "vsb", "n0", "i0"], path)
+    if technology.empty:
+        raise TableError(f"{path}: the table is empty")
+    if (technology[["n0", "i0", "l"]] <= 0).any().any():
+        raise TableError(f"{path}: n0, I0 and L must be positive")
     if technology.duplicated(subset=I0_KEYS).any():
-        raise TableError(f"{i0_path}: a key is stored twice")
-    return derive(frame, technology, device)
+        raise TableError(f"{path}: a key is stored twice")
+    return technology
