@@ -41,7 +41,7 @@ def corners(path=LIMITS):
     """The five corners of the locked table, each with its own temperature and supply."""
     try:
         table = tomllib.loads(Path(path).read_text())
-        return [fc_ota.Corner(entry["process"], float(entry["temp"]), float(entry["vdd"])) for entry in table["corner"]]
+        return [fc_ota.bench_corner(entry["process"], entry["temp"], entry["vdd"]) for entry in table["corner"]]
     except (OSError, KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
         raise AgreementError(f"cannot read the corners of {path}: {error}") from None
 

@@ -33,18 +33,9 @@ class Size:
         return self.device.startswith("p")
 
 
-@dataclass(frozen=True)
-class Corner:
-    process: str
-    temp: float
-    vdd: float
-
-    @property
-    def vcm(self):
-        return headroom.VCM[self.vdd]
-
-    def __str__(self):
-        return f"{self.process} {self.temp:g} C {self.vdd:g} V"
+def bench_corner(process, temp, vdd):
+    """A corner of the locked table with the vcm of its supply and the bench's 27 C currents."""
+    return headroom.Corner(process, float(temp), float(vdd), headroom.VCM[float(vdd)], 1.0)
 
 
 def sizes_from_netlist(path):
@@ -192,7 +183,7 @@ class Half:
 
 @dataclass
 class OperatingPoint:
-    corner: Corner
+    corner: headroom.Corner
     lines: dict
     tail_node: float
     itail: float
@@ -375,7 +366,7 @@ def point_window(point):
 
 @dataclass
 class Prediction:
-    corner: Corner
+    corner: headroom.Corner
     rest: OperatingPoint
     spread: OperatingPoint
     figures: dict

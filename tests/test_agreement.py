@@ -5,7 +5,7 @@ import pytest
 from nascol import agreement, fc_ota, headroom, spice
 
 HAND_NETLIST = Path(__file__).parent / "cases" / "headroom" / "fc_ota_hand.spice"
-TYPICAL = fc_ota.Corner("tt", 27, 1.8)
+TYPICAL = fc_ota.bench_corner("tt", 27, 1.8)
 
 
 def row(figure, predicted, simulated, corner="ss"):

@@ -111,7 +111,7 @@ def test_window_just_inside_and_outside_at_1v62():
 
 class Named:
     def __init__(self, temp, margin):
-        self.corner = fc_ota.Corner("tt", temp, 1.8)
+        self.corner = fc_ota.bench_corner("tt", temp, 1.8)
         self.figures = {"window_margin_v": margin}
 
 
@@ -163,7 +163,7 @@ def test_missing_netlist_fails(tmp_path):
 def test_missing_table_fails(tmp_path):
     sizes = fc_ota.sizes_from_netlist(HAND_NETLIST)
     with pytest.raises(tables.TableError, match="missing"):
-        fc_ota.predict(lookup.Tables(tmp_path), sizes, fc_ota.Corner("tt", 27, 1.8))
+        fc_ota.predict(lookup.Tables(tmp_path), sizes, fc_ota.bench_corner("tt", 27, 1.8))
 
 
 @pytest.fixture(scope="module")
@@ -176,7 +176,7 @@ def typical_tables(tmp_path_factory):
 
 
 def test_typical_prediction_holds_its_own_currents(typical_tables):
-    prediction = fc_ota.predict(typical_tables, fc_ota.sizes_from_netlist(HAND_NETLIST), fc_ota.Corner("tt", 27, 1.8))
+    prediction = fc_ota.predict(typical_tables, fc_ota.sizes_from_netlist(HAND_NETLIST), fc_ota.bench_corner("tt", 27, 1.8))
     rest = prediction.rest
     for half in rest.halves:
         assert half.top["id"] == pytest.approx(half.pair["id"] + half.sink["id"], rel=1e-3)
@@ -196,4 +196,4 @@ def test_typical_prediction_holds_its_own_currents(typical_tables):
 
 def test_corner_outside_the_tables_fails(typical_tables):
     with pytest.raises(lookup.LookupRangeError, match="corner"):
-        fc_ota.predict(typical_tables, fc_ota.sizes_from_netlist(HAND_NETLIST), fc_ota.Corner("ss", 27, 1.8))
+        fc_ota.predict(typical_tables, fc_ota.sizes_from_netlist(HAND_NETLIST), fc_ota.bench_corner("ss", 27, 1.8))
