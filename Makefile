@@ -2,8 +2,9 @@ PYTHON ?= build/venv/bin/python
 BUILD := build
 CELL := fc_ota
 
-# Every target rebuilds from source, so a patched copy of the tree never reuses stale output
-.PHONY: all setup tables agree netlist layout check-layout headroom views signoff test lock clean
+# Every target but the tables rebuilds from source, so a patched copy of the tree never reuses stale
+# output. The tables take a minute and are remade whenever the code that makes them changes.
+.PHONY: all setup tables bias agree netlist layout check-layout headroom views signoff test lock clean
 
 all: tables agree check-layout signoff
 
@@ -14,11 +15,24 @@ $(BUILD)/venv/.done: pyproject.toml
 	$(BUILD)/venv/bin/python -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
-tables: setup
+TABLES := $(BUILD)/tables/i0.parquet $(BUILD)/tables/resistors.csv
+
+tables: $(TABLES)
+
+$(BUILD)/tables/i0.parquet: nascol/sweep.py nascol/tables.py nascol/ic.py nascol/pdk.py nascol/spice.py | setup
 	$(PYTHON) -m nascol.cli tables --out $(BUILD)/tables --runs $(BUILD)/sweep
+
+$(BUILD)/tables/resistors.csv: nascol/resistors.py nascol/pdk.py nascol/spice.py | setup
+	$(PYTHON) -m nascol.resistors --out $(BUILD)/tables --runs $(BUILD)/resistors
+
+# developers only: resize cgm_bias and rewrite its committed schematic
+bias: setup
+	$(PYTHON) -m nascol.schematic xschem/$(CELL).sch $(BUILD)/netlist
+	$(PYTHON) -m nascol.cli bias --tables $(BUILD)/tables --core $(BUILD)/netlist/$(CELL).spice --schematic xschem/cgm_bias.sch
 
 netlist: setup
 	$(PYTHON) -m nascol.schematic xschem/$(CELL).sch $(BUILD)/netlist
+	$(PYTHON) -m nascol.schematic xschem/cgm_bias.sch $(BUILD)/netlist
 
 layout: netlist
 	$(PYTHON) -m nascol.layout.fc_ota $(BUILD)/netlist/$(CELL).spice --build $(BUILD)
@@ -39,7 +53,7 @@ views: layout
 signoff: layout
 	signoff run signoff/column.toml
 
-test: netlist
+test: netlist tables
 	$(PYTHON) -m pytest -q tests
 
 # developers only: CI uses the committed copy

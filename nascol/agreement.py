@@ -12,7 +12,6 @@ from .firstcut import IP, ITAIL
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "column.limits.toml"
 PENDING = ROOT / "signoff" / "pending"
-KEY = "nascol:agree:ota"
 FREQUENCY = 10.0  # Hz, where the DC gain is read
 SERVO_GAIN = 10.0  # V/V on the output errors
 SERVO_R = 1e12  # ohm, with SERVO_C a filter that leaves the servos inert above a few picohertz
@@ -143,21 +142,26 @@ class Row:
     figure: str
     predicted: float
     simulated: float
+    block: str = "ota"
+
+    @property
+    def limits(self):
+        return (BOUNDS if self.block == "ota" else BIAS_BOUNDS)[self.figure]
 
     @property
     def error(self):
-        kind, _, _ = BOUNDS[self.figure]
+        kind, _, _ = self.limits
         if kind == "relative":
             return (self.predicted - self.simulated) / self.simulated
         return self.predicted - self.simulated
 
     @property
     def bound(self):
-        return BOUNDS[self.figure][1]
+        return self.limits[1]
 
     @property
     def unit(self):
-        return BOUNDS[self.figure][2]
+        return self.limits[2]
 
     @property
     def shown_error(self):
@@ -166,7 +170,7 @@ class Row:
 
     @property
     def key(self):
-        return f"{KEY}:{self.corner}:{self.figure}"
+        return f"nascol:agree:{self.block}:{self.corner}:{self.figure}"
 
     @property
     def agrees(self):
@@ -179,12 +183,13 @@ def corner_name(corner):
     return corner.process
 
 
-def compare(corner, predicted, simulated):
+def compare(corner, predicted, simulated, block="ota", figures=None):
     rows = []
-    for figure in BOUNDS:
+    name = corner if isinstance(corner, str) else corner_name(corner)
+    for figure in figures or BOUNDS:
         if figure not in predicted or figure not in simulated:
-            raise AgreementError(f"{corner}: {figure} is missing from the {'prediction' if figure not in predicted else 'simulation'}")
-        rows.append(Row(corner_name(corner), figure, float(predicted[figure]), float(simulated[figure])))
+            raise AgreementError(f"{name}: {figure} is missing from the {'prediction' if figure not in predicted else 'simulation'}")
+        rows.append(Row(name, figure, float(predicted[figure]), float(simulated[figure]), block))
     return rows
 
 
@@ -192,7 +197,7 @@ def listed_misses(path=PENDING):
     """The recorded error of every agreement row on the pending list, keyed by corner and figure."""
     listed = {}
     for line in Path(path).read_text().splitlines():
-        if not line.startswith(KEY + ":"):
+        if not line.startswith("nascol:agree:"):
             continue
         key, _, reason = line.partition(" ")
         match = RECORDED.search(reason)
@@ -229,14 +234,14 @@ def write_csv(rows, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["corner", "figure", "predicted", "simulated", "error", "unit", "bound", "agrees"])
+        writer.writerow(["block", "corner", "figure", "predicted", "simulated", "error", "unit", "bound", "agrees"])
         for row in rows:
-            writer.writerow([row.corner, row.figure, f"{row.predicted:.6g}", f"{row.simulated:.6g}",
+            writer.writerow([row.block, row.corner, row.figure, f"{row.predicted:.6g}", f"{row.simulated:.6g}",
                              f"{row.error * SCALE[row.unit]:.3f}", row.unit, f"{row.bound * SCALE[row.unit]:g}",
                              int(row.agrees)])
 
 
-def run(netlist_path, tables_folder, out, pending=PENDING, jobs=2):
+def run(netlist_path, tables_folder, out, pending=PENDING, jobs=2, bias_path=None):
     cell = headroom.read_netlist(netlist_path)
     sizes = fc_ota.sizes_from_netlist(netlist_path)
     table = lookup.Tables(tables_folder)
@@ -252,4 +257,119 @@ def run(netlist_path, tables_folder, out, pending=PENDING, jobs=2):
         predictions[corner_name(corner)] = prediction
         rows += compare(corner, prediction.figures, simulated)
     write_csv(rows, Path(out) / "ota.csv")
-    return rows, predictions, judge(rows, listed_misses(pending))
+
+    bias_rows, body_case = [], None
+    if bias_path is not None:
+        bias_rows, _, body_case = run_bias(bias_path, netlist_path, tables_folder, out, jobs)
+        write_csv(bias_rows, Path(out) / "bias.csv")
+    every = rows + bias_rows
+    return every, predictions, body_case, judge(every, listed_misses(pending))
+
+
+# BIAS BLOCK
+
+BIAS_BOUNDS = {
+    "loop_ua": ("relative", 0.15, "%"),
+    "idd_bias_ua": ("relative", 0.15, "%"),
+    "ratio_125_27": ("relative", 0.05, "%"),  # loop current at 125 C over 27 C, tt, 1.8 V
+    **{line: ("difference", 0.025, "mV") for line in ("vbn", "vbp", "vcp", "vcn", "vcm", "vbcm")},
+}
+BIAS_LINES = ("vbn", "vbp", "vcp", "vcn", "vcm", "vbcm")
+BIAS_VALUES = ("loop_current", "idd_bias", "startup_current", *[f"line_{line}" for line in BIAS_LINES])
+
+
+def locked_corners(path=LIMITS):
+    """(process, temp, vdd, res, cap) of each locked corner."""
+    try:
+        table = tomllib.loads(Path(path).read_text())
+        return [(entry["process"], float(entry["temp"]), float(entry["vdd"]), entry.get("res", "nom"), entry.get("cap", "nom"))
+                for entry in table["corner"]]
+    except (OSError, KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
+        raise AgreementError(f"cannot read the corners of {path}: {error}") from None
+
+
+def bias_deck(netlist_path, process, temp, vdd, res="nom", cap="nom", body_on_source=False):
+    text = Path(netlist_path).read_text()
+    if body_on_source:
+        # R3's case: MN2 with its bulk on its own source, which a table without a body axis assumes
+        changed = re.sub(r"^(XMN2\s+\S+\s+\S+\s+)(\S+)(\s+)\S+", r"\1\2\3\2", text, count=1, flags=re.MULTILINE | re.IGNORECASE)
+        if changed == text:
+            raise AgreementError(f"{netlist_path}: no XMN2 to move the bulk of")
+        text = changed
+    return "\n".join([
+        f"* cgm_bias agreement bench, {process} {temp:g} C {vdd:g} V res {res} cap {cap}",
+        pdk.model_header(process, temp, res=res, cap=cap).rstrip(),
+        ".option itl1=500",
+        text,
+        f"vdd vdd 0 {vdd:g}",
+        "x1 vdd 0 vbn vbp vcp vcn vcm vbcm cgm_bias",
+        f".nodeset v(x1.nb)=0.65 v(x1.pb)={vdd - 1.1:g}",
+        ".control",
+        "op",
+        "let loop_current = @m.x1.xmn1.msky130_fd_pr__nfet_01v8[id]",
+        "let idd_bias = -i(vdd)",
+        "let startup_current = @m.x1.xms1.msky130_fd_pr__nfet_01v8[id]",
+        *[f"let line_{line} = v({line})" for line in BIAS_LINES],
+        *[f"print {name}" for name in BIAS_VALUES],
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def simulate_bias(netlist_path, process, temp, vdd, res, cap, folder, body_on_source=False):
+    values = spice.run(bias_deck(netlist_path, process, temp, vdd, res, cap, body_on_source), folder, BIAS_VALUES)
+    return {
+        "loop_ua": values["loop_current"] * 1e6,
+        "idd_bias_ua": values["idd_bias"] * 1e6,
+        "startup_ua": values["startup_current"] * 1e6,
+        **{line: values[f"line_{line}"] for line in BIAS_LINES},
+    }
+
+
+def predict_bias(block):
+    return {
+        "loop_ua": block.loop.mirrored * 1e6,
+        "idd_bias_ua": block.supply_current * 1e6,
+        **{line: block.lines[line] for line in BIAS_LINES},
+    }
+
+
+HOT_TYPICAL = ("tt", 125.0, 1.8, "nom", "nom")
+
+
+def run_bias(netlist_path, core_path, tables_folder, out, jobs=2):
+    """Rows of the bias block at the locked corners, the typical current ratio, and R3's body case."""
+    from . import cgm_bias
+
+    table = lookup.Tables(tables_folder)
+    core = fc_ota.sizes_from_netlist(core_path)
+    sizing = cgm_bias.sizing_from_netlist(netlist_path)
+    resistance = cgm_bias.kit_resistance(tables_folder)
+    where = locked_corners()
+    cases = where + [HOT_TYPICAL]
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        simulations = list(pool.map(
+            lambda case: simulate_bias(netlist_path, *case, Path(out) / "runs" / f"bias_{case[0]}_{case[1]:g}"), cases))
+        body = pool.submit(simulate_bias, netlist_path, *where[0], Path(out) / "runs" / "bias_body", True).result()
+
+    rows, blocks = [], {}
+    for case, simulated in zip(cases, simulations):
+        process, temp, vdd, res, _ = case
+        block = cgm_bias.predict_block(cgm_bias.devices_at(table, process, temp, vdd), core, sizing, vdd, resistance, res)
+        blocks[(process, temp)] = (block, simulated)
+        if case != HOT_TYPICAL:
+            rows += compare(process, predict_bias(block), simulated, "bias", list(BIAS_BOUNDS)[:2] + list(BIAS_LINES))
+
+    typical, hot = blocks[(where[0][0], where[0][1])], blocks[(HOT_TYPICAL[0], HOT_TYPICAL[1])]
+    predicted = hot[0].loop.mirrored / typical[0].loop.mirrored
+    simulated = hot[1]["loop_ua"] / typical[1]["loop_ua"]
+    rows.append(Row("tt", "ratio_125_27", predicted, simulated, "bias"))
+
+    # R3: the loop predicted without a body axis against a simulation with MN2's bulk on its source
+    devices = cgm_bias.devices_at(table, *where[0][:3])
+    flat = cgm_bias.solve_loop(devices, where[0][2], sizing.rb.value(resistance, where[0][1], where[0][3]), body=False)
+    body_case = {"simulated_ua": body["loop_ua"], "predicted_without_body_ua": flat.mirrored * 1e6,
+                 "simulated_with_body_ua": typical[1]["loop_ua"]}
+    return rows, blocks, body_case

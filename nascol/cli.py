@@ -2,7 +2,7 @@ import argparse
 import os
 import sys
 
-from . import agreement, fc_ota, headroom, lookup, spice, sweep, tables
+from . import agreement, cgm_bias, fc_ota, headroom, lookup, resistors, spice, sweep, tables
 
 
 def numbers(text):
@@ -22,13 +22,18 @@ def run_tables(args):
 
 
 def run_agree(args):
-    rows, predictions, problems = agreement.run(args.netlist, args.tables, args.out, args.pending, args.jobs or 2)
-    print(f"{'corner':6s} {'figure':15s} {'predicted':>12s} {'simulated':>12s} {'error':>9s} {'bound':>7s}")
+    rows, predictions, body_case, problems = agreement.run(args.netlist, args.tables, args.out, args.pending,
+                                                           args.jobs or 2, args.bias or None)
+    print(f"{'block':5s} {'corner':6s} {'figure':15s} {'predicted':>12s} {'simulated':>12s} {'error':>9s} {'bound':>7s}")
     for row in rows:
         scale = agreement.SCALE[row.unit]
         mark = "" if row.agrees else "  miss"
-        print(f"{row.corner:6s} {row.figure:15s} {row.predicted:12.5g} {row.simulated:12.5g} "
+        print(f"{row.block:5s} {row.corner:6s} {row.figure:15s} {row.predicted:12.5g} {row.simulated:12.5g} "
               f"{row.error * scale:7.2f} {row.unit:2s} {row.bound * scale:5g}{mark}")
+    if body_case:
+        print(f"bias loop at tt 27 C: {body_case['simulated_with_body_ua']:.3f} uA simulated with MN2's bulk on vss, "
+              f"{body_case['simulated_ua']:.3f} uA with it on its source, {body_case['predicted_without_body_ua']:.3f} uA "
+              f"predicted without the body effect")
     for corner, prediction in predictions.items():
         figures = prediction.figures
         print(f"{corner}: paper-form gain {figures['gain_paper_db']:.2f} dB, folding pole {figures['fold_pole_hz'] / 1e6:.1f} MHz, "
@@ -36,13 +41,44 @@ def run_agree(args):
               f"{figures['window_low_v']:.3f} V to {figures['window_high_v']:.3f} V")
     worst = fc_ota.tightest(predictions)
     print(f"tightest vcm window: {worst.corner}, {worst.value * 1e3:.1f} mV from its edge")
-    print(f"agreement: {len(rows)} figures written to {args.out}/ota.csv")
+    print(f"agreement: {len(rows)} figures written to {args.out}")
     for problem in problems:
         print(f"agreement: {problem}")
     if problems:
         print(f"agreement: FAIL, {len(problems)} problems")
         return 1
     print("agreement: pass (listed misses within their recorded errors)")
+    return 0
+
+
+def run_bias(args):
+    table = lookup.Tables(args.tables)
+    core = fc_ota.sizes_from_netlist(args.core)
+    resistance = cgm_bias.kit_resistance(args.tables)
+    report = cgm_bias.size(table, core, resistance)
+    sizing = report.sizing
+    text = cgm_bias.schematic_text(cgm_bias.instances(sizing, core))
+    if args.schematic:
+        with open(args.schematic, "w") as handle:
+            handle.write(text)
+
+    def parts(resistor):
+        return " + ".join(f"{segment.kind} {segment.width:g}/{segment.length:g} um" for segment in resistor.segments)
+
+    print(f"RB {report.rb_target / 1e3:.2f} kohm at tt 27 C: {parts(sizing.rb)}, share of {cgm_bias.KINDS[0]} {report.split:g}")
+    print(f"vcm resistor: {parts(sizing.rcm)}")
+    print(f"vcp diode L {sizing.vcp_length:g} um, vcn diode L {sizing.vcn_length:g} um, "
+          f"start-up {sizing.startup_diodes} diodes of L {sizing.startup_length:g} um")
+    print("loop current 125 C / 27 C at 1.8 V: " + ", ".join(f"{name} {ratio:.3f}" for name, ratio in report.ratios.items()))
+    for (device, temp), margin in sorted(report.margins.items()):
+        print(f"{device} VDS - VDSsat at tt {temp:g} C 1.8 V: {margin * 1e3:.1f} mV")
+    blocks = cgm_bias.corner_blocks(table, core, sizing, resistance, agreement.locked_corners())
+    for name, block in blocks.items():
+        lines = ", ".join(f"{line} {value:.3f}" for line, value in block.lines.items())
+        print(f"{name}: loop {block.loop.current * 1e6:.3f} uA, supply {block.supply_current * 1e6:.1f} uA, {lines}, "
+              f"start-up leg {block.currents['startup'] * 1e9:.3g} nA running and {block.dead_start * 1e6:.3g} uA from zero current")
+    if args.schematic:
+        print(f"bias: wrote {args.schematic}")
     return 0
 
 
@@ -63,17 +99,25 @@ def main(argv=None):
 
     agree = commands.add_parser("agree", help="predictions of the fc_ota core against ngspice at the five corners")
     agree.add_argument("--netlist", default="build/netlist/fc_ota.spice")
+    agree.add_argument("--bias", default="build/netlist/cgm_bias.spice", help="netlist of cgm_bias; empty to leave it out")
     agree.add_argument("--tables", default=str(tables.DEFAULT_FOLDER))
     agree.add_argument("--out", default="build/agreement")
     agree.add_argument("--pending", default=str(agreement.PENDING))
     agree.add_argument("-j", "--jobs", type=int, default=None)
     agree.set_defaults(handler=run_agree)
 
+    bias = commands.add_parser("bias", help="size cgm_bias from the tables and write its schematic")
+    bias.add_argument("--tables", default=str(tables.DEFAULT_FOLDER))
+    bias.add_argument("--core", default="build/netlist/fc_ota.spice", help="netlist of the fc_ota core it biases")
+    bias.add_argument("--schematic", default="xschem/cgm_bias.sch", help="schematic to write; empty to write none")
+    bias.set_defaults(handler=run_bias)
+
     args = parser.parse_args(argv)
     try:
         return args.handler(args)
     except (sweep.SweepError, tables.TableError, agreement.AgreementError, fc_ota.SolveError,
-            headroom.NetlistError, lookup.LookupRangeError, spice.SpiceError, OSError) as error:
+            headroom.NetlistError, lookup.LookupRangeError, spice.SpiceError, resistors.ResistorError,
+            OSError) as error:
         print(f"nascol {args.command}: {error}", file=sys.stderr)
         return 1
 

@@ -106,21 +106,8 @@ def stretched(size, factor):
 
 
 def diode_vgs(devices, size, current, vsb=0.0):
-    """VGS of a diode-connected device; a length beyond the tables is split into two equal devices in series."""
-    longest = devices.tables.grid(size.device, devices.corner.process, devices.corner.temp)[0][-1]
-    if size.length <= longest + 1e-9:
-        return settle(lambda state: (devices.vgs(size, current, state[0], vsb),), (0.7,), f"{size.name} diode")[0]
-
-    # The upper half is a diode on the middle node, and the lower half must carry the same current
-    # with the common gate and the middle node as its drain.
-    half = Size(size.name, size.device, size.width, size.length / 2, size.fingers)
-
-    def gate(middle):
-        return middle + diode_vgs(devices, half, current, middle)
-
-    middle = brentq(lambda node: devices.current(half, gate(node), node, 0.0) - current,
-                    sweep.VDS[0], sweep.VSB[-1], xtol=1e-7)
-    return gate(middle)
+    """VGS of a diode-connected device."""
+    return settle(lambda state: (devices.vgs(size, current, state[0], vsb),), (0.7,), f"{size.name} diode")[0]
 
 
 def bias_lines(devices, sizes, vdd, vcm, itail=ITAIL, ip=IP, bias=headroom.BENCH_BIAS):

@@ -51,7 +51,7 @@ def logical_lines(text):
 
 
 def read_subcircuit(path, name):
-    """Read one subcircuit of kit transistors from a SPICE netlist."""
+    """Read one subcircuit of kit transistors and resistors from a SPICE netlist."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"no netlist at {path}")
@@ -73,8 +73,9 @@ def read_subcircuit(path, name):
             model = pins.pop()
             if not model.startswith(KIT_PREFIX):
                 raise ValueError(f"{words[0]} in {name} is {model}, not a kit device")
-            if len(pins) != 4:
-                raise ValueError(f"{words[0]} in {name} has {len(pins)} pins")
+            expected = 3 if model[len(KIT_PREFIX):].startswith("res_") else 4
+            if len(pins) != expected:
+                raise ValueError(f"{words[0]} in {name} has {len(pins)} pins, a {model} has {expected}")
             found.devices[words[0].upper()] = Device(words[0].upper(), pins, model[len(KIT_PREFIX):], params)
     if found is None:
         raise ValueError(f"no subcircuit {name} in {path}")

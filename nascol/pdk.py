@@ -45,16 +45,25 @@ def combined_models(kit=None):
     return folder
 
 
-def model_header(process, temp, kit=None):
-    """Model cards of one process corner, included file by file as signoff does."""
+RES_CAP_CORNERS = ("nom", "high", "low")
+
+
+def model_header(process, temp, kit=None, res="nom", cap="nom"):
+    """Model cards of one process corner and resistor and capacitor corner, included file by file as signoff does."""
     if process not in PROCESS_CORNERS:
         raise ValueError(f"unknown process corner {process!r}, expected one of {', '.join(PROCESS_CORNERS)}")
+    for name, value in (("res", res), ("cap", cap)):
+        if value not in RES_CAP_CORNERS:
+            raise ValueError(f"unknown {name} corner {value!r}, expected one of {', '.join(RES_CAP_CORNERS)}")
+    if (res == "nom") != (cap == "nom"):
+        raise ValueError(f"the kit has no corner of res {res} with cap {cap}")
+    rescap = "res_typical__cap_typical" if res == "nom" else f"res_{res}__cap_{cap}"
     folder = combined_models(kit)
     continuous = folder / "continuous"
     files = [
         continuous / f"parameters_fet_{process}.spice",
-        continuous / "parameters_res_nom.spice",
-        continuous / "parameters_cap_nom.spice",
+        continuous / f"parameters_res_{res}.spice",
+        continuous / f"parameters_cap_{cap}.spice",
         continuous / "models_global.spice",
         continuous / "models_fet.spice",
         continuous / "models_bjt.spice",
@@ -63,8 +72,8 @@ def model_header(process, temp, kit=None):
         continuous / "models_capacitors.spice",
         folder / "corners" / f"{process}.spice",
         folder / "corners" / process / "specialized_cells.spice",
-        folder / "rescap" / "res_typical__cap_typical.spice",
-        folder / "rescap" / "res_typical__cap_typical__lin.spice",
+        folder / "rescap" / f"{rescap}.spice",
+        folder / "rescap" / f"{rescap}__lin.spice",
     ]
     for path in files:
         if not path.is_file():

@@ -15,7 +15,7 @@ FINGER_WIDTH = {  # um, the unit finger of each device in the layout
     "nfet_01v8_lvt": 2.0,
 }
 DEVICES = tuple(FINGER_WIDTH)
-LENGTHS = (0.15, 0.25, 0.5, 1.0, 1.5, 2.0, 4.0)  # um
+LENGTHS = (0.15, 0.25, 0.5, 1.0, 1.5, 2.0, 4.0, 8.0)  # um
 VGS_STEP = 0.01
 VGS = tuple(round(step * VGS_STEP, 4) for step in range(181))  # 0 to 1.8 V
 VDS = (0.05, 0.1, 0.2, 0.3, 0.5, 0.9, 1.5)

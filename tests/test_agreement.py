@@ -161,5 +161,55 @@ def test_csv_holds_every_row(tmp_path):
     rows = [row("vbn", 0.65, 0.6), row("gain_db", 70.0, 71.0, "tt")]
     agreement.write_csv(rows, tmp_path / "ota.csv")
     lines = (tmp_path / "ota.csv").read_text().splitlines()
-    assert lines[0].startswith("corner,figure,predicted,simulated,error")
+    assert lines[0].startswith("block,corner,figure,predicted,simulated,error")
     assert lines[1].endswith(",0") and lines[2].endswith(",1")
+
+
+# BIAS BLOCK
+
+@pytest.mark.parametrize("figure, inside, outside, simulated", [
+    ("loop_ua", 2.87, 2.88, 2.5),
+    ("idd_bias_ua", 38.3, 38.2, 45.0),
+    ("ratio_125_27", 1.16, 1.17, 1.11),
+    ("vcm", 0.8249, 0.8251, 0.8),
+    ("vbcm", 0.6751, 0.6749, 0.7),
+])
+def test_bias_bound_just_inside_and_outside(figure, inside, outside, simulated):
+    assert agreement.Row("tt", figure, inside, simulated, "bias").agrees
+    assert not agreement.Row("tt", figure, outside, simulated, "bias").agrees
+    assert agreement.Row("tt", figure, inside, simulated, "bias").key == f"nascol:agree:bias:tt:{figure}"
+
+
+def test_locked_corners_carry_their_resistor_corners():
+    corners = agreement.locked_corners()
+    assert corners[1] == ("ss", 125.0, 1.62, "high", "high")
+    assert corners[2] == ("ff", -40.0, 1.98, "low", "low")
+    assert corners[0][3:] == ("nom", "nom")
+
+
+BIAS_NETLIST = Path(__file__).resolve().parents[1] / "build" / "netlist" / "cgm_bias.spice"
+
+
+def test_body_case_moves_only_the_bulk_of_mn2():
+    assert BIAS_NETLIST.is_file(), f"{BIAS_NETLIST} is missing, run make netlist first"
+    normal = agreement.bias_deck(BIAS_NETLIST, "tt", 27.0, 1.8)
+    moved = agreement.bias_deck(BIAS_NETLIST, "tt", 27.0, 1.8, body_on_source=True)
+    changed = [(a, b) for a, b in zip(normal.splitlines(), moved.splitlines()) if a != b]
+    assert len(changed) == 1
+    assert changed[0][0].split()[:5] == ["XMN2", "pb", "nb", "rs", "vss"]
+    assert changed[0][1].split()[:5] == ["XMN2", "pb", "nb", "rs", "rs"]
+
+
+def test_body_case_without_mn2_fails(tmp_path):
+    path = tmp_path / "cgm_bias.spice"
+    path.write_text("".join(line for line in BIAS_NETLIST.read_text().splitlines(keepends=True)
+                            if not line.startswith("XMN2 ")))
+    with pytest.raises(agreement.AgreementError, match="XMN2"):
+        agreement.bias_deck(path, "tt", 27.0, 1.8, body_on_source=True)
+
+
+def test_typical_bias_simulation(tmp_path):
+    figures = agreement.simulate_bias(BIAS_NETLIST, "tt", 27.0, 1.8, "nom", "nom", tmp_path)
+    assert figures["loop_ua"] == pytest.approx(2.5, rel=0.05)
+    assert figures["startup_ua"] < 0.01 * figures["loop_ua"]
+    assert 0.7 < figures["vcm"] < 0.9

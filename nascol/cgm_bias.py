@@ -1,0 +1,566 @@
+import math
+from dataclasses import dataclass, field
+
+from scipy.optimize import brentq
+
+from . import fc_ota, headroom, ic, lookup, resistors, sweep
+from .fc_ota import Size, SolveError, settle
+from .firstcut import IP, ITAIL
+
+# LOOP AND MIRROR UNITS
+UNIT_CURRENT = 1.25e-6  # A per finger of every mirror device at tt, 27 C
+CORE_FINGERS = 2  # MN1, MP1 and MP2
+K = 4  # MN2 against MN1
+MIRROR_LENGTH = 2.0  # um, every device whose gate is nb or pb
+CASCODE_MARGIN = 0.070  # V above VDSsat for M3 and M9 at tt, 27 C, 1.8 V
+VCM_MARGIN = 0.070  # V above the tail's VDSsat
+STARTUP_DIODES = 2
+STARTUP_LENGTH = 4.0  # um
+TYPICAL = ("tt", 27.0, 1.8)
+
+
+def nfet(name, fingers, length=MIRROR_LENGTH):
+    return Size(name, "nfet_01v8", sweep.FINGER_WIDTH["nfet_01v8"] * fingers, length, fingers)
+
+
+def pfet(name, fingers, length=MIRROR_LENGTH):
+    return Size(name, "pfet_01v8", sweep.FINGER_WIDTH["pfet_01v8"] * fingers, length, fingers)
+
+
+def units(current):
+    """Mirror fingers that carry a current at tt, 27 C; the currents of the plan are whole units."""
+    count = current / UNIT_CURRENT
+    if abs(count - round(count)) > 1e-6 or round(count) < 1:
+        raise SolveError(f"{current * 1e6:g} uA is not a whole number of {UNIT_CURRENT * 1e6:g} uA units")
+    return int(round(count))
+
+
+# RESISTOR
+
+# RB and the vcm resistor: a flat type and a positive-TC type, split so the loop current stays flat
+KINDS = ("xhigh_po_0p35", "generic_nd")
+
+
+@dataclass(frozen=True)
+class Segment:
+    kind: str  # a type of nascol.resistors, the kit cell without its sky130_fd_pr__res_ prefix
+    length: float  # um
+    width: float = 0.35  # um; the 0p35 types are drawn at that width only
+
+
+@dataclass(frozen=True)
+class Resistor:
+    """Kit resistor segments in series; value(temp, res) from a resistance function of the segments."""
+    segments: tuple
+
+    def value(self, resistance, temp, res="nom"):
+        return sum(resistance(segment.kind, segment.length, res, temp) for segment in self.segments)
+
+
+# CONSTANT-GM LOOP
+
+@dataclass
+class Loop:
+    current: float  # A in the MN2 branch
+    nb: float  # V, NMOS gate line
+    pb: float  # V, PMOS gate line
+    source: float  # V, source of MN2 on RB
+    rb: float  # ohm at this corner
+    mirrored: float = math.nan  # A in the MN1 branch
+
+
+def solve_loop(devices, vdd, rb, body=True):
+    """MN1 diode fed by MP2, MN2 (K times wider) on RB fed by the MP1 diode; equal mirror currents are not assumed.
+
+    With body False, MN2 is looked up at VSB = 0, as a table without a body axis would predict.
+    """
+    mn1, mn2 = nfet("MN1", CORE_FINGERS), nfet("MN2", K * CORE_FINGERS)
+    mp1, mp2 = pfet("MP1", CORE_FINGERS), pfet("MP2", CORE_FINGERS)
+
+    def state(current):
+        pb = vdd - diode(devices, mp1, current)
+        source = current * rb
+        nb = source + devices.vgs(mn2, current, max(pb - source, sweep.VDS[0]), source if body else 0.0)
+        fed = devices.current(mp2, vdd - pb, max(vdd - nb, sweep.VDS[0]), 0.0)
+        return pb, source, nb, fed
+
+    def residual(current):
+        pb, source, nb, fed = state(current)
+        return diode(devices, mn1, fed) - nb
+
+    # The on-state is the first sign change of the residual upwards from 50 nA; the zero-current
+    # state of the loop lies below the scan.
+    bracket, previous = None, None
+    for step in range(60):
+        current = 0.05e-6 * 1.15 ** step
+        try:
+            value = residual(current)
+        except lookup.LookupRangeError:
+            if previous is None:
+                continue  # far below the on-state a mirror can sit beyond the swept VDS
+            break
+        if previous is not None and (previous[1] > 0) != (value > 0):
+            bracket = (previous[0], current)
+            break
+        previous = (current, value)
+    if bracket is None:
+        raise SolveError(f"the constant-gm loop with RB = {rb / 1e3:.3g} kohm has no on-state the tables reach")
+    current = brentq(residual, *bracket, xtol=1e-13, rtol=1e-10)
+    pb, source, nb, mirrored = state(current)
+    return Loop(current, nb, pb, source, rb, mirrored)
+
+
+def mirror_current(devices, size, vgs, vds):
+    """Current of a mirror output; beyond the top of the VDS sweep it rises with the gds found there."""
+    top = sweep.VDS[-1]
+    if vds <= top:
+        return devices.current(size, vgs, max(vds, sweep.VDS[0]), 0.0)
+    values = devices.point(size, top, 0.0, quantities=("id", "gds"), vgs=vgs)
+    return values["id"] + values["gds"] * (vds - top)
+
+
+def diode(devices, size, current, vsb=0.0):
+    return fc_ota.diode_vgs(devices, size, current, vsb)
+
+
+# SQUARE LAW OF THE THESIS
+
+def square_law_current(mobility_cox, aspect_1, aspect_2, rb):
+    """IB = 2 / (mu Cox RB^2) (sqrt(L1/W1) - sqrt(L2/W2))^2, the thesis's equation 12."""
+    return 2 / (mobility_cox * rb ** 2) * (math.sqrt(1 / aspect_1) - math.sqrt(1 / aspect_2)) ** 2
+
+
+def square_law_gm(rb, k):
+    """gm2 = 2 / RB (1 - 1/sqrt(K)), the thesis's equation 13."""
+    return 2 / rb * (1 - 1 / math.sqrt(k))
+
+
+def mobility_cox(technology, device, corner, temp, length, vsb=0.0):
+    """mu0 Cox' from the extracted technology current, I0 = 2 n0 mu0 Cox' UT^2."""
+    n0, i0 = technology.at(device, corner, temp, length, vsb)
+    return i0 / (2 * n0 * ic.thermal_voltage(temp) ** 2)
+
+
+# SIZES OF THE BLOCK
+
+@dataclass(frozen=True)
+class Sizing:
+    """Everything the schematic needs: loop resistor, leg fingers, cascode diode lengths, vcm resistor."""
+    rb: Resistor
+    rcm: Resistor
+    vcp_length: float  # um, one finger of M5's width
+    vcn_length: float  # um, one finger of M9's width
+    startup_length: float = STARTUP_LENGTH
+    startup_diodes: int = STARTUP_DIODES
+
+
+def leg_fingers(itail=ITAIL, ip=IP):
+    """Mirror fingers of each leg at the OTA's currents."""
+    branch = ip - itail / 2
+    return {
+        "tail": units(itail),  # PMOS into vbn
+        "branch_sink": units(branch),  # NMOS out of vbp
+        "pair_sink": units(itail / 2),  # NMOS out of the folding replica
+        "vcp_sink": units(branch),  # NMOS out of the vcp diode
+        "vcn_source": units(branch),  # PMOS into the vcn diode
+        "vbcm_source": units(branch),  # PMOS into the M9 replica
+        "vcm_source": units(itail / 2),  # PMOS into the pair replica of the vcm leg
+    }
+
+
+@dataclass
+class Block:
+    """Predicted lines and currents of the bias block at one corner."""
+    loop: Loop
+    lines: dict
+    currents: dict = field(default_factory=dict)
+    dead_start: float = math.nan  # A through the start-up stack with pb at vdd and nb at 0 V
+
+    @property
+    def supply_current(self):
+        return sum(self.currents.values())
+
+
+def predict_block(devices, core, sizing, vdd, resistance, res="nom", body=True, itail=ITAIL, ip=IP):
+    """The loop, every leg current from its mirror at its own VDS, and the lines of the legs."""
+    temp = devices.corner.temp
+    rb = sizing.rb.value(resistance, temp, res)
+    loop = solve_loop(devices, vdd, rb, body)
+    fingers = leg_fingers(itail, ip)
+    sink_gate, source_gate = loop.nb, vdd - loop.pb
+
+    def sink(name, node):
+        return mirror_current(devices, nfet(name, fingers[name]), sink_gate, node)
+
+    def source(name, node):
+        return mirror_current(devices, pfet(name, fingers[name]), source_gate, vdd - node)
+
+    currents = {"loop": loop.current + loop.mirrored}
+    lines = {}
+
+    # vcm: pair replica diode on a resistor from the loop's own resistor types
+    pair = core["M1"]
+    rcm = sizing.rcm.value(resistance, temp, res)
+
+    def vcm_step(state):
+        current = source("vcm_source", state[0])
+        bottom = current * rcm
+        return (bottom + diode(devices, pair, current, bottom),)
+
+    lines["vcm"] = settle(vcm_step, (0.8,), "vcm leg")[0]
+    currents["vcm"] = source("vcm_source", lines["vcm"])
+
+    # vbn: tail replica under two pair replicas at vcm, fed by a PMOS source
+    def tail_step(state):
+        vbn, node = state
+        current = source("tail", vbn)
+        vbn = devices.vgs(core["M0"], current, max(node, sweep.VDS[0]), 0.0)
+        node = lines["vcm"] - devices.vgs(pair, current / 2, max(vbn - node, sweep.VDS[0]), node)
+        return vbn, node
+
+    lines["vbn"], _ = settle(tail_step, (0.6, 0.2), "vbn leg")
+    currents["vbn"] = source("tail", lines["vbn"])
+
+    # vcp: long PMOS diode pulled down by an NMOS sink
+    vcp_diode = Size("vcp_diode", "pfet_01v8", core["M5"].width / core["M5"].fingers, sizing.vcp_length, 1)
+    lines["vcp"] = settle(lambda state: (vdd - diode(devices, vcp_diode, sink("vcp_sink", state[0])),),
+                          (vdd - 0.9,), "vcp leg")[0]
+    currents["vcp"] = sink("vcp_sink", lines["vcp"])
+
+    # vcn and vbcm: NMOS diodes fed by PMOS sources
+    vcn_diode = Size("vcn_diode", "nfet_01v8", core["M9"].width / core["M9"].fingers, sizing.vcn_length, 1)
+    lines["vcn"] = settle(lambda state: (diode(devices, vcn_diode, source("vcn_source", state[0])),),
+                          (1.0,), "vcn leg")[0]
+    currents["vcn"] = source("vcn_source", lines["vcn"])
+    lines["vbcm"] = settle(lambda state: (diode(devices, core["M9"], source("vbcm_source", state[0])),),
+                           (0.7,), "vbcm leg")[0]
+    currents["vbcm"] = source("vbcm_source", lines["vbcm"])
+
+    # vbp: M3 replica over the M5 replica, with sinks for the branch and the pair's share
+    def vbp_step(state):
+        vbp, fold = state
+        branch = sink("branch_sink", vbp)
+        fold = lines["vcp"] + devices.vgs(core["M5"], branch, max(fold - vbp, sweep.VDS[0]), vdd - fold)
+        top = branch + sink("pair_sink", fold)
+        vbp = vdd - devices.vgs(core["M3"], top, max(vdd - fold, sweep.VDS[0]), 0.0)
+        return vbp, fold
+
+    lines["vbp"], fold = settle(vbp_step, (vdd - 1.1, vdd - 0.3), "vbp leg")
+    currents["vbp"] = sink("branch_sink", lines["vbp"]) + sink("pair_sink", fold)
+    return Block(loop, lines, currents)
+
+
+# START-UP LEG
+
+def startup_current(devices, sizing, top, bottom):
+    """Current of the stack of diode-connected NMOS from pb (top) down to nb (bottom)."""
+    size = nfet("startup", 1, sizing.startup_length)
+    span = top - bottom
+    floor = sweep.VDS[0]
+    if sizing.startup_diodes not in (1, 2):
+        raise SolveError(f"the start-up stack has {sizing.startup_diodes} diodes, the solver takes 1 or 2")
+    # Below the floor of the sweep the current is bounded by one diode at the floor on the largest swept VSB.
+    if span < sizing.startup_diodes * floor:
+        return devices.current(size, floor, floor, min(bottom, sweep.VSB[-1]))
+
+    # A source above the largest swept VSB is looked up at that VSB, which overstates the current.
+    def current_of(gate, source):
+        return devices.current(size, gate, max(gate, floor), min(source, sweep.VSB[-1]))
+
+    top_vds = sweep.VDS[-1]
+    if sizing.startup_diodes == 1:
+        return current_of(min(span, top_vds), bottom)
+
+    # Two diodes: the lower one takes what leaves both currents equal.
+    def mismatch(lower):
+        return math.log(current_of(lower, bottom)) - math.log(current_of(span - lower, bottom + lower))
+
+    low, high = max(floor, span - top_vds), min(span - floor, top_vds)
+    if low >= high:
+        raise SolveError(f"{span:.3f} V across the start-up stack is beyond the swept VDS")
+    lower = brentq(mismatch, low, high, xtol=1e-6)
+    return current_of(lower, bottom)
+
+
+# SCHEMATIC
+
+PORTS = ("vdd", "vss", "vbn", "vbp", "vcp", "vcn", "vcm", "vbcm")
+FET_PINS = {"nfet": {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)},
+            "pfet": {"s": (20, -30), "g": (-20, 0), "d": (20, 30), "b": (20, 0)}}
+RESISTOR_PINS = {"p": (0, -30), "m": (0, 30), "b": (-20, 0)}
+COLUMN = 200  # schematic units between instances
+ROW = 160
+
+
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    size: object  # Size or Segment
+    pins: dict  # pin name to net
+
+
+def instances(sizing, core):
+    fingers = leg_fingers()
+    vcp_diode = Size("vcp_diode", "pfet_01v8", core["M5"].width / core["M5"].fingers, sizing.vcp_length, 1)
+    vcn_diode = Size("vcn_diode", "nfet_01v8", core["M9"].width / core["M9"].fingers, sizing.vcn_length, 1)
+
+    def n(drain, gate, source, bulk="vss"):
+        return {"d": drain, "g": gate, "s": source, "b": bulk}
+
+    def p(drain, gate, source, bulk="vdd"):
+        return {"d": drain, "g": gate, "s": source, "b": bulk}
+
+    items = [
+        # CONSTANT-GM LOOP
+        Instance("MN1", nfet("MN1", CORE_FINGERS), n("nb", "nb", "vss")),
+        Instance("MN2", nfet("MN2", K * CORE_FINGERS), n("pb", "nb", "rs")),
+        Instance("MP1", pfet("MP1", CORE_FINGERS), p("pb", "pb", "vdd")),
+        Instance("MP2", pfet("MP2", CORE_FINGERS), p("nb", "pb", "vdd")),
+        # TAIL LINE
+        Instance("MPT", pfet("MPT", fingers["tail"]), p("vbn", "pb", "vdd")),
+        Instance("MRA", core["M1"], n("vbn", "vcm", "rtail")),
+        Instance("MRB", core["M2"], n("vbn", "vcm", "rtail")),
+        Instance("MR0", core["M0"], n("rtail", "vbn", "vss")),
+        # PMOS SOURCE LINE
+        Instance("MR3", core["M3"], p("rfold", "vbp", "vdd")),
+        Instance("MR5", core["M5"], p("vbp", "vcp", "rfold")),
+        Instance("MNB", nfet("MNB", fingers["branch_sink"]), n("vbp", "nb", "vss")),
+        Instance("MNP", nfet("MNP", fingers["pair_sink"]), n("rfold", "nb", "vss")),
+        # CASCODE LINES
+        Instance("MNC", nfet("MNC", fingers["vcp_sink"]), n("vcp", "nb", "vss")),
+        Instance("MDC", vcp_diode, p("vcp", "vcp", "vdd")),
+        Instance("MPC", pfet("MPC", fingers["vcn_source"]), p("vcn", "pb", "vdd")),
+        Instance("MDN", vcn_diode, n("vcn", "vcn", "vss")),
+        # CMFB REFERENCES
+        Instance("MPM", pfet("MPM", fingers["vbcm_source"]), p("vbcm", "pb", "vdd")),
+        Instance("MR9", core["M9"], n("vbcm", "vbcm", "vss")),
+        Instance("MPV", pfet("MPV", fingers["vcm_source"]), p("vcm", "pb", "vdd")),
+        Instance("MRV", core["M1"], n("vcm", "vcm", "vcmx")),
+    ]
+
+    # RESISTORS
+    for chain, top, name in ((sizing.rb.segments, "rs", "RB"), (sizing.rcm.segments, "vcmx", "RC")):
+        for index, segment in enumerate(chain):
+            bottom = "vss" if index == len(chain) - 1 else f"{top}_{index + 1}"
+            node = top if index == 0 else f"{top}_{index}"
+            items.append(Instance(f"{name}{index + 1}", segment, {"p": node, "m": bottom, "b": "vss"}))
+
+    # START-UP
+    nodes = ["pb"] + [f"su{index}" for index in range(1, sizing.startup_diodes)] + ["nb"]
+    for index in range(sizing.startup_diodes):
+        items.append(Instance(f"MS{index + 1}", nfet(f"MS{index + 1}", 1, sizing.startup_length),
+                              n(nodes[index], nodes[index], nodes[index + 1])))
+    return items
+
+
+def fet_attributes(name, size):
+    kind = "pfet" if size.pmos else "nfet"
+    return "\n".join([
+        f"name={name}",
+        f"W={size.width:g}",
+        f"L={size.length:g}",
+        f"nf={size.fingers}",
+        "mult=1",
+        "ad=\"'int((nf+1)/2) * W/nf * 0.29'\"",
+        "pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"",
+        "as=\"'int((nf+2)/2) * W/nf * 0.29'\"",
+        "ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"",
+        "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"",
+        "sa=0 sb=0 sd=0",
+        f"model={kind}_01v8",
+        "spiceprefix=X",
+    ])
+
+
+def resistor_attributes(name, segment):
+    lines = [f"name={name}"]
+    if not segment.kind.endswith("0p35"):
+        lines.append(f"W={segment.width:g}")
+    lines += [f"L={segment.length:g}", f"model=res_{segment.kind}", "spiceprefix=X", "mult=1"]
+    return "\n".join(lines)
+
+
+def schematic_text(items):
+    """The block as an xschem schematic: every pin carries a net label, so no wire is drawn."""
+    lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+    labels = []
+    for index, port in enumerate(PORTS):
+        symbol = "devices/iopin.sym" if port in ("vdd", "vss") else "devices/opin.sym"
+        lines.append(f"C {{{symbol}}} 0 {-index * 30} 0 0 {{name=p{index + 1} lab={port}}}")
+    for index, item in enumerate(items):
+        x, y = 200 + (index % 6) * COLUMN, -(index // 6) * ROW
+        if isinstance(item.size, Size):
+            kind = "pfet" if item.size.pmos else "nfet"
+            lines.append(f"C {{sky130_fd_pr/{kind}_01v8.sym}} {x} {y} 0 0 {{{fet_attributes(item.name, item.size)}\n}}")
+            offsets = FET_PINS[kind]
+        else:
+            lines.append(f"C {{sky130_fd_pr/res_{item.size.kind}.sym}} {x} {y} 0 0 {{{resistor_attributes(item.name, item.size)}}}")
+            offsets = RESISTOR_PINS
+        for pin, net in item.pins.items():
+            dx, dy = offsets[pin]
+            labels.append((x + dx, y + dy, net))
+    for index, (x, y, net) in enumerate(labels):
+        lines.append(f"C {{devices/lab_pin.sym}} {x} {y} 0 0 {{name=l{index + 1} sig_type=std_logic lab={net}}}")
+    return "\n".join(lines) + "\n"
+
+
+# SIZING
+
+@dataclass
+class Report:
+    sizing: Sizing
+    rb_target: float  # ohm at tt, 27 C that gives the loop current
+    split: float  # share of RB in the first resistor type at tt, 27 C
+    ratios: dict = field(default_factory=dict)  # process: I(125 C) / I(27 C)
+    margins: dict = field(default_factory=dict)  # (device, temp): VDS - VDSsat at tt, 1.8 V
+    blocks: dict = field(default_factory=dict)  # corner name: Block
+
+
+def devices_at(tables, process, temp, vdd):
+    return fc_ota.Devices(tables, fc_ota.bench_corner(process, temp, vdd))
+
+
+def loop_target():
+    return CORE_FINGERS * UNIT_CURRENT
+
+
+def resistor_for(resistance, kind, value, width):
+    """Length of one kit resistor that reads value at tt, 27 C, nominal; R is linear in L."""
+    short, long = resistance(kind, 10.0, "nom", 27.0), resistance(kind, 20.0, "nom", 27.0)
+    slope = (long - short) / 10.0
+    length = 10.0 + (value - short) / slope
+    if length <= 0.5:
+        raise SolveError(f"{kind} cannot be as small as {value:.4g} ohm")
+    return Segment(kind, float(round(length, 2)), width)
+
+
+def series(resistance, kinds, widths, total, split):
+    parts = []
+    for kind, width, share in zip(kinds, widths, (split, 1 - split)):
+        if share > 1e-3:
+            parts.append(resistor_for(resistance, kind, total * share, width))
+    return Resistor(tuple(parts))
+
+
+def kit_resistance(source=None):
+    """Resistance of a kit resistor from the measured table of nascol.resistors."""
+    frame = resistors.table(source)
+    return lambda kind, length, res, temp: resistors.resistance(kind, length, res, temp, frame)
+
+
+def choose_split(resistance, kinds, ratio_needed):
+    """Share of RB in kinds[0] so that RB(125 C) / RB(27 C) is ratio_needed, clipped to 0..1."""
+    rises = [resistance(kind, 100.0, "nom", 125.0) / resistance(kind, 100.0, "nom", 27.0) for kind in kinds]
+    if abs(rises[0] - rises[1]) < 1e-9:
+        return 0.0
+    return min(1.0, max(0.0, (ratio_needed - rises[1]) / (rises[0] - rises[1])))
+
+
+def cascode_margin(tables, core, sizing, resistance, temp=27.0, vdd=1.8, process="tt"):
+    """VDS - VDSsat of M3 and of M9 in a core branch at rest on the block's own lines."""
+    devices = devices_at(tables, process, temp, vdd)
+    block = predict_block(devices, core, sizing, vdd, resistance)
+    branch = block.currents["vcn"]
+    names = ("M1", "M3", "M5", "M7", "M9")
+    half = fc_ota.solve_half(devices, core, names, block.lines, vdd, block.lines["vcm"], branch)
+    top = devices.point(core["M3"], vdd - half.fold, 0.0, vgs=vdd - block.lines["vbp"])
+    sink = devices.point(core["M9"], half.source, 0.0, id_w=branch / core["M9"].width)
+    return {"M3": (vdd - half.fold) - top["vdsat"], "M9": half.source - sink["vdsat"]}
+
+
+def size(tables, core, resistance, kinds=KINDS, widths=None):
+    """Sizes of the block from the tables and the kit resistors; kinds is a negative- and a positive-TC type."""
+    widths = widths or tuple(resistors.TYPES[kind].width for kind in kinds)
+    typical = devices_at(tables, *TYPICAL)
+    hot = devices_at(tables, "tt", 125.0, 1.8)
+    target = loop_target()
+
+    # RB at tt, 27 C for the loop current, then the value at 125 C that holds the same current
+    rb_target = brentq(lambda rb: solve_loop(typical, 1.8, rb).current - target, 8e3, 80e3, xtol=1.0)
+    rb_flat = brentq(lambda rb: solve_loop(hot, 1.8, rb).current - target, 8e3, 80e3, xtol=1.0)
+    split = round(choose_split(resistance, kinds, rb_flat / rb_target), 2)
+    rb = series(resistance, kinds, widths, rb_target, split)
+
+    # vcm resistor: the tail's VDSsat plus the margin, carried by the vcm leg's current
+    tail = core["M0"]
+    vdsat = typical.point(tail, 0.2, 0.0, id_w=ITAIL / tail.width)["vdsat"]
+    rcm = series(resistance, kinds, widths, (vdsat + VCM_MARGIN) / (units(ITAIL / 2) * UNIT_CURRENT), split)
+
+    # cascode diodes: the length that leaves CASCODE_MARGIN on M3 and on M9 at tt, 27 C, 1.8 V
+    def with_lengths(vcp_length, vcn_length):
+        return Sizing(rb, rcm, round(vcp_length, 2), round(vcn_length, 2))
+
+    vcp_length = brentq(lambda length: cascode_margin(tables, core, with_lengths(length, 8.0), resistance)["M3"]
+                        - CASCODE_MARGIN, 1.0, 4.0, xtol=0.005)
+    vcn_length = brentq(lambda length: cascode_margin(tables, core, with_lengths(vcp_length, length), resistance)["M9"]
+                        - CASCODE_MARGIN, 2.0, 8.0, xtol=0.005)
+    sizing = with_lengths(vcp_length, vcn_length)
+    report = Report(sizing, rb_target, split)
+
+    # FIGURES OF THE SIZED BLOCK
+    for process in sweep.CORNERS:
+        currents = [solve_loop(devices_at(tables, process, temp, 1.8), 1.8, rb.value(resistance, temp)).current
+                    for temp in (27.0, 125.0)]
+        report.ratios[process] = currents[1] / currents[0]
+    for temp in sweep.TEMPERATURES:
+        for device, value in cascode_margin(tables, core, sizing, resistance, temp=float(temp)).items():
+            report.margins[(device, float(temp))] = value
+    return report
+
+
+def corner_blocks(tables, core, sizing, resistance, corners):
+    """Predicted block at each (process, temp, vdd, res, cap) corner, keyed by process."""
+    blocks = {}
+    for process, temp, vdd, res, _ in corners:
+        devices = devices_at(tables, process, temp, vdd)
+        block = predict_block(devices, core, sizing, vdd, resistance, res)
+        block.currents["startup"] = startup_current(devices, sizing, block.loop.pb, block.loop.nb)
+        block.dead_start = startup_current(devices, sizing, vdd, 0.0)
+        blocks[process] = block
+    return blocks
+
+
+# SIZES FROM A NETLIST
+
+def sizing_from_netlist(path):
+    """The sized parts of a cgm_bias netlist, so predictions follow what was drawn."""
+    from . import netlist
+
+    try:
+        cell = netlist.read_subcircuit(path, "cgm_bias")
+    except (OSError, ValueError) as error:
+        raise SolveError(str(error)) from None
+
+    def number(name, key):
+        item = cell.devices.get(name)
+        if item is None:
+            raise SolveError(f"{path}: cgm_bias has no instance {name}")
+        try:
+            return item.number(key)
+        except ValueError as error:
+            raise SolveError(f"{name}: {error}") from None
+
+    def chain(prefix):
+        segments = []
+        for index in range(1, 10):
+            item = cell.devices.get(f"{prefix}{index}")
+            if item is None:
+                break
+            kind = item.model.removeprefix("res_")
+            if kind not in resistors.TYPES:
+                raise SolveError(f"{prefix}{index} is {item.model}, which nascol.resistors does not measure")
+            width = number(f"{prefix}{index}", "w") if "w" in item.params else resistors.TYPES[kind].width
+            segments.append(Segment(kind, number(f"{prefix}{index}", "l"), width))
+        if not segments:
+            raise SolveError(f"{path}: cgm_bias has no {prefix}1")
+        return Resistor(tuple(segments))
+
+    diodes = [name for name in cell.devices if name.upper().startswith("XMS")]
+    return Sizing(chain("XRB"), chain("XRC"), number("XMDC", "l"), number("XMDN", "l"),
+                  number("XMS1", "l"), len(diodes))
+
+
+def worst_margin(margins, sense="min"):
+    """The (device, temp) whose VDS - VDSsat is least (or greatest) and its value."""
+    worst = lookup.pick_worst([(key, 0.0, value) for key, value in margins.items()], sense)
+    return worst.corner, worst.value
