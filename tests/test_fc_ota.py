@@ -171,7 +171,7 @@ def typical_tables(tmp_path_factory):
     """Both device types at tt, 27 C, at the lengths the core and its bench bias use."""
     root = tmp_path_factory.mktemp("typical")
     tables.build(root / "tables", root / "runs", devices=["nfet_01v8", "pfet_01v8"], corners=["tt"], temps=[27],
-                 lengths=[1.0, 1.5, 2.0, 4.0], jobs=2, progress=False)
+                 lengths=[1.0, 1.5, 2.0, 8.0], jobs=2, progress=False)
     return lookup.Tables(root / "tables")
 
 
