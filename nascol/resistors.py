@@ -46,7 +46,9 @@ TYPES = {
 LENGTHS = (5.0, 20.0)  # um
 TEMPERATURES = (-40, 0, 27, 75, 125)
 CORNERS = pdk.RES_CAP_CORNERS
-PROCESS = "tt"  # FET corner of the runs, which also sets sw_polycd and sw_activecd
+# FET corner of each res corner's runs. The locked table pairs high with ss and low with ff, and the FET
+# corner also moves the resistor widths through sw_polycd and sw_activecd.
+PROCESS = {"nom": "tt", "high": "ss", "low": "ff"}
 VDD = 1.8
 VOLTS = 0.02  # across each resistor
 REFERENCE = 27.0  # C, the TCs are taken around it
@@ -69,7 +71,7 @@ def vector(type_name, index):
 def deck(corner, temp, types=tuple(TYPES), lengths=LENGTHS, kit=None):
     lines = [
         f"kit resistors at res {corner}, {temp:g} C",
-        pdk.model_header(PROCESS, temp, kit=kit, res=corner, cap=corner),
+        pdk.model_header(PROCESS[corner], temp, kit=kit, res=corner, cap=corner),
         f"vdd vdd 0 {VDD:g}",
     ]
     names = []
@@ -347,7 +349,7 @@ def report(frame, mobility_ratio, out=sys.stdout):
     summary = coefficients(frame)
     nominal = summary[summary["corner"] == "nom"].set_index("type")
     corners = sorted(set(summary["corner"]), key=CORNERS.index)
-    print(f"kit resistors, {PROCESS} FETs, {VOLTS * 1e3:g} mV across, lengths {' and '.join(f'{l:g}' for l in LENGTHS)} um; "
+    print(f"kit resistors, FETs at {', '.join(f'{process} for {corner}' for corner, process in PROCESS.items())}, {VOLTS * 1e3:g} mV across, lengths {' and '.join(f'{l:g}' for l in LENGTHS)} um; "
           f"Rsq per drawn square, Rend both ends together, TCs fitted around {REFERENCE:g} C", file=out)
     print(f"{'type':14s} {'W um':>5s} {'Rsq':>9s} {'Rend':>9s} {'tc1 1/K':>10s} {'tc2 1/K2':>10s} "
           f"{'end tc1':>10s} {'end tc2':>10s}" + "".join(f" {'Rsq ' + name:>9s} {'Rend ' + name:>9s}" for name in corners if name != "nom"), file=out)
