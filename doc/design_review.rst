@@ -26,7 +26,7 @@ Each finding R1 to R7 was raised against the plan, with its failing case, before
      - cgm_bias at tt, 27 C: a table at VSB = 0 predicts the constant-gm current about 40% high, so the agreement test misses at every corner and hides the swapped-corner fault.
      - high
      - The sweeps add a VSB axis and store gmb. A listed miss carries its error and fails when it grows.
-     - The tables sweep VSB of 0, 0.1, 0.2, 0.3, 0.45 and 0.6 V (doc/tables.md). tests/test_tables.py compares gm/ID, gm/gds and VA with a direct operating point within 1% at VSB of 0.1 V (ss, 125 C), 0.2 V (tt, 27 C), 0.45 V (ff, -40 C) and 0.3 V (pfet_01v8, tt, 27 C), and requires vth to rise at every VSB step for both types. The bias loop solved with the body effect and the agreement test are not built yet.
+     - The tables sweep VSB of 0, 0.1, 0.2, 0.3, 0.45 and 0.6 V (doc/tables.md). tests/test_tables.py compares gm/ID, gm/gds and VA with a direct operating point within 1% at VSB of 0.1 V (ss, 125 C), 0.2 V (tt, 27 C), 0.45 V (ff, -40 C) and 0.3 V (pfet_01v8, tt, 27 C), and requires vth to rise at every VSB step for both types. nascol/cgm_bias.py solves the loop with MN2 at its own VSB. In `make agree` the sized block reads 2.502 uA in ngspice and 2.501 uA predicted at tt, 27 C, while with MN2's bulk on its source ngspice reads 3.262 uA and a VSB = 0 lookup 3.263 uA, 30% high (doc/bias.md). Every bias line agrees within 6.2 mV at the five corners, and the swapped-corner fault moves each by 27 mV to 52 mV.
    * - R4 one-sided start-up check
      - ff or ss at -40 C: a started bias settles at 0.74 to 0.80 of its 27 C current and fails a 90% bound, while a run that converged to zero current passes against itself.
      - medium
@@ -67,3 +67,8 @@ Each finding R1 to R7 was raised against the plan, with its failing case, before
      - medium (partly confirmed)
      - The startup bench adds a start at full vdd from the zero-current state (vbp at vdd, vbn at 0 V by .ic, without uic) and started = 1 needs every case.
      - tests/test_review_c4.py runs a constant-gm core with no start-up leg and 0.1 pF on vbp. The 1 ns and 10 us ramps start it (4.64 uA), as the case said. The 1 ms ramp starts it too, because this core leaves its zero-current state by itself once vdd passes about 1.2 V. The start from the zero-current state without uic stays at 1.5 pA, and with uic at 3.9 pA, because the supply step pushes vbp above vdd. Only the case without ramps separates a working leg from a dead one here, which supports the fix. The two claims that this core does not show are kept as expected failures in the test. The startup bench and cgm_bias are not built yet, and the case stays on the pending list (nascol:case:startup_dead_state).
+   * - D3 vcm that follows vdd
+     - A vcm that follows vdd at 0.5 V/V is copied onto the output common mode at every refresh, so one output moves 0.49 V per volt of supply and the rejection is about 12 dB. An .ac run in the amplify phase cannot see that path.
+     - low (reasoned)
+     - vcm comes from a copy of the pair's VGS at the pair's current density on a resistor drop of the tail's VDSsat plus 70 mV, which does not follow vdd.
+     - cgm_bias makes vcm that way (doc/bias.md). ngspice at tt, 27 C reads 0.790 V, 0.796 V and 0.801 V at 1.62 V, 1.8 V and 1.98 V, 0.03 V/V, and 0.767 V to 0.834 V over the five corners. The psrr bench with two short rows is not built yet (nascol:bench:psrr), and the headroom of the core on this vcm is not run yet.

@@ -372,4 +372,5 @@ def run_bias(netlist_path, core_path, tables_folder, out, jobs=2):
     flat = cgm_bias.solve_loop(devices, where[0][2], sizing.rb.value(resistance, where[0][1], where[0][3]), body=False)
     body_case = {"simulated_ua": body["loop_ua"], "predicted_without_body_ua": flat.mirrored * 1e6,
                  "simulated_with_body_ua": typical[1]["loop_ua"]}
+    body_case["startup_pa"] = {case[0]: simulated["startup_ua"] * 1e6 for case, simulated in zip(where, simulations)}
     return rows, blocks, body_case

@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 
 from scipy.optimize import brentq
 
-from . import fc_ota, headroom, ic, lookup, resistors, sweep
+from . import fc_ota, ic, lookup, resistors, sweep
 from .fc_ota import Size, SolveError, settle
 from .firstcut import IP, ITAIL
 
@@ -413,7 +413,6 @@ class Report:
     split: float  # share of RB in the first resistor type at tt, 27 C
     ratios: dict = field(default_factory=dict)  # process: I(125 C) / I(27 C)
     margins: dict = field(default_factory=dict)  # (device, temp): VDS - VDSsat at tt, 1.8 V
-    blocks: dict = field(default_factory=dict)  # corner name: Block
 
 
 def devices_at(tables, process, temp, vdd):

@@ -34,6 +34,8 @@ def run_agree(args):
         print(f"bias loop at tt 27 C: {body_case['simulated_with_body_ua']:.3f} uA simulated with MN2's bulk on vss, "
               f"{body_case['simulated_ua']:.3f} uA with it on its source, {body_case['predicted_without_body_ua']:.3f} uA "
               f"predicted without the body effect")
+        print("bias start-up stack once running: " + ", ".join(f"{corner} {current:.3g} pA"
+                                                               for corner, current in body_case["startup_pa"].items()))
     for corner, prediction in predictions.items():
         figures = prediction.figures
         print(f"{corner}: paper-form gain {figures['gain_paper_db']:.2f} dB, folding pole {figures['fold_pole_hz'] / 1e6:.1f} MHz, "

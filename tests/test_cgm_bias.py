@@ -1,9 +1,8 @@
-import math
 from pathlib import Path
 
 import pytest
 
-from nascol import cgm_bias, fc_ota, lookup, resistors, tables
+from nascol import cgm_bias, fc_ota, lookup, resistors
 from nascol.cgm_bias import Resistor, Segment
 
 ROOT = Path(__file__).resolve().parents[1]

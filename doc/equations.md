@@ -102,7 +102,7 @@ nascol/fc_ota.py predicts the first-cut core from the device tables at any corne
 
 ### Operating point
 
-The bias lines are those of the headroom bench (doc/fc_ota.md), made by replica devices from forced currents (Itail = 7.5 uA, Ip = 10 uA). The solver finds vbn from the tail replica under two pair replicas at vcm, vbp from the M3 replica under the M5 replica, and vcp, vcn and vbcm from diodes. The vcn diode is one finger of M9 at four times its length (8 um), beyond the longest table (4 um), so we solve it as two 4 um devices in series with a common gate. That split reads 15 mV to 22 mV above ngspice at every corner (table below), inside the 25 mV bound but by only 3 mV at fs.
+The bias lines are those of the headroom bench (doc/fc_ota.md), made by replica devices from forced currents (Itail = 7.5 uA, Ip = 10 uA). The solver finds vbn from the tail replica under two pair replicas at vcm, vbp from the M3 replica under the M5 replica, and vcp, vcn and vbcm from diodes. The vcn diode is one finger of M9 at four times its length (8 um), which is why the tables reach 8 um. Before they did, we solved it as two 4 um devices in series, and that split read 15 mV to 22 mV above ngspice at every corner. Looked up at its own length it agrees within 0.2 mV (table below).
 
 The core is then solved node by node, every device looked up at its own VDS and VSB: the tail node from the tail current and the pair, the folding nodes from the PMOS cascodes, the cascode sources from the NMOS cascodes, and the sink gate so that the two branches share the tail current. The outputs sit at vcm (at rest) or at vcm + 0.25 V and vcm - 0.25 V (spread), as the servos of the agreement bench hold them.
 
@@ -126,11 +126,11 @@ With the outputs spread, each branch has its own resistance, and the differentia
 
 | corner | full form (dB) | paper form (dB) | difference (dB) | spread, full form (dB) |
 |---|---|---|---|---|
-| tt, 27 C, 1.8 V | 75.86 | 74.00 | -1.86 | 74.60 |
-| ss, 125 C, 1.62 V | 72.76 | 70.83 | -1.93 | 67.41 |
-| ff, -40 C, 1.98 V | 76.55 | 74.73 | -1.82 | 76.02 |
-| sf, -40 C, 1.62 V | 75.16 | 73.32 | -1.84 | 73.50 |
-| fs, 125 C, 1.98 V | 74.93 | 73.02 | -1.90 | 73.68 |
+| tt, 27 C, 1.8 V | 75.70 | 73.83 | -1.87 | 74.49 |
+| ss, 125 C, 1.62 V | 72.52 | 70.59 | -1.93 | 67.56 |
+| ff, -40 C, 1.98 V | 76.06 | 74.24 | -1.82 | 75.53 |
+| sf, -40 C, 1.62 V | 74.67 | 72.83 | -1.84 | 73.07 |
+| fs, 125 C, 1.98 V | 74.64 | 72.73 | -1.91 | 73.47 |
 
 ### Other figures
 
@@ -172,16 +172,18 @@ The offset reaches the column input as Vos Cf / Cs because the autozero stores i
 | 15% | supply current of the core |
 | 25 mV | vbn, vbp, vcp, vcn |
 
-From `make agree` on commit cb3d50c (prediction and ngspice, and the error of the bias lines):
+From `make agree` on commit d75b4df (prediction and ngspice, and the error of the bias lines):
 
 | corner | gain (dB) | spread gain (dB) | UGF (MHz) | current (uA) | vbn, vbp, vcp, vcn error (mV) |
 |---|---|---|---|---|---|
-| tt, 27 C, 1.8 V | 75.86 / 76.43 | 74.60 / 75.16 | 22.57 / 21.65 (+4.2%) | 20.00 / 20.00 | 0.0, -0.1, -0.1, +21.3 |
-| ss, 125 C, 1.62 V | 72.76 / 73.97 | 67.41 / 69.16 | 18.82 / 18.02 (+4.5%) | 20.00 / 20.00 | +2.3, -0.8, -0.1, +21.5 |
-| ff, -40 C, 1.98 V | 76.55 / 76.88 | 76.02 / 76.28 | 25.84 / 24.86 (+4.0%) | 19.99 / 20.00 | -2.1, +0.4, -0.0, +14.9 |
-| sf, -40 C, 1.62 V | 75.16 / 75.59 | 73.50 / 74.06 | 25.71 / 24.61 (+4.5%) | 19.99 / 20.00 | -3.8, -2.2, -0.0, +15.6 |
-| fs, 125 C, 1.98 V | 74.93 / 76.21 | 73.68 / 74.96 | 18.98 / 18.27 (+3.9%) | 20.00 / 20.00 | +4.0, +1.7, -0.1, +21.8 |
+| tt, 27 C, 1.8 V | 75.70 / 76.43 | 74.49 / 75.16 | 22.57 / 21.65 (+4.2%) | 20.00 / 20.00 | 0.0, -0.1, -0.1, 0.0 |
+| ss, 125 C, 1.62 V | 72.52 / 73.97 | 67.56 / 69.16 | 18.82 / 18.02 (+4.5%) | 20.00 / 20.00 | +2.3, -0.8, -0.1, +0.1 |
+| ff, -40 C, 1.98 V | 76.06 / 76.88 | 75.53 / 76.28 | 25.84 / 24.86 (+4.0%) | 19.99 / 20.00 | -2.1, +0.4, -0.0, 0.0 |
+| sf, -40 C, 1.62 V | 74.67 / 75.59 | 73.07 / 74.06 | 25.71 / 24.61 (+4.5%) | 19.99 / 20.00 | -3.8, -2.2, -0.0, 0.0 |
+| fs, 125 C, 1.98 V | 74.64 / 76.21 | 73.47 / 74.96 | 18.98 / 18.27 (+3.9%) | 20.00 / 20.00 | +4.0, +1.7, -0.1, +0.1 |
+
+The prediction reads the gain 0.7 dB to 1.6 dB low, and the unity-gain frequency 4% high. The same run compares the bias block (doc/bias.md).
 
 Every figure agrees, so no agreement row is on the pending list. The supply current agrees by construction here, because the bench forces Ip through the vbp replica. It becomes a test of the bias block once the core runs on cgm_bias.
 
-The test fails on a miss that is not listed as `nascol:agree:ota:CORNER:FIGURE` in signoff/pending with its error ('error N dB', '%' or 'mV'), on a listed miss whose error has grown past the recorded one, and on a listed row that now agrees. The constant Itail and Ip of the bench make the gain and the current nearly blind to the corner, so the bias lines carry the check. With ss and ff exchanged in the table lookup (tests/faults/swap_ss_ff.patch, the swap_ss_ff fault of signoff) vbn misses by 36 mV at ss and at ff, vcn by 62 mV at ff, and vbp and vcp by 25 mV to 28 mV.
+The test fails on a miss that is not listed as `nascol:agree:ota:CORNER:FIGURE` in signoff/pending with its error ('error N dB', '%' or 'mV'), on a listed miss whose error has grown past the recorded one, and on a listed row that now agrees. The constant Itail and Ip of the bench make the gain and the current nearly blind to the corner, so the bias lines carry the check. With ss and ff exchanged in the table lookup (tests/faults/swap_ss_ff.patch, the swap_ss_ff fault of signoff) the OTA's vbn misses by 36 mV at ss and at ff and its vcn by 45 mV to 51 mV, and every line of the bias block misses by 27 mV to 52 mV at both corners, while the loop currents stay within their bound.

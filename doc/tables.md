@@ -9,7 +9,7 @@ Each table point is one DC operating point of a single finger (nf = 1) at the un
 | axis | values |
 |---|---|
 | device (finger W) | nfet_01v8 (2 um), pfet_01v8 (4 um), nfet_01v8_lvt (2 um) |
-| L (um) | 0.15, 0.25, 0.5, 1, 1.5, 2, 4 |
+| L (um) | 0.15, 0.25, 0.5, 1, 1.5, 2, 4, 8 |
 | VGS (V) | 0 to 1.8 in 10 mV steps (181 points) |
 | VDS (V) | 0.05, 0.1, 0.2, 0.3, 0.5, 0.9, 1.5 |
 | VSB (V) | 0, 0.1, 0.2, 0.3, 0.45, 0.6 |
@@ -18,16 +18,16 @@ Each table point is one DC operating point of a single finger (nf = 1) at the un
 
 We store id, gm, gds, gmb, cgg, vth and vdsat of the BSIM4 instance at every point. The VSB axis is there because the input pair, the NMOS cascodes and M2 of the bias all sit above the substrate (design review R3). Loading a table adds gm/ID, ID/W (A/um), gm/gds, VA = ID/gds, fT = gm / (2 pi cgg) and IC.
 
-One deck covers one device, L, corner and temperature: 42 DC sweeps of VGS, one for each VDS and VSB, each written to its own file by `wrdata`. The deck includes the corner's model files one by one, as signoff's decks do, and runs as one ngspice process with one thread in its own folder under build/sweep. The 315 decks share the cores through a pool (`-j`, default the core count). A deck that fails, prints an ngspice error, leaves a file out or writes a short, garbled or misnumbered row fails the whole build with its folder named, so a table is never shorter than the grid. Loading checks the same again: a missing, truncated or garbled file, a missing column, a value that is not finite, a duplicated point or a corner with fewer than 7 x 6 x 181 points per L fails.
+One deck covers one device, L, corner and temperature: 42 DC sweeps of VGS, one for each VDS and VSB, each written to its own file by `wrdata`. The deck includes the corner's model files one by one, as signoff's decks do, and runs as one ngspice process with one thread in its own folder under build/sweep. The 360 decks share the cores through a pool (`-j`, default the core count). A deck that fails, prints an ngspice error, leaves a file out or writes a short, garbled or misnumbered row fails the whole build with its folder named, so a table is never shorter than the grid. Loading checks the same again: a missing, truncated or garbled file, a missing column, a value that is not finite, a duplicated point or a corner with fewer than 7 x 6 x 181 points per L fails. The 8 um length is there for the long diodes of the bias lines (the vcn diode of the headroom bench is one finger of M9 at 8 um).
 
 The build took these times on this machine (8 cores), with nothing else running:
 
 | run | decks | ngspice runs at once | time |
 |---|---|---|---|
-| `nascol tables -j 2` | 315 | 2 | 91.4 s |
-| `nascol tables` | 315 | 8 | 51.4 s |
+| `nascol tables -j 2` | 360 | 2 | 97.7 s |
+| `nascol tables` | 360 | 8 | 67.5 s |
 
-With 8 workers the reading and checking of the 13,230 data files in one Python process takes a good part of the time. Both runs wrote the same I0 table byte for byte.
+With 8 workers the reading and checking of the 15,120 data files in one Python process takes a good part of the time. Both runs wrote the same I0 table byte for byte.
 
 ## Lookup
 
@@ -47,20 +47,20 @@ IC = ID / (I0 W/L), with the technology current I0 = 2 n0 mu0 Cox' UT^2 of the r
 
 We take the curve from its top (strong inversion) downwards, past the step where gm/ID rises fastest, and call the plateau the first point where gm/ID rises by less than 0.1% per 10 mV step, or where its rise per step is below 1% and has stopped falling. The global peak of gm/ID would be simpler, and it is the right answer for an EKV-like device, but the kit's pfet_01v8 has a second plateau far below moderate inversion. At L = 1 um, tt, 27 C its gm/ID sits at 30.7 /V below about 1e-12 A, falls to a shoulder near 17.4 /V between about 30 nA and 0.5 uA, and only then drops into strong inversion (plot below). An earlier build of these tables that took the global peak gave n0 = 1.26 and I0 = 3.6 nA there, and 2.5 nA at L = 1.5 um, which put the first-cut PMOS sources (L = 1.5 um, 1.25 uA per 4 um finger, gm/ID 13.3 /V) at IC near 190. The plateau next to moderate inversion gives n0 = 2.23 and I0 = 0.94 uA at L = 1 um and 0.92 uA at L = 1.5 um, so the same devices sit at IC = 0.51. The rule has costs that we accept and state:
 
-- On nfet_01v8 at L = 4 um (27 C and 125 C), and at several L at 125 C, the rule stops at a kink at about 0.88 of the deep plateau (23.7 /V against 26.8 /V at tt, 27 C), so n0 reads 1.6 rather than 1.4 there.
+- On nfet_01v8 at L = 4 um and 8 um (27 C and 125 C), and at several L at 125 C, the rule stops at a kink at about 0.88 of the deep plateau (23.7 /V against 26.8 /V at tt, 27 C), so n0 reads 1.6 rather than 1.4 there.
 - On pfet_01v8 at 125 C and L of 0.25 um and above, where the two plateaus merge, the shoulder is found by the 1% rule. A threshold of 0.7% or lower walked past it at some corners (n0 of 1.21 at L = 1 um).
 - A curve without a point 0.618 below its plateau fails the build rather than giving an I0.
 
 I0 and n0 at tt, 27 C and VSB = 0, from the tables built by `nascol tables`:
 
-| device | L 0.15 | 0.25 | 0.5 | 1 | 1.5 | 2 | 4 um |
-|---|---|---|---|---|---|---|---|
-| nfet_01v8 I0 (uA) | 0.828 | 1.000 | 0.997 | 0.762 | 0.996 | 1.106 | 1.720 |
-| nfet_01v8 n0 | 1.53 | 1.47 | 1.47 | 1.37 | 1.41 | 1.44 | 1.63 |
-| pfet_01v8 I0 (uA) | 0.857 | 0.969 | 0.904 | 0.942 | 0.924 | 0.909 | 0.939 |
-| pfet_01v8 n0 | 2.54 | 2.40 | 2.24 | 2.23 | 2.22 | 2.21 | 2.25 |
-| nfet_01v8_lvt I0 (uA) | 2.368 | 1.041 | 0.980 | 0.698 | 0.560 | 0.495 | 0.547 |
-| nfet_01v8_lvt n0 | 1.74 | 1.41 | 1.40 | 1.30 | 1.25 | 1.22 | 1.23 |
+| device | L 0.15 | 0.25 | 0.5 | 1 | 1.5 | 2 | 4 | 8 um |
+|---|---|---|---|---|---|---|---|---|
+| nfet_01v8 I0 (uA) | 0.828 | 1.000 | 0.997 | 0.762 | 0.996 | 1.106 | 1.720 | 1.598 |
+| nfet_01v8 n0 | 1.53 | 1.47 | 1.47 | 1.37 | 1.41 | 1.44 | 1.63 | 1.62 |
+| pfet_01v8 I0 (uA) | 0.857 | 0.969 | 0.904 | 0.942 | 0.924 | 0.909 | 0.939 | 0.927 |
+| pfet_01v8 n0 | 2.54 | 2.40 | 2.24 | 2.23 | 2.22 | 2.21 | 2.25 | 2.25 |
+| nfet_01v8_lvt I0 (uA) | 2.368 | 1.041 | 0.980 | 0.698 | 0.560 | 0.495 | 0.547 | 0.542 |
+| nfet_01v8_lvt n0 | 1.74 | 1.41 | 1.40 | 1.30 | 1.25 | 1.22 | 1.23 | 1.23 |
 
 The I0 of nfet_01v8 at L = 1 um stands below its neighbours at every corner. The kit's models are binned in L, and the 1 um device falls in another bin than 0.5 um and 1.5 um.
 
