@@ -4,9 +4,9 @@ CELL := fc_ota
 
 # Every target but the tables rebuilds from source, so a patched copy of the tree never reuses stale
 # output. The tables take a minute and are remade whenever the code that makes them changes.
-.PHONY: all setup tables bias agree netlist layout check-layout headroom views signoff test lock clean
+.PHONY: all setup tables bias agree startup netlist layout check-layout headroom views signoff test lock clean
 
-all: tables agree check-layout signoff
+all: tables agree startup check-layout signoff
 
 setup: $(BUILD)/venv/.done
 
@@ -39,6 +39,9 @@ layout: netlist
 
 agree: netlist
 	$(PYTHON) -m nascol.cli agree --netlist $(BUILD)/netlist/$(CELL).spice --tables $(BUILD)/tables --out $(BUILD)/agreement
+
+startup: netlist
+	$(PYTHON) -m nascol.startup --netlist $(BUILD)/netlist/cgm_bias.spice --core $(BUILD)/netlist/$(CELL).spice --tables $(BUILD)/tables --build $(BUILD)/startup
 
 check-layout: layout
 	$(PYTHON) -m nascol.layoutcheck $(BUILD)/gds/$(CELL).gds --cell $(CELL)

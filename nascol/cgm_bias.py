@@ -14,8 +14,9 @@ K = 4  # MN2 against MN1
 MIRROR_LENGTH = 2.0  # um, every device whose gate is nb or pb
 CASCODE_MARGIN = 0.070  # V above VDSsat for M3 and M9 at tt, 27 C, 1.8 V
 VCM_MARGIN = 0.070  # V above the tail's VDSsat
-STARTUP_DIODES = 2
-STARTUP_LENGTH = 4.0  # um
+STARTUP_LENGTH = 1.0  # um, the injector from pb into nb
+PULLUP_LENGTH = 8.0  # um, one PMOS finger whose gate is vcn
+DETECTOR_FINGERS = 2  # NMOS mirror fingers on nb that hold the injector's gate low once the loop runs
 TYPICAL = ("tt", 27.0, 1.8)
 
 
@@ -151,7 +152,6 @@ class Sizing:
     vcp_length: float  # um, one finger of M5's width
     vcn_length: float  # um, one finger of M9's width
     startup_length: float = STARTUP_LENGTH
-    startup_diodes: int = STARTUP_DIODES
 
 
 def leg_fingers(itail=ITAIL, ip=IP):
@@ -174,7 +174,7 @@ class Block:
     loop: Loop
     lines: dict
     currents: dict = field(default_factory=dict)
-    dead_start: float = math.nan  # A through the start-up stack with pb at vdd and nb at 0 V
+    injector: float = math.nan  # A, bound on the start-up injector once the loop runs
 
     @property
     def supply_current(self):
@@ -247,39 +247,25 @@ def predict_block(devices, core, sizing, vdd, resistance, res="nom", body=True, 
 
     lines["vbp"], fold = settle(vbp_step, (vdd - 1.1, vdd - 0.3), "vbp leg")
     currents["vbp"] = sink("branch_sink", lines["vbp"]) + sink("pair_sink", fold)
-    return Block(loop, lines, currents)
+
+    injector, currents["startup"] = startup_currents(devices, sizing, lines, loop, vdd)
+    return Block(loop, lines, currents, injector)
 
 
 # START-UP LEG
 
-def startup_current(devices, sizing, top, bottom):
-    """Current of the stack of diode-connected NMOS from pb (top) down to nb (bottom)."""
-    size = nfet("startup", 1, sizing.startup_length)
-    span = top - bottom
-    floor = sweep.VDS[0]
-    if sizing.startup_diodes not in (1, 2):
-        raise SolveError(f"the start-up stack has {sizing.startup_diodes} diodes, the solver takes 1 or 2")
-    # Below the floor of the sweep the current is bounded by one diode at the floor on the largest swept VSB.
-    if span < sizing.startup_diodes * floor:
-        return devices.current(size, floor, floor, min(bottom, sweep.VSB[-1]))
+def startup_currents(devices, sizing, lines, loop, vdd):
+    """Injector and pull-up currents once the loop runs.
 
-    # A source above the largest swept VSB is looked up at that VSB, which overstates the current.
-    def current_of(gate, source):
-        return devices.current(size, gate, max(gate, floor), min(source, sweep.VSB[-1]))
-
-    top_vds = sweep.VDS[-1]
-    if sizing.startup_diodes == 1:
-        return current_of(min(span, top_vds), bottom)
-
-    # Two diodes: the lower one takes what leaves both currents equal.
-    def mismatch(lower):
-        return math.log(current_of(lower, bottom)) - math.log(current_of(span - lower, bottom + lower))
-
-    low, high = max(floor, span - top_vds), min(span - floor, top_vds)
-    if low >= high:
-        raise SolveError(f"{span:.3f} V across the start-up stack is beyond the swept VDS")
-    lower = brentq(mismatch, low, high, xtol=1e-6)
-    return current_of(lower, bottom)
+    The pull-up's gate is vcn, which sits at 0 V in the zero-current state and near 0.9 V once the loop
+    runs, and the detector mirrors the loop from nb. The detector then holds the injector's gate near
+    0 V, below nb, so the injector's current is bounded by its value at VGS = 0 on the largest swept VSB.
+    """
+    injector = nfet("MS1", 1, sizing.startup_length)
+    pullup = pfet("MS2", 1, PULLUP_LENGTH)
+    leak = devices.current(injector, 0.0, max(loop.pb - loop.nb, sweep.VDS[0]), min(loop.nb, sweep.VSB[-1]))
+    pull = mirror_current(devices, pullup, vdd - lines["vcn"], vdd)
+    return leak, pull
 
 
 # SCHEMATIC
@@ -345,11 +331,12 @@ def instances(sizing, core):
             node = top if index == 0 else f"{top}_{index}"
             items.append(Instance(f"{name}{index + 1}", segment, {"p": node, "m": bottom, "b": "vss"}))
 
-    # START-UP
-    nodes = ["pb"] + [f"su{index}" for index in range(1, sizing.startup_diodes)] + ["nb"]
-    for index in range(sizing.startup_diodes):
-        items.append(Instance(f"MS{index + 1}", nfet(f"MS{index + 1}", 1, sizing.startup_length),
-                              n(nodes[index], nodes[index], nodes[index + 1])))
+    # START-UP: the injector pulls pb down into nb while its gate is high
+    items += [
+        Instance("MS1", nfet("MS1", 1, sizing.startup_length), n("pb", "sx", "nb")),
+        Instance("MS2", pfet("MS2", 1, PULLUP_LENGTH), p("sx", "vcn", "vdd")),
+        Instance("MS3", nfet("MS3", DETECTOR_FINGERS), n("sx", "nb", "vss")),
+    ]
     return items
 
 
@@ -513,8 +500,6 @@ def corner_blocks(tables, core, sizing, resistance, corners):
     for process, temp, vdd, res, _ in corners:
         devices = devices_at(tables, process, temp, vdd)
         block = predict_block(devices, core, sizing, vdd, resistance, res)
-        block.currents["startup"] = startup_current(devices, sizing, block.loop.pb, block.loop.nb)
-        block.dead_start = startup_current(devices, sizing, vdd, 0.0)
         blocks[process] = block
     return blocks
 
@@ -554,9 +539,7 @@ def sizing_from_netlist(path):
             raise SolveError(f"{path}: cgm_bias has no {prefix}1")
         return Resistor(tuple(segments))
 
-    diodes = [name for name in cell.devices if name.upper().startswith("XMS")]
-    return Sizing(chain("XRB"), chain("XRC"), number("XMDC", "l"), number("XMDN", "l"),
-                  number("XMS1", "l"), len(diodes))
+    return Sizing(chain("XRB"), chain("XRC"), number("XMDC", "l"), number("XMDN", "l"), number("XMS1", "l"))
 
 
 def worst_margin(margins, sense="min"):

@@ -70,7 +70,7 @@ def run_bias(args):
     print(f"RB {report.rb_target / 1e3:.2f} kohm at tt 27 C: {parts(sizing.rb)}, share of {cgm_bias.KINDS[0]} {report.split:g}")
     print(f"vcm resistor: {parts(sizing.rcm)}")
     print(f"vcp diode L {sizing.vcp_length:g} um, vcn diode L {sizing.vcn_length:g} um, "
-          f"start-up {sizing.startup_diodes} diodes of L {sizing.startup_length:g} um")
+          f"start-up injector L {sizing.startup_length:g} um")
     print("loop current 125 C / 27 C at 1.8 V: " + ", ".join(f"{name} {ratio:.3f}" for name, ratio in report.ratios.items()))
     for (device, temp), margin in sorted(report.margins.items()):
         print(f"{device} VDS - VDSsat at tt {temp:g} C 1.8 V: {margin * 1e3:.1f} mV")
@@ -78,7 +78,7 @@ def run_bias(args):
     for name, block in blocks.items():
         lines = ", ".join(f"{line} {value:.3f}" for line, value in block.lines.items())
         print(f"{name}: loop {block.loop.current * 1e6:.3f} uA, supply {block.supply_current * 1e6:.1f} uA, {lines}, "
-              f"start-up leg {block.currents['startup'] * 1e9:.3g} nA running and {block.dead_start * 1e6:.3g} uA from zero current")
+              f"start-up injector below {block.injector * 1e9:.3g} nA and pull-up {block.currents['startup'] * 1e6:.3g} uA once running")
     if args.schematic:
         print(f"bias: wrote {args.schematic}")
     return 0

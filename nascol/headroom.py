@@ -29,6 +29,8 @@ class Corner:
     vdd: float
     vcm: float
     current_scale: float  # bias current against its 27 C value
+    res: str = "nom"
+    cap: str = "nom"
 
     @property
     def name(self):
@@ -46,6 +48,15 @@ CORNERS = (
     Corner("ff", 125, 1.98, VCM[1.98], 1.8),
 )
 TYPICAL = Corner("tt", 27, 1.8, VCM[1.8], 1.0)
+
+# On the lines of cgm_bias, which sets its own currents and vcm; each corner takes the res corner that the
+# locked table gives its process. The hot corners at 1.62 V are those of the listed miss headroom_hot_1v62.
+BLOCK_CORNERS = (
+    Corner("ss", -40, 1.62, math.nan, 1.0, "high", "high"),
+    Corner("ff", 125, 1.98, math.nan, 1.0, "low", "low"),
+    Corner("ss", 125, 1.62, math.nan, 1.0, "high", "high"),
+    Corner("ff", 125, 1.62, math.nan, 1.0, "low", "low"),
+)
 
 
 @dataclass(frozen=True)
@@ -176,34 +187,42 @@ def bias_lines(cells, itail, ip, bias=BENCH_BIAS):
     ]
 
 
-def bench_deck(cell, corner, bias=BENCH_BIAS):
+def bench_deck(cell, corner, bias=BENCH_BIAS, block=None):
+    """The servoed core on the bench's replica references, or on the lines of a cgm_bias netlist (block)."""
     scale = corner.current_scale
     itail, ip = bias.itail * scale, bias.ip * scale
 
     lines = [
         f"* fc_ota headroom bench, {corner}",
-        pdk.model_header(corner.process, corner.temp).rstrip(),
+        pdk.model_header(corner.process, corner.temp, res=corner.res, cap=corner.cap).rstrip(),
         ".option itl1=500",
         ".include fc_ota.spice",
         f"vdd vdd 0 {corner.vdd:g}",
         "vss vss 0 0",
-        f"vcm vcm 0 {corner.vcm:g}",
-        "",
-        *bias_lines(cell.instances, itail, ip, bias),
     ]
+    if block is None:
+        lines += [f"vcm vcm 0 {corner.vcm:g}", "", *bias_lines(cell.instances, itail, ip, bias)]
+    else:
+        lines += [
+            "",
+            "* BIAS LINES OF CGM_BIAS",
+            ".include cgm_bias.spice",
+            "xbias vdd vss vbn vbp vcp vcn vcm vbcm cgm_bias",
+            f".nodeset v(xbias.nb)=0.65 v(xbias.pb)={corner.vdd - 1.1:g}",
+        ]
 
     # The servo outputs are clamped to the rails. Unclamped, Newton can settle on a false solution with a sink
     # gate at hundreds of volts, where the model's current folds back.
     for case, sign in CASES.items():
         pins = {port: f"{port}_{case}" for port in PORTS}
         pins.update(vdd="vdd", vss="vss", vbn="vbn", vbp="vbp", vcp="vcp", vcn="vcn")
-        high, low = corner.vcm + SWING * sign, corner.vcm - SWING * sign
+        high, low = SWING * sign, -SWING * sign
         lines += [
             "",
             f"* SERVOED CORE, OUTP {'ABOVE' if sign > 0 else 'BELOW'} VCM",
             f"x{case} {' '.join(pins[port] for port in cell.ports)} fc_ota",
-            f"vop_{case} {pins['outp']} 0 {high:g}",
-            f"von_{case} {pins['outn']} 0 {low:g}",
+            f"vop_{case} {pins['outp']} vcm {high:g}",
+            f"von_{case} {pins['outn']} vcm {low:g}",
             f"bdiff_{case} vid_{case} 0 v = max(-0.5, min(0.5, {-SERVO_GAIN:g}*(i(vop_{case}) - i(von_{case}))))",
             f"einp_{case} {pins['inp']} vcm vid_{case} 0 0.5",
             f"einn_{case} {pins['inn']} vcm vid_{case} 0 -0.5",
@@ -220,7 +239,7 @@ def bench_deck(cell, corner, bias=BENCH_BIAS):
             control.append(f"let {case}_{port} = v({port}_{case})")
         for port, source in (("outp", "vop"), ("outn", "von")):
             control.append(f"let {case}_{port}_current = i({source}_{case})")
-    for node in BIAS_LINES:
+    for node in BIAS_LINES + ("vcm",):
         control.append(f"let bias_{node} = v({node})")
     control += [f"print {name}" for name in output_names()]
 
@@ -234,7 +253,7 @@ def output_names():
         names += [value_name(case, name, quantity) for name in DEVICES for quantity in QUANTITIES]
         names += [f"{case}_{port}" for port in NODES]
         names += [f"{case}_{port}_current" for port in ("outp", "outn")]
-    names += [f"bias_{node}" for node in BIAS_LINES]
+    names += [f"bias_{node}" for node in BIAS_LINES + ("vcm",)]
     return names
 
 
@@ -358,39 +377,52 @@ def judge_output(text):
     return verdict, values
 
 
-def run_corner(cell, corner, folder, bias=BENCH_BIAS):
+def run_corner(cell, corner, folder, bias=BENCH_BIAS, block=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "fc_ota.spice").write_text(cell.text)
+    if block is not None:
+        (folder / "cgm_bias.spice").write_text(block)
     try:
-        text = spice.run_deck(bench_deck(cell, corner, bias), folder)
+        text = spice.run_deck(bench_deck(cell, corner, bias, block), folder)
     except (spice.SpiceError, pdk.KitMissing) as error:
         return CornerResult(corner, Verdict([], {}, [str(error)]), {}, bias)
     verdict, values = judge_output(text)
     return CornerResult(corner, verdict, values, bias)
 
 
-def run_all(netlist_path, corners=CORNERS, build=None, bias=BENCH_BIAS):
+def run_all(netlist_path, corners=CORNERS, build=None, bias=BENCH_BIAS, block_path=None):
     build = Path(build) if build else ROOT / "build" / "headroom"
     cell = read_netlist(netlist_path)
+    block = None
+    if block_path is not None:
+        try:
+            block = Path(block_path).read_text()
+        except OSError as error:
+            raise NetlistError(str(error)) from None
+        build = build / "cgm_bias"
     with ThreadPoolExecutor(2) as pool:
-        return list(pool.map(lambda corner: run_corner(cell, corner, build / corner.name, bias), corners))
+        return list(pool.map(lambda corner: run_corner(cell, corner, build / corner.name, bias, block), corners))
 
 
 def print_result(result, out=sys.stdout):
     corner, verdict, values = result.corner, result.verdict, result.values
     bias = result.bias
-    print(f"\n{corner}, vcm {corner.vcm:g} V", file=out)
-    print(
-        f"bench references: Itail {bias.itail * corner.current_scale * 1e6:g} uA, Ip {bias.ip * corner.current_scale * 1e6:g} uA "
-        f"(x{corner.current_scale:g} of 27 C)",
-        file=out,
-    )
-    print(
-        f"cascode diodes: vcp from one finger of {bias.vcp_from} at L x{bias.vcp_stretch:g} and I x{bias.vcp_current:g}, "
-        f"vcn from one finger of {bias.vcn_from} at L x{bias.vcn_stretch:g} and I x{bias.vcn_current:g}",
-        file=out,
-    )
+    if math.isnan(corner.vcm):
+        vcm = values.get("bias_vcm", math.nan) if values else math.nan
+        print(f"\n{corner}, res {corner.res}, on the lines of cgm_bias, vcm {vcm:.3f} V", file=out)
+    else:
+        print(f"\n{corner}, vcm {corner.vcm:g} V", file=out)
+        print(
+            f"bench references: Itail {bias.itail * corner.current_scale * 1e6:g} uA, Ip {bias.ip * corner.current_scale * 1e6:g} uA "
+            f"(x{corner.current_scale:g} of 27 C)",
+            file=out,
+        )
+        print(
+            f"cascode diodes: vcp from one finger of {bias.vcp_from} at L x{bias.vcp_stretch:g} and I x{bias.vcp_current:g}, "
+            f"vcn from one finger of {bias.vcn_from} at L x{bias.vcn_stretch:g} and I x{bias.vcn_current:g}",
+            file=out,
+        )
     if values:
         print("bias: " + ", ".join(f"{node} {values[f'bias_{node}']:.3f} V" for node in BIAS_LINES), file=out)
         for case in CASES:
@@ -427,16 +459,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m nascol.headroom", description="operating-point headroom check of fc_ota")
     parser.add_argument("netlist", help="netlist holding .subckt fc_ota (build/netlist/fc_ota.spice)")
     parser.add_argument("--build", help="run folder root (build/headroom)")
+    parser.add_argument("--bias", help="netlist of cgm_bias, whose lines then bias the core at the corners of the hot miss")
     arguments = parser.parse_args(argv)
 
+    corners = BLOCK_CORNERS if arguments.bias else CORNERS
     try:
-        results = run_all(arguments.netlist, build=arguments.build)
+        results = run_all(arguments.netlist, corners, build=arguments.build, block_path=arguments.bias)
     except (NetlistError, pdk.KitMissing, spice.SpiceError) as error:
         print(f"FAIL {error}")
         return 1
     for result in results:
         print_result(result)
-    passed = len(results) == len(CORNERS) and all(result.verdict.passed for result in results)
+    passed = len(results) == len(corners) and all(result.verdict.passed for result in results)
     print(f"\nheadroom: {'PASS' if passed else 'FAIL'}")
     return 0 if passed else 1
 

@@ -261,20 +261,16 @@ def test_table_without_a_case_fails():
     assert not headroom.judge(table).passed
 
 
-# Listed miss (signoff/pending nascol:case:headroom_hot_1v62): the spec grid runs ff at 125 C and 1.62 V, where a
-# constant-gm bias can carry 1.8 times its 27 C current and the bench's cascode diodes outgrow VDSsat.
-@pytest.mark.xfail(
-    raises=HeadroomMiss,
-    strict=False,
-    reason="ff, 125 C, 1.62 V with 1.8 times the bias current leaves M7 short of VDSsat + 50 mV",
-)
-def test_hot_corner_at_low_supply():
+def test_hot_corner_at_low_supply_on_bench_references():
+    # The bench's own references at 1.8 times the 27 C current, the case that cgm_bias was sized to avoid
+    # (it rises 1.11 times): M7 still falls short there, and test_hot_corners_at_low_supply_on_the_bias_lines
+    # runs the same corner on the block's lines.
     assert BUILT_NETLIST.is_file(), f"{BUILT_NETLIST} is missing, run make netlist first"
     cell = headroom.read_netlist(BUILT_NETLIST)
     corner = headroom.Corner("ff", 125, 1.62, headroom.VCM[1.62], 1.8)
     result = headroom.run_corner(cell, corner, ROOT / "build" / "test_headroom" / "hot")
-    if result.verdict.problems:
-        raise HeadroomMiss("; ".join(result.verdict.problems))
+    assert not result.verdict.passed
+    assert result.verdict.worst.device in ("M7", "M8")
 
 
 def test_device_vds_adds_up_to_the_output_voltages():
@@ -296,3 +292,28 @@ def test_device_vds_adds_up_to_the_output_voltages():
         assert vds("M3") + vds("M5") == pytest.approx(corner.vdd - outn, abs=1e-3)
         assert vds("M8") + vds("M10") == pytest.approx(outp, abs=1e-3)
         assert vds("M7") + vds("M9") == pytest.approx(outn, abs=1e-3)
+
+
+# ON THE LINES OF CGM_BIAS
+
+BIAS_NETLIST = ROOT / "build" / "netlist" / "cgm_bias.spice"
+
+
+def test_block_deck_takes_every_line_from_cgm_bias():
+    cell = headroom.read_netlist(BUILT_NETLIST)
+    deck = headroom.bench_deck(cell, headroom.BLOCK_CORNERS[0], block="* block\n")
+    assert "xbias vdd vss vbn vbp vcp vcn vcm vbcm cgm_bias" in deck
+    assert "vcm vcm 0" not in deck and "itail vdd vbn" not in deck
+    assert "res_high__cap_high" in deck
+
+
+def test_hot_corners_at_low_supply_on_the_bias_lines(tmp_path):
+    assert BIAS_NETLIST.is_file(), f"{BIAS_NETLIST} is missing, run make netlist first"
+    results = headroom.run_all(BUILT_NETLIST, headroom.BLOCK_CORNERS, build=tmp_path, block_path=BIAS_NETLIST)
+    for result in results:
+        assert result.verdict.passed, (str(result.corner), result.verdict.problems)
+
+
+def test_missing_bias_netlist_fails(tmp_path):
+    with pytest.raises(headroom.NetlistError):
+        headroom.run_all(BUILT_NETLIST, headroom.BLOCK_CORNERS, build=tmp_path, block_path=tmp_path / "none.spice")

@@ -306,7 +306,7 @@ spiceprefix=X
 mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -480 0 0 {name=MS1
 W=2
-L=4
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -318,10 +318,24 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -480 0 0 {name=MS2
-W=2
-L=4
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -480 0 0 {name=MS2
+W=4
+L=8
 nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -640 0 0 {name=MS3
+W=4
+L=2
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -419,10 +433,14 @@ C {devices/lab_pin.sym} 800 -510 0 0 {name=l84 sig_type=std_logic lab=vcmx}
 C {devices/lab_pin.sym} 800 -450 0 0 {name=l85 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 780 -480 0 0 {name=l86 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 -510 0 0 {name=l87 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 980 -480 0 0 {name=l88 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 1020 -450 0 0 {name=l89 sig_type=std_logic lab=su1}
+C {devices/lab_pin.sym} 980 -480 0 0 {name=l88 sig_type=std_logic lab=sx}
+C {devices/lab_pin.sym} 1020 -450 0 0 {name=l89 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 1020 -480 0 0 {name=l90 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1220 -510 0 0 {name=l91 sig_type=std_logic lab=su1}
-C {devices/lab_pin.sym} 1180 -480 0 0 {name=l92 sig_type=std_logic lab=su1}
-C {devices/lab_pin.sym} 1220 -450 0 0 {name=l93 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 1220 -480 0 0 {name=l94 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 -450 0 0 {name=l91 sig_type=std_logic lab=sx}
+C {devices/lab_pin.sym} 1180 -480 0 0 {name=l92 sig_type=std_logic lab=vcn}
+C {devices/lab_pin.sym} 1220 -510 0 0 {name=l93 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1220 -480 0 0 {name=l94 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 220 -670 0 0 {name=l95 sig_type=std_logic lab=sx}
+C {devices/lab_pin.sym} 180 -640 0 0 {name=l96 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 220 -610 0 0 {name=l97 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 -640 0 0 {name=l98 sig_type=std_logic lab=vss}

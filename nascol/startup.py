@@ -1,0 +1,265 @@
+import argparse
+import math
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import agreement, cgm_bias, fc_ota, lookup, pdk, spice
+
+SETTLE = 0.05  # within 5% of the on-state reference
+LEG_SHARE = 0.01  # the leg may carry 1% of the bias current once the loop runs
+PREDICTION_SHARE = 0.5  # the reference must exceed half of the prediction
+FAST_RAMP = 1e-9  # s
+SLOW_RAMP = 1e-3  # s
+STOP = 1.2e-3  # s of simulated time
+MAX_STEP = 1e-6  # s; with STOP this bounds the run to about 1,200 accepted points and more
+CASES = ("fast", "slow", "dead")
+DATA = "startup.dat"
+TEMPS = (-40.0, 27.0, 125.0)
+SUPPLIES = (1.62, 1.98)
+
+
+class StartupError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    process: str
+    temp: float
+    vdd: float
+    res: str = "nom"
+    cap: str = "nom"
+
+    @property
+    def name(self):
+        return f"{self.process}_{self.temp:g}C_{self.vdd:g}V".replace("-", "m")
+
+    def __str__(self):
+        return f"{self.process} {self.temp:g} C {self.vdd:g} V"
+
+
+def grid(limits=agreement.LIMITS):
+    """Every process corner of the locked table with its res and cap corner, at every temperature and supply of the row."""
+    corners = []
+    for process, _, _, res, cap in agreement.locked_corners(limits):
+        for temp in TEMPS:
+            for vdd in SUPPLIES:
+                corners.append(Corner(process, temp, vdd, res, cap))
+    return corners
+
+
+def instance(case, corner):
+    return f"x{case} vdd_{case} 0 vbn_{case} vbp_{case} vcp_{case} vcn_{case} vcm_{case} vbcm_{case} cgm_bias"
+
+
+def device(case, name):
+    return f"@m.x{case}.x{name}.msky130_fd_pr__nfet_01v8[id]"
+
+
+def deck(netlist_text, corner):
+    """The on-state reference by .nodeset, a 1 ns ramp, a 1 ms ramp and a start at full vdd from the zero-current state."""
+    vdd = corner.vdd
+    vectors = [device(case, name) for case in CASES for name in ("mn1", "ms1")]
+    return "\n".join([
+        f"* cgm_bias start-up, {corner} res {corner.res} cap {corner.cap}",
+        pdk.model_header(corner.process, corner.temp, res=corner.res, cap=corner.cap).rstrip(),
+        ".option itl1=500",
+        netlist_text.rstrip(),
+        "",
+        "* ON-STATE REFERENCE",
+        f"vdd_on vdd_on 0 {vdd:g}",
+        instance("on", corner),
+        f".nodeset v(xon.nb)=0.65 v(xon.pb)={vdd - 1.1:g}",
+        "",
+        "* SUPPLY RAMPS",
+        f"vdd_fast vdd_fast 0 pwl(0 0 {FAST_RAMP:g} {vdd:g})",
+        instance("fast", corner),
+        f"vdd_slow vdd_slow 0 pwl(0 0 {SLOW_RAMP:g} {vdd:g})",
+        instance("slow", corner),
+        "",
+        "* FULL VDD FROM THE ZERO-CURRENT STATE",
+        "* Without uic the operating point charges every other node to its dead-state value; with uic the",
+        "* supply would step across every capacitance at the first time point, a fast ramp again.",
+        f"vdd_dead vdd_dead 0 {vdd:g}",
+        instance("dead", corner),
+        f".ic v(xdead.pb)={vdd:g} v(xdead.nb)=0",
+        "",
+        ".control",
+        "op",
+        f"let reference = {device('on', 'mn1')}",
+        f"let reference_leg = {device('on', 'ms1')}",
+        "print reference",
+        "print reference_leg",
+        f"save {' '.join(vectors)}",
+        f"tran 10n {STOP:g} 0 {MAX_STEP:g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {DATA} {' '.join(vectors)}",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+@dataclass
+class Result:
+    corner: Corner
+    reference: float  # A through MN1 in the on-state
+    prediction: float  # A through MN1 from the tables
+    finals: dict  # case: A through MN1 at the end
+    legs: dict  # case: A through the start-up injector at the end
+    times: dict  # case: s at which MN1 last entered the 5% band
+    problems: list
+
+    @property
+    def started(self):
+        return not self.problems
+
+    @property
+    def t_start_us(self):
+        return max(self.times.values()) * 1e6 if self.times and all(math.isfinite(t) for t in self.times.values()) else math.nan
+
+    @property
+    def i_startup_ua(self):
+        return max(abs(value) for value in self.legs.values()) * 1e6 if self.legs else math.nan
+
+
+def read_waves(path):
+    """Time and the MN1 and injector currents of each case from the wrdata file; anything short or garbled fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise StartupError(f"{path} was not written")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise StartupError(f"{path} holds no transient")
+    header = lines[0].split()
+    expected = ["time"] + [device(case, name) for case in CASES for name in ("mn1", "ms1")]
+    if [name.lower() for name in header] != [name.lower() for name in expected]:
+        raise StartupError(f"{path}: unexpected columns {' '.join(header)}")
+    try:
+        values = np.array([line.split() for line in lines[1:] if line.strip()], dtype=float)
+    except ValueError:
+        raise StartupError(f"{path}: a value does not parse") from None
+    if values.ndim != 2 or values.shape[1] != len(expected) or not np.all(np.isfinite(values)):
+        raise StartupError(f"{path}: a row is short or not finite")
+    if values[-1, 0] < STOP * (1 - 1e-6) or np.any(np.diff(values[:, 0]) <= 0):
+        raise StartupError(f"{path}: the transient stops at {values[-1, 0]:g} s, short of {STOP:g} s")
+    waves = {"time": values[:, 0]}
+    for index, case in enumerate(CASES):
+        waves[case] = values[:, 1 + 2 * index]
+        waves[f"{case}_leg"] = values[:, 2 + 2 * index]
+    return waves
+
+
+def entry_time(time, current, reference, band=SETTLE):
+    """The time after which the current stays within the band around the reference; nan if it ends outside."""
+    outside = np.abs(current - reference) > band * abs(reference)
+    if outside[-1]:
+        return math.nan
+    if not outside.any():
+        return float(time[0])
+    return float(time[np.nonzero(outside)[0][-1] + 1])
+
+
+def judge(corner, reference, reference_leg, prediction, waves):
+    """started = 1 only when every case ends within 5% of the reference, the reference exceeds half of the
+    prediction and the start-up leg then carries under 1% of the bias current."""
+    problems = []
+    for name, value in (("reference", reference), ("prediction", prediction)):
+        if value is None or not math.isfinite(value) or value <= 0:
+            problems.append(f"{name} current {value!r} is not a positive number")
+    if problems:
+        return Result(corner, reference, prediction, {}, {}, {}, problems)
+
+    if not reference > PREDICTION_SHARE * prediction:
+        problems.append(f"reference {reference * 1e6:.4g} uA is not above half of the prediction {prediction * 1e6:.4g} uA")
+    if not abs(reference_leg) < LEG_SHARE * reference:
+        problems.append(f"the start-up leg carries {abs(reference_leg) * 1e9:.4g} nA in the on-state, 1% is {LEG_SHARE * reference * 1e9:.4g} nA")
+
+    finals, legs, times = {}, {}, {}
+    for case in CASES:
+        finals[case] = float(waves[case][-1])
+        legs[case] = float(waves[f"{case}_leg"][-1])
+        times[case] = entry_time(waves["time"], waves[case], reference)
+        if not math.isfinite(times[case]):
+            problems.append(f"{case}: ends at {finals[case] * 1e6:.4g} uA, not within 5% of {reference * 1e6:.4g} uA")
+        elif not abs(legs[case]) < LEG_SHARE * reference:
+            problems.append(f"{case}: the start-up leg still carries {abs(legs[case]) * 1e9:.4g} nA, 1% is {LEG_SHARE * reference * 1e9:.4g} nA")
+    return Result(corner, reference, prediction, finals, legs, times, problems)
+
+
+def run_corner(netlist_text, corner, prediction, folder):
+    folder = Path(folder)
+    try:
+        output = spice.run_deck(deck(netlist_text, corner), folder)
+        values = spice.parse_values(output, ["reference", "reference_leg"])
+        waves = read_waves(folder / DATA)
+    except (spice.SpiceError, StartupError, pdk.KitMissing) as error:
+        return Result(corner, math.nan, prediction, {}, {}, {}, [str(error)])
+    return judge(corner, values["reference"], values["reference_leg"], prediction, waves)
+
+
+def predictions(tables, core, sizing, resistance, corners):
+    found = {}
+    for corner in corners:
+        devices = cgm_bias.devices_at(tables, corner.process, corner.temp, corner.vdd)
+        loop = cgm_bias.solve_loop(devices, corner.vdd, sizing.rb.value(resistance, corner.temp, corner.res))
+        found[corner] = loop.mirrored
+    return found
+
+
+def run(netlist_path, core_path, tables_folder, build, corners=None, jobs=2):
+    corners = corners or grid()
+    text = Path(netlist_path).read_text()
+    table = lookup.Tables(tables_folder)
+    sizing = cgm_bias.sizing_from_netlist(netlist_path)
+    expected = predictions(table, fc_ota.sizes_from_netlist(core_path), sizing,
+                           cgm_bias.kit_resistance(tables_folder), corners)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(lambda corner: run_corner(text, corner, expected[corner], Path(build) / corner.name), corners))
+
+
+def slowest(results):
+    """The result with the latest start, picked over every corner."""
+    readings = [(result.corner.name, 0.0, result.t_start_us) for result in results]
+    worst = lookup.pick_worst(readings, "max")
+    return next(result for result in results if result.corner.name == worst.corner)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m nascol.startup")
+    parser.add_argument("--netlist", default="build/netlist/cgm_bias.spice")
+    parser.add_argument("--core", default="build/netlist/fc_ota.spice")
+    parser.add_argument("--tables", default="build/tables")
+    parser.add_argument("--build", default="build/startup")
+    parser.add_argument("-j", "--jobs", type=int, default=2)
+    args = parser.parse_args(argv)
+    try:
+        results = run(args.netlist, args.core, args.tables, args.build, jobs=args.jobs)
+    except (fc_ota.SolveError, lookup.LookupRangeError, OSError, RuntimeError) as error:
+        print(f"startup: FAIL {error}")
+        return 1
+
+    print(f"{'corner':22s} {'started':>7s} {'t_start_us':>10s} {'i_startup_ua':>12s} {'reference_ua':>12s} "
+          f"{'prediction_ua':>13s} {'t_fast_us':>9s} {'t_dead_us':>9s}")
+    for result in results:
+        fast, dead = (result.times.get(case, math.nan) * 1e6 for case in ("fast", "dead"))
+        print(f"{str(result.corner) + ' ' + result.corner.res:22s} {int(result.started):7d} {result.t_start_us:10.3f} "
+              f"{result.i_startup_ua:12.3g} {result.reference * 1e6:12.4f} {result.prediction * 1e6:13.4f} "
+              f"{fast:9.3f} {dead:9.3f}")
+        for problem in result.problems:
+            print(f"  FAIL {problem}")
+    passed = [result for result in results if result.started]
+    if len(passed) == len(results):
+        worst = slowest(results)
+        print(f"slowest start: {worst.corner}, {worst.t_start_us:.3f} us")
+    print(f"startup: {'PASS' if len(passed) == len(results) else 'FAIL'}, {len(passed)} of {len(results)} corners started")
+    return 0 if len(passed) == len(results) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
