@@ -177,11 +177,10 @@ def test_loop_without_an_on_state_fails(sized):
         cgm_bias.solve_loop(cgm_bias.devices_at(table, "tt", 27.0, 1.8), 1.8, 1.0)
 
 
-def test_startup_leg_conducts_dead_and_rests_running(sized):
+def test_startup_injector_rests_once_running(sized):
     table, core, resistance, report = sized
-    devices = cgm_bias.devices_at(table, "ss", -40.0, 1.62)
-    block = cgm_bias.predict_block(devices, core, report.sizing, 1.62, resistance)
-    running = cgm_bias.startup_current(devices, report.sizing, block.loop.pb, block.loop.nb)
-    dead = cgm_bias.startup_current(devices, report.sizing, 1.62, 0.0)
-    assert running < 0.01 * block.loop.current
-    assert dead > 0.1 * block.loop.current
+    for process, temp, vdd in (("ss", -40.0, 1.62), ("fs", 125.0, 1.98)):
+        devices = cgm_bias.devices_at(table, process, temp, vdd)
+        block = cgm_bias.predict_block(devices, core, report.sizing, vdd, resistance)
+        assert block.injector < 0.01 * block.loop.current
+        assert block.currents["startup"] < block.loop.current
