@@ -196,7 +196,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 400 -320 0 0 {name=MDC
 W=4
-L=1.59
+L=1.71
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -224,7 +224,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 800 -320 0 0 {name=MDN
 W=2
-L=4.99
+L=5.31
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -300,7 +300,7 @@ spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_generic_nd.sym} 800 -480 0 0 {name=RC1
 W=1
-L=333.2
+L=355.8
 model=res_generic_nd
 spiceprefix=X
 mult=1}
