@@ -353,6 +353,9 @@ def run_bias(netlist_path, core_path, tables_folder, out, jobs=2):
         simulations = list(pool.map(
             lambda case: simulate_bias(netlist_path, *case, Path(out) / "runs" / f"bias_{case[0]}_{case[1]:g}"), cases))
         body = pool.submit(simulate_bias, netlist_path, *where[0], Path(out) / "runs" / "bias_body", True).result()
+        supplies = {vdd: pool.submit(simulate_bias, netlist_path, "tt", 27.0, vdd, "nom", "nom",
+                                     Path(out) / "runs" / f"bias_supply_{vdd:g}") for vdd in (1.62, 1.98)}
+        supplies = {vdd: future.result()["vcm"] for vdd, future in supplies.items()}
 
     rows, blocks = [], {}
     for case, simulated in zip(cases, simulations):
@@ -373,4 +376,5 @@ def run_bias(netlist_path, core_path, tables_folder, out, jobs=2):
     body_case = {"simulated_ua": body["loop_ua"], "predicted_without_body_ua": flat.mirrored * 1e6,
                  "simulated_with_body_ua": typical[1]["loop_ua"]}
     body_case["startup_pa"] = {case[0]: simulated["startup_ua"] * 1e6 for case, simulated in zip(where, simulations)}
+    body_case["vcm_by_supply"] = {1.62: supplies[1.62], where[0][2]: typical[1]["vcm"], 1.98: supplies[1.98]}
     return rows, blocks, body_case

@@ -34,7 +34,11 @@ def run_agree(args):
         print(f"bias loop at tt 27 C: {body_case['simulated_with_body_ua']:.3f} uA simulated with MN2's bulk on vss, "
               f"{body_case['simulated_ua']:.3f} uA with it on its source, {body_case['predicted_without_body_ua']:.3f} uA "
               f"predicted without the body effect")
-        print("bias start-up stack once running: " + ", ".join(f"{corner} {current:.3g} pA"
+        supply = body_case["vcm_by_supply"]
+        slope = (supply[1.98] - supply[1.62]) / (1.98 - 1.62)
+        print("bias vcm at tt 27 C: " + ", ".join(f"{vcm:.4f} V at {vdd:g} V" for vdd, vcm in sorted(supply.items()))
+              + f", {slope:.3f} V/V")
+        print("bias start-up injector once running: " + ", ".join(f"{corner} {current:.3g} pA"
                                                                for corner, current in body_case["startup_pa"].items()))
     for corner, prediction in predictions.items():
         figures = prediction.figures
