@@ -16,7 +16,7 @@ Each finding R1 to R7 was raised against the plan, with its failing case, before
      - ss, -40 C, 1.62 V: the input needs vcm near 1.0 V, so a 1 V differential step from zero would drive one output to about 1.45 V and leave 0.17 V for M3 and M5. A settle bench that measures to its own final value would pass a clipped step.
      - high
      - The reference line steps by 125 mV at the start of amplify, so each output moves only 0.25 V around vcm. The headroom is checked as one joint inequality with the body effect, and the pair moves to nfet_01v8_lvt only if it fails.
-     - ``python3 -m nascol.headroom`` and tests/test_headroom.py hold every device of the core at VDS above VDSsat plus 50 mV with the outputs at vcm +- 0.25 V, at ss, -40 C, 1.62 V and at ff, 125 C, 1.98 V. On the schematic's netlist the worst margins are 40.0 mV (M4, ss, -40 C) and 96.3 mV (M4, ff, 125 C), from ``python3 -m nascol.headroom build/netlist/fc_ota.spice``. At ff, 125 C, 1.62 V with 1.8 times the bias current M7 falls 66 mV short; that case is a listed miss and on the pending list (nascol:case:headroom_hot_1v62). The settle bench and the settling_step row belong to the benches part and are not built yet.
+     - ``python3 -m nascol.headroom`` and tests/test_headroom.py hold every device of the core at VDS above VDSsat plus 50 mV with the outputs at vcm +- 0.25 V, at ss, -40 C, 1.62 V and at ff, 125 C, 1.98 V. On the schematic's netlist the worst margins are 40.0 mV (M4, ss, -40 C) and 96.3 mV (M4, ff, 125 C), from ``python3 -m nascol.headroom build/netlist/fc_ota.spice``. At ff, 125 C, 1.62 V with 1.8 times the bias current M7 falls 66 mV short on the bench's references. On the lines of cgm_bias, whose current rises 1.11 times, that corner, ss at 125 C and 1.62 V and both corners above pass, the worst by 8.7 mV (M9, ss, -40 C, doc/bias.md). The settle bench and the settling_step row belong to the benches part and are not built yet.
    * - R2 CMFB node without a DC path
      - Any bench on cds_column: the SC CMFB leaves the sink gates floating at DC, and a gain of about 3,900 from that node to the output common mode parks the outputs at a rail.
      - high
@@ -31,7 +31,7 @@ Each finding R1 to R7 was raised against the plan, with its failing case, before
      - ff or ss at -40 C: a started bias settles at 0.74 to 0.80 of its 27 C current and fails a 90% bound, while a run that converged to zero current passes against itself.
      - medium
      - The startup deck solves the on-state with .nodeset as its reference, both ramps must settle within 5% of it, the reference must exceed half the prediction, and the start-up leg must carry under 1% afterwards.
-     - The startup bench and cgm_bias are not built yet.
+     - ``make startup`` (nascol/startup.py) solves the on-state by .nodeset as its reference and requires every case to settle within 5% of it, the reference to exceed half of the tables' prediction, and the injector to carry under 1% afterwards. tests/test_startup.py holds each bound just inside and outside. All 30 corners of the row start on the sized cgm_bias (doc/bias.md), with the reference between 0.971 and 1.030 of the prediction. The signoff startup bench is not built yet.
    * - R5 starved folding branch
      - A 0.25 V input step steers the whole 8 uA tail into one folding node fed by 6 uA, M5 cuts off and each output slews at Ip / (2 CLeff).
      - medium
@@ -66,7 +66,12 @@ Each finding R1 to R7 was raised against the plan, with its failing case, before
      - ss, -40 C, 1.62 V: the displacement current of a fast supply ramp can start the constant-gm loop even when the start-up leg never conducts, so a startup bench with ramps alone passes a dead leg.
      - medium (partly confirmed)
      - The startup bench adds a start at full vdd from the zero-current state (vbp at vdd, vbn at 0 V by .ic, without uic) and started = 1 needs every case.
-     - tests/test_review_c4.py runs a constant-gm core with no start-up leg and 0.1 pF on vbp. The 1 ns and 10 us ramps start it (4.64 uA), as the case said. The 1 ms ramp starts it too, because this core leaves its zero-current state by itself once vdd passes about 1.2 V. The start from the zero-current state without uic stays at 1.5 pA, and with uic at 3.9 pA, because the supply step pushes vbp above vdd. Only the case without ramps separates a working leg from a dead one here, which supports the fix. The two claims that this core does not show are kept as expected failures in the test. The startup bench and cgm_bias are not built yet, and the case stays on the pending list (nascol:case:startup_dead_state).
+     - tests/test_review_c4.py runs a constant-gm core with no start-up leg and 0.1 pF on vbp. The 1 ns and 10 us ramps start it (4.64 uA), as the case said. The 1 ms ramp starts it too, because this core leaves its zero-current state by itself once vdd passes about 1.2 V. The start from the zero-current state without uic stays at 1.5 pA, and with uic at 3.9 pA, because the supply step pushes vbp above vdd. Only the case without ramps separates a working leg from a dead one here, which supports the fix. The two claims that this core does not show are kept as expected failures in the test. ``make startup`` now requires the zero-current case at every corner of the row. On the sized cgm_bias with its pull-up deleted (tests/faults/startup_no_pullup.patch) it reports 24 of 30 corners that never start, and the 1 ns ramp alone would not have started it at ss, -40 C, 1.62 V either.
+   * - D1 a uic start passes a leg that a real ramp cannot start
+     - ss, -40 C, 1.62 V: with uic the supply steps across every capacitance at the first time point, which is a fast ramp again, so a leg with no DC pull-up passes a start that a 1 ms ramp or a true zero-current state would fail.
+     - high (simulated)
+     - The cases are a 1 ns ramp, a 1 ms ramp and a start at full vdd from the zero-current state by .ic without uic. A test patch that removes the leg's DC path must give started = 0.
+     - ``make startup`` runs exactly these cases at 30 corners. tests/faults/startup_no_pullup.patch removes the pull-up that is the leg's DC path, and both tests/test_startup.py and signoff's faults check require the check to fail on it. tests/faults/startup_stays_on.patch keeps the injector on and fails the 1% bound. tests/test_review_c4.py found that on a core without any leg the uic start stayed dead in its 1.2 ms, against D1's reading, and keeps that claim as an expected failure.
    * - D3 vcm that follows vdd
      - A vcm that follows vdd at 0.5 V/V is copied onto the output common mode at every refresh, so one output moves 0.49 V per volt of supply and the rejection is about 12 dB. An .ac run in the amplify phase cannot see that path.
      - low (reasoned)

@@ -50,7 +50,7 @@ CORNERS = (
 TYPICAL = Corner("tt", 27, 1.8, VCM[1.8], 1.0)
 
 # On the lines of cgm_bias, which sets its own currents and vcm; each corner takes the res corner that the
-# locked table gives its process. The hot corners at 1.62 V are those of the listed miss headroom_hot_1v62.
+# locked table gives its process. The hot corners at 1.62 V failed on the bench's references at 1.8 times the current.
 BLOCK_CORNERS = (
     Corner("ss", -40, 1.62, math.nan, 1.0, "high", "high"),
     Corner("ff", 125, 1.98, math.nan, 1.0, "low", "low"),

@@ -6,7 +6,7 @@ So far the project carries the device tables of the kit's 1.8 V FETs (doc/tables
 
 ## Commands
 
-Run the main job on the default specification (device tables, netlist, the agreement of the predictions with ngspice, layout, our layout check and the whole sign-off):
+Run the main job on the default specification (device tables, netlist, the agreement of the predictions with ngspice, the start-up check of the bias, layout, our layout check and the whole sign-off):
 
     make all
 
@@ -16,7 +16,7 @@ Run the tests:
 
 Both commands set themselves up: they make a virtual environment in build/venv and install the package with its test extra (numpy, scipy, pandas, pyarrow, tqdm, klayout, pytest) from PyPI. CI runs .ci/run, which calls `make test` and then builds the tables and signs off everything from source.
 
-`make tables` (or `build/venv/bin/nascol tables`, with `-j N` for the number of ngspice runs at once) sweeps the devices into build/tables. `make tables` also measures the kit's resistors into build/tables/resistors.csv. `make agree` then compares the predictions of the fc_ota core and of cgm_bias with ngspice at the five corners and writes build/agreement/ota.csv and bias.csv. `make bias` resizes cgm_bias and rewrites xschem/cgm_bias.sch, which is committed, and a test checks that a fresh sizing reproduces it. The plots in doc/tables are redrawn by `python3 -m nascol.plots` after `pip install -e '.[plot]'`.
+`make tables` (or `build/venv/bin/nascol tables`, with `-j N` for the number of ngspice runs at once) sweeps the devices into build/tables. `make tables` also measures the kit's resistors into build/tables/resistors.csv. `make agree` then compares the predictions of the fc_ota core and of cgm_bias with ngspice at the five corners and writes build/agreement/ota.csv and bias.csv. `make bias` resizes cgm_bias and rewrites xschem/cgm_bias.sch, which is committed, and a test checks that a fresh sizing reproduces it. `make startup` proves that cgm_bias starts from a 1 ns ramp, a 1 ms ramp and the zero-current state at the 30 corners of the startup row. The plots in doc/tables are redrawn by `python3 -m nascol.plots` after `pip install -e '.[plot]'`.
 
 ## Tools
 

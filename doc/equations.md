@@ -142,7 +142,7 @@ With the outputs spread, each branch has its own resistance, and the differentia
 | supply current of the core | 2 Ip | 20.0 uA |
 | vcm window | from max(VGS1 + VDSsat0 + 50 mV, 0.25 V + VDSsat9 + VDSsat7 + 100 mV) to vdd - 0.25 V - VDSsat3 - VDSsat5 - 100 mV | 0.805 V to 1.239 V |
 
-The slew rate differs from R5's Ip / (2 CLeff). With Ip above Itail the fully steered pair takes Itail from one folding node and gives it to the other, so the cascodes carry Ip - Itail and Ip while the sinks stay at Ip - Itail / 2, and each output moves with Itail / 2. Ip / (2 CLeff) holds only while a branch starves, which R5's fix (Ip at least 1.25 Itail) prevents. The window is evaluated at the bench's 27 C currents, and its tightest corner is sf, -40 C, 1.62 V (vcm 0.90 V, 113 mV from the edge). The hot corners with 1.8 times the current stay a listed miss of the headroom bench (nascol:case:headroom_hot_1v62).
+The slew rate differs from R5's Ip / (2 CLeff). With Ip above Itail the fully steered pair takes Itail from one folding node and gives it to the other, so the cascodes carry Ip - Itail and Ip while the sinks stay at Ip - Itail / 2, and each output moves with Itail / 2. Ip / (2 CLeff) holds only while a branch starves, which R5's fix (Ip at least 1.25 Itail) prevents. The window is evaluated at the bench's 27 C currents, and its tightest corner is sf, -40 C, 1.62 V (vcm 0.90 V, 113 mV from the edge). The hot corners with 1.8 times the current fail on the bench's references, and pass on the lines of cgm_bias, whose current rises 1.11 times (doc/bias.md).
 
 ## CDS amplifier
 

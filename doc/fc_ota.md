@@ -175,7 +175,7 @@ The hand figure is the tt, 27 C probe result, gm/ID = 19.3 /V times 3.75 uA, tha
 - A missing device, a non-number (text, None, NaN, infinity, a boolean), a missing case and an empty table fail. A printed log with a device's lines removed or with a garbled number fails, and a servo residual of 1.1 nA fails while 0.9 nA passes.
 - The netlist reader rejects a missing instance, other ports, m=2 and a width that is not a number.
 - The bench runs for real on the hand netlist and on build/netlist/fc_ota.spice, which `make netlist` builds from the schematic. Both corners pass on both. The test fails when the file is missing.
-- The hot corner at low supply (ff, 125 C, 1.62 V with 1.8 times the current) runs on the schematic's netlist as a listed miss (`test_hot_corner_at_low_supply`, on the pending list as nascol:case:headroom_hot_1v62).
+- The hot corner at low supply (ff, 125 C, 1.62 V with 1.8 times the current) runs on the schematic's netlist and is required to fail on the bench's references (`test_hot_corner_at_low_supply_on_bench_references`). The same corner on the lines of cgm_bias passes (`test_hot_corners_at_low_supply_on_the_bias_lines`, doc/bias.md).
 - The parser tests cover a good line, garbled numbers, a missing name, a name printed twice, an ngspice error exit, a value that was never printed, ngspice missing from PATH and a missing kit.
 
 Not run: Monte Carlo of the offset, the AC, noise and transient benches, the CMFB, and any extracted netlist.
