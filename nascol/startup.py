@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import agreement, cgm_bias, fc_ota, lookup, pdk, spice
+from . import agreement, cgm_bias, fc_ota, headroom, lookup, pdk, spice
 
 SETTLE = 0.05  # within 5% of the on-state reference
 LEG_SHARE = 0.01  # the leg may carry 1% of the bias current once the loop runs
@@ -26,20 +26,9 @@ class StartupError(RuntimeError):
     pass
 
 
-@dataclass(frozen=True)
-class Corner:
-    process: str
-    temp: float
-    vdd: float
-    res: str = "nom"
-    cap: str = "nom"
-
-    @property
-    def name(self):
-        return f"{self.process}_{self.temp:g}C_{self.vdd:g}V".replace("-", "m")
-
-    def __str__(self):
-        return f"{self.process} {self.temp:g} C {self.vdd:g} V"
+def corner(process, temp, vdd, res="nom", cap="nom"):
+    """A corner of the startup row; the block sets its own currents and vcm."""
+    return headroom.Corner(process, float(temp), float(vdd), math.nan, 1.0, res, cap)
 
 
 def grid(limits=agreement.LIMITS):
@@ -48,7 +37,7 @@ def grid(limits=agreement.LIMITS):
     for process, _, _, res, cap in agreement.locked_corners(limits):
         for temp in TEMPS:
             for vdd in SUPPLIES:
-                corners.append(Corner(process, temp, vdd, res, cap))
+                corners.append(corner(process, temp, vdd, res, cap))
     return corners
 
 
@@ -107,7 +96,7 @@ def deck(netlist_text, corner):
 
 @dataclass
 class Result:
-    corner: Corner
+    corner: headroom.Corner
     reference: float  # A through MN1 in the on-state
     prediction: float  # A through MN1 from the tables
     finals: dict  # case: A through MN1 at the end

@@ -11,8 +11,8 @@ from nascol import schematic, startup
 ROOT = Path(__file__).resolve().parents[1]
 FAULTS = ROOT / "tests" / "faults"
 NETLIST = ROOT / "build" / "netlist" / "cgm_bias.spice"
-COLD = startup.Corner("ss", -40.0, 1.62, "high", "high")
-HOT = startup.Corner("ff", 125.0, 1.98, "low", "low")
+COLD = startup.corner("ss", -40.0, 1.62, "high", "high")
+HOT = startup.corner("ff", 125.0, 1.98, "low", "low")
 REFERENCE = 2.5e-6
 
 
@@ -80,8 +80,8 @@ def test_slowest_in_both_orders():
 def test_grid_covers_every_locked_corner():
     corners = startup.grid()
     assert len(corners) == 30
-    assert startup.Corner("ss", 125.0, 1.62, "high", "high") in corners
-    assert startup.Corner("sf", -40.0, 1.98, "nom", "nom") in corners
+    assert startup.corner("ss", 125.0, 1.62, "high", "high") in corners
+    assert startup.corner("sf", -40.0, 1.98, "nom", "nom") in corners
 
 
 # WAVEFORM FILE
