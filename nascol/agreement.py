@@ -38,11 +38,7 @@ class AgreementError(RuntimeError):
 
 def corners(path=LIMITS):
     """The five corners of the locked table, each with its own temperature and supply."""
-    try:
-        table = tomllib.loads(Path(path).read_text())
-        return [fc_ota.bench_corner(entry["process"], entry["temp"], entry["vdd"]) for entry in table["corner"]]
-    except (OSError, KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
-        raise AgreementError(f"cannot read the corners of {path}: {error}") from None
+    return [fc_ota.bench_corner(process, temp, vdd) for process, temp, vdd, _, _ in locked_corners(path)]
 
 
 # SIMULATION

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 from scipy.optimize import brentq
 
 from . import fc_ota, ic, lookup, resistors, sweep
-from .fc_ota import Size, SolveError, settle
+from .fc_ota import Size, SolveError, settle, diode_vgs as diode
 from .firstcut import IP, ITAIL
 
 # LOOP AND MIRROR UNITS
@@ -118,10 +118,6 @@ def mirror_current(devices, size, vgs, vds):
         return devices.current(size, vgs, max(vds, sweep.VDS[0]), 0.0)
     values = devices.point(size, top, 0.0, quantities=("id", "gds"), vgs=vgs)
     return values["id"] + values["gds"] * (vds - top)
-
-
-def diode(devices, size, current, vsb=0.0):
-    return fc_ota.diode_vgs(devices, size, current, vsb)
 
 
 # SQUARE LAW OF THE THESIS

@@ -114,7 +114,7 @@ def test_sizing_from_a_netlist_with_a_missing_part_fails(tmp_path):
     for name in ("XMDN", "XRB1", "XMS1"):
         path = tmp_path / f"no_{name}.spice"
         path.write_text("".join(line for line in text.splitlines(keepends=True) if not line.startswith(name + " ")))
-        with pytest.raises(fc_ota.SolveError, match=name.rstrip("1") if name != "XMS1" else "XMS1"):
+        with pytest.raises(fc_ota.SolveError, match=name):
             cgm_bias.sizing_from_netlist(path)
 
 
