@@ -27,7 +27,7 @@ class Corner:
     process: str
     temp: float
     vdd: float
-    vcm: float
+    vcm: float | None  # None on the lines of cgm_bias, which sets its own
     current_scale: float  # bias current against its 27 C value
     res: str = "nom"
     cap: str = "nom"
@@ -52,10 +52,10 @@ TYPICAL = Corner("tt", 27, 1.8, VCM[1.8], 1.0)
 # On the lines of cgm_bias, which sets its own currents and vcm; each corner takes the res corner that the
 # locked table gives its process. The hot corners at 1.62 V failed on the bench's references at 1.8 times the current.
 BLOCK_CORNERS = (
-    Corner("ss", -40, 1.62, math.nan, 1.0, "high", "high"),
-    Corner("ff", 125, 1.98, math.nan, 1.0, "low", "low"),
-    Corner("ss", 125, 1.62, math.nan, 1.0, "high", "high"),
-    Corner("ff", 125, 1.62, math.nan, 1.0, "low", "low"),
+    Corner("ss", -40, 1.62, None, 1.0, "high", "high"),
+    Corner("ff", 125, 1.98, None, 1.0, "low", "low"),
+    Corner("ss", 125, 1.62, None, 1.0, "high", "high"),
+    Corner("ff", 125, 1.62, None, 1.0, "low", "low"),
 )
 
 
@@ -201,6 +201,8 @@ def bench_deck(cell, corner, bias=BENCH_BIAS, block=None):
         "vss vss 0 0",
     ]
     if block is None:
+        if corner.vcm is None:
+            raise NetlistError(f"{corner}: the bench's references need a vcm")
         lines += [f"vcm vcm 0 {corner.vcm:g}", "", *bias_lines(cell.instances, itail, ip, bias)]
     else:
         lines += [
@@ -408,7 +410,7 @@ def run_all(netlist_path, corners=CORNERS, build=None, bias=BENCH_BIAS, block_pa
 def print_result(result, out=sys.stdout):
     corner, verdict, values = result.corner, result.verdict, result.values
     bias = result.bias
-    if math.isnan(corner.vcm):
+    if corner.vcm is None:
         vcm = values.get("bias_vcm", math.nan) if values else math.nan
         print(f"\n{corner}, res {corner.res}, on the lines of cgm_bias, vcm {vcm:.3f} V", file=out)
     else:

@@ -28,7 +28,7 @@ class StartupError(RuntimeError):
 
 def corner(process, temp, vdd, res="nom", cap="nom"):
     """A corner of the startup row; the block sets its own currents and vcm."""
-    return headroom.Corner(process, float(temp), float(vdd), math.nan, 1.0, res, cap)
+    return headroom.Corner(process, float(temp), float(vdd), None, 1.0, res, cap)
 
 
 def grid(limits=agreement.LIMITS):
