@@ -19,7 +19,7 @@ TABLES := $(BUILD)/tables/i0.parquet $(BUILD)/tables/resistors.csv
 
 tables: $(TABLES)
 
-$(BUILD)/tables/i0.parquet: nascol/sweep.py nascol/tables.py nascol/ic.py nascol/pdk.py nascol/spice.py | setup
+$(BUILD)/tables/i0.parquet: nascol/sweep.py nascol/tables.py nascol/pdk.py nascol/spice.py | setup
 	$(PYTHON) -m nascol.cli tables --out $(BUILD)/tables --runs $(BUILD)/sweep
 
 $(BUILD)/tables/resistors.csv: nascol/resistors.py nascol/pdk.py nascol/spice.py | setup

@@ -221,7 +221,7 @@ def test_comparison_on_the_slice():
     # I0 is defined where gm/ID is 0.618 of its plateau, which the EKV curve has at IC = 1
     at_one = rows[rows["ic"] == 1].iloc[0]
     assert at_one["ratio"] == pytest.approx(1.0, abs=0.01)
-    assert at_one["gm_id"] == pytest.approx(ic.IC_ONE_RATIO / (at_one["n0"] * ic.thermal_voltage(27)), rel=0.01)
+    assert at_one["gm_id"] == pytest.approx(tables.IC_ONE_RATIO / (at_one["n0"] * ic.thermal_voltage(27)), rel=0.01)
     assert at_one["i0"] == pytest.approx(7.617546e-07, rel=1e-6)
 
     text = ic.markdown(rows)

@@ -6,7 +6,7 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from nascol import ic, lookup, sweep, tables
+from nascol import lookup, sweep, tables
 from nascol.probe import Bias, operating_point
 
 SLICE = Path(__file__).parent / "cases" / "tables"
@@ -116,7 +116,7 @@ def ekv_curve(n0, i0, temp, width, length):
 
     Integrating d ln(IC) / dVGS = gm/ID gives VGS = n UT (2 x + ln(x - 0.5)) + constant, x = sqrt(0.25 + IC).
     """
-    thermal = n0 * ic.thermal_voltage(temp)
+    thermal = n0 * tables.thermal_voltage(temp)
     dense = np.logspace(-6, 3, 20000)
     root = np.sqrt(0.25 + dense)
     voltage = thermal * (2 * root + np.log(root - 0.5))
@@ -129,7 +129,7 @@ def ekv_curve(n0, i0, temp, width, length):
 
 @pytest.mark.parametrize("temp", [-40, 27, 125])
 def test_technology_current_of_an_ekv_curve(temp):
-    n0, i0 = ic.technology_current(*ekv_curve(1.3, 0.7e-6, temp, 2.0, 1.0), 2.0, 1.0, temp)
+    n0, i0 = tables.technology_current(*ekv_curve(1.3, 0.7e-6, temp, 2.0, 1.0), 2.0, 1.0, temp)
     assert n0 == pytest.approx(1.3, rel=0.01)
     assert i0 == pytest.approx(0.7e-6, rel=0.02)
 
@@ -138,7 +138,7 @@ def test_plateau_next_to_moderate_inversion_is_taken():
     # A higher plateau far below moderate inversion, as in the kit's pfet_01v8, must not be taken
     vgs, current, gm = ekv_curve(2.0, 1e-6, 27, 4.0, 1.0)
     gm = gm * (1 + 0.6 / (1 + current / 1e-10))
-    n0, i0 = ic.technology_current(vgs, current, gm, 4.0, 1.0, 27)
+    n0, i0 = tables.technology_current(vgs, current, gm, 4.0, 1.0, 27)
     assert n0 == pytest.approx(2.0, rel=0.01)
     assert i0 == pytest.approx(1e-6, rel=0.02)
 
@@ -146,8 +146,8 @@ def test_plateau_next_to_moderate_inversion_is_taken():
 def test_technology_current_refuses_a_curve_without_moderate_inversion():
     vgs, current, gm = ekv_curve(1.3, 0.7e-6, 27, 2.0, 1.0)
     weak = current < 0.7e-6 * 2 * 0.1
-    with pytest.raises(ic.ExtractionError):
-        ic.technology_current(vgs[weak], current[weak], gm[weak], 2.0, 1.0, 27)
+    with pytest.raises(tables.ExtractionError):
+        tables.technology_current(vgs[weak], current[weak], gm[weak], 2.0, 1.0, 27)
 
 
 @pytest.mark.parametrize("bad", ["nan", "zero", "short"])
@@ -159,8 +159,8 @@ def test_technology_current_refuses_a_garbled_curve(bad):
         current[5] = 0
     else:
         gm = gm[:-1]
-    with pytest.raises(ic.ExtractionError):
-        ic.technology_current(vgs, current, gm, 2.0, 1.0, 27)
+    with pytest.raises(tables.ExtractionError):
+        tables.technology_current(vgs, current, gm, 2.0, 1.0, 27)
 
 
 # RANGES
