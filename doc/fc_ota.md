@@ -212,3 +212,26 @@ The two halves load their nets almost equally. Summing the capacitors of the ext
 | tail | 15.2 |
 
 `make check-layout` runs our own check of the pair (nascol/layoutcheck.py) on the GDS. It reported a closed p-tap ring on vss around all 12 pair and dummy gates, a dummy at both ends of both rows, and the centroids of M1 and M2 both at (23.985, 8.280) um, so dx and dy are 0.
+
+### Vias
+
+Each terminal of a device rises from met1 to its met2 strap through via1 cuts, one over each gate pad and one on each source or drain stripe. The table gives the cuts at each connection. For M1 and M2 they are summed over the four single-finger units, and the two devices of each group gave the same counts. The dummies have no via1, because their gate, source and drain join the ring on met1. The routing adds one via1 on each ring side where a met3 stub lands (ten in this build), and these are left out of the table.
+
+| device | gate via1 | source via1 | drain via1 |
+|---|---|---|---|
+| M0 | 8 | 5 | 4 |
+| M1, M2 | 4 | 4 | 4 |
+| M3, M4 | 8 | 5 | 4 |
+| M5, M6 | 8 | 5 | 4 |
+| M7, M8 | 4 | 3 | 2 |
+| M9, M10 | 2 | 2 | 1 |
+| dummies (4) | 0 | 0 | 0 |
+
+The counts come from `make setup && make layout` at commit fc73f2a and two throwaway klayout scripts, which are not committed.
+
+- The first read build/gds/fc_ota.gds. It followed every via1 cut through met2, met3 and met4 to the labelled trunk of its net and sorted it by what lies below it: poly for a gate, diffusion for a source or drain (told apart by net, against the netlist) and tap for a ring. Each generated device cell was matched to one of M0 to M10 by its model and its three nets.
+- The second ran the generator's floorplan and routing in Python and counted the via1 that it places for each terminal.
+
+Both gave 137 via1 on device terminals and 10 on rings, 147 in all, with the same count at every terminal.
+
+Note that nothing checks for a single via on a gate connection, not `make check-layout` and not signoff's drc, lvs or pex. The met1 bar over the gate pads joins every finger, so the circuit is unchanged when a gate via1 is lost. In the third review, dropping the first gate via1 of the nine devices outside the pair passed all of these checks, and only the rebuilt LEF differed from views/lef/fc_ota.lef. M9 and M10 are then left on one gate via1 each. We repeated that change on a copy of the tree: `make check-layout` passed and the GDS count above read 1 at the gates of M9 and M10, 3 at M7 and M8 and 7 at M0 and M3 to M6. Signoff was not run on the copy. The case is listed as nascol:case:single_gate_vias in signoff/pending.
