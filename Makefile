@@ -1,18 +1,20 @@
-PYTHON ?= build/venv/bin/python
 BUILD := build
+PYTHON3 ?= python3
+VENV ?= $(BUILD)/venv
+PYTHON ?= $(VENV)/bin/python
 CELL := fc_ota
 
 # Every target but the tables rebuilds from source, so a patched copy of the tree never reuses stale
 # output. The tables take a minute and are remade whenever the code that makes them changes.
-.PHONY: all setup tables bias agree startup netlist layout check-layout headroom views signoff test lock clean
+.PHONY: all setup tables table-check bias agree startup netlist layout check-layout headroom views signoff test lock clean
 
-all: tables agree startup check-layout signoff
+all: tables table-check agree startup check-layout signoff
 
-setup: $(BUILD)/venv/.done
+setup: $(VENV)/.done
 
-$(BUILD)/venv/.done: pyproject.toml
-	python3 -m venv --system-site-packages $(BUILD)/venv
-	$(BUILD)/venv/bin/python -m pip install --quiet --disable-pip-version-check -e '.[test]'
+$(VENV)/.done: pyproject.toml
+	$(PYTHON3) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
 TABLES := $(BUILD)/tables/i0.parquet $(BUILD)/tables/resistors.csv
@@ -24,6 +26,9 @@ $(BUILD)/tables/i0.parquet: nascol/sweep.py nascol/tables.py nascol/pdk.py nasco
 
 $(BUILD)/tables/resistors.csv: nascol/resistors.py nascol/pdk.py nascol/spice.py | setup
 	$(PYTHON) -m nascol.resistors --out $(BUILD)/tables --runs $(BUILD)/resistors
+
+table-check: tables
+	$(PYTHON) -m nascol.tablecheck --tables $(BUILD)/tables --out $(BUILD)/tablecheck
 
 # developers only: resize cgm_bias and rewrite its committed schematic
 bias: setup

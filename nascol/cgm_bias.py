@@ -108,6 +108,14 @@ def solve_loop(devices, vdd, rb, body=True):
         raise SolveError(f"the constant-gm loop with RB = {rb / 1e3:.3g} kohm has no on-state the tables reach")
     current = brentq(residual, *bracket, xtol=1e-13, rtol=1e-10)
     pb, source, nb, mirrored = state(current)
+
+    # With RB far too small the loop still has a solution, with pb pulled near vss and MN2 in triode.
+    vds = pb - source
+    vdsat = devices.point(mn2, max(vds, sweep.VDS[0]), source if body else 0.0, quantities=("vdsat",),
+                          id_w=current / mn2.width)["vdsat"]
+    if vds < vdsat:
+        raise SolveError(f"the constant-gm loop with RB = {rb / 1e3:.3g} kohm settles at {current * 1e6:.3g} uA with "
+                         f"MN2 in triode (VDS {vds:.3f} V, VDSsat {vdsat:.3f} V)")
     return Loop(current, nb, pb, source, rb, mirrored)
 
 

@@ -2,19 +2,30 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.interpolate import PchipInterpolator, RegularGridInterpolator
+from scipy.interpolate import PchipInterpolator
 
 from . import sweep, tables
 
 BY = ("vgs", "gm_id", "ic", "id_w")
 LINEAR = ("vgs", "vth", "vdsat")  # interpolated as they are; every other quantity by its logarithm
 QUANTITIES = ("vgs", *tables.STORED, *tables.DERIVED)
+INDEX = {name: index for index, name in enumerate(QUANTITIES)}
 UNITS = {"l": " um", "vds": " V", "vsb": " V", "vgs": " V", "temp": " C", "gm_id": " 1/V", "id_w": " A/um", "ic": ""}
 SLACK = 1e-9
+VDS_AXIS = np.array(sweep.VDS)
+VSB_AXIS = np.array(sweep.VSB)
 
 
 class LookupRangeError(ValueError):
     pass
+
+
+@dataclass(frozen=True)
+class Grid:
+    lengths: np.ndarray
+    log_lengths: np.ndarray
+    values: np.ndarray  # L, VDS, VSB, quantity, VGS; logarithms but for LINEAR
+    slopes: np.ndarray  # PCHIP slope of values along VDS at the swept VDS points
 
 
 @dataclass(frozen=True)
@@ -34,6 +45,58 @@ def check_range(axis, value, low, high):
         inside = math.isfinite(value) and low - slack <= value <= high + slack
     if not inside:
         raise LookupRangeError(f"{axis} = {value:g}{unit} is outside the swept range {low:g}{unit} to {high:g}{unit}")
+
+
+def bracket(axis, value):
+    """Index of the interval of a rising axis that holds value, and the fraction of the way across it."""
+    index = int(np.clip(np.searchsorted(axis, value, side="right") - 1, 0, len(axis) - 2))
+    fraction = (value - axis[index]) / (axis[index + 1] - axis[index])
+    return index, float(np.clip(fraction, 0.0, 1.0))
+
+
+def edge_slope(h0, h1, m0, m1):
+    """End slope of a PCHIP: the three-point estimate, kept to the sense of the first secant and to 3 times it."""
+    slope = ((2 * h0 + h1) * m0 - h0 * m1) / (h0 + h1)
+    slope = np.where(np.sign(slope) != np.sign(m0), 0.0, slope)
+    return np.where((np.sign(m0) != np.sign(m1)) & (np.abs(slope) > 3 * np.abs(m0)), 3 * m0, slope)
+
+
+def pchip_slopes(x, y):
+    """PCHIP slopes (Fritsch and Carlson, weighted harmonic mean) of y along its first axis at every x."""
+    steps = np.diff(x).reshape((-1,) + (1,) * (y.ndim - 1))
+    secants = np.diff(y, axis=0) / steps
+    slopes = np.empty_like(y, dtype=float)
+    if len(x) == 2:
+        slopes[:] = secants[0]
+        return slopes
+    right, left = 2 * steps[1:] + steps[:-1], steps[1:] + 2 * steps[:-1]
+    same = (np.sign(secants[:-1]) == np.sign(secants[1:])) & (secants[:-1] != 0) & (secants[1:] != 0)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        mean = (right + left) / (right / secants[:-1] + left / secants[1:])
+    slopes[1:-1] = np.where(same, mean, 0.0)
+    slopes[0] = edge_slope(steps[0], steps[1], secants[0], secants[1])
+    slopes[-1] = edge_slope(steps[-1], steps[-2], secants[-1], secants[-2])
+    return slopes
+
+
+def hermite(x0, x1, y0, y1, slope0, slope1, position):
+    step = x1 - x0
+    t = (position - x0) / step
+    return ((2 * t**3 - 3 * t**2 + 1) * y0 + (t**3 - 2 * t**2 + t) * step * slope0
+            + (-2 * t**3 + 3 * t**2) * y1 + (t**3 - t**2) * step * slope1)
+
+
+def pchip_at(x, y, position):
+    """The PCHIP of y (first axis along the rising x) at one position inside x.
+
+    A PCHIP slope depends only on the secants either side of its point, so the points next to the interval
+    give the same value as the whole axis.
+    """
+    index = int(np.clip(np.searchsorted(x, position, side="right") - 1, 0, len(x) - 2))
+    window = slice(max(0, index - 1), min(len(x), index + 3))
+    slopes = pchip_slopes(x[window], y[window])
+    first = index - window.start
+    return hermite(x[index], x[index + 1], y[index], y[index + 1], slopes[first], slopes[first + 1], position)
 
 
 def pick_worst(readings, sense):
@@ -66,7 +129,7 @@ class Tables:
         return self._frames[device]
 
     def grid(self, device, corner, temp):
-        """Log L, VDS and VSB axes and one interpolator over them for every quantity at once."""
+        """Log L, VDS and VSB axes, every quantity over them, and its PCHIP slope along VDS."""
         self.frame(device)
         keys = self._parts[device]
         corners = sorted({key[0] for key in keys})
@@ -82,6 +145,8 @@ class Tables:
         if key not in self._grids:
             part = self._parts[device][(corner, matches[0])]
             lengths = np.unique(part["l"].to_numpy())
+            if len(lengths) < 2:
+                raise tables.TableError(f"{device} {corner} {temp:g} C: the table holds one L, the lookup needs two")
             shape = (len(lengths), len(sweep.VDS), len(sweep.VSB), len(sweep.VGS))
             stack = []
             for name in QUANTITIES:
@@ -92,27 +157,41 @@ class Tables:
                     values = np.log(values)
                 stack.append(values.reshape(shape))
             values = np.stack(stack, axis=3)  # L, VDS, VSB, quantity, VGS
-            axes = (np.log(lengths), np.array(sweep.VDS), np.array(sweep.VSB))
-            interpolator = RegularGridInterpolator(axes, values, method="linear", bounds_error=True)
-            self._grids[key] = (lengths, interpolator)
+            slopes = PchipInterpolator(VDS_AXIS, values, axis=1).derivative()(VDS_AXIS)
+            self._grids[key] = Grid(lengths, np.log(lengths), values, slopes)
         return self._grids[key]
+
+    def stored_curve(self, device, corner, temp, l, vds, vsb, names=QUANTITIES):
+        """The named quantities against VGS at one L, VDS and VSB, as stored (logarithms but for LINEAR).
+
+        Along VDS and log L the curve is a monotone cubic (PCHIP), because gds falls by a decade within a
+        few tens of millivolts at the onset of saturation and the threshold bends with L at the short end;
+        along VSB it is linear.
+        """
+        grid = self.grid(device, corner, temp)
+        check_range("l", l, grid.lengths[0], grid.lengths[-1])
+        check_range("vds", vds, sweep.VDS[0], sweep.VDS[-1])
+        check_range("vsb", vsb, sweep.VSB[0], sweep.VSB[-1])
+        length_index, _ = bracket(grid.log_lengths, math.log(l))
+        vsb_index, vsb_weight = bracket(VSB_AXIS, vsb)
+        vds_index, _ = bracket(VDS_AXIS, vds)
+        position = float(np.clip(vds, VDS_AXIS[0], VDS_AXIS[-1]))
+
+        lengths = slice(max(0, length_index - 1), min(len(grid.lengths), length_index + 3))
+        rows = [INDEX[name] for name in names]
+        vsbs = slice(vsb_index, vsb_index + 2)
+        near, far = (lengths, vds_index, vsbs), (lengths, vds_index + 1, vsbs)
+        along = hermite(VDS_AXIS[vds_index], VDS_AXIS[vds_index + 1], grid.values[near][:, :, rows],
+                        grid.values[far][:, :, rows], grid.slopes[near][:, :, rows], grid.slopes[far][:, :, rows],
+                        position)  # L, VSB, quantity, VGS
+        position = float(np.clip(math.log(l), grid.log_lengths[0], grid.log_lengths[-1]))
+        along = pchip_at(grid.log_lengths[lengths], along, position)
+        return along[0] * (1 - vsb_weight) + along[1] * vsb_weight
 
     def curve(self, device, corner, temp, l, vds, vsb):
         """Every quantity against VGS at one L, VDS and VSB, interpolated between the swept points."""
-        lengths, interpolator = self.grid(device, corner, temp)
-        check_range("l", l, lengths[0], lengths[-1])
-        check_range("vds", vds, sweep.VDS[0], sweep.VDS[-1])
-        check_range("vsb", vsb, sweep.VSB[0], sweep.VSB[-1])
-        point = (
-            float(np.clip(math.log(l), math.log(lengths[0]), math.log(lengths[-1]))),
-            float(np.clip(vds, sweep.VDS[0], sweep.VDS[-1])),
-            float(np.clip(vsb, sweep.VSB[0], sweep.VSB[-1])),
-        )
-        values = interpolator([point])[0]
-        curve = {}
-        for index, name in enumerate(QUANTITIES):
-            curve[name] = values[index] if name in LINEAR else np.exp(values[index])
-        return curve
+        stored = self.stored_curve(device, corner, temp, l, vds, vsb)
+        return {name: stored[index] if name in LINEAR else np.exp(stored[index]) for index, name in enumerate(QUANTITIES)}
 
     def lookup(self, quantity, device, corner, temp, l, vds, vsb, **by):
         """One quantity at a device, corner, temperature, L, VDS and VSB, given one of vgs, gm_id, ic or id_w."""
@@ -125,17 +204,18 @@ class Tables:
         if len(by) != 1 or next(iter(by)) not in BY:
             raise ValueError(f"give exactly one of {', '.join(BY)}")
         axis, value = next(iter(by.items()))
-        curve = self.curve(device, corner, temp, l, vds, vsb)
+        names = tuple(dict.fromkeys((axis, *quantities)))
+        stored = dict(zip(names, self.stored_curve(device, corner, temp, l, vds, vsb, names)))
 
         # Only the branch next to strong inversion is used, where ID/W and IC rise and gm/ID falls
         # monotonically; the kit's pfet_01v8 has a second gm/ID plateau far below moderate inversion.
         if axis == "vgs":
-            start, x = 0, curve["vgs"]
+            start, x = 0, stored["vgs"]
         else:
-            along = -curve["gm_id"] if axis == "gm_id" else np.log(curve[axis])
+            along = -stored["gm_id"] if axis == "gm_id" else stored[axis]
             flat = np.nonzero(np.diff(along) <= 0)[0]
             start = int(flat[-1]) + 1 if len(flat) else 0
-            x = curve["gm_id"][start:][::-1] if axis == "gm_id" else along[start:]
+            x = np.exp(stored["gm_id"][start:][::-1]) if axis == "gm_id" else along[start:]
         if len(x) < 2 or np.any(np.diff(x) <= 0):
             raise tables.TableError(f"{device} {corner} {temp:g} C: {axis} is not monotonic over the sweep")
 
@@ -144,21 +224,12 @@ class Tables:
         position = math.log(value) if axis in ("ic", "id_w") else value
         position = float(np.clip(position, x[0], x[-1]))
 
-        # A PCHIP piece depends only on the two points either side of its interval, so a window of six
-        # points gives the same value as the whole curve at a small fraction of the cost.
-        index = int(np.clip(np.searchsorted(x, position) - 1, 0, len(x) - 2))
-        window = slice(max(0, index - 2), min(len(x), index + 4))
-        values = {}
-        for quantity in quantities:
-            y = curve[quantity][start:]
-            if axis == "gm_id":
-                y = y[::-1]
-            y = y[window]
-            if quantity in LINEAR:
-                values[quantity] = float(PchipInterpolator(x[window], y)(position))
-            else:
-                values[quantity] = float(np.exp(PchipInterpolator(x[window], np.log(y))(position)))
-        return values
+        y = np.stack([stored[quantity][start:] for quantity in quantities], axis=1)
+        if axis == "gm_id":
+            y = y[::-1]
+        found = pchip_at(x, y, position)
+        return {quantity: float(found[column]) if quantity in LINEAR else float(np.exp(found[column]))
+                for column, quantity in enumerate(quantities)}
 
     def worst(self, quantity, device, corners, temps, l, vds, vsb, sense, **by):
         """The least (sense min) or greatest (sense max) value over a set of corners and temperatures."""

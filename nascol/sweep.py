@@ -15,10 +15,14 @@ FINGER_WIDTH = {  # um, the unit finger of each device in the layout
     "nfet_01v8_lvt": 2.0,
 }
 DEVICES = tuple(FINGER_WIDTH)
-LENGTHS = (0.15, 0.25, 0.5, 1.0, 1.5, 2.0, 4.0, 8.0)  # um
+# Every edge of the kit's L bins at our finger widths (0.15, 0.18, 0.25, 0.5, 1, 2, 4 and 8 um), and a point
+# inside each bin, because the threshold moves steeply with L at the short end
+LENGTHS = (0.15, 0.165, 0.18, 0.21, 0.25, 0.35, 0.5, 0.7, 1.0, 1.5, 2.0, 2.8, 4.0, 5.6, 8.0)  # um
 VGS_STEP = 0.01
 VGS = tuple(round(step * VGS_STEP, 4) for step in range(181))  # 0 to 1.8 V
-VDS = (0.05, 0.1, 0.2, 0.3, 0.5, 0.9, 1.5)
+# Dense in 50 mV steps through the onset of saturation, where gds falls fastest, and up to 2.0 V because the
+# pair stands at |VDS| of about 1.7 V at 1.98 V
+VDS = tuple(round(step * 0.05, 4) for step in range(1, 13)) + (0.7, 0.8, 0.9, 1.0, 1.2, 1.4, 1.6, 1.8, 2.0)
 VSB = (0.0, 0.1, 0.2, 0.3, 0.45, 0.6)
 CORNERS = pdk.PROCESS_CORNERS
 TEMPERATURES = pdk.TEMPERATURES

@@ -171,10 +171,17 @@ def test_body_effect_lowers_the_loop_current(sized):
     assert without.current > 1.2 * with_body.current
 
 
+def test_loop_with_rb_far_too_small_fails(sized):
+    # While the VDS axis ended at 1.5 V it hid this solution, with pb near vss and MN2 in triode.
+    table = sized[0]
+    with pytest.raises(fc_ota.SolveError, match="MN2 in triode"):
+        cgm_bias.solve_loop(cgm_bias.devices_at(table, "tt", 27.0, 1.8), 1.8, 1.0)
+
+
 def test_loop_without_an_on_state_fails(sized):
     table = sized[0]
     with pytest.raises(fc_ota.SolveError, match="no on-state"):
-        cgm_bias.solve_loop(cgm_bias.devices_at(table, "tt", 27.0, 1.8), 1.8, 1.0)
+        cgm_bias.solve_loop(cgm_bias.devices_at(table, "tt", 27.0, 1.8), 1.8, 10e6)
 
 
 def test_startup_injector_rests_once_running(sized):

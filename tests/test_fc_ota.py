@@ -197,3 +197,47 @@ def test_typical_prediction_holds_its_own_currents(typical_tables):
 def test_corner_outside_the_tables_fails(typical_tables):
     with pytest.raises(lookup.LookupRangeError, match="corner"):
         fc_ota.predict(typical_tables, fc_ota.sizes_from_netlist(HAND_NETLIST), fc_ota.bench_corner("ss", 27, 1.8))
+
+
+# VDS AXIS AT 1.98 V
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def node_vds(point):
+    """|VDS| of every device of a solved core, from its node voltages."""
+    vdd, tail = point.corner.vdd, point.tail_node
+    values = {"M0": tail}
+    for names, half in zip((("M1", "M3", "M5", "M7", "M9"), ("M2", "M4", "M6", "M8", "M10")), point.halves):
+        pair, top, cascode_p, cascode_n, sink = names
+        values.update({pair: half.fold - tail, top: vdd - half.fold, cascode_p: half.fold - half.output,
+                       cascode_n: half.output - half.source, sink: half.source})
+    return values
+
+
+def test_largest_vds_at_1v98_lies_inside_the_axis():
+    from nascol import agreement, cgm_bias, sweep
+
+    built = ROOT / "build" / "tables"
+    core_path, bias_path = ROOT / "build" / "netlist" / "fc_ota.spice", ROOT / "build" / "netlist" / "cgm_bias.spice"
+    for path in (built / "i0.parquet", core_path, bias_path):
+        assert path.is_file(), f"{path} is missing, run make tables netlist first"
+    table = lookup.Tables(built)
+    core = fc_ota.sizes_from_netlist(core_path)
+    sizing = cgm_bias.sizing_from_netlist(bias_path)
+    resistance = cgm_bias.kit_resistance(built)
+
+    largest = (0.0, "")
+    for process, _, _, res, _ in agreement.locked_corners():
+        for temp in (-40.0, 27.0, 125.0):
+            block = cgm_bias.predict_block(cgm_bias.devices_at(table, process, temp, 1.98), core, sizing, 1.98, resistance, res)
+            corner = fc_ota.headroom.Corner(process, temp, 1.98, block.lines["vcm"], 1.0, res, res)
+            # The core is symmetric, so outp low gives the mirror image of outp high.
+            for spread in (0.0, 2 * fc_ota.SWING):
+                point = fc_ota.operating_point(table, core, corner, spread=spread, lines=block.lines)
+                for device, vds in node_vds(point).items():
+                    largest = max(largest, (vds, f"{device} at {corner}, spread {spread:+g} V"))
+
+    # E1: the pair stands above the old 1.5 V end of the axis at every 1.98 V point
+    print(f"largest |VDS| at 1.98 V: {largest[0]:.3f} V, {largest[1]}")
+    assert 1.5 < largest[0] < sweep.VDS[-1], largest

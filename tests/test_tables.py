@@ -379,3 +379,44 @@ def test_deck_that_ngspice_rejects_fails_with_its_folder(tmp_path, monkeypatch):
     deck = sweep.Deck("nfet_01v8", "tt", 27, 1.0)
     with pytest.raises(sweep.SweepError, match=deck.name):
         sweep.run([deck], tmp_path, jobs=1, progress=False)
+
+
+# IMPORTS
+
+def own_imports(module):
+    """The nascol modules that a module imports anywhere in its body."""
+    import ast
+
+    tree = ast.parse((Path(tables.__file__).parent / f"{module}.py").read_text())
+    names = set()
+    for node in ast.walk(tree):
+        if isinstance(node, ast.ImportFrom) and (node.level == 1 or (node.module or "").startswith("nascol")):
+            if node.module and node.module != "nascol":
+                names.add(node.module.split(".")[-1])
+            else:
+                names.update(alias.name for alias in node.names)
+    return names
+
+
+def test_table_modules_import_one_way():
+    order = ["sweep", "tables", "lookup", "ic"]
+    for position, module in enumerate(order):
+        later = set(order[position + 1:])
+        assert not own_imports(module) & later, f"{module} imports {own_imports(module) & later}"
+    assert {"sweep", "tables", "lookup"} <= own_imports("ic")
+
+
+# PCHIP
+
+@pytest.mark.parametrize("count", [2, 3, 4, 7, 21])
+def test_pchip_matches_scipy_everywhere_on_the_axis(count):
+    from scipy.interpolate import PchipInterpolator
+
+    generator = np.random.default_rng(7)
+    x = np.cumsum(generator.uniform(0.05, 0.3, count))
+    y = np.stack([np.cumsum(generator.uniform(0.0, 1.0, count)), generator.normal(size=count)], axis=1)
+    y[min(2, count - 1), 0] = y[min(1, count - 1), 0]  # a flat secant
+    reference = PchipInterpolator(x, y, axis=0)
+    for position in np.concatenate([x, np.linspace(x[0], x[-1], 37)]):
+        assert lookup.pchip_at(x, y, position) == pytest.approx(reference(position), rel=1e-12, abs=1e-12)
+    assert lookup.pchip_slopes(x, y) == pytest.approx(reference.derivative()(x), rel=1e-12, abs=1e-12)
