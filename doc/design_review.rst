@@ -77,3 +77,8 @@ Each finding R1 to R7 was raised against the plan, with its failing case, before
      - low (reasoned)
      - vcm comes from a copy of the pair's VGS at the pair's current density on a resistor drop of the tail's VDSsat plus 70 mV, which does not follow vdd.
      - cgm_bias makes vcm that way (doc/bias.md). ngspice at tt, 27 C reads 0.790 V, 0.796 V and 0.801 V at 1.62 V, 1.8 V and 1.98 V, 0.03 V/V, and 0.767 V to 0.834 V over the five corners. The psrr bench with two short rows is not built yet (nascol:bench:psrr), and the headroom of the core on this vcm is not run yet.
+   * - E1 VDS axis ends at 1.5 V
+     - On the lines of cgm_bias vcm is near 0.80 V, so at 1.98 V the pair stands at \|VDS\| above 1.5 V at every point, where the lookup refused, and no candidate could be solved at half the grid.
+     - high (simulated)
+     - The VDS axis runs to 2.0 V, and a test checks that the largest VDS solved at 1.98 V lies inside it.
+     - The tables sweep VDS from 0.05 V to 0.6 V in 50 mV steps and on to 2.0 V (doc/tables.md). tests/test_fc_ota.py solves the core on the predicted lines of cgm_bias at the 15 points at 1.98 V, at rest and spread, and reads 1.678 V at most (M2, ss, -40 C, outputs spread), inside the axis and beyond the old end, as the case said.

@@ -122,22 +122,22 @@ The second form is gm1 times the full output resistance with the body effect of 
     Rdown = ro7 + ro9 + (gm7 + gmb7) ro7 ro9
     Av = gm1 (Rup || Rdown)
 
-With the outputs spread, each branch has its own resistance, and the differential gain is the mean pair gm times the mean of the two branch resistances. The paper's form leaves out gmb and reads 1.8 dB to 1.9 dB below the full form at every corner, as the open-loop run cited in the plan found (1.7 dB). The full form is the one compared with ngspice.
+With the outputs spread, each branch has its own resistance, and the differential gain is the mean pair gm times the mean of the two branch resistances. The paper's form leaves out gmb and reads 1.8 dB to 1.9 dB below the full form at every corner (`make agree` on commit bb8c8fa), as the open-loop run cited in the plan found (1.7 dB). The full form is the one compared with ngspice.
 
 | corner | full form (dB) | paper form (dB) | difference (dB) | spread, full form (dB) |
 |---|---|---|---|---|
-| tt, 27 C, 1.8 V | 75.70 | 73.83 | -1.87 | 74.49 |
-| ss, 125 C, 1.62 V | 72.52 | 70.59 | -1.93 | 67.56 |
-| ff, -40 C, 1.98 V | 76.06 | 74.24 | -1.82 | 75.53 |
-| sf, -40 C, 1.62 V | 74.67 | 72.83 | -1.84 | 73.07 |
-| fs, 125 C, 1.98 V | 74.64 | 72.73 | -1.91 | 73.47 |
+| tt, 27 C, 1.8 V | 76.55 | 74.70 | -1.85 | 75.29 |
+| ss, 125 C, 1.62 V | 74.04 | 72.12 | -1.92 | 69.40 |
+| ff, -40 C, 1.98 V | 77.07 | 75.26 | -1.81 | 76.49 |
+| sf, -40 C, 1.62 V | 75.72 | 73.89 | -1.83 | 74.22 |
+| fs, 125 C, 1.98 V | 76.31 | 74.42 | -1.89 | 75.09 |
 
 ### Other figures
 
 | figure | equation | at tt, 27 C, 1.8 V |
 |---|---|---|
 | unity-gain frequency | gm1 / (2 pi (CL + Cwire)), CL = 500 fF, Cwire = 10.6 fF on each output | 22.6 MHz |
-| folding-node pole | gm5 / (2 pi (cgg5 + 25.1 fF)) | 98.3 MHz |
+| folding-node pole | gm5 / (2 pi (cgg5 + 25.1 fF)) | 98.4 MHz |
 | slew rate per side | min(Itail, Ip) / (2 CLeff), CLeff = 641.7 fF | 5.85 V/us |
 | supply current of the core | 2 Ip | 20.0 uA |
 | vcm window | from max(VGS1 + VDSsat0 + 50 mV, 0.25 V + VDSsat9 + VDSsat7 + 100 mV) to vdd - 0.25 V - VDSsat3 - VDSsat5 - 100 mV | 0.805 V to 1.239 V |
@@ -172,17 +172,17 @@ The offset reaches the column input as Vos Cf / Cs because the autozero stores i
 | 15% | supply current of the core |
 | 25 mV | vbn, vbp, vcp, vcn |
 
-From `make agree` on commit d75b4df (prediction and ngspice, and the error of the bias lines):
+From `make agree` on commit bb8c8fa (prediction and ngspice, and the error of the bias lines):
 
 | corner | gain (dB) | spread gain (dB) | UGF (MHz) | current (uA) | vbn, vbp, vcp, vcn error (mV) |
 |---|---|---|---|---|---|
-| tt, 27 C, 1.8 V | 75.70 / 76.43 | 74.49 / 75.16 | 22.57 / 21.65 (+4.2%) | 20.00 / 20.00 | 0.0, -0.1, -0.1, 0.0 |
-| ss, 125 C, 1.62 V | 72.52 / 73.97 | 67.56 / 69.16 | 18.82 / 18.02 (+4.5%) | 20.00 / 20.00 | +2.3, -0.8, -0.1, +0.1 |
-| ff, -40 C, 1.98 V | 76.06 / 76.88 | 75.53 / 76.28 | 25.84 / 24.86 (+4.0%) | 19.99 / 20.00 | -2.1, +0.4, -0.0, 0.0 |
-| sf, -40 C, 1.62 V | 74.67 / 75.59 | 73.07 / 74.06 | 25.71 / 24.61 (+4.5%) | 19.99 / 20.00 | -3.8, -2.2, -0.0, 0.0 |
-| fs, 125 C, 1.98 V | 74.64 / 76.21 | 73.47 / 74.96 | 18.98 / 18.27 (+3.9%) | 20.00 / 20.00 | +4.0, +1.7, -0.1, +0.1 |
+| tt, 27 C, 1.8 V | 76.55 / 76.43 | 75.29 / 75.16 | 22.58 / 21.65 (+4.3%) | 20.00 / 20.00 | 0.0, 0.0, 0.0, 0.0 |
+| ss, 125 C, 1.62 V | 74.04 / 73.97 | 69.40 / 69.16 | 18.83 / 18.02 (+4.5%) | 20.00 / 20.00 | +2.1, -0.5, 0.0, 0.0 |
+| ff, -40 C, 1.98 V | 77.07 / 76.88 | 76.49 / 76.28 | 25.85 / 24.86 (+4.0%) | 20.00 / 20.00 | -2.1, +0.5, 0.0, 0.0 |
+| sf, -40 C, 1.62 V | 75.72 / 75.59 | 74.22 / 74.06 | 25.72 / 24.61 (+4.5%) | 20.00 / 20.00 | -3.8, -2.0, 0.0, 0.0 |
+| fs, 125 C, 1.98 V | 76.31 / 76.21 | 75.09 / 74.96 | 18.99 / 18.27 (+3.9%) | 20.00 / 20.00 | +3.9, +2.0, 0.0, 0.0 |
 
-The prediction reads the gain 0.7 dB to 1.6 dB low, and the unity-gain frequency 4% high. The same run compares the bias block (doc/bias.md).
+The prediction reads the gain 0.07 dB to 0.24 dB high, and the unity-gain frequency 4% high. Before the VDS axis was made dense (commit fc73f2a, seven VDS points with linear interpolation of the logarithm) the same run read the gain 0.67 dB to 1.60 dB low, because gm/gds was interpolated across the onset of saturation (doc/tables.md). The same run compares the bias block (doc/bias.md).
 
 Every figure agrees, so no agreement row is on the pending list. The supply current agrees by construction here, because the bench forces Ip through the vbp replica. It becomes a test of the bias block once the core runs on cgm_bias.
 

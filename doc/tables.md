@@ -9,38 +9,55 @@ Each table point is one DC operating point of a single finger (nf = 1) at the un
 | axis | values |
 |---|---|
 | device (finger W) | nfet_01v8 (2 um), pfet_01v8 (4 um), nfet_01v8_lvt (2 um) |
-| L (um) | 0.15, 0.25, 0.5, 1, 1.5, 2, 4, 8 |
+| L (um) | 0.15, 0.165, 0.18, 0.21, 0.25, 0.35, 0.5, 0.7, 1, 1.5, 2, 2.8, 4, 5.6, 8 |
 | VGS (V) | 0 to 1.8 in 10 mV steps (181 points) |
-| VDS (V) | 0.05, 0.1, 0.2, 0.3, 0.5, 0.9, 1.5 |
+| VDS (V) | 0.05 to 0.6 in 50 mV steps, then 0.7, 0.8, 0.9, 1.0, 1.2, 1.4, 1.6, 1.8, 2.0 (21 points) |
 | VSB (V) | 0, 0.1, 0.2, 0.3, 0.45, 0.6 |
 | corner | tt, ss, ff, sf, fs |
 | temperature (C) | -40, 27, 125 |
 
-We store id, gm, gds, gmb, cgg, vth and vdsat of the BSIM4 instance at every point. The VSB axis is there because the input pair, the NMOS cascodes and M2 of the bias all sit above the substrate (design review R3). Loading a table adds gm/ID, ID/W (A/um), gm/gds, VA = ID/gds, fT = gm / (2 pi cgg) and IC.
+We store id, gm, gds, gmb, cgg, vth and vdsat of the BSIM4 instance at every point. The VSB axis is there because the input pair, the NMOS cascodes and M2 of the bias all sit above the substrate (design review R3). The VDS axis is dense where saturation sets in, because gds falls by a decade there within a few tens of millivolts, and it reaches 2.0 V because on the lines of cgm_bias the pair stands at |VDS| of up to 1.68 V at 1.98 V (M2 at ss, -40 C, with the outputs spread, in tests/test_fc_ota.py). The kit's models are binned in L, with bin edges at 0.15, 0.18, 0.25, 0.5, 1, 2, 4 and 8 um for our finger widths, so the L axis holds every edge and one point inside each bin. At an edge the kit takes the model of the bin above, and the pfet_01v8 current jumps by 4% across the 0.25 um edge at one probed point. Loading a table adds gm/ID, ID/W (A/um), gm/gds, VA = ID/gds, fT = gm / (2 pi cgg) and IC.
 
-One deck covers one device, L, corner and temperature: 42 DC sweeps of VGS, one for each VDS and VSB, each written to its own file by `wrdata`. The deck includes the corner's model files one by one, as signoff's decks do, and runs as one ngspice process with one thread in its own folder under build/sweep. The 360 decks share the cores through a pool (`-j`, default the core count). A deck that fails, prints an ngspice error, leaves a file out or writes a short, garbled or misnumbered row fails the whole build with its folder named, so a table is never shorter than the grid. Loading checks the same again: a missing, truncated or garbled file, a missing column, a value that is not finite, a duplicated point or a corner with fewer than 7 x 6 x 181 points per L fails. The 8 um length is there for the long diodes of the bias lines (the vcn diode of the headroom bench is one finger of M9 at 8 um).
+One deck covers one device, L, corner and temperature: 126 DC sweeps of VGS, one for each VDS and VSB, each written to its own file by `wrdata`. The deck includes the corner's model files one by one, as signoff's decks do, and runs as one ngspice process with one thread in its own folder under build/sweep. The 675 decks share the cores through a pool (`-j`, default the core count). A deck that fails, prints an ngspice error, leaves a file out or writes a short, garbled or misnumbered row fails the whole build with its folder named, so a table is never shorter than the grid. Loading checks the same again: a missing, truncated or garbled file, a missing column, a value that is not finite, a duplicated point or a corner with fewer than 21 x 6 x 181 points per L fails. The 8 um length is there for the long diodes of the bias lines (the vcn diode of the headroom bench is one finger of M9 at 8 um).
 
 The build took these times on this machine (8 cores), with nothing else running:
 
-| run | decks | ngspice runs at once | time |
-|---|---|---|---|
-| `nascol tables -j 2` | 360 | 2 | 97.7 s |
-| `nascol tables` | 360 | 8 | 67.5 s |
-
-With 8 workers the reading and checking of the 15,120 data files in one Python process takes a good part of the time. Both runs wrote the same I0 table byte for byte.
+TIMES_TABLE
 
 ## Lookup
 
 nascol/lookup.py answers any stored or derived quantity at a device, corner, temperature, L, VDS and VSB, given one of VGS, gm/ID, IC or ID/W.
 
-- Between swept points in L (on a log scale), VDS and VSB the lookup interpolates linearly, by the logarithm of every quantity except VGS, vth and vdsat. At a swept point it returns the stored value exactly.
+- Between swept points the lookup interpolates the logarithm of every quantity except VGS, vth and vdsat. Along VDS and along log L it uses a monotonic cubic (PCHIP), along VSB a straight line. At a swept point it returns the stored value exactly. The PCHIP slopes along VDS are computed once per device, corner and temperature, and those along L and VGS from the four points around the interval, which gives the same curve as the whole axis.
 - Along VGS it interpolates with a monotonic cubic (PCHIP). gm/ID, IC and ID/W are inverted on the branch next to strong inversion, where ID/W rises and gm/ID falls without a turn. On the kit's pfet_01v8 that branch can stop at the shoulder described below.
 - Corner and temperature must be swept values. A point outside any range (L, VDS, VSB, VGS, or the gm/ID, IC or ID/W of the branch) is refused with the axis and its range in the message.
 - `Tables.worst` returns the least or greatest value over a set of corners and temperatures, with the corner and temperature that gave it.
 
+## Between the swept points
+
+`make table-check` (nascol/tablecheck.py) compares the lookup with a direct ngspice operating point of one finger at 90 points between the swept values of every axis: two for each device, corner and temperature, with L drawn on a log scale from 0.15 um to 8 um, VDS from 0.05 V to 2.0 V, VSB from 0 to 0.6 V and VGS from 0.3 V to 1.8 V, from a fixed seed (1224). Each point runs in its own folder. The bounds are on the 95th percentile of the error: 2% on id and gm/ID, 5% on gm/gds. A point past a bound is printed and must stand on the pending list with its error, as must a percentile past its bound. The check fails on an unlisted miss, on a listed error that has grown, and on a listed row that now holds.
+
+From `make table-check` on commit bb8c8fa:
+
+| figure | median | 95th percentile | bound | worst point |
+|---|---|---|---|---|
+| id | 0.27% | 3.36% | 2% | -10.1% (nfet_01v8, ff, -40 C, L 0.174 um, VGS 0.469 V) |
+| gm/ID | 0.05% | 1.13% | 2% | +5.7% (nfet_01v8_lvt, tt, 125 C, L 2.076 um, VGS 1.681 V, VDS 0.782 V) |
+| gm/gds | 0.31% | 8.40% | 5% | +32.5% (the same point) |
+
+The percentiles of id and gm/gds miss their bounds and are listed, with 21 point misses. Most of the misses lie where no sizing works: 17 of the 90 points carry less than 1 nA per um of width, some of them 1e-19 A, and the worst gm/gds point is in the triode region (gm/gds of 2), where gds moves by 25% between L = 2.0 um and 2.076 um. Over the 73 points above 1 nA/um the 95th percentiles are 2.86% on id, 1.13% on gm/ID and 4.46% on gm/gds, printed by the same run for information only. The figures went through three attempts, each run with the same points:
+
+| attempt | id | gm/ID | gm/gds |
+|---|---|---|---|
+| VDS dense to 2.0 V, PCHIP along VDS, eight L points, linear in log L | 31.9% | 5.45% | 24.4% |
+| L at every bin edge and inside every bin (15 points) | 5.15% | 1.59% | 8.37% |
+| PCHIP along log L as well | 3.36% | 1.13% | 8.40% |
+
+The first attempt already had the dense VDS axis, so at these points the larger remaining error came from the sparse L axis. The bin edge at 0.18 um still costs the short end (the worst id point lies just below it), and a point just below each edge would remove that at 50% more sweep time.
+
 ## Inversion coefficient
 
-IC = ID / (I0 W/L), with the technology current I0 = 2 n0 mu0 Cox' UT^2 of the reference paper (A High-Temperature Folded-Cascode Operational Transconductance Amplifier in 0.8-um BCD-on-SOI, section II, equation 1). nascol/ic.py takes n0 and I0 from each table's own gm/ID curve in saturation (VDS = 0.5 V), once per device, corner, temperature, L and VSB.
+IC = ID / (I0 W/L), with the technology current I0 = 2 n0 mu0 Cox' UT^2 of the reference paper (A High-Temperature Folded-Cascode Operational Transconductance Amplifier in 0.8-um BCD-on-SOI, section II, equation 1). nascol/tables.py takes n0 and I0 from each table's own gm/ID curve in saturation (VDS = 0.5 V) while it builds the tables, once per device, corner, temperature, L and VSB, and nascol/ic.py reads them back.
 
 - n0 comes from the weak-inversion plateau: gm/ID at the plateau is 1 / (n0 UT).
 - I0 is the current per square at which gm/ID has fallen to 0.618 of the plateau. In the EKV interpolation gm/ID falls as 1 / (0.5 + sqrt(0.25 + IC)) of its plateau, which is 0.618 at IC = 1.
@@ -78,7 +95,7 @@ The plots are generated by `python3 -m nascol.plots` (matplotlib, from the plot 
 
 ## Checks
 
-tests/test_tables.py holds these, each run in CI by `make test`:
+tests/test_tables.py holds these, each run in CI by `make test`. tests/test_tablecheck.py tests the random-point check itself: each bound just inside and just past, the worst point in both orders, and a missing or garbled pending row or ngspice output.
 
 | check | result |
 |---|---|
@@ -93,3 +110,6 @@ tests/test_tables.py holds these, each run in CI by `make test`:
 | missing, truncated and garbled files, a dropped point, a NaN, a text column, a dropped column, a duplicated point, a missing I0 | each fails |
 | a sweep on the kit name nokit, an ngspice error, a data file missing, short, garbled or with other columns | each fails with the deck named |
 | the committed slice (tests/cases/tables: nfet_01v8, tt, 27 C, L = 1 and 2 um) regenerated by the same code | equal to 1e-9 |
+| PCHIP of the lookup against scipy's PchipInterpolator, 2 to 21 points, with a flat secant | equal to 1e-12 |
+| the imports of sweep, tables, lookup and ic | each imports only those before it |
+| the largest \|VDS\| of the core on the predicted lines of cgm_bias at the 15 points at 1.98 V, at rest and spread (tests/test_fc_ota.py) | 1.678 V, inside the axis and beyond its old 1.5 V end |
