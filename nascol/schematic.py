@@ -30,6 +30,7 @@ class Record:
     line: int
     numbers: list = field(default_factory=list)
     blocks: list = field(default_factory=list)
+    spans: list = field(default_factory=list)  # (start, end) of each block's text in the file
 
 
 @dataclass
@@ -85,7 +86,7 @@ def read_records(text, source="schematic"):
             if char == "{":
                 depth += 1
                 if depth == 1:
-                    block = []
+                    block, start = [], position
                     continue
             elif char == "}":
                 if depth == 0:
@@ -93,6 +94,7 @@ def read_records(text, source="schematic"):
                 depth -= 1
                 if depth == 0:
                     record.blocks.append("".join(block))
+                    record.spans.append((start, position - 1))
                     outside.append(" ")
                     continue
             if depth:

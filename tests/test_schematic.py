@@ -236,3 +236,14 @@ def test_format_check_accepts_kit_files():
     assert len(files) > 100
     for path in files:
         read_records(path.read_text(errors="replace"), str(path))
+
+
+def test_block_spans_point_into_the_text():
+    for path in (FC_OTA, CASES / "follower.sch", ROOT / "xschem" / "cgm_bias.sch"):
+        text = path.read_text()
+        for record in read_records(text, str(path)):
+            assert [text[start:end] for start, end in record.spans] == record.blocks
+    # escaped braces stay inside the block
+    text = 'v {xschem version=3.4.7 file_version=1.2}\nK {format="a \\{b\\} c" {d}}\n'
+    record = read_records(text)[1]
+    assert text[slice(*record.spans[0])] == record.blocks[0] == 'format="a \\{b\\} c" {d}'
