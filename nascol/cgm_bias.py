@@ -1,9 +1,12 @@
 import math
+import os
+import re
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from scipy.optimize import brentq
 
-from . import fc_ota, ic, lookup, resistors, sweep
+from . import fc_ota, ic, lookup, resistors, schematic, sweep
 from .fc_ota import Size, SolveError, settle, diode_vgs as diode
 from .firstcut import IP, ITAIL
 
@@ -267,11 +270,12 @@ def startup_currents(devices, sizing, lines, loop, vdd):
 # SCHEMATIC
 
 PORTS = ("vdd", "vss", "vbn", "vbp", "vcp", "vcn", "vcm", "vbcm")
-FET_PINS = {"nfet": {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)},
-            "pfet": {"s": (20, -30), "g": (-20, 0), "d": (20, 30), "b": (20, 0)}}
-RESISTOR_PINS = {"p": (0, -30), "m": (0, 30), "b": (-20, 0)}
-COLUMN = 200  # schematic units between instances
-ROW = 160
+CONNECTORS = ("devices/lab_pin.sym", "devices/lab_wire.sym", "devices/ipin.sym", "devices/opin.sym",
+              "devices/iopin.sym")
+
+
+class SchematicError(RuntimeError):
+    pass
 
 
 @dataclass(frozen=True)
@@ -336,55 +340,97 @@ def instances(sizing, core):
     return items
 
 
-def fet_attributes(name, size):
-    kind = "pfet" if size.pmos else "nfet"
-    return "\n".join([
-        f"name={name}",
-        f"W={size.width:g}",
-        f"L={size.length:g}",
-        f"nf={size.fingers}",
-        "mult=1",
-        "ad=\"'int((nf+1)/2) * W/nf * 0.29'\"",
-        "pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"",
-        "as=\"'int((nf+2)/2) * W/nf * 0.29'\"",
-        "ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"",
-        "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"",
-        "sa=0 sb=0 sd=0",
-        f"model={kind}_01v8",
-        "spiceprefix=X",
-    ])
+def sized_attributes(item):
+    """Symbol, model and the values the sizing sets (W, L, nf of a FET; L, and W where drawn, of a resistor)."""
+    size = item.size
+    if isinstance(size, Size):
+        values = {"W": f"{size.width:g}", "L": f"{size.length:g}", "nf": str(size.fingers)}
+        return f"sky130_fd_pr/{size.device}.sym", size.device, values
+    values = {"L": f"{size.length:g}"}
+    if not size.kind.endswith("0p35"):
+        values["W"] = f"{size.width:g}"
+    return f"sky130_fd_pr/res_{size.kind}.sym", f"res_{size.kind}", values
 
 
-def resistor_attributes(name, segment):
-    lines = [f"name={name}"]
-    if not segment.kind.endswith("0p35"):
-        lines.append(f"W={segment.width:g}")
-    lines += [f"L={segment.length:g}", f"model=res_{segment.kind}", "spiceprefix=X", "mult=1"]
-    return "\n".join(lines)
+def chain_note(name, sized, drawn):
+    prefix = name.rstrip("0123456789")
+    if prefix not in ("RB", "RC"):
+        return ""
+
+    def segments(names):
+        count = sum(1 for other in names if other.rstrip("0123456789") == prefix)
+        return f"{count} segment" + ("" if count == 1 else "s")
+
+    return (f" ({prefix} is drawn with {segments(drawn)} and sized with {segments(sized)},"
+            f" so the chain must be redrawn in xschem)")
 
 
-def schematic_text(items):
-    """The block as an xschem schematic: every pin carries a net label, so no wire is drawn."""
-    lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
-    labels = []
-    for index, port in enumerate(PORTS):
-        symbol = "devices/iopin.sym" if port in ("vdd", "vss") else "devices/opin.sym"
-        lines.append(f"C {{{symbol}}} 0 {-index * 30} 0 0 {{name=p{index + 1} lab={port}}}")
-    for index, item in enumerate(items):
-        x, y = 200 + (index % 6) * COLUMN, -(index // 6) * ROW
-        if isinstance(item.size, Size):
-            kind = "pfet" if item.size.pmos else "nfet"
-            lines.append(f"C {{sky130_fd_pr/{kind}_01v8.sym}} {x} {y} 0 0 {{{fet_attributes(item.name, item.size)}\n}}")
-            offsets = FET_PINS[kind]
-        else:
-            lines.append(f"C {{sky130_fd_pr/res_{item.size.kind}.sym}} {x} {y} 0 0 {{{resistor_attributes(item.name, item.size)}}}")
-            offsets = RESISTOR_PINS
-        for pin, net in item.pins.items():
-            dx, dy = offsets[pin]
-            labels.append((x + dx, y + dy, net))
-    for index, (x, y, net) in enumerate(labels):
-        lines.append(f"C {{devices/lab_pin.sym}} {x} {y} 0 0 {{name=l{index + 1} sig_type=std_logic lab={net}}}")
-    return "\n".join(lines) + "\n"
+def sized_schematic(text, items, source="schematic"):
+    """TEXT with the sized values of ITEMS in place; every other byte of the drawn schematic is kept."""
+    try:
+        records = schematic.read_records(text, source)
+    except schematic.NetlistError as error:
+        raise SchematicError(str(error)) from None
+    sized = {item.name: sized_attributes(item) for item in items}
+
+    # DEVICES OF THE DRAWING
+    drawn = {}
+    for record in records:
+        if record.tag != "C" or record.blocks[0] in CONNECTORS:
+            continue
+        name = schematic.attribute(record.blocks[1], "name")
+        if not name:
+            raise SchematicError(f"{source}:{record.line}: {record.blocks[0]} has no name")
+        if name in drawn:
+            raise SchematicError(f"{source}:{record.line}: {name} is drawn twice")
+        drawn[name] = record
+
+    extra = [name for name in drawn if name not in sized]
+    if extra:
+        raise SchematicError(f"{source}: {extra[0]} is drawn but the sizing does not size it"
+                             + chain_note(extra[0], sized, drawn))
+    missing = [name for name in sized if name not in drawn]
+    if missing:
+        raise SchematicError(f"{source}: the sizing has {missing[0]}, which is not drawn"
+                             + chain_note(missing[0], sized, drawn))
+
+    # VALUES
+    edits = []
+    for name, (symbol, model, values) in sized.items():
+        record = drawn[name]
+        block = record.blocks[1]
+        offset = record.spans[1][0]
+        found = schematic.attribute(block, "model")
+        if record.blocks[0] != symbol or found != model:
+            raise SchematicError(f"{source}:{record.line}: {name} is drawn as {record.blocks[0]} with model {found}, "
+                                 f"the sizing makes it {symbol} with model {model}")
+        for key, value in values.items():
+            matches = list(re.finditer(rf"(?:^|(?<=\s)){key}=([^\s\"{{}}]+)(?=\s|$)", block))
+            if len(matches) != 1:
+                raise SchematicError(f"{source}:{record.line}: {name} has {len(matches)} plain {key}= values, expected one")
+            edits.append((offset + matches[0].start(1), offset + matches[0].end(1), value))
+
+    for start, end, value in sorted(edits, reverse=True):
+        text = text[:start] + value + text[end:]
+    return text
+
+
+def write_sizes(path, items):
+    """Write the sized values of ITEMS into the drawn schematic at PATH; True when the file changed."""
+    path = Path(path)
+    try:
+        old = path.read_bytes().decode("utf-8")
+    except UnicodeDecodeError as error:
+        raise SchematicError(f"{path}: not a text file ({error})") from None
+    new = sized_schematic(old, items, str(path))
+    if new == old:
+        return False
+
+    # Replace in one step, so an interrupted write never leaves half a schematic.
+    partial = path.with_name(path.name + ".partial")
+    partial.write_bytes(new.encode("utf-8"))
+    os.replace(partial, path)
+    return True
 
 
 # SIZING

@@ -63,10 +63,7 @@ def run_bias(args):
     resistance = cgm_bias.kit_resistance(args.tables)
     report = cgm_bias.size(table, core, resistance)
     sizing = report.sizing
-    text = cgm_bias.schematic_text(cgm_bias.instances(sizing, core))
-    if args.schematic:
-        with open(args.schematic, "w") as handle:
-            handle.write(text)
+    changed = args.schematic and cgm_bias.write_sizes(args.schematic, cgm_bias.instances(sizing, core))
 
     def parts(resistor):
         return " + ".join(f"{segment.kind} {segment.width:g}/{segment.length:g} um" for segment in resistor.segments)
@@ -84,7 +81,7 @@ def run_bias(args):
         print(f"{name}: loop {block.loop.current * 1e6:.3f} uA, supply {block.supply_current * 1e6:.1f} uA, {lines}, "
               f"start-up injector below {block.injector * 1e9:.3g} nA and pull-up {block.currents['startup'] * 1e6:.3g} uA once running")
     if args.schematic:
-        print(f"bias: wrote {args.schematic}")
+        print(f"bias: {'wrote new sizes into' if changed else 'sizes unchanged in'} {args.schematic}")
     return 0
 
 
@@ -112,10 +109,10 @@ def main(argv=None):
     agree.add_argument("-j", "--jobs", type=int, default=None)
     agree.set_defaults(handler=run_agree)
 
-    bias = commands.add_parser("bias", help="size cgm_bias from the tables and write its schematic")
+    bias = commands.add_parser("bias", help="size cgm_bias from the tables and write the sizes into its schematic")
     bias.add_argument("--tables", default=str(tables.DEFAULT_FOLDER))
     bias.add_argument("--core", default="build/netlist/fc_ota.spice", help="netlist of the fc_ota core it biases")
-    bias.add_argument("--schematic", default="xschem/cgm_bias.sch", help="schematic to write; empty to write none")
+    bias.add_argument("--schematic", default="xschem/cgm_bias.sch", help="drawn schematic to size; empty to write none")
     bias.set_defaults(handler=run_bias)
 
     args = parser.parse_args(argv)
@@ -123,7 +120,7 @@ def main(argv=None):
         return args.handler(args)
     except (sweep.SweepError, tables.TableError, agreement.AgreementError, fc_ota.SolveError,
             headroom.NetlistError, lookup.LookupRangeError, spice.SpiceError, resistors.ResistorError,
-            OSError) as error:
+            cgm_bias.SchematicError, OSError) as error:
         print(f"nascol {args.command}: {error}", file=sys.stderr)
         return 1
 

@@ -1,9 +1,12 @@
+import re
+import shutil
 from pathlib import Path
 
 import pytest
 
-from nascol import cgm_bias, fc_ota, lookup, resistors
-from nascol.cgm_bias import Resistor, Segment
+from nascol import cgm_bias, fc_ota, lookup, netlist, resistors, schematic
+from nascol.cgm_bias import Resistor, SchematicError, Segment, Sizing
+from nascol.fc_ota import Size
 
 ROOT = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "xschem" / "cgm_bias.sch"
@@ -130,6 +133,207 @@ def test_missing_resistor_table_fails(tmp_path):
         cgm_bias.kit_resistance(tmp_path)
 
 
+# DRAWN SCHEMATIC
+
+# Sizes that no sizing has made, with values of every form the writer must take
+HAND_CORE = {
+    "M0": Size("M0", "nfet_01v8", 14, 1.5, 7),
+    "M1": Size("M1", "nfet_01v8", 6.5, 0.75, 3),
+    "M2": Size("M2", "nfet_01v8", 6.5, 0.75, 3),
+    "M3": Size("M3", "pfet_01v8", 36, 2.25, 9),
+    "M5": Size("M5", "pfet_01v8", 28, 1.15, 7),
+    "M9": Size("M9", "nfet_01v8", 6, 2.5, 3),
+}
+HAND_SIZING = Sizing(Resistor((Segment("generic_nd", 187.35, 1.0),)), Resistor((Segment("generic_nd", 401.2, 1.0),)),
+                     2.37, 6.05, 1.5)
+SIZED_KEYS = ("W", "L", "nf")
+
+
+def drawn_text():
+    return SCHEMATIC.read_bytes().decode()
+
+
+def record_of(text, name):
+    for record in schematic.read_records(text):
+        if record.tag == "C" and schematic.attribute(record.blocks[1], "name") == name:
+            return record
+    raise KeyError(name)
+
+
+def without(text, name):
+    """TEXT with the whole record of instance NAME deleted."""
+    record = record_of(text, name)
+    start = text.rfind("\n", 0, record.spans[0][0]) + 1
+    end = text.index("\n", record.spans[1][1]) + 1
+    return text[:start] + text[end:]
+
+
+def with_copy(text, name, new_name):
+    """TEXT with a second record of instance NAME, renamed NEW_NAME, at its end."""
+    record = record_of(text, name)
+    start = text.rfind("\n", 0, record.spans[0][0]) + 1
+    end = text.index("\n", record.spans[1][1]) + 1
+    return text + text[start:end].replace(f"name={name}\n", f"name={new_name}\n")
+
+
+def attributes(block):
+    return {key: value for key, value in re.findall(r'(\w+)=("[^"]*"|\S+)', block)}
+
+
+def test_writer_changes_only_attribute_values():
+    text = drawn_text()
+    items = cgm_bias.instances(HAND_SIZING, HAND_CORE)
+    written = cgm_bias.sized_schematic(text, items)
+    assert written != text
+
+    # line by line: only W=, L= and nf= lines differ, each in its value
+    old_lines, new_lines = text.splitlines(keepends=True), written.splitlines(keepends=True)
+    assert len(old_lines) == len(new_lines)
+    changed = [(old, new) for old, new in zip(old_lines, new_lines) if old != new]
+    assert len(changed) > 20
+    for old, new in changed:
+        assert re.fullmatch(r"(W|L|nf)=[^\s]+\n", old) and old.split("=")[0] == new.split("=")[0], (old, new)
+
+    # record by record: geometry and every connector identical, devices differ in the sized keys alone
+    devices = {item.name for item in items}
+    old_records, new_records = schematic.read_records(text), schematic.read_records(written)
+    assert len(old_records) == len(new_records)
+    for old, new in zip(old_records, new_records):
+        assert (old.tag, old.numbers) == (new.tag, new.numbers)
+        name = schematic.attribute(old.blocks[1], "name") if old.tag == "C" else None
+        if name in devices:
+            assert old.blocks[0] == new.blocks[0]
+            before, after = attributes(old.blocks[1]), attributes(new.blocks[1])
+            assert {key: value for key, value in before.items() if key not in SIZED_KEYS} == \
+                   {key: value for key, value in after.items() if key not in SIZED_KEYS}
+        else:
+            assert old.blocks == new.blocks
+
+    # the values are the sizing's, and a second pass changes nothing
+    for item in items:
+        _, _, values = cgm_bias.sized_attributes(item)
+        block = record_of(written, item.name).blocks[1]
+        assert {key: schematic.attribute(block, key) for key in values} == values, item.name
+    assert record_of(written, "MR3").blocks[1].startswith("name=MR3\nW=36\nL=2.25\nnf=9\n")
+    assert cgm_bias.sized_schematic(written, items) == written
+
+
+def test_committed_sizes_restore_the_committed_file():
+    assert CORE.is_file() and BIAS.is_file(), "run make netlist first"
+    text = drawn_text()
+    committed = cgm_bias.instances(cgm_bias.sizing_from_netlist(BIAS), fc_ota.sizes_from_netlist(CORE))
+    written = cgm_bias.sized_schematic(text, cgm_bias.instances(HAND_SIZING, HAND_CORE))
+    assert cgm_bias.sized_schematic(written, committed) == text
+
+
+@pytest.mark.parametrize("name", ["MS2", "RC1", "MRB", "MN1"])
+def test_writer_refuses_a_schematic_missing_a_device(name):
+    items = cgm_bias.instances(HAND_SIZING, HAND_CORE)
+    with pytest.raises(SchematicError, match=rf"the sizing has {name}, which is not drawn"):
+        cgm_bias.sized_schematic(without(drawn_text(), name), items)
+
+
+def test_writer_refuses_a_device_it_does_not_size():
+    text = with_copy(drawn_text(), "MN1", "MN9")
+    with pytest.raises(SchematicError, match="MN9 is drawn but the sizing does not size it"):
+        cgm_bias.sized_schematic(text, cgm_bias.instances(HAND_SIZING, HAND_CORE))
+
+
+def test_writer_refuses_another_chain_count_in_both_orders():
+    two = Resistor((Segment("generic_nd", 90.0, 1.0), Segment("generic_nd", 97.35, 1.0)))
+    longer = Sizing(two, HAND_SIZING.rcm, 2.37, 6.05, 1.5)
+    with pytest.raises(SchematicError, match=r"the sizing has RB2, which is not drawn \(RB is drawn with 1 segment "
+                                             r"and sized with 2 segments"):
+        cgm_bias.sized_schematic(drawn_text(), cgm_bias.instances(longer, HAND_CORE))
+    text = with_copy(drawn_text(), "RC1", "RC2")
+    with pytest.raises(SchematicError, match=r"RC2 is drawn but the sizing does not size it \(RC is drawn with 2 "
+                                             r"segments and sized with 1 segment"):
+        cgm_bias.sized_schematic(text, cgm_bias.instances(HAND_SIZING, HAND_CORE))
+
+
+def test_writer_refuses_another_device_type():
+    flat = Sizing(Resistor((Segment("xhigh_po_0p35", 60.0),)), HAND_SIZING.rcm, 2.37, 6.05, 1.5)
+    with pytest.raises(SchematicError, match="RB1 is drawn as sky130_fd_pr/res_generic_nd.sym"):
+        cgm_bias.sized_schematic(drawn_text(), cgm_bias.instances(flat, HAND_CORE))
+    core = dict(HAND_CORE, M9=Size("M9", "pfet_01v8", 6, 2.5, 3))
+    with pytest.raises(SchematicError, match="MR9 is drawn as sky130_fd_pr/nfet_01v8.sym with model nfet_01v8"):
+        cgm_bias.sized_schematic(drawn_text(), cgm_bias.instances(HAND_SIZING, core))
+
+
+def garbled_cases():
+    text = drawn_text()
+    block = record_of(text, "MPT").spans[1]
+    return {
+        "empty": ("", "empty file"),
+        "truncated": (text[:len(text) // 2], "not closed"),
+        "netlist": ((ROOT / "tests" / "cases" / "schematic" / "garbled.sch").read_text(), "unknown record"),
+        "no W of MPT": (text[:block[0]] + text[block[0]:block[1]].replace("\nW=24\n", "\n") + text[block[1]:],
+                        "MPT has 0 plain W= values"),
+        "two L of MPT": (text[:block[0]] + text[block[0]:block[1]].replace("\nL=2\n", "\nL=2\nL=3\n") + text[block[1]:],
+                         "MPT has 2 plain L= values"),
+        "quoted nf of MPT": (text[:block[0]] + text[block[0]:block[1]].replace("\nnf=6\n", '\nnf="6"\n') + text[block[1]:],
+                             "MPT has 0 plain nf= values"),
+        "unnamed device": (text.replace("{name=MPT\n", "{\n", 1), "has no name"),
+        "twice": (with_copy(text, "MPT", "MPT"), "MPT is drawn twice"),
+    }
+
+
+@pytest.mark.parametrize("case", sorted(garbled_cases()))
+def test_writer_refuses_a_garbled_file(case):
+    text, message = garbled_cases()[case]
+    with pytest.raises(SchematicError, match=re.escape(message)):
+        cgm_bias.sized_schematic(text, cgm_bias.instances(HAND_SIZING, HAND_CORE))
+
+
+def test_refused_write_leaves_the_file(tmp_path):
+    path = tmp_path / "cgm_bias.sch"
+    path.write_bytes(without(drawn_text(), "MS3").encode())
+    before = path.read_bytes()
+    with pytest.raises(SchematicError, match="MS3"):
+        cgm_bias.write_sizes(path, cgm_bias.instances(HAND_SIZING, HAND_CORE))
+    assert path.read_bytes() == before
+    assert sorted(item.name for item in tmp_path.iterdir()) == ["cgm_bias.sch"]
+    (tmp_path / "binary.sch").write_bytes(b"v {\xff}\n")
+    with pytest.raises(SchematicError, match="not a text file"):
+        cgm_bias.write_sizes(tmp_path / "binary.sch", cgm_bias.instances(HAND_SIZING, HAND_CORE))
+
+
+def test_written_schematic_reads_back(tmp_path):
+    folder = tmp_path / "xschem"
+    folder.mkdir()
+    shutil.copy(SCHEMATIC, folder / "cgm_bias.sch")
+    shutil.copy(SCHEMATIC.with_suffix(".sym"), folder / "cgm_bias.sym")
+    items = cgm_bias.instances(HAND_SIZING, HAND_CORE)
+    assert cgm_bias.write_sizes(folder / "cgm_bias.sch", items)
+    assert not cgm_bias.write_sizes(folder / "cgm_bias.sch", items)
+
+    path = schematic.netlist(folder / "cgm_bias.sch", tmp_path / "netlist")
+    assert cgm_bias.sizing_from_netlist(path) == HAND_SIZING
+    cell = netlist.read_subcircuit(path, "cgm_bias")
+    assert sorted(cell.devices) == sorted(f"X{item.name}" for item in items)
+    for item in items:
+        device = cell.devices[f"X{item.name}"]
+        size = item.size
+        if isinstance(size, Size):
+            found = (device.number("w"), device.number("l"), device.number("nf"))
+            assert found == pytest.approx((size.width, size.length, size.fingers)), item.name
+        else:
+            assert (device.number("w"), device.number("l")) == pytest.approx((size.width, size.length)), item.name
+
+
+def test_drawn_schematic_has_the_nets_of_the_sizing():
+    assert BIAS.is_file(), f"{BIAS} is missing, run make netlist first"
+    cell = netlist.read_subcircuit(BIAS, "cgm_bias")
+    items = cgm_bias.instances(cgm_bias.sizing_from_netlist(BIAS), HAND_CORE)
+    assert sorted(cell.devices) == sorted(f"X{item.name}" for item in items)
+    for item in items:
+        order = ("d", "g", "s", "b") if isinstance(item.size, Size) else ("m", "p", "b")
+        assert cell.devices[f"X{item.name}"].pins == [item.pins[pin] for pin in order], item.name
+    nets = {net for device in cell.devices.values() for net in device.pins}
+    assert nets == {net for item in items for net in item.pins.values()}
+    assert cell.ports == list(cgm_bias.PORTS)
+
+
 # SIZED BLOCK ON THE FULL TABLES
 
 @pytest.fixture(scope="module")
@@ -144,7 +348,8 @@ def sized():
 
 def test_fresh_sizing_reproduces_the_committed_schematic(sized):
     _, core, _, report = sized
-    assert cgm_bias.schematic_text(cgm_bias.instances(report.sizing, core)) == SCHEMATIC.read_text()
+    text = SCHEMATIC.read_bytes().decode()
+    assert cgm_bias.sized_schematic(text, cgm_bias.instances(report.sizing, core)) == text
 
 
 def test_netlist_carries_the_sizing(sized):
