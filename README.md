@@ -2,7 +2,7 @@
 
 Nascol sizes the CDS amplifier of an image-sensor column and its constant-gm bias on SKY130 1.8 V devices, and proves the result on a laid-out column slice. The amplifier is a fully differential folded-cascode OTA with an NMOS input pair and a switched-capacitor CMFB, used as an autozeroed amplifier with a gain of 4 on MIM capacitors.
 
-So far the project carries the device tables of the kit's 1.8 V FETs (doc/tables.md), the design equations of the OTA core and the CDS amplifier with their agreement against ngspice (doc/equations.md), the constant-gm bias block cgm_bias sized from the tables and drawn as a generated xschem schematic (doc/bias.md), and the OTA core of fc_ota from an xschem schematic through a Magic layout to sign-off. What is not built yet is listed in signoff/pending.
+So far the project carries the device tables of the kit's 1.8 V FETs (doc/tables.md), the design equations of the OTA core and the CDS amplifier with their agreement against ngspice (doc/equations.md), the constant-gm bias block cgm_bias sized from the tables and drawn as an xschem schematic (doc/bias.md), and the OTA core of fc_ota from an xschem schematic through a Magic layout to sign-off. What is not built yet is listed in signoff/pending.
 
 ## Commands
 
@@ -16,7 +16,7 @@ Run the tests:
 
 Both commands set themselves up: they make a virtual environment in build/venv and install the package with its test extra (numpy, scipy, pandas, pyarrow, tqdm, klayout, pytest) from PyPI. CI runs .ci/run, which calls `make test` and then builds the tables and signs off everything from source.
 
-`make tables` (or `build/venv/bin/nascol tables`, with `-j N` for the number of ngspice runs at once) sweeps the devices into build/tables. `make tables` also measures the kit's resistors into build/tables/resistors.csv. `make agree` then compares the predictions of the fc_ota core and of cgm_bias with ngspice at the five corners and writes build/agreement/ota.csv and bias.csv. `make bias` resizes cgm_bias and rewrites xschem/cgm_bias.sch, which is committed, and a test checks that a fresh sizing reproduces it. `make startup` proves that cgm_bias starts from a 1 ns ramp, a 1 ms ramp and the zero-current state at the 30 corners of the startup row. The plots in doc/tables are redrawn by `python3 -m nascol.plots` after `pip install -e '.[plot]'`.
+`make tables` (or `build/venv/bin/nascol tables`, with `-j N` for the number of ngspice runs at once) sweeps the devices into build/tables. `make tables` also measures the kit's resistors into build/tables/resistors.csv. `make agree` then compares the predictions of the fc_ota core and of cgm_bias with ngspice at the five corners and writes build/agreement/ota.csv and bias.csv. `make bias` resizes cgm_bias and writes the new device sizes into the drawn xschem/cgm_bias.sch, which is committed, and a test checks that a fresh sizing reproduces it. `make startup` proves that cgm_bias starts from a 1 ns ramp, a 1 ms ramp and the zero-current state at the 30 corners of the startup row. The plots in doc/tables are redrawn by `python3 -m nascol.plots` after `pip install -e '.[plot]'`.
 
 ## Tools
 
