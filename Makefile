@@ -25,7 +25,7 @@ $(BUILD)/tables/i0.parquet: nascol/sweep.py nascol/tables.py nascol/ic.py nascol
 $(BUILD)/tables/resistors.csv: nascol/resistors.py nascol/pdk.py nascol/spice.py | setup
 	$(PYTHON) -m nascol.resistors --out $(BUILD)/tables --runs $(BUILD)/resistors
 
-# developers only: resize cgm_bias and rewrite its committed schematic
+# developers only: resize cgm_bias and write the sizes into its drawn schematic
 bias: setup
 	$(PYTHON) -m nascol.schematic xschem/$(CELL).sch $(BUILD)/netlist
 	$(PYTHON) -m nascol.cli bias --tables $(BUILD)/tables --core $(BUILD)/netlist/$(CELL).spice --schematic xschem/cgm_bias.sch
