@@ -30,7 +30,7 @@ $(BUILD)/tables/resistors.csv: nascol/resistors.py nascol/pdk.py nascol/spice.py
 table-check: tables
 	$(PYTHON) -m nascol.tablecheck --tables $(BUILD)/tables --out $(BUILD)/tablecheck
 
-# developers only: resize cgm_bias and rewrite its committed schematic
+# developers only: resize cgm_bias and write the sizes into its drawn schematic
 bias: setup
 	$(PYTHON) -m nascol.schematic xschem/$(CELL).sch $(BUILD)/netlist
 	$(PYTHON) -m nascol.cli bias --tables $(BUILD)/tables --core $(BUILD)/netlist/$(CELL).spice --schematic xschem/cgm_bias.sch
