@@ -107,40 +107,43 @@ def read_points(deck, folder):
     """The points of one finished deck; a missing file, row or column fails."""
     folder = Path(folder)
     expected_header = ["v-sweep"] + [f"{instance_path(deck)}[{name}]" for name in QUANTITIES]
-    frames = []
+    blocks, biases = [], []
     for vsb_index, vsb in enumerate(VSB):
         for vds_index, vds in enumerate(VDS):
             path = folder / data_file(vsb_index, vds_index)
             if not path.is_file():
                 raise SweepError(f"{folder}: {path.name} was not written")
-            lines = path.read_text().split("\n")
-            header = lines[0].split()
-            if header != expected_header:
-                raise SweepError(f"{path}: unexpected columns {' '.join(header)}")
-            rows = [line.split() for line in lines[1:] if line.strip()]
+            header, _, body = path.read_text().partition("\n")
+            if header.split() != expected_header:
+                raise SweepError(f"{path}: unexpected columns {header.strip()}")
+            rows = [line.split() for line in body.split("\n") if line.strip()]
             if len(rows) != len(VGS):
                 raise SweepError(f"{path}: {len(rows)} points, the sweep has {len(VGS)}")
             try:
                 values = np.array(rows, dtype=float)
             except ValueError:
-                raise SweepError(f"{path}: a value does not parse") from None
-            if values.shape[1] != len(expected_header) or not np.all(np.isfinite(values)):
+                raise SweepError(f"{path}: a row is short or a value does not parse") from None
+            if values.ndim != 2 or values.shape[1] != len(expected_header) or not np.all(np.isfinite(values)):
                 raise SweepError(f"{path}: a row is short or not finite")
             if not np.allclose(values[:, 0], VGS, rtol=0, atol=1e-6):
                 raise SweepError(f"{path}: the VGS points are not the swept grid")
+            blocks.append(np.abs(values[:, 1:]))
+            biases.append((vds, vsb))
 
-            frame = pd.DataFrame(np.abs(values[:, 1:]), columns=list(QUANTITIES.values()))
-            frame.insert(0, "vgs", np.array(VGS))
-            frame.insert(0, "vsb", vsb)
-            frame.insert(0, "vds", vds)
-            frames.append(frame)
-
-    points = pd.concat(frames, ignore_index=True)
-    points.insert(0, "l", deck.length)
-    points.insert(0, "temp", float(deck.temp))
-    points.insert(0, "corner", deck.corner)
-    points.insert(0, "device", deck.device)
-    return points[list(COLUMNS)]
+    # One frame per deck, built from whole columns, because a frame per file costs more than the parsing.
+    count = len(VGS)
+    stored = np.concatenate(blocks)
+    columns = {
+        "device": np.full(len(stored), deck.device),
+        "corner": np.full(len(stored), deck.corner),
+        "temp": np.full(len(stored), float(deck.temp)),
+        "l": np.full(len(stored), deck.length),
+        "vds": np.repeat([vds for vds, _ in biases], count),
+        "vsb": np.repeat([vsb for _, vsb in biases], count),
+        "vgs": np.tile(np.array(VGS), len(biases)),
+    }
+    columns.update({name: stored[:, index] for index, name in enumerate(QUANTITIES.values())})
+    return pd.DataFrame(columns)[list(COLUMNS)]
 
 
 def run_one(deck, build, kit=None):

@@ -237,7 +237,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_generic_nd.sym} 400 -340 0 0 {name=RB1
 W=1
-L=202.8
+L=202.76
 model=res_generic_nd
 spiceprefix=X
 mult=1}
