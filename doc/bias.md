@@ -29,12 +29,12 @@ The schematic (xschem/cgm_bias.sch) is drawn, with the loop, the start-up leg an
 | MS1 | start-up injector, pb to nb | nfet_01v8 | 2 | 1 | 1 |
 | MS2 | start-up pull-up, gate on vcn | pfet_01v8 | 4 | 8 | 1 |
 | MS3 | start-up detector, gate on nb | nfet_01v8 | 4 | 2 | 2 |
-| RB1 | loop resistor | res_generic_nd | 1 | 202.8 | |
+| RB1 | loop resistor | res_generic_nd | 1 | 202.76 | |
 | RC1 | vcm resistor | res_generic_nd | 1 | 355.8 | |
 
 The loop runs 2.5 uA in each branch at tt, 27 C, and every mirror finger (2/2 um NMOS, 4/2 um PMOS) carries 1.25 uA, so the legs deliver the OTA's currents of doc/fc_ota.md in whole fingers. The sizing took these steps, each from the device tables at the device's own VDS and VSB:
 
-1. RB is the value that gives 2.5 uA at tt, 27 C, 1.8 V: 23.93 kohm. The loop is solved with MN2 at its own VSB (its source on RB), and with the two mirror currents taken from the tables rather than assumed equal.
+1. RB is the value that gives 2.5 uA at tt, 27 C, 1.8 V: 23.92 kohm. The loop is solved with MN2 at its own VSB (its source on RB), and with the two mirror currents taken from the tables rather than assumed equal.
 2. With RB constant the loop current rises 1.31 times from 27 C to 125 C, because the mobility falls. Holding it flat would need RB to rise by the factor that the loop solved at 125 C asks for. The kit's resistors were measured in ngspice (`python3 -m nascol.resistors`, build/tables/resistors.csv). n-diffusion has the largest positive TC (tc1 = 1.42e-3/K), and even all of RB in it rises less than needed, so the split of the thesis's figure 9b falls wholly on n-diffusion. The loop current then rises 1.11 times, at every FET corner.
 3. The vcm resistor is the tail's VDSsat at tt, 27 C plus 80 mV, carried by 3.75 uA, from the same resistor type, so its drop follows the tail's overdrive over temperature.
 4. The cascode diode lengths are those that leave M3 and M9 80 mV above VDSsat in a core branch at rest, at tt, 27 C, 1.8 V, on the block's own lines. The first sizing took 70 mV for both margins and left the cold corner of the headroom bench 1.4 mV from failing (Headroom below).
@@ -66,17 +66,17 @@ The drawing replaced a generated form in which every pin carried a net label and
 
 `make agree` (nascol/agreement.py) solves the netlist build/netlist/cgm_bias.spice in ngspice at the five locked corners, each with its own res and cap corner, and compares it with the prediction from the tables. The resistor table measures each res corner at the FET corner that the locked table pairs it with (high with ss, low with ff), because the FET corner also moves the resistor widths. Measured at tt, the ss and ff loop currents had read 6% and 7% off.
 
-Bounds: loop current and supply current within 15%, each line within 25 mV, and the ratio of the loop current at 125 C to that at 27 C (tt, 1.8 V) within 5%. From `make agree` on commit e121d9d (prediction / ngspice):
+Bounds: loop current and supply current within 15%, each line within 25 mV, and the ratio of the loop current at 125 C to that at 27 C (tt, 1.8 V) within 5%. From `make agree` on commit a245b95 (prediction / ngspice):
 
 | corner | loop (uA) | supply (uA) | vbn (V) | vbp (V) | vcp (V) | vcn (V) | vcm (V) | vbcm (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt, 27 C, 1.8 V | 2.501 / 2.502 | 45.2 / 45.2 | 0.622 / 0.622 | 0.692 / 0.692 | 0.517 / 0.517 | 0.926 / 0.926 | 0.808 / 0.808 | 0.719 / 0.719 |
-| ss, 125 C, 1.62 V, res high | 2.573 / 2.603 | 46.4 / 47.1 | 0.586 / 0.584 | 0.646 / 0.645 | 0.434 / 0.431 | 0.968 / 0.972 | 0.818 / 0.820 | 0.702 / 0.702 |
-| ff, -40 C, 1.98 V, res low | 2.514 / 2.479 | 45.7 / 44.8 | 0.649 / 0.650 | 0.782 / 0.784 | 0.633 / 0.636 | 0.898 / 0.895 | 0.808 / 0.806 | 0.733 / 0.733 |
-| sf, -40 C, 1.62 V | 2.206 / 2.142 | 39.5 / 38.3 | 0.631 / 0.633 | 0.377 / 0.383 | 0.240 / 0.245 | 0.868 / 0.865 | 0.778 / 0.776 | 0.712 / 0.712 |
-| fs, 125 C, 1.98 V | 2.839 / 2.893 | 52.0 / 53.0 | 0.604 / 0.601 | 1.050 / 1.046 | 0.829 / 0.823 | 1.002 / 1.006 | 0.849 / 0.850 | 0.723 / 0.722 |
+| tt, 27 C, 1.8 V | 2.501 / 2.503 | 45.2 / 45.2 | 0.621 / 0.622 | 0.692 / 0.692 | 0.517 / 0.517 | 0.926 / 0.926 | 0.808 / 0.808 | 0.719 / 0.719 |
+| ss, 125 C, 1.62 V, res high | 2.572 / 2.603 | 46.3 / 47.1 | 0.585 / 0.584 | 0.646 / 0.645 | 0.434 / 0.431 | 0.968 / 0.972 | 0.818 / 0.820 | 0.701 / 0.702 |
+| ff, -40 C, 1.98 V, res low | 2.514 / 2.479 | 45.7 / 44.8 | 0.649 / 0.650 | 0.783 / 0.783 | 0.633 / 0.636 | 0.898 / 0.895 | 0.808 / 0.806 | 0.733 / 0.733 |
+| sf, -40 C, 1.62 V | 2.204 / 2.143 | 39.5 / 38.3 | 0.630 / 0.633 | 0.378 / 0.383 | 0.239 / 0.245 | 0.868 / 0.865 | 0.778 / 0.776 | 0.712 / 0.712 |
+| fs, 125 C, 1.98 V | 2.839 / 2.894 | 52.0 / 53.0 | 0.604 / 0.601 | 1.050 / 1.046 | 0.828 / 0.823 | 1.002 / 1.006 | 0.849 / 0.850 | 0.723 / 0.722 |
 
-The largest errors are 3.0% on the loop current (sf), 6.0 mV on vbp (sf) and 6.0 mV on vcp (fs). The ratio of the loop current from 27 C to 125 C at tt reads 1.112 predicted and 1.114 simulated. Every figure agrees, so no bias row is on the pending list. The supply current is the loop plus every leg and the start-up pull-up. With ss and ff exchanged in the table lookup (the swap_ss_ff fault) every line misses by 27 mV to 52 mV at ss and at ff, while the loop current stays within 15%, as the plan expected of a constant-gm loop (measured on the sizing of commit d75b4df, whose lines differ from these by at most 16 mV).
+The largest errors are 2.9% on the loop current (sf), 5.9 mV on vcp (sf and fs) and 4.9 mV on vbp (fs). The ratio of the loop current from 27 C to 125 C at tt reads 1.113 predicted and 1.114 simulated. Every figure agrees, so no bias row is on the pending list. The supply current is the loop plus every leg and the start-up pull-up. With ss and ff exchanged in the table lookup (the swap_ss_ff fault) every line misses by 27 mV to 52 mV at ss and at ff, while the loop current stays within 15%, as the plan expected of a constant-gm loop (measured on the sizing of commit d75b4df, whose lines differ from these by at most 16 mV).
 
 ## Body effect
 
@@ -151,14 +151,14 @@ The hot corners at 1.62 V failed on the bench's references, whose currents rose 
 
 ## Cascode margins over temperature
 
-At tt and 1.8 V, on the block's own lines and a core branch at rest (`nascol bias` on commit 4b8f2c7):
+At tt and 1.8 V, on the block's own lines and a core branch at rest (`make bias` on commit a245b95):
 
 | device | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| M3, VDS - VDSsat | 65.7 mV | 79.8 mV | 96.4 mV |
-| M9, VDS - VDSsat | 63.7 mV | 79.9 mV | 101.9 mV |
+| M3, VDS - VDSsat | 66.7 mV | 80.0 mV | 96.9 mV |
+| M9, VDS - VDSsat | 64.0 mV | 79.9 mV | 101.8 mV |
 
-The plan asks for about 60 mV to 80 mV. The diodes' VGS falls more slowly with temperature than the cascodes' VGS, so the margins spread by 31 mV to 38 mV over the range, more than the 20 mV band is wide, and the diode lengths can only place that spread. We placed it for the headroom bench, which passes at every corner it runs. The band stays on the pending list (nascol:case:cascode_tracking).
+The plan asks for about 60 mV to 80 mV. The diodes' VGS falls more slowly with temperature than the cascodes' VGS, so the margins spread by 30 mV to 38 mV over the range, more than the 20 mV band is wide, and the diode lengths can only place that spread. We placed it for the headroom bench, which passes at every corner it runs. The band stays on the pending list (nascol:case:cascode_tracking).
 
 ## vcm and the supply
 
