@@ -20,9 +20,14 @@ We store id, gm, gds, gmb, cgg, vth and vdsat of the BSIM4 instance at every poi
 
 One deck covers one device, L, corner and temperature: 126 DC sweeps of VGS, one for each VDS and VSB, each written to its own file by `wrdata`. The deck includes the corner's model files one by one, as signoff's decks do, and runs as one ngspice process with one thread in its own folder under build/sweep. The 675 decks share the cores through a pool (`-j`, default the core count). A deck that fails, prints an ngspice error, leaves a file out or writes a short, garbled or misnumbered row fails the whole build with its folder named, so a table is never shorter than the grid. Loading checks the same again: a missing, truncated or garbled file, a missing column, a value that is not finite, a duplicated point or a corner with fewer than 21 x 6 x 181 points per L fails. The 8 um length is there for the long diodes of the bias lines (the vcn diode of the headroom bench is one finger of M9 at 8 um).
 
-The build took these times on this machine (8 cores), with nothing else running:
+The build took these times on this machine (8 cores), with nothing else running for the first and the test suite on the other six cores for the second:
 
-TIMES_TABLE
+| run | decks | ngspice runs at once | time |
+|---|---|---|---|
+| `nascol tables` | 675 | 8 | 132.3 s |
+| `taskset -c 0,1 nascol tables -j 2` (two cores) | 675 | 2 | 279.1 s |
+
+Both runs are from commit a245b95 and wrote the same I0 table as build/tables, byte for byte. All 85,050 data files are read and checked in one Python process. Building one frame per deck from whole columns, rather than one per file, cut that from 0.47 s to 0.15 s a deck, which had held the 8-worker build to about 5 minutes.
 
 ## Lookup
 
