@@ -65,17 +65,24 @@ def data_file(vsb_index, vds_index):
     return f"vsb{vsb_index}_vds{vds_index}.dat"
 
 
-def deck_text(deck, kit=None):
-    """One device, one finger, swept in VGS at every VDS and VSB; magnitudes for the PMOS."""
-    if deck.device not in FINGER_WIDTH:
-        raise SweepError(f"no finger width for device {deck.device!r}")
-    width = FINGER_WIDTH[deck.device]
+def device_lines(device, length, vgs, vds, vsb):
+    """One finger of a device with its source on ground and the three bias sources; magnitudes for the PMOS."""
+    if device not in FINGER_WIDTH:
+        raise SweepError(f"no finger width for device {device!r}")
 
     # The PMOS sources are reversed, so each sweeps the magnitude of its voltage from 0 upwards.
-    if deck.pmos:
-        sources = ["vg 0 g 0", f"vd 0 d {VDS[0]:g}", "vb b 0 0"]
+    if device.startswith("p"):
+        sources = [f"vg 0 g {vgs:g}", f"vd 0 d {vds:g}", f"vb b 0 {vsb:g}"]
     else:
-        sources = ["vg g 0 0", f"vd d 0 {VDS[0]:g}", "vb 0 b 0"]
+        sources = [f"vg g 0 {vgs:g}", f"vd d 0 {vds:g}", f"vb 0 b {vsb:g}"]
+    model = "sky130_fd_pr__" + device
+    return [*sources, f"xdut d g 0 b {model} l={length:g} w={FINGER_WIDTH[device]:g} nf=1"]
+
+
+def deck_text(deck, kit=None):
+    """One device, one finger, swept in VGS at every VDS and VSB."""
+    lines = device_lines(deck.device, deck.length, VGS[0], VDS[0], 0.0)
+    width = FINGER_WIDTH[deck.device]
 
     path = instance_path(deck)
     vectors = " ".join(f"{path}[{name}]" for name in QUANTITIES)
@@ -93,8 +100,7 @@ def deck_text(deck, kit=None):
     return "\n".join([
         f"* {deck.model} W={width:g} L={deck.length:g} nf=1, {deck.corner} {deck.temp:g} C",
         pdk.model_header(deck.corner, deck.temp, kit=kit).rstrip(),
-        *sources,
-        f"xdut d g 0 b {deck.model} l={deck.length:g} w={width:g} nf=1",
+        *lines,
         ".control",
         *control,
         ".endc",

@@ -89,18 +89,11 @@ def draw(seed=SEED, per_set=POINTS_PER_SET, devices=sweep.DEVICES, corners=sweep
 # DIRECT OPERATING POINT
 
 def deck_text(point, kit=None):
-    model = "sky130_fd_pr__" + point.device
-    width = sweep.FINGER_WIDTH[point.device]
-    if point.device.startswith("p"):
-        sources = [f"vg 0 g {point.vgs:g}", f"vd 0 d {point.vds:g}", f"vb b 0 {point.vsb:g}"]
-    else:
-        sources = [f"vg g 0 {point.vgs:g}", f"vd d 0 {point.vds:g}", f"vb 0 b {point.vsb:g}"]
-    path = f"@m.xdut.m{model}"
+    path = f"@m.xdut.msky130_fd_pr__{point.device}"
     return "\n".join([
         f"* table check {point}",
         pdk.model_header(point.corner, point.temp, kit=kit).rstrip(),
-        *sources,
-        f"xdut d g 0 b {model} l={point.l:g} w={width:g} nf=1",
+        *sweep.device_lines(point.device, point.l, point.vgs, point.vds, point.vsb),
         ".control",
         "op",
         *(f"print {path}[{name}]" for name in ("id", "gm", "gds")),
