@@ -156,9 +156,15 @@ def run_one(deck, build, kit=None):
     folder = Path(build) / deck.name
     try:
         spice.run_deck(deck_text(deck, kit=kit), folder)
-        return read_points(deck, folder)
+        points = read_points(deck, folder)
     except (pdk.KitMissing, spice.SpiceError, OSError) as error:
         raise SweepError(f"deck {deck.name} failed in {folder}: {error}") from None
+
+    # The data files of a full sweep fill 2.4 GB, which every copy of the tree would carry. A failed
+    # deck keeps them; a read one keeps only its deck and log.
+    for path in folder.glob("*.dat"):
+        path.unlink()
+    return points
 
 
 def plan(devices=DEVICES, corners=CORNERS, temps=TEMPERATURES, lengths=LENGTHS):

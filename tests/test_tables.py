@@ -6,7 +6,7 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from nascol import lookup, sweep, tables
+from nascol import lookup, spice, sweep, tables
 from nascol.probe import Bias, operating_point
 
 SLICE = Path(__file__).parent / "cases" / "tables"
@@ -350,8 +350,16 @@ def test_empty_plan_fails(tmp_path):
 def finished_deck(tmp_path_factory):
     folder = tmp_path_factory.mktemp("deck")
     deck = sweep.Deck("nfet_01v8", "tt", 27, 1.0)
-    sweep.run([deck], folder, jobs=1, progress=False)
+    spice.run_deck(sweep.deck_text(deck), folder / deck.name)
     return deck, folder / deck.name
+
+
+def test_read_deck_keeps_no_data_files(tmp_path):
+    deck = sweep.Deck("nfet_01v8", "tt", 27, 1.0)
+    points = sweep.run([deck], tmp_path, jobs=1, progress=False)
+    assert len(points) == len(sweep.VDS) * len(sweep.VSB) * len(sweep.VGS)
+    assert not list((tmp_path / deck.name).glob("*.dat"))
+    assert (tmp_path / deck.name / "deck.sp").is_file()
 
 
 @pytest.mark.parametrize("damage", ["missing", "short", "garbled", "header"])
