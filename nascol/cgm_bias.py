@@ -293,8 +293,8 @@ class Instance:
     pins: dict  # pin name to net
 
 
-def instances(sizing, core):
-    fingers = leg_fingers()
+def instances(sizing, core, itail=ITAIL, ip=IP):
+    fingers = leg_fingers(itail, ip)
     vcp_diode = Size("vcp_diode", "pfet_01v8", core["M5"].width / core["M5"].fingers, sizing.vcp_length, 1)
     vcn_diode = Size("vcn_diode", "nfet_01v8", core["M9"].width / core["M9"].fingers, sizing.vcn_length, 1)
 
@@ -492,10 +492,10 @@ def choose_split(resistance, kinds, ratio_needed):
     return min(1.0, max(0.0, (ratio_needed - rises[1]) / (rises[0] - rises[1])))
 
 
-def cascode_margin(tables, core, sizing, resistance, temp=27.0, vdd=1.8, process="tt"):
+def cascode_margin(tables, core, sizing, resistance, temp=27.0, vdd=1.8, process="tt", itail=ITAIL, ip=IP):
     """VDS - VDSsat of M3 and of M9 in a core branch at rest on the block's own lines."""
     devices = devices_at(tables, process, temp, vdd)
-    block = predict_block(devices, core, sizing, vdd, resistance)
+    block = predict_block(devices, core, sizing, vdd, resistance, itail=itail, ip=ip)
     branch = block.currents["vcn"]
     names = ("M1", "M3", "M5", "M7", "M9")
     half = fc_ota.solve_half(devices, core, names, block.lines, vdd, block.lines["vcm"], branch)
@@ -504,34 +504,48 @@ def cascode_margin(tables, core, sizing, resistance, temp=27.0, vdd=1.8, process
     return {"M3": (vdd - half.fold) - top["vdsat"], "M9": half.source - sink["vdsat"]}
 
 
-def size(tables, core, resistance, kinds=KINDS, widths=None):
-    """Sizes of the block from the tables and the kit resistors; kinds is a negative- and a positive-TC type."""
+def loop_resistor(tables, resistance, kinds=KINDS, widths=None):
+    """RB, its value at tt, 27 C, and the share of kinds[0]: the loop current at 27 C held at 125 C."""
     widths = widths or tuple(resistors.TYPES[kind].width for kind in kinds)
     typical = devices_at(tables, *TYPICAL)
     hot = devices_at(tables, "tt", 125.0, 1.8)
     target = loop_target()
-
-    # RB at tt, 27 C for the loop current, then the value at 125 C that holds the same current
     rb_target = brentq(lambda rb: solve_loop(typical, 1.8, rb).current - target, 8e3, 80e3, xtol=1.0)
     rb_flat = brentq(lambda rb: solve_loop(hot, 1.8, rb).current - target, 8e3, 80e3, xtol=1.0)
     split = round(choose_split(resistance, kinds, rb_flat / rb_target), 2)
-    rb = series(resistance, kinds, widths, rb_target, split)
+    return series(resistance, kinds, widths, rb_target, split), rb_target, split
 
-    # vcm resistor: the tail's VDSsat plus the margin, carried by the vcm leg's current
-    tail = core["M0"]
-    vdsat = typical.point(tail, 0.2, 0.0, id_w=ITAIL / tail.width)["vdsat"]
-    rcm = series(resistance, kinds, widths, (vdsat + VCM_MARGIN) / (units(ITAIL / 2) * UNIT_CURRENT), split)
+
+def vcm_resistor(tables, tail, resistance, split, itail=ITAIL, kinds=KINDS, widths=None):
+    """The vcm leg's resistor: the tail's VDSsat at tt, 27 C plus VCM_MARGIN, carried by the leg's current."""
+    widths = widths or tuple(resistors.TYPES[kind].width for kind in kinds)
+    vdsat = devices_at(tables, *TYPICAL).point(tail, 0.2, 0.0, id_w=itail / tail.width)["vdsat"]
+    return series(resistance, kinds, widths, (vdsat + VCM_MARGIN) / (units(itail / 2) * UNIT_CURRENT), split)
+
+
+def size(tables, core, resistance, kinds=KINDS, widths=None, itail=ITAIL, ip=IP, figures=True, loop=None):
+    """Sizes of the block from the tables and the kit resistors; kinds is a negative- and a positive-TC type.
+
+    loop is the (rb, rb_target, split) of an earlier loop_resistor call, which does not depend on the core.
+    With figures False the report leaves out the current ratios and the margins over temperature.
+    """
+    widths = widths or tuple(resistors.TYPES[kind].width for kind in kinds)
+    rb, rb_target, split = loop or loop_resistor(tables, resistance, kinds, widths)
+    rcm = vcm_resistor(tables, core["M0"], resistance, split, itail, kinds, widths)
 
     # cascode diodes: the length that leaves CASCODE_MARGIN on M3 and on M9 at tt, 27 C, 1.8 V
     def with_lengths(vcp_length, vcn_length):
         return Sizing(rb, rcm, round(vcp_length, 2), round(vcn_length, 2))
 
-    vcp_length = brentq(lambda length: cascode_margin(tables, core, with_lengths(length, 8.0), resistance)["M3"]
-                        - CASCODE_MARGIN, 1.0, 4.0, xtol=0.005)
-    vcn_length = brentq(lambda length: cascode_margin(tables, core, with_lengths(vcp_length, length), resistance)["M9"]
-                        - CASCODE_MARGIN, 2.0, 8.0, xtol=0.005)
+    def margin(vcp_length, vcn_length, device):
+        return cascode_margin(tables, core, with_lengths(vcp_length, vcn_length), resistance, itail=itail, ip=ip)[device]
+
+    vcp_length = brentq(lambda length: margin(length, 8.0, "M3") - CASCODE_MARGIN, 1.0, 4.0, xtol=0.005)
+    vcn_length = brentq(lambda length: margin(vcp_length, length, "M9") - CASCODE_MARGIN, 2.0, 8.0, xtol=0.005)
     sizing = with_lengths(vcp_length, vcn_length)
     report = Report(sizing, rb_target, split)
+    if not figures:
+        return report
 
     # FIGURES OF THE SIZED BLOCK
     for process in sweep.CORNERS:
