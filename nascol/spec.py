@@ -1,3 +1,4 @@
+import json
 import math
 import re
 import tomllib
@@ -65,6 +66,7 @@ MAY_BE_ZERO = {"column.wiring"}  # a pre-layout run leaves the wiring out
 FINGERS = {"nfet_finger": "nfet_01v8", "pfet_finger": "pfet_01v8"}
 REQUIRED_ROWS = ("gain", "settling", "offset", "supply_current")
 PEDESTAL_ERROR = 1e-6  # V
+COUNT_LIMIT = 2**53  # largest count that a float holds exactly
 
 
 class SpecError(ValueError):
@@ -165,24 +167,37 @@ def _table(path):
         raise SpecError(f"{name}: not valid TOML ({error})") from None
 
 
+def _written(value):
+    """A value as TOML would show it"""
+    return json.dumps(value, default=str)
+
+
 def _number(value):
-    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        return False
+    try:
+        return math.isfinite(value)
+    except OverflowError:
+        return False
 
 
 def _quantity(fail, key, value, dimension):
     """(magnitude in SI or um, as an exact Decimal, and the text as written)"""
     if not isinstance(value, str):
-        fail(f"{key} = {value!r} must be a string with its unit, as in \"{_example(dimension)}\"")
+        fail(f"{key} = {_written(value)} must be a string with its unit, as in \"{_example(dimension)}\"")
     match = QUANTITY.fullmatch(value)
     if not match:
-        fail(f"{key} = {value!r} is not a number followed by a unit")
+        fail(f"{key} = {_written(value)} is not a number followed by a unit")
     number, unit = match.groups()
     choices = [name for name, (kind, _) in UNITS.items() if kind == dimension]
     if unit not in choices:
         fail(f"{key}: unit \"{unit}\" is not one of {', '.join(choices)}")
-    magnitude = Decimal(number).scaleb(UNITS[unit][1])
-    if not math.isfinite(float(magnitude)):
-        fail(f"{key} = {value!r} is out of range")
+    try:
+        magnitude = Decimal(number).scaleb(UNITS[unit][1])
+    except ArithmeticError:
+        magnitude = Decimal("Infinity")
+    if not math.isfinite(float(magnitude)) or (magnitude and not float(magnitude)):
+        fail(f"{key} = {_written(value)} is out of range")
     return magnitude, value.strip()
 
 
@@ -212,14 +227,16 @@ def _design_values(table, fail):
             value = table[section][key]
             if kind == "count":
                 if isinstance(value, bool) or not isinstance(value, int):
-                    fail(f"{name} = {value!r} is not a whole number")
+                    fail(f"{name} = {_written(value)} is not a whole number")
+                if value > COUNT_LIMIT:
+                    fail(f"{name} = {value} is out of range")
             elif kind == "number":
                 if not _number(value):
-                    fail(f"{name} = {value!r} is not a finite number")
+                    fail(f"{name} = {_written(value)} is not a finite number")
             else:
                 value, written[name] = _quantity(fail, name, value, kind)
-            if float(value) < 0 or (float(value) == 0 and name not in MAY_BE_ZERO):
-                fail(f"{name} = {table[section][key]!r} must be above zero")
+            if value < 0 or (value == 0 and name not in MAY_BE_ZERO):
+                fail(f"{name} = {_written(table[section][key])} must be above zero")
             values[name] = value
     return values, written
 
@@ -240,7 +257,7 @@ def _limit_rows(table, fail):
                 fail(f"the {name} row has no {key}")
         for key in ("min", "max"):
             if key in row and not _number(row[key]):
-                fail(f"the {name} row's {key} = {row[key]!r} is not a finite number")
+                fail(f"the {name} row's {key} = {_written(row[key])} is not a finite number")
         low, high = (float(row[key]) if key in row else None for key in ("min", "max"))
         limits[name] = Limit(name, row["figure"], row["unit"], low, high)
         at[name] = row.get("at")
@@ -260,10 +277,10 @@ def _corners(table, fail):
             fail(f"corner {index} is not a table")
         process, res, cap = entry.get("process"), entry.get("res", "nom"), entry.get("cap", "nom")
         if process not in pdk.PROCESS_CORNERS:
-            fail(f"corner {index}: process {process!r} is not one of {', '.join(pdk.PROCESS_CORNERS)}")
+            fail(f"corner {index}: process {_written(process)} is not one of {', '.join(pdk.PROCESS_CORNERS)}")
         for key, value in (("res", res), ("cap", cap)):
             if value not in pdk.RES_CAP_CORNERS:
-                fail(f"corner {index}: {key} {value!r} is not one of {', '.join(pdk.RES_CAP_CORNERS)}")
+                fail(f"corner {index}: {key} {_written(value)} is not one of {', '.join(pdk.RES_CAP_CORNERS)}")
         corners.append((process, res, cap))
     return corners
 
@@ -276,9 +293,9 @@ def _conditions(at, fail):
         values = at.get(key)
         values = values if isinstance(values, list) else [values]
         if not values or not all(_number(value) for value in values):
-            fail(f"the gain row's at.{key} = {at.get(key)!r} is not a number or a list of numbers")
+            fail(f"the gain row's at.{key} = {_written(at.get(key))} is not a number or a list of numbers")
         if key == "vdd" and min(values) <= 0:
-            fail(f"the gain row's at.vdd = {at[key]!r} must be above zero")
+            fail(f"the gain row's at.vdd = {_written(at[key])} must be above zero")
         axes.append([float(value) for value in values])
     return axes
 
