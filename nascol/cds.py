@@ -156,6 +156,21 @@ def amplify_noise(cs, cf, beta, cleff, temp=ROOM, excess=1.0):
 
 # OFFSET
 
+def threshold_sigma(device, width, length):
+    """Threshold sigma of one device from the kit's mismatch parameters (V); width and length in um."""
+    # sw_mm_vth0 of each device and the shape terms of its delvto in the kit's model cards
+    width, length = _positive("width", width), _positive("length", length)
+    if device.startswith("nfet"):
+        coefficient = 3.356e-3
+        shape = (0.008 * 8 / length + 0.992) * (0.035 * 7 / width + 0.965) * (0.001 * 56 / (width * length) + 0.999)
+    elif device.startswith("pfet"):
+        coefficient = 5.856e-3
+        shape = (0.0230 * 8 / length + 0.9770) * (0.028 * 7 / width + 0.972) * (0.0005 * 56 / (width * length) + 0.9995)
+    else:
+        raise ValueError(f"no mismatch parameters for {device!r}")
+    return coefficient * shape / math.sqrt(width * length)
+
+
 def ota_offset(sigma1, sigma3, sigma9, gm3_gm1, gm9_gm1):
     """Input-referred offset sigma of the OTA from the threshold sigmas of the pair, sources and sinks."""
     sigma1, sigma3, sigma9 = (_not_negative(name, value) for name, value in

@@ -2,7 +2,7 @@ import argparse
 import os
 import sys
 
-from . import agreement, cgm_bias, fc_ota, headroom, lookup, resistors, spice, sweep, tables
+from . import agreement, cgm_bias, fc_ota, headroom, ic, lookup, resistors, size, spec, spice, sweep, tables
 
 
 def numbers(text):
@@ -85,6 +85,26 @@ def run_bias(args):
     return 0
 
 
+def run_size(args):
+    design = spec.load(args.design, args.limits)
+    outcome = size.run(design, lookup.Tables(args.tables), ic.Technology(args.tables), cgm_bias.kit_resistance(args.tables))
+    size.write_outputs(outcome, design, args.out, args.doc, args.plot)
+    core, figures = outcome.core, outcome.figures
+    print(f"size: Itail {core.itail * 1e6:g} uA, Ip {core.ip * 1e6:g} uA at tt, 27 C")
+    for role in size.ROLES:
+        item = core.of(role)
+        print(f"size: {' and '.join(size.NAMES[role]):10s} {item}; binding: {outcome.binding[role]}")
+    gain, gain_at = size.worst(figures["gain_swing_db"], design.grid, "min")
+    current, current_at = size.worst(figures["idd_ua"], design.grid, "max")
+    settling, settling_at = size.worst(figures["settling_us"], design.grid, "max")
+    print(f"size: worst gain over the swing {gain:.2f} dB at {gain_at}, worst current {current:.2f} uA at {current_at}, "
+          f"worst settling {settling * 1e3:.0f} ns at {settling_at}")
+    print(f"size: {outcome.counter.solves} solves (limit {design.solve_limit}), {outcome.counter.screens} screened points, "
+          f"{outcome.passes} bias passes, {outcome.seconds:.0f} s; wrote {args.out}/sizes.toml, {args.out}/predictions.csv "
+          f"and {args.doc}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="nascol")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -115,12 +135,21 @@ def main(argv=None):
     bias.add_argument("--schematic", default="xschem/cgm_bias.sch", help="drawn schematic to size; empty to write none")
     bias.set_defaults(handler=run_bias)
 
+    sizing = commands.add_parser("size", help="choose the OTA core's sizes from a design file")
+    sizing.add_argument("design", nargs="?", default=str(spec.DEFAULT), help="design file (specs/column.toml)")
+    sizing.add_argument("--limits", default=str(spec.LIMITS), help="locked limits (signoff/column.limits.toml)")
+    sizing.add_argument("--tables", default=str(tables.DEFAULT_FOLDER))
+    sizing.add_argument("--out", default=str(size.OUT))
+    sizing.add_argument("--doc", default=str(size.DOC))
+    sizing.add_argument("--plot", default=str(size.PLOT))
+    sizing.set_defaults(handler=run_size)
+
     args = parser.parse_args(argv)
     try:
         return args.handler(args)
     except (sweep.SweepError, tables.TableError, agreement.AgreementError, fc_ota.SolveError,
             headroom.NetlistError, lookup.LookupRangeError, spice.SpiceError, resistors.ResistorError,
-            cgm_bias.SchematicError, OSError) as error:
+            cgm_bias.SchematicError, spec.SpecError, size.SizingError, OSError) as error:
         print(f"nascol {args.command}: {error}", file=sys.stderr)
         return 1
 

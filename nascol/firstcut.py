@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import pdk
+from . import cds, pdk
 from .probe import Bias, operating_point
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -126,15 +126,7 @@ def run_probes(folder, workers=2):
 
 def mismatch_sigma(item):
     """Threshold sigma of one device from the kit's mismatch parameters (V)."""
-    # sw_mm_vth0 of each device and the shape terms of its delvto in the kit's model cards
-    width, length = item.width, item.length
-    if item.kind == "nfet":
-        coefficient = 3.356e-3
-        shape = (0.008 * 8 / length + 0.992) * (0.035 * 7 / width + 0.965) * (0.001 * 56 / (width * length) + 0.999)
-    else:
-        coefficient = 5.856e-3
-        shape = (0.0230 * 8 / length + 0.9770) * (0.028 * 7 / width + 0.972) * (0.0005 * 56 / (width * length) + 0.9995)
-    return coefficient * shape / math.sqrt(width * length)
+    return cds.threshold_sigma(item.model.removeprefix("sky130_fd_pr__"), item.width, item.length)
 
 
 def offset_sigma(points, corner):

@@ -92,3 +92,55 @@ def main(argv=None):
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+# SVG SCATTER
+
+def ticks(low, high, count=5):
+    """Round tick values that span low to high."""
+    span = high - low if high > low else abs(high) or 1.0
+    step = 10 ** np.floor(np.log10(span / count))
+    for factor in (1, 2, 5, 10):
+        if span / (step * factor) <= count:
+            step *= factor
+            break
+    start = np.floor(low / step) * step
+    return [round(value, 12) for value in np.arange(start, high + step * 1.001, step)]
+
+
+def scatter_svg(points, marked, x_label, y_label, x_line=None, note=""):
+    """An SVG scatter of (x, y) points, the point at index MARKED ringed, and a dashed line at x_line."""
+    if not points:
+        raise ValueError("no points to plot")
+    width, height, left, right, top, bottom = 520, 340, 70, 20, 20, 50
+    xs, ys = [x for x, _ in points], [y for _, y in points]
+    x_ticks = ticks(min(xs + ([x_line] if x_line else [])), max(xs + ([x_line] if x_line else [])))
+    y_ticks = ticks(min(ys), max(ys))
+
+    def sx(value):
+        return left + (value - x_ticks[0]) / (x_ticks[-1] - x_ticks[0]) * (width - left - right)
+
+    def sy(value):
+        return height - bottom - (value - y_ticks[0]) / (y_ticks[-1] - y_ticks[0]) * (height - top - bottom)
+
+    parts = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{height}" font-family="sans-serif" font-size="11">',
+             f"<!-- {note} -->" if note else "",
+             f'<rect x="{left}" y="{top}" width="{width - left - right}" height="{height - top - bottom}" fill="none" stroke="black"/>']
+    for value in x_ticks:
+        parts.append(f'<line x1="{sx(value):.1f}" y1="{height - bottom}" x2="{sx(value):.1f}" y2="{height - bottom + 4}" stroke="black"/>')
+        parts.append(f'<text x="{sx(value):.1f}" y="{height - bottom + 16}" text-anchor="middle">{value:g}</text>')
+    for value in y_ticks:
+        parts.append(f'<line x1="{left - 4}" y1="{sy(value):.1f}" x2="{left}" y2="{sy(value):.1f}" stroke="black"/>')
+        parts.append(f'<text x="{left - 6}" y="{sy(value) + 4:.1f}" text-anchor="end">{value:g}</text>')
+    parts.append(f'<text x="{(left + width - right) / 2}" y="{height - 12}" text-anchor="middle">{x_label}</text>')
+    parts.append(f'<text x="14" y="{(top + height - bottom) / 2}" text-anchor="middle" '
+                 f'transform="rotate(-90 14 {(top + height - bottom) / 2})">{y_label}</text>')
+    if x_line is not None:
+        parts.append(f'<line x1="{sx(x_line):.1f}" y1="{top}" x2="{sx(x_line):.1f}" y2="{height - bottom}" '
+                     'stroke="gray" stroke-dasharray="4 3"/>')
+    for x, y in points:
+        parts.append(f'<circle cx="{sx(x):.1f}" cy="{sy(y):.1f}" r="2.5" fill="steelblue"/>')
+    x, y = points[marked]
+    parts.append(f'<circle cx="{sx(x):.1f}" cy="{sy(y):.1f}" r="6" fill="none" stroke="crimson" stroke-width="1.5"/>')
+    parts.append("</svg>")
+    return "\n".join(part for part in parts if part) + "\n"

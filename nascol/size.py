@@ -1,0 +1,839 @@
+import csv
+import math
+import time
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+
+from . import batch, cds, cgm_bias, headroom, ic, lookup, spec, sweep
+from .fc_ota import Size
+
+ROOT = Path(__file__).resolve().parents[1]
+OUT = ROOT / "build" / "sizing"
+DOC = ROOT / "doc" / "sizing.md"
+PLOT = ROOT / "doc" / "sizing" / "current_settling.svg"
+
+# ROLES
+ROLES = ("tail", "pair", "source", "cascode_p", "cascode_n", "sink")
+NAMES = {"tail": ("M0",), "pair": ("M1", "M2"), "source": ("M3", "M4"), "cascode_p": ("M5", "M6"),
+         "cascode_n": ("M7", "M8"), "sink": ("M9", "M10")}
+ROLE_OF = {name: role for role, names in NAMES.items() for name in names}
+DEVICE = {"tail": "nfet_01v8", "pair": "nfet_01v8", "source": "pfet_01v8", "cascode_p": "pfet_01v8",
+          "cascode_n": "nfet_01v8", "sink": "nfet_01v8"}
+# |VDS| and |VSB| at which a device is screened alone, before any core is solved
+SCREEN_BIAS = {"tail": (0.20, 0.0), "pair": (1.0, 0.2), "source": (0.25, 0.0), "cascode_p": (0.30, 0.25),
+               "cascode_n": (0.30, 0.25), "sink": (0.25, 0.0)}
+
+UNIT = cgm_bias.UNIT_CURRENT  # A, one finger of every bias mirror
+RATIO = headroom.RATIO  # Ip against Itail
+FINGER_CAP = 40  # fingers of one device, to keep the column slice near its pitch
+TAIL_CAP = 20e-6  # A at tt, 27 C, the largest tail tried
+LEVELS = 2  # tail currents carried into the full solve, from the least that settles
+GROUP_KEEP = 12  # candidates of each role or coupled pair carried into the assembly
+EQUAL_CURRENT = 0.01  # worst-corner currents within 1% count as equal, and the smaller core wins
+SETTLE_STEP = 0.5  # the differential step reaches each output as half of it
+SCREEN_GAIN_SLACK = 3.0  # dB an assembled estimate may fall short of the target and still be solved
+
+
+class SizingError(RuntimeError):
+    pass
+
+
+# CANDIDATES
+
+@dataclass(frozen=True)
+class Candidate:
+    role: str
+    device: str
+    length: float  # um
+    fingers: int
+    coefficient: float  # IC at tt, 27 C, VSB 0
+
+    @property
+    def width(self):
+        return sweep.FINGER_WIDTH[self.device] * self.fingers
+
+    @property
+    def area(self):
+        return self.width * self.length
+
+    def size(self, name):
+        return Size(name, self.device, self.width, self.length, self.fingers)
+
+    def __str__(self):
+        return f"{self.device} L {self.length:g} um, {self.fingers} x {sweep.FINGER_WIDTH[self.device]:g} um (IC {self.coefficient:.2g})"
+
+
+@dataclass(frozen=True)
+class Core:
+    itail: float  # A at tt, 27 C
+    ip: float
+    devices: tuple  # one Candidate per role, in ROLES order
+
+    def of(self, role):
+        return self.devices[ROLES.index(role)]
+
+    @property
+    def area(self):
+        return sum(self.of(ROLE_OF[name]).area for name in ROLE_OF)
+
+    def sizes(self):
+        return {name: self.of(ROLE_OF[name]).size(name) for name in ROLE_OF}
+
+
+def branch_current(itail, ip):
+    return ip - itail / 2
+
+
+def role_current(role, itail, ip):
+    return {"tail": itail, "pair": itail / 2, "source": ip}.get(role, branch_current(itail, ip))
+
+
+def source_current(itail):
+    """The least whole number of mirror units above RATIO times the tail."""
+    return (math.floor(RATIO * itail / UNIT + 1e-9) + 1) * UNIT
+
+
+def coefficients(design):
+    return np.geomspace(design.ic_low, design.ic_high, design.ic_points)
+
+
+def lengths(shortest):
+    return [length for length in sweep.LENGTHS if length >= shortest - 1e-9]
+
+
+def candidates(role, current, design, technology):
+    """Every IC and L of the search for one role, as whole fingers; IC is recomputed for the fingers kept."""
+    device = DEVICE[role]
+    finger = design.fingers[device]
+    shortest = design.pair_shortest if role == "pair" else design.shortest
+    found = {}
+    for length in lengths(shortest):
+        _, i0 = technology.at(device, "tt", 27.0, length, 0.0)
+        for coefficient in coefficients(design):
+            fingers = max(1, round(ic.aspect_from_coefficient(coefficient, current, i0) * length / finger))
+            if fingers > FINGER_CAP:
+                continue
+            actual = ic.coefficient_from_current(current, fingers * finger / length, i0)
+            found[(length, fingers)] = Candidate(role, device, length, fingers, actual)
+    return list(found.values())
+
+
+# COUNTS AND PROGRESS
+
+@dataclass
+class Counter:
+    limit: int
+    solves: int = 0
+    screens: int = 0
+
+    def solved(self, count):
+        self.solves += count
+        if self.solves > self.limit:
+            raise SizingError(f"{self.solves} solves exceed the limit of {self.limit} (search.solve_limit)")
+
+    def screened(self, count):
+        self.screens += count
+
+
+# ENGINE
+
+class Engine:
+    """Stacked tables of both devices at the grid's corners and temperatures, and the points as rows."""
+
+    def __init__(self, table, points):
+        self.table = table
+        self.points = points
+        keys = sorted({(point.process, float(point.temp)) for point in points})
+        self.stacks = {device: batch.Stack(table, device, keys, sweep.LENGTHS) for device in ("nfet_01v8", "pfet_01v8")}
+        self.diodes = {}
+        self.keys = np.array([self.stacks["nfet_01v8"].key_index(point.process, point.temp) for point in points])
+        self.vdd = np.array([point.vdd for point in points])
+
+    def rows(self, repeat):
+        """Rows of REPEAT items at every point: item-major, point-minor."""
+        return batch.Rows(np.tile(self.keys, repeat), np.tile(self.vdd, repeat))
+
+    def diode(self, device, length):
+        key = (device, round(length, 6))
+        if key not in self.diodes:
+            keys = sorted(self.stacks[device].keys, key=self.stacks[device].keys.get)
+            self.diodes[key] = batch.Stack(self.table, device, keys, [length])
+        return self.diodes[key]
+
+    def role(self, items, repeat_points=True):
+        """A batch role of one Candidate per item, repeated over the points."""
+        stack = self.stacks[items[0].device]
+        count = len(self.points) if repeat_points else 1
+        lengths_ = np.repeat([item.length for item in items], count)
+        fingers = np.repeat([item.fingers for item in items], count)
+        return batch.role(stack, lengths_, fingers, len(lengths_))
+
+
+# BIAS BLOCK OF A PASS
+
+@dataclass(frozen=True)
+class Bias:
+    """What carries from one pass to the next: RB, the cascode diode lengths and the tail and source currents."""
+    rb: cgm_bias.Resistor
+    split: float
+    vcp_length: float
+    vcn_length: float
+    itail: float
+    ip: float
+
+    def label(self):
+        return (f"RB {' + '.join(f'{part.kind} {part.length:g} um' for part in self.rb.segments)}, "
+                f"vcp diode L {self.vcp_length:g} um, vcn diode L {self.vcn_length:g} um, "
+                f"mirror fingers for Itail {self.itail * 1e6:g} uA and Ip {self.ip * 1e6:g} uA")
+
+
+class Resistance:
+    """Kit resistor values at the grid's points, linear in L as cgm_bias.resistor_for takes them."""
+
+    def __init__(self, resistance, points):
+        self.resistance = resistance
+        self.lines = {}
+        for point in points:
+            for kind in cgm_bias.KINDS:
+                key = (kind, point.temp, point.res)
+                if key not in self.lines:
+                    short, long = (resistance(kind, length, point.res, point.temp) for length in (10.0, 20.0))
+                    self.lines[key] = (short, (long - short) / 10.0)
+
+    def value(self, resistor, point):
+        total = 0.0
+        for segment in resistor.segments:
+            short, slope = self.lines[(segment.kind, point.temp, point.res)]
+            total += short + slope * (segment.length - 10.0)
+        return total
+
+
+@dataclass
+class Loop:
+    nb: np.ndarray  # V at each point
+    pb: np.ndarray
+    ratio: np.ndarray  # loop current against its tt, 27 C target
+
+
+def solve_loops(table, points, rb, resistance):
+    nb, pb, ratio = [], [], []
+    for point in points:
+        devices = cgm_bias.devices_at(table, point.process, point.temp, point.vdd)
+        loop = cgm_bias.solve_loop(devices, point.vdd, rb.value(resistance, point.temp, point.res))
+        nb.append(loop.nb)
+        pb.append(loop.pb)
+        ratio.append(loop.current / cgm_bias.loop_target())
+    return Loop(np.array(nb), np.array(pb), np.array(ratio))
+
+
+# FULL SOLVE
+
+@dataclass
+class Result:
+    """Figures of many cores at every point: arrays of shape (core, point)."""
+    cores: list
+    figures: dict
+    bad: np.ndarray
+    why: np.ndarray
+
+    def kept(self, design, limits):
+        return [index for index in range(len(self.cores)) if not self.failures(index, design, limits)]
+
+    def failures(self, index, design, limits):
+        """(figure, point index, value, bound) of every failed target or limit of one core."""
+        figures = {name: values[index] for name, values in self.figures.items()}
+        failed = []
+        if self.bad[index].any():
+            point = int(np.argmax(self.bad[index]))
+            return [("solve", point, self.why[index][point], "")]
+        checks = (("gain_swing_db", "min", design.targets["gain"], "dB"),
+                  ("settling_us", "max", design.targets["settling"] * 1e6, "us"),
+                  ("offset_mv", "max", design.targets["offset"] * 1e3, "mV"),
+                  ("idd_ua", "max", limits["supply_current"].high, "uA"),
+                  ("margin_mv", "min", design.margin * 1e3, "mV"),
+                  ("ip_itail", "min", RATIO, ""))
+        for name, sense, bound, unit in checks:
+            values = figures[name]
+            point = int(np.argmin(values) if sense == "min" else np.argmax(values))
+            value = values[point]
+            if (sense == "min" and not value >= bound) or (sense == "max" and not value <= bound):
+                if name == "margin_mv":
+                    name = "margin of " + least_margin_device(figures, point)
+                failed.append((name, point, value, bound, unit))
+        return failed
+
+
+def least_margin_device(figures, point):
+    """The device and swing with the least |VDS| - |VDSsat| at one point, as 'M7 spread'."""
+    keys = [key for key in figures if key.startswith("margin_M")]
+    key = min(keys, key=lambda key: figures[key][point])
+    _, name, swing, _ = key.split("_")
+    return f"{name} {swing}"
+
+
+def threshold_sigmas(core):
+    return {role: cds.threshold_sigma(core.of(role).device, core.of(role).width, core.of(role).length)
+            for role in ("pair", "source", "sink")}
+
+
+def solve(engine, cores, bias, loop, resistance, design, counter):
+    """Every core at every point, at rest and spread, on the lines of legs that copy its own devices."""
+    points = engine.points
+    count = len(cores)
+    rows = engine.rows(count)
+    counter.solved(3 * rows.count)
+
+    # legs: mirrors of the pass, diodes of the pass, and copies of each core's devices
+    fingers = [cgm_bias.leg_fingers(core.itail, core.ip) for core in cores]
+    legs = {}
+    for name in fingers[0]:
+        device = "nfet_01v8" if name in ("branch_sink", "pair_sink", "vcp_sink") else "pfet_01v8"
+        numbers = np.repeat([each[name] for each in fingers], len(points))
+        legs[name] = batch.role(engine.stacks[device], cgm_bias.MIRROR_LENGTH, numbers, rows.count)
+    legs["vcp_diode"] = batch.role(engine.diode("pfet_01v8", bias.vcp_length), bias.vcp_length, 1, rows.count)
+    legs["vcn_diode"] = batch.role(engine.diode("nfet_01v8", bias.vcn_length), bias.vcn_length, 1, rows.count)
+    roles = {name: engine.role([core.of(ROLE_OF[name]) for core in cores]) for name in ROLE_OF}
+
+    split = bias.split
+    rcm = []
+    for core in cores:
+        resistor = cgm_bias.vcm_resistor(engine.table, core.of("tail").size("M0"), resistance.resistance, split, core.itail)
+        rcm += [resistance.value(resistor, point) for point in points]
+
+    lines = batch.block_lines(rows, legs, roles, np.tile(loop.nb, count), np.tile(loop.pb, count), np.array(rcm))
+    rest = batch.core_point(rows, roles, lines)
+    spread = batch.core_point(rows, roles, lines, 2 * design.swing, rest)
+
+    # figures
+    gain_rest = 20 * np.log10(np.abs(batch.gain(rest)))
+    gain_spread = 20 * np.log10(np.abs(batch.gain(spread)))
+    pair = rest.devices["M1"]
+    cin = pair["cgg"]
+    beta = design.cf / (design.cf + design.cs + cin)
+    load = design.load + design.cf * (1 - beta) + design.cc + design.refresh + design.wiring
+    gm = (rest.devices["M1"]["gm"] + rest.devices["M2"]["gm"]) / 2
+    gm_id = gm / ((rest.devices["M1"]["id"] + rest.devices["M2"]["id"]) / 2)
+    ip = rest.supply_current / 2
+    rate = np.minimum(rest.itail, ip) / (2 * load)
+    linear = np.sqrt(2) * 2 / gm_id / (2 * beta)
+    tau = load / (beta * gm)
+    settling = np.maximum(SETTLE_STEP - linear, 0.0) / rate + math.log(1 / cds.SETTLE_ERROR) * tau
+
+    sigmas = np.repeat([[threshold_sigmas(core)[role] for role in ("pair", "source", "sink")] for core in cores],
+                       len(points), axis=0)
+    vos = np.sqrt(2) * np.sqrt(sigmas[:, 0] ** 2 + (sigmas[:, 1] * rest.devices["M3"]["gm"] / gm) ** 2
+                               + (sigmas[:, 2] * rest.devices["M9"]["gm"] / gm) ** 2)
+    offset = vos * design.cf / design.cs
+
+    rest_margins, spread_margins = batch.margins(rest, rows.vdd), batch.margins(spread, rows.vdd)
+    least = np.minimum(np.min(np.stack(list(rest_margins.values())), axis=0),
+                       np.min(np.stack(list(spread_margins.values())), axis=0))
+
+    shape = (count, len(points))
+    figures = {
+        "gain_db": gain_rest, "gain_spread_db": gain_spread, "gain_swing_db": np.minimum(gain_rest, gain_spread),
+        "ugf_hz": gm / (2 * math.pi * (design.load + design.wiring)),
+        "settling_us": settling * 1e6, "offset_mv": offset * 1e3, "idd_ua": rest.supply_current * 1e6,
+        "itail_ua": rest.itail * 1e6, "ip_ua": ip * 1e6, "ip_itail": ip / rest.itail,
+        "cin_ff": cin * 1e15, "beta": beta, "load_ff": load * 1e15, "margin_mv": least * 1e3,
+        "idd_spread_ua": spread.supply_current * 1e6,
+        **{name: value for name, value in lines.items()},
+        **{f"margin_{name}_rest_mv": rest_margins[name] * 1e3 for name in rest_margins},
+        **{f"margin_{name}_spread_mv": spread_margins[name] * 1e3 for name in spread_margins},
+    }
+    figures = {name: np.asarray(value, dtype=float).reshape(shape) for name, value in figures.items()}
+    return Result(list(cores), figures, rows.bad.reshape(shape), rows.why.reshape(shape))
+
+
+# SCREENING
+
+@dataclass
+class Screened:
+    items: list
+    values: dict  # quantity -> array (item, point)
+    bad: np.ndarray  # item left the tables at some point
+
+
+def screen(engine, role, items, current, counter):
+    """Each candidate of one role alone at every point, at its screening bias and its current there."""
+    rows = engine.rows(len(items))
+    counter.screened(rows.count)
+    vds, vsb = SCREEN_BIAS[role]
+    found = rows.look(engine.role(items), vds, vsb, what=role, current=np.tile(current, len(items)))
+    shape = (len(items), len(engine.points))
+    return Screened(items, {name: value.reshape(shape) for name, value in found.values.items()},
+                    rows.bad.reshape(shape).any(axis=1))
+
+
+def front(objectives):
+    """Indices of the rows of OBJECTIVES (to be minimised) that no other row dominates."""
+    objectives = np.asarray(objectives, dtype=float)
+    kept = []
+    for index, row in enumerate(objectives):
+        dominated = np.all(objectives <= row, axis=1) & np.any(objectives < row, axis=1)
+        if not dominated.any():
+            kept.append(index)
+    return kept
+
+
+def thin(indices, areas, count):
+    """At most COUNT of the indices, spread evenly in order of area, the smallest always among them."""
+    ordered = sorted(indices, key=lambda index: (areas[index], index))
+    if len(ordered) <= count:
+        return ordered
+    picks = np.unique(np.round(np.linspace(0, len(ordered) - 1, count)).astype(int))
+    return [ordered[pick] for pick in picks]
+
+
+def settling_estimate(design, gm, cgg, itail, ip):
+    """Settling time of the column's step (s) from the pair's gm and cgg: slewing, then linear settling."""
+    beta = design.cf / (design.cf + design.cs + cgg)
+    load = design.load + design.cf * (1 - beta) + design.cc + design.refresh + design.wiring
+    gm_id = gm / (itail / 2)
+    rate = np.minimum(itail, ip) / (2 * load)
+    linear = np.sqrt(2) * 2 / gm_id / (2 * beta)
+    return np.maximum(SETTLE_STEP - linear, 0.0) / rate + math.log(1 / cds.SETTLE_ERROR) * load / (beta * gm)
+
+
+@dataclass
+class Level:
+    itail: float
+    ip: float
+    pairs: Screened
+    settling: np.ndarray  # worst settling of each pair over the points (s)
+
+
+def tail_levels(engine, design, loop, technology, counter, say):
+    """The least tail currents, in whole mirror units, at which some pair settles and matches well enough."""
+    levels, best = [], None
+    itail = 2 * UNIT
+    while itail <= TAIL_CAP + 1e-12 and len(levels) < LEVELS:
+        ip = source_current(itail)
+        items = candidates("pair", itail / 2, design, technology)
+        if items:
+            pairs = screen(engine, "pair", items, itail / 2 * loop.ratio, counter)
+            times = settling_estimate(design, pairs.values["gm"], pairs.values["cgg"], itail * loop.ratio, ip * loop.ratio)
+            times[pairs.bad] = np.inf
+            worst = times.max(axis=1)
+            offsets = np.array([math.sqrt(2) * cds.threshold_sigma(item.device, item.width, item.length) for item in items])
+            offsets *= design.cf / design.cs
+            fast = int(np.argmin(worst))
+            if best is None or worst[fast] < best[0]:
+                best = (worst[fast], int(np.argmax(times[fast])), itail)
+            ok = (worst <= design.targets["settling"]) & (offsets <= design.targets["offset"])
+            if ok.any():
+                keep = [index for index in range(len(items)) if ok[index]]
+                screened = Screened([items[index] for index in keep], {name: value[keep] for name, value in pairs.values.items()},
+                                    pairs.bad[keep])
+                levels.append(Level(itail, ip, screened, worst[keep]))
+                say(f"size: tail {itail * 1e6:g} uA, Ip {ip * 1e6:g} uA: {len(keep)} of {len(items)} pairs settle "
+                    f"within {design.targets['settling'] * 1e6:g} us and match within {design.targets['offset'] * 1e3:g} mV")
+        itail += 2 * UNIT
+    if not levels:
+        if best is None or not math.isfinite(best[0]):
+            raise SizingError(f"settling: no pair of the search can be solved up to a tail of {TAIL_CAP * 1e6:g} uA")
+        point = engine.points[best[1]]
+        raise SizingError(f"settling: no pair settles within {design.targets['settling'] * 1e9:g} ns with a tail up to "
+                          f"{TAIL_CAP * 1e6:g} uA; the fastest takes {best[0] * 1e9:.0f} ns at {point} "
+                          f"(tail {best[2] * 1e6:g} uA)")
+    return levels
+
+
+@dataclass
+class Group:
+    """Kept candidates of one role, or of a coupled pair of roles, with their screened values per point."""
+    items: list  # Candidate, or (Candidate, Candidate)
+    values: list  # dict per item
+
+
+def role_group(engine, role, level, ratio, design, technology, counter):
+    current = role_current(role, level.itail, level.ip)
+    items = candidates(role, current, design, technology)
+    if not items:
+        raise SizingError(f"{role}: no candidate of the search has {FINGER_CAP} fingers or fewer")
+    return screen(engine, role, items, current * ratio, counter)
+
+
+def groups(engine, level, ratio, design, technology, counter):
+    """Pair, tail, the source with its cascode and the NMOS cascode with its sink, each thinned to a front."""
+    margin, swing = design.margin, design.swing
+    pairs = level.pairs
+    pair_areas = [item.area for item in pairs.items]
+    pair_sigma = [cds.threshold_sigma(item.device, item.width, item.length) for item in pairs.items]
+    objectives = np.column_stack([level.settling, pair_sigma, pairs.values["vgs"].max(axis=1), pair_areas])
+    kept = thin(front(objectives), pair_areas, GROUP_KEEP)
+    pair_group = Group([pairs.items[index] for index in kept], [{name: value[index] for name, value in pairs.values.items()}
+                                                                  for index in kept])
+
+    screened = {role: role_group(engine, role, level, ratio, design, technology, counter)
+                for role in ("tail", "source", "cascode_p", "cascode_n", "sink")}
+    for role, found in screened.items():
+        keep = [index for index in range(len(found.items)) if not found.bad[index]]
+        screened[role] = Screened([found.items[index] for index in keep],
+                                  {name: value[keep] for name, value in found.values.items()}, found.bad[keep])
+
+    tails = screened["tail"]
+    tail_areas = [item.area for item in tails.items]
+    kept = thin(front(np.column_stack([tails.values["vdsat"].max(axis=1), tail_areas])), tail_areas, GROUP_KEEP)
+    tail_group = Group([tails.items[index] for index in kept], [{name: value[index] for name, value in tails.values.items()}
+                                                                  for index in kept])
+
+    def coupled(top_role, cascode_role, upward):
+        tops, cascodes = screened[top_role], screened[cascode_role]
+        pairs_, objectives, areas, values = [], [], [], []
+        for i, top in enumerate(tops.items):
+            for j, cascode in enumerate(cascodes.items):
+                t = {name: value[i] for name, value in tops.values.items()}
+                c = {name: value[j] for name, value in cascodes.values.items()}
+                ro_top, ro = 1 / t["gds"], 1 / c["gds"]
+                if upward:
+                    ro_top = 1 / (t["gds"] + np.median(pair_group.values[0]["gds"]))
+                resistance = ro + ro_top + (c["gm"] + c["gmb"]) * ro * ro_top
+                stack = t["vdsat"] + c["vdsat"]
+                mismatch = cds.threshold_sigma(top.device, top.width, top.length) * t["gm"]
+                pairs_.append((top, cascode))
+                objectives.append([-resistance.min(), stack.max(), mismatch.max(), top.area + cascode.area])
+                areas.append(top.area + cascode.area)
+                values.append({"top": t, "cascode": c, "resistance": resistance})
+        kept_ = thin(front(objectives), areas, GROUP_KEEP)
+        return Group([pairs_[index] for index in kept_], [values[index] for index in kept_])
+
+    return pair_group, tail_group, coupled("source", "cascode_p", True), coupled("sink", "cascode_n", False)
+
+
+@dataclass
+class Estimate:
+    core: Core
+    gain_db: float  # least over the points
+    headroom: float  # V, least estimated margin over the points
+    offset: float  # V, greatest over the points
+
+    def holds(self, design):
+        return (self.gain_db >= design.targets["gain"] and self.headroom >= 0
+                and self.offset <= design.targets["offset"])
+
+
+def assemble(engine, level, found, design):
+    """Estimated figures of every core built from the groups, from the screened values alone."""
+    pair_group, tail_group, up_group, down_group = found
+    vdd = engine.vdd
+    estimates = []
+    for pair, p in zip(pair_group.items, pair_group.values):
+        sigma1 = cds.threshold_sigma(pair.device, pair.width, pair.length)
+        for tail, t in zip(tail_group.items, tail_group.values):
+            vcm = p["vgs"] + t["vdsat"] + cgm_bias.VCM_MARGIN
+            for (source, cascode_p), up in zip(up_group.items, up_group.values):
+                top_room = (vdd - up["top"]["vdsat"] - cgm_bias.CASCODE_MARGIN - vcm - design.swing
+                            - up["cascode"]["vdsat"] - design.margin)
+                sigma3 = cds.threshold_sigma(source.device, source.width, source.length)
+                for (sink, cascode_n), down in zip(down_group.items, down_group.values):
+                    bottom_room = (vcm - design.swing - down["top"]["vdsat"] - cgm_bias.CASCODE_MARGIN
+                                   - down["cascode"]["vdsat"] - design.margin)
+                    resistance = up["resistance"] * down["resistance"] / (up["resistance"] + down["resistance"])
+                    gain = 20 * np.log10(p["gm"] * resistance)
+                    sigma9 = cds.threshold_sigma(sink.device, sink.width, sink.length)
+                    vos = np.sqrt(2) * np.sqrt(sigma1 ** 2 + (sigma3 * up["top"]["gm"] / p["gm"]) ** 2
+                                               + (sigma9 * down["top"]["gm"] / p["gm"]) ** 2) * design.cf / design.cs
+                    core = Core(level.itail, level.ip, (tail, pair, source, cascode_p, cascode_n, sink))
+                    estimates.append(Estimate(core, float(gain.min()), float(np.minimum(top_room, bottom_room).min()),
+                                              float(vos.max())))
+    return estimates
+
+
+def survivors(estimates, design, count):
+    """The cores to solve in full: those estimated to hold first, then by estimated gain shortfall, by area."""
+    usable = [item for item in estimates
+              if item.gain_db >= design.targets["gain"] - SCREEN_GAIN_SLACK and item.headroom >= -design.margin / 2
+              and item.offset <= design.targets["offset"]]
+    usable.sort(key=lambda item: (not item.holds(design), item.core.area))
+    return usable[:count]
+
+
+# CHOICE
+
+def choose(cores, worst_currents, areas):
+    """Index of the core with the least worst-corner current; currents within EQUAL_CURRENT go to the least area."""
+    if not cores:
+        raise SizingError("no core to choose from")
+    values = [float(value) for value in worst_currents]
+    if any(not math.isfinite(value) or value <= 0 for value in values):
+        raise SizingError("a worst-corner current is not a positive number")
+    least = min(values)
+    close = [index for index, value in enumerate(values) if value <= least * (1 + EQUAL_CURRENT)]
+    return min(close, key=lambda index: (areas[index], values[index], index))
+
+
+# PASSES
+
+@dataclass
+class Outcome:
+    core: Core
+    bias: Bias
+    sizing: cgm_bias.Sizing
+    figures: dict  # figure -> array over the points, of the chosen core
+    kept: list  # (Core, worst-corner current uA, worst settling us) of every core kept in the last pass
+    solved: int  # cores solved in full in the last pass
+    passes: int
+    counter: Counter
+    binding: dict = field(default_factory=dict)  # device name -> sentence
+    seconds: float = 0.0
+
+
+def failure_text(failure, points):
+    name, point, value, bound, *unit = failure
+    if name == "solve":
+        return f"no operating point at {points[point]} ({value})"
+    unit = unit[0] if unit else ""
+    return f"{name} {value:.4g} {unit} against {bound:g} {unit} at {points[point]}".replace("  ", " ")
+
+
+def nearest_miss(result, design, limits, points):
+    """The row and point that the core nearest to holding every target misses, as a sentence."""
+    ranked = sorted(range(len(result.cores)), key=lambda index: len(result.failures(index, design, limits)))
+    failures = result.failures(ranked[0], design, limits)
+    return f"no core holds every target; the nearest {failure_text(failures[0], points)}"
+
+
+def run(design, table, technology, resistance_function, say=print):
+    started = time.time()
+    counter = Counter(design.solve_limit)
+    points = design.grid
+
+    # STAGE 1: capacitors and feedback
+    beta = design.cf / (design.cf + design.cs)
+    say(f"size: stage 1, Cs {design.cs * 1e15:g} fF, Cf {design.cf * 1e15:g} fF, beta {beta:.3f} before the pair's "
+        f"capacitance, load per side {design.load * 1e15:g} fF + Cc {design.cc * 1e15:g} fF + Cr {design.refresh * 1e15:g} fF "
+        f"+ wiring {design.wiring * 1e15:g} fF")
+
+    # STAGE 2: tail currents from the settling target, on the bias loop's own current at every point
+    engine = Engine(table, points)
+    resistance = Resistance(resistance_function, points)
+    rb, rb_target, split = cgm_bias.loop_resistor(table, resistance_function)
+    loop = solve_loops(table, points, rb, resistance_function)
+    slowest = int(np.argmin(loop.ratio))
+    say(f"size: stage 2, bias loop {loop.ratio.min():.3f} to {loop.ratio.max():.3f} of its 27 C current "
+        f"(least at {points[slowest]})")
+    levels = tail_levels(engine, design, loop, technology, counter, say)
+
+    # STAGE 3: candidates screened alone, coupled pairs enumerated, cores assembled
+    chosen = []
+    share = max(1, design.survivors // len(levels))
+    for level in levels:
+        found = groups(engine, level, loop.ratio, design, technology, counter)
+        estimates = assemble(engine, level, found, design)
+        picked = survivors(estimates, design, share)
+        say(f"size: stage 3, tail {level.itail * 1e6:g} uA: groups of {', '.join(str(len(group.items)) for group in found)} "
+            f"(pair, tail, source and cascode, sink and cascode), {len(estimates)} cores estimated, {len(picked)} to solve")
+        chosen += picked
+    if not chosen:
+        raise SizingError("gain: no assembled core comes within "
+                          f"{SCREEN_GAIN_SLACK:g} dB of the gain target with its headroom and offset estimates held")
+    cores = [item.core for item in chosen]
+
+    # STAGES 4 TO 6: full solves on the lines of each core's own legs, the choice, the bias block again
+    loop_resistor = (rb, rb_target, split)
+    report = cgm_bias.size(table, cores[0].sizes(), resistance_function, itail=cores[0].itail, ip=cores[0].ip,
+                           figures=False, loop=loop_resistor)
+    bias = Bias(rb, split, report.sizing.vcp_length, report.sizing.vcn_length, cores[0].itail, cores[0].ip)
+    history = []
+    for number in range(1, design.passes + 1):
+        result = solve(engine, cores, bias, loop, resistance, design, counter)
+        kept = result.kept(design, design.limits)
+        say(f"size: pass {number}, {bias.label()}: {len(kept)} of {len(cores)} cores hold every target "
+            f"({counter.solves} solves so far)")
+        if not kept:
+            raise SizingError(nearest_miss(result, design, design.limits, points))
+        currents = [result.figures["idd_ua"][index].max() for index in kept]
+        index = kept[choose([cores[index] for index in kept], currents, [cores[index].area for index in kept])]
+        core = cores[index]
+        report = cgm_bias.size(table, core.sizes(), resistance_function, itail=core.itail, ip=core.ip,
+                               figures=False, loop=loop_resistor)
+        new = Bias(rb, split, report.sizing.vcp_length, report.sizing.vcn_length, core.itail, core.ip)
+        history.append((bias, core))
+        if new == bias:
+            figures = {name: values[index] for name, values in result.figures.items()}
+            kept_list = [(cores[item], float(result.figures["idd_ua"][item].max()),
+                          float(result.figures["settling_us"][item].max())) for item in kept]
+            outcome = Outcome(core, bias, report.sizing, figures, kept_list, len(cores), number, counter)
+            outcome.binding = binding(engine, outcome, loop, resistance, design, technology, counter)
+            outcome.seconds = time.time() - started
+            return outcome
+        if any(old == new for old, _ in history):
+            raise SizingError(f"the bias passes repeat without settling: {new.label()} came back at pass {number}")
+        bias = new
+    raise SizingError(f"the bias block changed at each of {design.passes} passes (search.passes); the last two were "
+                      f"{history[-1][0].label()} and {bias.label()}")
+
+
+# BINDING CONSTRAINTS
+
+def neighbours(chosen, pool):
+    """The next smaller candidates of a role: fewer fingers at the same L, and the next shorter L at a like IC."""
+    found = []
+    narrower = [item for item in pool if item.length == chosen.length and item.fingers < chosen.fingers]
+    if narrower:
+        found.append(max(narrower, key=lambda item: item.fingers))
+    shorter = sorted({item.length for item in pool if item.length < chosen.length})
+    if shorter:
+        same = [item for item in pool if item.length == shorter[-1]]
+        found.append(min(same, key=lambda item: (abs(math.log(item.coefficient / chosen.coefficient)), item.fingers)))
+    return found
+
+
+def binding(engine, outcome, loop, resistance, design, technology, counter):
+    """For each role: what fails when the chosen device is made narrower or shorter by one step of the search."""
+    core = outcome.core
+    swaps, labels = [], []
+    for role in ROLES:
+        chosen = core.of(role)
+        pool = candidates(role, role_current(role, core.itail, core.ip), design, technology)
+        for item in neighbours(chosen, pool):
+            swaps.append(replace(core, devices=tuple(item if other == role else core.of(other) for other in ROLES)))
+            labels.append((role, item))
+    result = solve(engine, swaps, outcome.bias, loop, resistance, design, counter) if swaps else None
+    found = {}
+    for role in ROLES:
+        texts = []
+        for index, (name, item) in enumerate(labels):
+            if name != role:
+                continue
+            failures = result.failures(index, design, design.limits)
+            change = "fewer fingers" if item.length == core.of(role).length else "shorter"
+            if failures:
+                texts.append(f"{change} ({item.fingers} x L {item.length:g} um): {failure_text(failures[0], engine.points)}")
+            else:
+                current = result.figures["idd_ua"][index].max()
+                least = outcome.figures["idd_ua"].max()
+                texts.append(f"{change} ({item.fingers} x L {item.length:g} um) holds every target with "
+                             f"{current:.2f} uA against {least:.2f} uA" + ("" if current > least * (1 + EQUAL_CURRENT)
+                                                                           else ", but was not among the cores solved"))
+        found[role] = "; ".join(texts) or "the smallest candidate of the search"
+    return found
+
+
+# OUTPUTS
+
+COMMAND = "nascol size specs/column.toml"
+
+
+def bias_items(outcome):
+    core = outcome.core
+    return cgm_bias.instances(outcome.sizing, core.sizes(), core.itail, core.ip)
+
+
+def sizes_text(outcome, design):
+    core = outcome.core
+    lines = [f"# Generated by {COMMAND} from {design.path}; every W, L and nf the tool chose.",
+             "", "[core]", f"itail_ua = {core.itail * 1e6:.6g}", f"ip_ua = {core.ip * 1e6:.6g}",
+             "", "[capacitors]", f"cs_ff = {design.cs * 1e15:.6g}", f"cf_ff = {design.cf * 1e15:.6g}",
+             f"cc_ff = {design.cc * 1e15:.6g}", f"refresh_ff = {design.refresh * 1e15:.6g}"]
+    for name, item in core.sizes().items():
+        lines += ["", "[[device]]", f'name = "{name}"', f'model = "sky130_fd_pr__{item.device}"',
+                  f"w = {item.width:.6g}", f"l = {item.length:.6g}", f"nf = {item.fingers}"]
+    for item in bias_items(outcome):
+        size = item.size
+        lines += ["", "[[bias]]", f'name = "{item.name}"']
+        if isinstance(size, Size):
+            lines += [f'model = "sky130_fd_pr__{size.device}"', f"w = {size.width:.6g}", f"l = {size.length:.6g}",
+                      f"nf = {size.fingers}"]
+        else:
+            lines += [f'model = "sky130_fd_pr__res_{size.kind}"', f"w = {size.width:.6g}", f"l = {size.length:.6g}"]
+    return "\n".join(lines) + "\n"
+
+
+def prediction_rows(outcome, design):
+    """One row per point and swing: every figure of the chosen core."""
+    figures, rows = outcome.figures, []
+    shared = ("ugf_hz", "settling_us", "offset_mv", "itail_ua", "ip_ua", "ip_itail", "cin_ff", "beta", "load_ff",
+              "vcm", "vbn", "vbp", "vcp", "vcn", "vbcm")
+    names = sorted({key.split("_")[1] for key in figures if key.startswith("margin_M")}, key=lambda name: int(name[1:]))
+    for index, point in enumerate(design.grid):
+        for swing in ("rest", "spread"):
+            row = {"point": point.name, "process": point.process, "temp": point.temp, "vdd": point.vdd, "res": point.res,
+                   "swing": swing, "outputs_v": 0.0 if swing == "rest" else design.swing,
+                   "gain_db": figures["gain_db" if swing == "rest" else "gain_spread_db"][index],
+                   "idd_ua": figures["idd_ua" if swing == "rest" else "idd_spread_ua"][index]}
+            row.update({name: figures[name][index] for name in shared})
+            row.update({f"margin_{name}_mv": figures[f"margin_{name}_{swing}_mv"][index] for name in names})
+            rows.append(row)
+    return rows
+
+
+def write_predictions(rows, path):
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({key: (f"{value:.6g}" if isinstance(value, float) else value) for key, value in row.items()})
+
+
+def worst(values, points, sense):
+    index = int(np.argmin(values) if sense == "min" else np.argmax(values))
+    return float(values[index]), points[index]
+
+
+def doc_text(outcome, design, plot_name):
+    core, figures, points = outcome.core, outcome.figures, design.grid
+    gain, gain_at = worst(figures["gain_swing_db"], points, "min")
+    current, current_at = worst(figures["idd_ua"], points, "max")
+    settling, settling_at = worst(figures["settling_us"], points, "max")
+    offset, offset_at = worst(figures["offset_mv"], points, "max")
+    margin, margin_at = worst(figures["margin_mv"], points, "min")
+    margin_device = least_margin_device(figures, int(np.argmin(figures["margin_mv"])))
+    lines = [
+        "# Sizing of the OTA core", "",
+        f"Generated by `{COMMAND}` (`make size`) from the design file and signoff/column.limits.toml. Do not edit; "
+        "run the command again.", "",
+        f"The tool chose a tail of {core.itail * 1e6:g} uA and sources of {core.ip * 1e6:g} uA at tt, 27 C. Over the "
+        f"{len(points)} grid points the core is predicted, on the lines of bias legs that copy its own devices, as follows.", "",
+        "| figure | worst | at | design target |", "|---|---|---|---|",
+        f"| gain over the swing | {gain:.2f} dB | {gain_at} | {design.targets['gain']:g} dB |",
+        f"| settling of the 1 V step to 0.1% | {settling * 1e3:.0f} ns | {settling_at} | {design.targets['settling'] * 1e9:g} ns |",
+        f"| column offset sigma | {offset:.3f} mV | {offset_at} | {design.targets['offset'] * 1e3:g} mV |",
+        f"| core supply current | {current:.2f} uA | {current_at} | {design.limits['supply_current'].high:g} uA (row) |",
+        f"| least margin above VDSsat | {margin:.1f} mV ({margin_device}) | {margin_at} | {design.margin * 1e3:g} mV |",
+        "", "## Devices", "",
+        "| device | model | W (um) | L (um) | nf | IC at tt, 27 C | binding constraint |", "|---|---|---|---|---|---|---|",
+    ]
+    for role in ROLES:
+        item = core.of(role)
+        names = " and ".join(NAMES[role])
+        lines.append(f"| {names} | {item.device} | {item.width:g} | {item.length:g} | {item.fingers} | "
+                     f"{item.coefficient:.2g} | {outcome.binding.get(role, '')} |")
+    sizing = outcome.sizing
+    lines += [
+        "", "The binding constraint is what the full solve reports when the device is made one step smaller in the "
+        "search, with every other device kept.", "",
+        "## Bias block", "",
+        f"RB is {' + '.join(f'{part.kind} {part.width:g} x {part.length:g} um' for part in sizing.rb.segments)}, the vcm "
+        f"resistor {' + '.join(f'{part.kind} {part.width:g} x {part.length:g} um' for part in sizing.rcm.segments)}, the "
+        f"vcp diode L {sizing.vcp_length:g} um and the vcn diode L {sizing.vcn_length:g} um. Every leg copies the chosen "
+        "core's devices, and build/sizing/sizes.toml lists each device of the block.", "",
+        "## Search", "",
+        f"The run screened {outcome.counter.screens} device points alone, solved {outcome.solved} assembled cores in full at "
+        f"every point, at rest and with the outputs at plus and minus {design.swing * 1e3:g} mV, and kept "
+        f"{len(outcome.kept)}. The bias block settled after {outcome.passes} pass{'es' if outcome.passes > 1 else ''}. "
+        f"It made {outcome.counter.solves} solves against a limit of {design.solve_limit} and took "
+        f"{outcome.seconds:.0f} s.", "",
+        f"![worst-corner current against settling time of the cores kept]({plot_name})", "",
+        "Each dot is a kept core, with its worst settling time and its worst-corner supply current over the grid. "
+        "The ring marks the chosen core. Currents within 1% count as equal, and the smaller core wins among them.", "",
+    ]
+    return "\n".join(lines)
+
+
+def write_outputs(outcome, design, out=OUT, doc=DOC, plot=PLOT):
+    from . import plots
+
+    out, doc, plot = Path(out), Path(doc), Path(plot)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "sizes.toml").write_text(sizes_text(outcome, design))
+    write_predictions(prediction_rows(outcome, design), out / "predictions.csv")
+    plot.parent.mkdir(parents=True, exist_ok=True)
+    chosen = next(index for index, (core, _, _) in enumerate(outcome.kept) if core == outcome.core)
+    plot.write_text(plots.scatter_svg([(settling, current) for _, current, settling in outcome.kept], chosen,
+                                      "worst settling time (us)", "worst-corner supply current (uA)",
+                                      design.targets["settling"] * 1e6, f"Generated by {COMMAND}"))
+    doc.write_text(doc_text(outcome, design, plot.relative_to(doc.parent).as_posix()))
