@@ -52,7 +52,7 @@ check-layout: layout
 	$(PYTHON) -m nascol.layoutcheck $(BUILD)/gds/$(CELL).gds --cell $(CELL)
 
 headroom: netlist
-	$(PYTHON) -m nascol.headroom $(BUILD)/netlist/$(CELL).spice
+	$(PYTHON) -m nascol.headroom $(BUILD)/netlist/$(CELL).spice --bias $(BUILD)/netlist/cgm_bias.spice --build $(BUILD)/headroom
 
 # refresh the committed LEF after a layout change
 views: layout

@@ -1,16 +1,15 @@
 import csv
 import math
 import re
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import fc_ota, headroom, lookup, pdk, spice
+from . import fc_ota, headroom, lookup, pdk, pvt, spice
 from .firstcut import IP, ITAIL
 
 ROOT = Path(__file__).resolve().parents[1]
-LIMITS = ROOT / "signoff" / "column.limits.toml"
+LIMITS = pvt.LIMITS
 PENDING = ROOT / "signoff" / "pending"
 FREQUENCY = 10.0  # Hz, where the DC gain is read
 SERVO_GAIN = 10.0  # V/V on the output errors
@@ -277,11 +276,9 @@ BIAS_VALUES = ("loop_current", "idd_bias", "startup_current", *[f"line_{line}" f
 def locked_corners(path=LIMITS):
     """(process, temp, vdd, res, cap) of each locked corner."""
     try:
-        table = tomllib.loads(Path(path).read_text())
-        return [(entry["process"], float(entry["temp"]), float(entry["vdd"]), entry.get("res", "nom"), entry.get("cap", "nom"))
-                for entry in table["corner"]]
-    except (OSError, KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
-        raise AgreementError(f"cannot read the corners of {path}: {error}") from None
+        return pvt.locked_corners(path)
+    except pvt.CornerError as error:
+        raise AgreementError(str(error)) from None
 
 
 def bias_deck(netlist_path, process, temp, vdd, res="nom", cap="nom", body_on_source=False):

@@ -5,8 +5,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import netlist, pdk, spice
+from . import netlist, pdk, pvt, spice
 from .firstcut import IP, ITAIL, PORTS
+from .pvt import Corner
 
 ROOT = Path(__file__).resolve().parents[1]
 DEVICES = ("M0", "M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M10")
@@ -17,27 +18,10 @@ RATIO = 1.25  # Ip against Itail
 SWING = 0.25  # V, each output either side of vcm
 HOLD = 1e-9  # A, largest current left in an output source
 SERVO_GAIN = 1e8  # V/A
-CASES = {"hi": 1, "lo": -1}  # outp above or below vcm
+CASES = {"rest": 0, "hi": 1, "lo": -1}  # outp at, above or below vcm
+TITLES = {0: "OUTPUTS AT VCM", 1: "OUTP ABOVE VCM", -1: "OUTP BELOW VCM"}
 NODES = ("outp", "outn", "inp", "inn", "cmfb")
 BIAS_LINES = ("vbn", "vbp", "vcp", "vcn", "vbcm")
-
-
-@dataclass(frozen=True)
-class Corner:
-    process: str
-    temp: float
-    vdd: float
-    vcm: float | None  # None on the lines of cgm_bias, which sets its own
-    current_scale: float  # bias current against its 27 C value
-    res: str = "nom"
-    cap: str = "nom"
-
-    @property
-    def name(self):
-        return f"{self.process}_{self.temp:g}C_{self.vdd:g}V".replace("-", "m")
-
-    def __str__(self):
-        return f"{self.process} {self.temp:g} C {self.vdd:g} V"
 
 
 # vcm is the middle of the window that the probed corners share at each supply.
@@ -49,8 +33,8 @@ CORNERS = (
 )
 TYPICAL = Corner("tt", 27, 1.8, VCM[1.8], 1.0)
 
-# On the lines of cgm_bias, which sets its own currents and vcm; each corner takes the res corner that the
-# locked table gives its process. The hot corners at 1.62 V failed on the bench's references at 1.8 times the current.
+# On the lines of cgm_bias at the two corners of the reference run and at the hot corners at 1.62 V, which failed
+# on the bench's references at 1.8 times the current. A test runs these, and the command line runs the whole grid.
 BLOCK_CORNERS = (
     Corner("ss", -40, 1.62, None, 1.0, "high", "high"),
     Corner("ff", 125, 1.98, None, 1.0, "low", "low"),
@@ -218,10 +202,10 @@ def bench_deck(cell, corner, bias=BENCH_BIAS, block=None):
     for case, sign in CASES.items():
         pins = {port: f"{port}_{case}" for port in PORTS}
         pins.update(vdd="vdd", vss="vss", vbn="vbn", vbp="vbp", vcp="vcp", vcn="vcn")
-        high, low = SWING * sign, -SWING * sign
+        high, low = SWING * sign, SWING * -sign
         lines += [
             "",
-            f"* SERVOED CORE, OUTP {'ABOVE' if sign > 0 else 'BELOW'} VCM",
+            f"* SERVOED CORE, {TITLES[sign]}",
             f"x{case} {' '.join(pins[port] for port in cell.ports)} fc_ota",
             f"vop_{case} {pins['outp']} vcm {high:g}",
             f"von_{case} {pins['outn']} vcm {low:g}",
@@ -387,13 +371,16 @@ def run_corner(cell, corner, folder, bias=BENCH_BIAS, block=None):
         (folder / "cgm_bias.spice").write_text(block)
     try:
         text = spice.run_deck(bench_deck(cell, corner, bias, block), folder)
+        verdict, values = judge_output(text)
     except (spice.SpiceError, pdk.KitMissing) as error:
-        return CornerResult(corner, Verdict([], {}, [str(error)]), {}, bias)
-    verdict, values = judge_output(text)
-    return CornerResult(corner, verdict, values, bias)
+        verdict, values = Verdict([], {}, [str(error)]), {}
+    result = CornerResult(corner, verdict, values, bias)
+    with open(folder / "report.txt", "w") as report:
+        print_result(result, report)
+    return result
 
 
-def run_all(netlist_path, corners=CORNERS, build=None, bias=BENCH_BIAS, block_path=None):
+def run_all(netlist_path, corners=CORNERS, build=None, bias=BENCH_BIAS, block_path=None, jobs=2):
     build = Path(build) if build else ROOT / "build" / "headroom"
     cell = read_netlist(netlist_path)
     block = None
@@ -403,11 +390,83 @@ def run_all(netlist_path, corners=CORNERS, build=None, bias=BENCH_BIAS, block_pa
         except OSError as error:
             raise NetlistError(str(error)) from None
         build = build / "cgm_bias"
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(jobs) as pool:
         return list(pool.map(lambda corner: run_corner(cell, corner, build / corner.name, bias, block), corners))
 
 
-def print_result(result, out=sys.stdout):
+# SUMMARY OVER THE GRID
+
+@dataclass(frozen=True)
+class Least:
+    device: str
+    margin: float  # V
+    point: str
+    case: str
+
+
+def least_margins(results):
+    """The least margin of each device over every point and case."""
+    least = {}
+    for result in results:
+        for row in result.verdict.rows:
+            found = least.get(row.device)
+            if found is None or row.margin < found.margin:
+                least[row.device] = Least(row.device, row.margin, result.corner.name, row.case)
+    return least
+
+
+def tightest(least):
+    return min(least.values(), key=lambda item: item.margin) if least else None
+
+
+def grid_problems(results, corners):
+    """Every problem of every point, a point that did not run and a device never read."""
+    problems = []
+    names = [result.corner.name for result in results]
+    for corner in corners:
+        if names.count(corner.name) != 1:
+            problems.append(f"{corner.name}: {names.count(corner.name)} results, expected 1")
+    for result in results:
+        problems += [f"{result.corner.name}: {problem}" for problem in result.verdict.problems]
+    least = least_margins(results)
+    problems += [f"{name}: no reading at any point" for name in DEVICES if name not in least]
+    return problems
+
+
+def print_point(result, out=None):
+    out = out or sys.stdout
+    verdict, values = result.verdict, result.values
+    vcm = values.get("bias_vcm", math.nan)
+    tail = abs(values.get(value_name("rest", "M0", "id"), math.nan))
+    ratio = min(verdict.ratios.values(), default=math.nan)
+    worst = verdict.worst
+    margin, device, case = (worst.margin * 1e3, worst.device, worst.case) if worst else (math.nan, "-", "-")
+    print(f"{result.corner.name:15} {result.corner.res:5} {vcm:8.3f} {tail * 1e6:11.3f} {ratio:9.4f} "
+          f"{margin:12.1f} {device:>6} {case:>5}  {'PASS' if verdict.passed else 'FAIL'}", file=out)
+
+
+def print_summary(results, out=None):
+    out = out or sys.stdout
+    least = least_margins(results)
+    print(f"\nleast margin of each device over {len(results)} points (margin = |VDS| - |VDSsat| - 50 mV)", file=out)
+    print(f"{'device':6} {'margin (mV)':>12} {'point':15} {'case':>5}", file=out)
+    for name in DEVICES:
+        item = least.get(name)
+        if item is None:
+            print(f"{name:6} {'no reading':>12}", file=out)
+        else:
+            print(f"{name:6} {item.margin * 1e3:12.1f} {item.point:15} {item.case:>5}", file=out)
+    ratios = [(ratio, result.corner.name, case) for result in results for case, ratio in result.verdict.ratios.items()]
+    if ratios:
+        ratio, point, case = min(ratios, key=lambda item: item[0])
+        print(f"least Ip/Itail {ratio:.4f} at {point} ({case})", file=out)
+    worst = tightest(least)
+    if worst is not None:
+        print(f"tightest point {worst.point}, {worst.margin * 1e3:.1f} mV ({worst.device}, {worst.case})", file=out)
+
+
+def print_result(result, out=None):
+    out = out or sys.stdout
     corner, verdict, values = result.corner, result.verdict, result.values
     bias = result.bias
     if corner.vcm is None:
@@ -461,15 +520,31 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m nascol.headroom", description="operating-point headroom check of fc_ota")
     parser.add_argument("netlist", help="netlist holding .subckt fc_ota (build/netlist/fc_ota.spice)")
     parser.add_argument("--build", help="run folder root (build/headroom)")
-    parser.add_argument("--bias", help="netlist of cgm_bias, whose lines then bias the core at the corners of the hot miss")
+    parser.add_argument("--bias", help="netlist of cgm_bias, whose lines then bias the core at every point of the 30-point grid")
+    parser.add_argument("-j", "--jobs", type=int, default=2, help="ngspice runs at a time (2)")
     arguments = parser.parse_args(argv)
 
-    corners = BLOCK_CORNERS if arguments.bias else CORNERS
     try:
-        results = run_all(arguments.netlist, corners, build=arguments.build, block_path=arguments.bias)
-    except (NetlistError, pdk.KitMissing, spice.SpiceError) as error:
+        corners = pvt.grid() if arguments.bias else CORNERS
+        results = run_all(arguments.netlist, corners, build=arguments.build, block_path=arguments.bias, jobs=arguments.jobs)
+    except (NetlistError, pdk.KitMissing, spice.SpiceError, pvt.CornerError) as error:
         print(f"FAIL {error}")
         return 1
+
+    if arguments.bias:
+        print(f"{'point':15} {'res':5} {'vcm (V)':>8} {'Itail (uA)':>11} {'Ip/Itail':>9} {'worst (mV)':>12} {'device':>6} {'case':>5}")
+        for result in results:
+            print_point(result)
+        print_summary(results)
+        problems = grid_problems(results, corners)
+        if problems:
+            print()
+        for problem in problems:
+            print(f"FAIL {problem}")
+        passed = sum(result.verdict.passed for result in results)
+        print(f"\nheadroom: {'FAIL' if problems else 'PASS'}, {passed} of {len(corners)} points pass")
+        return 1 if problems else 0
+
     for result in results:
         print_result(result)
     passed = len(results) == len(corners) and all(result.verdict.passed for result in results)

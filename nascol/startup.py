@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import agreement, cgm_bias, fc_ota, headroom, lookup, pdk, spice
+from . import cgm_bias, fc_ota, lookup, pdk, pvt, spice
+from .pvt import grid
 
 SETTLE = 0.05  # within 5% of the on-state reference
 LEG_SHARE = 0.01  # the leg may carry 1% of the bias current once the loop runs
@@ -18,27 +19,13 @@ STOP = 1.2e-3  # s of simulated time
 MAX_STEP = 1e-6  # s; with STOP this bounds the run to about 1,200 accepted points and more
 CASES = ("fast", "slow", "dead")
 DATA = "startup.dat"
-TEMPS = (-40.0, 27.0, 125.0)
-SUPPLIES = (1.62, 1.98)
 
 
 class StartupError(RuntimeError):
     pass
 
 
-def corner(process, temp, vdd, res="nom", cap="nom"):
-    """A corner of the startup row; the block sets its own currents and vcm."""
-    return headroom.Corner(process, float(temp), float(vdd), None, 1.0, res, cap)
-
-
-def grid(limits=agreement.LIMITS):
-    """Every process corner of the locked table with its res and cap corner, at every temperature and supply of the row."""
-    corners = []
-    for process, _, _, res, cap in agreement.locked_corners(limits):
-        for temp in TEMPS:
-            for vdd in SUPPLIES:
-                corners.append(corner(process, temp, vdd, res, cap))
-    return corners
+corner = pvt.block_corner
 
 
 def instance(case, corner):
@@ -96,7 +83,7 @@ def deck(netlist_text, corner):
 
 @dataclass
 class Result:
-    corner: headroom.Corner
+    corner: pvt.Corner
     reference: float  # A through MN1 in the on-state
     prediction: float  # A through MN1 from the tables
     finals: dict  # case: A through MN1 at the end

@@ -1,9 +1,10 @@
+import itertools
 import math
 from pathlib import Path
 
 import pytest
 
-from nascol import firstcut, headroom
+from nascol import firstcut, headroom, pvt
 
 ROOT = Path(__file__).resolve().parents[1]
 HAND_NETLIST = ROOT / "tests" / "cases" / "headroom" / "fc_ota_hand.spice"
@@ -49,6 +50,39 @@ def test_pmos_signs_are_taken_as_magnitudes():
     assert not headroom.judge(table).passed
     table["lo"]["M4"].update(vds=-0.151, vdsat=-0.1)
     assert headroom.judge(table).passed
+
+
+# REST CASE
+
+@pytest.mark.parametrize("value, passes", [(0.049, False), (0.051, True)])
+def test_rest_case_margin_just_past_and_inside(value, passes):
+    table = device_table()
+    set_headroom(table, "rest", "M9", value)
+    verdict = headroom.judge(table)
+    assert verdict.passed == passes
+    assert any(problem.startswith("rest: M9") for problem in verdict.problems) != passes
+
+
+def test_rest_case_ratio_just_under_limit_fails():
+    table = device_table(tail=8e-6, source=10.008e-6)
+    table["rest"]["M4"]["id"] = 9.992e-6
+    verdict = headroom.judge(table)
+    assert not verdict.passed
+    assert any(problem.startswith("rest: Ip/Itail") for problem in verdict.problems)
+
+
+def test_table_without_the_rest_case_fails():
+    table = device_table()
+    del table["rest"]
+    verdict = headroom.judge(table)
+    assert "rest: no devices" in verdict.problems
+
+
+def test_rest_core_holds_both_outputs_at_vcm():
+    deck = headroom.bench_deck(headroom.read_netlist(HAND_NETLIST), headroom.TYPICAL)
+    assert "vop_rest outp_rest vcm 0\n" in deck
+    assert "von_rest outn_rest vcm 0\n" in deck
+    assert "vop_hi outp_hi vcm 0.25\n" in deck and "vop_lo outp_lo vcm -0.25\n" in deck
 
 
 # CURRENT RATIO
@@ -317,3 +351,122 @@ def test_hot_corners_at_low_supply_on_the_bias_lines(tmp_path):
 def test_missing_bias_netlist_fails(tmp_path):
     with pytest.raises(headroom.NetlistError):
         headroom.run_all(BUILT_NETLIST, headroom.BLOCK_CORNERS, build=tmp_path, block_path=tmp_path / "none.spice")
+
+
+# GRID ON THE LINES OF CGM_BIAS
+
+LOCKED_RES = {"tt": "nom", "ss": "high", "ff": "low", "sf": "nom", "fs": "nom"}
+
+
+def test_grid_has_thirty_points_with_their_res_and_cap():
+    points = pvt.grid()
+    assert len(points) == 30
+    assert len({point.name for point in points}) == 30
+    assert {(point.process, point.temp, point.vdd) for point in points} == set(
+        itertools.product(LOCKED_RES, (-40.0, 27.0, 125.0), (1.62, 1.98)))
+    for point in points:
+        assert point.res == point.cap == LOCKED_RES[point.process]
+        assert point.vcm is None and point.current_scale == 1.0
+
+
+@pytest.mark.parametrize("text", ["[[corner]]\nprocess = \"tt\"\nvdd = 1.8\n", "[[corner]\n", "kind = \"analog\"\n"])
+def test_garbled_locked_table_fails(tmp_path, text):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(pvt.CornerError):
+        pvt.grid(path)
+
+
+def test_missing_locked_table_fails(tmp_path):
+    with pytest.raises(pvt.CornerError):
+        pvt.grid(tmp_path / "none.toml")
+
+
+def point(process, temp, vdd, table):
+    return headroom.CornerResult(pvt.block_corner(process, temp, vdd), headroom.judge(table), {})
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_least_margin_is_picked_over_points(reverse):
+    cold, hot = device_table(), device_table()
+    set_headroom(cold, "hi", "M9", 0.060)
+    set_headroom(hot, "rest", "M9", 0.070)
+    set_headroom(cold, "lo", "M7", 0.090)
+    set_headroom(hot, "rest", "M7", 0.080)
+    results = [point("fs", -40, 1.98, cold), point("ss", 125, 1.62, hot)]
+    least = headroom.least_margins(results[::-1] if reverse else results)
+    assert (least["M9"].point, least["M9"].case) == ("fs_m40C_1.98V", "hi")
+    assert least["M9"].margin == pytest.approx(0.010)
+    assert (least["M7"].point, least["M7"].case) == ("ss_125C_1.62V", "rest")
+    assert least["M7"].margin == pytest.approx(0.030)
+
+
+@pytest.mark.parametrize("first, second", [("rest", "lo"), ("lo", "rest")])
+def test_least_margin_is_picked_over_cases(first, second):
+    table = device_table()
+    set_headroom(table, first, "M3", 0.065)
+    set_headroom(table, second, "M3", 0.075)
+    assert headroom.least_margins([point("tt", 27, 1.62, table)])["M3"].case == first
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_tightest_point_is_the_least_device(reverse):
+    cold, hot = device_table(), device_table()
+    set_headroom(cold, "hi", "M9", 0.056)
+    set_headroom(hot, "lo", "M4", 0.058)
+    results = [point("fs", -40, 1.98, cold), point("sf", -40, 1.62, hot)]
+    worst = headroom.tightest(headroom.least_margins(results[::-1] if reverse else results))
+    assert (worst.point, worst.device, worst.case) == ("fs_m40C_1.98V", "M9", "hi")
+
+
+def grid_run(monkeypatch, capsys, edit=None, drop=None):
+    """main on the grid with printed logs made up for each point; edit changes the log of one point."""
+    def run_all(netlist_path, corners, **options):
+        results = []
+        for corner in corners:
+            if corner.name == drop:
+                continue
+            log = printed_log(good_values())
+            if edit and corner.name == edit[0]:
+                log = edit[1](log)
+            verdict, values = headroom.judge_output(log)
+            results.append(headroom.CornerResult(corner, verdict, values))
+        return results
+
+    monkeypatch.setattr(headroom, "run_all", run_all)
+    code = headroom.main([str(BUILT_NETLIST), "--bias", str(ROOT / "build" / "netlist" / "cgm_bias.spice")])
+    return code, capsys.readouterr().out
+
+
+def test_grid_run_passes_on_good_values(monkeypatch, capsys):
+    code, out = grid_run(monkeypatch, capsys)
+    assert code == 0
+    assert "headroom: PASS, 30 of 30 points pass" in out
+    assert "tightest point" in out
+
+
+def test_grid_run_with_a_missing_value_fails(monkeypatch, capsys):
+    edit = ("sf_m40C_1.62V", lambda log: "".join(line for line in log.splitlines(True) if not line.startswith("rest_m9_vds ")))
+    code, out = grid_run(monkeypatch, capsys, edit)
+    assert code == 1
+    assert "rest_m9_vds is missing" in out
+
+
+def test_grid_run_with_a_garbled_value_fails(monkeypatch, capsys):
+    edit = ("ff_125C_1.98V", lambda log: log.replace("lo_m4_vdsat = 1.0000000000e-01", "lo_m4_vdsat = 1.0e-01.5"))
+    code, out = grid_run(monkeypatch, capsys, edit)
+    assert code == 1
+    assert "headroom: FAIL, 29 of 30 points pass" in out
+
+
+def test_grid_run_with_a_point_left_out_fails(monkeypatch, capsys):
+    code, out = grid_run(monkeypatch, capsys, drop="tt_27C_1.62V")
+    assert code == 1
+    assert "tt_27C_1.62V: 0 results" in out
+
+
+def test_grid_run_with_a_margin_just_past_the_limit_fails(monkeypatch, capsys):
+    edit = ("fs_m40C_1.98V", lambda log: log.replace("hi_m9_vds = 3.0000000000e-01", "hi_m9_vds = 1.4900000000e-01"))
+    code, out = grid_run(monkeypatch, capsys, edit)
+    assert code == 1
+    assert "fs_m40C_1.98V: hi: M9 |VDS| - |VDSsat| = 49.0 mV" in out
