@@ -138,16 +138,36 @@ Attempts 1 and 2 were run with the same check on netlists of the first sizing (c
 
 ## Headroom on the bias block's lines
 
-`python3 -m nascol.headroom build/netlist/fc_ota.spice --bias build/netlist/cgm_bias.spice` runs the headroom bench of doc/fc_ota.md with every line, vcm included, taken from the sized cgm_bias netlist instead of the bench's references, at the corners of the former listed miss headroom_hot_1v62 and at the two corners of the check. From that command on commit 4b8f2c7 (margin = |VDS| - |VDSsat| - 50 mV, the worst of both output cases):
+`make headroom` runs `python3 -m nascol.headroom build/netlist/fc_ota.spice --bias build/netlist/cgm_bias.spice`, the headroom bench of the fc_ota note (fc_ota core, first cut, section Headroom check) with every line, vcm included, taken from the sized cgm_bias netlist instead of the bench's references. It covers the 30-point grid: the five locked process corners, each with the res and cap corner that the locked table gives it, at -40 C, 27 C and 125 C and at 1.62 V and 1.98 V. Each point is one ngspice run with one thread in its own folder under build/headroom/cgm_bias, two at a time. A deck holds three servoed cores: one with both outputs at vcm (rest) and two with the outputs 0.25 V either side of vcm (hi with outp above, lo with outp below).
 
-| corner | vcm (V) | Itail, Ip (uA) | worst margin | result |
-|---|---|---|---|---|
-| ss, -40 C, 1.62 V, res high | 0.827 | 6.40, 8.62 | 8.7 mV (M9) | pass |
-| ff, 125 C, 1.98 V, res low | 0.802 | 9.04, 12.49 | 42.8 mV (M9) | pass |
-| ss, 125 C, 1.62 V, res high | 0.820 | 7.84, 10.69 | 39.8 mV (M4) | pass |
-| ff, 125 C, 1.62 V, res low | 0.790 | 8.70, 11.77 | 42.4 mV (M4) | pass |
+The run prints the worst margin of each point with its device and case, then the least margin of each device over the grid and the tightest point. It exits nonzero when any device at any point stands 50 mV or less above VDSsat, when Ip falls below 1.25 Itail, or when a point is missing, a value is missing or garbled, or a servo leaves 1 nA or more in an output source.
 
-The hot corners at 1.62 V failed on the bench's references, whose currents rose 1.8 times. On the block's lines the current rises 1.11 times and the cascode lines follow the core, so both pass and the miss leaves the pending list. With cascodes and vcm at 70 mV instead of 80 mV (the first sizing, commit 394acae) the same command gave 1.4 mV (M9), 28.5 mV, 26.8 mV and 30.3 mV. The cold corner is the tight one, because the block's current falls to 0.85 times there and the cascode diodes shrink with it.
+From `make headroom` on commit d472f13 (margin = |VDS| - |VDSsat| - 50 mV, the least over the 30 points and the three cases):
+
+| device | least margin (mV) | point | case |
+|---|---|---|---|
+| M0 | 15.9 | sf, -40 C, 1.62 V | rest |
+| M1 | 1023.8 | fs, 125 C, 1.62 V | hi |
+| M2 | 1023.8 | fs, 125 C, 1.62 V | lo |
+| M3 | 11.8 | sf, -40 C, 1.62 V | lo |
+| M4 | 11.8 | sf, -40 C, 1.62 V | hi |
+| M5 | 124.5 | fs, 125 C, 1.62 V | lo |
+| M6 | 124.5 | fs, 125 C, 1.62 V | hi |
+| M7 | 60.3 | sf, 125 C, 1.62 V | hi |
+| M8 | 60.3 | sf, 125 C, 1.62 V | lo |
+| M9 | 5.5 | fs, -40 C, 1.98 V | hi |
+| M10 | 5.5 | fs, -40 C, 1.98 V | lo |
+
+- All 30 points pass. The tightest point is fs, -40 C, 1.98 V, where M9 keeps 5.5 mV of margin (55.5 mV above VDSsat) with outp high, M10 the same with outp low, and both 7.0 mV at rest.
+- The least Ip/Itail is 1.3031, at sf, -40 C, 1.62 V.
+- At rest every device lies between its hi and lo figures, to within about 1 uV, so the spread cases bound the rest case. M0 does not move with the outputs, and its pick falls on rest by 0.3 uV.
+- The run took 12.8 s of wall clock through make, netlist step included, with two runs at a time.
+
+Nothing misses, so the pending list holds no headroom rows.
+
+Before commit d472f13 the command ran four corners with the outputs spread only: ss, -40 C, 1.62 V and ff, 125 C, 1.98 V of the check, and ss and ff at 125 C and 1.62 V, the corners of the former listed miss headroom_hot_1v62. On commit 4b8f2c7 those gave 8.7 mV (M9), 42.8 mV (M9), 39.8 mV (M4) and 42.4 mV (M4), and the grid run repeats those four figures. The grid finds tighter points that the four did not cover. At -40 C every process is tighter at 1.98 V than at 1.62 V (5.5 mV to 8.1 mV against 8.1 mV to 10.8 mV, all M9), and fs, -40 C, 1.98 V sits 3.2 mV below the old cold corner. M3 and M4 reach their least, 11.8 mV, at sf, -40 C, 1.62 V, and M0 its least, 15.9 mV, at the same point. The four corners stay in the test `test_hot_corners_at_low_supply_on_the_bias_lines`.
+
+The hot corners at 1.62 V failed on the bench's references, whose currents rose 1.8 times. On the block's lines the current rises 1.11 times and the cascode lines follow the core, so they pass. With cascodes and vcm at 70 mV instead of 80 mV (the first sizing, commit 394acae) the four-corner run gave 1.4 mV (M9), 28.5 mV, 26.8 mV and 30.3 mV. The cold points are the tight ones, because the block's current falls to 0.85 times there and the cascode diodes shrink with it.
 
 ## Cascode margins over temperature
 
@@ -158,7 +178,7 @@ At tt and 1.8 V, on the block's own lines and a core branch at rest (`make bias`
 | M3, VDS - VDSsat | 66.7 mV | 80.0 mV | 96.9 mV |
 | M9, VDS - VDSsat | 64.0 mV | 79.9 mV | 101.8 mV |
 
-The plan asks for about 60 mV to 80 mV. The diodes' VGS falls more slowly with temperature than the cascodes' VGS, so the margins spread by 30 mV to 38 mV over the range, more than the 20 mV band is wide, and the diode lengths can only place that spread. We placed it for the headroom bench, which passes at every corner it runs. The band stays on the pending list (nascol:case:cascode_tracking).
+The plan asks for about 60 mV to 80 mV. The diodes' VGS falls more slowly with temperature than the cascodes' VGS, so the margins spread by 30 mV to 38 mV over the range, more than the 20 mV band is wide, and the diode lengths can only place that spread. We placed it for the headroom bench, which passes at all 30 points. The band stays on the pending list (nascol:case:cascode_tracking).
 
 ## vcm and the supply
 

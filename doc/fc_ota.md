@@ -90,7 +90,7 @@ The values lie near vdd/2 + 90 mV.
 
 ## Headroom check
 
-`python3 -m nascol.headroom NETLIST` (also `make headroom`) answers design review items R1 and R5 in operating points. It runs two crossing corners, each as one ngspice run with one thread in its own folder under build/headroom.
+`python3 -m nascol.headroom NETLIST` answers design review items R1 and R5 in operating points. On the bench's own references it runs two crossing corners, each as one ngspice run with one thread in its own folder under build/headroom. With `--bias` the core takes its lines from cgm_bias instead and the bench runs at all 30 points of the grid (`make headroom`, results in the cgm_bias note, section Headroom on the bias block's lines).
 
 | corner | vdd (V) | vcm (V) | bias currents |
 |---|---|---|---|
@@ -102,15 +102,15 @@ The bench takes the fc_ota subcircuit from the netlist and sizes its own referen
 - vbn comes from a copy of M0 under two copies of the pair device, whose gates sit at vcm, with Itail forced in. M0 then sees the same VDS as in the core.
 - vbp comes from a copy of M3 under a copy of M5, with Ip forced through M3 and Itail/2 drawn off between them, so both see the core's currents and voltages.
 - vcp comes from a diode of one finger of M5 at twice its length, and vcn from a diode of one finger of M9 at four times its length, both at the branch current (a wide-swing bias).
-- The outputs are held by voltage sources at vcm + 0.25 V and vcm - 0.25 V, and the mirror case sits in the same deck. A differential servo drives the inputs around vcm from the difference of the two source currents, and a common-mode servo drives cmfb from their sum, starting from a diode copy of M9 at the branch current. Both have a gain of 1e8 V/A and are clamped to the rails, because without the clamp Newton can settle on a false solution with the sink gates at hundreds of volts. A run counts only when each output source carries less than 1 nA.
+- The deck holds three copies of the core. Voltage sources hold the outputs of one at vcm (rest), of the next at vcm + 0.25 V and vcm - 0.25 V (hi) and of the last at the mirror image (lo). A differential servo drives the inputs around vcm from the difference of the two source currents, and a common-mode servo drives cmfb from their sum, starting from a diode copy of M9 at the branch current. Both have a gain of 1e8 V/A and are clamped to the rails, because without the clamp Newton can settle on a false solution with the sink gates at hundreds of volts. A run counts only when each output source carries less than 1 nA.
 
-The check reads vds, vdsat, id and gm of every BSIM4 instance (for example `@m.xhi.xm1.msky130_fd_pr__nfet_01v8[vdsat]`). BSIM4 reports these in the device's own polarity, so a conducting PMOS shows positive vds, vdsat and id (at tt, M3 reports vds = 0.287 V while its drain sits 0.287 V below vdd). The check uses magnitudes. It fails unless, at both corners and in both cases, every device keeps |VDS| above |VDSsat| + 50 mV and the smaller of the M3 and M4 currents is at least 1.25 times the M0 current. A missing value, a number that does not parse, an ngspice error, a transient operating point or a servo that does not settle fails the corner. The command exits 0 only when both corners pass.
+The check reads vds, vdsat, id and gm of every BSIM4 instance (for example `@m.xhi.xm1.msky130_fd_pr__nfet_01v8[vdsat]`). BSIM4 reports these in the device's own polarity, so a conducting PMOS shows positive vds, vdsat and id (at tt, M3 reports vds = 0.287 V while its drain sits 0.287 V below vdd). The check uses magnitudes. It fails unless, at both corners and in every case, every device keeps |VDS| above |VDSsat| + 50 mV and the smaller of the M3 and M4 currents is at least 1.25 times the M0 current. A missing value, a number that does not parse, an ngspice error, a transient operating point or a servo that does not settle fails the corner. The command exits 0 only when both corners pass.
 
 The operating point is bounded by counts (itl1 = 500 and ngspice's default gmin and source stepping). When both stepping methods fail, ngspice falls back to a transient operating point that can run for minutes, so the runner also ends a run after 300 s as a hang guard, and that is a failure.
 
 ### Results
 
-From `python3 -m nascol.headroom build/netlist/fc_ota.spice` on the schematic's netlist, which printed the same figures as the hand netlist (`tests/cases/headroom/fc_ota_hand.spice`). Margin is |VDS| - |VDSsat| - 50 mV for the case with outp above vcm. The mirror case gives the same figures with M3 to M10 swapped in pairs.
+From `python3 -m nascol.headroom build/netlist/fc_ota.spice` on the schematic's netlist, which printed the same figures as the hand netlist (`tests/cases/headroom/fc_ota_hand.spice`). Margin is |VDS| - |VDSsat| - 50 mV for the case with outp above vcm. The mirror case gives the same figures with M3 to M10 swapped in pairs. At rest every device lies between its two spread figures (M3 and M4 at 40.8 mV and 97.5 mV, the worst at rest), as rerun on commit d472f13.
 
 | device | ss -40 C 1.62 V, VDS / VDSsat (V) | margin (mV) | ff 125 C 1.98 V, VDS / VDSsat (V) | margin (mV) |
 |---|---|---|---|---|
@@ -169,13 +169,14 @@ The hand figure is the tt, 27 C probe result, gm/ID = 19.3 /V times 3.75 uA, tha
 
 ## Tests
 
-`python3 -m pytest tests/test_headroom.py tests/test_spice.py` gave 54 passed and 1 expected failure.
+`python3 -m pytest tests/test_headroom.py tests/test_spice.py` gave 80 passed on commit d472f13.
 
-- The judging function is tested on made-up device tables: 49 mV above VDSsat fails and 51 mV passes (also with PMOS signs), Ip/Itail of 1.249 fails and 1.251 passes, the smaller of the M3 and M4 currents is used in both orders, and the worst margin is picked with unequal values in both orders and across the two cases.
+- The judging function is tested on made-up device tables: 49 mV above VDSsat fails and 51 mV passes (also with PMOS signs), Ip/Itail of 1.249 fails and 1.251 passes, the smaller of the M3 and M4 currents is used in both orders, and the worst margin is picked with unequal values in both orders and across the cases. The rest case fails at 49 mV and passes at 51 mV, fails on a low Ip/Itail and fails when it is missing from the table.
+- On the grid, the least margin of each device is picked over points and over cases with unequal values in both orders, and so is the tightest point. The grid has 30 points, each with the res and cap corner of its process in the locked table, and a missing or garbled locked table fails. The grid run with made-up logs passes, and fails on a missing value, a garbled value, a point left out and a margin of 49 mV.
 - A missing device, a non-number (text, None, NaN, infinity, a boolean), a missing case and an empty table fail. A printed log with a device's lines removed or with a garbled number fails, and a servo residual of 1.1 nA fails while 0.9 nA passes.
 - The netlist reader rejects a missing instance, other ports, m=2 and a width that is not a number.
 - The bench runs for real on the hand netlist and on build/netlist/fc_ota.spice, which `make netlist` builds from the schematic. Both corners pass on both. The test fails when the file is missing.
-- The hot corner at low supply (ff, 125 C, 1.62 V with 1.8 times the current) runs on the schematic's netlist and is required to fail on the bench's references (`test_hot_corner_at_low_supply_on_bench_references`). The same corner on the lines of cgm_bias passes (`test_hot_corners_at_low_supply_on_the_bias_lines`, doc/bias.md).
+- The hot corner at low supply (ff, 125 C, 1.62 V with 1.8 times the current) runs on the schematic's netlist and is required to fail on the bench's references (`test_hot_corner_at_low_supply_on_bench_references`). The same corner on the lines of cgm_bias passes (`test_hot_corners_at_low_supply_on_the_bias_lines`, in the cgm_bias note).
 - The parser tests cover a good line, garbled numbers, a missing name, a name printed twice, an ngspice error exit, a value that was never printed, ngspice missing from PATH and a missing kit.
 
 Not run: Monte Carlo of the offset, the AC, noise and transient benches, the CMFB, and any extracted netlist.
