@@ -1,3 +1,4 @@
+import functools
 import math
 import os
 import re
@@ -481,7 +482,13 @@ def series(resistance, kinds, widths, total, split):
 def kit_resistance(source=None):
     """Resistance of a kit resistor from the measured table of nascol.resistors."""
     frame = resistors.table(source)
-    return lambda kind, length, res, temp: resistors.resistance(kind, length, res, temp, frame)
+
+    # The same few values are asked for many times over, and each one reads the whole table.
+    @functools.lru_cache(maxsize=None)
+    def resistance(kind, length, res, temp):
+        return resistors.resistance(kind, length, res, temp, frame)
+
+    return resistance
 
 
 def choose_split(resistance, kinds, ratio_needed):

@@ -217,11 +217,17 @@ class Loop:
     ratio: np.ndarray  # loop current against its tt, 27 C target
 
 
+LOOPS = {}  # (table, RB, point) -> cgm_bias.Loop; the loop does not depend on the core
+
+
 def solve_loops(table, points, rb, resistance):
     nb, pb, ratio = [], [], []
     for point in points:
-        devices = cgm_bias.devices_at(table, point.process, point.temp, point.vdd)
-        loop = cgm_bias.solve_loop(devices, point.vdd, rb.value(resistance, point.temp, point.res))
+        key = (id(table), rb, point)
+        if key not in LOOPS:
+            devices = cgm_bias.devices_at(table, point.process, point.temp, point.vdd)
+            LOOPS[key] = cgm_bias.solve_loop(devices, point.vdd, rb.value(resistance, point.temp, point.res))
+        loop = LOOPS[key]
         nb.append(loop.nb)
         pb.append(loop.pb)
         ratio.append(loop.current / cgm_bias.loop_target())
@@ -596,7 +602,8 @@ def nearest_miss(result, design, limits, points):
     return f"no core holds every target; the nearest {failure_text(failures[0], points)}"
 
 
-def run(design, table, technology, resistance_function, say=print):
+def run(design, table, technology, resistance_function, say=print, engine=None):
+    """The whole search; ENGINE may be one built before on the same tables and grid."""
     started = time.time()
     counter = Counter(design.solve_limit)
     points = design.grid
@@ -608,7 +615,8 @@ def run(design, table, technology, resistance_function, say=print):
         f"+ wiring {design.wiring * 1e15:g} fF")
 
     # STAGE 2: tail currents from the settling target, on the bias loop's own current at every point
-    engine = Engine(table, points)
+    if engine is None or engine.table is not table or engine.points != points:
+        engine = Engine(table, points)
     resistance = Resistance(resistance_function, points)
     rb, rb_target, split = cgm_bias.loop_resistor(table, resistance_function)
     loop = solve_loops(table, points, rb, resistance_function)
@@ -634,11 +642,13 @@ def run(design, table, technology, resistance_function, say=print):
 
     # STAGES 4 TO 6: full solves on the lines of each core's own legs, the choice, the bias block again
     loop_resistor = (rb, rb_target, split)
-    report = cgm_bias.size(table, cores[0].sizes(), resistance_function, itail=cores[0].itail, ip=cores[0].ip,
-                           figures=False, loop=loop_resistor)
-    bias = Bias(rb, split, report.sizing.vcp_length, report.sizing.vcn_length, cores[0].itail, cores[0].ip)
-    history = []
-    for number in range(1, design.passes + 1):
+
+    def bias_for(core):
+        report = cgm_bias.size(table, core.sizes(), resistance_function, itail=core.itail, ip=core.ip,
+                               figures=False, loop=loop_resistor)
+        return Bias(rb, split, report.sizing.vcp_length, report.sizing.vcn_length, core.itail, core.ip), report.sizing
+
+    def one_pass(bias, number):
         result = solve(engine, cores, bias, loop, resistance, design, counter)
         kept = result.kept(design, design.limits)
         say(f"size: pass {number}, {bias.label()}: {len(kept)} of {len(cores)} cores hold every target "
@@ -647,24 +657,39 @@ def run(design, table, technology, resistance_function, say=print):
             raise SizingError(nearest_miss(result, design, design.limits, points))
         currents = [result.figures["idd_ua"][index].max() for index in kept]
         index = kept[choose([cores[index] for index in kept], currents, [cores[index].area for index in kept])]
-        core = cores[index]
-        report = cgm_bias.size(table, core.sizes(), resistance_function, itail=core.itail, ip=core.ip,
-                               figures=False, loop=loop_resistor)
-        new = Bias(rb, split, report.sizing.vcp_length, report.sizing.vcn_length, core.itail, core.ip)
-        history.append((bias, core))
+        core = descend(engine, cores[index], float(result.figures["idd_ua"][index].max()), bias, loop, resistance,
+                       design, technology, counter, say)
+        new, sizing = bias_for(core)
+        return new, (core, sizing, result, kept)
+
+    (core, sizing, result, kept), bias, number = settle_passes(bias_for(cores[0])[0], one_pass, design.passes)
+    final = solve(engine, [core], bias, loop, resistance, design, counter)
+    figures = {name: values[0] for name, values in final.figures.items()}
+    kept_list = [(cores[item], float(result.figures["idd_ua"][item].max()), float(result.figures["settling_us"][item].max()))
+                 for item in kept if cores[item] != core]
+    kept_list.append((core, float(figures["idd_ua"].max()), float(figures["settling_us"].max())))
+    outcome = Outcome(core, bias, sizing, figures, kept_list, len(cores), number, counter)
+    outcome.binding = binding(engine, outcome, loop, resistance, design, technology, counter)
+    outcome.seconds = time.time() - started
+    return outcome
+
+
+def settle_passes(bias, step, limit):
+    """Call step(bias, number) -> (new bias, value) until the bias comes back unchanged.
+
+    Returns (value, bias, passes). More than LIMIT passes fail, and so does a bias that returns to an
+    earlier one without settling, naming the sizes that repeat.
+    """
+    seen = []
+    for number in range(1, limit + 1):
+        new, value = step(bias, number)
         if new == bias:
-            figures = {name: values[index] for name, values in result.figures.items()}
-            kept_list = [(cores[item], float(result.figures["idd_ua"][item].max()),
-                          float(result.figures["settling_us"][item].max())) for item in kept]
-            outcome = Outcome(core, bias, report.sizing, figures, kept_list, len(cores), number, counter)
-            outcome.binding = binding(engine, outcome, loop, resistance, design, technology, counter)
-            outcome.seconds = time.time() - started
-            return outcome
-        if any(old == new for old, _ in history):
+            return value, bias, number
+        if new in seen:
             raise SizingError(f"the bias passes repeat without settling: {new.label()} came back at pass {number}")
+        seen.append(bias)
         bias = new
-    raise SizingError(f"the bias block changed at each of {design.passes} passes (search.passes); the last two were "
-                      f"{history[-1][0].label()} and {bias.label()}")
+    raise SizingError(f"the bias block changed at each of {limit} passes (search.passes); the last was {bias.label()}")
 
 
 # BINDING CONSTRAINTS
@@ -682,6 +707,37 @@ def neighbours(chosen, pool):
     return found
 
 
+DESCENT_STEPS = 12  # most single-device steps towards a smaller core after the choice
+
+
+def swapped(core, role, item):
+    return replace(core, devices=tuple(item if other == role else core.of(other) for other in ROLES))
+
+
+def descend(engine, core, current, bias, loop, resistance, design, technology, counter, say):
+    """Step to the smallest neighbour core that holds every target at an equal current, until none does.
+
+    The survivors are chosen on estimates, so a core one device smaller than the choice can hold every
+    target without having been solved; each step tries the next smaller candidate of every role.
+    """
+    for step in range(DESCENT_STEPS):
+        trials = []
+        for role in ROLES:
+            pool = candidates(role, role_current(role, core.itail, core.ip), design, technology)
+            trials += [swapped(core, role, item) for item in neighbours(core.of(role), pool)]
+        if not trials:
+            return core
+        result = solve(engine, trials, bias, loop, resistance, design, counter)
+        better = [index for index in result.kept(design, design.limits)
+                  if result.figures["idd_ua"][index].max() <= current * (1 + EQUAL_CURRENT) and trials[index].area < core.area]
+        if not better:
+            return core
+        index = min(better, key=lambda index: (trials[index].area, index))
+        core, current = trials[index], min(current, float(result.figures["idd_ua"][index].max()))
+        say(f"size: step {step + 1} to a smaller core, area {core.area:.1f} um2")
+    return core
+
+
 def binding(engine, outcome, loop, resistance, design, technology, counter):
     """For each role: what fails when the chosen device is made narrower or shorter by one step of the search."""
     core = outcome.core
@@ -690,7 +746,7 @@ def binding(engine, outcome, loop, resistance, design, technology, counter):
         chosen = core.of(role)
         pool = candidates(role, role_current(role, core.itail, core.ip), design, technology)
         for item in neighbours(chosen, pool):
-            swaps.append(replace(core, devices=tuple(item if other == role else core.of(other) for other in ROLES)))
+            swaps.append(swapped(core, role, item))
             labels.append((role, item))
     result = solve(engine, swaps, outcome.bias, loop, resistance, design, counter) if swaps else None
     found = {}
