@@ -6,14 +6,16 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import fc_ota, headroom, lookup, pdk, spice
-from .firstcut import IP, ITAIL
+from . import cgm_bias, fc_ota, headroom, lookup, netlist, pdk, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "column.limits.toml"
 PENDING = ROOT / "signoff" / "pending"
 FREQUENCY = 10.0  # Hz, where the DC gain is read
-SERVO_GAIN = 10.0  # V/V on the output errors
+SERVO_GAIN = 10.0  # V/V on the output difference
+# The sink gate that balances a core sits up to 15 mV from the block's vbcm, and a proportional servo leaves
+# that offset divided by its gain on the outputs' common mode.
+CM_SERVO_GAIN = 1000.0  # V/V
 SERVO_R = 1e12  # ohm, with SERVO_C a filter that leaves the servos inert above a few picohertz
 SERVO_C = 1.0  # F
 
@@ -23,10 +25,12 @@ BOUNDS = {
     "gain_spread_db": ("difference", 3.0, "dB"),
     "ugf_hz": ("relative", 0.25, "%"),
     "idd_ua": ("relative", 0.15, "%"),
-    "vbn": ("difference", 0.025, "mV"),
-    "vbp": ("difference", 0.025, "mV"),
-    "vcp": ("difference", 0.025, "mV"),
-    "vcn": ("difference", 0.025, "mV"),
+}
+AIMS = {  # the design's own aims, printed beside the bounds; they do not gate
+    "gain_db": 1.0,
+    "gain_spread_db": 1.0,
+    "ugf_hz": 0.10,
+    "idd_ua": 0.05,
 }
 SCALE = {"dB": 1.0, "%": 100.0, "mV": 1000.0}
 RECORDED = re.compile(r"error ([-+]?\d+(?:\.\d+)?) (dB|%|mV)")
@@ -37,55 +41,75 @@ class AgreementError(RuntimeError):
 
 
 def corners(path=LIMITS):
-    """The five corners of the locked table, each with its own temperature and supply."""
-    return [fc_ota.bench_corner(process, temp, vdd) for process, temp, vdd, _, _ in locked_corners(path)]
+    """The five corners of the locked table with their res and cap corners; vcm is the bias block's."""
+    return [headroom.Corner(process, temp, vdd, None, 1.0, res, cap) for process, temp, vdd, res, cap in locked_corners(path)]
 
 
 # SIMULATION
 
-def core_lines(case, corner, spread, load):
+VCM_GUESS = 0.8  # V, near the block's vcm at every corner, only for the nodesets of the outputs
+
+
+def core_lines(case, ports, spread, load, vdd):
     """One core on its own supply, with a differential servo on its inputs and a common-mode servo on cmfb."""
-    vdd, vcm = corner.vdd, corner.vcm
-    nets = {port: f"{port}_{case}" for port in headroom.PORTS}
+    nets = {port: f"{port}_{case}" for port in ports}
     nets.update(vss="vss", vbn="vbn", vbp="vbp", vcp="vcp", vcn="vcn", vdd=f"vddc_{case}")
     difference = f"(v({nets['outp']}) - v({nets['outn']}) - {spread:g})"
-    common = f"((v({nets['outp']}) + v({nets['outn']})) / 2 - {vcm:g})"
+    common = f"((v({nets['outp']}) + v({nets['outn']})) / 2 - v(vcm))"
     return [
         f"* CORE, {case.upper()}",
         f"vddc_{case} vddc_{case} 0 {vdd:g}",
-        f"x{case} {' '.join(nets[port] for port in headroom.PORTS)} fc_ota",
+        f"x{case} {' '.join(nets[port] for port in ports)} fc_ota",
         f"cloadp_{case} {nets['outp']} 0 {load:g}",
         f"cloadn_{case} {nets['outn']} 0 {load:g}",
         f"bdiff_{case} derr_{case} 0 v = max(-0.5, min(0.5, {SERVO_GAIN:g} * {difference}))",
         f"rdiff_{case} derr_{case} dfil_{case} {SERVO_R:g}",
         f"cdiff_{case} dfil_{case} 0 {SERVO_C:g}",
         f"einp_{case} {nets['inp']} xp_{case} dfil_{case} 0 -0.5",
-        f"eacp_{case} xp_{case} vcm acin 0 0.5",
+        f"eacp_{case} xp_{case} vcmin acin 0 0.5",
         f"einn_{case} {nets['inn']} xn_{case} dfil_{case} 0 0.5",
-        f"eacn_{case} xn_{case} vcm acin 0 -0.5",
-        f"bcm_{case} cerr_{case} 0 v = max(0, min({vdd:g}, v(vbcm) + {SERVO_GAIN:g} * {common}))",
+        f"eacn_{case} xn_{case} vcmin acin 0 -0.5",
+        f"bcm_{case} cerr_{case} 0 v = max(0, min({vdd:g}, v(vbcm) + {CM_SERVO_GAIN:g} * {common}))",
         f"rcm_{case} cerr_{case} {nets['cmfb']} {SERVO_R:g}",
         f"ccm_{case} {nets['cmfb']} 0 {SERVO_C:g}",
-        f".nodeset v({nets['outp']})={vcm + spread / 2:g} v({nets['outn']})={vcm - spread / 2:g}",
+        f".nodeset v({nets['outp']})={VCM_GUESS + spread / 2:g} v({nets['outn']})={VCM_GUESS - spread / 2:g}",
     ]
 
 
-def deck(cell, netlist_path, corner, load=fc_ota.LOAD + fc_ota.WIRING_OUT):
+def bias_ports(bias_path):
+    try:
+        cell = netlist.read_subcircuit(bias_path, "cgm_bias")
+    except (OSError, ValueError) as error:
+        raise AgreementError(str(error)) from None
+    ports = tuple(port.lower() for port in cell.ports)
+    if ports != cgm_bias.PORTS:
+        raise AgreementError(f"cgm_bias ports are {' '.join(ports)}, the bench wires {' '.join(cgm_bias.PORTS)}")
+    return ports
+
+
+def deck(cell, netlist_path, bias_path, corner, load=fc_ota.LOAD + fc_ota.WIRING_OUT):
+    ports = bias_ports(bias_path)
+    vdd = corner.vdd
     lines = [
-        f"* fc_ota agreement bench, {corner}",
-        pdk.model_header(corner.process, corner.temp).rstrip(),
+        f"* fc_ota agreement bench on the lines of cgm_bias, {corner}, res {corner.res}, cap {corner.cap}",
+        pdk.model_header(corner.process, corner.temp, res=corner.res, cap=corner.cap).rstrip(),
         ".option itl1=500",
         f".include {Path(netlist_path).resolve()}",
-        f"vdd vdd 0 {corner.vdd:g}",
+        f".include {Path(bias_path).resolve()}",
+        f"vdd vdd 0 {vdd:g}",
         "vss vss 0 0",
-        f"vcm vcm 0 {corner.vcm:g}",
         "vacin acin 0 dc 0 ac 1",
         "",
-        *headroom.bias_lines(cell.instances, ITAIL, IP),
+        "* BIAS LINES OF CGM_BIAS",
+        f"xbias {' '.join(ports)} cgm_bias",
+        f".nodeset v(xbias.nb)=0.65 v(xbias.pb)={vdd - 1.1:g}",
         "",
-        *core_lines("rest", corner, 0.0, load),
+        "* The inputs sit on a copy of vcm, so the line carries no bench current, as in the column.",
+        "evcm vcmin 0 vcm 0 1",
         "",
-        *core_lines("spread", corner, 2 * fc_ota.SWING, load),
+        *core_lines("rest", cell.ports, 0.0, load, vdd),
+        "",
+        *core_lines("spread", cell.ports, 2 * fc_ota.SWING, load, vdd),
         "",
         ".control",
         "op",
@@ -94,7 +118,7 @@ def deck(cell, netlist_path, corner, load=fc_ota.LOAD + fc_ota.WIRING_OUT):
         "let vod_spread = v(outp_spread) - v(outn_spread)",
         "let voc_rest = (v(outp_rest) + v(outn_rest)) / 2",
         "let voc_spread = (v(outp_spread) + v(outn_spread)) / 2",
-        *[f"let bias_{name} = v({name})" for name in ("vbn", "vbp", "vcp", "vcn")],
+        "let bias_vcm = v(vcm)",
         *[f"print {name}" for name in OP_VALUES],
         "ac dec 20 1 1e9",
         "let grest = db(v(outp_rest) - v(outn_rest))",
@@ -109,24 +133,23 @@ def deck(cell, netlist_path, corner, load=fc_ota.LOAD + fc_ota.WIRING_OUT):
     return "\n".join(lines)
 
 
-OP_VALUES = ("idd_rest", "vod_rest", "vod_spread", "voc_rest", "voc_spread",
-             "bias_vbn", "bias_vbp", "bias_vcp", "bias_vcn")
+OP_VALUES = ("idd_rest", "vod_rest", "vod_spread", "voc_rest", "voc_spread", "bias_vcm")
 AC_VALUES = ("gain_rest_db", "gain_spread_db", "ugf_rest")
 HOLD = 1e-3  # V, largest servo error left on an output
 
 
-def simulate(cell, netlist_path, corner, folder):
-    values = spice.run(deck(cell, netlist_path, corner), folder, OP_VALUES + AC_VALUES)
-    for name, target in (("vod_rest", 0.0), ("vod_spread", 2 * fc_ota.SWING),
-                         ("voc_rest", corner.vcm), ("voc_spread", corner.vcm)):
+def simulate(cell, netlist_path, bias_path, corner, folder):
+    values = spice.run(deck(cell, netlist_path, bias_path, corner), folder, OP_VALUES + AC_VALUES)
+    vcm = values["bias_vcm"]
+    for name, target in (("vod_rest", 0.0), ("vod_spread", 2 * fc_ota.SWING), ("voc_rest", vcm), ("voc_spread", vcm)):
         if abs(values[name] - target) > HOLD:
-            raise AgreementError(f"{corner}: the servo left {name} at {values[name]:.4f} V against {target:g} V")
+            raise AgreementError(f"{corner}: the servo left {name} at {values[name]:.4f} V against {target:.4f} V")
     return {
         "gain_db": values["gain_rest_db"],
         "gain_spread_db": values["gain_spread_db"],
         "ugf_hz": values["ugf_rest"],
         "idd_ua": values["idd_rest"] * 1e6,
-        **{name: values[f"bias_{name}"] for name in ("vbn", "vbp", "vcp", "vcn")},
+        "vcm": vcm,
     }
 
 
@@ -148,6 +171,8 @@ class Row:
     def error(self):
         kind, _, _ = self.limits
         if kind == "relative":
+            if self.simulated == 0:
+                return math.nan
             return (self.predicted - self.simulated) / self.simulated
         return self.predicted - self.simulated
 
@@ -174,6 +199,16 @@ class Row:
             return False
         return abs(self.error) <= self.bound
 
+    @property
+    def aim(self):
+        if self.block != "ota" or self.figure not in AIMS:
+            raise AgreementError(f"{self.key} has no aim")
+        return AIMS[self.figure]
+
+    @property
+    def meets_aim(self):
+        return math.isfinite(self.error) and abs(self.error) <= self.aim
+
 
 def corner_name(corner):
     return corner.process
@@ -187,6 +222,20 @@ def compare(corner, predicted, simulated, block="ota", figures=None):
             raise AgreementError(f"{name}: {figure} is missing from the {'prediction' if figure not in predicted else 'simulation'}")
         rows.append(Row(name, figure, float(predicted[figure]), float(simulated[figure]), block))
     return rows
+
+
+def worst_errors(rows, figures=tuple(BOUNDS)):
+    """The OTA row of largest error of each figure over the corners."""
+    worst = {}
+    for figure in figures:
+        candidates = [row for row in rows if row.block == "ota" and row.figure == figure]
+        if not candidates:
+            raise AgreementError(f"no {figure} row to take the worst error of")
+        for row in candidates:
+            if not math.isfinite(row.error):
+                raise AgreementError(f"{row.key}: error {row.error} is not a number")
+        worst[figure] = max(candidates, key=lambda row: abs(row.error))
+    return worst
 
 
 def listed_misses(path=PENDING):
@@ -238,26 +287,33 @@ def write_csv(rows, path):
 
 
 def run(netlist_path, tables_folder, out, pending=PENDING, jobs=2, bias_path=None):
+    if not bias_path:
+        raise AgreementError("the cores run on the lines of cgm_bias, so its netlist is needed (--bias)")
     cell = headroom.read_netlist(netlist_path)
     sizes = fc_ota.sizes_from_netlist(netlist_path)
+    sizing = cgm_bias.sizing_from_netlist(bias_path)
+    resistance = cgm_bias.kit_resistance(tables_folder)
     table = lookup.Tables(tables_folder)
     where = corners()
 
+    # PREDICTION ON THE BLOCK'S LINES
+    predictions = {}
+    for corner in where:
+        devices = cgm_bias.devices_at(table, corner.process, corner.temp, corner.vdd)
+        block = cgm_bias.predict_block(devices, sizes, sizing, corner.vdd, resistance, corner.res)
+        predictions[corner_name(corner)] = fc_ota.predict(table, sizes, corner, lines=block.lines, vcm=block.lines["vcm"])
+
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         simulations = list(pool.map(
-            lambda corner: simulate(cell, netlist_path, corner, Path(out) / "runs" / corner_name(corner)), where))
+            lambda corner: simulate(cell, netlist_path, bias_path, corner, Path(out) / "runs" / corner_name(corner)), where))
 
-    rows, predictions = [], {}
+    rows = []
     for corner, simulated in zip(where, simulations):
-        prediction = fc_ota.predict(table, sizes, corner)
-        predictions[corner_name(corner)] = prediction
-        rows += compare(corner, prediction.figures, simulated)
+        rows += compare(corner, predictions[corner_name(corner)].figures, simulated)
     write_csv(rows, Path(out) / "ota.csv")
 
-    bias_rows, body_case = [], None
-    if bias_path is not None:
-        bias_rows, _, body_case = run_bias(bias_path, netlist_path, tables_folder, out, jobs)
-        write_csv(bias_rows, Path(out) / "bias.csv")
+    bias_rows, _, body_case = run_bias(bias_path, netlist_path, tables_folder, out, jobs)
+    write_csv(bias_rows, Path(out) / "bias.csv")
     every = rows + bias_rows
     return every, predictions, body_case, judge(every, listed_misses(pending))
 
@@ -336,8 +392,6 @@ HOT_TYPICAL = ("tt", 125.0, 1.8, "nom", "nom")
 
 def run_bias(netlist_path, core_path, tables_folder, out, jobs=2):
     """Rows of the bias block at the locked corners, the typical current ratio, and R3's body case."""
-    from . import cgm_bias
-
     table = lookup.Tables(tables_folder)
     core = fc_ota.sizes_from_netlist(core_path)
     sizing = cgm_bias.sizing_from_netlist(netlist_path)

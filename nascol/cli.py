@@ -30,6 +30,12 @@ def run_agree(args):
         mark = "" if row.agrees else "  miss"
         print(f"{row.block:5s} {row.corner:6s} {row.figure:15s} {row.predicted:12.5g} {row.simulated:12.5g} "
               f"{row.error * scale:7.2f} {row.unit:2s} {row.bound * scale:5g}{mark}")
+    print("worst OTA error over the five corners, against the design's aims (which do not gate) and the bounds:")
+    for figure, row in agreement.worst_errors(rows).items():
+        scale = agreement.SCALE[row.unit]
+        mark = "" if row.meets_aim else "  past aim" if row.agrees else "  past bound"
+        print(f"  {figure:15s} {row.corner:6s} {row.error * scale:7.2f} {row.unit:2s} aim {row.aim * scale:g} {row.unit}, "
+              f"bound {row.bound * scale:g} {row.unit}{mark}")
     if body_case:
         print(f"bias loop at tt 27 C: {body_case['simulated_with_body_ua']:.3f} uA simulated with MN2's bulk on vss, "
               f"{body_case['simulated_ua']:.3f} uA with it on its source, {body_case['predicted_without_body_ua']:.3f} uA "
@@ -43,7 +49,7 @@ def run_agree(args):
     for corner, prediction in predictions.items():
         figures = prediction.figures
         print(f"{corner}: paper-form gain {figures['gain_paper_db']:.2f} dB, folding pole {figures['fold_pole_hz'] / 1e6:.1f} MHz, "
-              f"slew {figures['slew_v_per_us']:.2f} V/us per side, vcm {prediction.corner.vcm:g} V in "
+              f"slew {figures['slew_v_per_us']:.2f} V/us per side, vcm {prediction.corner.vcm:.3f} V in "
               f"{figures['window_low_v']:.3f} V to {figures['window_high_v']:.3f} V")
     worst = fc_ota.tightest(predictions)
     print(f"tightest vcm window: {worst.corner}, {worst.value * 1e3:.1f} mV from its edge")
@@ -102,7 +108,7 @@ def main(argv=None):
 
     agree = commands.add_parser("agree", help="predictions of the fc_ota core against ngspice at the five corners")
     agree.add_argument("--netlist", default="build/netlist/fc_ota.spice")
-    agree.add_argument("--bias", default="build/netlist/cgm_bias.spice", help="netlist of cgm_bias; empty to leave it out")
+    agree.add_argument("--bias", default="build/netlist/cgm_bias.spice", help="netlist of cgm_bias, whose lines bias the cores")
     agree.add_argument("--tables", default=str(tables.DEFAULT_FOLDER))
     agree.add_argument("--out", default="build/agreement")
     agree.add_argument("--pending", default=str(agreement.PENDING))

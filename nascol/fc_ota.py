@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from scipy.optimize import brentq
 
@@ -359,8 +359,13 @@ class Prediction:
     figures: dict
 
 
-def predict(tables, sizes, corner, load=LOAD + WIRING_OUT):
-    rest = operating_point(tables, sizes, corner)
+def predict(tables, sizes, corner, load=LOAD + WIRING_OUT, lines=None, vcm=None):
+    """Figures of the core on the bench's references, or on given lines (those of cgm_bias) with vcm as the outputs' common mode."""
+    if vcm is not None:
+        corner = replace(corner, vcm=vcm)
+    if corner.vcm is None:
+        raise SolveError(f"{corner}: no vcm for the outputs")
+    rest = operating_point(tables, sizes, corner, lines=lines)
     spread = operating_point(tables, sizes, corner, spread=2 * SWING, lines=rest.lines)
     gm = sum(half.pair["gm"] for half in rest.halves) / 2
     half = rest.halves[0]
@@ -380,6 +385,6 @@ def predict(tables, sizes, corner, load=LOAD + WIRING_OUT):
         "window_low_v": limits.low,
         "window_high_v": limits.high,
         "window_margin_v": margin(limits, corner.vcm),
-        **{name: value for name, value in rest.lines.items() if name != "vbcm"},
+        **{name: rest.lines[name] for name in ("vbn", "vbp", "vcp", "vcn")},
     }
     return Prediction(corner, rest, spread, figures)

@@ -2,14 +2,26 @@ from pathlib import Path
 
 import pytest
 
-from nascol import agreement, fc_ota, headroom, spice
+from nascol import agreement, cgm_bias, fc_ota, headroom, lookup, spice
 
+ROOT = Path(__file__).resolve().parents[1]
 HAND_NETLIST = Path(__file__).parent / "cases" / "headroom" / "fc_ota_hand.spice"
-TYPICAL = fc_ota.bench_corner("tt", 27, 1.8)
+BIAS_NETLIST = ROOT / "build" / "netlist" / "cgm_bias.spice"
+TABLES = ROOT / "build" / "tables"
+TYPICAL, SLOW = agreement.corners()[:2]
 
 
-def row(figure, predicted, simulated, corner="ss"):
-    return agreement.Row(corner, figure, predicted, simulated)
+def row(figure, predicted, simulated, corner="ss", block="ota"):
+    return agreement.Row(corner, figure, predicted, simulated, block)
+
+
+def line(figure, predicted, simulated, corner="ss"):
+    return row(figure, predicted, simulated, corner, "bias")
+
+
+def bias_netlist():
+    assert BIAS_NETLIST.is_file(), f"{BIAS_NETLIST} is missing, run make netlist first"
+    return BIAS_NETLIST
 
 
 # BOUNDS
@@ -20,24 +32,103 @@ def row(figure, predicted, simulated, corner="ss"):
     ("ugf_hz", 12.49e6, 12.51e6, 10e6),
     ("ugf_hz", 7.51e6, 7.49e6, 10e6),
     ("idd_ua", 22.99, 23.01, 20.0),
-    ("vbn", 0.6249, 0.6251, 0.6),
-    ("vcn", 0.5751, 0.5749, 0.6),
+    ("idd_ua", 17.01, 16.99, 20.0),
 ])
 def test_bound_just_inside_and_outside(figure, inside, outside, simulated):
     assert row(figure, inside, simulated).agrees
     assert not row(figure, outside, simulated).agrees
 
 
+def test_bias_lines_are_compared_only_in_the_bias_rows():
+    assert not {"vbn", "vbp", "vcp", "vcn", "vcm"} & set(agreement.BOUNDS)
+    assert {"vbn", "vbp", "vcp", "vcn", "vcm", "vbcm"} <= set(agreement.BIAS_BOUNDS)
+    with pytest.raises(KeyError):
+        row("vbn", 0.6, 0.6).agrees
+
+
 def test_errors_by_hand():
     assert row("ugf_hz", 11e6, 10e6).error == pytest.approx(0.1)
     assert row("ugf_hz", 11e6, 10e6).shown_error == 10.0
-    assert row("vbp", 0.61, 0.6).shown_error == 10.0
+    assert line("vbp", 0.61, 0.6).shown_error == 10.0
     assert row("gain_db", 70.0, 72.5).error == pytest.approx(-2.5)
 
 
 def test_non_numbers_never_agree():
     assert not row("gain_db", float("nan"), 70.0).agrees
     assert not row("gain_db", 70.0, float("inf")).agrees
+    assert not row("idd_ua", 20.0, 0.0).agrees
+
+
+# AIMS AND WORST ERRORS
+
+@pytest.mark.parametrize("figure, inside, outside, simulated", [
+    ("gain_db", 70.99, 71.01, 70.0),
+    ("gain_db", 69.01, 68.99, 70.0),
+    ("gain_spread_db", 69.01, 68.99, 70.0),
+    ("ugf_hz", 10.99e6, 11.01e6, 10e6),
+    ("ugf_hz", 9.01e6, 8.99e6, 10e6),
+    ("idd_ua", 20.99, 21.01, 20.0),
+    ("idd_ua", 19.01, 18.99, 20.0),
+])
+def test_aim_just_inside_and_outside(figure, inside, outside, simulated):
+    assert row(figure, inside, simulated).meets_aim
+    assert not row(figure, outside, simulated).meets_aim
+    assert row(figure, outside, simulated).agrees
+
+
+def test_aims_are_tighter_than_the_bounds():
+    assert set(agreement.AIMS) == set(agreement.BOUNDS)
+    for figure, aim in agreement.AIMS.items():
+        assert 0 < aim < agreement.BOUNDS[figure][1]
+
+
+def test_non_numbers_never_meet_the_aim():
+    assert not row("gain_db", float("nan"), 70.0).meets_aim
+    assert not row("ugf_hz", 1e7, 0.0).meets_aim
+
+
+def test_bias_rows_have_no_aim():
+    with pytest.raises(agreement.AgreementError, match="no aim"):
+        line("vbn", 0.6, 0.6).aim
+
+
+@pytest.mark.parametrize("figure, small, large", [
+    ("gain_db", (70.5, 70.0), (69.2, 70.0)),
+    ("ugf_hz", (10.4e6, 10e6), (9.3e6, 10e6)),
+    ("idd_ua", (20.1, 20.0), (21.0, 20.0)),
+])
+def test_worst_error_in_both_orders(figure, small, large):
+    rows = [row(figure, *small, corner="tt"), row(figure, *large, corner="fs")]
+    assert agreement.worst_errors(rows, (figure,))[figure].corner == "fs"
+    assert agreement.worst_errors(rows[::-1], (figure,))[figure].corner == "fs"
+    swapped = [row(figure, *large, corner="tt"), row(figure, *small, corner="fs")]
+    assert agreement.worst_errors(swapped, (figure,))[figure].corner == "tt"
+    assert agreement.worst_errors(swapped[::-1], (figure,))[figure].corner == "tt"
+
+
+def test_worst_error_takes_every_figure_and_only_the_ota_rows():
+    rows = [row(figure, 1.0, 1.0, corner) for figure in agreement.BOUNDS for corner in ("tt", "ss")]
+    rows.append(line("vbn", 0.7, 0.6, "ff"))
+    worst = agreement.worst_errors(rows)
+    assert list(worst) == list(agreement.BOUNDS)
+    assert all(item.block == "ota" for item in worst.values())
+
+
+def test_worst_error_of_a_missing_figure_fails():
+    rows = [row(figure, 1.0, 1.0) for figure in agreement.BOUNDS if figure != "idd_ua"]
+    with pytest.raises(agreement.AgreementError, match="no idd_ua row"):
+        agreement.worst_errors(rows)
+
+
+@pytest.mark.parametrize("garbled", [
+    row("gain_db", float("nan"), 70.0, "sf"),
+    row("ugf_hz", 2e7, float("inf"), "sf"),
+    row("idd_ua", 20.0, 0.0, "sf"),
+])
+def test_worst_error_of_a_garbled_value_fails(garbled):
+    rows = [row(figure, 1.0, 1.0) for figure in agreement.BOUNDS] + [garbled]
+    with pytest.raises(agreement.AgreementError, match="not a number"):
+        agreement.worst_errors(rows)
 
 
 # LISTED MISSES
@@ -49,43 +140,43 @@ def pending(tmp_path, *lines):
 
 
 def test_unlisted_miss_fails(tmp_path):
-    rows = [row("vbn", 0.65, 0.6)]
+    rows = [line("vbn", 0.65, 0.6)]
     problems = agreement.judge(rows, agreement.listed_misses(pending(tmp_path)))
-    assert len(problems) == 1 and "nascol:agree:ota:ss:vbn misses" in problems[0]
+    assert len(problems) == 1 and "nascol:agree:bias:ss:vbn misses" in problems[0]
 
 
 def test_listed_miss_within_its_error_passes(tmp_path):
-    rows = [row("vbn", 0.65, 0.6)]
-    listed = agreement.listed_misses(pending(tmp_path, "nascol:agree:ota:ss:vbn  vbn reads high, error 50.0 mV"))
+    rows = [line("vbn", 0.65, 0.6)]
+    listed = agreement.listed_misses(pending(tmp_path, "nascol:agree:bias:ss:vbn  vbn reads high, error 50.0 mV"))
     assert agreement.judge(rows, listed) == []
 
 
 def test_listed_miss_that_grew_fails(tmp_path):
-    rows = [row("vbn", 0.6502, 0.6)]
-    listed = agreement.listed_misses(pending(tmp_path, "nascol:agree:ota:ss:vbn  vbn reads high, error 50.0 mV"))
+    rows = [line("vbn", 0.6502, 0.6)]
+    listed = agreement.listed_misses(pending(tmp_path, "nascol:agree:bias:ss:vbn  vbn reads high, error 50.0 mV"))
     assert "more than the recorded" in agreement.judge(rows, listed)[0]
 
 
 def test_listed_miss_in_other_units_fails(tmp_path):
-    rows = [row("vbn", 0.65, 0.6)]
-    listed = agreement.listed_misses(pending(tmp_path, "nascol:agree:ota:ss:vbn  error 60 dB"))
+    rows = [line("vbn", 0.65, 0.6)]
+    listed = agreement.listed_misses(pending(tmp_path, "nascol:agree:bias:ss:vbn  error 60 dB"))
     assert agreement.judge(rows, listed)
 
 
 def test_listed_row_that_agrees_now_fails(tmp_path):
-    rows = [row("vbn", 0.61, 0.6)]
-    listed = agreement.listed_misses(pending(tmp_path, "nascol:agree:ota:ss:vbn  error 50.0 mV"))
+    rows = [line("vbn", 0.61, 0.6)]
+    listed = agreement.listed_misses(pending(tmp_path, "nascol:agree:bias:ss:vbn  error 50.0 mV"))
     assert "remove its pending row" in agreement.judge(rows, listed)[0]
 
 
 def test_listed_row_without_a_figure_fails(tmp_path):
-    listed = agreement.listed_misses(pending(tmp_path, "nascol:agree:ota:ss:nokit  error 5.0 mV"))
-    assert "names no compared figure" in agreement.judge([row("vbn", 0.6, 0.6)], listed)[0]
+    listed = agreement.listed_misses(pending(tmp_path, "nascol:agree:bias:ss:nokit  error 5.0 mV"))
+    assert "names no compared figure" in agreement.judge([line("vbn", 0.6, 0.6)], listed)[0]
 
 
 def test_listed_row_without_an_error_fails(tmp_path):
     with pytest.raises(agreement.AgreementError, match="records no error"):
-        agreement.listed_misses(pending(tmp_path, "nascol:agree:ota:ss:vbn  reads high"))
+        agreement.listed_misses(pending(tmp_path, "nascol:agree:bias:ss:vbn  reads high"))
 
 
 def test_missing_pending_list_fails(tmp_path):
@@ -100,8 +191,10 @@ def test_committed_pending_list_parses():
 # CORNERS AND FIGURES
 
 def test_corners_come_from_the_locked_table():
-    names = [(corner.process, corner.temp, corner.vdd) for corner in agreement.corners()]
-    assert names == [("tt", 27, 1.8), ("ss", 125, 1.62), ("ff", -40, 1.98), ("sf", -40, 1.62), ("fs", 125, 1.98)]
+    names = [(corner.process, corner.temp, corner.vdd, corner.res, corner.cap) for corner in agreement.corners()]
+    assert names == [("tt", 27, 1.8, "nom", "nom"), ("ss", 125, 1.62, "high", "high"), ("ff", -40, 1.98, "low", "low"),
+                     ("sf", -40, 1.62, "nom", "nom"), ("fs", 125, 1.98, "nom", "nom")]
+    assert all(corner.vcm is None for corner in agreement.corners())
 
 
 def test_garbled_corner_table_fails(tmp_path):
@@ -117,10 +210,45 @@ def test_missing_figure_fails():
                           {name: 1.0 for name in agreement.BOUNDS})
 
 
+# PREDICTION ON THE BLOCK'S LINES
+
+def test_prediction_runs_on_given_lines_and_vcm():
+    assert (TABLES / "i0.parquet").is_file(), f"{TABLES} is missing, run make tables first"
+    table = lookup.Tables(TABLES)
+    sizes = fc_ota.sizes_from_netlist(HAND_NETLIST)
+    devices = cgm_bias.devices_at(table, "tt", 27.0, 1.8)
+    block = cgm_bias.predict_block(devices, sizes, cgm_bias.sizing_from_netlist(bias_netlist()), 1.8,
+                                   cgm_bias.kit_resistance(TABLES))
+    prediction = fc_ota.predict(table, sizes, TYPICAL, lines=block.lines, vcm=block.lines["vcm"])
+    assert prediction.rest.lines is block.lines and prediction.spread.lines is block.lines
+    assert prediction.rest.halves[0].output == pytest.approx(block.lines["vcm"])
+    assert prediction.spread.halves[1].output == pytest.approx(block.lines["vcm"] + fc_ota.SWING)
+    assert prediction.figures["vcn"] == block.lines["vcn"]
+
+    # the replica references of the bench still serve the old callers
+    bench = fc_ota.predict(table, sizes, fc_ota.bench_corner("tt", 27, 1.8))
+    assert bench.rest.halves[0].output == pytest.approx(0.99)
+    assert bench.figures["idd_ua"] == pytest.approx(20.0, rel=0.01)
+
+
+def test_prediction_without_a_vcm_fails():
+    with pytest.raises(fc_ota.SolveError, match="no vcm"):
+        fc_ota.predict(None, fc_ota.sizes_from_netlist(HAND_NETLIST), TYPICAL)
+
+
+def test_run_without_the_bias_netlist_fails(tmp_path):
+    with pytest.raises(agreement.AgreementError, match="--bias"):
+        agreement.run(HAND_NETLIST, TABLES, tmp_path, bias_path=None)
+
+
 # SIMULATION
 
+def deck(corner=TYPICAL):
+    return agreement.deck(headroom.read_netlist(HAND_NETLIST), HAND_NETLIST, bias_netlist(), corner)
+
+
 def test_deck_names_every_printed_value():
-    text = agreement.deck(headroom.read_netlist(HAND_NETLIST), HAND_NETLIST, TYPICAL)
+    text = deck()
     for name in agreement.OP_VALUES:
         assert f"print {name}" in text
     for name in agreement.AC_VALUES:
@@ -128,37 +256,87 @@ def test_deck_names_every_printed_value():
     assert " m=" not in text.lower()
 
 
+def test_deck_runs_both_cores_on_the_lines_of_cgm_bias():
+    text = deck(SLOW)
+    lines = text.splitlines()
+    assert f".include {BIAS_NETLIST.resolve()}" in lines
+    assert "xbias vdd vss vbn vbp vcp vcn vcm vbcm cgm_bias" in lines
+    assert ".nodeset v(xbias.nb)=0.65 v(xbias.pb)=0.52" in lines
+    assert "res_high__cap_high.spice" in text and "parameters_res_high.spice" in text
+    # no forced reference current or fixed vcm is left on the bench
+    assert not [item for item in lines if item.split()[:1] and item.split()[0].lower().startswith(("i", "vcm"))]
+    for case in ("rest", "spread"):
+        assert f"vddc_{case} vddc_{case} 0 1.62" in lines
+        servo = next(item for item in lines if item.startswith(f"bcm_{case} "))
+        assert "- v(vcm))" in servo
+        core = next(item for item in lines if item.startswith(f"x{case} ")).split()
+        assert core[1:-1] == [f"{port}_{case}" if port in ("inp", "inn", "outp", "outn", "cmfb") else
+                              f"vddc_{case}" if port == "vdd" else port for port in headroom.PORTS]
+
+
+def test_deck_follows_the_port_order_of_the_core(tmp_path):
+    path = tmp_path / "fc_ota.spice"
+    path.write_text(HAND_NETLIST.read_text().replace(".subckt fc_ota inp inn outp outn", ".subckt fc_ota outp outn inp inn"))
+    text = agreement.deck(headroom.read_netlist(path), path, bias_netlist(), TYPICAL)
+    core = next(item for item in text.splitlines() if item.startswith("xrest ")).split()
+    assert core[1:5] == ["outp_rest", "outn_rest", "inp_rest", "inn_rest"]
+
+
+def test_bias_netlist_in_another_port_order_fails(tmp_path):
+    path = tmp_path / "cgm_bias.spice"
+    path.write_text(bias_netlist().read_text().replace(".subckt cgm_bias vdd vss vbn vbp", ".subckt cgm_bias vdd vss vbp vbn"))
+    with pytest.raises(agreement.AgreementError, match="ports"):
+        agreement.deck(headroom.read_netlist(HAND_NETLIST), HAND_NETLIST, path, TYPICAL)
+
+
+def test_missing_bias_netlist_fails(tmp_path):
+    with pytest.raises(agreement.AgreementError):
+        agreement.deck(headroom.read_netlist(HAND_NETLIST), HAND_NETLIST, tmp_path / "none.spice", TYPICAL)
+
+
+def simulate(folder):
+    return agreement.simulate(headroom.read_netlist(HAND_NETLIST), HAND_NETLIST, bias_netlist(), TYPICAL, folder)
+
+
 def test_typical_simulation_of_the_hand_netlist(tmp_path):
-    figures = agreement.simulate(headroom.read_netlist(HAND_NETLIST), HAND_NETLIST, TYPICAL, tmp_path)
-    # the headroom bench reads vbn 0.619 V and vbp 0.695 V at this corner (doc/fc_ota.md)
-    assert figures["vbn"] == pytest.approx(0.619, abs=0.002)
-    assert figures["vbp"] == pytest.approx(0.695, abs=0.002)
-    assert figures["idd_ua"] == pytest.approx(20.0, rel=0.01)
+    figures = simulate(tmp_path)
+    # cgm_bias sets vcm near 0.81 V and the core's current near 20.6 uA at this corner (doc/equations.md)
+    assert 0.75 < figures["vcm"] < 0.87
+    assert figures["idd_ua"] == pytest.approx(20.6, rel=0.05)
     assert 60 < figures["gain_db"] < 90
     # gm1 / (2 pi CL) with gm1 of 72.5 uS into 510.6 fF is 22.6 MHz; the load and gm must be counted once
     assert 15e6 < figures["ugf_hz"] < 30e6
 
 
-def test_servo_that_does_not_hold_fails(tmp_path, monkeypatch):
-    values = {name: 0.0 for name in agreement.OP_VALUES + agreement.AC_VALUES}
-    values.update(vod_spread=0.5, voc_rest=0.99, voc_spread=0.99)
-    values["vod_rest"] = 0.0011
+SERVOED = {"vod_rest": 0.0, "vod_spread": 0.5, "voc_rest": 0.81, "voc_spread": 0.81, "bias_vcm": 0.81}
+
+
+@pytest.mark.parametrize("name, held, lost", [
+    ("vod_rest", 0.0009, 0.0011),
+    ("vod_spread", 0.5009, 0.4989),
+    ("voc_rest", 0.8109, 0.8111),
+    ("voc_spread", 0.8091, 0.8089),
+])
+def test_servo_that_does_not_hold_fails(tmp_path, monkeypatch, name, held, lost):
+    values = {item: 0.0 for item in agreement.OP_VALUES + agreement.AC_VALUES}
+    values.update(SERVOED)
     monkeypatch.setattr(spice, "run", lambda deck, folder, names: dict(values))
-    with pytest.raises(agreement.AgreementError, match="vod_rest"):
-        agreement.simulate(headroom.read_netlist(HAND_NETLIST), HAND_NETLIST, TYPICAL, tmp_path)
-    values["vod_rest"] = 0.0009
-    agreement.simulate(headroom.read_netlist(HAND_NETLIST), HAND_NETLIST, TYPICAL, tmp_path)
+    values[name] = lost
+    with pytest.raises(agreement.AgreementError, match=name):
+        simulate(tmp_path)
+    values[name] = held
+    assert simulate(tmp_path)["vcm"] == 0.81
 
 
 def test_missing_printed_value_fails(tmp_path, monkeypatch):
     original = agreement.deck
-    monkeypatch.setattr(agreement, "deck", lambda *args: original(*args).replace("print bias_vcn\n", ""))
-    with pytest.raises(spice.SpiceError, match="bias_vcn is missing"):
-        agreement.simulate(headroom.read_netlist(HAND_NETLIST), HAND_NETLIST, TYPICAL, tmp_path)
+    monkeypatch.setattr(agreement, "deck", lambda *args: original(*args).replace("print bias_vcm\n", ""))
+    with pytest.raises(spice.SpiceError, match="bias_vcm is missing"):
+        simulate(tmp_path)
 
 
 def test_csv_holds_every_row(tmp_path):
-    rows = [row("vbn", 0.65, 0.6), row("gain_db", 70.0, 71.0, "tt")]
+    rows = [line("vbn", 0.65, 0.6), row("gain_db", 70.0, 71.0, "tt")]
     agreement.write_csv(rows, tmp_path / "ota.csv")
     lines = (tmp_path / "ota.csv").read_text().splitlines()
     assert lines[0].startswith("block,corner,figure,predicted,simulated,error")
@@ -187,9 +365,6 @@ def test_locked_corners_carry_their_resistor_corners():
     assert corners[0][3:] == ("nom", "nom")
 
 
-BIAS_NETLIST = Path(__file__).resolve().parents[1] / "build" / "netlist" / "cgm_bias.spice"
-
-
 def test_body_case_moves_only_the_bulk_of_mn2():
     assert BIAS_NETLIST.is_file(), f"{BIAS_NETLIST} is missing, run make netlist first"
     normal = agreement.bias_deck(BIAS_NETLIST, "tt", 27.0, 1.8)
@@ -202,8 +377,8 @@ def test_body_case_moves_only_the_bulk_of_mn2():
 
 def test_body_case_without_mn2_fails(tmp_path):
     path = tmp_path / "cgm_bias.spice"
-    path.write_text("".join(line for line in BIAS_NETLIST.read_text().splitlines(keepends=True)
-                            if not line.startswith("XMN2 ")))
+    path.write_text("".join(item for item in BIAS_NETLIST.read_text().splitlines(keepends=True)
+                            if not item.startswith("XMN2 ")))
     with pytest.raises(agreement.AgreementError, match="XMN2"):
         agreement.bias_deck(path, "tt", 27.0, 1.8, body_on_source=True)
 
