@@ -16,7 +16,7 @@ Run the tests:
 
 Both commands set themselves up: they make a virtual environment in build/venv and install the package with its test extra (numpy, scipy, pandas, pyarrow, tqdm, klayout, pytest) from PyPI. The package runs on Python 3.11 to 3.13. `make test PYTHON3=/usr/bin/python3 VENV=build/venv-debian` runs the suite under another interpreter in a venv of its own, which CI does with the system's Debian python3. CI runs .ci/run, which calls `make test` and then builds the tables and signs off everything from source.
 
-`make tables` (or `build/venv/bin/nascol tables`, with `-j N` for the number of ngspice runs at once) sweeps the devices into build/tables. `make tables` also measures the kit's resistors into build/tables/resistors.csv. `make table-check` compares the tables with direct ngspice operating points at 90 points between the swept values. `make agree` then compares the predictions of the fc_ota core and of cgm_bias with ngspice at the five corners and writes build/agreement/ota.csv and bias.csv. `make bias` resizes cgm_bias and writes the new device sizes into the drawn xschem/cgm_bias.sch, which is committed, and a test checks that a fresh sizing reproduces it. `make startup` proves that cgm_bias starts from a 1 ns ramp, a 1 ms ramp and the zero-current state at the 30 corners of the startup row. The plots in doc/tables are redrawn by `python3 -m nascol.plots` after `pip install -e '.[plot]'`.
+`make tables` (or `build/venv/bin/nascol tables`, with `-j N` for the number of ngspice runs at once) sweeps the devices into build/tables. `make tables` also measures the kit's resistors into build/tables/resistors.csv. `make table-check` compares the tables with direct ngspice operating points at 90 points between the swept values. `make agree` then runs the fc_ota core on the lines of cgm_bias, compares the predictions of both with ngspice at the five corners and writes build/agreement/ota.csv and bias.csv. `make bias` resizes cgm_bias and writes the new device sizes into the drawn xschem/cgm_bias.sch, which is committed, and a test checks that a fresh sizing reproduces it. `make startup` proves that cgm_bias starts from a 1 ns ramp, a 1 ms ramp and the zero-current state at the 30 corners of the startup row. The plots in doc/tables are redrawn by `python3 -m nascol.plots` after `pip install -e '.[plot]'`.
 
 ## Tools
 

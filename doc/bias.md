@@ -76,7 +76,7 @@ Bounds: loop current and supply current within 15%, each line within 25 mV, and 
 | sf, -40 C, 1.62 V | 2.204 / 2.143 | 39.5 / 38.3 | 0.630 / 0.633 | 0.378 / 0.383 | 0.239 / 0.245 | 0.868 / 0.865 | 0.778 / 0.776 | 0.712 / 0.712 |
 | fs, 125 C, 1.98 V | 2.839 / 2.894 | 52.0 / 53.0 | 0.604 / 0.601 | 1.050 / 1.046 | 0.828 / 0.823 | 1.002 / 1.006 | 0.849 / 0.850 | 0.723 / 0.722 |
 
-The largest errors are 2.9% on the loop current (sf), 5.9 mV on vcp (sf and fs) and 4.9 mV on vbp (fs). The ratio of the loop current from 27 C to 125 C at tt reads 1.113 predicted and 1.114 simulated. Every figure agrees, so no bias row is on the pending list. The supply current is the loop plus every leg and the start-up pull-up. With ss and ff exchanged in the table lookup (the swap_ss_ff fault) every line misses by 27 mV to 52 mV at ss and at ff, while the loop current stays within 15%, as the plan expected of a constant-gm loop (measured on the sizing of commit d75b4df, whose lines differ from these by at most 16 mV).
+The largest errors are 2.9% on the loop current (sf), 5.9 mV on vcp (sf and fs) and 4.9 mV on vbp (fs). The ratio of the loop current from 27 C to 125 C at tt reads 1.113 predicted and 1.114 simulated. Every figure agrees, so no bias row is on the pending list. The supply current is the loop plus every leg and the start-up pull-up. With ss and ff exchanged in the table lookup (the swap_ss_ff fault) every line misses by 26 mV to 53 mV at ss and at ff, while the loop current stays within 2.5%, as the plan expected of a constant-gm loop (`make agree` on a copy of commit ee0a149 with tests/faults/swap_ss_ff.patch applied). The OTA's own figures on these lines stay within their bounds under the same fault (doc/equations.md).
 
 ## Body effect
 

@@ -102,7 +102,9 @@ nascol/fc_ota.py predicts the first-cut core from the device tables at any corne
 
 ### Operating point
 
-The bias lines are those of the headroom bench (doc/fc_ota.md), made by replica devices from forced currents (Itail = 7.5 uA, Ip = 10 uA). The solver finds vbn from the tail replica under two pair replicas at vcm, vbp from the M3 replica under the M5 replica, and vcp, vcn and vbcm from diodes. The vcn diode is one finger of M9 at four times its length (8 um), which is why the tables reach 8 um. Before they did, we solved it as two 4 um devices in series, and that split read 15 mV to 22 mV above ngspice at every corner. Looked up at its own length it agrees within 0.2 mV (table below).
+By default the bias lines are those of the headroom bench (doc/fc_ota.md), made by replica devices from forced currents (Itail = 7.5 uA, Ip = 10 uA). The solver finds vbn from the tail replica under two pair replicas at vcm, vbp from the M3 replica under the M5 replica, and vcp, vcn and vbcm from diodes. The vcn diode is one finger of M9 at four times its length (8 um), which is why the tables reach 8 um. Before they did, we solved it as two 4 um devices in series, and that split read 15 mV to 22 mV above ngspice at every corner. Looked up at its own length it agrees within 0.2 mV (the first table of the agreement section).
+
+The solver also takes given lines and a given vcm. The agreement run gives it the lines that cgm_bias is predicted to make at the same corner, and the block's predicted vcm as the common mode of the inputs and outputs (doc/bias.md).
 
 The core is then solved node by node, every device looked up at its own VDS and VSB: the tail node from the tail current and the pair, the folding nodes from the PMOS cascodes, the cascode sources from the NMOS cascodes, and the sink gate so that the two branches share the tail current. The outputs sit at vcm (at rest) or at vcm + 0.25 V and vcm - 0.25 V (spread), as the servos of the agreement bench hold them.
 
@@ -142,7 +144,7 @@ With the outputs spread, each branch has its own resistance, and the differentia
 | supply current of the core | 2 Ip | 20.0 uA |
 | vcm window | from max(VGS1 + VDSsat0 + 50 mV, 0.25 V + VDSsat9 + VDSsat7 + 100 mV) to vdd - 0.25 V - VDSsat3 - VDSsat5 - 100 mV | 0.805 V to 1.239 V |
 
-The slew rate differs from R5's Ip / (2 CLeff). With Ip above Itail the fully steered pair takes Itail from one folding node and gives it to the other, so the cascodes carry Ip - Itail and Ip while the sinks stay at Ip - Itail / 2, and each output moves with Itail / 2. Ip / (2 CLeff) holds only while a branch starves, which R5's fix (Ip at least 1.25 Itail) prevents. The window is evaluated at the bench's 27 C currents, and its tightest corner is sf, -40 C, 1.62 V (vcm 0.90 V, 113 mV from the edge). The hot corners with 1.8 times the current fail on the bench's references, and pass on the lines of cgm_bias, whose current rises 1.11 times (doc/bias.md).
+The slew rate differs from R5's Ip / (2 CLeff). With Ip above Itail the fully steered pair takes Itail from one folding node and gives it to the other, so the cascodes carry Ip - Itail and Ip while the sinks stay at Ip - Itail / 2, and each output moves with Itail / 2. Ip / (2 CLeff) holds only while a branch starves, which R5's fix (Ip at least 1.25 Itail) prevents. The window is evaluated at the bench's 27 C currents, and its tightest corner is sf, -40 C, 1.62 V (vcm 0.90 V, 113 mV from the edge). The hot corners with 1.8 times the current fail on the bench's references, and pass on the lines of cgm_bias, whose current rises 1.11 times (doc/bias.md). On the lines of cgm_bias the block's vcm lies between 0.778 V and 0.849 V at the five locked corners, and the tightest corner is again sf, where vcm sits only 18.7 mV above the lower edge of 0.759 V (`make agree` on commit ee0a149).
 
 ## CDS amplifier
 
@@ -163,27 +165,56 @@ The offset reaches the column input as Vos Cf / Cs because the autozero stores i
 
 ## Agreement with ngspice
 
-`make agree` (nascol/agreement.py) simulates the schematic netlist of fc_ota (build/netlist/fc_ota.spice) at the five corners of the locked table and compares each figure with the prediction. The bench builds the bias as the headroom bench does, gives each core its own supply, loads each output with 510.6 fF, and holds the outputs by two servos through 1 Tohm and 1 F, which are inert above a few picohertz: a differential one on the inputs (outputs at vcm, or spread by 0.5 V) and a common-mode one on cmfb. A run whose servo leaves an output more than 1 mV off fails. The gain is read at 10 Hz and the unity-gain frequency where the differential gain crosses 0 dB.
+`make agree` (nascol/agreement.py) simulates the schematic netlist of fc_ota (build/netlist/fc_ota.spice) at the five corners of the locked table and compares each figure with the prediction. The bench includes the netlist of cgm_bias (build/netlist/cgm_bias.spice, the --bias argument) and runs two cores on its lines, as in the column. The model cards take the corner's res and cap corners from the locked table. Each core has its own supply, so its current is measured alone, and each output is loaded with 510.6 fF. Two servos through 1 Tohm and 1 F, which are inert above a few picohertz, hold the outputs: a differential one on the inputs (outputs together, or spread by 0.5 V) and a common-mode one on cmfb that sets the outputs to the block's own v(vcm). The inputs sit on a buffered copy of vcm, so the line carries no bench current. A run whose servo leaves an output more than 1 mV off fails. The gain is read at 10 Hz and the unity-gain frequency where the differential gain crosses 0 dB.
 
-| bound | figures |
-|---|---|
-| 3 dB | gain at rest, gain with the outputs spread |
-| 25% | unity-gain frequency |
-| 15% | supply current of the core |
-| 25 mV | vbn, vbp, vcp, vcn |
+The prediction first solves cgm_bias at the same corner (doc/bias.md) and then the core on those predicted lines, with the block's predicted vcm as the common mode. The bias lines themselves are compared in the bias block's rows, so the OTA rows hold four figures.
 
-From `make agree` on commit bb8c8fa (prediction and ngspice, and the error of the bias lines):
+| figure | bound (gates) | aim (printed only) |
+|---|---|---|
+| gain at rest | 3 dB | 1 dB |
+| gain with the outputs spread | 3 dB | 1 dB |
+| unity-gain frequency | 25% | 10% |
+| supply current of the core | 15% | 5% |
+
+After the rows, the run prints the worst error of each figure over the five corners, with its corner, beside its aim and its bound.
+
+### Before, on the bench's references
+
+Before the bench took the lines of cgm_bias, it biased the cores with the replica references of the headroom bench from forced Itail and Ip, at the fixed vcm of each supply (0.90 V, 0.99 V, 1.08 V). From `python -m nascol.cli agree --netlist build/netlist/fc_ota.spice --bias build/netlist/cgm_bias.spice --tables build/tables --out build/agreement -j 2` on commit 0cff11b (prediction / ngspice, then the error):
 
 | corner | gain (dB) | spread gain (dB) | UGF (MHz) | current (uA) | vbn, vbp, vcp, vcn error (mV) |
 |---|---|---|---|---|---|
-| tt, 27 C, 1.8 V | 76.55 / 76.43 | 75.29 / 75.16 | 22.58 / 21.65 (+4.3%) | 20.00 / 20.00 | 0.0, 0.0, 0.0, 0.0 |
-| ss, 125 C, 1.62 V | 74.04 / 73.97 | 69.40 / 69.16 | 18.83 / 18.02 (+4.5%) | 20.00 / 20.00 | +2.1, -0.5, 0.0, 0.0 |
-| ff, -40 C, 1.98 V | 77.07 / 76.88 | 76.49 / 76.28 | 25.85 / 24.86 (+4.0%) | 20.00 / 20.00 | -2.1, +0.5, 0.0, 0.0 |
-| sf, -40 C, 1.62 V | 75.72 / 75.59 | 74.22 / 74.06 | 25.72 / 24.61 (+4.5%) | 20.00 / 20.00 | -3.8, -2.0, 0.0, 0.0 |
-| fs, 125 C, 1.98 V | 76.31 / 76.21 | 75.09 / 74.96 | 18.99 / 18.27 (+3.9%) | 20.00 / 20.00 | +3.9, +2.0, 0.0, 0.0 |
+| tt, 27 C, 1.8 V | 76.55 / 76.43, +0.11 | 75.29 / 75.16, +0.14 | 22.58 / 21.65, +4.27% | 20.00 / 20.00, 0.00% | 0.0, 0.0, 0.0, 0.0 |
+| ss, 125 C, 1.62 V | 74.04 / 73.97, +0.07 | 69.40 / 69.16, +0.24 | 18.83 / 18.02, +4.47% | 20.00 / 20.00, 0.00% | +2.1, -0.5, 0.0, 0.0 |
+| ff, -40 C, 1.98 V | 77.07 / 76.88, +0.19 | 76.49 / 76.28, +0.21 | 25.85 / 24.86, +3.97% | 20.00 / 20.00, 0.00% | -2.1, +0.5, 0.0, 0.0 |
+| sf, -40 C, 1.62 V | 75.72 / 75.59, +0.13 | 74.22 / 74.06, +0.16 | 25.72 / 24.61, +4.50% | 20.00 / 20.00, 0.00% | -3.8, -2.0, 0.0, 0.0 |
+| fs, 125 C, 1.98 V | 76.31 / 76.21, +0.11 | 75.09 / 74.96, +0.12 | 18.99 / 18.27, +3.92% | 20.00 / 20.00, 0.00% | +3.9, +2.0, 0.0, 0.0 |
 
-The prediction reads the gain 0.07 dB to 0.24 dB high, and the unity-gain frequency 4% high. Before the VDS axis was made dense (commit fc73f2a, seven VDS points with linear interpolation of the logarithm) the same run read the gain 0.67 dB to 1.60 dB low, because gm/gds was interpolated across the onset of saturation (doc/tables.md). The same run compares the bias block (doc/bias.md).
+The supply current agreed by construction there, because the bench forced Ip through the vbp replica. Before the VDS axis was made dense (commit fc73f2a, seven VDS points with linear interpolation of the logarithm) the same run read the gain 0.67 dB to 1.60 dB low, because gm/gds was interpolated across the onset of saturation (doc/tables.md).
 
-Every figure agrees, so no agreement row is on the pending list. The supply current agrees by construction here, because the bench forces Ip through the vbp replica. It becomes a test of the bias block once the core runs on cgm_bias.
+### On the lines of cgm_bias
 
-The test fails on a miss that is not listed as `nascol:agree:ota:CORNER:FIGURE` in signoff/pending with its error ('error N dB', '%' or 'mV'), on a listed miss whose error has grown past the recorded one, and on a listed row that now agrees. The constant Itail and Ip of the bench make the gain and the current nearly blind to the corner, so the bias lines carry the check. With ss and ff exchanged in the table lookup (tests/faults/swap_ss_ff.patch, the swap_ss_ff fault of signoff) the OTA's vbn misses by 36 mV at ss and at ff and its vcn by 45 mV to 51 mV, and every line of the bias block misses by 27 mV to 52 mV at both corners, while the loop currents stay within their bound.
+From `make agree` on commit ee0a149 (prediction / ngspice, then the error):
+
+| corner | gain (dB) | spread gain (dB) | UGF (MHz) | current (uA) |
+|---|---|---|---|---|
+| tt, 27 C, 1.8 V | 71.05 / 70.91, +0.15 | 69.99 / 69.86, +0.13 | 22.48 / 21.46, +4.74% | 20.60 / 20.62, -0.09% |
+| ss, 125 C, 1.62 V, res high | 69.83 / 69.66, +0.16 | 67.20 / 67.00, +0.20 | 19.26 / 18.56, +3.79% | 20.98 / 21.38, -1.86% |
+| ff, -40 C, 1.98 V, res low | 70.49 / 70.26, +0.24 | 69.84 / 69.63, +0.22 | 25.80 / 24.27, +6.32% | 21.05 / 20.57, +2.35% |
+| sf, -40 C, 1.62 V | 70.10 / 70.41, -0.31 | 69.09 / 69.44, -0.35 | 22.98 / 21.45, +7.15% | 17.80 / 17.00, +4.67% |
+| fs, 125 C, 1.98 V | 70.82 / 70.31, +0.51 | 69.44 / 68.94, +0.50 | 21.04 / 20.34, +3.45% | 23.68 / 24.43, -3.04% |
+
+| figure | worst error | corner | aim | bound |
+|---|---|---|---|---|
+| gain at rest | +0.51 dB | fs | 1 dB | 3 dB |
+| gain with the outputs spread | +0.50 dB | fs | 1 dB | 3 dB |
+| unity-gain frequency | +7.15% | sf | 10% | 25% |
+| supply current of the core | +4.67% | sf | 5% | 15% |
+
+Every figure is within its bound and its aim, so no agreement row is on the pending list. The simulated gain is 4.3 dB to 6.6 dB below that on the bench's references, and the prediction follows it. The block's predicted vcn is 70 mV to 114 mV below the bench's replica, which leaves M9 0.18 V to 0.30 V of VDS at rest instead of 0.25 V to 0.39 V, and the outputs sit at the block's vcm of 0.78 V to 0.85 V instead of 0.90 V to 1.08 V. The core's current now depends on the block's mirrors and reads 17.0 uA to 24.4 uA. Its worst error, 4.67% at sf, lies close to the aim. That `make agree`, with the bias block's rows, took 75 s of wall time with two ngspice runs at a time.
+
+### Listed misses and the fault
+
+The test fails on a miss that is not listed as `nascol:agree:BLOCK:CORNER:FIGURE` in signoff/pending with its error ('error N dB', '%' or 'mV'), on a listed miss whose error has grown past the recorded one, and on a listed row that now agrees. A worst error that cannot be formed (a figure without rows, or an error that is not a number) fails as well.
+
+With ss and ff exchanged in the table lookup (tests/faults/swap_ss_ff.patch, the swap_ss_ff fault of signoff), the OTA's four figures stay within their bounds (worst 0.82 dB on the spread gain at ff). The core follows the lines of the block, and the block and the core are predicted from the same exchanged tables. The bias block's lines carry the check and miss by 26.0 mV to 52.6 mV at ss and at ff, so the run fails with `nascol:agree:bias:ss:vbn misses: predicted 0.5471, simulated 0.5842, error 37.1 mV against 25 mV, not listed` among twelve problems (`make agree` on a copy of commit ee0a149 with the patch applied).
