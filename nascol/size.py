@@ -880,11 +880,32 @@ def doc_text(outcome, design, plot_name):
     return "\n".join(lines)
 
 
+SCHEMATICS = ROOT / "xschem"
+
+
+def sized_schematics(outcome, folder, drawn=SCHEMATICS):
+    """Copies of the drawn fc_ota and cgm_bias schematics with the chosen sizes, and their netlists."""
+    from . import schematic
+
+    folder = Path(folder)
+    (folder / "xschem").mkdir(parents=True, exist_ok=True)
+    core = [cgm_bias.Instance(name, item, {}) for name, item in outcome.core.sizes().items()]
+    paths = []
+    for cell, items in (("fc_ota", core), ("cgm_bias", bias_items(outcome))):
+        text = (Path(drawn) / f"{cell}.sch").read_text()
+        path = folder / "xschem" / f"{cell}.sch"
+        path.write_text(cgm_bias.sized_schematic(text, items, str(Path(drawn) / f"{cell}.sch")))
+        (folder / "xschem" / f"{cell}.sym").write_text((Path(drawn) / f"{cell}.sym").read_text())
+        paths.append(schematic.netlist(path, folder / "netlist"))
+    return paths
+
+
 def write_outputs(outcome, design, out=OUT, doc=DOC, plot=PLOT):
     from . import plots
 
     out, doc, plot = Path(out), Path(doc), Path(plot)
     out.mkdir(parents=True, exist_ok=True)
+    sized_schematics(outcome, out)
     (out / "sizes.toml").write_text(sizes_text(outcome, design))
     write_predictions(prediction_rows(outcome, design), out / "predictions.csv")
     plot.parent.mkdir(parents=True, exist_ok=True)
