@@ -6,9 +6,9 @@ CELL := fc_ota
 
 # Every target but the tables rebuilds from source, so a patched copy of the tree never reuses stale
 # output. The tables take a minute and are remade whenever the code that makes them changes.
-.PHONY: all setup tables table-check bias agree startup netlist layout check-layout headroom views signoff test lock clean
+.PHONY: all setup tables table-check size agree-sized bias agree startup netlist layout check-layout headroom views signoff test lock clean
 
-all: tables table-check agree startup check-layout signoff
+all: tables table-check size agree agree-sized startup headroom check-layout signoff
 
 setup: $(VENV)/.done
 
@@ -29,6 +29,18 @@ $(BUILD)/tables/resistors.csv: nascol/resistors.py nascol/pdk.py nascol/spice.py
 
 table-check: tables
 	$(PYTHON) -m nascol.tablecheck --tables $(BUILD)/tables --out $(BUILD)/tablecheck
+
+SIZED := $(BUILD)/sizing/netlist/$(CELL).spice
+
+size: tables
+	$(PYTHON) -m nascol.cli size specs/column.toml --tables $(BUILD)/tables
+
+$(SIZED): specs/column.toml signoff/column.limits.toml $(wildcard nascol/*.py) xschem/$(CELL).sch xschem/cgm_bias.sch $(TABLES)
+	$(PYTHON) -m nascol.cli size specs/column.toml --tables $(BUILD)/tables
+
+# the agreement on the chosen sizes, through the netlists that make size writes into build/sizing
+agree-sized: $(SIZED)
+	$(PYTHON) -m nascol.cli agree --netlist $(BUILD)/sizing/netlist/$(CELL).spice --bias $(BUILD)/sizing/netlist/cgm_bias.spice --tables $(BUILD)/tables --out $(BUILD)/agreement-sized
 
 # developers only: resize cgm_bias and write the sizes into its drawn schematic
 bias: setup

@@ -74,11 +74,21 @@ class Loop:
     mirrored: float = math.nan  # A in the MN1 branch
 
 
+LOOPS = {}  # solved loops by tables, corner, supply, RB and body; the sizing asks for the same loop many times
+
+
 def solve_loop(devices, vdd, rb, body=True):
     """MN1 diode fed by MP2, MN2 (K times wider) on RB fed by the MP1 diode; equal mirror currents are not assumed.
 
     With body False, MN2 is looked up at VSB = 0, as a table without a body axis would predict.
     """
+    key = (devices.tables, devices.corner, vdd, rb, body)
+    if key not in LOOPS:
+        LOOPS[key] = _solve_loop(devices, vdd, rb, body)
+    return LOOPS[key]
+
+
+def _solve_loop(devices, vdd, rb, body):
     mn1, mn2 = nfet("MN1", CORE_FINGERS), nfet("MN2", K * CORE_FINGERS)
     mp1, mp2 = pfet("MP1", CORE_FINGERS), pfet("MP2", CORE_FINGERS)
 
@@ -530,6 +540,20 @@ def vcm_resistor(tables, tail, resistance, split, itail=ITAIL, kinds=KINDS, widt
     return series(resistance, kinds, widths, (vdsat + VCM_MARGIN) / (units(itail / 2) * UNIT_CURRENT), split)
 
 
+def diode_length(excess, shortest, longest):
+    """The diode length at which excess(length) is zero; where it keeps one sign, the end nearest to zero.
+
+    A longer diode raises the margin, so a margin above the aim at the shortest diode keeps the shortest, and
+    one below it at the longest keeps the longest; the core's own headroom check then judges the result.
+    """
+    low, high = excess(shortest), excess(longest)
+    if low > 0 and high > 0:
+        return shortest
+    if low < 0 and high < 0:
+        return longest
+    return brentq(excess, shortest, longest, xtol=0.005)
+
+
 def size(tables, core, resistance, kinds=KINDS, widths=None, itail=ITAIL, ip=IP, figures=True, loop=None):
     """Sizes of the block from the tables and the kit resistors; kinds is a negative- and a positive-TC type.
 
@@ -547,8 +571,8 @@ def size(tables, core, resistance, kinds=KINDS, widths=None, itail=ITAIL, ip=IP,
     def margin(vcp_length, vcn_length, device):
         return cascode_margin(tables, core, with_lengths(vcp_length, vcn_length), resistance, itail=itail, ip=ip)[device]
 
-    vcp_length = brentq(lambda length: margin(length, 8.0, "M3") - CASCODE_MARGIN, 1.0, 4.0, xtol=0.005)
-    vcn_length = brentq(lambda length: margin(vcp_length, length, "M9") - CASCODE_MARGIN, 2.0, 8.0, xtol=0.005)
+    vcp_length = diode_length(lambda length: margin(length, 8.0, "M3") - CASCODE_MARGIN, 1.0, 4.0)
+    vcn_length = diode_length(lambda length: margin(vcp_length, length, "M9") - CASCODE_MARGIN, 2.0, 8.0)
     sizing = with_lengths(vcp_length, vcn_length)
     report = Report(sizing, rb_target, split)
     if not figures:

@@ -223,7 +223,7 @@ LOOPS = {}  # (table, RB, point) -> cgm_bias.Loop; the loop does not depend on t
 def solve_loops(table, points, rb, resistance):
     nb, pb, ratio = [], [], []
     for point in points:
-        key = (id(table), rb, point)
+        key = (table, rb, point)
         if key not in LOOPS:
             devices = cgm_bias.devices_at(table, point.process, point.temp, point.vdd)
             LOOPS[key] = cgm_bias.solve_loop(devices, point.vdd, rb.value(resistance, point.temp, point.res))

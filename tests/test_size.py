@@ -1,0 +1,237 @@
+import csv
+import math
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from nascol import cgm_bias, cli, ic, lookup, size, spec, tables
+
+TABLES = tables.DEFAULT_FOLDER
+
+
+def design_with(tmp_path, *changes, name="column.toml"):
+    text = spec.DEFAULT.read_text()
+    for old, new in zip(changes[::2], changes[1::2]):
+        assert old in text
+        text = text.replace(old, new, 1)
+    path = tmp_path / name
+    path.write_text(text)
+    return spec.load(path)
+
+
+# CHOICE
+
+def test_choose_takes_the_least_current_in_either_order():
+    assert size.choose(["a", "b"], [30.0, 25.0], [1.0, 9.0]) == 1
+    assert size.choose(["b", "a"], [25.0, 30.0], [9.0, 1.0]) == 0
+
+
+def test_choose_takes_the_smaller_core_among_equal_currents():
+    assert size.choose(["a", "b"], [25.0, 25.2], [9.0, 1.0]) == 1
+    assert size.choose(["b", "a"], [25.2, 25.0], [1.0, 9.0]) == 0
+
+
+def test_choose_band_ends_at_one_percent():
+    inside, outside = 25.0 * 1.0099, 25.0 * 1.0101
+    assert size.choose(["a", "b"], [25.0, inside], [9.0, 1.0]) == 1
+    assert size.choose(["a", "b"], [25.0, outside], [9.0, 1.0]) == 0
+
+
+@pytest.mark.parametrize("currents", [[25.0, math.nan], [25.0, 0.0], [math.inf, 25.0]])
+def test_choose_refuses_a_garbled_current(currents):
+    with pytest.raises(size.SizingError):
+        size.choose(["a", "b"], currents, [1.0, 1.0])
+
+
+def test_choose_refuses_an_empty_list():
+    with pytest.raises(size.SizingError):
+        size.choose([], [], [])
+
+
+def test_front_keeps_what_nothing_dominates():
+    objectives = [[1, 5], [2, 2], [3, 3], [5, 1]]
+    assert size.front(objectives) == [0, 1, 3]
+    assert size.front(objectives[::-1]) == [0, 2, 3]
+
+
+def test_thin_keeps_the_smallest():
+    areas = [5.0, 1.0, 3.0, 4.0, 2.0]
+    kept = size.thin(range(5), areas, 3)
+    assert len(kept) == 3 and 1 in kept and 0 in kept
+
+
+def test_source_current_lies_above_the_ratio():
+    assert size.source_current(7.5e-6) == pytest.approx(10e-6)
+    assert size.source_current(10e-6) == pytest.approx(13.75e-6)  # 12.5 uA would sit exactly on the ratio
+
+
+# CAPS
+
+def test_counter_fails_just_past_its_limit():
+    counter = size.Counter(100)
+    counter.solved(100)
+    with pytest.raises(size.SizingError, match="101 solves exceed the limit of 100"):
+        counter.solved(1)
+
+
+RB = cgm_bias.Resistor((cgm_bias.Segment("generic_nd", 200.0, 1.0),))
+
+
+def bias(number):
+    return size.Bias(RB, 0.0, float(number), 1.0, 7.5e-6, 10e-6)
+
+
+def test_passes_settle_at_their_cap():
+    def step(current, number):
+        return bias(min(number + 1, 3)), number
+
+    value, settled, passes = size.settle_passes(bias(1), step, 3)
+    assert (passes, settled, value) == (3, bias(3), 3)
+
+
+def test_passes_fail_just_past_their_cap():
+    def step(current, number):
+        return bias(min(number + 1, 3)), number
+
+    with pytest.raises(size.SizingError, match="changed at each of 2 passes"):
+        size.settle_passes(bias(1), step, 2)
+
+
+def test_passes_that_repeat_fail_naming_the_sizes():
+    def step(current, number):
+        return bias(2 if current.vcp_length == 1.0 else 1), number
+
+    with pytest.raises(size.SizingError, match="vcp diode L 1 um, vcn diode L 1 um, .* came back at pass 2"):
+        size.settle_passes(bias(1), step, 5)
+
+
+# CANDIDATES
+
+def test_candidates_are_whole_fingers_with_their_own_coefficient():
+    design = spec.load()
+    technology = ic.Technology(TABLES)
+    found = size.candidates("source", 10e-6, design, technology)
+    assert found and all(1 <= item.fingers <= size.FINGER_CAP for item in found)
+    assert all(item.length >= 1.0 for item in found)
+    for item in found[:5]:
+        _, i0 = technology.at(item.device, "tt", 27.0, item.length, 0.0)
+        assert item.coefficient == pytest.approx(10e-6 / (i0 * item.width / item.length))
+
+
+# WHOLE RUNS
+
+@pytest.fixture(scope="module")
+def setting():
+    table = lookup.Tables(TABLES)
+    return table, ic.Technology(TABLES), cgm_bias.kit_resistance(TABLES)
+
+
+@pytest.fixture(scope="module")
+def default(setting):
+    design = spec.load()
+    table, technology, resistance = setting
+    engine = size.Engine(table, design.grid)
+    outcome = size.run(design, table, technology, resistance, say=lambda line: None, engine=engine)
+    return design, outcome, engine
+
+
+def run(setting, engine, design):
+    table, technology, resistance = setting
+    return size.run(design, table, technology, resistance, say=lambda line: None, engine=engine)
+
+
+def test_default_core_meets_every_target(default):
+    design, outcome, _ = default
+    figures = outcome.figures
+    assert figures["gain_swing_db"].min() >= design.targets["gain"]
+    assert figures["settling_us"].max() <= design.targets["settling"] * 1e6
+    assert figures["offset_mv"].max() <= design.targets["offset"] * 1e3
+    assert figures["margin_mv"].min() >= design.margin * 1e3
+    assert figures["idd_ua"].max() <= design.limits["supply_current"].high
+    assert outcome.counter.solves <= design.solve_limit
+    assert outcome.solved <= design.survivors
+    assert set(outcome.binding) == set(size.ROLES)
+
+
+def test_outputs_name_every_device_and_point(default, tmp_path):
+    design, outcome, _ = default
+    size.write_outputs(outcome, design, tmp_path / "sizing", tmp_path / "sizing.md", tmp_path / "plot" / "p.svg")
+    sizes = tomllib.loads((tmp_path / "sizing" / "sizes.toml").read_text())
+    assert [item["name"] for item in sizes["device"]] == [f"M{index}" for index in range(11)]
+    assert {item["name"] for item in sizes["bias"]} >= {"MN1", "MN2", "MR9", "RB1"}
+    rows = list(csv.DictReader(open(tmp_path / "sizing" / "predictions.csv")))
+    assert len(rows) == 2 * len(design.grid)
+    assert {row["swing"] for row in rows} == {"rest", "spread"}
+    text = (tmp_path / "sizing.md").read_text()
+    assert size.COMMAND in text and "p.svg" in text
+    assert (tmp_path / "sizing" / "netlist" / "fc_ota.spice").is_file()
+
+
+def test_settling_target_of_two_microseconds_is_looser_than_its_row(tmp_path):
+    # The design file may not ease a row: 2 us lies above the settling row's 1 us, so the file is refused.
+    with pytest.raises(spec.SpecError, match="targets.settling = 2 us is looser than the settling row"):
+        design_with(tmp_path, 'settling = "0.5 us"', 'settling = "2 us"')
+
+
+def test_slower_settling_target_takes_less_current(setting, default, tmp_path):
+    _, outcome, engine = default
+    slow = design_with(tmp_path, 'settling = "0.5 us"', 'settling = "1 us"')
+    relaxed = run(setting, engine, slow)
+    assert relaxed.figures["idd_ua"].max() < outcome.figures["idd_ua"].max()
+    assert relaxed.figures["settling_us"].max() <= 1.0
+
+
+def test_gain_of_two_gives_new_capacitors(setting, default, tmp_path):
+    _, outcome, engine = default
+    # the pedestal brings the output to minus half the step, so it doubles with half the gain
+    design = design_with(tmp_path, "gain = 4  # Cs / Cf", "gain = 2  # Cs / Cf", 'pedestal = "125 mV"', 'pedestal = "250 mV"')
+    assert design.cs == pytest.approx(200e-15)
+    found = run(setting, engine, design)
+    size.write_outputs(found, design, tmp_path / "sizing", tmp_path / "sizing.md", tmp_path / "p.svg")
+    sizes = tomllib.loads((tmp_path / "sizing" / "sizes.toml").read_text())
+    assert sizes["capacitors"]["cs_ff"] == pytest.approx(200)
+    assert found.figures["gain_swing_db"].min() >= design.targets["gain"]
+
+
+def test_unreachable_settling_stops_naming_row_and_point(setting, default, tmp_path):
+    _, _, engine = default
+    design = design_with(tmp_path, 'settling = "0.5 us"', 'settling = "20 ns"')
+    with pytest.raises(size.SizingError) as caught:
+        run(setting, engine, design)
+    message = str(caught.value)
+    assert message.startswith("settling:")
+    assert any(str(point) in message for point in design.grid)
+
+
+def test_unreachable_design_writes_nothing(tmp_path, capsys):
+    text = spec.DEFAULT.read_text().replace('settling = "0.5 us"', 'settling = "20 ns"')
+    path = tmp_path / "column.toml"
+    path.write_text(text)
+    out = tmp_path / "out"
+    code = cli.main(["size", str(path), "--tables", str(TABLES), "--out", str(out), "--doc", str(tmp_path / "doc.md"),
+                     "--plot", str(tmp_path / "plot.svg")])
+    assert code == 1
+    assert "settling:" in capsys.readouterr().err
+    assert not out.exists() and not (tmp_path / "doc.md").exists() and not (tmp_path / "plot.svg").exists()
+
+
+def test_solve_limit_stops_a_run(setting, default, tmp_path):
+    _, _, engine = default
+    design = design_with(tmp_path, "solve_limit = 80000", "solve_limit = 8999")
+    with pytest.raises(size.SizingError, match="exceed the limit of 8999"):
+        run(setting, engine, design)
+
+
+@pytest.mark.parametrize("text", ["[column\ngain = 4\n", ""])
+def test_garbled_design_file_fails(tmp_path, capsys, text):
+    path = tmp_path / "column.toml"
+    path.write_text(text)
+    assert cli.main(["size", str(path), "--out", str(tmp_path / "out")]) == 1
+    assert str(path.name) in capsys.readouterr().err
+
+
+def test_missing_design_file_fails(tmp_path, capsys):
+    assert cli.main(["size", str(tmp_path / "none.toml"), "--out", str(tmp_path / "out")]) == 1
+    assert "none.toml" in capsys.readouterr().err
