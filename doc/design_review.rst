@@ -36,7 +36,7 @@ Each finding R1 to R7 was raised against the plan, with its failing case, before
      - A 0.25 V input step steers the whole 8 uA tail into one folding node fed by 6 uA, M5 cuts off and each output slews at Ip / (2 CLeff).
      - medium
      - Ip is at least 1.25 Itail, and the slew budget uses the per-side rate.
-     - The headroom run checks Ip against 1.25 Itail at both crossing corners (1.331 at both on the schematic's netlist, with Itail 7.5 uA and Ip 10 uA). nascol/cds.py takes the per-side slew rate as min(Itail, Ip) / (2 CLeff): with Ip above Itail each output moves with Itail / 2, so Ip / (2 CLeff) holds only for a starved branch. It gives 5.84 V/us and 476 ns for a 0.5 V step per side slewed whole at ss, 125 C (doc/equations.md). No transient bench measures it yet.
+     - The headroom run checks Ip against 1.25 Itail at both crossing corners (1.331 at both on the schematic's netlist, with Itail 7.5 uA and Ip 10 uA). nascol/cds.py takes the per-side slew rate as min(Itail, Ip) / (2 CLeff): with Ip above Itail each output moves with Itail / 2, so Ip / (2 CLeff) holds only for a starved branch. It gives 5.42 V/us and 513 ns for a 0.5 V step per side slewed whole at ss, 125 C, with Cc and Cr both on the output (doc/equations.md). No transient bench measures it yet.
    * - R6 CI time budget
      - About 685 signoff runs were costed at 3 to 4 s of model parsing each.
      - low (partly refuted)
@@ -82,3 +82,23 @@ Each finding R1 to R7 was raised against the plan, with its failing case, before
      - high (simulated)
      - The VDS axis runs to 2.0 V, and a test checks that the largest VDS solved at 1.98 V lies inside it.
      - The tables sweep VDS from 0.05 V to 0.6 V in 50 mV steps and on to 2.0 V (doc/tables.md). tests/test_fc_ota.py solves the core on the predicted lines of cgm_bias at the 15 points at 1.98 V, at rest and spread, and reads 1.678 V at most (M2, ss, -40 C, outputs spread), inside the axis and beyond the old end, as the case said.
+   * - E2 a full candidate grid cannot be solved
+     - 30 candidates a device over six roles is about 7e8 cores, each solved at 60 points, years of solving against a few minutes of CI.
+     - high (counted)
+     - Currents first, each device screened alone, only M3 with M5 and M7 with M9 enumerated together, the full solve on 100 or fewer survivors, and a stated solve count above which the tool fails.
+     - ``make size`` (nascol/size.py) fixes the tail current in whole mirror units from the settling target, screens 20010 device points alone, assembles 12096 cores per current level from the kept groups and solves 100 in full. The default run makes 34200 solves against search.solve_limit = 80000 of the design file and takes 75 s on this machine (doc/sizing.md). tests/test_size.py fails the counter just past its limit and a run whose limit is too small for one pass.
+   * - E3 candidates solved on another core's bias lines
+     - A tail candidate on the first-cut vbn line runs at 1.9 uA to 46 uA instead of 7.5 uA, so a ranking by current favours few fingers, and the loop that resizes the legs has no bound.
+     - high (computed)
+     - Each candidate is solved on the lines that legs copying its own devices would make. Only RB, the diode lengths and the mirror fingers carry between passes, and the loop fails after five passes, naming the sizes that repeat.
+     - nascol/batch.py solves the legs of every candidate with its own M0, M1, M3, M5 and M9, its own mirror fingers and its own vcm resistor, and tests/test_batch.py holds the legs within 2 uV of cgm_bias.predict_block. RB does not depend on the core and the diode lengths carry; the default run settles after three passes. tests/test_size.py holds the pass cap just inside and just past, and a pass that returns to earlier lengths fails naming them.
+   * - E4 a short-cascode patch on the sizing cannot fail the gain row
+     - With the cascodes forced to 0.15 um no candidate meets the gain target, so the tool writes nothing and signoff runs the committed sizes, which pass.
+     - medium-high (reasoned)
+     - The patch changes the sized schematic, and its build regenerates the netlist and the layout.
+     - Not built yet: the tool does not write xschem/fc_ota.sch yet and ac_open does not exist, so the fault waits on the pending list (nascol:fault:short_cascode). The tool does refuse such a design: in the default run the nearest shorter NMOS cascode (L 1.5 um) already reads 69.63 dB against the 70 dB target (doc/sizing.md).
+   * - E5 the refresh capacitors load the outputs in phi2
+     - Cc and Cr both hang on each output in amplify, 100 fF at the first values, so a UGF on CL alone reads about 25% high once the CMFB is clocked, and the settling budget is about 8% optimistic.
+     - medium (computed)
+     - The effective load in amplify is CL + Cwire + Cc + Cr, in fc_ota.py and cds.py.
+     - nascol/size.py settles and predicts the UGF on CL + Cf (1 - beta) + Cc + Cr + Cwire with Cc and Cr from the design file, and fc_ota.py's slew figure adds cds.CR. The first cut's settling estimate at ss, 125 C grows from 476 ns to 513 ns (doc/equations.md). ac_open, which clocks the CMFB, is not built yet, so no bench measures the loaded UGF.

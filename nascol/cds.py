@@ -11,6 +11,7 @@ CS = GAIN * CF
 CIN = 30e-15  # OTA input, each side
 CL = 500e-15  # bench load, each side
 CC = (25e-15, 50e-15)  # CMFB sense capacitor, range of the plan
+CR = 50e-15  # CMFB refresh capacitor, first value; it sits across Cc while the output settles
 SETTLE_TIME = 1.0e-6
 SETTLE_ERROR = 1e-3
 
@@ -80,7 +81,11 @@ def feedback_factor(cs, cf, cin):
 
 
 def effective_load(cl, cf, beta, cc, cpar):
-    """Load of one output in amplify, with Cf in series with Cs + Cin of the summing node."""
+    """Load of one output in amplify, with Cf in series with Cs + Cin of the summing node.
+
+    cc is everything the CMFB hangs on the output in amplify: the sense capacitor and the refresh capacitor
+    that phi2 places across it.
+    """
     cl, cf = _positive("cl", cl), _positive("cf", cf)
     cc, cpar = _not_negative("cc", cc), _not_negative("cpar", cpar)
     return cl + cf * (1 - _beta(beta)) + cc + cpar

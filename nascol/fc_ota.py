@@ -28,10 +28,6 @@ class Size:
     length: float  # um
     fingers: int
 
-    @property
-    def pmos(self):
-        return self.device.startswith("p")
-
 
 def bench_corner(process, temp, vdd):
     """A corner of the locked table with the vcm of its supply and the bench's 27 C currents."""
@@ -371,7 +367,7 @@ def predict(tables, sizes, corner, load=LOAD + WIRING_OUT, lines=None, vcm=None)
     half = rest.halves[0]
     limits = point_window(rest)
     beta = cds.feedback_factor(cds.CS, cds.CF, cds.CIN)
-    column_load = cds.effective_load(cds.CL, cds.CF, beta, cds.CC[1], WIRING_OUT)
+    column_load = cds.effective_load(cds.CL, cds.CF, beta, cds.CC[1] + cds.CR, WIRING_OUT)
     figures = {
         "gain_db": decibels(gain_full(rest)),
         "gain_paper_db": decibels(gain_paper(rest)),

@@ -340,7 +340,7 @@ def solve(engine, cores, bias, loop, resistance, design, counter):
     shape = (count, len(points))
     figures = {
         "gain_db": gain_rest, "gain_spread_db": gain_spread, "gain_swing_db": np.minimum(gain_rest, gain_spread),
-        "ugf_hz": gm / (2 * math.pi * (design.load + design.wiring)),
+        "ugf_hz": gm / (2 * math.pi * (design.load + design.wiring + design.cc + design.refresh)),
         "settling_us": settling * 1e6, "offset_mv": offset * 1e3, "idd_ua": rest.supply_current * 1e6,
         "itail_ua": rest.itail * 1e6, "ip_ua": ip * 1e6, "ip_itail": ip / rest.itail,
         "cin_ff": cin * 1e15, "beta": beta, "load_ff": load * 1e15, "margin_mv": least * 1e3,

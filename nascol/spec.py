@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from decimal import Decimal
 from pathlib import Path
 
-from . import pdk
+from . import pdk, pvt
 from .sweep import FINGER_WIDTH, LENGTHS
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -83,22 +83,6 @@ class Limit:
 
 
 @dataclass(frozen=True)
-class Point:
-    process: str
-    temp: float
-    vdd: float
-    res: str = "nom"
-    cap: str = "nom"
-
-    @property
-    def name(self):
-        return f"{self.process}_{self.temp:g}C_{self.vdd:g}V".replace("-", "m")
-
-    def __str__(self):
-        return f"{self.process} {self.temp:g} C {self.vdd:g} V"
-
-
-@dataclass(frozen=True)
 class Design:
     gain: float
     load: float  # F
@@ -127,7 +111,7 @@ class Design:
     solve_limit: int
     passes: int
     limits: dict  # name: Limit
-    grid: tuple  # of Point
+    grid: tuple  # of pvt.Corner, each on the lines of cgm_bias
     path: Path
 
     @property
@@ -363,7 +347,7 @@ def load(path=DEFAULT, limits=LIMITS):
     _check_targets(values, written, rows, fail, fail_limits)
 
     value = {name: float(number) if isinstance(number, Decimal) else number for name, number in values.items()}
-    grid = tuple(Point(process, temp, vdd, res, cap)
+    grid = tuple(pvt.block_corner(process, temp, vdd, res, cap)
                  for process, res, cap in corners for temp in temps for vdd in vdds)
     return Design(
         gain=float(value["column.gain"]),

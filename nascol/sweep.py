@@ -49,10 +49,6 @@ class Deck:
         return f"{self.device}_{self.corner}_{self.temp:g}C_L{self.length:g}".replace("-", "m")
 
     @property
-    def pmos(self):
-        return self.device.startswith("p")
-
-    @property
     def model(self):
         return "sky130_fd_pr__" + self.device
 

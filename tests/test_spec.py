@@ -1,6 +1,6 @@
 import pytest
 
-from nascol import spec
+from nascol import pvt, spec
 
 DEFAULT_TEXT = spec.DEFAULT.read_text()
 
@@ -69,7 +69,7 @@ def test_default_values_in_si_units():
     assert design.targets == pytest.approx({"gain": 70.0, "settling": 0.5e-6, "offset": 1e-3}, rel=1e-12)
     assert design.fingers == {"nfet_01v8": 2.0, "pfet_01v8": 4.0}
     assert (design.pair_shortest, design.shortest) == (0.5, 1.0)
-    assert (design.cf_units, design.refresh_cycles, design.ic_points, design.solve_limit) == (1, 10, 9, 60000)
+    assert (design.cf_units, design.refresh_cycles, design.ic_points, design.solve_limit) == (1, 10, 9, 80000)
 
 
 def test_default_limits_come_from_the_locked_file():
@@ -82,7 +82,7 @@ def test_default_limits_come_from_the_locked_file():
 def test_default_grid():
     grid = spec.load().grid
     assert len(grid) == 30
-    assert grid[0] == spec.Point("tt", -40.0, 1.62, "nom", "nom")
+    assert grid[0] == pvt.block_corner("tt", -40.0, 1.62, "nom", "nom")
     assert grid[0].name == "tt_m40C_1.62V" and str(grid[0]) == "tt -40 C 1.62 V"
     assert [str(point) for point in grid[1:3]] == ["tt -40 C 1.98 V", "tt 27 C 1.62 V"]
     assert [point.process for point in grid[::6]] == ["tt", "ss", "ff", "sf", "fs"]

@@ -140,7 +140,7 @@ With the outputs spread, each branch has its own resistance, and the differentia
 |---|---|---|
 | unity-gain frequency | gm1 / (2 pi (CL + Cwire)), CL = 500 fF, Cwire = 10.6 fF on each output | 22.6 MHz |
 | folding-node pole | gm5 / (2 pi (cgg5 + 25.1 fF)) | 98.4 MHz |
-| slew rate per side | min(Itail, Ip) / (2 CLeff), CLeff = 641.7 fF | 5.85 V/us |
+| slew rate per side | min(Itail, Ip) / (2 CLeff), CLeff = 691.7 fF with Cc and Cr of 50 fF each | 5.42 V/us |
 | supply current of the core | 2 Ip | 20.0 uA |
 | vcm window | from max(VGS1 + VDSsat0 + 50 mV, 0.25 V + VDSsat9 + VDSsat7 + 100 mV) to vdd - 0.25 V - VDSsat3 - VDSsat5 - 100 mV | 0.805 V to 1.239 V |
 
@@ -148,20 +148,20 @@ The slew rate differs from R5's Ip / (2 CLeff). With Ip above Itail the fully st
 
 ## CDS amplifier
 
-nascol/cds.py holds the closed-loop budget. Cs = 4 Cf from one unit capacitor, beta = Cf / (Cf + Cs + Cin), CLeff = CL + Cf (1 - beta) + Cc + Cpar, the settling time as a slew part and a linear part of ln(1/error) CLeff / (beta gm1), the kT/C noise of both phases, and the offset.
+nascol/cds.py holds the closed-loop budget. Cs = 4 Cf from one unit capacitor, beta = Cf / (Cf + Cs + Cin), CLeff = CL + Cf (1 - beta) + Cc + Cr + Cpar (in amplify phi2 places the refresh capacitor Cr across Cc, so both load the output, E5), the settling time as a slew part and a linear part of ln(1/error) CLeff / (beta gm1), the kT/C noise of both phases, and the offset.
 
 | figure | value | inputs |
 |---|---|---|
 | beta | 0.1887 | Cs 400 fF, Cf 100 fF, Cin 30 fF |
-| CLeff | 641.7 fF | CL 500 fF, Cc 50 fF, Cpar 10.6 fF |
-| time constant, 0.1% linear settling | 56.5 ns, 390 ns | gm1 60.2 uS (ss, 125 C) |
-| settling of a 0.5 V step per side, whole step slewing | 476 ns | slew rate 5.84 V/us |
+| CLeff | 691.7 fF | CL 500 fF, Cc 50 fF, Cr 50 fF, Cpar 10.6 fF |
+| time constant, 0.1% linear settling | 60.9 ns, 421 ns | gm1 60.2 uS (ss, 125 C) |
+| settling of a 0.5 V step per side, whole step slewing | 513 ns | slew rate 5.42 V/us |
 | kT/C noise of autozero, input-referred | 149 uVrms | sqrt(2 kT (Cs + Cin)) / Cs at 300 K |
-| kT/C noise of amplify, input-referred | 65 uVrms | sqrt(2 kT / (beta CLeff)) Cf / Cs |
+| kT/C noise of amplify, input-referred | 63 uVrms | sqrt(2 kT / (beta CLeff)) Cf / Cs |
 | OTA offset sigma | 3.43 mV | sigma(Vth) of M1, M3, M9 and gm ratios of doc/fc_ota.md |
 | column offset sigma (R7) | 0.86 mV | Vos Cf / Cs, charge-injection term left at zero |
 
-The offset reaches the column input as Vos Cf / Cs because the autozero stores it at unity gain, the term that R7 added. A charge-injection mismatch can be added in quadrature as a voltage. The kT/C figures leave out the OTA's own noise during autozero.
+The offset reaches the column input as Vos Cf / Cs because the autozero stores it at unity gain, the term that R7 added. A charge-injection mismatch can be added in quadrature as a voltage. The figures come from the functions of nascol/cds.py with the inputs shown; before E5 the load left out Cr and read 641.7 fF, 476 ns and 65 uVrms. The kT/C figures leave out the OTA's own noise during autozero.
 
 ## Agreement with ngspice
 
@@ -213,8 +213,36 @@ From `make agree` on commit ee0a149 (prediction / ngspice, then the error):
 
 Every figure is within its bound and its aim, so no agreement row is on the pending list. The simulated gain is 4.3 dB to 6.6 dB below that on the bench's references, and the prediction follows it. The block's predicted vcn is 70 mV to 114 mV below the bench's replica, which leaves M9 0.18 V to 0.30 V of VDS at rest instead of 0.25 V to 0.39 V, and the outputs sit at the block's vcm of 0.78 V to 0.85 V instead of 0.90 V to 1.08 V. The core's current now depends on the block's mirrors and reads 17.0 uA to 24.4 uA. Its worst error, 4.67% at sf, lies close to the aim. That `make agree`, with the bias block's rows, took 75 s of wall time with two ngspice runs at a time.
 
+### On the chosen sizes
+
+`make agree-sized` runs the same bench on the netlists that `make size` writes into build/sizing (sized copies of the drawn schematics, netlisted by xschem), so the chosen core is checked on its own bias block before anything is written into xschem/. On the core of doc/sizing.md (M1 and M2 15 x 2 um at L 0.7 um, tail 7.5 uA) every figure is within its aim. The worst errors are +0.43 dB on the gain at rest and +0.44 dB with the outputs spread (fs), +9.18% on the UGF (sf) and +4.67% on the current (sf). ngspice reads 71.6 dB to 73.5 dB at rest and 70.1 dB to 72.8 dB spread over the five corners, the least at ss (`make agree-sized`'s command on commit 1f16e79).
+
 ### Listed misses and the fault
 
 The test fails on a miss that is not listed as `nascol:agree:BLOCK:CORNER:FIGURE` in signoff/pending with its error ('error N dB', '%' or 'mV'), on a listed miss whose error has grown past the recorded one, and on a listed row that now agrees. A worst error that cannot be formed (a figure without rows, or an error that is not a number) fails as well.
 
 With ss and ff exchanged in the table lookup (tests/faults/swap_ss_ff.patch, the swap_ss_ff fault of signoff), the OTA's four figures stay within their bounds (worst 0.82 dB on the spread gain at ff). The core follows the lines of the block, and the block and the core are predicted from the same exchanged tables. The bias block's lines carry the check and miss by 26.0 mV to 52.6 mV at ss and at ff, so the run fails with `nascol:agree:bias:ss:vbn misses: predicted 0.5471, simulated 0.5842, error 37.1 mV against 25 mV, not listed` among twelve problems (`make agree` on a copy of commit ee0a149 with the patch applied).
+
+## Sizing
+
+`nascol size specs/column.toml` (nascol/size.py) chooses the core from the design file and the locked rows. It follows the inversion-coefficient method of the reference paper on the high-temperature folded-cascode OTA (section II), run over the 30-point grid (the five locked corners with their res and cap corners, at -40, 27 and 125 C and at 1.62 and 1.98 V) rather than at one corner.
+
+1. Cs and Cf come from the unit capacitor and the gain. The feedback factor takes the pair's own cgg, and the effective load in amplify is CL + Cf (1 - beta) + Cc + Cr + Cwire (E5).
+2. The bias loop is solved at every point, which gives its current against the 27 C target (0.837 to 1.207 of it). The tail current is raised in whole mirror units (2.5 uA of tail) until some pair settles the step within the target at every point on that current, slewing at min(Itail, Ip) / (2 CLeff) and then settling linearly. Ip is the least whole unit above 1.25 Itail. Two such current levels are carried on.
+3. Every device gets candidates of IC from 0.1 to 10 and L from the swept values (0.5 um and up for the pair, 1 um and up for the rest), as whole fingers of the unit width, at most 40. Each is looked up alone at every point at its own current and a fixed screening bias. The pair and the tail are kept where no other candidate is better in every screened figure, and M3 with M5 and M9 with M7 are enumerated together for the branch resistance, the stack's VDSsat and the offset share. From the kept groups the cores are assembled and estimated (gain, headroom with the cascode legs' 80 mV, offset), and at most 100 go on (E2).
+4. Every survivor is solved at every point, at rest and with the outputs at plus and minus 0.25 V, on the lines of bias legs that copy its own devices, with its own mirror fingers and vcm resistor (E3). The solves run as arrays over all cores and points at once (nascol/batch.py), with the same equations as fc_ota.py and cgm_bias.py. tests/test_batch.py holds the two within 0.01 dB of gain and 2 uV on every line at three points.
+5. A core is kept where every device holds 50 mV above VDSsat, the gain over the swing meets the target, the settling and offset estimates meet theirs, Ip stays above 1.25 Itail, and the current stays within the supply row, at every point. Among those kept the least worst-corner current wins, and currents within 1% go to the smaller core. A descent then tries each device one step narrower or shorter and takes the smallest neighbour that still holds every target at an equal current.
+6. cgm_bias is sized again for the chosen core. RB does not depend on the core, and the cascode diode lengths carry to the next pass. The passes end when the lengths come back unchanged, and fail after five or on a repeat (E3).
+
+The predicted margins above VDSsat were compared once with the headroom bench, which solves the same core on the netlist of its sized cgm_bias in ngspice at the 30 points (`python3 -m nascol.headroom build/sizing/netlist/fc_ota.spice --bias build/sizing/netlist/cgm_bias.spice` on commit 1f16e79). The least margin of each device beyond the 50 mV agrees within 4.3 mV:
+
+| device | predicted (mV) | ngspice (mV) |
+|---|---|---|
+| M0 | 23.5 (ss, -40 C, 1.62 V) | 19.2 (sf, -40 C, 1.62 V) |
+| M3, M4 | 10.2 (sf, -40 C, 1.62 V) | 11.8 (ss, -40 C, 1.62 V) |
+| M5, M6 | 120.0 (fs, 125 C, 1.62 V) | 117.2 (fs, 125 C, 1.62 V) |
+| M7, M8 | 172.6 (sf, 125 C, 1.62 V) | 174.5 (sf, 125 C, 1.62 V) |
+| M9, M10 | 9.0 (ss, -40 C, 1.98 V) | 9.8 (sf, -40 C, 1.98 V) |
+
+The binding constraint of each device is what the full solve reports when that device alone is made one step narrower or shorter. Every solve is counted, and the run fails above search.solve_limit of the design file. The design file may not ease a row, so a settling target of 2 us, looser than the 1 us row, is refused by nascol/spec.py.
+
