@@ -2,6 +2,7 @@ import functools
 import math
 import os
 import re
+import weakref
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -74,7 +75,9 @@ class Loop:
     mirrored: float = math.nan  # A in the MN1 branch
 
 
-LOOPS = {}  # solved loops by tables, corner, supply, RB and body; the sizing asks for the same loop many times
+# Solved loops of each table set, by corner, supply, RB and body; the sizing asks for the same loop many
+# times. The tables are held weakly, so the cache never keeps a table set alive.
+LOOPS = weakref.WeakKeyDictionary()
 
 
 def solve_loop(devices, vdd, rb, body=True):
@@ -82,10 +85,11 @@ def solve_loop(devices, vdd, rb, body=True):
 
     With body False, MN2 is looked up at VSB = 0, as a table without a body axis would predict.
     """
-    key = (devices.tables, devices.corner, vdd, rb, body)
-    if key not in LOOPS:
-        LOOPS[key] = _solve_loop(devices, vdd, rb, body)
-    return LOOPS[key]
+    solved = LOOPS.setdefault(devices.tables, {})
+    key = (devices.corner, vdd, rb, body)
+    if key not in solved:
+        solved[key] = _solve_loop(devices, vdd, rb, body)
+    return solved[key]
 
 
 def _solve_loop(devices, vdd, rb, body):

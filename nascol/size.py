@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import batch, cds, cgm_bias, headroom, ic, lookup, spec, sweep
+from . import batch, cds, cgm_bias, headroom, ic, sweep
 from .fc_ota import Size
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -32,7 +32,6 @@ TAIL_CAP = 20e-6  # A at tt, 27 C, the largest tail tried
 LEVELS = 2  # tail currents carried into the full solve, from the least that settles
 GROUP_KEEP = 12  # candidates of each role or coupled pair carried into the assembly
 EQUAL_CURRENT = 0.01  # worst-corner currents within 1% count as equal, and the smaller core wins
-SETTLE_STEP = 0.5  # the differential step reaches each output as half of it
 SCREEN_GAIN_SLACK = 3.0  # dB an assembled estimate may fall short of the target and still be solved
 
 
@@ -217,17 +216,11 @@ class Loop:
     ratio: np.ndarray  # loop current against its tt, 27 C target
 
 
-LOOPS = {}  # (table, RB, point) -> cgm_bias.Loop; the loop does not depend on the core
-
-
 def solve_loops(table, points, rb, resistance):
     nb, pb, ratio = [], [], []
     for point in points:
-        key = (table, rb, point)
-        if key not in LOOPS:
-            devices = cgm_bias.devices_at(table, point.process, point.temp, point.vdd)
-            LOOPS[key] = cgm_bias.solve_loop(devices, point.vdd, rb.value(resistance, point.temp, point.res))
-        loop = LOOPS[key]
+        devices = cgm_bias.devices_at(table, point.process, point.temp, point.vdd)
+        loop = cgm_bias.solve_loop(devices, point.vdd, rb.value(resistance, point.temp, point.res))
         nb.append(loop.nb)
         pb.append(loop.pb)
         ratio.append(loop.current / cgm_bias.loop_target())
@@ -315,17 +308,12 @@ def solve(engine, cores, bias, loop, resistance, design, counter):
     # figures
     gain_rest = 20 * np.log10(np.abs(batch.gain(rest)))
     gain_spread = 20 * np.log10(np.abs(batch.gain(spread)))
-    pair = rest.devices["M1"]
-    cin = pair["cgg"]
-    beta = design.cf / (design.cf + design.cs + cin)
-    load = design.load + design.cf * (1 - beta) + design.cc + design.refresh + design.wiring
+    cin = rest.devices["M1"]["cgg"]
+    beta, load = feedback(design, cin)
     gm = (rest.devices["M1"]["gm"] + rest.devices["M2"]["gm"]) / 2
-    gm_id = gm / ((rest.devices["M1"]["id"] + rest.devices["M2"]["id"]) / 2)
     ip = rest.supply_current / 2
-    rate = np.minimum(rest.itail, ip) / (2 * load)
-    linear = np.sqrt(2) * 2 / gm_id / (2 * beta)
-    tau = load / (beta * gm)
-    settling = np.maximum(SETTLE_STEP - linear, 0.0) / rate + math.log(1 / cds.SETTLE_ERROR) * tau
+    pair_current = (rest.devices["M1"]["id"] + rest.devices["M2"]["id"]) / 2
+    settling = settling_estimate(design, gm, cin, pair_current, rest.itail, ip)
 
     sigmas = np.repeat([[threshold_sigmas(core)[role] for role in ("pair", "source", "sink")] for core in cores],
                        len(points), axis=0)
@@ -393,14 +381,21 @@ def thin(indices, areas, count):
     return [ordered[pick] for pick in picks]
 
 
-def settling_estimate(design, gm, cgg, itail, ip):
-    """Settling time of the column's step (s) from the pair's gm and cgg: slewing, then linear settling."""
+def feedback(design, cgg):
+    """beta and the effective load of one output in amplify, with Cc and Cr both on it (E5)."""
     beta = design.cf / (design.cf + design.cs + cgg)
-    load = design.load + design.cf * (1 - beta) + design.cc + design.refresh + design.wiring
-    gm_id = gm / (itail / 2)
+    return beta, design.load + design.cf * (1 - beta) + design.cc + design.refresh + design.wiring
+
+
+def settling_estimate(design, gm, cgg, pair_current, itail, ip):
+    """Settling time of the column's step (s) from the pair's gm and cgg: slewing, then linear settling.
+
+    Each output moves half the differential step, as cds.settling_time takes it.
+    """
+    beta, load = feedback(design, cgg)
     rate = np.minimum(itail, ip) / (2 * load)
-    linear = np.sqrt(2) * 2 / gm_id / (2 * beta)
-    return np.maximum(SETTLE_STEP - linear, 0.0) / rate + math.log(1 / cds.SETTLE_ERROR) * load / (beta * gm)
+    linear = np.sqrt(2) * 2 / (gm / pair_current) / (2 * beta)  # as cds.slew_end, over arrays
+    return np.maximum(design.step / 2 - linear, 0.0) / rate + math.log(1 / cds.SETTLE_ERROR) * load / (beta * gm)
 
 
 @dataclass
@@ -420,7 +415,8 @@ def tail_levels(engine, design, loop, technology, counter, say):
         items = candidates("pair", itail / 2, design, technology)
         if items:
             pairs = screen(engine, "pair", items, itail / 2 * loop.ratio, counter)
-            times = settling_estimate(design, pairs.values["gm"], pairs.values["cgg"], itail * loop.ratio, ip * loop.ratio)
+            times = settling_estimate(design, pairs.values["gm"], pairs.values["cgg"], itail / 2 * loop.ratio,
+                                      itail * loop.ratio, ip * loop.ratio)
             times[pairs.bad] = np.inf
             worst = times.max(axis=1)
             offsets = np.array([math.sqrt(2) * cds.threshold_sigma(item.device, item.width, item.length) for item in items])
@@ -464,7 +460,6 @@ def role_group(engine, role, level, ratio, design, technology, counter):
 
 def groups(engine, level, ratio, design, technology, counter):
     """Pair, tail, the source with its cascode and the NMOS cascode with its sink, each thinned to a front."""
-    margin, swing = design.margin, design.swing
     pairs = level.pairs
     pair_areas = [item.area for item in pairs.items]
     pair_sigma = [cds.threshold_sigma(item.device, item.width, item.length) for item in pairs.items]
@@ -495,7 +490,7 @@ def groups(engine, level, ratio, design, technology, counter):
                 c = {name: value[j] for name, value in cascodes.values.items()}
                 ro_top, ro = 1 / t["gds"], 1 / c["gds"]
                 if upward:
-                    ro_top = 1 / (t["gds"] + np.median(pair_group.values[0]["gds"]))
+                    ro_top = 1 / (t["gds"] + pair_group.values[0]["gds"])  # below the PMOS cascode, the pair in parallel
                 resistance = ro + ro_top + (c["gm"] + c["gmb"]) * ro * ro_top
                 stack = t["vdsat"] + c["vdsat"]
                 mismatch = cds.threshold_sigma(top.device, top.width, top.length) * t["gm"]

@@ -318,6 +318,16 @@ def _check_design(values, written, fail):
             fail(f"{name} = {written[name]} differs from the {FINGER_WIDTH[device]:g} um finger "
                  f"that the {device} tables are swept at")
 
+    # the phases of one row, and the step with its settling target inside the amplify phase
+    phases = values["timing.autozero"] + 2 * values["timing.non_overlap"] + values["timing.amplify"]
+    if phases > values["timing.row"]:
+        fail(f"timing.row = {written['timing.row']} is shorter than autozero, two non-overlaps and amplify "
+             f"({float(phases) * 1e6:g} us)")
+    settled = values["timing.step_delay"] + values["targets.settling"]
+    if settled > values["timing.amplify"]:
+        fail(f"timing.amplify = {written['timing.amplify']} ends before the step settles "
+             f"(step_delay {written['timing.step_delay']} plus the settling target {written['targets.settling']})")
+
     if values["search.ic_low"] >= values["search.ic_high"]:
         fail(f"search.ic_low = {values['search.ic_low']:g} must lie below search.ic_high = {values['search.ic_high']:g}")
     if values["search.ic_points"] < 2:

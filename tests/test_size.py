@@ -1,9 +1,7 @@
 import csv
 import math
 import tomllib
-from pathlib import Path
 
-import numpy as np
 import pytest
 
 from nascol import cgm_bias, cli, ic, lookup, size, spec, tables

@@ -279,3 +279,25 @@ def test_gain_row_without_conditions(tmp_path):
 def test_garbled_limits_file(tmp_path):
     message = refusal(tmp_path, DEFAULT_TEXT, limits_text().replace("[[spec]]", "[[spec]", 1))
     assert message.startswith(str(tmp_path / "limits.toml")) and "not valid TOML" in message
+
+
+# TIMING
+
+@pytest.mark.parametrize("amplify, fails", [("1.5 us", False), ("1.49 us", True)])
+def test_amplify_must_hold_the_step_and_its_settling(tmp_path, amplify, fails):
+    path = write(tmp_path, changed('amplify = "2.5 us"', f'amplify = "{amplify}"'))
+    if fails:
+        with pytest.raises(spec.SpecError, match="timing.amplify = 1.49 us ends before the step settles"):
+            spec.load(path)
+    else:
+        assert spec.load(path).amplify == pytest.approx(1.5e-6)
+
+
+@pytest.mark.parametrize("row, fails", [("3.52 us", False), ("3.51 us", True)])
+def test_row_must_hold_its_phases(tmp_path, row, fails):
+    path = write(tmp_path, changed('row = "20 us"', f'row = "{row}"'))
+    if fails:
+        with pytest.raises(spec.SpecError, match="timing.row = 3.51 us is shorter"):
+            spec.load(path)
+    else:
+        assert spec.load(path).row == pytest.approx(3.52e-6)
