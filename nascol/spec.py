@@ -353,8 +353,8 @@ def load(path=DEFAULT, limits=LIMITS):
     temps, vdds = _conditions(at, fail_limits)
 
     values, written = _design_values(_table(path), fail)
-    _check_design(values, written, fail)
     _check_targets(values, written, rows, fail, fail_limits)
+    _check_design(values, written, fail)
 
     value = {name: float(number) if isinstance(number, Decimal) else number for name, number in values.items()}
     grid = tuple(pvt.block_corner(process, temp, vdd, res, cap)
