@@ -582,19 +582,27 @@ class Outcome:
     seconds: float = 0.0
 
 
+ROWS = {"gain_swing_db": "gain", "settling_us": "settling", "offset_mv": "offset", "idd_ua": "supply_current",
+        "ip_itail": "Ip / Itail", "solve": "solve"}  # the row, or the rule of the plan, that a figure serves
+LABELS = {"gain_swing_db": "gain over the swing", "settling_us": "settling", "offset_mv": "offset sigma",
+          "idd_ua": "supply current", "ip_itail": "Ip / Itail"}
+
+
 def failure_text(failure, points):
     name, point, value, bound, *unit = failure
     if name == "solve":
         return f"no operating point at {points[point]} ({value})"
-    unit = unit[0] if unit else ""
-    return f"{name} {value:.4g} {unit} against {bound:g} {unit} at {points[point]}".replace("  ", " ")
+    unit = f" {unit[0]}" if unit and unit[0] else ""
+    label = LABELS.get(name, name)
+    return f"{label} {value:.4g}{unit} against {bound:g}{unit} at {points[point]}"
 
 
 def nearest_miss(result, design, limits, points):
     """The row and point that the core nearest to holding every target misses, as a sentence."""
     ranked = sorted(range(len(result.cores)), key=lambda index: len(result.failures(index, design, limits)))
     failures = result.failures(ranked[0], design, limits)
-    return f"no core holds every target; the nearest {failure_text(failures[0], points)}"
+    row = ROWS.get(failures[0][0], "headroom" if failures[0][0].startswith("margin") else failures[0][0])
+    return f"{row}: no core holds every target; the nearest misses {failure_text(failures[0], points)}"
 
 
 def run(design, table, technology, resistance_function, say=print, engine=None):

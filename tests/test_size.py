@@ -2,6 +2,7 @@ import csv
 import math
 import tomllib
 
+import numpy as np
 import pytest
 
 from nascol import cgm_bias, cli, ic, lookup, size, spec, tables
@@ -233,3 +234,15 @@ def test_garbled_design_file_fails(tmp_path, capsys, text):
 def test_missing_design_file_fails(tmp_path, capsys):
     assert cli.main(["size", str(tmp_path / "none.toml"), "--out", str(tmp_path / "out")]) == 1
     assert "none.toml" in capsys.readouterr().err
+
+
+def test_nearest_miss_names_row_and_point():
+    points = spec.load().grid
+    figures = {"gain_swing_db": [[71.0, 69.5]], "settling_us": [[0.4, 0.4]], "offset_mv": [[0.5, 0.5]],
+               "idd_ua": [[20.0, 20.0]], "margin_mv": [[60.0, 60.0]], "ip_itail": [[1.3, 1.3]],
+               "margin_M7_rest_mv": [[60.0, 60.0]]}
+    figures = {name: np.array(value) for name, value in figures.items()}
+    result = size.Result(["core"], figures, np.zeros((1, 2), dtype=bool), np.full((1, 2), "", dtype=object))
+    message = size.nearest_miss(result, spec.load(), spec.load().limits, points)
+    assert message.startswith("gain: no core holds every target")
+    assert f"gain over the swing 69.5 dB against 70 dB at {points[1]}" in message
