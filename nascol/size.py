@@ -28,6 +28,7 @@ SCREEN_BIAS = {"tail": (0.20, 0.0), "pair": (1.0, 0.2), "source": (0.25, 0.0), "
 UNIT = cgm_bias.UNIT_CURRENT  # A, one finger of every bias mirror
 RATIO = headroom.RATIO  # Ip against Itail
 FINGER_CAP = 40  # fingers of one device, to keep the column slice near its pitch
+PAIR_UNIT = 4  # fingers of each pair device in one ABBA over BAAB unit of the common-centroid array
 TAIL_CAP = 20e-6  # A at tt, 27 C, the largest tail tried
 LEVELS = 2  # tail currents carried into the full solve, from the least that settles
 GROUP_KEEP = 12  # candidates of each role or coupled pair carried into the assembly
@@ -111,7 +112,9 @@ def candidates(role, current, design, technology):
     for length in lengths(shortest):
         _, i0 = technology.at(device, "tt", 27.0, length, 0.0)
         for coefficient in coefficients(design):
-            fingers = max(1, round(ic.aspect_from_coefficient(coefficient, current, i0) * length / finger))
+            fingers = ic.aspect_from_coefficient(coefficient, current, i0) * length / finger
+            unit = PAIR_UNIT if role == "pair" else 1
+            fingers = max(unit, unit * round(fingers / unit))
             if fingers > FINGER_CAP:
                 continue
             actual = ic.coefficient_from_current(current, fingers * finger / length, i0)
