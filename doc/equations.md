@@ -215,7 +215,7 @@ Every figure is within its bound and its aim, so no agreement row is on the pend
 
 ### On the chosen sizes
 
-`make agree-sized` runs the same bench on the netlists that `make size` writes into build/sizing (sized copies of the drawn schematics, netlisted by xschem), so the chosen core is checked on its own bias block before anything is written into xschem/. On the core of doc/sizing.md (M1 and M2 15 x 2 um at L 0.7 um, tail 7.5 uA) every figure is within its aim. The worst errors are +0.43 dB on the gain at rest and +0.44 dB with the outputs spread (fs), +9.18% on the UGF (sf) and +4.67% on the current (sf). ngspice reads 71.6 dB to 73.5 dB at rest and 70.1 dB to 72.8 dB spread over the five corners, the least at ss (`make agree-sized`'s command on commit 1f16e79).
+`make agree-sized` runs the same bench on the netlists that `make size` writes into build/sizing (sized copies of the drawn schematics, netlisted by xschem), so the chosen core is checked on its own bias block before anything is written into xschem/. On the core of doc/sizing.md (M1 and M2 8 x 2 um at L 0.5 um, tail 7.5 uA) the worst errors are +0.39 dB on the gain at rest and +0.41 dB with the outputs spread (fs), +10.40% on the UGF (sf) and +4.67% on the current (sf). Only the UGF lies past its aim of 10%, and it stays within its bound of 25%. The prediction counts CL and the wiring on each output but not the drain junctions of M5 and M7, which grow with the larger cascodes of the sized core; we have not checked that they account for the difference. ngspice reads 73.0 dB to 74.7 dB at rest and 70.2 dB to 74.0 dB spread over the five corners, the least at ss (`make agree-sized` on commit 3d08414).
 
 ### Listed misses and the fault
 
@@ -234,15 +234,15 @@ With ss and ff exchanged in the table lookup (tests/faults/swap_ss_ff.patch, the
 5. A core is kept where every device holds 50 mV above VDSsat, the gain over the swing meets the target, the settling and offset estimates meet theirs, Ip stays above 1.25 Itail, and the current stays within the supply row, at every point. Among those kept the least worst-corner current wins, and currents within 1% go to the smaller core. A descent then tries each device one step narrower or shorter and takes the smallest neighbour that still holds every target at an equal current.
 6. cgm_bias is sized again for the chosen core. RB does not depend on the core, and the cascode diode lengths carry to the next pass. The passes end when the lengths come back unchanged, and fail after five or on a repeat (E3).
 
-The predicted margins above VDSsat were compared once with the headroom bench, which solves the same core on the netlist of its sized cgm_bias in ngspice at the 30 points (`python3 -m nascol.headroom build/sizing/netlist/fc_ota.spice --bias build/sizing/netlist/cgm_bias.spice` on commit 1f16e79). The least margin of each device beyond the 50 mV agrees within 4.3 mV:
+The predicted margins above VDSsat were compared once with the headroom bench, which solves the same core on the netlist of its sized cgm_bias in ngspice at the 30 points (`python3 -m nascol.headroom build/sizing/netlist/fc_ota.spice --bias build/sizing/netlist/cgm_bias.spice` on commit 3d08414). The least margin of each device beyond the 50 mV agrees within 4.1 mV:
 
 | device | predicted (mV) | ngspice (mV) |
 |---|---|---|
-| M0 | 23.5 (ss, -40 C, 1.62 V) | 19.2 (sf, -40 C, 1.62 V) |
-| M3, M4 | 10.2 (sf, -40 C, 1.62 V) | 11.8 (ss, -40 C, 1.62 V) |
-| M5, M6 | 120.0 (fs, 125 C, 1.62 V) | 117.2 (fs, 125 C, 1.62 V) |
-| M7, M8 | 172.6 (sf, 125 C, 1.62 V) | 174.5 (sf, 125 C, 1.62 V) |
-| M9, M10 | 9.0 (ss, -40 C, 1.98 V) | 9.8 (sf, -40 C, 1.98 V) |
+| M0 | 23.3 (ss, -40 C, 1.62 V) | 19.2 (sf, -40 C, 1.62 V) |
+| M3, M4 | 10.0 (ss, -40 C, 1.62 V) | 11.0 (ss, -40 C, 1.62 V) |
+| M5, M6 | 46.0 (fs, 125 C, 1.62 V) | 42.3 (fs, 125 C, 1.62 V) |
+| M7, M8 | 208.0 (sf, 125 C, 1.62 V) | 210.3 (sf, 125 C, 1.62 V) |
+| M9, M10 | 12.1 (ss, -40 C, 1.98 V) | 12.3 (sf, -40 C, 1.98 V) |
 
 The binding constraint of each device is what the full solve reports when that device alone is made one step narrower or shorter. Every solve is counted, and the run fails above search.solve_limit of the design file. The design file may not ease a row, so a settling target of 2 us, looser than the 1 us row, is refused by nascol/spec.py.
 
