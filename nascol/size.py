@@ -768,9 +768,14 @@ def binding(engine, outcome, loop, resistance, design, technology, counter):
             else:
                 current = result.figures["idd_ua"][index].max()
                 least = outcome.figures["idd_ua"].max()
-                texts.append(f"{change} ({item.fingers} x L {item.length:g} um) holds every target with "
-                             f"{current:.2f} uA against {least:.2f} uA" + ("" if current > least * (1 + EQUAL_CURRENT)
-                                                                           else ", but was not among the cores solved"))
+                area, chosen_area = swaps[index].area, core.area
+                if current > least * (1 + EQUAL_CURRENT):
+                    reason = f"but draws {current:.2f} uA against {least:.2f} uA"
+                elif area >= chosen_area:
+                    reason = f"but the core is no smaller ({area:.1f} um2 against {chosen_area:.1f} um2)"
+                else:
+                    reason = "at an equal current in a smaller core, which the descent did not reach"
+                texts.append(f"{change} ({item.fingers} x L {item.length:g} um) holds every target {reason}")
         found[role] = "; ".join(texts) or "the smallest candidate of the search"
     return found
 
