@@ -244,5 +244,5 @@ The predicted margins above VDSsat were compared once with the headroom bench, w
 | M7, M8 | 208.0 (sf, 125 C, 1.62 V) | 210.3 (sf, 125 C, 1.62 V) |
 | M9, M10 | 12.1 (ss, -40 C, 1.98 V) | 12.3 (sf, -40 C, 1.98 V) |
 
-The binding constraint of each device is what the full solve reports when that device alone is made one step narrower or shorter. Every solve is counted, and the run fails above search.solve_limit of the design file. The design file may not ease a row, so a settling target of 2 us, looser than the 1 us row, is refused by nascol/spec.py.
+The binding constraint of each device is what the full solve reports when that device alone is made one step narrower or shorter. `make size` took 72 s of wall clock on this machine's 8 cores and 70 s pinned to two (`taskset -c 0,1 make size`), both on commit 9f0959e with the tables built. The search runs in one Python process, so the core count hardly matters; its peak memory was 8.1 GB, most of it the stacked tables. Every solve is counted, and the run fails above search.solve_limit of the design file. The design file may not ease a row, so a settling target of 2 us, looser than the 1 us row, is refused by nascol/spec.py.
 
