@@ -101,4 +101,4 @@ Each finding R1 to R7 was raised against the plan, with its failing case, before
      - Cc and Cr both hang on each output in amplify, 100 fF at the first values, so a UGF on CL alone reads about 25% high once the CMFB is clocked, and the settling budget is about 8% optimistic.
      - medium (computed)
      - The effective load in amplify is CL + Cwire + Cc + Cr, in fc_ota.py and cds.py.
-     - nascol/size.py settles and predicts the UGF on CL + Cf (1 - beta) + Cc + Cr + Cwire with Cc and Cr from the design file, and fc_ota.py's slew figure adds cds.CR. The first cut's settling estimate at ss, 125 C grows from 476 ns to 513 ns (doc/equations.md). ac_open, which clocks the CMFB, is not built yet, so no bench measures the loaded UGF.
+     - nascol/size.py settles on CL + Cf (1 - beta) + Cc + Cr + Cwire with Cc and Cr from the design file and writes the open-loop UGF both on the bench's load (ugf_hz) and with Cc and Cr added (ugf_amplify_hz) into build/sizing/predictions.csv, and fc_ota.py's slew figure adds cds.CR. The first cut's settling estimate at ss, 125 C grows from 476 ns to 513 ns (doc/equations.md). ac_open, which clocks the CMFB, is not built yet, so no bench measures the loaded UGF.

@@ -331,7 +331,8 @@ def solve(engine, cores, bias, loop, resistance, design, counter):
     shape = (count, len(points))
     figures = {
         "gain_db": gain_rest, "gain_spread_db": gain_spread, "gain_swing_db": np.minimum(gain_rest, gain_spread),
-        "ugf_hz": gm / (2 * math.pi * (design.load + design.wiring + design.cc + design.refresh)),
+        "ugf_hz": gm / (2 * math.pi * (design.load + design.wiring)),  # on the bench's load, as ac_open without the CMFB
+        "ugf_amplify_hz": gm / (2 * math.pi * (design.load + design.wiring + design.cc + design.refresh)),
         "settling_us": settling * 1e6, "offset_mv": offset * 1e3, "idd_ua": rest.supply_current * 1e6,
         "itail_ua": rest.itail * 1e6, "ip_ua": ip * 1e6, "ip_itail": ip / rest.itail,
         "cin_ff": cin * 1e15, "beta": beta, "load_ff": load * 1e15, "margin_mv": least * 1e3,
@@ -813,7 +814,7 @@ def sizes_text(outcome, design):
 def prediction_rows(outcome, design):
     """One row per point and swing: every figure of the chosen core."""
     figures, rows = outcome.figures, []
-    shared = ("ugf_hz", "settling_us", "offset_mv", "itail_ua", "ip_ua", "ip_itail", "cin_ff", "beta", "load_ff",
+    shared = ("ugf_hz", "ugf_amplify_hz", "settling_us", "offset_mv", "itail_ua", "ip_ua", "ip_itail", "cin_ff", "beta", "load_ff",
               "vcm", "vbn", "vbp", "vcp", "vcn", "vbcm")
     names = sorted({key.split("_")[1] for key in figures if key.startswith("margin_M")}, key=lambda name: int(name[1:]))
     for index, point in enumerate(design.grid):
