@@ -95,6 +95,10 @@ def run_size(args):
     design = spec.load(args.design, args.limits)
     outcome = size.run(design, lookup.Tables(args.tables), ic.Technology(args.tables), cgm_bias.kit_resistance(args.tables))
     size.write_outputs(outcome, design, args.out, args.doc, args.plot)
+    if args.schematics:
+        changed = size.write_schematics(outcome, args.schematics)
+        print(f"size: {'wrote new sizes into ' + ', '.join(changed) if changed else 'sizes unchanged in'} "
+              f"the schematics of {args.schematics}")
     core, figures = outcome.core, outcome.figures
     print(f"size: Itail {core.itail * 1e6:g} uA, Ip {core.ip * 1e6:g} uA at tt, 27 C")
     for role in size.ROLES:
@@ -148,6 +152,7 @@ def main(argv=None):
     sizing.add_argument("--out", default=str(size.OUT))
     sizing.add_argument("--doc", default=str(size.DOC))
     sizing.add_argument("--plot", default=str(size.PLOT))
+    sizing.add_argument("--schematics", default="", help="folder of the drawn fc_ota.sch and cgm_bias.sch to write the sizes into")
     sizing.set_defaults(handler=run_size)
 
     args = parser.parse_args(argv)

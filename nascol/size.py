@@ -895,15 +895,26 @@ def doc_text(outcome, design, plot_name):
 SCHEMATICS = ROOT / "xschem"
 
 
+def schematic_items(outcome):
+    """What each drawn schematic sizes: fc_ota's eleven devices, and every device and resistor of cgm_bias."""
+    core = [cgm_bias.Instance(name, item, {}) for name, item in outcome.core.sizes().items()]
+    return {"fc_ota": core, "cgm_bias": bias_items(outcome)}
+
+
+def write_schematics(outcome, folder=SCHEMATICS):
+    """Write the chosen W, L and nf into the drawn schematics in FOLDER; the cells that changed."""
+    return [cell for cell, items in schematic_items(outcome).items()
+            if cgm_bias.write_sizes(Path(folder) / f"{cell}.sch", items)]
+
+
 def sized_schematics(outcome, folder, drawn=SCHEMATICS):
     """Copies of the drawn fc_ota and cgm_bias schematics with the chosen sizes, and their netlists."""
     from . import schematic
 
     folder = Path(folder)
     (folder / "xschem").mkdir(parents=True, exist_ok=True)
-    core = [cgm_bias.Instance(name, item, {}) for name, item in outcome.core.sizes().items()]
     paths = []
-    for cell, items in (("fc_ota", core), ("cgm_bias", bias_items(outcome))):
+    for cell, items in schematic_items(outcome).items():
         text = (Path(drawn) / f"{cell}.sch").read_text()
         path = folder / "xschem" / f"{cell}.sch"
         path.write_text(cgm_bias.sized_schematic(text, items, str(Path(drawn) / f"{cell}.sch")))

@@ -1,4 +1,6 @@
 import csv
+import re
+import shutil
 import math
 import tomllib
 
@@ -246,3 +248,50 @@ def test_nearest_miss_names_row_and_point():
     message = size.nearest_miss(result, spec.load(), spec.load().limits, points)
     assert message.startswith("gain: no core holds every target")
     assert f"gain over the swing 69.5 dB against 70 dB at {points[1]}" in message
+
+
+# SCHEMATICS
+
+DRAWN = spec.ROOT / "xschem"
+VALUE = re.compile(r"(?<=\s)(W|L|nf)=[^\s\"{}]+")
+
+
+def drawn_copy(tmp_path):
+    folder = tmp_path / "xschem"
+    folder.mkdir()
+    for name in ("fc_ota.sch", "fc_ota.sym", "cgm_bias.sch", "cgm_bias.sym"):
+        shutil.copy(DRAWN / name, folder / name)
+    return folder
+
+
+def test_written_schematics_read_back_and_keep_every_other_record(default, tmp_path):
+    from nascol import fc_ota, schematic
+
+    _, outcome, _ = default
+    folder = drawn_copy(tmp_path)
+    assert set(size.write_schematics(outcome, folder)) <= {"fc_ota", "cgm_bias"}
+    for cell in ("fc_ota", "cgm_bias"):
+        before, after = (DRAWN / f"{cell}.sch").read_text(), (folder / f"{cell}.sch").read_text()
+        assert VALUE.sub("", before) == VALUE.sub("", after)
+    netlists = tmp_path / "netlist"
+    schematic.netlist(folder / "fc_ota.sch", netlists)
+    schematic.netlist(folder / "cgm_bias.sch", netlists)
+    assert fc_ota.sizes_from_netlist(netlists / "fc_ota.spice") == outcome.core.sizes()
+    assert cgm_bias.sizing_from_netlist(netlists / "cgm_bias.spice") == outcome.sizing
+    assert size.write_schematics(outcome, folder) == []
+
+
+def test_writer_refuses_a_device_it_cannot_find(default, tmp_path):
+    from nascol import schematic
+
+    _, outcome, _ = default
+    folder = drawn_copy(tmp_path)
+    text = (folder / "fc_ota.sch").read_text()
+    record = next(record for record in schematic.read_records(text)
+                  if record.tag == "C" and schematic.attribute(record.blocks[1], "name") == "M7")
+    start = text.rfind("\n", 0, record.spans[0][0]) + 1
+    end = text.index("\n", record.spans[1][1]) + 1
+    (folder / "fc_ota.sch").write_text(text[:start] + text[end:])
+    with pytest.raises(cgm_bias.SchematicError, match="the sizing has M7, which is not drawn"):
+        size.write_schematics(outcome, folder)
+    assert (folder / "fc_ota.sch").read_text() == text[:start] + text[end:]
