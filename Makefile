@@ -45,7 +45,8 @@ agree-sized: $(SIZED)
 # developers only: resize cgm_bias and write the sizes into its drawn schematic
 bias: setup
 	$(PYTHON) -m nascol.schematic xschem/$(CELL).sch $(BUILD)/netlist
-	$(PYTHON) -m nascol.cli bias --tables $(BUILD)/tables --core $(BUILD)/netlist/$(CELL).spice --schematic xschem/cgm_bias.sch
+	$(PYTHON) -m nascol.schematic xschem/cgm_bias.sch $(BUILD)/netlist
+	$(PYTHON) -m nascol.cli bias --tables $(BUILD)/tables --core $(BUILD)/netlist/$(CELL).spice --bias $(BUILD)/netlist/cgm_bias.spice --schematic xschem/cgm_bias.sch
 
 netlist: setup
 	$(PYTHON) -m nascol.schematic xschem/$(CELL).sch $(BUILD)/netlist

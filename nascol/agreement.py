@@ -289,7 +289,7 @@ def run(netlist_path, tables_folder, out, pending=PENDING, jobs=2, bias_path=Non
     if not bias_path:
         raise AgreementError("the cores run on the lines of cgm_bias, so its netlist is needed (--bias)")
     cell = headroom.read_netlist(netlist_path)
-    sizes = fc_ota.sizes_from_netlist(netlist_path)
+    sizes = cell.sizes(fc_ota.DEVICE_NAMES)
     sizing = cgm_bias.sizing_from_netlist(bias_path)
     resistance = cgm_bias.kit_resistance(tables_folder)
     table = lookup.Tables(tables_folder)

@@ -8,9 +8,9 @@ from pathlib import Path
 
 from scipy.optimize import brentq
 
-from . import fc_ota, ic, lookup, resistors, schematic, sweep
-from .fc_ota import Size, SolveError, settle, diode_vgs as diode
-from .firstcut import IP, ITAIL
+from . import design, fc_ota, ic, lookup, resistors, schematic, sweep
+from .design import Segment, Size
+from .fc_ota import SolveError, settle, diode_vgs as diode
 
 # LOOP AND MIRROR UNITS
 UNIT_CURRENT = 1.25e-6  # A per finger of every mirror device at tt, 27 C
@@ -45,13 +45,6 @@ def units(current):
 
 # RB and the vcm resistor: a flat type and a positive-TC type, split so the loop current stays flat
 KINDS = ("xhigh_po_0p35", "generic_nd")
-
-
-@dataclass(frozen=True)
-class Segment:
-    kind: str  # a type of nascol.resistors, the kit cell without its sky130_fd_pr__res_ prefix
-    length: float  # um
-    width: float = 0.35  # um; the 0p35 types are drawn at that width only
 
 
 @dataclass(frozen=True)
@@ -173,10 +166,12 @@ class Sizing:
     rcm: Resistor
     vcp_length: float  # um, one finger of M5's width
     vcn_length: float  # um, one finger of M9's width
+    itail: float  # A at tt, 27 C, the core's tail that the legs mirror
+    ip: float  # A at tt, 27 C, each PMOS source of the core
     startup_length: float = STARTUP_LENGTH
 
 
-def leg_fingers(itail=ITAIL, ip=IP):
+def leg_fingers(itail, ip):
     """Mirror fingers of each leg at the OTA's currents."""
     branch = ip - itail / 2
     return {
@@ -203,12 +198,12 @@ class Block:
         return sum(self.currents.values())
 
 
-def predict_block(devices, core, sizing, vdd, resistance, res="nom", body=True, itail=ITAIL, ip=IP):
+def predict_block(devices, core, sizing, vdd, resistance, res="nom", body=True):
     """The loop, every leg current from its mirror at its own VDS, and the lines of the legs."""
     temp = devices.corner.temp
     rb = sizing.rb.value(resistance, temp, res)
     loop = solve_loop(devices, vdd, rb, body)
-    fingers = leg_fingers(itail, ip)
+    fingers = leg_fingers(sizing.itail, sizing.ip)
     sink_gate, source_gate = loop.nb, vdd - loop.pb
 
     def sink(name, node):
@@ -308,8 +303,8 @@ class Instance:
     pins: dict  # pin name to net
 
 
-def instances(sizing, core, itail=ITAIL, ip=IP):
-    fingers = leg_fingers(itail, ip)
+def instances(sizing, core):
+    fingers = leg_fingers(sizing.itail, sizing.ip)
     vcp_diode = Size("vcp_diode", "pfet_01v8", core["M5"].width / core["M5"].fingers, sizing.vcp_length, 1)
     vcn_diode = Size("vcn_diode", "nfet_01v8", core["M9"].width / core["M9"].fingers, sizing.vcn_length, 1)
 
@@ -513,10 +508,10 @@ def choose_split(resistance, kinds, ratio_needed):
     return min(1.0, max(0.0, (ratio_needed - rises[1]) / (rises[0] - rises[1])))
 
 
-def cascode_margin(tables, core, sizing, resistance, temp=27.0, vdd=1.8, process="tt", itail=ITAIL, ip=IP):
+def cascode_margin(tables, core, sizing, resistance, temp=27.0, vdd=1.8, process="tt"):
     """VDS - VDSsat of M3 and of M9 in a core branch at rest on the block's own lines."""
     devices = devices_at(tables, process, temp, vdd)
-    block = predict_block(devices, core, sizing, vdd, resistance, itail=itail, ip=ip)
+    block = predict_block(devices, core, sizing, vdd, resistance)
     branch = block.currents["vcn"]
     names = ("M1", "M3", "M5", "M7", "M9")
     half = fc_ota.solve_half(devices, core, names, block.lines, vdd, block.lines["vcm"], branch)
@@ -537,7 +532,7 @@ def loop_resistor(tables, resistance, kinds=KINDS, widths=None):
     return series(resistance, kinds, widths, rb_target, split), rb_target, split
 
 
-def vcm_resistor(tables, tail, resistance, split, itail=ITAIL, kinds=KINDS, widths=None):
+def vcm_resistor(tables, tail, resistance, split, itail, kinds=KINDS, widths=None):
     """The vcm leg's resistor: the tail's VDSsat at tt, 27 C plus VCM_MARGIN, carried by the leg's current."""
     widths = widths or tuple(resistors.TYPES[kind].width for kind in kinds)
     vdsat = devices_at(tables, *TYPICAL).point(tail, 0.2, 0.0, id_w=itail / tail.width)["vdsat"]
@@ -558,7 +553,7 @@ def diode_length(excess, shortest, longest):
     return brentq(excess, shortest, longest, xtol=0.005)
 
 
-def size(tables, core, resistance, kinds=KINDS, widths=None, itail=ITAIL, ip=IP, figures=True, loop=None):
+def size(tables, core, resistance, itail, ip, kinds=KINDS, widths=None, figures=True, loop=None):
     """Sizes of the block from the tables and the kit resistors; kinds is a negative- and a positive-TC type.
 
     loop is the (rb, rb_target, split) of an earlier loop_resistor call, which does not depend on the core.
@@ -570,10 +565,10 @@ def size(tables, core, resistance, kinds=KINDS, widths=None, itail=ITAIL, ip=IP,
 
     # cascode diodes: the length that leaves CASCODE_MARGIN on M3 and on M9 at tt, 27 C, 1.8 V
     def with_lengths(vcp_length, vcn_length):
-        return Sizing(rb, rcm, round(vcp_length, 2), round(vcn_length, 2))
+        return Sizing(rb, rcm, round(vcp_length, 2), round(vcn_length, 2), itail, ip)
 
     def margin(vcp_length, vcn_length, device):
-        return cascode_margin(tables, core, with_lengths(vcp_length, vcn_length), resistance, itail=itail, ip=ip)[device]
+        return cascode_margin(tables, core, with_lengths(vcp_length, vcn_length), resistance)[device]
 
     vcp_length = diode_length(lambda length: margin(length, 8.0, "M3") - CASCODE_MARGIN, 1.0, 4.0)
     vcn_length = diode_length(lambda length: margin(vcp_length, length, "M9") - CASCODE_MARGIN, 2.0, 8.0)
@@ -607,38 +602,36 @@ def corner_blocks(tables, core, sizing, resistance, corners):
 
 def sizing_from_netlist(path):
     """The sized parts of a cgm_bias netlist, so predictions follow what was drawn."""
-    from . import netlist
-
     try:
-        cell = netlist.read_subcircuit(path, "cgm_bias")
-    except (OSError, ValueError) as error:
-        raise SolveError(str(error)) from None
+        return sizing_of(design.read(path, "cgm_bias"))
+    except design.DesignError as error:
+        raise SolveError(f"{path}: {error}") from None
 
-    def number(name, key):
-        item = cell.devices.get(name)
-        if item is None:
-            raise SolveError(f"{path}: cgm_bias has no instance {name}")
-        try:
-            return item.number(key)
-        except ValueError as error:
-            raise SolveError(f"{name}: {error}") from None
+
+def sizing_of(cell):
+    """The sized parts of a read cgm_bias cell.
+
+    The currents come from the mirror fingers: the tail leg's PMOS carries Itail and the NMOS under the vbp
+    leg carries Ip - Itail / 2, one unit per finger.
+    """
+    parts = cell.sizes(("MDC", "MDN", "MS1", "MPT", "MNB"))
 
     def chain(prefix):
         segments = []
         for index in range(1, 10):
-            item = cell.devices.get(f"{prefix}{index}")
-            if item is None:
+            segment = cell.devices.get(f"{prefix}{index}")
+            if segment is None:
                 break
-            kind = item.model.removeprefix("res_")
-            if kind not in resistors.TYPES:
-                raise SolveError(f"{prefix}{index} is {item.model}, which nascol.resistors does not measure")
-            width = number(f"{prefix}{index}", "w") if "w" in item.params else resistors.TYPES[kind].width
-            segments.append(Segment(kind, number(f"{prefix}{index}", "l"), width))
+            if not isinstance(segment, Segment):
+                raise design.DesignError(f"X{prefix}{index} is a {segment.device}, not a resistor")
+            segments.append(segment)
         if not segments:
-            raise SolveError(f"{path}: cgm_bias has no {prefix}1")
+            raise design.DesignError(f"cgm_bias has no X{prefix}1")
         return Resistor(tuple(segments))
 
-    return Sizing(chain("XRB"), chain("XRC"), number("XMDC", "l"), number("XMDN", "l"), number("XMS1", "l"))
+    itail = round(parts["MPT"].fingers * UNIT_CURRENT, 12)
+    ip = round(parts["MNB"].fingers * UNIT_CURRENT + itail / 2, 12)
+    return Sizing(chain("RB"), chain("RC"), parts["MDC"].length, parts["MDN"].length, itail, ip, parts["MS1"].length)
 
 
 def worst_margin(margins, sense="min"):

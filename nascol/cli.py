@@ -66,8 +66,9 @@ def run_agree(args):
 def run_bias(args):
     table = lookup.Tables(args.tables)
     core = fc_ota.sizes_from_netlist(args.core)
+    drawn = cgm_bias.sizing_from_netlist(args.bias)
     resistance = cgm_bias.kit_resistance(args.tables)
-    report = cgm_bias.size(table, core, resistance)
+    report = cgm_bias.size(table, core, resistance, drawn.itail, drawn.ip)
     sizing = report.sizing
     changed = args.schematic and cgm_bias.write_sizes(args.schematic, cgm_bias.instances(sizing, core))
 
@@ -143,6 +144,7 @@ def main(argv=None):
     bias.add_argument("--tables", default=str(tables.DEFAULT_FOLDER))
     bias.add_argument("--core", default="build/netlist/fc_ota.spice", help="netlist of the fc_ota core it biases")
     bias.add_argument("--schematic", default="xschem/cgm_bias.sch", help="drawn schematic to size; empty to write none")
+    bias.add_argument("--bias", default="build/netlist/cgm_bias.spice", help="netlist of cgm_bias whose mirror fingers give the currents")
     bias.set_defaults(handler=run_bias)
 
     sizing = commands.add_parser("size", help="choose the OTA core's sizes from a design file")

@@ -3,8 +3,8 @@ from dataclasses import dataclass, field, replace
 
 from scipy.optimize import brentq
 
-from . import cds, headroom, lookup, netlist, sweep
-from .firstcut import IP, ITAIL
+from . import cds, design, headroom, lookup, sweep
+from .design import Size
 
 DEVICE_NAMES = ("M0", "M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M10")
 LOAD = 500e-15  # F on each output, the bench's CL
@@ -20,42 +20,17 @@ class SolveError(RuntimeError):
     pass
 
 
-@dataclass(frozen=True)
-class Size:
-    name: str
-    device: str  # table name, for example nfet_01v8
-    width: float  # um, all fingers
-    length: float  # um
-    fingers: int
-
-
 def bench_corner(process, temp, vdd):
     """A corner of the locked table with the vcm of its supply and the bench's 27 C currents."""
     return headroom.Corner(process, float(temp), float(vdd), headroom.VCM[float(vdd)], 1.0)
 
 
 def sizes_from_netlist(path):
-    """Sizes of the core's devices; each must be whole fingers of the table's finger width."""
+    """Sizes of the core's devices, from the one reader of a sized netlist."""
     try:
-        cell = netlist.read_subcircuit(path, "fc_ota")
-    except (OSError, ValueError) as error:
-        raise SolveError(str(error)) from None
-    sizes = {}
-    for name in DEVICE_NAMES:
-        item = cell.devices.get("X" + name)
-        if item is None:
-            raise SolveError(f"{path}: fc_ota has no instance X{name}")
-        device = item.model
-        if device not in sweep.FINGER_WIDTH:
-            raise SolveError(f"X{name} is {device}, which the tables do not hold")
-        try:
-            width, length, fingers = item.number("w"), item.number("l"), item.number("nf")
-        except ValueError as error:
-            raise SolveError(f"X{name}: {error}") from None
-        if abs(width / fingers - sweep.FINGER_WIDTH[device]) > 1e-6:
-            raise SolveError(f"X{name} has fingers of {width / fingers:g} um, the tables hold {sweep.FINGER_WIDTH[device]:g} um")
-        sizes[name] = Size(name, device, width, length, int(round(fingers)))
-    return sizes
+        return design.read(path, "fc_ota").sizes(DEVICE_NAMES)
+    except design.DesignError as error:
+        raise SolveError(f"{path}: {error}") from None
 
 
 # DEVICE LOOKUPS
@@ -106,8 +81,9 @@ def diode_vgs(devices, size, current, vsb=0.0):
     return settle(lambda state: (devices.vgs(size, current, state[0], vsb),), (0.7,), f"{size.name} diode")[0]
 
 
-def bias_lines(devices, sizes, vdd, vcm, itail=ITAIL, ip=IP, bias=headroom.BENCH_BIAS):
+def bias_lines(devices, sizes, vdd, vcm, bias=headroom.BENCH_BIAS):
     """vbn, vbp, vcp, vcn and vbcm of the replica references of the headroom bench."""
+    itail, ip = bias.itail, bias.ip
     branch = ip - itail / 2
     m0, m1, m3, m5 = sizes["M0"], sizes["M1"], sizes["M3"], sizes["M5"]
 
@@ -119,8 +95,8 @@ def bias_lines(devices, sizes, vdd, vcm, itail=ITAIL, ip=IP, bias=headroom.BENCH
 
     vbn, _ = settle(tail, (0.6, 0.2), "vbn reference")
 
-    vcp = vdd - diode_vgs(devices, stretched(sizes[bias.vcp_from[1:]], bias.vcp_stretch), branch * bias.vcp_current)
-    vcn = diode_vgs(devices, stretched(sizes[bias.vcn_from[1:]], bias.vcn_stretch), branch * bias.vcn_current)
+    vcp = vdd - diode_vgs(devices, stretched(sizes[bias.vcp_from], bias.vcp_stretch), branch * bias.vcp_current)
+    vcn = diode_vgs(devices, stretched(sizes[bias.vcn_from], bias.vcn_stretch), branch * bias.vcn_current)
 
     def source(state):
         vbp, fold = state
@@ -201,18 +177,18 @@ def solve_half(devices, sizes, names, lines, vdd, output, sink_current):
     return half
 
 
-def operating_point(tables, sizes, corner, spread=0.0, lines=None, itail=ITAIL, ip=IP):
+def operating_point(tables, sizes, corner, spread=0.0, lines=None, bias=headroom.BENCH_BIAS):
     """The core with its inputs servoed so outp sits spread/2 above vcm and outn spread/2 below."""
     devices = Devices(tables, corner)
     vdd, vcm = corner.vdd, corner.vcm
     if lines is None:
-        lines = bias_lines(devices, sizes, vdd, vcm, itail, ip)
+        lines = bias_lines(devices, sizes, vdd, vcm, bias)
     outputs = (vcm - spread / 2, vcm + spread / 2)  # outn, outp
     sides = (("M1", "M3", "M5", "M7", "M9"), ("M2", "M4", "M6", "M8", "M10"))
 
     # Tail and pair at rest; a spread of the outputs moves the pair by a fraction of a millivolt.
     fold_guess = vdd - 0.3
-    tail_node, itail_core = 0.2, itail
+    tail_node = 0.2
     for _ in range(ITERATIONS):
         itail_core = devices.current(sizes["M0"], lines["vbn"], tail_node, 0.0)
         new_node = vcm - devices.vgs(sizes["M1"], itail_core / 2, fold_guess - tail_node, tail_node)

@@ -5,12 +5,11 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import netlist, pdk, pvt, spice
-from .firstcut import IP, ITAIL, PORTS
+from . import design, pdk, pvt, spice
 from .pvt import Corner
 
 ROOT = Path(__file__).resolve().parents[1]
-DEVICES = ("M0", "M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M10")
+DEVICES = design.CORE
 QUANTITIES = ("vds", "vdsat", "id", "gm")
 
 LIMIT = 0.050  # V, |VDS| - |VDSsat| must exceed this
@@ -47,17 +46,18 @@ BLOCK_CORNERS = (
 class BenchBias:
     itail: float  # A at 27 C
     ip: float  # A at 27 C
-    vcp_from: str = "XM5"  # device whose finger makes the vcp diode
+    vcp_from: str = "M5"  # device whose finger makes the vcp diode
     vcp_stretch: float = 2.0  # diode length against that finger's
     vcp_current: float = 1.0  # diode current against the branch current
-    vcn_from: str = "XM9"
+    vcn_from: str = "M9"
     vcn_stretch: float = 4.0
     vcn_current: float = 1.0
 
 
 # Each cascode gate comes from a diode of one finger of a core device, made longer and run at a multiple of
-# the branch current, as in a wide-swing bias.
-BENCH_BIAS = BenchBias(ITAIL, IP)
+# the branch current, as in a wide-swing bias. The forced currents are those the references were drawn for.
+BENCH_BIAS = BenchBias(7.5e-6, 10e-6)
+PORTS = design.CORE_PORTS
 
 
 class NetlistError(RuntimeError):
@@ -66,77 +66,37 @@ class NetlistError(RuntimeError):
 
 # NETLIST
 
-@dataclass
-class Netlist:
-    text: str  # every .subckt block of the file
-    ports: tuple
-    instances: dict  # "XM0": netlist.Device
-
-
-def subcircuit_text(path):
-    kept, inside = [], False
-    for line in Path(path).read_text().splitlines():
-        keyword = line.split()[0].lower() if line.split() else ""
-        if keyword == ".subckt":
-            inside = True
-        if inside:
-            kept.append(line)
-        if keyword == ".ends":
-            inside = False
-    return "\n".join(kept) + "\n"
-
-
 def read_netlist(path):
+    """The sized core of a netlist, as the bench needs it: every device of the core, kit 1.8 V FETs only."""
     try:
-        cell = netlist.read_subcircuit(path, "fc_ota")
-    except (OSError, ValueError) as error:
-        raise NetlistError(str(error)) from None
-
-    ports = tuple(port.lower() for port in cell.ports)
-    if sorted(ports) != sorted(PORTS):
-        raise NetlistError(f"fc_ota ports are {' '.join(ports)}, the bench drives {' '.join(PORTS)}")
+        cell = design.read(path, "fc_ota")
+        cell.sizes(DEVICES)
+    except design.DesignError as error:
+        raise NetlistError(f"{path}: {error}") from None
+    if sorted(cell.ports) != sorted(PORTS):
+        raise NetlistError(f"fc_ota ports are {' '.join(cell.ports)}, the bench drives {' '.join(PORTS)}")
     for name in DEVICES:
-        device = cell.devices.get("X" + name)
-        if device is None:
-            raise NetlistError(f"{path}: fc_ota has no instance X{name}")
-        if model_name(device) not in pdk.DEVICES.values():
-            raise NetlistError(f"X{name} is a {model_name(device)}, not a kit 1.8 V FET")
-        for key in ("m", "mult"):
-            if key in device.params and number(device, key) != 1:
-                raise NetlistError(f"X{name} has {key}={device.params[key]}, the bench takes m=1 only")
-    return Netlist(subcircuit_text(path), ports, cell.devices)
-
-
-def model_name(device):
-    return netlist.KIT_PREFIX + device.model
-
-
-def number(device, key):
-    try:
-        return device.number(key.lower())
-    except ValueError as error:
-        raise NetlistError(str(error)) from None
+        model = cell.devices[name].model
+        if model not in pdk.DEVICES.values():
+            raise NetlistError(f"X{name} is a {model}, not a kit 1.8 V FET")
+    return cell
 
 
 # BENCH
 
-def replica(name, device, drain, gate, source, bulk):
-    """A bench copy of a netlist device."""
-    return (
-        f"x{name} {drain} {gate} {source} {bulk} {model_name(device)} "
-        f"L={number(device, 'L'):g} W={number(device, 'W'):g} nf={number(device, 'nf'):g}"
-    )
+def replica(name, size, drain, gate, source, bulk):
+    """A bench copy of a core device."""
+    return f"x{name} {drain} {gate} {source} {bulk} {size.model} L={size.length:g} W={size.width:g} nf={size.fingers}"
 
 
-def long_finger(name, device, drain, gate, source, bulk, stretch):
-    """One finger of a netlist device with its length multiplied by stretch."""
-    finger = number(device, "W") / number(device, "nf")
-    length = number(device, "L") * stretch
-    return f"x{name} {drain} {gate} {source} {bulk} {model_name(device)} L={length:g} W={finger:g} nf=1"
+def long_finger(name, size, drain, gate, source, bulk, stretch):
+    """One finger of a core device with its length multiplied by stretch."""
+    finger = size.width / size.fingers
+    return f"x{name} {drain} {gate} {source} {bulk} {size.model} L={size.length * stretch:g} W={finger:g} nf=1"
 
 
 def device_path(case, name, cell):
-    return f"m.x{case}.x{name.lower()}.m{model_name(cell.instances['X' + name])}"
+    return f"m.x{case}.x{name.lower()}.m{cell.devices[name].model}"
 
 
 def value_name(case, name, quantity):
@@ -149,15 +109,15 @@ def bias_lines(cells, itail, ip, bias=BENCH_BIAS):
     return [
         "* TAIL REFERENCE",
         f"itail vdd vbn {itail:g}",
-        replica("rpa", cells["XM1"], "vbn", "vcm", "rtail", "vss"),
-        replica("rpb", cells["XM2"], "vbn", "vcm", "rtail", "vss"),
-        replica("r0", cells["XM0"], "rtail", "vbn", "vss", "vss"),
+        replica("rpa", cells["M1"], "vbn", "vcm", "rtail", "vss"),
+        replica("rpb", cells["M2"], "vbn", "vcm", "rtail", "vss"),
+        replica("r0", cells["M0"], "rtail", "vbn", "vss", "vss"),
         "",
         "* PMOS SOURCE REFERENCE",
         f"ip vbp vss {branch:g}",
         f"ipair rfold vss {itail / 2:g}",
-        replica("r3", cells["XM3"], "rfold", "vbp", "vdd", "vdd"),
-        replica("r5", cells["XM5"], "vbp", "vcp", "rfold", "vdd"),
+        replica("r3", cells["M3"], "rfold", "vbp", "vdd", "vdd"),
+        replica("r5", cells["M5"], "vbp", "vcp", "rfold", "vdd"),
         "",
         "* CASCODE REFERENCES",
         f"icp vcp vss {branch * bias.vcp_current:g}",
@@ -167,7 +127,7 @@ def bias_lines(cells, itail, ip, bias=BENCH_BIAS):
         "",
         "* SINK GATE REFERENCE, START OF THE COMMON-MODE SERVO",
         f"ibcm vdd vbcm {branch:g}",
-        replica("r9", cells["XM9"], "vbcm", "vbcm", "vss", "vss"),
+        replica("r9", cells["M9"], "vbcm", "vbcm", "vss", "vss"),
     ]
 
 
@@ -187,7 +147,7 @@ def bench_deck(cell, corner, bias=BENCH_BIAS, block=None):
     if block is None:
         if corner.vcm is None:
             raise NetlistError(f"{corner}: the bench's references need a vcm")
-        lines += [f"vcm vcm 0 {corner.vcm:g}", "", *bias_lines(cell.instances, itail, ip, bias)]
+        lines += [f"vcm vcm 0 {corner.vcm:g}", "", *bias_lines(cell.devices, itail, ip, bias)]
     else:
         lines += [
             "",

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import batch, cds, cgm_bias, headroom, ic, sweep
-from .fc_ota import Size
+from .design import Size
 
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "sizing"
@@ -92,7 +92,7 @@ def role_current(role, itail, ip):
 
 def source_current(itail):
     """The least whole number of mirror units above RATIO times the tail."""
-    return (math.floor(RATIO * itail / UNIT + 1e-9) + 1) * UNIT
+    return round((math.floor(RATIO * itail / UNIT + 1e-9) + 1) * UNIT, 12)
 
 
 def coefficients(design):
@@ -413,8 +413,9 @@ class Level:
 def tail_levels(engine, design, loop, technology, counter, say):
     """The least tail currents, in whole mirror units, at which some pair settles and matches well enough."""
     levels, best = [], None
-    itail = 2 * UNIT
-    while itail <= TAIL_CAP + 1e-12 and len(levels) < LEVELS:
+    units = 2
+    while units * UNIT <= TAIL_CAP + 1e-12 and len(levels) < LEVELS:
+        itail = round(units * UNIT, 12)
         ip = source_current(itail)
         items = candidates("pair", itail / 2, design, technology)
         if items:
@@ -436,7 +437,7 @@ def tail_levels(engine, design, loop, technology, counter, say):
                 levels.append(Level(itail, ip, screened, worst[keep]))
                 say(f"size: tail {itail * 1e6:g} uA, Ip {ip * 1e6:g} uA: {len(keep)} of {len(items)} pairs settle "
                     f"within {design.targets['settling'] * 1e6:g} us and match within {design.targets['offset'] * 1e3:g} mV")
-        itail += 2 * UNIT
+        units += 2
     if not levels:
         if best is None or not math.isfinite(best[0]):
             raise SizingError(f"settling: no pair of the search can be solved up to a tail of {TAIL_CAP * 1e6:g} uA")
@@ -651,7 +652,7 @@ def run(design, table, technology, resistance_function, say=print, engine=None):
     loop_resistor = (rb, rb_target, split)
 
     def bias_for(core):
-        report = cgm_bias.size(table, core.sizes(), resistance_function, itail=core.itail, ip=core.ip,
+        report = cgm_bias.size(table, core.sizes(), resistance_function, core.itail, core.ip,
                                figures=False, loop=loop_resistor)
         return Bias(rb, split, report.sizing.vcp_length, report.sizing.vcn_length, core.itail, core.ip), report.sizing
 
@@ -788,7 +789,7 @@ COMMAND = "nascol size specs/column.toml"
 
 def bias_items(outcome):
     core = outcome.core
-    return cgm_bias.instances(outcome.sizing, core.sizes(), core.itail, core.ip)
+    return cgm_bias.instances(outcome.sizing, core.sizes())
 
 
 def sizes_text(outcome, design):

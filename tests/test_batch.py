@@ -89,7 +89,7 @@ def test_core_and_legs_agree_with_the_scalar_solver(table, stacks):
 
     roles = {name: role(item) for name, item in core.items()}
     legs = {name: batch.role(stacks["nfet_01v8" if name in ("branch_sink", "pair_sink", "vcp_sink") else "pfet_01v8"],
-                             cgm_bias.MIRROR_LENGTH, number, count) for name, number in cgm_bias.leg_fingers().items()}
+                             cgm_bias.MIRROR_LENGTH, number, count) for name, number in cgm_bias.leg_fingers(sizing.itail, sizing.ip).items()}
     keys = [key for key, _ in sorted(stacks["nfet_01v8"].keys.items(), key=lambda item: item[1])]
     legs["vcp_diode"] = batch.role(batch.Stack(table, "pfet_01v8", keys, [sizing.vcp_length]), sizing.vcp_length, 1, count)
     legs["vcn_diode"] = batch.role(batch.Stack(table, "nfet_01v8", keys, [sizing.vcn_length]), sizing.vcn_length, 1, count)

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from nascol import cds, firstcut
+from nascol import cds
 
 KT = 1.380649e-23 * 300.15  # J at 27 C
 
@@ -133,7 +133,9 @@ def test_ota_offset_at_the_first_cut():
 
 
 def test_ota_offset_from_the_kit_sigmas():
-    sigmas = [firstcut.mismatch_sigma(firstcut.device(name)) for name in ("M1", "M3", "M9")]
+    # the first cut's M1 (4 x 2 um at L 1 um), M3 (8 x 4 um at L 1.5 um) and M9 (2 x 2 um at L 2 um)
+    sigmas = [cds.threshold_sigma("nfet_01v8", 8.0, 1.0), cds.threshold_sigma("pfet_01v8", 32.0, 1.5),
+              cds.threshold_sigma("nfet_01v8", 4.0, 2.0)]
     vos = cds.ota_offset(*sigmas, 1.83, 0.99)
     assert round(vos * 1e3, 2) == 3.43
     assert round(cds.column_offset(vos, *cds.capacitors()) * 1e3, 2) == 0.86
@@ -162,7 +164,7 @@ def test_injection_offset():
 # CURRENT
 
 def test_supply_current():
-    assert cds.supply_current(firstcut.IP) == pytest.approx(20e-6, rel=1e-12)
+    assert cds.supply_current(10e-6) == pytest.approx(20e-6, rel=1e-12)
 
 
 # GARBLED INPUT

@@ -138,14 +138,14 @@ def test_missing_resistor_table_fails(tmp_path):
 # Sizes that no sizing has made, with values of every form the writer must take
 HAND_CORE = {
     "M0": Size("M0", "nfet_01v8", 14, 1.5, 7),
-    "M1": Size("M1", "nfet_01v8", 6.5, 0.75, 3),
-    "M2": Size("M2", "nfet_01v8", 6.5, 0.75, 3),
+    "M1": Size("M1", "nfet_01v8", 6, 0.75, 3),
+    "M2": Size("M2", "nfet_01v8", 6, 0.75, 3),
     "M3": Size("M3", "pfet_01v8", 36, 2.25, 9),
     "M5": Size("M5", "pfet_01v8", 28, 1.15, 7),
     "M9": Size("M9", "nfet_01v8", 6, 2.5, 3),
 }
 HAND_SIZING = Sizing(Resistor((Segment("generic_nd", 187.35, 1.0),)), Resistor((Segment("generic_nd", 401.2, 1.0),)),
-                     2.37, 6.05, 1.5)
+                     2.37, 6.05, 7.5e-6, 10e-6, 1.5)
 SIZED_KEYS = ("W", "L", "nf")
 
 
@@ -241,7 +241,7 @@ def test_writer_refuses_a_device_it_does_not_size():
 
 def test_writer_refuses_another_chain_count_in_both_orders():
     two = Resistor((Segment("generic_nd", 90.0, 1.0), Segment("generic_nd", 97.35, 1.0)))
-    longer = Sizing(two, HAND_SIZING.rcm, 2.37, 6.05, 1.5)
+    longer = Sizing(two, HAND_SIZING.rcm, 2.37, 6.05, 7.5e-6, 10e-6, 1.5)
     with pytest.raises(SchematicError, match=r"the sizing has RB2, which is not drawn \(RB is drawn with 1 segment "
                                              r"and sized with 2 segments"):
         cgm_bias.sized_schematic(drawn_text(), cgm_bias.instances(longer, HAND_CORE))
@@ -252,7 +252,7 @@ def test_writer_refuses_another_chain_count_in_both_orders():
 
 
 def test_writer_refuses_another_device_type():
-    flat = Sizing(Resistor((Segment("xhigh_po_0p35", 60.0),)), HAND_SIZING.rcm, 2.37, 6.05, 1.5)
+    flat = Sizing(Resistor((Segment("xhigh_po_0p35", 60.0),)), HAND_SIZING.rcm, 2.37, 6.05, 7.5e-6, 10e-6, 1.5)
     with pytest.raises(SchematicError, match="RB1 is drawn as sky130_fd_pr/res_generic_nd.sym"):
         cgm_bias.sized_schematic(drawn_text(), cgm_bias.instances(flat, HAND_CORE))
     core = dict(HAND_CORE, M9=Size("M9", "pfet_01v8", 6, 2.5, 3))
@@ -343,7 +343,8 @@ def sized():
     table = lookup.Tables(BUILT_TABLES)
     core = fc_ota.sizes_from_netlist(CORE)
     resistance = cgm_bias.kit_resistance(BUILT_TABLES)
-    return table, core, resistance, cgm_bias.size(table, core, resistance)
+    drawn = cgm_bias.sizing_from_netlist(BIAS)
+    return table, core, resistance, cgm_bias.size(table, core, resistance, drawn.itail, drawn.ip)
 
 
 def test_fresh_sizing_reproduces_the_committed_schematic(sized):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from nascol import firstcut, headroom, pvt
+from nascol import headroom, pvt
 
 ROOT = Path(__file__).resolve().parents[1]
 HAND_NETLIST = ROOT / "tests" / "cases" / "headroom" / "fc_ota_hand.spice"
@@ -204,15 +204,10 @@ def edited_netlist(tmp_path, old, new):
     return path
 
 
-def test_hand_netlist_matches_its_generator():
-    assert HAND_NETLIST.read_text() == firstcut.hand_netlist()
-
-
 def test_hand_netlist_is_read():
     cell = headroom.read_netlist(HAND_NETLIST)
     assert cell.ports == headroom.PORTS
-    assert headroom.number(cell.instances["XM1"], "W") == 8
-    assert headroom.number(cell.instances["XM1"], "nf") == 4
+    assert (cell.devices["M1"].width, cell.devices["M1"].fingers) == (8, 4)
 
 
 def test_netlist_without_a_device_fails(tmp_path):
@@ -235,9 +230,8 @@ def test_netlist_with_a_multiplier_fails(tmp_path):
 
 def test_netlist_with_a_garbled_width_fails(tmp_path):
     path = edited_netlist(tmp_path, "L=2 W=4 nf=2", "L=2 W=4u4 nf=2")
-    cell = headroom.read_netlist(path)
-    with pytest.raises(headroom.NetlistError, match="not a number"):
-        headroom.bench_deck(cell, headroom.TYPICAL)
+    with pytest.raises(headroom.NetlistError, match="XM9: not a number"):
+        headroom.read_netlist(path)
 
 
 def test_missing_netlist_exits_nonzero(tmp_path, capsys):
@@ -273,20 +267,6 @@ def test_pair_gm_agrees_with_hand_calculation():
     for case in headroom.CASES:
         gm = result.values[headroom.value_name(case, "M1", "gm")]
         assert 0.8 < gm / HAND_GM_PAIR < 1.25
-
-
-# FIRST-CUT SIZES
-
-def test_first_cut_follows_the_sizing_rules():
-    for item in firstcut.DEVICES:
-        assert item.kind in ("nfet", "pfet")
-        assert round(item.wf / 0.005, 6) == round(item.wf / 0.005)
-        assert 1 <= item.nf <= 8
-        if item.role != "pair":
-            assert item.length >= 1.0
-    assert {firstcut.device("M1").nf, firstcut.device("M2").nf} == {4}
-    assert len({item.wf for item in firstcut.DEVICES}) <= 2
-    assert firstcut.IP >= 1.25 * firstcut.ITAIL
 
 
 def test_table_without_a_case_fails():

@@ -5,7 +5,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from nascol.firstcut import PORTS
+from nascol.design import CORE_PORTS as PORTS
 from nascol.layout import magic
 from nascol.layout.devices import GENERATORS, Spec, read_geometry
 from nascol.netlist import read_subcircuit

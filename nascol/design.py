@@ -1,0 +1,103 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import netlist, resistors, sweep
+
+CORE = ("M0", "M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M10")
+CORE_PORTS = ("inp", "inn", "outp", "outn", "vdd", "vss", "vbn", "vbp", "vcp", "vcn", "cmfb")
+BIAS_PORTS = ("vdd", "vss", "vbn", "vbp", "vcp", "vcn", "vcm", "vbcm")
+
+
+class DesignError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Size:
+    name: str
+    device: str  # table name, for example nfet_01v8
+    width: float  # um, all fingers
+    length: float  # um
+    fingers: int
+
+    @property
+    def model(self):
+        return netlist.KIT_PREFIX + self.device
+
+
+@dataclass(frozen=True)
+class Segment:
+    kind: str  # a type of nascol.resistors, the kit cell without its sky130_fd_pr__res_ prefix
+    length: float  # um
+    width: float = 0.35  # um; the 0p35 types are drawn at that width only
+
+
+@dataclass(frozen=True)
+class Cell:
+    """One sized subcircuit: its ports, every device by instance name without the X, and the text to include."""
+    name: str
+    ports: tuple
+    devices: dict  # "M0": Size, "RB1": Segment
+    pins: dict  # "M0": ("tail", "vbn", "vss", "vss")
+    text: str  # every .subckt block of the file
+
+    def sizes(self, names):
+        missing = [name for name in names if name not in self.devices]
+        if missing:
+            raise DesignError(f"{self.name} has no instance X{missing[0]}")
+        return {name: self.devices[name] for name in names}
+
+
+def subcircuit_text(path):
+    kept, inside = [], False
+    for line in Path(path).read_text().splitlines():
+        keyword = line.split()[0].lower() if line.split() else ""
+        if keyword == ".subckt":
+            inside = True
+        if inside:
+            kept.append(line)
+        if keyword == ".ends":
+            inside = False
+    return "\n".join(kept) + "\n"
+
+
+def number(item, key):
+    try:
+        return item.number(key)
+    except ValueError as error:
+        raise DesignError(f"{item.name}: {error}") from None
+
+
+def read(path, name, ports=None):
+    """The sized cell NAME of a netlist; FETs must be whole fingers of their table's finger width, m and mult 1."""
+    try:
+        cell = netlist.read_subcircuit(path, name)
+    except (OSError, ValueError) as error:
+        raise DesignError(str(error)) from None
+    found = tuple(port.lower() for port in cell.ports)
+    if ports is not None and found != tuple(ports):
+        raise DesignError(f"{name} ports are {' '.join(found)}, expected {' '.join(ports)}")
+
+    devices, pins = {}, {}
+    for instance, item in cell.devices.items():
+        key = instance[1:] if instance.startswith("X") else instance
+        for multiplier in ("m", "mult"):
+            if multiplier in item.params and number(item, multiplier) != 1:
+                raise DesignError(f"{instance} has {multiplier}={item.params[multiplier]}; repeat the instance instead")
+        if item.model.startswith("res_"):
+            kind = item.model.removeprefix("res_")
+            if kind not in resistors.TYPES:
+                raise DesignError(f"{instance} is {item.model}, which nascol.resistors does not measure")
+            width = number(item, "w") if "w" in item.params else resistors.TYPES[kind].width
+            devices[key] = Segment(kind, number(item, "l"), width)
+        else:
+            if item.model not in sweep.FINGER_WIDTH:
+                raise DesignError(f"{instance} is {item.model}, which the tables do not hold")
+            width, length = number(item, "w"), number(item, "l")
+            fingers = number(item, "nf") if "nf" in item.params else 1.0
+            finger = sweep.FINGER_WIDTH[item.model]
+            if abs(fingers - round(fingers)) > 1e-9 or abs(width / fingers - finger) > 1e-6:
+                raise DesignError(f"{instance} has fingers of {width / fingers:g} um, the tables hold {finger:g} um")
+            devices[key] = Size(key, item.model, width, length, int(round(fingers)))
+        pins[key] = tuple(item.pins)
+    return Cell(name, found, devices, pins, subcircuit_text(path))
