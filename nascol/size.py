@@ -250,7 +250,7 @@ class Result:
         if self.bad[index].any():
             point = int(np.argmax(self.bad[index]))
             return [("solve", point, self.why[index][point], "")]
-        checks = (("gain_swing_db", "min", design.targets["gain"], "dB"),
+        checks = (("gain_swing_db", "min", gain_floor(design), "dB"),
                   ("settling_us", "max", design.targets["settling"] * 1e6, "us"),
                   ("offset_mv", "max", design.targets["offset"] * 1e3, "mV"),
                   ("idd_ua", "max", limits["supply_current"].high, "uA"),
@@ -273,6 +273,12 @@ def least_margin_device(figures, point):
     key = min(keys, key=lambda key: figures[key][point])
     _, name, swing, _ = key.split("_")
     return f"{name} {swing}"
+
+
+def gain_floor(design):
+    """The least predicted gain over the swing that a core may have: the target and the allowance for the
+    prediction's error against ngspice."""
+    return design.targets["gain"] + design.gain_allowance
 
 
 def threshold_sigmas(core):
@@ -517,7 +523,7 @@ class Estimate:
     offset: float  # V, greatest over the points
 
     def holds(self, design):
-        return (self.gain_db >= design.targets["gain"] and self.headroom >= 0
+        return (self.gain_db >= gain_floor(design) and self.headroom >= 0
                 and self.offset <= design.targets["offset"])
 
 
@@ -551,7 +557,7 @@ def assemble(engine, level, found, design):
 def survivors(estimates, design, count):
     """The cores to solve in full: those estimated to hold first, then by estimated gain shortfall, by area."""
     usable = [item for item in estimates
-              if item.gain_db >= design.targets["gain"] - SCREEN_GAIN_SLACK and item.headroom >= -design.margin / 2
+              if item.gain_db >= gain_floor(design) - SCREEN_GAIN_SLACK and item.headroom >= -design.margin / 2
               and item.offset <= design.targets["offset"]]
     usable.sort(key=lambda item: (not item.holds(design), item.core.area))
     return usable[:count]
@@ -858,7 +864,8 @@ def doc_text(outcome, design, plot_name):
         f"The tool chose a tail of {core.itail * 1e6:g} uA and sources of {core.ip * 1e6:g} uA at tt, 27 C. Over the "
         f"{len(points)} grid points the core is predicted, on the lines of bias legs that copy its own devices, as follows.", "",
         "| figure | worst | at | design target |", "|---|---|---|---|",
-        f"| gain over the swing | {gain:.2f} dB | {gain_at} | {design.targets['gain']:g} dB |",
+        f"| gain over the swing | {gain:.2f} dB | {gain_at} | {design.targets['gain']:g} dB, predicted "
+        f"{design.gain_allowance:g} dB above it |",
         f"| settling of the 1 V step to 0.1% | {settling * 1e3:.0f} ns | {settling_at} | {design.targets['settling'] * 1e9:g} ns |",
         f"| column offset sigma | {offset:.3f} mV | {offset_at} | {design.targets['offset'] * 1e3:g} mV |",
         f"| core supply current | {current:.2f} uA | {current_at} | {design.limits['supply_current'].high:g} uA (row) |",

@@ -60,9 +60,10 @@ KEYS = {
         "survivors": "count",
         "solve_limit": "count",
         "passes": "count",
+        "gain_allowance": "gain",
     },
 }
-MAY_BE_ZERO = {"column.wiring"}  # a pre-layout run leaves the wiring out
+MAY_BE_ZERO = {"column.wiring", "search.gain_allowance"}  # a pre-layout run leaves the wiring out
 FINGERS = {"nfet_finger": "nfet_01v8", "pfet_finger": "pfet_01v8"}
 REQUIRED_ROWS = ("gain", "settling", "offset", "supply_current")
 PEDESTAL_ERROR = 1e-6  # V
@@ -110,6 +111,7 @@ class Design:
     survivors: int
     solve_limit: int
     passes: int
+    gain_allowance: float  # dB the predicted gain must clear the target by
     limits: dict  # name: Limit
     grid: tuple  # of pvt.Corner, each on the lines of cgm_bias
     path: Path
@@ -386,6 +388,7 @@ def load(path=DEFAULT, limits=LIMITS):
         survivors=value["search.survivors"],
         solve_limit=value["search.solve_limit"],
         passes=value["search.passes"],
+        gain_allowance=value["search.gain_allowance"],
         limits=rows,
         grid=grid,
         path=Path(path),

@@ -146,7 +146,7 @@ def run(setting, engine, design):
 def test_default_core_meets_every_target(default):
     design, outcome, _ = default
     figures = outcome.figures
-    assert figures["gain_swing_db"].min() >= design.targets["gain"]
+    assert figures["gain_swing_db"].min() >= design.targets["gain"] + design.gain_allowance
     assert figures["settling_us"].max() <= design.targets["settling"] * 1e6
     assert figures["offset_mv"].max() <= design.targets["offset"] * 1e3
     assert figures["margin_mv"].min() >= design.margin * 1e3
@@ -193,7 +193,7 @@ def test_gain_of_two_gives_new_capacitors(setting, default, tmp_path):
     size.write_outputs(found, design, tmp_path / "sizing", tmp_path / "sizing.md", tmp_path / "p.svg")
     sizes = tomllib.loads((tmp_path / "sizing" / "sizes.toml").read_text())
     assert sizes["capacitors"]["cs_ff"] == pytest.approx(200)
-    assert found.figures["gain_swing_db"].min() >= design.targets["gain"]
+    assert found.figures["gain_swing_db"].min() >= design.targets["gain"] + design.gain_allowance
 
 
 def test_unreachable_settling_stops_naming_row_and_point(setting, default, tmp_path):
@@ -247,7 +247,7 @@ def test_nearest_miss_names_row_and_point():
     result = size.Result(["core"], figures, np.zeros((1, 2), dtype=bool), np.full((1, 2), "", dtype=object))
     message = size.nearest_miss(result, spec.load(), spec.load().limits, points)
     assert message.startswith("gain: no core holds every target")
-    assert f"gain over the swing 69.5 dB against 70 dB at {points[1]}" in message
+    assert f"gain over the swing 69.5 dB against 71 dB at {points[1]}" in message
 
 
 # SCHEMATICS

@@ -6,32 +6,32 @@ The tool chose a tail of 7.5 uA and sources of 10 uA at tt, 27 C. Over the 30 gr
 
 | figure | worst | at | design target |
 |---|---|---|---|
-| gain over the swing | 70.04 dB | fs 125 C 1.62 V | 70 dB |
-| settling of the 1 V step to 0.1% | 385 ns | ss 125 C 1.62 V | 500 ns |
-| column offset sigma | 0.798 mV | ss -40 C 1.98 V | 1 mV |
+| gain over the swing | 71.39 dB | fs 125 C 1.62 V | 70 dB, predicted 1 dB above it |
+| settling of the 1 V step to 0.1% | 404 ns | ss 125 C 1.62 V | 500 ns |
+| column offset sigma | 0.593 mV | ss -40 C 1.98 V | 1 mV |
 | core supply current | 25.40 uA | ff 125 C 1.98 V | 45 uA (row) |
-| least margin above VDSsat | 60.0 mV (M4 spread) | ss -40 C 1.62 V | 50 mV |
+| least margin above VDSsat | 60.1 mV (M4 spread) | ss -40 C 1.62 V | 50 mV |
 
 ## Devices
 
 | device | model | W (um) | L (um) | nf | IC at tt, 27 C | binding constraint |
 |---|---|---|---|---|---|---|
-| M0 | nfet_01v8 | 2 | 1 | 1 | 4.9 | the smallest candidate of the search |
-| M1 and M2 | nfet_01v8 | 16 | 0.5 | 8 | 0.12 | fewer fingers (4 x L 0.5 um): gain over the swing 68.73 dB against 70 dB at fs 125 C 1.62 V |
-| M3 and M4 | pfet_01v8 | 52 | 1.5 | 13 | 0.31 | fewer fingers (7 x L 1.5 um): gain over the swing 68.38 dB against 70 dB at fs 125 C 1.62 V; shorter (8 x L 1 um): gain over the swing 69.38 dB against 70 dB at fs 125 C 1.62 V |
-| M5 and M6 | pfet_01v8 | 32 | 1.5 | 8 | 0.32 | fewer fingers (5 x L 1.5 um): gain over the swing 67.8 dB against 70 dB at fs 125 C 1.62 V; shorter (5 x L 1 um): gain over the swing 68.79 dB against 70 dB at fs 125 C 1.62 V |
-| M7 and M8 | nfet_01v8 | 16 | 2.8 | 8 | 0.96 | fewer fingers (4 x L 2.8 um): gain over the swing 65.88 dB against 70 dB at fs 125 C 1.62 V; shorter (6 x L 2 um): gain over the swing 68.91 dB against 70 dB at fs 125 C 1.62 V |
-| M9 and M10 | nfet_01v8 | 10 | 1.5 | 5 | 0.94 | fewer fingers (3 x L 1.5 um): gain over the swing 68.49 dB against 70 dB at fs 125 C 1.62 V; shorter (4 x L 1 um): gain over the swing 69.02 dB against 70 dB at fs 125 C 1.62 V |
+| M0 | nfet_01v8 | 4 | 1 | 2 | 2.5 | fewer fingers (1 x L 1 um): gain over the swing 70.66 dB against 71 dB at fs 125 C 1.62 V |
+| M1 and M2 | nfet_01v8 | 32 | 0.7 | 16 | 0.095 | fewer fingers (8 x L 0.7 um): gain over the swing 70.72 dB against 71 dB at fs 125 C 1.62 V; shorter (8 x L 0.5 um): gain over the swing 70.6 dB against 71 dB at fs 125 C 1.62 V |
+| M3 and M4 | pfet_01v8 | 52 | 1.5 | 13 | 0.31 | fewer fingers (7 x L 1.5 um): gain over the swing 69.91 dB against 71 dB at fs 125 C 1.62 V; shorter (8 x L 1 um): gain over the swing 70.81 dB against 71 dB at fs 125 C 1.62 V |
+| M5 and M6 | pfet_01v8 | 32 | 1.5 | 8 | 0.32 | fewer fingers (5 x L 1.5 um): gain over the swing 69.25 dB against 71 dB at fs 125 C 1.62 V; shorter (5 x L 1 um): gain over the swing 70.35 dB against 71 dB at fs 125 C 1.62 V |
+| M7 and M8 | nfet_01v8 | 20 | 2 | 10 | 0.56 | fewer fingers (6 x L 2 um): gain over the swing 68.77 dB against 71 dB at sf 125 C 1.62 V; shorter (8 x L 1.5 um): gain over the swing 70.58 dB against 71 dB at fs 125 C 1.62 V |
+| M9 and M10 | nfet_01v8 | 36 | 2 | 18 | 0.31 | fewer fingers (10 x L 2 um): gain over the swing 70.21 dB against 71 dB at sf 125 C 1.62 V; shorter (15 x L 1.5 um): gain over the swing 70.76 dB against 71 dB at fs 125 C 1.62 V |
 
 The binding constraint is what the full solve reports when the device is made one step smaller in the search, with every other device kept.
 
 ## Bias block
 
-RB is generic_nd 1 x 202.76 um, the vcm resistor generic_nd 1 x 560.81 um, the vcp diode L 1.85 um and the vcn diode L 3.45 um. Every leg copies the chosen core's devices, and build/sizing/sizes.toml lists each device of the block.
+RB is generic_nd 1 x 202.76 um, the vcm resistor generic_nd 1 x 466.46 um, the vcp diode L 1.85 um and the vcn diode L 2.12 um. Every leg copies the chosen core's devices, and build/sizing/sizes.toml lists each device of the block.
 
 ## Search
 
-The run screened 17370 device points alone, solved 100 assembled cores in full at every point, at rest and with the outputs at plus and minus 250 mV, and kept 82. The bias block settled after 2 passes. It made 23760 solves against a limit of 80000 and took 74 s.
+The run screened 17370 device points alone, solved 100 assembled cores in full at every point, at rest and with the outputs at plus and minus 250 mV, and kept 51. The bias block settled after 2 passes. It made 23040 solves against a limit of 80000 and took 62 s.
 
 ![worst-corner current against settling time of the cores kept](sizing/current_settling.svg)
 
