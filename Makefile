@@ -6,9 +6,9 @@ CELL := fc_ota
 
 # Every target but the tables rebuilds from source, so a patched copy of the tree never reuses stale
 # output. The tables take a minute and are remade whenever the code that makes them changes.
-.PHONY: all setup tables table-check size agree-sized bias agree startup netlist layout check-layout headroom views signoff test lock clean
+.PHONY: all setup tables table-check size agree-sized ac-grid bias agree startup netlist layout check-layout headroom views signoff test lock clean
 
-all: tables table-check size agree agree-sized startup headroom check-layout signoff
+all: tables table-check size agree agree-sized ac-grid startup headroom check-layout signoff
 
 setup: $(VENV)/.done
 
@@ -41,6 +41,10 @@ $(SIZED): specs/column.toml signoff/column.limits.toml $(wildcard nascol/*.py) x
 # the agreement on the chosen sizes, through the netlists that make size writes into build/sizing
 agree-sized: $(SIZED)
 	$(PYTHON) -m nascol.cli agree --netlist $(BUILD)/sizing/netlist/$(CELL).spice --bias $(BUILD)/sizing/netlist/cgm_bias.spice --tables $(BUILD)/tables --out $(BUILD)/agreement-sized
+
+# AC and headroom of the sized core at the 30 grid points against predictions.csv, into ac.csv and doc/sizing.md
+ac-grid: $(SIZED)
+	$(PYTHON) -m nascol.acgrid --sizing $(BUILD)/sizing
 
 # developers only: resize cgm_bias and write the sizes into its drawn schematic
 bias: setup
