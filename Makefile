@@ -6,9 +6,9 @@ CELL := fc_ota
 
 # Every target but the tables rebuilds from source, so a patched copy of the tree never reuses stale
 # output. The tables take a minute and are remade whenever the code that makes them changes.
-.PHONY: all setup tables table-check size agree-sized ac-grid bias agree startup netlist layout check-layout headroom views signoff test lock clean
+.PHONY: all setup tables table-check size ac-grid bias agree startup netlist layout check-layout headroom views signoff test lock clean
 
-all: tables table-check size agree agree-sized ac-grid startup headroom check-layout signoff
+all: tables table-check size agree ac-grid startup headroom check-layout signoff
 
 setup: $(VENV)/.done
 
@@ -32,15 +32,12 @@ table-check: tables
 
 SIZED := $(BUILD)/sizing/netlist/$(CELL).spice
 
+# the sizes go into the drawn schematics, which are committed; CI checks that a fresh run changes neither
 size: tables
-	$(PYTHON) -m nascol.cli size specs/column.toml --tables $(BUILD)/tables
+	$(PYTHON) -m nascol.cli size specs/column.toml --tables $(BUILD)/tables --schematics xschem
 
-$(SIZED): specs/column.toml signoff/column.limits.toml $(wildcard nascol/*.py) xschem/$(CELL).sch xschem/cgm_bias.sch $(TABLES)
-	$(PYTHON) -m nascol.cli size specs/column.toml --tables $(BUILD)/tables
-
-# the agreement on the chosen sizes, through the netlists that make size writes into build/sizing
-agree-sized: $(SIZED)
-	$(PYTHON) -m nascol.cli agree --netlist $(BUILD)/sizing/netlist/$(CELL).spice --bias $(BUILD)/sizing/netlist/cgm_bias.spice --tables $(BUILD)/tables --out $(BUILD)/agreement-sized
+$(SIZED): specs/column.toml signoff/column.limits.toml $(wildcard nascol/*.py) $(TABLES)
+	$(PYTHON) -m nascol.cli size specs/column.toml --tables $(BUILD)/tables --schematics xschem
 
 # AC and headroom of the sized core at the 30 grid points against predictions.csv, into ac.csv and doc/sizing.md
 ac-grid: $(SIZED)
