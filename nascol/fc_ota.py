@@ -13,6 +13,7 @@ WIRING_FOLD = 25.1e-15  # F on each folding node from the extracted core
 SWING = headroom.SWING
 MARGIN = 0.050  # V above VDSsat for every device of the window
 TOLERANCE = 1e-7  # V, node voltage change at which the solver stops
+GATE_BRACKETS = (0.01, 0.03, 0.1)  # V either side of vbcm in which the sink gate is sought
 ITERATIONS = 200
 
 
@@ -223,9 +224,14 @@ def operating_point(tables, sizes, corner, spread=0.0, lines=None, bias=headroom
         halves = branches(gate)
         return sum(half.top["id"] - half.sink["id"] for half in halves) - itail_core
 
-    low, high = lines["vbcm"] - 0.1, lines["vbcm"] + 0.1
-    if not imbalance(low) > 0 > imbalance(high):
-        raise SolveError(f"the sink gate is not within 0.1 V of vbcm at {corner}")
+    # The bracket widens from 10 mV, because a strong sink pulls its source below ground, off the tables,
+    # at a gate far above the one that balances the branches.
+    for width in GATE_BRACKETS:
+        low, high = lines["vbcm"] - width, lines["vbcm"] + width
+        if imbalance(low) > 0 > imbalance(high):
+            break
+    else:
+        raise SolveError(f"the sink gate is not within {GATE_BRACKETS[-1]:g} V of vbcm at {corner}")
     gate = brentq(imbalance, low, high, xtol=1e-8)
     halves = branches(gate)
     for names, half in zip(sides, halves):
