@@ -24,6 +24,7 @@ TRUNK = 80  # met4 trunk width
 MET3_SPACE = 60
 MET4_SPACE = 60
 STRAP_INSET = 40  # strap centre from the diffusion edge
+LANDING = 720  # shortest strap, for five met3 stubs side by side
 
 # PLACEMENT (internal units)
 UNIT_GAP = 80  # diffusion gap between pair fingers
@@ -32,6 +33,10 @@ RING_CLEAR = 80  # pair fingers to the inner edge of the ring metal
 RING_METAL = 46
 DEVICE_GAP = 160  # between guard rings of neighbouring devices
 WELL_GAP = 300  # between the p-tap of an NMOS ring and an nwell
+
+# PAIR ARRAY
+UNIT_ROWS = ("ABBA", "BAAB")  # one unit, bottom row first: A is M1 and B is M2
+PAIR_UNIT = 4  # fingers of each device in one unit, as the sizing counts them
 
 # Column arrangement, bottom row first; the pair array sits in the middle of the second row
 ROWS = [["XM9", "XM0", "XM10"], ["XM7", "pair", "XM8"], ["XM5", None, "XM6"], ["XM3", None, "XM4"]]
@@ -59,6 +64,7 @@ class Terminal:
     x0: int  # range where a stub may land
     x1: int
     on_met1: bool = False  # a ring side, which needs its own via1 and met2 pad
+    ring: str = ""  # device whose ring this side belongs to
 
 
 # SIZES FROM THE SCHEMATIC
@@ -84,8 +90,12 @@ def device_specs(netlist):
             raise ValueError(f"{name}: finger width {finger} um is below the 1 um that the straps need")
         specs[name] = (device, Spec(device.model, finger, length, fingers, guard=True))
     pair = [specs["XM1"][1], specs["XM2"][1]]
-    if pair[0] != pair[1] or pair[0].nf != 4:
-        raise ValueError("M1 and M2 must be equal and have four fingers each")
+    if pair[0] != pair[1]:
+        sizes = [f"W={spec.w * spec.nf:g} L={spec.l:g} nf={spec.nf}" for spec in pair]
+        raise ValueError(f"M1 and M2 must be equal, not {sizes[0]} and {sizes[1]}")
+    if pair[0].nf % PAIR_UNIT:
+        raise ValueError(f"M1 and M2 have nf={pair[0].nf} each, which is not a multiple of {PAIR_UNIT}: "
+                         f"the pair is drawn in ABBA over BAAB units of {PAIR_UNIT} fingers each")
     if pair[0].w < 1.4:
         raise ValueError("pair fingers must be at least 1.4 um wide for three straps")
     return circuit, specs
@@ -143,14 +153,30 @@ class Builder:
 
     # MULTI-FINGER DEVICE
 
+    def strap_span(self, spec):
+        """Left and right ends of the straps in device coordinates, widened to LANDING.
+
+        A narrow device offers too few places for the stubs of its own nets and of the nets that
+        pass over it. Room for three stubs left a column of single-finger devices unroutable.
+        """
+        stripes = self.geom(spec).stripes
+        x0, x1 = stripes[0][0], stripes[-1][2]
+        short = LANDING - (x1 - x0)
+        if short > 0:
+            x0 -= short // 2
+            x1 = x0 + LANDING
+        return x0, x1
+
     def device_size(self, spec):
         x0, y0, x1, y1 = self.geom(spec).bbox
-        return x1 - x0, y1 - y0
+        left, right = self.strap_span(spec)
+        return max(x1, right + 10) - min(x0, left - 10), y1 - y0
 
     def draw_device(self, name, device, spec, x, y):
-        """Place a device with its bounding box's lower left at x, y and strap it."""
+        """Place a device with its footprint's lower left at x, y and strap it."""
         geometry = self.geom(spec)
-        ox, oy = x - geometry.bbox[0], y - geometry.bbox[1]
+        left, _ = self.strap_span(spec)
+        ox, oy = x - min(geometry.bbox[0], left - 10), y - geometry.bbox[1]
         self.place(spec, ox, oy)
         drain, gate, source, bulk = device.pins
         diff = shift(geometry.diff, ox, oy)
@@ -162,7 +188,7 @@ class Builder:
         # source and drain straps
         lower = diff[1] + STRAP_INSET
         upper = diff[3] - STRAP_INSET
-        x0, x1 = stripes[0][0], stripes[-1][2]
+        x0, x1 = (end + ox for end in self.strap_span(spec))
         for net, y, chosen in ((source, lower, stripes[0::2]), (drain, upper, stripes[1::2])):
             self.met2.append((x0 - 10, y - STRAP // 2, x1 + 10, y + STRAP // 2))
             for stripe in chosen:
@@ -179,16 +205,16 @@ class Builder:
         self.terminals.append(Terminal(gate, yc, x0, x1))
 
         # guard ring to the bulk net
-        self.ring_terminals(bulk, [shift(r, ox, oy) for r in geometry.ring])
+        self.ring_terminals(name, bulk, [shift(r, ox, oy) for r in geometry.ring])
 
-    def ring_terminals(self, net, pieces):
+    def ring_terminals(self, owner, net, pieces):
         """Offer the bottom and top sides of a guard ring as landing places."""
         sides = [p for p in pieces if p[2] - p[0] > p[3] - p[1]]
         if not sides:
             raise ValueError(f"no horizontal guard ring side on {net}")
         for side in (min(sides, key=lambda p: p[1]), max(sides, key=lambda p: p[3])):
             x0, y0, x1, y1 = side
-            self.terminals.append(Terminal(net, (y0 + y1) // 2, x0 + 40, x1 - 40, on_met1=True))
+            self.terminals.append(Terminal(net, (y0 + y1) // 2, x0 + 40, x1 - 40, on_met1=True, ring=owner))
 
     # INPUT PAIR
 
@@ -201,7 +227,7 @@ class Builder:
         height = a.diff[3] - a.diff[1]
         pitch_x = width + UNIT_GAP
         pitch_y = height + above + below + ROW_GAP
-        inner_w = 6 * pitch_x - UNIT_GAP + 2 * max(a.diff[0] - a.bbox[0], 0)
+        inner_w = (spec.nf + 2) * pitch_x - UNIT_GAP + 2 * max(a.diff[0] - a.bbox[0], 0)
         inner_h = 2 * pitch_y - ROW_GAP
         ring = 2 * (RING_CLEAR + RING_METAL)
         return inner_w + ring, inner_h + ring, (pitch_x, pitch_y, above, below)
@@ -211,14 +237,13 @@ class Builder:
         return Spec(spec.model, spec.w, spec.l, 1, guard=False, gate=gate)
 
     def draw_pair(self, spec, x, y):
-        """Draw the ABBA over BAAB array with dummies and its p-tap ring, lower left at x, y."""
+        """Draw the pair as ABBA groups over BAAB groups with dummies and a p-tap ring, lower left at x, y."""
         total_w, total_h, (pitch_x, pitch_y, above, below) = self.pair_size(spec)
         a_spec, b_spec = self.pair_spec(spec, "top"), self.pair_spec(spec, "bottom")
         a, b = self.geom(a_spec), self.geom(b_spec)
         edge = RING_CLEAR + RING_METAL
         side = max(a.diff[0] - a.bbox[0], 0)
-        rows = ["DABBAD", "DBAABD"]
-        for row, pattern in enumerate(rows):
+        for row, pattern in enumerate(pair_rows(spec.nf)):
             diff_y = y + edge + below + row * pitch_y
             placed = []
             for k, kind in enumerate(pattern):
@@ -239,7 +264,7 @@ class Builder:
         # the ring metal covers the middle 80% of each side
         half = (gw * 8 // 10) // 2 - 40
         sides = [(cx - half, cy + dy - RING_METAL // 2, cx + half, cy + dy + RING_METAL // 2) for dy in (-gh // 2, gh // 2)]
-        self.ring_terminals("vss", sides)
+        self.ring_terminals("pair", "vss", sides)
 
     def strap_pair_row(self, placed, ring_x, total_w):
         diff = placed[1][3]
@@ -378,10 +403,9 @@ class Builder:
         rings = {}
         for terminal in terminals:
             if terminal.on_met1:
-                key = (terminal.x0, terminal.x1)
-                best = rings.get(key)
+                best = rings.get(terminal.ring)
                 if best is None or abs(terminal.y - trunk_y) < abs(best.y - trunk_y):
-                    rings[key] = terminal
+                    rings[terminal.ring] = terminal
             else:
                 chosen.append(terminal)
         chosen.extend(rings.values())
@@ -481,6 +505,14 @@ class Builder:
         tcl.add(f"gds write {CELL}.gds")
         tcl.add(f"lef write {CELL}.lef")
         return tcl.text()
+
+
+def pair_rows(fingers):
+    """Finger order of the two pair rows, bottom first: A is M1, B is M2 and D a dummy."""
+    if fingers % PAIR_UNIT:
+        raise ValueError(f"a pair of nf={fingers} is not a whole number of units of {PAIR_UNIT} fingers")
+    units = fingers // PAIR_UNIT
+    return ["D" + unit * units + "D" for unit in UNIT_ROWS]
 
 
 def via1(builder, x, y, vertical):

@@ -187,7 +187,8 @@ Not run: Monte Carlo of the offset, the AC, noise and transient benches, the CMF
 
 - Every device other than the pair is one generator device with all its fingers and its own guard ring (p-tap on vss for NMOS, n-tap on vdd for PMOS).
 - The devices stand in three columns. The left column holds the output branch of outn (M9, M7, M5, M3 from the bottom), the right one mirrors it for outp, and the middle holds M0 under the pair. The PMOS wells of each column merge.
-- The pair is two rows of single fingers, ABBA over BAAB, with a dummy at each end of each row whose gate, source and drain are strapped to the ring. Every finger has its source on the left, so all fingers carry current in the same direction. A p-tap ring on li and met1, drawn by the kit's ring procedure, surrounds the pair and the dummies.
+- The pair is two rows of single fingers. For M1 (A) and M2 (B) of nf = 4k each, the lower row holds k ABBA groups and the upper row k BAAB groups, so the first cut (k = 1) reads DABBAD over DBAABD. The dummy (D) at each end of each row has its gate, source and drain strapped to the ring. Every finger has its source on the left, so all fingers carry current in the same direction. A p-tap ring on li and met1, drawn by the kit's ring procedure, surrounds the pair and the dummies. A pair whose nf is not a multiple of 4 is refused.
+- The straps of a device narrower than 3.6 um between its outer source and drain stripes are widened to 3.6 um, centred on the device, so that five met3 stubs can land on it side by side. A single-finger tail device is one such case.
 - Inside each device met1 joins the gate contacts and met2 straps join the sources, the drains and the gates. Between devices each terminal rises on a met3 stub to a met4 trunk, one trunk per net.
 - The ports are labelled on their met4 trunks in the top cell, and the internal nets tail, fn, fp, sn and sp carry plain labels.
 
