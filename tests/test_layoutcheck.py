@@ -21,13 +21,19 @@ FIRST_X = 1000
 ROW_Y = [1000, 5000]  # bottom of diff in each row
 PAD_LEVEL = {"inp": 500, "inn": 1000, "vss": 1500}  # pad centre above the diff
 TOP_METAL = {"inp": 1, "inn": 2, "vss": 3}  # li1 = 0, met1 = 1, ...
-RING_INNER = (300, 300, 4200, 9000)
+RING_INNER = (300, 300, 9000)  # left, bottom, top; the right side follows the longest row
 RING_WIDTH = 300
 
 # ABBA over BAAB with a dummy at each end, listed bottom row first
 ARRAY = [
     ["vss", "inp", "inn", "inn", "inp", "vss"],
     ["vss", "inn", "inp", "inp", "inn", "vss"],
+]
+
+# two units of four fingers for each device, as the sized core draws them
+TWO_UNITS = [
+    ["vss"] + ["inp", "inn", "inn", "inp"] * 2 + ["vss"],
+    ["vss"] + ["inn", "inp", "inp", "inn"] * 2 + ["vss"],
 ]
 
 LAYER = {
@@ -47,8 +53,8 @@ def build(path, rows=ARRAY, shift=None, width=None, extra=(), ring="closed", rin
     """Write a test array to path.
 
     shift maps (row, slot) to an (x, y) offset in nm and width maps (row, slot)
-    to a gate width in nm, grown downwards from the top of the row. extra lists (row, slot, net) fingers placed beyond
-    the six slots. ring is "closed", "tap_gap", "psdm_gap" or None.
+    to a gate width in nm, grown downwards from the top of the row. extra lists (row, slot, net) fingers placed
+    beyond the rows. ring is "closed", "tap_gap", "psdm_gap" or None.
     """
     shift = shift or {}
     width = width or {}
@@ -128,7 +134,8 @@ def build(path, rows=ARRAY, shift=None, width=None, extra=(), ring="closed", rin
 
     # Guard ring
     if ring is not None:
-        inner = kdb.Box(*RING_INNER)
+        left, bottom, top_edge = RING_INNER
+        inner = kdb.Box(left, bottom, FIRST_X + (max(map(len, rows)) - 1) * PITCH + 700, top_edge)
         outer = inner.enlarged(RING_WIDTH, RING_WIDTH)
         tap = kdb.Region(outer) - kdb.Region(inner)
         implant = kdb.Region(outer.enlarged(125, 125)) - kdb.Region(inner.enlarged(-125, -125))
@@ -166,8 +173,8 @@ def run_cli(*arguments):
                           cwd=REPOSITORY, capture_output=True, text=True, timeout=120)
 
 
-def without(row, slot):
-    rows = [list(nets) for nets in ARRAY]
+def without(row, slot, array=ARRAY):
+    rows = [list(nets) for nets in array]
     rows[row][slot] = None
     return rows
 
@@ -379,8 +386,45 @@ def test_shorted_labels_fail(gds):
         check(gds(extra_label=("vss", 1, FIRST_X + 2 * PITCH, bus_y)))
 
 
+# TWO UNITS PER DEVICE
+def test_two_unit_array_passes(gds):
+    report = check(gds(rows=TWO_UNITS))
+    assert report.passed, [result.line() for result in report.checks]
+    assert report.fingers == {"M1": 8, "M2": 8}
+    assert report.dummies == 4
+    assert [[gate.net for gate in row.gates] for row in report.rows] == TWO_UNITS
+    assert (report.ring_enclosed, report.ring_total) == (20, 20)
+    assert report.dx == 0 and report.dy == 0
+
+
+# Moving one of eight fingers by 8 s moves its device centroid by s.
+@pytest.mark.parametrize("shift, dx, dy, passes", [
+    ({(0, 5): (40, 0)}, 5, 0, True),
+    ({(0, 5): (48, 0)}, 6, 0, False),
+    ({(1, 7): (0, 40)}, 0, 5, True),
+    ({(1, 7): (0, 48)}, 0, 6, False),
+    ({(0, 5): (48, 0), (1, 7): (0, 16)}, 6, 2, False),
+    ({(0, 5): (16, 0), (1, 7): (0, 48)}, 2, 6, False),
+])
+def test_two_unit_centroid_bound(gds, shift, dx, dy, passes):
+    report = check(gds(rows=TWO_UNITS, shift=shift))
+    assert report.dx == Fraction(dx, 1000)
+    assert report.dy == Fraction(dy, 1000)
+    assert report.check_named("centroid").passed is passes
+
+
+@pytest.mark.parametrize("row, slot, end", [(0, 0, "left"), (1, 9, "right")])
+def test_two_unit_missing_dummy_fails(gds, row, slot, end):
+    report = check(gds(rows=without(row, slot, TWO_UNITS)))
+    result = report.check_named("dummies")
+    assert not result.passed
+    assert f"row {row + 1} (" in result.message
+    assert f"{end} end" in result.message
+    assert report.check_named("ring").passed
+
+
 # MAGIC OUTPUT
-def magic_gds(folder, ring_gap):
+def magic_gds(folder, ring_gap, units=1):
     magic = shutil.which("magic")
     pdk_root = os.environ.get("PDK_ROOT")
     if magic is None or not pdk_root:
@@ -388,7 +432,8 @@ def magic_gds(folder, ring_gap):
     rcfile = Path(pdk_root) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
     target = folder / "fc_ota.gds"
     script = folder / "run.tcl"
-    script.write_text(f"set gds_file {{{target}}}\nset ring_gap {ring_gap}\nsource {{{MAGIC_CASE}}}\n")
+    script.write_text(f"set gds_file {{{target}}}\nset ring_gap {ring_gap}\nset units {units}\n"
+                      f"source {{{MAGIC_CASE}}}\n")
     result = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)],
                             cwd=folder, capture_output=True, text=True, timeout=300,
                             stdin=subprocess.DEVNULL)
@@ -411,5 +456,20 @@ def test_magic_layout_with_ring_gap_fails(tmp_path):
     result = report.check_named("ring")
     assert not result.passed
     assert "guard ring" in result.message
+    assert report.check_named("dummies").passed
+    assert report.check_named("centroid").passed
+
+
+def test_magic_two_unit_layout_passes(tmp_path):
+    report = check(magic_gds(tmp_path, 0, units=2))
+    assert report.passed, [result.line() for result in report.checks]
+    assert report.fingers == {"M1": 8, "M2": 8}
+    assert report.dummies == 4
+    assert [len(row.gates) for row in report.rows] == [10, 10]
+
+
+def test_magic_two_unit_layout_with_ring_gap_fails(tmp_path):
+    report = check(magic_gds(tmp_path, 0.005, units=2))
+    assert not report.check_named("ring").passed
     assert report.check_named("dummies").passed
     assert report.check_named("centroid").passed
