@@ -86,7 +86,7 @@ Each finding R1 to R7 was raised against the plan, with its failing case, before
      - 30 candidates a device over six roles is about 7e8 cores, each solved at 60 points, years of solving against a few minutes of CI.
      - high (counted)
      - Currents first, each device screened alone, only M3 with M5 and M7 with M9 enumerated together, the full solve on 100 or fewer survivors, and a stated solve count above which the tool fails.
-     - ``make size`` (nascol/size.py) fixes the tail current in whole mirror units from the settling target, screens 17370 device points alone, assembles 12096 cores per current level from the kept groups and solves 100 in full. The default run makes 23760 solves against search.solve_limit = 80000 of the design file and takes 65 s on this machine (doc/sizing.md, commit 3d08414). tests/test_size.py fails the counter just past its limit and a run whose limit is too small for one pass.
+     - ``make size`` (nascol/size.py) fixes the tail current in whole mirror units from the settling target, screens 17370 device points alone, assembles 12096 cores per current level from the kept groups and solves 100 in full. The default run makes 23040 solves against search.solve_limit = 80000 of the design file and takes 62 s on this machine (doc/sizing.md). tests/test_size.py fails the counter just past its limit and a run whose limit is too small for one pass.
    * - E3 candidates solved on another core's bias lines
      - A tail candidate on the first-cut vbn line runs at 1.9 uA to 46 uA instead of 7.5 uA, so a ranking by current favours few fingers, and the loop that resizes the legs has no bound.
      - high (computed)
@@ -96,7 +96,7 @@ Each finding R1 to R7 was raised against the plan, with its failing case, before
      - With the cascodes forced to 0.15 um no candidate meets the gain target, so the tool writes nothing and signoff runs the committed sizes, which pass.
      - medium-high (reasoned)
      - The patch changes the sized schematic, and its build regenerates the netlist and the layout.
-     - Not built yet: the tool does not write xschem/fc_ota.sch yet and ac_open does not exist, so the fault waits on the pending list (nascol:fault:short_cascode). The tool does refuse such a design: in the default run the next shorter NMOS cascode (L 2 um against the chosen 2.8 um) already reads 68.91 dB against the 70 dB target (doc/sizing.md).
+     - Half built: `make size` writes the sizes into xschem/fc_ota.sch, so a patch on that schematic reaches the netlist and the layout, but ac_open does not exist yet, so the fault waits on the pending list (nascol:fault:short_cascode). The tool does refuse such a design: in the default run the next shorter NMOS cascode (L 2 um against the chosen 2.8 um) already falls short of the gain target (doc/sizing.md).
    * - E5 the refresh capacitors load the outputs in phi2
      - Cc and Cr both hang on each output in amplify, 100 fF at the first values, so a UGF on CL alone reads about 25% high once the CMFB is clocked, and the settling budget is about 8% optimistic.
      - medium (computed)

@@ -120,6 +120,10 @@ class Tables:
         self._parts = {}
         self._grids = {}
 
+    def forget_grids(self):
+        """Drop every interpolation grid built so far; each is built again when it is next needed."""
+        self._grids.clear()
+
     def frame(self, device):
         if device not in self._frames:
             frame = tables.load(device, self.folder)

@@ -150,6 +150,9 @@ class Engine:
         self.points = points
         keys = sorted({(point.process, float(point.temp)) for point in points})
         self.stacks = {device: batch.Stack(table, device, keys, sweep.LENGTHS) for device in ("nfet_01v8", "pfet_01v8")}
+
+        # The stacks hold what the search needs; the scalar solves that follow ask for few grids again.
+        table.forget_grids()
         self.diodes = {}
         self.keys = np.array([self.stacks["nfet_01v8"].key_index(point.process, point.temp) for point in points])
         self.vdd = np.array([point.vdd for point in points])
@@ -163,6 +166,7 @@ class Engine:
         if key not in self.diodes:
             keys = sorted(self.stacks[device].keys, key=self.stacks[device].keys.get)
             self.diodes[key] = batch.Stack(self.table, device, keys, [length])
+            self.table.forget_grids()
         return self.diodes[key]
 
     def role(self, items, repeat_points=True):
@@ -630,11 +634,11 @@ def run(design, table, technology, resistance_function, say=print, engine=None):
         f"+ wiring {design.wiring * 1e15:g} fF")
 
     # STAGE 2: tail currents from the settling target, on the bias loop's own current at every point
-    if engine is None or engine.table is not table or engine.points != points:
-        engine = Engine(table, points)
     resistance = Resistance(resistance_function, points)
     rb, rb_target, split = cgm_bias.loop_resistor(table, resistance_function)
     loop = solve_loops(table, points, rb, resistance_function)
+    if engine is None or engine.table is not table or engine.points != points:
+        engine = Engine(table, points)
     slowest = int(np.argmin(loop.ratio))
     say(f"size: stage 2, bias loop {loop.ratio.min():.3f} to {loop.ratio.max():.3f} of its 27 C current "
         f"(least at {points[slowest]})")

@@ -177,11 +177,22 @@ def test_settling_target_of_two_microseconds_is_looser_than_its_row(tmp_path):
 
 
 def test_slower_settling_target_takes_less_current(setting, default, tmp_path):
+    from nascol import layoutcheck, schematic
+    from nascol.layout import fc_ota as layout
+
     _, outcome, engine = default
     slow = design_with(tmp_path, 'settling = "0.5 us"', 'settling = "1 us"')
     relaxed = run(setting, engine, slow)
     assert relaxed.figures["idd_ua"].max() < outcome.figures["idd_ua"].max()
     assert relaxed.figures["settling_us"].max() <= 1.0
+
+    # the new core goes into copies of the drawn schematics and through the layout and its check
+    assert relaxed.core != outcome.core
+    folder = drawn_copy(tmp_path)
+    assert set(size.write_schematics(relaxed, folder)) == {"fc_ota", "cgm_bias"}
+    netlist = schematic.netlist(folder / "fc_ota.sch", tmp_path / "netlist")
+    gds = layout.build(netlist, tmp_path / "build")
+    assert layoutcheck.check(gds, "fc_ota").passed
 
 
 def test_gain_of_two_gives_new_capacitors(setting, default, tmp_path):

@@ -298,9 +298,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1080 -500 0 1 {name=MRA
-W=8
-L=1
-nf=4
+W=32
+L=0.7
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -312,9 +312,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -500 0 0 {name=MRB
-W=8
-L=1
-nf=4
+W=32
+L=0.7
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -326,9 +326,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1160 -340 0 1 {name=MR0
-W=16
+W=4
 L=1
-nf=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -340,9 +340,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1760 -660 0 1 {name=MR3
-W=32
+W=52
 L=1.5
-nf=8
+nf=13
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -355,7 +355,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1720 -500 0 0 {name=MR5
 W=32
-L=1
+L=1.5
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -397,7 +397,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 2080 -660 0 0 {name=MDC
 W=4
-L=1.71
+L=1.85
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -439,7 +439,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2300 -340 0 0 {name=MDN
 W=2
-L=5.31
+L=2.12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -466,9 +466,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2560 -340 0 0 {name=MR9
-W=4
+W=36
 L=2
-nf=2
+nf=18
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -494,9 +494,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2780 -500 0 0 {name=MRV
-W=8
-L=1
-nf=4
+W=32
+L=0.7
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -509,7 +509,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_generic_nd.sym} 2800 -340 0 0 {name=RC1
 W=1
-L=355.8
+L=466.46
 model=res_generic_nd
 spiceprefix=X
 mult=1}

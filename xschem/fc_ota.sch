@@ -54,9 +54,9 @@ C {devices/ipin.sym} 100 -330 0 0 {name=p9 lab=vcp}
 C {devices/ipin.sym} 100 -300 0 0 {name=p10 lab=vcn}
 C {devices/iopin.sym} 100 -260 0 1 {name=p11 lab=cmfb}
 C {sky130_fd_pr/nfet_01v8.sym} 680 -120 0 0 {name=M0
-W=16
+W=4
 L=1
-nf=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -68,9 +68,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 600 -300 0 0 {name=M1
-W=8
-L=1
-nf=4
+W=32
+L=0.7
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -82,9 +82,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 800 -300 0 1 {name=M2
-W=8
-L=1
-nf=4
+W=32
+L=0.7
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -96,9 +96,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 400 -560 0 0 {name=M3
-W=32
+W=52
 L=1.5
-nf=8
+nf=13
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -110,9 +110,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -560 0 1 {name=M4
-W=32
+W=52
 L=1.5
-nf=8
+nf=13
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -125,7 +125,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 400 -440 0 0 {name=M5
 W=32
-L=1
+L=1.5
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -139,7 +139,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -440 0 1 {name=M6
 W=32
-L=1
+L=1.5
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -152,9 +152,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 400 -240 0 0 {name=M7
-W=8
-L=1
-nf=4
+W=20
+L=2
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -166,9 +166,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -240 0 1 {name=M8
-W=8
-L=1
-nf=4
+W=20
+L=2
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -180,9 +180,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 400 -120 0 0 {name=M9
-W=4
+W=36
 L=2
-nf=2
+nf=18
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -194,9 +194,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -120 0 1 {name=M10
-W=4
+W=36
 L=2
-nf=2
+nf=18
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -213,9 +213,9 @@ From `make agree` on commit ee0a149 (prediction / ngspice, then the error):
 
 Every figure is within its bound and its aim, so no agreement row is on the pending list. The simulated gain is 4.3 dB to 6.6 dB below that on the bench's references, and the prediction follows it. The block's predicted vcn is 70 mV to 114 mV below the bench's replica, which leaves M9 0.18 V to 0.30 V of VDS at rest instead of 0.25 V to 0.39 V, and the outputs sit at the block's vcm of 0.78 V to 0.85 V instead of 0.90 V to 1.08 V. The core's current now depends on the block's mirrors and reads 17.0 uA to 24.4 uA. Its worst error, 4.67% at sf, lies close to the aim. That `make agree`, with the bias block's rows, took 75 s of wall time with two ngspice runs at a time.
 
-### On the chosen sizes
+### On the sized core
 
-`make agree-sized` runs the same bench on the netlists that `make size` writes into build/sizing (sized copies of the drawn schematics, netlisted by xschem), so the chosen core is checked on its own bias block before anything is written into xschem/. On the core of doc/sizing.md (M1 and M2 8 x 2 um at L 0.5 um, tail 7.5 uA) the worst errors are +0.39 dB on the gain at rest and +0.41 dB with the outputs spread (fs), +10.40% on the UGF (sf) and +4.67% on the current (sf). Only the UGF lies past its aim of 10%, and it stays within its bound of 25%. The prediction counts CL and the wiring on each output but not the drain junctions of M5 and M7, which grow with the larger cascodes of the sized core; we have not checked that they account for the difference. ngspice reads 73.0 dB to 74.7 dB at rest and 70.2 dB to 74.0 dB spread over the five corners, the least at ss (`make agree-sized` on commit 3d08414).
+Since `make size` writes the tool's sizes into xschem/fc_ota.sch and xschem/cgm_bias.sch, `make agree` runs on the sized core. On the core of doc/sizing.md (M1 and M2 16 x 2 um at L 0.7 um, tail 7.5 uA) every figure is within its bound, and all but the UGF within its aim. The worst errors are +0.32 dB on the gain at rest and with the outputs spread (ff), +10.78% on the UGF (sf) and +4.67% on the current (sf). ngspice reads 72.7 dB to 73.9 dB at rest and 71.3 dB to 73.2 dB spread over the five corners, the least at ss (`python -m nascol.cli agree` on the working tree of commit 587f538 with the written schematics). The prediction counts CL and the wiring on each output but not the drain junctions of M5 and M7, which grow with the larger cascodes of the sized core; we have not checked that they account for the UGF's difference.
 
 ### Listed misses and the fault
 
@@ -234,15 +234,9 @@ With ss and ff exchanged in the table lookup (tests/faults/swap_ss_ff.patch, the
 5. A core is kept where every device holds 50 mV above VDSsat, the gain over the swing meets the target, the settling and offset estimates meet theirs, Ip stays above 1.25 Itail, and the current stays within the supply row, at every point. Among those kept the least worst-corner current wins, and currents within 1% go to the smaller core. A descent then tries each device one step narrower or shorter and takes the smallest neighbour that still holds every target at an equal current.
 6. cgm_bias is sized again for the chosen core. RB does not depend on the core, and the cascode diode lengths carry to the next pass. The passes end when the lengths come back unchanged, and fail after five or on a repeat (E3).
 
-The predicted margins above VDSsat were compared once with the headroom bench, which solves the same core on the netlist of its sized cgm_bias in ngspice at the 30 points (`python3 -m nascol.headroom build/sizing/netlist/fc_ota.spice --bias build/sizing/netlist/cgm_bias.spice` on commit 3d08414). The least margin of each device beyond the 50 mV agrees within 4.1 mV:
+The predicted gain, UGF and margins above VDSsat are compared at all 30 points with ngspice by `make ac-grid` (nascol/acgrid.py), which runs the agreement's AC bench and the headroom bench on the sized netlists and writes its table into doc/sizing.md. On the chosen core the least gain over the swing reads 70.98 dB in ngspice against 71.39 dB predicted (fs, 125 C, 1.62 V), and the least margin 61.2 mV against 60.1 mV (M4, ss, -40 C, 1.62 V).
 
-| device | predicted (mV) | ngspice (mV) |
-|---|---|---|
-| M0 | 23.3 (ss, -40 C, 1.62 V) | 19.2 (sf, -40 C, 1.62 V) |
-| M3, M4 | 10.0 (ss, -40 C, 1.62 V) | 11.0 (ss, -40 C, 1.62 V) |
-| M5, M6 | 46.0 (fs, 125 C, 1.62 V) | 42.3 (fs, 125 C, 1.62 V) |
-| M7, M8 | 208.0 (sf, 125 C, 1.62 V) | 210.3 (sf, 125 C, 1.62 V) |
-| M9, M10 | 12.1 (ss, -40 C, 1.98 V) | 12.3 (sf, -40 C, 1.98 V) |
+Without the gain allowance the tool chose a smaller core whose least gain over the swing was predicted at 70.04 dB and read 69.30 dB in ngspice at fs, 125 C, 1.62 V, 0.70 dB below the design's 70 dB. The prediction runs 0.4 dB to 0.7 dB high at the fs points, so the design file now asks the predicted gain to clear the target by search.gain_allowance = 1 dB, the agreement's aim. The second attempt met the target at every point.
 
 The binding constraint of each device is what the full solve reports when that device alone is made one step narrower or shorter. `make size` took 72 s of wall clock on this machine's 8 cores and 70 s pinned to two (`taskset -c 0,1 make size`), both on commit 9f0959e with the tables built. The search runs in one Python process, so the core count hardly matters; its peak memory was 8.1 GB, most of it the stacked tables. Every solve is counted, and the run fails above search.solve_limit of the design file. The design file may not ease a row, so a settling target of 2 us, looser than the 1 us row, is refused by nascol/spec.py.
 

@@ -1,12 +1,29 @@
-# fc_ota core, first cut
+# fc_ota core
 
-The core is a fully differential folded cascode with an NMOS input pair. M1 and M2 sit on the tail M0 and fold into the PMOS sources M3 and M4. The PMOS cascodes M5 and M6 carry the signal to the outputs, and the NMOS cascodes M7 and M8 stand on the sinks M9 and M10, whose gates form the CMFB node. Every device is nfet_01v8 or pfet_01v8. The pair stays on nfet_01v8 because the headroom check below passes at ss, -40 C and 1.62 V without nfet_01v8_lvt.
+The core is a fully differential folded cascode with an NMOS input pair. M1 and M2 sit on the tail M0 and fold into the PMOS sources M3 and M4. The PMOS cascodes M5 and M6 carry the signal to the outputs, and the NMOS cascodes M7 and M8 stand on the sinks M9 and M10, whose gates form the CMFB node. Every device is nfet_01v8 or pfet_01v8. The pair stays on nfet_01v8 because the headroom bench passes at every grid point on the lines of cgm_bias without nfet_01v8_lvt.
 
 The subcircuit is `fc_ota` with the ports inp inn outp outn vdd vss vbn vbp vcp vcn cmfb, in that order. A rise of inp makes outp rise.
 
 ## Sizes
 
-Every device is built from whole fingers of one width per device type, 2 um for NMOS and 4 um for PMOS. W is the total width (nf times wf). The operating figures are from the tt, 27 C single-device run described below, at the currents of the table.
+`nascol size specs/column.toml` (`make size`) chooses the sizes and writes W, L and nf into xschem/fc_ota.sch and into the legs of xschem/cgm_bias.sch that copy the core. No size in either schematic is typed by hand, and CI checks that a fresh run leaves both files exactly as committed. doc/sizing.md gives the binding constraint of each device and the predictions, and its last section the 30-point AC run of the sized netlists in ngspice.
+
+| device | role | type | W (um) | L (um) | nf |
+|---|---|---|---|---|---|
+| M0 | tail | nfet_01v8 | 4 | 1 | 2 |
+| M1, M2 | pair | nfet_01v8 | 32 | 0.7 | 16 |
+| M3, M4 | source | pfet_01v8 | 52 | 1.5 | 13 |
+| M5, M6 | cascode | pfet_01v8 | 32 | 1.5 | 8 |
+| M7, M8 | cascode | nfet_01v8 | 20 | 2 | 10 |
+| M9, M10 | sink | nfet_01v8 | 36 | 2 | 18 |
+
+The currents at 27 C are Itail = 7.5 uA and Ip = 10 uA, as in the first cut, because the least tail that settles the step within the design's 0.5 us in whole mirror units is again 7.5 uA. The pair is two units of the ABBA over BAAB array (16 fingers each). The tool meets the design's 70 dB over the swing with 1 dB to spare in its own prediction (search.gain_allowance), because on the first choice without that allowance ngspice read 69.30 dB at fs, 125 C, 1.62 V, 0.73 dB below the prediction (doc/sizing.md).
+
+The laid-out cell is 120.02 um by 25.315 um, against 47.97 um by 25.315 um for the first cut (views/lef/fc_ota.lef, `make views`). The length comes from the wider sinks and cascodes, which sit in one row with the pair. It is far from the column pitch of 20 um, which the pitch row will measure on cds_column.
+
+## History: the first cut
+
+The sections from here to "Second source for the pair gm" describe the first cut, which was sized by hand before the tool existed. The module that held its sizes, wrote its netlist and ran the probes and attempts below (nascol.firstcut) is retired, and its netlist stays as a test input in tests/cases/headroom/fc_ota_hand.spice. The figures are those of the runs made then.
 
 | device | role | type | W (um) | L (um) | nf | wf (um) | ID (uA) | gm/ID (1/V) | VDSsat (V) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -17,15 +34,11 @@ Every device is built from whole fingers of one width per device type, 2 um for 
 | M7, M8 | cascode | nfet_01v8 | 8 | 1 | 4 | 2 | 6.25 | 17.5 | 0.092 |
 | M9, M10 | sink | nfet_01v8 | 4 | 2 | 2 | 2 | 6.25 | 11.4 | 0.151 |
 
-The currents at 27 C are Itail = 7.5 uA and Ip = 10 uA, so Ip/Itail is 1.33 and each output branch carries 6.25 uA. The supply current of the core is 2 Ip, 20 uA at the typical corner and 36 uA when the bias current rises by 1.8 times at 125 C.
-
-The first cut of the plan had Itail = 8 uA. That is exactly 1.25 Itail and leaves no room for mirror error, and the bench measured 1.248 (attempts 1 and 2 below), so we lowered the tail to 7.5 uA. Ip stays at 10 uA to keep the slew rate of the plan. The ratio 4 to 3 is easy to build from unit fingers in the bias.
-
-The sizes and currents live in `nascol.firstcut`, which also writes the hand netlist of the core (`python3 -m nascol.firstcut netlist`). That netlist is a test input of the headroom bench. The schematic (xschem/fc_ota.sch) carries the same sizes, typed in from the table above, and its netlist gives the same headroom figures.
+The currents at 27 C were Itail = 7.5 uA and Ip = 10 uA, so Ip/Itail is 1.33 and each output branch carries 6.25 uA. The plan's first Itail of 8 uA is exactly 1.25 Itail and leaves no room for mirror error, and the bench measured 1.248 (attempts 1 and 2 below), so the tail went to 7.5 uA.
 
 ## Bias voltages
 
-The bench of the headroom check makes the bias lines from replica devices (see below). At tt, 27 C and 1.8 V with vcm = 0.99 V it gives these values (run `python3 -m nascol.firstcut corners`).
+The bench of the headroom check makes the bias lines from replica devices (see below). At tt, 27 C and 1.8 V with vcm = 0.99 V it gives these values (from `python3 -m nascol.firstcut corners`, since retired).
 
 | line | value (V) |
 |---|---|
@@ -40,7 +53,7 @@ The bench of the headroom check makes the bias lines from replica devices (see b
 
 ### Single-device operating points
 
-`python3 -m nascol.firstcut probe` runs one ngspice operating point per device and corner. A gate servo (a VCVS of gain 1000 from the drain error) holds the device at its drain current and at a chosen |VDS| and |VSB|, and the deck prints id, gm, gds, vgs, vth, vdsat and cgg of the BSIM4 instance. The bias points are estimates made before the core was simulated.
+`python3 -m nascol.firstcut probe` (since retired) ran one ngspice operating point per device and corner. A gate servo (a VCVS of gain 1000 from the drain error) holds the device at its drain current and at a chosen |VDS| and |VSB|, and the deck prints id, gm, gds, vgs, vth, vdsat and cgg of the BSIM4 instance. The bias points are estimates made before the core was simulated.
 
 | device | ID at 27 C | VDS (V) | VSB (V) |
 |---|---|---|---|
@@ -135,7 +148,7 @@ The tail keeps 71.9 mV at ss, -40 C and 1.62 V, so the input common mode fits nf
 
 ### Attempts
 
-Each attempt can be run again with `python3 -m nascol.firstcut attempt N`, and the figures below are from those runs with the present vcm values. Margins are |VDS| - |VDSsat| - 50 mV.
+Each attempt was run with `python3 -m nascol.firstcut attempt N` (since retired), and the figures below are from those runs. Margins are |VDS| - |VDSsat| - 50 mV.
 
 | attempt | change | ss -40 C 1.62 V | ff 125 C 1.98 V | result |
 |---|---|---|---|---|
@@ -146,11 +159,11 @@ Each attempt can be run again with `python3 -m nascol.firstcut attempt N`, and t
 
 - In attempt 1 the long vcp diode placed too much of the supply across M3 and M4 and starved M6.
 - In attempts 1 and 2 the mirrors gave Ip/Itail just under 1.25 (the pair's drain voltage moves the tail node by a few millivolts, and M0 follows). The ratio needs margin, not equality.
-- Attempt 3 passes both corners, but its vcp diode does not follow temperature. At ss, 125 C and 1.62 V (outside the check) it leaves M6 at -23.7 mV (`python3 -m nascol.firstcut corners --attempt 3`). Attempt 4 takes the vcp diode from the cascode itself, which gives 46.7 mV there and 40.0 mV at the cold corner.
+- Attempt 3 passes both corners, but its vcp diode does not follow temperature. At ss, 125 C and 1.62 V (outside the check) it leaves M6 at -23.7 mV (`python3 -m nascol.firstcut corners --attempt 3`, since retired). Attempt 4 takes the vcp diode from the cascode itself, which gives 46.7 mV there and 40.0 mV at the cold corner.
 
 ### Corners outside the check
 
-`python3 -m nascol.firstcut corners` runs the same bench on the hand netlist at corners that the check does not cover. Gain is the ratio of the 0.5 V differential output to the servoed input difference, a large-signal figure over the swing and not the ac_open result.
+`python3 -m nascol.firstcut corners` (since retired) ran the same bench on the hand netlist at corners that the check does not cover. Gain is the ratio of the 0.5 V differential output to the servoed input difference, a large-signal figure over the swing and not the ac_open result.
 
 | corner | bias currents | vcm (V) | worst margin | gain (dB) | gm of M1 (uS) | result |
 |---|---|---|---|---|---|---|
@@ -194,16 +207,16 @@ Not run: Monte Carlo of the offset, the AC, noise and transient benches, the CMF
 
 The layout routes on met3 and met4 over the devices. The plan puts the MIM capacitors of cds_column on met3 and met4 above the OTA, so the column slice will need the OTA re-routed below met3 or the capacitors placed beside it.
 
-`signoff run signoff/column.toml` gave these figures for the first cut, with drc, lvs, pex and lef passing.
+`signoff run signoff/column.toml --only drc,lvs,pex,lef -j 2` on the tool-sized core (the working tree of commit 28358d7 with the sizes that `nascol size` wrote) passed drc, lvs, pex and lef. The first cut's figures are from the full sign-off run of the earlier commits.
 
-| figure | value |
-|---|---|
-| cell size | 47.97 um by 25.315 um |
-| fc_ota.area_um2 | 1211.7 |
-| fc_ota.wiring_fF (rc extraction) | 182.8 |
-| LVS | 11 devices and 11 ports match |
+| figure | sized core | first cut |
+|---|---|---|
+| cell size | 120.02 um by 25.315 um | 47.97 um by 25.315 um |
+| fc_ota.area_um2 | 3028.9 | 1211.7 |
+| fc_ota.wiring_fF (rc extraction) | 381.2 | 182.8 |
+| LVS | 11 devices and 11 ports match | 11 devices and 11 ports match |
 
-The two halves load their nets almost equally. Summing the capacitors of the extracted netlist (build/signoff/column/netlists/fc_ota.spice, from `signoff run signoff/column.toml --only pex`) that touch each net, coupling counted on both sides, gives the figures below. The capacitors add up to 182.8 fF, the same as signoff's wiring_fF.
+On the first cut the two halves load their nets almost equally. Summing the capacitors of the extracted netlist (build/signoff/column/netlists/fc_ota.spice, from `signoff run signoff/column.toml --only pex`) that touch each net, coupling counted on both sides, gives the figures below. The capacitors add up to 182.8 fF, the same as signoff's wiring_fF.
 
 | net pair | wiring capacitance (fF) |
 |---|---|
