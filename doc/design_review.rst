@@ -86,12 +86,12 @@ Each finding R1 to R7 was raised against the plan, with its failing case, before
      - 30 candidates a device over six roles is about 7e8 cores, each solved at 60 points, years of solving against a few minutes of CI.
      - high (counted)
      - Currents first, each device screened alone, only M3 with M5 and M7 with M9 enumerated together, the full solve on 100 or fewer survivors, and a stated solve count above which the tool fails.
-     - ``make size`` (nascol/size.py) fixes the tail current in whole mirror units from the settling target, screens 17370 device points alone, assembles 12096 cores per current level from the kept groups and solves 100 in full. The default run makes 23040 solves against search.solve_limit = 80000 of the design file and takes 62 s on this machine (doc/sizing.md). tests/test_size.py fails the counter just past its limit and a run whose limit is too small for one pass.
+     - ``make size`` (nascol/size.py) fixes the tail current in whole mirror units from the settling target, screens 17370 device points alone, assembles 12096 cores per current level from the kept groups and solves 100 in full. The default run makes 12150 solves against search.solve_limit = 80000 of the design file and takes 85 s on this machine (doc/sizing.md). tests/test_size.py fails the counter just past its limit and a run whose limit is too small for one pass.
    * - E3 candidates solved on another core's bias lines
      - A tail candidate on the first-cut vbn line runs at 1.9 uA to 46 uA instead of 7.5 uA, so a ranking by current favours few fingers, and the loop that resizes the legs has no bound.
      - high (computed)
      - Each candidate is solved on the lines that legs copying its own devices would make. Only RB, the diode lengths and the mirror fingers carry between passes, and the loop fails after five passes, naming the sizes that repeat.
-     - nascol/batch.py solves the legs of every candidate with its own M0, M1, M3, M5 and M9, its own mirror fingers and its own vcm resistor, and tests/test_batch.py holds the legs within 2 uV of cgm_bias.predict_block. RB does not depend on the core and the diode lengths carry; the default run settles after two passes. tests/test_size.py holds the pass cap just inside and just past, and a pass that returns to earlier lengths fails naming them.
+     - nascol/batch.py solves the legs of every candidate with its own M0, M1, M3, M5 and M9, its own mirror fingers and its own vcm resistor, and tests/test_batch.py holds the legs within 2 uV of cgm_bias.predict_block. RB does not depend on the core and the diode lengths carry. A pass also ends when its choice holds every target on the lines of its own legs, which the default run reaches in one pass and a design file with a gain of 2 in two, where the lengths alone went back and forth. tests/test_size.py holds the pass cap just inside and just past, and a pass that returns to earlier lengths fails naming them.
    * - E4 a short-cascode patch on the sizing cannot fail the gain row
      - With the cascodes forced to 0.15 um no candidate meets the gain target, so the tool writes nothing and signoff runs the committed sizes, which pass.
      - medium-high (reasoned)

@@ -679,7 +679,11 @@ def run(design, table, technology, resistance_function, say=print, engine=None):
         core = descend(engine, cores[index], float(result.figures["idd_ua"][index].max()), bias, loop, resistance,
                        design, technology, counter, say)
         new, sizing = bias_for(core)
-        return new, (core, sizing, result, kept)
+
+        # The pass ends as soon as the chosen core holds every target on the lines of its own legs.
+        held = new != bias and not solve(engine, [core], new, loop, resistance, design, counter).failures(
+            0, design, design.limits)
+        return new, (core, sizing, result, kept), held
 
     (core, sizing, result, kept), bias, number = settle_passes(bias_for(cores[0])[0], one_pass, design.passes)
     final = solve(engine, [core], bias, loop, resistance, design, counter)
@@ -694,16 +698,17 @@ def run(design, table, technology, resistance_function, say=print, engine=None):
 
 
 def settle_passes(bias, step, limit):
-    """Call step(bias, number) -> (new bias, value) until the bias comes back unchanged.
+    """Call step(bias, number) -> (new bias, value, held) until the bias comes back unchanged or held is true.
 
-    Returns (value, bias, passes). More than LIMIT passes fail, and so does a bias that returns to an
-    earlier one without settling, naming the sizes that repeat.
+    held means that the pass's choice holds every target on the new bias, which is then its own. Returns
+    (value, bias, passes). More than LIMIT passes fail, and so does a bias that returns to an earlier one
+    without settling, naming the sizes that repeat.
     """
     seen = []
     for number in range(1, limit + 1):
-        new, value = step(bias, number)
-        if new == bias:
-            return value, bias, number
+        new, value, held = step(bias, number)
+        if new == bias or held:
+            return value, new, number
         if new in seen:
             raise SizingError(f"the bias passes repeat without settling: {new.label()} came back at pass {number}")
         seen.append(bias)

@@ -295,16 +295,19 @@ def test_missing_bias_netlist_fails(tmp_path):
 
 
 def simulate(folder):
-    return agreement.simulate(headroom.read_netlist(HAND_NETLIST), HAND_NETLIST, bias_netlist(), TYPICAL, folder)
+    """The core of the schematic on its own bias block, which copies it."""
+    core = BIAS_NETLIST.parent / "fc_ota.spice"
+    assert core.is_file(), f"{core} is missing, run make netlist first"
+    return agreement.simulate(headroom.read_netlist(core), core, bias_netlist(), TYPICAL, folder)
 
 
-def test_typical_simulation_of_the_hand_netlist(tmp_path):
+def test_typical_simulation_of_the_core(tmp_path):
     figures = simulate(tmp_path)
     # cgm_bias sets vcm near 0.81 V and the core's current near 20.6 uA at this corner (doc/equations.md)
     assert 0.75 < figures["vcm"] < 0.87
     assert figures["idd_ua"] == pytest.approx(20.6, rel=0.05)
     assert 60 < figures["gain_db"] < 90
-    # gm1 / (2 pi CL) with gm1 of 72.5 uS into 510.6 fF is 22.6 MHz; the load and gm must be counted once
+    # gm1 / (2 pi CL) with a gm1 near 80 uS into 510.6 fF is near 25 MHz; the load and gm must be counted once
     assert 15e6 < figures["ugf_hz"] < 30e6
 
 

@@ -276,11 +276,10 @@ def test_table_without_a_case_fails():
 
 
 def test_hot_corner_at_low_supply_on_bench_references():
-    # The bench's own references at 1.8 times the 27 C current, the case that cgm_bias was sized to avoid
-    # (it rises 1.11 times): M7 still falls short there, and test_hot_corners_at_low_supply_on_the_bias_lines
+    # The first cut on the bench's own references at 1.8 times the 27 C current, the case that cgm_bias was
+    # sized to avoid (it rises 1.11 times): M7 falls short there, and test_hot_corners_at_low_supply_on_the_bias_lines
     # runs the same corner on the block's lines.
-    assert BUILT_NETLIST.is_file(), f"{BUILT_NETLIST} is missing, run make netlist first"
-    cell = headroom.read_netlist(BUILT_NETLIST)
+    cell = headroom.read_netlist(HAND_NETLIST)
     corner = headroom.Corner("ff", 125, 1.62, headroom.VCM[1.62], 1.8)
     result = headroom.run_corner(cell, corner, ROOT / "build" / "test_headroom" / "hot")
     assert not result.verdict.passed

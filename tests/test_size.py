@@ -86,7 +86,7 @@ def bias(number):
 
 def test_passes_settle_at_their_cap():
     def step(current, number):
-        return bias(min(number + 1, 3)), number
+        return bias(min(number + 1, 3)), number, False
 
     value, settled, passes = size.settle_passes(bias(1), step, 3)
     assert (passes, settled, value) == (3, bias(3), 3)
@@ -94,15 +94,23 @@ def test_passes_settle_at_their_cap():
 
 def test_passes_fail_just_past_their_cap():
     def step(current, number):
-        return bias(min(number + 1, 3)), number
+        return bias(min(number + 1, 3)), number, False
 
     with pytest.raises(size.SizingError, match="changed at each of 2 passes"):
         size.settle_passes(bias(1), step, 2)
 
 
+def test_passes_end_when_the_choice_holds_on_its_own_bias():
+    def step(current, number):
+        return bias(current.vcp_length + 1), number, number == 2
+
+    value, settled, passes = size.settle_passes(bias(1), step, 5)
+    assert (passes, settled, value) == (2, bias(3), 2)
+
+
 def test_passes_that_repeat_fail_naming_the_sizes():
     def step(current, number):
-        return bias(2 if current.vcp_length == 1.0 else 1), number
+        return bias(2 if current.vcp_length == 1.0 else 1), number, False
 
     with pytest.raises(size.SizingError, match="vcp diode L 1 um, vcn diode L 1 um, .* came back at pass 2"):
         size.settle_passes(bias(1), step, 5)

@@ -232,7 +232,7 @@ With ss and ff exchanged in the table lookup (tests/faults/swap_ss_ff.patch, the
 3. Every device gets candidates of IC from 0.1 to 10 and L from the swept values (0.5 um and up for the pair, 1 um and up for the rest), as whole fingers of the unit width, at most 40. Each is looked up alone at every point at its own current and a fixed screening bias. The pair and the tail are kept where no other candidate is better in every screened figure, and M3 with M5 and M9 with M7 are enumerated together for the branch resistance, the stack's VDSsat and the offset share. From the kept groups the cores are assembled and estimated (gain, headroom with the cascode legs' 80 mV, offset), and at most 100 go on (E2).
 4. Every survivor is solved at every point, at rest and with the outputs at plus and minus 0.25 V, on the lines of bias legs that copy its own devices, with its own mirror fingers and vcm resistor (E3). The solves run as arrays over all cores and points at once (nascol/batch.py), with the same equations as fc_ota.py and cgm_bias.py. tests/test_batch.py holds the two within 0.01 dB of gain and 2 uV on every line at three points.
 5. A core is kept where every device holds 50 mV above VDSsat, the gain over the swing meets the target, the settling and offset estimates meet theirs, Ip stays above 1.25 Itail, and the current stays within the supply row, at every point. Among those kept the least worst-corner current wins, and currents within 1% go to the smaller core. A descent then tries each device one step narrower or shorter and takes the smallest neighbour that still holds every target at an equal current.
-6. cgm_bias is sized again for the chosen core. RB does not depend on the core, and the cascode diode lengths carry to the next pass. The passes end when the lengths come back unchanged, and fail after five or on a repeat (E3).
+6. cgm_bias is sized again for the chosen core. RB does not depend on the core, and the cascode diode lengths carry to the next pass. The passes end when the lengths come back unchanged or when the chosen core holds every target on the lines of its own legs, and fail after five or on a repeat (E3).
 
 The predicted gain, UGF and margins above VDSsat are compared at all 30 points with ngspice by `make ac-grid` (nascol/acgrid.py), which runs the agreement's AC bench and the headroom bench on the sized netlists and writes its table into doc/sizing.md. On the chosen core the least gain over the swing reads 70.98 dB in ngspice against 71.39 dB predicted (fs, 125 C, 1.62 V), and the least margin 61.2 mV against 60.1 mV (M4, ss, -40 C, 1.62 V).
 
