@@ -238,5 +238,5 @@ The predicted gain, UGF and margins above VDSsat are compared at all 30 points w
 
 Without the gain allowance the tool chose a smaller core whose least gain over the swing was predicted at 70.04 dB and read 69.30 dB in ngspice at fs, 125 C, 1.62 V, 0.70 dB below the design's 70 dB. The prediction runs 0.4 dB to 0.7 dB high at the fs points, so the design file now asks the predicted gain to clear the target by search.gain_allowance = 1 dB, the agreement's aim. The second attempt met the target at every point.
 
-The binding constraint of each device is what the full solve reports when that device alone is made one step narrower or shorter. `make size` took 72 s of wall clock on this machine's 8 cores and 70 s pinned to two (`taskset -c 0,1 make size`), both on commit 9f0959e with the tables built. The search runs in one Python process, so the core count hardly matters; its peak memory was 8.1 GB, most of it the stacked tables. Every solve is counted, and the run fails above search.solve_limit of the design file. The design file may not ease a row, so a settling target of 2 us, looser than the 1 us row, is refused by nascol/spec.py.
+The binding constraint of each device is what the full solve reports when that device alone is made one step narrower or shorter. `make size` took 80 s of wall clock on this machine's 8 cores and 84 s pinned to two (`taskset -c 0,1 make size`), both on commit 56bf087 with the tables built. The search runs in one Python process, so the core count hardly matters; its peak memory was 8.1 GB, most of it the stacked tables. Every solve is counted, and the run fails above search.solve_limit of the design file. The design file may not ease a row, so a settling target of 2 us, looser than the 1 us row, is refused by nascol/spec.py.
 

@@ -31,7 +31,7 @@ RB is generic_nd 1 x 202.76 um, the vcm resistor generic_nd 1 x 466.46 um, the v
 
 ## Search
 
-The run screened 17370 device points alone, solved 100 assembled cores in full at every point, at rest and with the outputs at plus and minus 250 mV, and kept 51. The bias block settled after 1 pass. It made 12150 solves against a limit of 80000 and took 85 s.
+The run screened 17370 device points alone, solved 100 assembled cores in full at every point, at rest and with the outputs at plus and minus 250 mV, and kept 51. The bias block settled after 1 pass. It made 12150 solves against a limit of 80000 and took 82 s.
 
 ![worst-corner current against settling time of the cores kept](sizing/current_settling.svg)
 
