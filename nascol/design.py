@@ -6,6 +6,7 @@ from . import netlist, resistors, sweep
 CORE = ("M0", "M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M10")
 CORE_PORTS = ("inp", "inn", "outp", "outn", "vdd", "vss", "vbn", "vbp", "vcp", "vcn", "cmfb")
 BIAS_PORTS = ("vdd", "vss", "vbn", "vbp", "vcp", "vcn", "vcm", "vbcm")
+PAIR_UNIT = 4  # fingers of each pair device in one ABBA over BAAB unit of the common-centroid array
 
 
 class DesignError(ValueError):

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import batch, cds, cgm_bias, headroom, ic, sweep
-from .design import Size
+from .design import PAIR_UNIT, Size
 
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "sizing"
@@ -29,7 +29,6 @@ SCREEN_BIAS = {"tail": (0.20, 0.0), "pair": (1.0, 0.2), "source": (0.25, 0.0), "
 UNIT = cgm_bias.UNIT_CURRENT  # A, one finger of every bias mirror
 RATIO = headroom.RATIO  # Ip against Itail
 FINGER_CAP = 40  # fingers of one device, to keep the column slice near its pitch
-PAIR_UNIT = 4  # fingers of each pair device in one ABBA over BAAB unit of the common-centroid array
 TAIL_CAP = 20e-6  # A at tt, 27 C, the largest tail tried
 LEVELS = 2  # tail currents carried into the full solve, from the least that settles
 GROUP_KEEP = 12  # candidates of each role or coupled pair carried into the assembly

@@ -1,6 +1,5 @@
 import pytest
 
-from nascol import size
 from nascol.layout import fc_ota
 from nascol.layout.devices import Geometry, Spec
 from nascol.netlist import parse_number, read_subcircuit
@@ -116,10 +115,6 @@ def test_single_finger_device_is_drawn(tmp_path):
                         "XM0 tail vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1")
     _, specs = fc_ota.device_specs(write(tmp_path, text))
     assert specs["XM0"][1].nf == 1 and specs["XM0"][1].w == 2.0
-
-
-def test_pair_unit_matches_the_sizing():
-    assert fc_ota.PAIR_UNIT == size.PAIR_UNIT
 
 
 @pytest.mark.parametrize("fingers", [4, 8, 12, 40])

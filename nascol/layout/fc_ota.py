@@ -5,7 +5,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from nascol.design import CORE_PORTS as PORTS
+from nascol.design import CORE_PORTS as PORTS, PAIR_UNIT
 from nascol.layout import magic
 from nascol.layout.devices import GENERATORS, Spec, read_geometry
 from nascol.netlist import read_subcircuit
@@ -36,7 +36,6 @@ WELL_GAP = 300  # between the p-tap of an NMOS ring and an nwell
 
 # PAIR ARRAY
 UNIT_ROWS = ("ABBA", "BAAB")  # one unit, bottom row first: A is M1 and B is M2
-PAIR_UNIT = 4  # fingers of each device in one unit, as the sizing counts them
 
 # Column arrangement, bottom row first; the pair array sits in the middle of the second row
 ROWS = [["XM9", "XM0", "XM10"], ["XM7", "pair", "XM8"], ["XM5", None, "XM6"], ["XM3", None, "XM4"]]
