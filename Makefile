@@ -6,7 +6,7 @@ CELL := fc_ota
 
 # Every target but the tables rebuilds from source, so a patched copy of the tree never reuses stale
 # output. The tables take a minute and are remade whenever the code that makes them changes.
-.PHONY: all setup tables table-check size ac-grid bias agree startup netlist layout check-layout headroom views signoff test lock clean
+.PHONY: all setup tables table-check size ac-grid ac-check bias agree startup netlist layout check-layout headroom views signoff test lock clean
 
 all: tables table-check size agree ac-grid startup headroom check-layout signoff
 
@@ -42,6 +42,11 @@ $(SIZED): specs/column.toml signoff/column.limits.toml $(wildcard nascol/*.py) $
 # AC and headroom of the sized core at the 30 grid points against predictions.csv, into ac.csv and doc/sizing.md
 ac-grid: $(SIZED)
 	$(PYTHON) -m nascol.acgrid --sizing $(BUILD)/sizing
+
+# the AC section of doc/sizing.md as committed at HEAD against the figures of the last ac-grid
+ac-check: setup
+	git show HEAD:doc/sizing.md > $(BUILD)/sizing/committed.md
+	$(PYTHON) -m nascol.acgrid --sizing $(BUILD)/sizing --check $(BUILD)/sizing/committed.md
 
 # developers only: resize cgm_bias and write the sizes into its drawn schematic
 bias: setup

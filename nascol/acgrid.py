@@ -1,6 +1,7 @@
 import argparse
 import csv
 import math
+import re
 import subprocess
 import sys
 import time
@@ -17,6 +18,8 @@ SWINGS = ("rest", "spread")
 CASES = {"rest": ("rest",), "spread": ("hi", "lo")}  # headroom cases behind each swing of the predictions
 PREDICTED = ("gain_db", "ugf_hz", "idd_ua", "outputs_v")
 SIMULATED = ("gain_db", "gain_spread_db", "ugf_hz", "idd_ua")
+FIGURES = {"gain": "least gain over the swing", "ugf": "least UGF", "margin": "least margin above VDSsat"}
+SUMMARY_HEADER = "| figure | simulated | at | predicted there |"
 FIELDS = ("point", "swing", "gain_db", "predicted_gain_db", "gain_error_db", "ugf_hz", "predicted_ugf_hz",
           "ugf_error_pct", "idd_ua", "predicted_idd_ua", "margin_mv", "margin_device", "predicted_margin_mv",
           "predicted_margin_device")
@@ -298,10 +301,10 @@ def section_text(summary, rows, grid, seconds, run_name):
         "UGF where the gain at rest crosses 0 dB. The margins come from the headroom bench on the same netlists, with "
         "each output either side of vcm. The run took "
         f"{seconds:.0f} s with two ngspice runs at a time and wrote build/sizing/ac.csv.", "",
-        "| figure | simulated | at | predicted there |", "|---|---|---|---|",
-        f"| least gain over the swing | {gain:.2f} dB | {at(gain_point)} | {summary.predicted_gain[gain_point]:.2f} dB |",
-        f"| least UGF | {ugf / 1e6:.2f} MHz | {at(ugf_point)} | {summary.predicted_ugf[ugf_point] / 1e6:.2f} MHz |",
-        f"| least margin above VDSsat | {margin_cell(summary.margin[margin_point][0])} | {at(margin_point)} | "
+        SUMMARY_HEADER, "|---|---|---|---|",
+        f"| {FIGURES['gain']} | {gain:.2f} dB | {at(gain_point)} | {summary.predicted_gain[gain_point]:.2f} dB |",
+        f"| {FIGURES['ugf']} | {ugf / 1e6:.2f} MHz | {at(ugf_point)} | {summary.predicted_ugf[ugf_point] / 1e6:.2f} MHz |",
+        f"| {FIGURES['margin']} | {margin_cell(summary.margin[margin_point][0])} | {at(margin_point)} | "
         f"{predicted_cell(summary.predicted_margin[margin_point])} |",
         "",
         f"The prediction's worst gain error is {error:+.2f} dB (predicted less simulated, {at(error_point)}, "
@@ -341,21 +344,139 @@ def replace_section(text, section):
     return text[:start] + section + (text[after + 1:] if after >= 0 else "")
 
 
-def run_name(root=ROOT):
-    """The commit the run was made on, and whether the code differed from it."""
+def git(root, *arguments):
+    return subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=True, check=True).stdout
+
+
+def tree_changes(root):
+    """Paths of the checkout at ROOT that differ from HEAD or are untracked, less the outputs of nascol size."""
+    outputs = {path.relative_to(size.ROOT).as_posix() for path in (size.DOC, size.PLOT)}
     try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True,
-                                check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--", "nascol", "specs", "signoff", "xschem"],
-                                 cwd=root, capture_output=True, text=True, check=True).stdout.strip()
+        changed = git(root, "diff", "--name-only", "--no-renames", "-z", "HEAD").split("\0")
+        changed += git(root, "ls-files", "--others", "--exclude-standard", "-z").split("\0")
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise GridError(f"cannot read the state of the checkout at {root}: {error}") from None
+    return sorted({path for path in changed if path} - outputs)
+
+
+def run_name(root=None):
+    """The commit the run is made on, which must be the whole tree but for the files nascol size rewrites."""
+    root = root or ROOT
+    try:
+        commit = git(root, "rev-parse", "--short", "HEAD").strip()
     except (OSError, subprocess.CalledProcessError):
-        return "outside a git checkout"
-    return f"on commit {commit}" + (" with local changes" if changed else "")
+        raise GridError(f"{root} is not a git checkout with a commit, so the section could name no run") from None
+    changed = tree_changes(root)
+    if changed:
+        shown = ", ".join(changed[:4]) + (f" and {len(changed) - 4} more" if len(changed) > 4 else "")
+        raise GridError(f"the tree differs from commit {commit} in {shown}, so the section would name no repeatable "
+                        "run. Commit first, or run with --no-doc for ac.csv alone")
+    return f"on commit {commit}"
+
+
+# CHECK OF A WRITTEN SECTION
+# The section rounds to 0.01 dB, 0.01 MHz and 0.1 mV, well inside the bounds.
+
+BOUNDS = {"gain": 0.05, "ugf": 0.005, "margin": 0.5}  # dB, relative, mV
+UNITS = {"gain": ("dB", 1.0), "ugf": ("MHz", 1e6), "margin": ("mV", 1.0)}
+
+
+def read_section(text, where):
+    """The three least figures of the summary table of the AC section in TEXT: dB, Hz and mV."""
+    start = size.ac_section_start(text)
+    if start is None:
+        raise GridError(f"{where}: no section {size.AC_HEADING!r}")
+    end = text.find("\n## ", start + len(size.AC_HEADING))
+    lines = text[start:end if end >= 0 else len(text)].splitlines()
+    if lines.count(SUMMARY_HEADER) != 1:
+        raise GridError(f"{where}: {lines.count(SUMMARY_HEADER)} summary tables in the AC section, expected 1")
+
+    labels = {label: key for key, label in FIGURES.items()}
+    found = {}
+    table = lines[lines.index(SUMMARY_HEADER) + 1:]
+    if not table or not re.fullmatch(r"\|(-+\|){4}", table[0]):
+        raise GridError(f"{where}: the summary table has no rule under its header")
+    for line in table[1:]:
+        if not line.startswith("|"):
+            break
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        key = labels.get(cells[0])
+        if len(cells) != 4 or key is None:
+            raise GridError(f"{where}: unexpected row in the summary table: {line}")
+        if key in found:
+            raise GridError(f"{where}: {cells[0]} appears twice in the summary table")
+        unit, scale = UNITS[key]
+        match = re.fullmatch(rf"([-+]?\d+(?:\.\d+)?) {unit}(?: \(.*\))?", cells[1])
+        if not match:
+            raise GridError(f"{where}: {cells[0]} = {cells[1]!r} is not a figure in {unit}")
+        found[key] = float(match.group(1)) * scale
+    missing = [FIGURES[key] for key in FIGURES if key not in found]
+    if missing:
+        raise GridError(f"{where}: no {', '.join(missing)} in the summary table")
+    return found
+
+
+def read_run(path, grid):
+    """The three least figures of an ac.csv that holds both swings at every grid point: dB, Hz and mV."""
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except (OSError, csv.Error, UnicodeDecodeError) as error:
+        raise GridError(f"cannot read {path}: {error}") from None
+    fields = rows[0].keys() if rows else []
+    missing = [name for name in ("point", "swing", "gain_db", "ugf_hz", "margin_mv") if name not in fields]
+    if not rows or missing:
+        raise GridError(f"{path}: no rows, or no column {' '.join(missing)}")
+
+    gain, ugf, margin = {}, {}, {}
+    for line, row in enumerate(rows, start=2):
+        key = (row["point"], row["swing"])
+        if key in gain:
+            raise GridError(f"{path}:{line}: {key[0]} {key[1]} appears twice")
+        gain[key] = number(row["gain_db"], f"{path}:{line} gain_db")
+        margin[key] = number(row["margin_mv"], f"{path}:{line} margin_mv")
+        if row["swing"] == "rest":
+            ugf[key] = number(row["ugf_hz"], f"{path}:{line} ugf_hz")
+    wanted = {(corner.name, swing) for corner in grid for swing in SWINGS}
+    if gain.keys() != wanted:
+        shown = ", ".join(f"{point} {swing}" for point, swing in sorted(wanted ^ gain.keys())[:3])
+        raise GridError(f"{path}: the rows differ from the grid at {shown}")
+    found = {"gain": least(gain)[1], "ugf": least(ugf)[1], "margin": least(margin)[1]}
+    if found["ugf"] <= 0:
+        raise GridError(f"{path}: UGF of {found['ugf']:g} Hz")
+    return found
+
+
+def compare(section, simulated):
+    """One line for each figure, and whether every figure of the section lies within its bound of the run."""
+    lines, held = [], True
+    for key, label in FIGURES.items():
+        unit, scale = UNITS[key]
+        apart = abs(section[key] - simulated[key])
+        if key == "ugf":
+            apart /= simulated[key]
+            shown, bound = f"{apart * 100:.2f}%", f"{BOUNDS[key] * 100:g}%"
+        else:
+            shown, bound = f"{apart:.3f} {unit}", f"{BOUNDS[key]:g} {unit}"
+        within = apart <= BOUNDS[key]
+        held = held and within
+        lines.append(f"{label} {section[key] / scale:.3f} {unit} in the section, {simulated[key] / scale:.3f} {unit} "
+                     f"simulated, {shown} apart, {'within' if within else 'more than'} {bound}")
+    return lines, held
+
+
+def check(doc, run_path, grid):
+    try:
+        text = Path(doc).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise GridError(f"cannot read {doc}: {error}") from None
+    return compare(read_section(text, doc), read_run(run_path, grid))
 
 
 # COMMAND
 
-def run(sizing, design, doc, runs, jobs=2):
+def run(sizing, design, doc, runs, jobs=2, name=None):
+    """Simulate the grid into ac.csv and, unless DOC is None, write the section named NAME into DOC."""
     sizing = Path(sizing)
     netlist_path, bias_path = sizing / "netlist" / "fc_ota.spice", sizing / "netlist" / "cgm_bias.spice"
     (sizing / "ac.csv").unlink(missing_ok=True)
@@ -374,10 +495,11 @@ def run(sizing, design, doc, runs, jobs=2):
     rows = grid_rows(grid, predictions, ac, margins)
     locked = design.limits.get("gain")
     summary = summarize(rows, design.targets["gain"], locked.low if locked else None)
-    section = section_text(summary, rows, grid, seconds, run_name())
     write_csv(rows, sizing / "ac.csv")
-    doc = Path(doc)
-    doc.write_text(replace_section(doc.read_text() if doc.exists() else "", section))
+    if doc is not None:
+        doc = Path(doc)
+        section = section_text(summary, rows, grid, seconds, name)
+        doc.write_text(replace_section(doc.read_text() if doc.exists() else "", section))
     return rows, summary, seconds
 
 
@@ -387,14 +509,23 @@ def main(argv=None):
     parser.add_argument("--design", default=str(spec.DEFAULT), help="design file (specs/column.toml)")
     parser.add_argument("--limits", default=str(spec.LIMITS), help="locked limits (signoff/column.limits.toml)")
     parser.add_argument("--doc", default=str(size.DOC), help="document whose AC section is replaced (doc/sizing.md)")
+    parser.add_argument("--no-doc", action="store_true", help="write ac.csv alone, as from a tree with local changes")
+    parser.add_argument("--check", metavar="DOC", help="compare the AC section of DOC with the sizing folder's ac.csv "
+                        "instead of running")
     parser.add_argument("--runs", default=None, help="run folder root (the sizing folder's ac_runs)")
     parser.add_argument("-j", "--jobs", type=int, default=2, choices=(1, 2), help="ngspice runs at a time (2)")
     arguments = parser.parse_args(argv)
 
+    if arguments.check:
+        return main_check(arguments)
+
     runs = arguments.runs or str(Path(arguments.sizing) / "ac_runs")
+    doc = None if arguments.no_doc else arguments.doc
     try:
+        (Path(arguments.sizing) / "ac.csv").unlink(missing_ok=True)
+        name = None if arguments.no_doc else run_name()
         design = spec.load(arguments.design, arguments.limits)
-        rows, summary, seconds = run(arguments.sizing, design, arguments.doc, runs, arguments.jobs)
+        rows, summary, seconds = run(arguments.sizing, design, doc, runs, arguments.jobs, name)
     except (GridError, agreement.AgreementError, headroom.NetlistError, spice.SpiceError, pdk.KitMissing,
             pvt.CornerError, spec.SpecError) as error:
         print(f"ac-grid: FAIL {error}")
@@ -410,9 +541,22 @@ def main(argv=None):
     (low, low_point), (high, high_point) = ugf_error_range(rows)
     print(f"ac-grid: worst gain error {error:+.2f} dB at {point} {swing}, UGF error {low * 100:+.1f}% ({low_point}) "
           f"to {high * 100:+.1f}% ({high_point})")
-    print(f"ac-grid: {len(rows)} rows in {Path(arguments.sizing) / 'ac.csv'}, section written to {arguments.doc}, "
-          f"{seconds:.0f} s")
+    written = "no section written" if doc is None else f"section written to {doc} {name}"
+    print(f"ac-grid: {len(rows)} rows in {Path(arguments.sizing) / 'ac.csv'}, {written}, {seconds:.0f} s")
     return 0
+
+
+def main_check(arguments):
+    run_path = Path(arguments.sizing) / "ac.csv"
+    try:
+        lines, held = check(arguments.check, run_path, spec.load(arguments.design, arguments.limits).grid)
+    except (GridError, spec.SpecError, pvt.CornerError) as error:
+        print(f"ac-grid check: FAIL {error}")
+        return 1
+    for line in lines:
+        print(f"ac-grid check: {line}")
+    print(f"ac-grid check: {'PASS' if held else 'FAIL'} the AC section of {arguments.check} against {run_path}")
+    return 0 if held else 1
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 import csv
 import math
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -9,7 +10,9 @@ from nascol import acgrid, agreement, headroom, pvt, size, spec, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 CORE = ROOT / "tests" / "cases" / "headroom" / "fc_ota_hand.spice"
-BIAS = ROOT / "tests" / "cases" / "acgrid" / "cgm_bias_ports.spice"
+CASES = ROOT / "tests" / "cases" / "acgrid"
+BIAS = CASES / "cgm_bias_ports.spice"
+SECTION = CASES / "sizing.md"
 GRID = [pvt.block_corner("tt", 27, 1.62), pvt.block_corner("ss", -40, 1.98, "high", "high")]
 TARGET = 70.0
 
@@ -223,10 +226,63 @@ def test_size_keeps_the_section_when_it_rewrites_the_document(tmp_path):
     assert (tmp_path / "new.md").read_text() == SIZING
 
 
+# RUN NAME
+
+def git(root, *arguments):
+    return subprocess.run(["git", "-c", "user.name=tests", "-c", "user.email=tests@localhost", *arguments], cwd=root,
+                          capture_output=True, text=True, check=True).stdout.strip()
+
+
+def committed_tree(tmp_path):
+    root = tmp_path / "tree"
+    for name in ("nascol/size.py", "doc/sizing.md", "doc/sizing/current_settling.svg", "xschem/fc_ota.sch"):
+        (root / name).parent.mkdir(parents=True, exist_ok=True)
+        (root / name).write_text(f"committed {name}\n")
+    git(root, "init", "-q")
+    git(root, "add", ".")
+    git(root, "commit", "-q", "-m", "tree")
+    return root
+
+
+def test_clean_tree_names_its_commit(tmp_path):
+    root = committed_tree(tmp_path)
+    assert acgrid.run_name(root) == f"on commit {git(root, 'rev-parse', '--short', 'HEAD')}"
+
+
+def test_outputs_of_size_and_schematics_rewritten_as_committed_keep_the_commit(tmp_path):
+    root = committed_tree(tmp_path)
+    (root / "doc" / "sizing.md").write_text("sizing of this run\n")
+    (root / "doc" / "sizing" / "current_settling.svg").write_text("<svg/>\n")
+    (root / "xschem" / "fc_ota.sch").write_text("committed xschem/fc_ota.sch\n")
+    assert acgrid.run_name(root).startswith("on commit ")
+
+
+@pytest.mark.parametrize("change", ["edited", "staged", "untracked", "schematic", "deleted"])
+def test_tree_with_local_changes_names_no_run(tmp_path, change):
+    root = committed_tree(tmp_path)
+    changed = {"schematic": "xschem/fc_ota.sch", "untracked": "nascol/new.py"}.get(change, "nascol/size.py")
+    if change == "deleted":
+        (root / changed).unlink()
+    else:
+        (root / changed).write_text("local change\n")
+    if change == "staged":
+        git(root, "add", changed)
+    with pytest.raises(acgrid.GridError, match=f"differs from commit .* in {changed}, so"):
+        acgrid.run_name(root)
+
+
+def test_tree_outside_git_names_no_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path))
+    (tmp_path / "plain").mkdir()
+    with pytest.raises(acgrid.GridError, match="not a git checkout"):
+        acgrid.run_name(tmp_path / "plain")
+
+
 # COMMAND
 
 @pytest.fixture
-def sizing(tmp_path):
+def sizing(tmp_path, monkeypatch):
+    monkeypatch.setattr(acgrid, "ROOT", committed_tree(tmp_path))
     design = spec.load()
     folder = tmp_path / "sizing"
     (folder / "netlist").mkdir(parents=True)
@@ -281,3 +337,176 @@ def test_command_fails_on_garbled_predictions(monkeypatch, sizing, tmp_path, cap
     fake_runs(monkeypatch, design)
     assert acgrid.main(["--sizing", str(folder), "--doc", str(tmp_path / "sizing.md")]) == 1
     assert "FAIL" in capsys.readouterr().out
+
+
+def test_command_on_a_changed_tree_writes_no_section(monkeypatch, sizing, tmp_path, capsys):
+    design, folder = sizing
+    fake_runs(monkeypatch, design)
+    (acgrid.ROOT / "nascol" / "size.py").write_text("local change\n")
+    (folder / "ac.csv").write_text("left by an earlier run\n")
+    assert acgrid.main(["--sizing", str(folder), "--doc", str(tmp_path / "sizing.md")]) == 1
+    assert "FAIL the tree differs from commit" in capsys.readouterr().out
+    assert not (folder / "ac.csv").exists()
+    assert (tmp_path / "sizing.md").read_text() == SIZING
+
+    assert acgrid.main(["--sizing", str(folder), "--doc", str(tmp_path / "sizing.md"), "--no-doc"]) == 0
+    assert "no section written" in capsys.readouterr().out
+    assert len(list(csv.DictReader(open(folder / "ac.csv")))) == 60
+    assert (tmp_path / "sizing.md").read_text() == SIZING
+
+
+def test_command_names_the_commit_in_the_section(monkeypatch, sizing, tmp_path):
+    design, folder = sizing
+    fake_runs(monkeypatch, design)
+    assert acgrid.main(["--sizing", str(folder), "--doc", str(tmp_path / "sizing.md")]) == 0
+    assert f"points, on commit {git(acgrid.ROOT, 'rev-parse', '--short', 'HEAD')}. Each" in (tmp_path / "sizing.md").read_text()
+
+
+# CHECK OF THE SECTION AGAINST THE RUN
+
+LEAST = {"gain": 70.98, "ugf": 20.83e6, "margin": 61.2}  # the figures of the section in tests/cases/acgrid
+
+
+def write_run(path, grid, first=True, **changes):
+    """An ac.csv whose least figures, LEAST with CHANGES, lie at the first grid point or the last."""
+    figures = {**LEAST, **changes}
+    low = grid[0 if first else -1].name
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, acgrid.FIELDS, restval="")
+        writer.writeheader()
+        for corner in grid:
+            for swing in acgrid.SWINGS:
+                gain = figures["gain"] if (corner.name, swing) == (low, "spread") else 72.5
+                row = {"point": corner.name, "swing": swing, "gain_db": str(gain), "margin_device": "M4 hi",
+                       "margin_mv": str(figures["margin"] if (corner.name, swing) == (low, "rest") else 75.0)}
+                if swing == "rest":
+                    row["ugf_hz"] = str(figures["ugf"] if corner.name == low else 25e6)
+                writer.writerow(row)
+
+
+def section_with(old, new):
+    """The case's text with the first OLD, in the AC section, made NEW."""
+    text = SECTION.read_text()
+    assert old in text
+    return text.replace(old, new, 1)
+
+
+def test_section_of_the_run_passes(tmp_path):
+    for first in (True, False):
+        write_run(tmp_path / "ac.csv", GRID, first)
+        lines, held = acgrid.check(SECTION, tmp_path / "ac.csv", GRID)
+        assert held
+        assert lines[0] == "least gain over the swing 70.980 dB in the section, 70.980 dB simulated, 0.000 dB apart, within 0.05 dB"
+
+
+def test_run_takes_the_least_in_either_order(tmp_path):
+    for first in (True, False):
+        write_run(tmp_path / "ac.csv", GRID, first)
+        found = acgrid.read_run(tmp_path / "ac.csv", GRID)
+        assert found == {"gain": 70.98, "ugf": 20.83e6, "margin": 61.2}
+
+
+def ugf_apart(relative):
+    return LEAST["ugf"] / (1 + relative)
+
+
+@pytest.mark.parametrize("figure, inside, past", [
+    ("gain", [70.98 + 0.049, 70.98 - 0.049], [70.98 + 0.051, 70.98 - 0.051]),
+    ("ugf", [ugf_apart(0.0049), ugf_apart(-0.0049)], [ugf_apart(0.0051), ugf_apart(-0.0051)]),
+    ("margin", [61.2 + 0.49, 61.2 - 0.49], [61.2 + 0.51, 61.2 - 0.51]),
+])
+def test_section_just_past_a_bound_fails_and_just_inside_passes(tmp_path, figure, inside, past):
+    for value, expected in [(value, True) for value in inside] + [(value, False) for value in past]:
+        write_run(tmp_path / "ac.csv", GRID, **{figure: value})
+        lines, held = acgrid.check(SECTION, tmp_path / "ac.csv", GRID)
+        assert held == expected, value
+        line = next(line for line in lines if line.startswith(acgrid.FIGURES[figure]))
+        assert ("within" if expected else "more than") in line
+        assert all("within" in other for other in lines if other != line)
+
+
+@pytest.mark.parametrize("figure", list(acgrid.FIGURES.values()))
+def test_section_without_a_figure_fails(tmp_path, figure):
+    write_run(tmp_path / "ac.csv", GRID)
+    line = next(line for line in SECTION.read_text().splitlines() if line.startswith(f"| {figure} |"))
+    (tmp_path / "sizing.md").write_text(section_with(line + "\n", ""))
+    with pytest.raises(acgrid.GridError, match=f"no {figure} in the summary table"):
+        acgrid.check(tmp_path / "sizing.md", tmp_path / "ac.csv", GRID)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("| 70.98 dB |", "| 7O.98 dB |", "least gain over the swing = '7O.98 dB' is not a figure in dB"),
+    ("| 20.83 MHz |", "| 20.83 kHz |", "least UGF = '20.83 kHz' is not a figure in MHz"),
+    ("| 61.2 mV (M4, hi) |", "| mV (M4, hi) |", "least margin above VDSsat = 'mV \\(M4, hi\\)' is not"),
+    ("| least UGF | 20.83 MHz | ss -40 C 1.98 V |", "| least UGF | 20.83 MHz |", "unexpected row"),
+    ("| least UGF |", "| least GBW |", "unexpected row"),
+    ("|---|---|---|---|\n| least gain", "| least gain", "no rule under its header"),
+    ("| figure | simulated | at | predicted there |\n|---|---|---|---|\n| least gain",
+     "| figure | simulated |\n|---|---|\n| least gain", "0 summary tables"),
+    ("## AC run of the sized core", "## AC run", "no section"),
+])
+def test_garbled_section_fails(tmp_path, old, new, message):
+    write_run(tmp_path / "ac.csv", GRID)
+    (tmp_path / "sizing.md").write_text(section_with(old, new))
+    with pytest.raises(acgrid.GridError, match=message):
+        acgrid.check(tmp_path / "sizing.md", tmp_path / "ac.csv", GRID)
+
+
+def test_figure_given_twice_fails(tmp_path):
+    write_run(tmp_path / "ac.csv", GRID)
+    row = "| least UGF | 20.83 MHz | ss -40 C 1.98 V | 22.11 MHz |\n"
+    (tmp_path / "sizing.md").write_text(section_with(row, row + row))
+    with pytest.raises(acgrid.GridError, match="least UGF appears twice"):
+        acgrid.check(tmp_path / "sizing.md", tmp_path / "ac.csv", GRID)
+
+
+def test_missing_section_or_run_fails(tmp_path):
+    with pytest.raises(acgrid.GridError, match="cannot read .*sizing.md"):
+        acgrid.check(tmp_path / "sizing.md", tmp_path / "ac.csv", GRID)
+    with pytest.raises(acgrid.GridError, match="cannot read .*ac.csv"):
+        acgrid.check(SECTION, tmp_path / "ac.csv", GRID)
+
+
+def test_garbled_or_partial_run_fails(tmp_path):
+    path = tmp_path / "ac.csv"
+    write_run(path, GRID, ugf="failed")
+    with pytest.raises(acgrid.GridError, match="ugf_hz = 'failed' is not a number"):
+        acgrid.read_run(path, GRID)
+    write_run(path, GRID, ugf=0.0)
+    with pytest.raises(acgrid.GridError, match="UGF of 0 Hz"):
+        acgrid.read_run(path, GRID)
+    write_run(path, GRID[:1])
+    with pytest.raises(acgrid.GridError, match=f"differ from the grid at {GRID[1].name} rest"):
+        acgrid.read_run(path, GRID)
+    path.write_text("point,swing,gain_db\n")
+    with pytest.raises(acgrid.GridError, match="no rows"):
+        acgrid.read_run(path, GRID)
+
+
+def test_section_as_written_reads_back():
+    ac = {GRID[0].name: ac_values(spread=70.98, ugf=2.5e7), GRID[1].name: ac_values(spread=72.0, ugf=20.83e6)}
+    found = margins(GRID)
+    found[GRID[1].name] = acgrid.least_margins(corner_result(GRID[1], ("rest", "M4", 0.0612)))
+    predictions = {(corner.name, swing): acgrid.Prediction(72.0, 2.6e7, 18.0, 0.0, 101.0, "M1")
+                   for corner in GRID for swing in acgrid.SWINGS}
+    rows = acgrid.grid_rows(GRID, predictions, ac, found)
+    section = acgrid.section_text(acgrid.summarize(rows, TARGET), rows, GRID, 3.0, "on commit 0123abc")
+    assert acgrid.read_section(SIZING + "\n" + section, "written") == pytest.approx(LEAST)
+
+
+def test_check_command_names_the_figure_both_values_and_the_bound(tmp_path, capsys):
+    design = spec.load()
+    write_run(tmp_path / "ac.csv", design.grid)
+    assert acgrid.main(["--sizing", str(tmp_path), "--check", str(SECTION)]) == 0
+    assert "ac-grid check: PASS" in capsys.readouterr().out
+
+    write_run(tmp_path / "ac.csv", design.grid, margin=61.8)
+    assert acgrid.main(["--sizing", str(tmp_path), "--check", str(SECTION)]) == 1
+    out = capsys.readouterr().out
+    assert ("least margin above VDSsat 61.200 mV in the section, 61.800 mV simulated, 0.600 mV apart, more than 0.5 mV"
+            in out)
+    assert "ac-grid check: FAIL" in out
+
+    (tmp_path / "ac.csv").unlink()
+    assert acgrid.main(["--sizing", str(tmp_path), "--check", str(SECTION)]) == 1
+    assert "FAIL cannot read" in capsys.readouterr().out
