@@ -27,8 +27,8 @@ $(BUILD)/tables/i0.parquet: nascol/sweep.py nascol/tables.py nascol/pdk.py nasco
 $(BUILD)/tables/resistors.csv: nascol/resistors.py nascol/pdk.py nascol/spice.py | setup
 	$(PYTHON) -m nascol.resistors --out $(BUILD)/tables --runs $(BUILD)/resistors
 
-table-check: tables
-	$(PYTHON) -m nascol.tablecheck --tables $(BUILD)/tables --out $(BUILD)/tablecheck
+table-check: tables netlist
+	$(PYTHON) -m nascol.tablecheck --tables $(BUILD)/tables --out $(BUILD)/tablecheck --core $(BUILD)/netlist/$(CELL).spice --bias $(BUILD)/netlist/cgm_bias.spice
 
 SIZED := $(BUILD)/sizing/netlist/$(CELL).spice
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import lookup, pdk, spice, sweep, tables
+from . import cgm_bias, design, fc_ota, lookup, pdk, pvt, spice, sweep, tables
 
 ROOT = Path(__file__).resolve().parents[1]
 PENDING = ROOT / "signoff" / "pending"
@@ -42,10 +42,11 @@ class Point:
     vgs: float  # V, magnitudes for the PMOS
     vds: float
     vsb: float
+    label: str = ""  # a sized device and its grid point, for the points of the design
 
     @property
     def name(self):
-        return f"p{self.index:02d}"
+        return self.label or f"p{self.index:02d}"
 
     def __str__(self):
         return (f"{self.name} {self.device} {self.corner} {self.temp:g} C L={self.l:.3f} VGS={self.vgs:.3f} "
@@ -83,6 +84,53 @@ def draw(seed=SEED, per_set=POINTS_PER_SET, devices=sweep.DEVICES, corners=sweep
                         round(generator.uniform(sweep.VDS[0], sweep.VDS[-1]), 4),
                         round(generator.uniform(sweep.VSB[0], sweep.VSB[-1]), 4),
                     ))
+    return points
+
+
+def between_lengths(cells, lengths=sweep.LENGTHS):
+    """Transistors of the sized cells whose length lies between swept values, as (cell name, device name, Size)."""
+    found = []
+    for cell in cells:
+        for name, size in cell.devices.items():
+            if isinstance(size, design.Size) and not any(math.isclose(size.length, length) for length in lengths):
+                found.append((cell.name, name, size))
+    return found
+
+
+def device_bias(cell, name, nodes, vdd):
+    """|VGS|, |VDS| and |VSB| of one device from the predicted node voltages of its cell."""
+    size = cell.devices[name]
+    known = {"vdd": vdd, "vss": 0.0, **nodes}
+    missing = [node for node in cell.pins[name] if node not in known]
+    if missing:
+        raise TableCheckError(f"{cell.name} {name}: no predicted voltage at {missing[0]}")
+    drain, gate, source, bulk = (known[node] for node in cell.pins[name])
+    sign = -1.0 if size.device.startswith("pfet") else 1.0
+    return sign * (gate - source), sign * (drain - source), sign * (source - bulk)
+
+
+def design_points(table, core_path, bias_path, limits=pvt.LIMITS):
+    """The devices between swept lengths at their predicted bias on the lines of cgm_bias, at every grid point."""
+    try:
+        core_cell = design.read(core_path, "fc_ota")
+        bias_cell = design.read(bias_path, "cgm_bias")
+    except design.DesignError as error:
+        raise TableCheckError(str(error)) from None
+    chosen = between_lengths((core_cell, bias_cell))
+    if not chosen:
+        return []
+    core = fc_ota.sizes_from_netlist(core_path)
+    sizing = cgm_bias.sizing_from_netlist(bias_path)
+    resistance = cgm_bias.kit_resistance(Path(table.folder))
+    points = []
+    for corner in pvt.grid(limits):
+        block = cgm_bias.predict_block(cgm_bias.devices_at(table, corner.process, corner.temp, corner.vdd), core, sizing,
+                                       corner.vdd, resistance, corner.res)
+        for cell_name, name, size in chosen:
+            cell = core_cell if cell_name == "fc_ota" else bias_cell
+            vgs, vds, vsb = device_bias(cell, name, block.lines, corner.vdd)
+            points.append(Point(len(points), size.device, corner.process, corner.temp, size.length,
+                                round(vgs, 4) + 0.0, round(vds, 4) + 0.0, round(vsb, 4) + 0.0, label=f"{name}_{corner.name}"))
     return points
 
 
@@ -171,8 +219,11 @@ def shown(error):
     return round(100 * abs(error), 2)
 
 
-def judge(results, listed, bounds=BOUNDS):
-    """Problems that fail the check: an unlisted or grown miss of a point or of a percentile, and a listed one that now holds."""
+def judge(results, listed, bounds=BOUNDS, sized=()):
+    """Problems that fail the check: an unlisted or grown miss of a point or of a percentile, and a listed one that now holds.
+
+    The percentiles are taken over the random points only; the sized devices' points are judged one by one.
+    """
     problems = []
     keys = set()
     for figure, row in statistics(results).items():
@@ -188,7 +239,7 @@ def judge(results, listed, bounds=BOUNDS):
         elif shown(row["p95"]) > abs(recorded):
             problems.append(f"{key}: the {PERCENTILE}th percentile error {100 * row['p95']:.2f}% is more than the "
                             f"recorded {recorded:g}%")
-    for result in results:
+    for result in [*results, *sized]:
         for figure in FIGURES:
             key = result.key(figure)
             keys.add(key)
@@ -210,9 +261,12 @@ def judge(results, listed, bounds=BOUNDS):
 
 # RUN
 
-def run(folder, out, jobs=2, seed=SEED, per_set=POINTS_PER_SET, kit=None):
+def run(folder, out, jobs=2, seed=SEED, per_set=POINTS_PER_SET, kit=None, netlists=None):
+    """The random points, and with NETLISTS (fc_ota, cgm_bias) the sized devices between swept lengths."""
     table = lookup.Tables(folder)
     points = draw(seed, per_set)
+    if netlists is not None:
+        points += design_points(table, *netlists)
     out = Path(out)
 
     def one(point):
@@ -245,16 +299,24 @@ def main(argv=None):
     parser.add_argument("--out", default="build/tablecheck")
     parser.add_argument("--pending", default=str(PENDING))
     parser.add_argument("-j", "--jobs", type=int, default=2)
+    parser.add_argument("--core", help="sized fc_ota netlist; with --bias, its devices between swept lengths are checked too")
+    parser.add_argument("--bias", help="sized cgm_bias netlist")
     args = parser.parse_args(argv)
+    if (args.core is None) != (args.bias is None):
+        parser.error("--core and --bias go together")
+    netlists = (args.core, args.bias) if args.core else None
 
     try:
         listed = listed_misses(args.pending)
-        results = run(args.tables, args.out, args.jobs)
-        problems = judge(results, listed)
-    except (TableCheckError, tables.TableError, lookup.LookupRangeError, spice.SpiceError, pdk.KitMissing) as error:
+        checked = run(args.tables, args.out, args.jobs, netlists=netlists)
+        results = [result for result in checked if not result.point.label]
+        sized = [result for result in checked if result.point.label]
+        problems = judge(results, listed, sized=sized)
+    except (TableCheckError, tables.TableError, lookup.LookupRangeError, spice.SpiceError, pdk.KitMissing,
+            pvt.CornerError, fc_ota.SolveError, cgm_bias.SolveError) as error:
         print(f"tablecheck: {error}", file=sys.stderr)
         return 1
-    write_csv(results, Path(args.out) / "points.csv")
+    write_csv(checked, Path(args.out) / "points.csv")
 
     print(f"tablecheck: {len(results)} points, seed {SEED}, table against a direct operating point")
     for figure, row in statistics(results).items():
@@ -266,7 +328,11 @@ def main(argv=None):
         print(f"for information, over the {len(conducting)} points above {CONDUCTING * 1e9:g} nA/um: " + ", ".join(
             f"{figure} median {100 * row['median']:.3f}% and {PERCENTILE}th percentile {100 * row['p95']:.3f}%"
             for figure, row in statistics(conducting).items()))
-    for result in results:
+    if netlists is not None:
+        print(f"sized devices between swept lengths: {len(sized)} points" + "".join(
+            f", {figure} worst {100 * worst.error(figure):+.2f}% at {worst.point}"
+            for figure in FIGURES for worst in [max(sized, key=lambda result: abs(result.error(figure)))] if sized))
+    for result in checked:
         for figure in FIGURES:
             if abs(result.error(figure)) > BOUNDS[figure]:
                 listed_mark = "listed" if result.key(figure) in listed else "not listed"

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from nascol import spice, sweep, tablecheck
+from nascol import design, spice, sweep, tablecheck
 from nascol.tablecheck import Point, Result, TableCheckError
 
 
@@ -174,3 +174,66 @@ def test_deck_reverses_the_pmos_sources():
     assert "vg 0 g 0.8" in deck and "vd 0 d 0.5" in deck and "vb b 0 0.1" in deck
     deck = tablecheck.deck_text(point())
     assert "vg g 0 0.8" in deck and "vd d 0 0.5" in deck and "vb 0 b 0.1" in deck
+
+
+# SIZED DEVICES BETWEEN SWEPT LENGTHS
+
+def cell(*lengths, name="bias"):
+    devices = {f"M{index}": design.Size(f"M{index}", "nfet_01v8", 1.0, length, 1) for index, length in enumerate(lengths)}
+    pins = {device: ("d", "g", "vss", "vss") for device in devices}
+    return design.Cell(name, (), devices, pins, "")
+
+
+@pytest.mark.parametrize("lengths, found", [((1.0, 1.85), ["M1"]), ((1.85, 1.0), ["M0"]), ((0.15, 8.0), []),
+                                            ((2.12, 2.12), ["M0", "M1"])])
+def test_only_lengths_between_swept_values_are_taken(lengths, found):
+    taken = tablecheck.between_lengths([cell(*lengths)])
+    assert [name for _, name, _ in taken] == found
+
+
+def test_segments_are_not_transistors():
+    bias = cell(1.85)
+    bias.devices["RB"] = design.Segment("generic_nd", 2.5)
+    assert [name for _, name, _ in tablecheck.between_lengths([bias])] == ["M0"]
+
+
+def test_device_bias_in_the_sense_of_each_type():
+    nmos = design.Cell("bias", (), {"MN": design.Size("MN", "nfet_01v8", 1.0, 2.12, 1)},
+                       {"MN": ("vcn", "vcn", "rs", "vss")}, "")
+    assert tablecheck.device_bias(nmos, "MN", {"vcn": 0.8, "rs": 0.1}, 1.8) == pytest.approx((0.7, 0.7, 0.1))
+    pmos = design.Cell("bias", (), {"MP": design.Size("MP", "pfet_01v8", 1.0, 1.85, 1)},
+                       {"MP": ("vcp", "vcp", "top", "vdd")}, "")
+    assert tablecheck.device_bias(pmos, "MP", {"vcp": 0.3, "top": 1.7}, 1.8) == pytest.approx((1.4, 1.4, 0.1))
+
+
+def test_device_at_an_unpredicted_node_fails():
+    with pytest.raises(TableCheckError, match="no predicted voltage at g"):
+        tablecheck.device_bias(cell(1.85), "M0", {"d": 0.5}, 1.8)
+
+
+def test_garbled_or_missing_netlist_fails(tmp_path):
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(".subckt fc_ota a b\nXM0 a b\n")
+    for path in (garbled, tmp_path / "missing.spice"):
+        with pytest.raises(TableCheckError):
+            tablecheck.design_points(None, path, path)
+
+
+def sized(label, gm_gds_error=0.0):
+    base = result(0, gm_gds_error=gm_gds_error)
+    return Result(Point(0, "nfet_01v8", "tt", 27.0, 2.12, 0.8, 0.8, 0.0, label=label), base.table, base.direct)
+
+
+def test_sized_point_just_past_its_bound_fails_unless_listed():
+    assert tablecheck.judge(clean(), {}, sized=[sized("MDN_tt_27C_1.8V", 0.0499)]) == []
+    problems = tablecheck.judge(clean(), {}, sized=[sized("MDN_tt_27C_1.8V", 0.0501)])
+    assert len(problems) == 1 and "MDN_tt_27C_1.8V:gm_gds" in problems[0] and "not listed" in problems[0]
+    assert tablecheck.judge(clean(), {"nascol:tables:MDN_tt_27C_1.8V:gm_gds": 5.02},
+                            sized=[sized("MDN_tt_27C_1.8V", 0.0501)]) == []
+
+
+def test_sized_points_stay_out_of_the_percentiles():
+    # 40 clean random points and 40 sized misses: a percentile over both would miss its bound
+    misses = [sized(f"MDN_{index}", 0.08) for index in range(40)]
+    listed = {f"nascol:tables:MDN_{index}:gm_gds": 8.0 for index in range(40)}
+    assert tablecheck.judge(clean(), listed, sized=misses) == []

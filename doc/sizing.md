@@ -39,7 +39,7 @@ Each dot is a kept core, with its worst settling time and its worst-corner suppl
 
 ## AC run of the sized core
 
-`python -m nascol.acgrid` (`make ac-grid`) ran the AC bench of the agreement on the sized netlists in build/sizing (fc_ota with its cgm_bias) at the 30 grid points, on commit e823d95 with local changes. Each point has two cores on the block's lines, one with its outputs at rest and one with them spread to plus and minus 250 mV, loaded by CL and the wiring. The gain is read at 10 Hz and the UGF where the gain at rest crosses 0 dB. The margins come from the headroom bench on the same netlists, with each output either side of vcm. The run took 23 s with two ngspice runs at a time and wrote build/sizing/ac.csv.
+`python -m nascol.acgrid` (`make ac-grid`) ran the AC bench of the agreement on the sized netlists in build/sizing (fc_ota with its cgm_bias) at the 30 grid points, on commit 699d186. Each point has two cores on the block's lines, one with its outputs at rest and one with them spread to plus and minus 250 mV, loaded by CL and the wiring. The gain is read at 10 Hz and the UGF where the gain at rest crosses 0 dB. The margins come from the headroom bench on the same netlists, with each output either side of vcm. The run took 20 s with two ngspice runs at a time and wrote build/sizing/ac.csv.
 
 | figure | simulated | at | predicted there |
 |---|---|---|---|
