@@ -6,7 +6,7 @@ CELL := fc_ota
 
 # Every target but the tables rebuilds from source, so a patched copy of the tree never reuses stale
 # output. The tables take a minute and are remade whenever the code that makes them changes.
-.PHONY: all setup tables table-check size ac-grid ac-check bias agree startup netlist layout check-layout headroom views signoff test lock clean
+.PHONY: all setup tables table-check size ac-grid ac-check bias agree startup netlist layout vias check-layout headroom views signoff test lock clean
 
 all: tables table-check size agree ac-grid startup headroom check-layout signoff
 
@@ -60,6 +60,10 @@ netlist: setup
 
 layout: netlist
 	$(PYTHON) -m nascol.layout.fc_ota $(BUILD)/netlist/$(CELL).spice --build $(BUILD)
+
+# via1 on each gate, source, drain and guard ring of the core
+vias: layout
+	$(PYTHON) -m nascol.vias $(BUILD)/gds/$(CELL).gds --netlist $(BUILD)/netlist/$(CELL).spice
 
 agree: netlist
 	$(PYTHON) -m nascol.cli agree --netlist $(BUILD)/netlist/$(CELL).spice --tables $(BUILD)/tables --out $(BUILD)/agreement

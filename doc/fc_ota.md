@@ -230,23 +230,23 @@ On the first cut the two halves load their nets almost equally. Summing the capa
 
 ### Vias
 
-Each terminal of a device rises from met1 to its met2 strap through via1 cuts, one over each gate pad and one on each source or drain stripe. The table gives the cuts at each connection. For M1 and M2 they are summed over the four single-finger units, and the two devices of each group gave the same counts. The dummies have no via1, because their gate, source and drain join the ring on met1. The routing adds one via1 on each ring side where a met3 stub lands (ten in this build), and these are left out of the table.
+Each terminal of a device rises from met1 to its met2 strap through via1 cuts, one over each gate pad and one on each source or drain stripe. A device of nf fingers has nf + 1 stripes, with the sources on the even stripes and the drains on the odd ones, and each single-finger unit of the pair has one cut of each kind. A guard ring reaches its bulk net through one via1, under the met3 stub that the router lands on one of its sides. The dummies of the pair have no via1, because their gate, source and drain join the ring on met1.
 
-| device | gate via1 | source via1 | drain via1 |
-|---|---|---|---|
-| M0 | 8 | 5 | 4 |
-| M1, M2 | 4 | 4 | 4 |
-| M3, M4 | 8 | 5 | 4 |
-| M5, M6 | 8 | 5 | 4 |
-| M7, M8 | 4 | 3 | 2 |
-| M9, M10 | 2 | 2 | 1 |
-| dummies (4) | 0 | 0 | 0 |
+`make vias` runs `python -m nascol.vias build/gds/fc_ota.gds --netlist build/netlist/fc_ota.spice`, which counts the cuts in the GDS. It follows each via1 down through met1 and li1 to the poly, diffusion or tap below it and up to the labelled met4 trunk of its net. Each generated device cell is matched to one of M0 to M10 by its model and its three nets. The count stops with an error on a via1 whose net is not the netlist's net for the terminal below it, on one that reaches two devices, and on a cell that matches no device.
 
-The counts come from `make setup && make layout` at commit fc73f2a and two throwaway klayout scripts, which are not committed.
+We ran it after `make layout` on the working tree of commit c5db54a with the via count added. For M1 and M2 the cuts are summed over the 16 units of each device, and the two devices share the pair's ring. The two devices of each other group gave the same counts.
 
-- The first read build/gds/fc_ota.gds. It followed every via1 cut through met2, met3 and met4 to the labelled trunk of its net and sorted it by what lies below it: poly for a gate, diffusion for a source or drain (told apart by net, against the netlist) and tap for a ring. Each generated device cell was matched to one of M0 to M10 by its model and its three nets.
-- The second ran the generator's floorplan and routing in Python and counted the via1 that it places for each terminal.
+| device | gate | source | drain | ring |
+|---|---|---|---|---|
+| M0 | 2 | 2 | 1 | 1 |
+| M1, M2 | 16 | 16 | 16 | 1 (shared) |
+| M3, M4 | 13 | 7 | 7 | 1 |
+| M5, M6 | 8 | 5 | 4 | 1 |
+| M7, M8 | 10 | 6 | 5 | 1 |
+| M9, M10 | 18 | 10 | 9 | 1 |
 
-Both gave 137 via1 on device terminals and 10 on rings, 147 in all, with the same count at every terminal.
+The run found 305 via1 on device terminals and 10 on the ten rings, and 4 dummies. The fewest are at M0, with 2 on its gate (vbn), 2 on its source (vss) and 1 on its drain (tail). A hand count from the placement rules of nascol/layout/fc_ota.py, as given in the first paragraph, gives the same figure at every terminal and ring.
 
-Note that nothing checks for a single via on a gate connection, not `make check-layout` and not signoff's drc, lvs or pex. The met1 bar over the gate pads joins every finger, so the circuit is unchanged when a gate via1 is lost. In the third review, dropping the first gate via1 of the nine devices outside the pair passed all of these checks, and only the rebuilt LEF differed from views/lef/fc_ota.lef. M9 and M10 are then left on one gate via1 each. We repeated that change on a copy of the tree: `make check-layout` passed and the GDS count above read 1 at the gates of M9 and M10, 3 at M7 and M8 and 7 at M0 and M3 to M6. Signoff was not run on the copy. The case is listed as nascol:case:single_gate_vias in signoff/pending.
+tests/test_vias.py builds a two-device layout in a temporary folder and checks the counts, a dropped gate via1 (one fewer) and a dropped ring via1 (zero). It also checks the least pick with unequal values in both orders, and that a missing or garbled GDS, a missing netlist, a missing cell and a device that cannot be matched each fail. `python -m pytest tests/test_vias.py` gave 15 passed on the same tree. On a copy of the GDS with one gate via1 of M0 removed by a klayout script that is not committed, the count read 1 at the gate of M0 and 304 on the terminals, and `python -m nascol.layoutcheck` passed on that copy.
+
+Nothing checks for a single via, neither `make check-layout` nor signoff's drc, lvs or pex. The met1 bar over the gate pads joins every finger, so a lost gate via1 leaves the circuit unchanged. On the first cut, the third review dropped the first gate via1 of the nine devices outside the pair, and make check-layout and signoff's drc, lvs and pex all passed, with only the rebuilt LEF differing from views/lef/fc_ota.lef. That was not repeated on the sized core, and signoff was not run on the copy above. The cases are listed as nascol:case:single_gate_vias and nascol:case:single_ring_vias in signoff/pending.
