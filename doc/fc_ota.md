@@ -234,7 +234,7 @@ Each terminal of a device rises from met1 to its met2 strap through via1 cuts, o
 
 `make vias` runs `python -m nascol.vias build/gds/fc_ota.gds --netlist build/netlist/fc_ota.spice`, which counts the cuts in the GDS. It follows each via1 down through met1 and li1 to the poly, diffusion or tap below it and up to the labelled met4 trunk of its net. Each generated device cell is matched to one of M0 to M10 by its model and its three nets. The count stops with an error on a via1 whose net is not the netlist's net for the terminal below it, on one that reaches two devices, and on a cell that matches no device.
 
-We ran it after `make layout` on the working tree of commit c5db54a with the via count added. For M1 and M2 the cuts are summed over the 16 units of each device, and the two devices share the pair's ring. The two devices of each other group gave the same counts.
+`make vias` on commit 7014ef3 gave the table below. For M1 and M2 the cuts are summed over the 16 units of each device, and the two devices share the pair's ring. The two devices of each other group gave the same counts.
 
 | device | gate | source | drain | ring |
 |---|---|---|---|---|
@@ -247,6 +247,6 @@ We ran it after `make layout` on the working tree of commit c5db54a with the via
 
 The run found 305 via1 on device terminals and 10 on the ten rings, and 4 dummies. The fewest are at M0, with 2 on its gate (vbn), 2 on its source (vss) and 1 on its drain (tail). A hand count from the placement rules of nascol/layout/fc_ota.py, as given in the first paragraph, gives the same figure at every terminal and ring.
 
-tests/test_vias.py builds a two-device layout in a temporary folder and checks the counts, a dropped gate via1 (one fewer) and a dropped ring via1 (zero). It also checks the least pick with unequal values in both orders, and that a missing or garbled GDS, a missing netlist, a missing cell and a device that cannot be matched each fail. `python -m pytest tests/test_vias.py` gave 15 passed on the same tree. On a copy of the GDS with one gate via1 of M0 removed by a klayout script that is not committed, the count read 1 at the gate of M0 and 304 on the terminals, and `python -m nascol.layoutcheck` passed on that copy.
+tests/test_vias.py builds a two-device layout in a temporary folder and checks the counts, a dropped gate via1 (one fewer) and a dropped ring via1 (zero). It also checks the least pick with unequal values in both orders, and that a missing or garbled GDS, a missing netlist, a missing cell and a device that cannot be matched each fail. `python -m pytest tests/test_vias.py` gave 15 passed on the tree of commit e25bc19 before it was committed. On a copy of the GDS with one gate via1 of M0 removed by a klayout script that is not committed, the count read 1 at the gate of M0 and 304 on the terminals, and `python -m nascol.layoutcheck` passed on that copy.
 
 Nothing checks for a single via, neither `make check-layout` nor signoff's drc, lvs or pex. The met1 bar over the gate pads joins every finger, so a lost gate via1 leaves the circuit unchanged. On the first cut, the third review dropped the first gate via1 of the nine devices outside the pair, and make check-layout and signoff's drc, lvs and pex all passed, with only the rebuilt LEF differing from views/lef/fc_ota.lef. That was not repeated on the sized core, and signoff was not run on the copy above. The cases are listed as nascol:case:single_gate_vias and nascol:case:single_ring_vias in signoff/pending.
