@@ -2,14 +2,13 @@ import argparse
 import csv
 import math
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import agreement, fc_ota, headroom, pdk, pvt, size, spec, spice
+from . import agreement, checkout, fc_ota, headroom, pdk, pvt, size, spec, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZING = ROOT / "build" / "sizing"
@@ -344,33 +343,17 @@ def replace_section(text, section):
     return text[:start] + section + (text[after + 1:] if after >= 0 else "")
 
 
-def git(root, *arguments):
-    return subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=True, check=True).stdout
-
-
-def tree_changes(root):
-    """Paths of the checkout at ROOT that differ from HEAD or are untracked, less the outputs of nascol size."""
-    outputs = {path.relative_to(size.ROOT).as_posix() for path in (size.DOC, size.PLOT)}
-    try:
-        changed = git(root, "diff", "--name-only", "--no-renames", "-z", "HEAD").split("\0")
-        changed += git(root, "ls-files", "--others", "--exclude-standard", "-z").split("\0")
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise GridError(f"cannot read the state of the checkout at {root}: {error}") from None
-    return sorted({path for path in changed if path} - outputs)
-
-
 def run_name(root=None):
     """The commit the run is made on, which must be the whole tree but for the files nascol size rewrites."""
     root = root or ROOT
     try:
-        commit = git(root, "rev-parse", "--short", "HEAD").strip()
-    except (OSError, subprocess.CalledProcessError):
-        raise GridError(f"{root} is not a git checkout with a commit, so the section could name no run") from None
-    changed = tree_changes(root)
+        commit = checkout.commit(root)
+        changed = checkout.changes(root, size.OUTPUTS)
+    except checkout.CheckoutError as error:
+        raise GridError(f"{error}, so the section could name no run") from None
     if changed:
-        shown = ", ".join(changed[:4]) + (f" and {len(changed) - 4} more" if len(changed) > 4 else "")
-        raise GridError(f"the tree differs from commit {commit} in {shown}, so the section would name no repeatable "
-                        "run. Commit first, or run with --no-doc for ac.csv alone")
+        raise GridError(f"the tree differs from commit {commit} in {checkout.shown(changed)}, so the section would name "
+                        "no repeatable run. Commit first, or run with --no-doc for ac.csv alone")
     return f"on commit {commit}"
 
 

@@ -2,7 +2,7 @@ import argparse
 import os
 import sys
 
-from . import agreement, cgm_bias, fc_ota, headroom, ic, lookup, resistors, schematic, size, spec, spice, sweep, tables
+from . import agreement, cgm_bias, checkout, fc_ota, headroom, ic, lookup, resistors, schematic, size, spec, spice, sweep, tables
 
 
 def numbers(text):
@@ -94,8 +94,9 @@ def run_bias(args):
 
 def run_size(args):
     design = spec.load(args.design, args.limits)
+    run = checkout.run_name(size.ROOT, size.OUTPUTS)
     outcome = size.run(design, lookup.Tables(args.tables), ic.Technology(args.tables), cgm_bias.kit_resistance(args.tables))
-    size.write_outputs(outcome, design, args.out, args.doc, args.plot)
+    size.write_outputs(outcome, design, args.out, args.doc, args.plot, run)
     if args.schematics:
         changed = size.write_schematics(outcome, args.schematics)
         print(f"size: {'wrote new sizes into ' + ', '.join(changed) if changed else 'sizes unchanged in'} "

@@ -2,7 +2,6 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.interpolate import PchipInterpolator
 
 from . import sweep, tables
 
@@ -161,7 +160,7 @@ class Tables:
                     values = np.log(values)
                 stack.append(values.reshape(shape))
             values = np.stack(stack, axis=3)  # L, VDS, VSB, quantity, VGS
-            slopes = PchipInterpolator(VDS_AXIS, values, axis=1).derivative()(VDS_AXIS)
+            slopes = np.moveaxis(pchip_slopes(VDS_AXIS, np.moveaxis(values, 1, 0)), 0, 1)
             self._grids[key] = Grid(lengths, np.log(lengths), values, slopes)
         return self._grids[key]
 

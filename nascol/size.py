@@ -1,3 +1,4 @@
+import copy
 import csv
 import math
 import re
@@ -7,13 +8,14 @@ from pathlib import Path
 
 import numpy as np
 
-from . import batch, cds, cgm_bias, headroom, ic, sweep
+from . import batch, cds, cgm_bias, headroom, ic, lookup, sweep
 from .design import PAIR_UNIT, Size
 
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "sizing"
 DOC = ROOT / "doc" / "sizing.md"
 PLOT = ROOT / "doc" / "sizing" / "current_settling.svg"
+OUTPUTS = [path.relative_to(ROOT).as_posix() for path in (DOC, PLOT)]
 
 # ROLES
 ROLES = ("tail", "pair", "source", "cascode_p", "cascode_n", "sink")
@@ -149,6 +151,8 @@ class Engine:
         self.points = points
         keys = sorted({(point.process, float(point.temp)) for point in points})
         self.stacks = {device: batch.Stack(table, device, keys, sweep.LENGTHS) for device in ("nfet_01v8", "pfet_01v8")}
+        self.swept = {device: all(np.array_equal(table.grid(device, *key).lengths, sweep.LENGTHS) for key in keys)
+                      for device in self.stacks}
 
         # The stacks hold what the search needs; the scalar solves that follow ask for few grids again.
         table.forget_grids()
@@ -163,9 +167,12 @@ class Engine:
     def diode(self, device, length):
         key = (device, round(length, 6))
         if key not in self.diodes:
-            keys = sorted(self.stacks[device].keys, key=self.stacks[device].keys.get)
-            self.diodes[key] = batch.Stack(self.table, device, keys, [length])
-            self.table.forget_grids()
+            if self.swept[device]:
+                self.diodes[key] = one_length(self.stacks[device], length)
+            else:
+                keys = sorted(self.stacks[device].keys, key=self.stacks[device].keys.get)
+                self.diodes[key] = batch.Stack(self.table, device, keys, [length])
+                self.table.forget_grids()
         return self.diodes[key]
 
     def role(self, items, repeat_points=True):
@@ -175,6 +182,29 @@ class Engine:
         lengths_ = np.repeat([item.length for item in items], count)
         fingers = np.repeat([item.fingers for item in items], count)
         return batch.role(stack, lengths_, fingers, len(lengths_))
+
+
+def one_length(stack, length):
+    """A copy of STACK at one length, found along log L as batch.Stack finds it in the grids.
+
+    STACK must hold the grids' own lengths, so that the numbers are those of a stack built from the grids.
+    Building it here saves building each grid again, which takes about a second.
+    """
+    lengths = np.array(sorted(stack.lengths, key=stack.lengths.get))
+    values, slopes = stack.values.reshape(stack.shape), stack.slopes.reshape(stack.shape)
+    place = int(np.searchsorted(lengths, length))
+    if place < len(lengths) and abs(lengths[place] - length) < 1e-9:
+        found, found_slopes = values[:, place], slopes[:, place]
+    else:
+        lookup.check_range("l", length, lengths[0], lengths[-1])
+        found = np.array([lookup.pchip_at(np.log(lengths), part, math.log(length)) for part in values])
+        found_slopes = np.array([lookup.pchip_slopes(batch.VDS_AXIS, part) for part in found])
+    single = copy.copy(stack)
+    single.lengths = {round(float(length), 6): 0}
+    single.shape = found[:, None].shape
+    single.values = found.reshape(-1, stack.values.shape[1])
+    single.slopes = found_slopes.reshape(-1, stack.slopes.shape[1])
+    return single
 
 
 # BIAS BLOCK OF A PASS
@@ -620,6 +650,13 @@ def nearest_miss(result, design, limits, points):
     return f"{row}: no core holds every target; the nearest misses {failure_text(failures[0], points)}"
 
 
+def check_choice(result, design, points):
+    """Refuse the chosen core, the first of RESULT, where it misses a target or limit on its own bias block."""
+    failures = result.failures(0, design, design.limits)
+    if failures:
+        raise SizingError(f"the chosen core misses {failure_text(failures[0], points)} on the lines of its own legs")
+
+
 def run(design, table, technology, resistance_function, say=print, engine=None):
     """The whole search; ENGINE may be one built before on the same tables and grid."""
     started = time.time()
@@ -686,6 +723,7 @@ def run(design, table, technology, resistance_function, say=print, engine=None):
 
     (core, sizing, result, kept), bias, number = settle_passes(bias_for(cores[0])[0], one_pass, design.passes)
     final = solve(engine, [core], bias, loop, resistance, design, counter)
+    check_choice(final, design, points)
     figures = {name: values[0] for name, values in final.figures.items()}
     kept_list = [(cores[item], float(result.figures["idd_ua"][item].max()), float(result.figures["settling_us"][item].max()))
                  for item in kept if cores[item] != core]
@@ -879,7 +917,16 @@ def worst(values, points, sense):
     return float(values[index]), points[index]
 
 
-def doc_text(outcome, design, plot_name):
+def grid_text(design):
+    head = "The grid holds each locked corner at each temperature and supply of the gain row, and the core was sized "
+    if design.partial_grid:
+        return (head + f"at only {len(design.grid)} of its points, those that search.grid of the design file lists. "
+                "The figures above hold at those points alone.")
+    return (head + 'at all of its points (search.grid = "all" in the design file). A list of points in search.grid, '
+            'as in `grid = ["ss 125 C 1.62 V"]`, serves short runs and tests.')
+
+
+def doc_text(outcome, design, plot_name, run):
     core, figures, points = outcome.core, outcome.figures, design.grid
     gain, gain_at = worst(figures["gain_swing_db"], points, "min")
     current, current_at = worst(figures["idd_ua"], points, "max")
@@ -919,7 +966,8 @@ def doc_text(outcome, design, plot_name):
         f"vcp diode L {sizing.vcp_length:g} um and the vcn diode L {sizing.vcn_length:g} um. Every leg copies the chosen "
         "core's devices, and build/sizing/sizes.toml lists each device of the block.", "",
         "## Search", "",
-        f"The run screened {outcome.counter.screens} device points alone, solved {outcome.solved} assembled cores in full at "
+        grid_text(design), "",
+        f"The run, {run}, screened {outcome.counter.screens} device points alone, solved {outcome.solved} assembled cores in full at "
         f"every point, at rest and with the outputs at plus and minus {design.swing * 1e3:g} mV, and kept "
         f"{len(outcome.kept)}. The bias block settled after {outcome.passes} pass{'es' if outcome.passes > 1 else ''}. "
         f"It made {outcome.counter.solves} solves against a limit of {design.solve_limit} and took "
@@ -962,7 +1010,7 @@ def sized_schematics(outcome, folder, drawn=SCHEMATICS):
     return paths
 
 
-def write_outputs(outcome, design, out=OUT, doc=DOC, plot=PLOT):
+def write_outputs(outcome, design, out=OUT, doc=DOC, plot=PLOT, run="outside a named run"):
     from . import plots
 
     out, doc, plot = Path(out), Path(doc), Path(plot)
@@ -975,4 +1023,4 @@ def write_outputs(outcome, design, out=OUT, doc=DOC, plot=PLOT):
     plot.write_text(plots.scatter_svg([(settling, current) for _, current, settling in outcome.kept], chosen,
                                       "worst settling time (us)", "worst-corner supply current (uA)",
                                       design.targets["settling"] * 1e6, f"Generated by {COMMAND}"))
-    write_doc(doc, doc_text(outcome, design, plot.relative_to(doc.parent).as_posix()))
+    write_doc(doc, doc_text(outcome, design, plot.relative_to(doc.parent).as_posix(), run))

@@ -29,7 +29,7 @@ UNITS = {
 }
 QUANTITY = re.compile(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(\S+)\s*")
 
-# section: {key: kind}, where a kind is "number", "count" or a dimension of UNITS
+# section: {key: kind}, where a kind is "number", "count", "points" or a dimension of UNITS
 KEYS = {
     "column": {
         "gain": "number",
@@ -61,6 +61,7 @@ KEYS = {
         "solve_limit": "count",
         "passes": "count",
         "gain_allowance": "gain",
+        "grid": "points",
     },
 }
 MAY_BE_ZERO = {"column.wiring", "search.gain_allowance"}  # a pre-layout run leaves the wiring out
@@ -68,6 +69,7 @@ FINGERS = {"nfet_finger": "nfet_01v8", "pfet_finger": "pfet_01v8"}
 REQUIRED_ROWS = ("gain", "settling", "offset", "supply_current")
 PEDESTAL_ERROR = 1e-6  # V
 COUNT_LIMIT = 2**53  # largest count that a float holds exactly
+WHOLE_GRID = "all"  # search.grid of a run at every point of the locked grid
 
 
 class SpecError(ValueError):
@@ -115,6 +117,7 @@ class Design:
     limits: dict  # name: Limit
     grid: tuple  # of pvt.Corner, each on the lines of cgm_bias
     path: Path
+    partial_grid: bool = False  # search.grid lists some points of the locked grid
 
     @property
     def cf(self):
@@ -187,6 +190,31 @@ def _quantity(fail, key, value, dimension):
     return magnitude, value.strip()
 
 
+def _points(fail, key, value):
+    """WHOLE_GRID, or the point names of a list as written; each is matched against the grid later."""
+    if value == WHOLE_GRID:
+        return value
+    example = f'"{WHOLE_GRID}" or a list of grid points, as in ["ss 125 C 1.62 V"]'
+    if not isinstance(value, list) or not value or not all(isinstance(item, str) for item in value):
+        fail(f"{key} = {_written(value)} must be {example}")
+    for item in value:
+        if value.count(item) > 1:
+            fail(f"{key} names \"{item}\" twice")
+    return tuple(value)
+
+
+def _select(grid, names, fail):
+    """The points of the grid that search.grid names, in the grid's order."""
+    if names == WHOLE_GRID:
+        return grid
+    known = {str(point) for point in grid}
+    for name in names:
+        if name not in known:
+            fail(f"search.grid: \"{name}\" is not a point of the grid, which has {len(grid)} points from "
+                 f"\"{grid[0]}\" to \"{grid[-1]}\"")
+    return tuple(point for point in grid if str(point) in names)
+
+
 def _example(dimension):
     return {"capacitance": "100 fF", "voltage": "1 V", "time": "1 us", "length": "1 um", "gain": "70 dB"}[dimension]
 
@@ -219,6 +247,9 @@ def _design_values(table, fail):
             elif kind == "number":
                 if not _number(value):
                     fail(f"{name} = {_written(value)} is not a finite number")
+            elif kind == "points":
+                values[name] = _points(fail, name, value)
+                continue
             else:
                 value, written[name] = _quantity(fail, name, value, kind)
             if value < 0 or (value == 0 and name not in MAY_BE_ZERO):
@@ -361,6 +392,7 @@ def load(path=DEFAULT, limits=LIMITS):
     value = {name: float(number) if isinstance(number, Decimal) else number for name, number in values.items()}
     grid = tuple(pvt.block_corner(process, temp, vdd, res, cap)
                  for process, res, cap in corners for temp in temps for vdd in vdds)
+    chosen = _select(grid, values["search.grid"], fail)
     return Design(
         gain=float(value["column.gain"]),
         load=value["column.load"],
@@ -390,6 +422,7 @@ def load(path=DEFAULT, limits=LIMITS):
         passes=value["search.passes"],
         gain_allowance=value["search.gain_allowance"],
         limits=rows,
-        grid=grid,
+        grid=chosen,
         path=Path(path),
+        partial_grid=len(chosen) < len(grid),
     )

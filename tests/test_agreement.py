@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from nascol import agreement, cgm_bias, fc_ota, headroom, lookup, spice
+from nascol import agreement, cgm_bias, fc_ota, headroom, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 HAND_NETLIST = Path(__file__).parent / "cases" / "headroom" / "fc_ota_hand.spice"
@@ -212,9 +212,8 @@ def test_missing_figure_fails():
 
 # PREDICTION ON THE BLOCK'S LINES
 
-def test_prediction_runs_on_given_lines_and_vcm():
-    assert (TABLES / "i0.parquet").is_file(), f"{TABLES} is missing, run make tables first"
-    table = lookup.Tables(TABLES)
+def test_prediction_runs_on_given_lines_and_vcm(built):
+    table = built
     sizes = fc_ota.sizes_from_netlist(HAND_NETLIST)
     devices = cgm_bias.devices_at(table, "tt", 27.0, 1.8)
     block = cgm_bias.predict_block(devices, sizes, cgm_bias.sizing_from_netlist(bias_netlist()), 1.8,

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from nascol import batch, cgm_bias, fc_ota, headroom, lookup, sweep, tables
+from nascol import batch, cgm_bias, fc_ota, headroom, sweep, tables
 
 TABLES = tables.DEFAULT_FOLDER
 NETLIST = Path(__file__).resolve().parents[1] / "build" / "netlist"
@@ -11,8 +11,8 @@ KEYS = [("tt", 27.0), ("ss", 125.0), ("ff", -40.0)]
 
 
 @pytest.fixture(scope="module")
-def table():
-    return lookup.Tables(TABLES)
+def table(built):
+    return built
 
 
 @pytest.fixture(scope="module")

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from nascol import cgm_bias, fc_ota, lookup, netlist, resistors, schematic
+from nascol import cgm_bias, fc_ota, netlist, resistors, schematic
 from nascol.cgm_bias import Resistor, SchematicError, Segment, Sizing
 from nascol.fc_ota import Size
 
@@ -337,10 +337,9 @@ def test_drawn_schematic_has_the_nets_of_the_sizing():
 # SIZED BLOCK ON THE FULL TABLES
 
 @pytest.fixture(scope="module")
-def sized():
-    assert (BUILT_TABLES / "i0.parquet").is_file(), "build/tables is missing, run make tables first"
+def sized(built):
     assert CORE.is_file(), f"{CORE} is missing, run make netlist first"
-    table = lookup.Tables(BUILT_TABLES)
+    table = built
     core = fc_ota.sizes_from_netlist(CORE)
     resistance = cgm_bias.kit_resistance(BUILT_TABLES)
     drawn = cgm_bias.sizing_from_netlist(BIAS)

@@ -1,9 +1,10 @@
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from nascol import fc_ota, lookup, tables
+from nascol import batch, fc_ota, lookup, tables
 from nascol.fc_ota import Half
 
 HAND_NETLIST = Path(__file__).parent / "cases" / "headroom" / "fc_ota_hand.spice"
@@ -204,39 +205,55 @@ def test_corner_outside_the_tables_fails(typical_tables):
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def node_vds(point):
-    """|VDS| of every device of a solved core, from its node voltages."""
-    vdd, tail = point.corner.vdd, point.tail_node
+def node_vds(point, row, vdd):
+    """|VDS| of every device of a core solved in batch, from its node voltages at one row."""
+    tail = point.tail_node[row]
     values = {"M0": tail}
-    for names, half in zip((("M1", "M3", "M5", "M7", "M9"), ("M2", "M4", "M6", "M8", "M10")), point.halves):
+    for names, output, fold, source in zip(batch.SIDES, point.outputs, point.folds, point.sources):
         pair, top, cascode_p, cascode_n, sink = names
-        values.update({pair: half.fold - tail, top: vdd - half.fold, cascode_p: half.fold - half.output,
-                       cascode_n: half.output - half.source, sink: half.source})
+        values.update({pair: fold[row] - tail, top: vdd - fold[row], cascode_p: fold[row] - output[row],
+                       cascode_n: output[row] - source[row], sink: source[row]})
     return values
 
 
-def test_largest_vds_at_1v98_lies_inside_the_axis():
+def test_largest_vds_at_1v98_lies_inside_the_axis(built):
     from nascol import agreement, cgm_bias, sweep
 
-    built = ROOT / "build" / "tables"
     core_path, bias_path = ROOT / "build" / "netlist" / "fc_ota.spice", ROOT / "build" / "netlist" / "cgm_bias.spice"
-    for path in (built / "i0.parquet", core_path, bias_path):
-        assert path.is_file(), f"{path} is missing, run make tables netlist first"
-    table = lookup.Tables(built)
+    for path in (core_path, bias_path):
+        assert path.is_file(), f"{path} is missing, run make netlist first"
     core = fc_ota.sizes_from_netlist(core_path)
     sizing = cgm_bias.sizing_from_netlist(bias_path)
-    resistance = cgm_bias.kit_resistance(built)
+    resistance = cgm_bias.kit_resistance(built.folder)
+    vdd = 1.98
 
+    # every locked corner at each temperature, solved in one batch on the lines of the drawn bias block
+    points = [(process, temp, res) for process, _, _, res, _ in agreement.locked_corners() for temp in (-40.0, 27.0, 125.0)]
+    count = len(points)
+    keys = [(process, temp) for process, temp, _ in points]
+    lengths = sorted({item.length for item in core.values()} | {cgm_bias.MIRROR_LENGTH})
+    stacks = {device: batch.Stack(built, device, keys, lengths) for device in ("nfet_01v8", "pfet_01v8")}
+    rows = batch.Rows(np.arange(count), np.full(count, vdd))
+    loops = [cgm_bias.solve_loop(cgm_bias.devices_at(built, process, temp, vdd), vdd, sizing.rb.value(resistance, temp, res))
+             for process, temp, res in points]
+    roles = {name: batch.role(stacks[item.device], item.length, item.fingers, count) for name, item in core.items()}
+    legs = {name: batch.role(stacks["nfet_01v8" if name in ("branch_sink", "pair_sink", "vcp_sink") else "pfet_01v8"],
+                             cgm_bias.MIRROR_LENGTH, number, count)
+            for name, number in cgm_bias.leg_fingers(sizing.itail, sizing.ip).items()}
+    legs["vcp_diode"] = batch.role(batch.Stack(built, "pfet_01v8", keys, [sizing.vcp_length]), sizing.vcp_length, 1, count)
+    legs["vcn_diode"] = batch.role(batch.Stack(built, "nfet_01v8", keys, [sizing.vcn_length]), sizing.vcn_length, 1, count)
+    rcm = [sizing.rcm.value(resistance, temp, res) for _, temp, res in points]
+    lines = batch.block_lines(rows, legs, roles, np.array([loop.nb for loop in loops]),
+                              np.array([loop.pb for loop in loops]), np.array(rcm))
+    rest = batch.core_point(rows, roles, lines)
+
+    # The core is symmetric, so outp low gives the mirror image of outp high.
     largest = (0.0, "")
-    for process, _, _, res, _ in agreement.locked_corners():
-        for temp in (-40.0, 27.0, 125.0):
-            block = cgm_bias.predict_block(cgm_bias.devices_at(table, process, temp, 1.98), core, sizing, 1.98, resistance, res)
-            corner = fc_ota.headroom.Corner(process, temp, 1.98, block.lines["vcm"], 1.0, res, res)
-            # The core is symmetric, so outp low gives the mirror image of outp high.
-            for spread in (0.0, 2 * fc_ota.SWING):
-                point = fc_ota.operating_point(table, core, corner, spread=spread, lines=block.lines)
-                for device, vds in node_vds(point).items():
-                    largest = max(largest, (vds, f"{device} at {corner}, spread {spread:+g} V"))
+    for spread, point in ((0.0, rest), (2 * fc_ota.SWING, batch.core_point(rows, roles, lines, 2 * fc_ota.SWING, rest))):
+        for row, (process, temp, _) in enumerate(points):
+            for device, vds in node_vds(point, row, vdd).items():
+                largest = max(largest, (float(vds), f"{device} at {process} {temp:g} C {vdd:g} V, spread {spread:+g} V"))
+    assert not rows.bad.any(), rows.why[rows.bad]
 
     # E1: the pair stands above the old 1.5 V end of the axis at every 1.98 V point
     print(f"largest |VDS| at 1.98 V: {largest[0]:.3f} V, {largest[1]}")

@@ -7,13 +7,16 @@ import tomllib
 import numpy as np
 import pytest
 
-from nascol import cgm_bias, cli, ic, lookup, size, spec, tables
+from nascol import cgm_bias, cli, ic, size, spec, tables
 
 TABLES = tables.DEFAULT_FOLDER
+# The search's own behaviour is tested on a small design file: five IC points, twelve survivors and three
+# grid points. The default file's full search runs once, in CI's size step, which checks its choice.
+SMALL = spec.ROOT / "tests" / "cases" / "sizing" / "small.toml"
 
 
-def design_with(tmp_path, *changes, name="column.toml"):
-    text = spec.DEFAULT.read_text()
+def design_with(tmp_path, *changes, name="column.toml", source=SMALL):
+    text = source.read_text()
     for old, new in zip(changes[::2], changes[1::2]):
         assert old in text
         text = text.replace(old, new, 1)
@@ -132,14 +135,13 @@ def test_candidates_are_whole_fingers_with_their_own_coefficient():
 # WHOLE RUNS
 
 @pytest.fixture(scope="module")
-def setting():
-    table = lookup.Tables(TABLES)
-    return table, ic.Technology(TABLES), cgm_bias.kit_resistance(TABLES)
+def setting(built):
+    return built, ic.Technology(TABLES), cgm_bias.kit_resistance(TABLES)
 
 
 @pytest.fixture(scope="module")
 def default(setting):
-    design = spec.load()
+    design = spec.load(SMALL)
     table, technology, resistance = setting
     engine = size.Engine(table, design.grid)
     outcome = size.run(design, table, technology, resistance, say=lambda line: None, engine=engine)
@@ -151,7 +153,17 @@ def run(setting, engine, design):
     return size.run(design, table, technology, resistance, say=lambda line: None, engine=engine)
 
 
-def test_default_core_meets_every_target(default):
+def test_small_design_file_is_the_default_with_a_smaller_search():
+    small, default = spec.load(SMALL), spec.load()
+    assert (small.ic_points, small.survivors) == (5, 12)
+    assert [str(point) for point in small.grid] == ["ss 125 C 1.62 V", "ff 125 C 1.98 V", "fs 125 C 1.62 V"]
+    assert small.partial_grid and not default.partial_grid
+    assert small.targets == default.targets and small.cs == default.cs and small.load == default.load
+    assert 'at all of its points (search.grid = "all"' in size.grid_text(default)
+    assert "at only 3 of its points" in size.grid_text(small)
+
+
+def test_chosen_core_meets_every_target(default):
     design, outcome, _ = default
     figures = outcome.figures
     assert figures["gain_swing_db"].min() >= design.targets["gain"] + design.gain_allowance
@@ -166,7 +178,8 @@ def test_default_core_meets_every_target(default):
 
 def test_outputs_name_every_device_and_point(default, tmp_path):
     design, outcome, _ = default
-    size.write_outputs(outcome, design, tmp_path / "sizing", tmp_path / "sizing.md", tmp_path / "plot" / "p.svg")
+    size.write_outputs(outcome, design, tmp_path / "sizing", tmp_path / "sizing.md", tmp_path / "plot" / "p.svg",
+                       "on commit 0123abc")
     sizes = tomllib.loads((tmp_path / "sizing" / "sizes.toml").read_text())
     assert [item["name"] for item in sizes["device"]] == [f"M{index}" for index in range(11)]
     assert {item["name"] for item in sizes["bias"]} >= {"MN1", "MN2", "MR9", "RB1"}
@@ -174,14 +187,15 @@ def test_outputs_name_every_device_and_point(default, tmp_path):
     assert len(rows) == 2 * len(design.grid)
     assert {row["swing"] for row in rows} == {"rest", "spread"}
     text = (tmp_path / "sizing.md").read_text()
-    assert size.COMMAND in text and "p.svg" in text
+    assert size.COMMAND in text and "p.svg" in text and "The run, on commit 0123abc, screened" in text
+    assert "sized at only 3 of its points" in text and 'search.grid = "all"' not in text
     assert (tmp_path / "sizing" / "netlist" / "fc_ota.spice").is_file()
 
 
 def test_settling_target_of_two_microseconds_is_looser_than_its_row(tmp_path):
     # The design file may not ease a row: 2 us lies above the settling row's 1 us, so the file is refused.
     with pytest.raises(spec.SpecError, match="targets.settling = 2 us is looser than the settling row"):
-        design_with(tmp_path, 'settling = "0.5 us"', 'settling = "2 us"')
+        design_with(tmp_path, 'settling = "0.5 us"', 'settling = "2 us"', source=spec.DEFAULT)
 
 
 def test_slower_settling_target_takes_less_current(setting, default, tmp_path):
@@ -226,7 +240,7 @@ def test_unreachable_settling_stops_naming_row_and_point(setting, default, tmp_p
 
 
 def test_unreachable_design_writes_nothing(tmp_path, capsys):
-    text = spec.DEFAULT.read_text().replace('settling = "0.5 us"', 'settling = "20 ns"')
+    text = SMALL.read_text().replace('settling = "0.5 us"', 'settling = "20 ns"')
     path = tmp_path / "column.toml"
     path.write_text(text)
     out = tmp_path / "out"
@@ -238,9 +252,11 @@ def test_unreachable_design_writes_nothing(tmp_path, capsys):
 
 
 def test_solve_limit_stops_a_run(setting, default, tmp_path):
-    _, _, engine = default
-    design = design_with(tmp_path, "solve_limit = 80000", "solve_limit = 8999")
-    with pytest.raises(size.SizingError, match="exceed the limit of 8999"):
+    _, outcome, engine = default
+    # one solve fewer than the small design's run takes
+    limit = outcome.counter.solves - 1
+    design = design_with(tmp_path, "solve_limit = 80000", f"solve_limit = {limit}")
+    with pytest.raises(size.SizingError, match=f"exceed the limit of {limit}"):
         run(setting, engine, design)
 
 

@@ -96,6 +96,19 @@ def test_small_limits_file_gives_its_own_grid(tmp_path):
     assert [point.name for point in design.grid] == ["tt_m40C_1.62V", "tt_125C_1.62V", "ss_m40C_1.62V", "ss_125C_1.62V"]
 
 
+def test_search_on_some_points_keeps_the_grids_order(tmp_path):
+    text = changed('grid = "all"', 'grid = ["fs 125 C 1.62 V", "ss 125 C 1.62 V"]')
+    design = spec.load(write(tmp_path, text))
+    assert [str(point) for point in design.grid] == ["ss 125 C 1.62 V", "fs 125 C 1.62 V"]
+    assert design.partial_grid
+    assert design.grid[0] == spec.load().grid[10]
+
+
+def test_search_on_the_whole_grid():
+    design = spec.load()
+    assert len(design.grid) == 30 and not design.partial_grid
+
+
 # DESIGN FILE REFUSALS
 
 def test_missing_key(tmp_path):
@@ -301,3 +314,21 @@ def test_row_must_hold_its_phases(tmp_path, row, fails):
             spec.load(path)
     else:
         assert spec.load(path).row == pytest.approx(3.52e-6)
+
+
+# SEARCH GRID
+
+@pytest.mark.parametrize("value, message", [
+    ('["ss 125 C 1.7 V"]', 'search.grid: "ss 125 C 1.7 V" is not a point of the grid, which has 30 points'),
+    ('["ss 125 C 1.62 V", "ss 125 C 1.62 V"]', 'search.grid names "ss 125 C 1.62 V" twice'),
+    ('"some"', 'search.grid = "some" must be "all" or a list of grid points'),
+    ('[]', 'search.grid = [] must be "all" or a list of grid points'),
+    ('["ss 125 C 1.62 V", 3]', 'must be "all" or a list of grid points'),
+    ('3', 'search.grid = 3 must be "all" or a list of grid points'),
+])
+def test_search_grid_refusals(tmp_path, value, message):
+    assert message in refusal(tmp_path, changed('grid = "all"', f"grid = {value}"))
+
+
+def test_search_grid_missing(tmp_path):
+    assert "search.grid is missing" in refusal(tmp_path, changed('grid = "all"', ""))
