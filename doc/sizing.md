@@ -31,9 +31,9 @@ RB is generic_nd 1 x 202.76 um, the vcm resistor generic_nd 1 x 466.46 um, the v
 
 ## Search
 
-The grid holds each locked corner at each temperature and supply of the gain row, and the core was sized at all of its points (search.grid = "all" in the design file). A list of points, as in `grid = ["ss 125 C 1.62 V"]`, serves short runs and tests. The committed sizes come from the whole grid.
+The grid holds each locked corner at each temperature and supply of the gain row, and the core was sized at all of its points (search.grid = "all" in the design file). A list of points in search.grid, as in `grid = ["ss 125 C 1.62 V"]`, serves short runs and tests.
 
-The run screened 17370 device points alone, solved 100 assembled cores in full at every point, at rest and with the outputs at plus and minus 250 mV, and kept 51. The bias block settled after 1 pass. It made 12150 solves against a limit of 80000 and took 65 s.
+The run, on commit 8dfe0a5, screened 17370 device points alone, solved 100 assembled cores in full at every point, at rest and with the outputs at plus and minus 250 mV, and kept 51. The bias block settled after 1 pass. It made 12150 solves against a limit of 80000 and took 38 s.
 
 ![worst-corner current against settling time of the cores kept](sizing/current_settling.svg)
 
