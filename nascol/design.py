@@ -4,7 +4,22 @@ from pathlib import Path
 from . import netlist, resistors, sweep
 
 CORE = ("M0", "M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M10")
-CORE_PORTS = ("inp", "inn", "outp", "outn", "vdd", "vss", "vbn", "vbp", "vcp", "vcn", "cmfb")
+CORE_PORTS = ("inp", "inn", "outp", "outn", "vdd", "vss", "vbn", "vbp", "vcp", "vcn", "cmfb", "vcm", "vbcm",
+              "phi1", "phi1_b", "phi2", "phi2_b")
+# SC CMFB of fc_ota: sense and refresh capacitors, and a transmission gate (NMOS, PMOS) per switch
+CMFB_CAPACITORS = ("CCP", "CCN", "CRP", "CRN")
+CMFB_SWITCHES = {  # switch: NMOS and PMOS of its transmission gate, the two nodes it joins, the phase that closes it
+    "out_p": ("M11", "M12", "outp", "rtp", "phi2"),
+    "vcm_p": ("M13", "M14", "vcm", "rtp", "phi1"),
+    "cmfb_p": ("M15", "M16", "cmfb", "rbp", "phi2"),
+    "vbcm_p": ("M17", "M18", "vbcm", "rbp", "phi1"),
+    "out_n": ("M19", "M20", "outn", "rtn", "phi2"),
+    "vcm_n": ("M21", "M22", "vcm", "rtn", "phi1"),
+    "cmfb_n": ("M23", "M24", "cmfb", "rbn", "phi2"),
+    "vbcm_n": ("M25", "M26", "vbcm", "rbn", "phi1"),
+}
+SWITCH_MODELS = ("nfet_01v8_lvt", "pfet_01v8_lvt")
+SWITCH_NAMES = tuple(name for switch in CMFB_SWITCHES.values() for name in switch[:2])
 BIAS_PORTS = ("vdd", "vss", "vbn", "vbp", "vcp", "vcn", "vcm", "vbcm")
 PAIR_UNIT = 4  # fingers of each pair device in one ABBA over BAAB unit of the common-centroid array
 
@@ -34,11 +49,18 @@ class Segment:
 
 
 @dataclass(frozen=True)
+class Capacitor:
+    kind: str  # kit cell without its sky130_fd_pr__ prefix, for example cap_mim_m3_1
+    width: float  # um
+    length: float  # um
+
+
+@dataclass(frozen=True)
 class Cell:
     """One sized subcircuit: its ports, every device by instance name without the X, and the text to include."""
     name: str
     ports: tuple
-    devices: dict  # "M0": Size, "RB1": Segment
+    devices: dict  # "M0": Size, "RB1": Segment, "CCP": Capacitor
     pins: dict  # "M0": ("tail", "vbn", "vss", "vss")
     text: str  # every .subckt block of the file
 
@@ -91,6 +113,14 @@ def read(path, name, ports=None):
                 raise DesignError(f"{instance} is {item.model}, which nascol.resistors does not measure")
             width = number(item, "w") if "w" in item.params else resistors.TYPES[kind].width
             devices[key] = Segment(kind, number(item, "l"), width)
+        elif item.model.startswith("cap_mim_"):
+            devices[key] = Capacitor(item.model, number(item, "w"), number(item, "l"))
+        elif key in SWITCH_NAMES:
+            if item.model not in SWITCH_MODELS:
+                raise DesignError(f"{instance} is {item.model}; a CMFB switch is one of {', '.join(SWITCH_MODELS)}")
+            if "nf" in item.params and number(item, "nf") != 1:
+                raise DesignError(f"{instance} has nf={item.params['nf']}; a CMFB switch gate is one finger")
+            devices[key] = Size(key, item.model, number(item, "w"), number(item, "l"), 1)
         else:
             if item.model not in sweep.FINGER_WIDTH:
                 raise DesignError(f"{instance} is {item.model}, which the tables do not hold")

@@ -73,7 +73,8 @@ def read_subcircuit(path, name):
             model = pins.pop()
             if not model.startswith(KIT_PREFIX):
                 raise ValueError(f"{words[0]} in {name} is {model}, not a kit device")
-            expected = 3 if model[len(KIT_PREFIX):].startswith("res_") else 4
+            kind = model[len(KIT_PREFIX):]
+            expected = 3 if kind.startswith("res_") else 2 if kind.startswith("cap_mim_") else 4
             if len(pins) != expected:
                 raise ValueError(f"{words[0]} in {name} has {len(pins)} pins, a {model} has {expected}")
             found.devices[words[0].upper()] = Device(words[0].upper(), pins, model[len(KIT_PREFIX):], params)

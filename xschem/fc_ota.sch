@@ -238,3 +238,353 @@ C {devices/lab_wire.sym} 880 -500 0 0 {name=l28 sig_type=std_logic lab=fp}
 C {devices/lab_wire.sym} 420 -180 3 0 {name=l29 sig_type=std_logic lab=sn}
 C {devices/lab_wire.sym} 980 -180 3 0 {name=l30 sig_type=std_logic lab=sp}
 C {devices/lab_wire.sym} 700 -210 3 0 {name=l31 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1240 -600 0 0 {name=l101 sig_type=std_logic lab=outp}
+N 1240 -600 1280 -600 {lab=outp}
+N 1280 -600 1420 -600 {lab=outp}
+N 1280 -600 1280 -450 {lab=outp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 -420 2 0 {name=CCP model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+N 1280 -390 1280 -240 {lab=cmfb}
+N 1240 -240 1280 -240 {lab=cmfb}
+N 1280 -240 1420 -240 {lab=cmfb}
+C {devices/lab_pin.sym} 1240 -240 0 0 {name=l102 sig_type=std_logic lab=cmfb}
+N 1420 -600 1420 -570 {lab=outp}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -540 0 0 {name=M11
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -540 0 0 {name=M12
+W=0.42
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 1420 -570 1620 -570 {lab=outp}
+N 1420 -510 1620 -510 {lab=rtp}
+N 1420 -540 1450 -540 {lab=vss}
+C {devices/lab_pin.sym} 1450 -540 0 1 {name=l103 sig_type=std_logic lab=vss}
+N 1620 -540 1650 -540 {lab=vdd}
+C {devices/lab_pin.sym} 1650 -540 0 1 {name=l104 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1380 -540 0 0 {name=l105 sig_type=std_logic lab=phi2}
+C {devices/lab_pin.sym} 1580 -540 0 0 {name=l106 sig_type=std_logic lab=phi2_b}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -300 0 0 {name=M15
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -300 0 0 {name=M16
+W=0.42
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 1420 -330 1620 -330 {lab=rbp}
+N 1420 -270 1620 -270 {lab=cmfb}
+N 1420 -300 1450 -300 {lab=vss}
+C {devices/lab_pin.sym} 1450 -300 0 1 {name=l107 sig_type=std_logic lab=vss}
+N 1620 -300 1650 -300 {lab=vdd}
+C {devices/lab_pin.sym} 1650 -300 0 1 {name=l108 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1380 -300 0 0 {name=l109 sig_type=std_logic lab=phi2}
+C {devices/lab_pin.sym} 1580 -300 0 0 {name=l110 sig_type=std_logic lab=phi2_b}
+N 1420 -270 1420 -240 {lab=cmfb}
+C {devices/lab_pin.sym} 1820 -600 0 1 {name=l111 sig_type=std_logic lab=vcm}
+N 1820 -600 1820 -570 {lab=vcm}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 -540 0 0 {name=M13
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -540 0 0 {name=M14
+W=0.42
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 1820 -570 2020 -570 {lab=vcm}
+N 1820 -510 2020 -510 {lab=rtp}
+N 1820 -540 1850 -540 {lab=vss}
+C {devices/lab_pin.sym} 1850 -540 0 1 {name=l112 sig_type=std_logic lab=vss}
+N 2020 -540 2050 -540 {lab=vdd}
+C {devices/lab_pin.sym} 2050 -540 0 1 {name=l113 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1780 -540 0 0 {name=l114 sig_type=std_logic lab=phi1}
+C {devices/lab_pin.sym} 1980 -540 0 0 {name=l115 sig_type=std_logic lab=phi1_b}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 -300 0 0 {name=M17
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -300 0 0 {name=M18
+W=0.42
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 1820 -330 2020 -330 {lab=rbp}
+N 1820 -270 2020 -270 {lab=vbcm}
+N 1820 -300 1850 -300 {lab=vss}
+C {devices/lab_pin.sym} 1850 -300 0 1 {name=l116 sig_type=std_logic lab=vss}
+N 2020 -300 2050 -300 {lab=vdd}
+C {devices/lab_pin.sym} 2050 -300 0 1 {name=l117 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1780 -300 0 0 {name=l118 sig_type=std_logic lab=phi1}
+C {devices/lab_pin.sym} 1980 -300 0 0 {name=l119 sig_type=std_logic lab=phi1_b}
+N 1820 -270 1820 -240 {lab=vbcm}
+C {devices/lab_pin.sym} 1820 -240 0 1 {name=l120 sig_type=std_logic lab=vbcm}
+N 1420 -510 1420 -480 {lab=rtp}
+N 1420 -480 1620 -480 {lab=rtp}
+N 1620 -480 1820 -480 {lab=rtp}
+N 1820 -480 1820 -510 {lab=rtp}
+N 1620 -480 1620 -450 {lab=rtp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1620 -420 2 0 {name=CRP model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+N 1620 -390 1620 -360 {lab=rbp}
+N 1420 -360 1620 -360 {lab=rbp}
+N 1620 -360 1820 -360 {lab=rbp}
+N 1420 -360 1420 -330 {lab=rbp}
+N 1820 -360 1820 -330 {lab=rbp}
+C {devices/lab_pin.sym} 1240 -180 0 0 {name=l121 sig_type=std_logic lab=outn}
+N 1240 -180 1280 -180 {lab=outn}
+N 1280 -180 1420 -180 {lab=outn}
+N 1280 -180 1280 -30 {lab=outn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 0 2 0 {name=CCN model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+N 1280 30 1280 180 {lab=cmfb}
+N 1240 180 1280 180 {lab=cmfb}
+N 1280 180 1420 180 {lab=cmfb}
+C {devices/lab_pin.sym} 1240 180 0 0 {name=l122 sig_type=std_logic lab=cmfb}
+N 1420 -180 1420 -150 {lab=outn}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -120 0 0 {name=M19
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -120 0 0 {name=M20
+W=0.42
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 1420 -150 1620 -150 {lab=outn}
+N 1420 -90 1620 -90 {lab=rtn}
+N 1420 -120 1450 -120 {lab=vss}
+C {devices/lab_pin.sym} 1450 -120 0 1 {name=l123 sig_type=std_logic lab=vss}
+N 1620 -120 1650 -120 {lab=vdd}
+C {devices/lab_pin.sym} 1650 -120 0 1 {name=l124 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1380 -120 0 0 {name=l125 sig_type=std_logic lab=phi2}
+C {devices/lab_pin.sym} 1580 -120 0 0 {name=l126 sig_type=std_logic lab=phi2_b}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 120 0 0 {name=M23
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 120 0 0 {name=M24
+W=0.42
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 1420 90 1620 90 {lab=rbn}
+N 1420 150 1620 150 {lab=cmfb}
+N 1420 120 1450 120 {lab=vss}
+C {devices/lab_pin.sym} 1450 120 0 1 {name=l127 sig_type=std_logic lab=vss}
+N 1620 120 1650 120 {lab=vdd}
+C {devices/lab_pin.sym} 1650 120 0 1 {name=l128 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1380 120 0 0 {name=l129 sig_type=std_logic lab=phi2}
+C {devices/lab_pin.sym} 1580 120 0 0 {name=l130 sig_type=std_logic lab=phi2_b}
+N 1420 150 1420 180 {lab=cmfb}
+C {devices/lab_pin.sym} 1820 -180 0 1 {name=l131 sig_type=std_logic lab=vcm}
+N 1820 -180 1820 -150 {lab=vcm}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 -120 0 0 {name=M21
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -120 0 0 {name=M22
+W=0.42
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 1820 -150 2020 -150 {lab=vcm}
+N 1820 -90 2020 -90 {lab=rtn}
+N 1820 -120 1850 -120 {lab=vss}
+C {devices/lab_pin.sym} 1850 -120 0 1 {name=l132 sig_type=std_logic lab=vss}
+N 2020 -120 2050 -120 {lab=vdd}
+C {devices/lab_pin.sym} 2050 -120 0 1 {name=l133 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1780 -120 0 0 {name=l134 sig_type=std_logic lab=phi1}
+C {devices/lab_pin.sym} 1980 -120 0 0 {name=l135 sig_type=std_logic lab=phi1_b}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 120 0 0 {name=M25
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 120 0 0 {name=M26
+W=0.42
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 1820 90 2020 90 {lab=rbn}
+N 1820 150 2020 150 {lab=vbcm}
+N 1820 120 1850 120 {lab=vss}
+C {devices/lab_pin.sym} 1850 120 0 1 {name=l136 sig_type=std_logic lab=vss}
+N 2020 120 2050 120 {lab=vdd}
+C {devices/lab_pin.sym} 2050 120 0 1 {name=l137 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1780 120 0 0 {name=l138 sig_type=std_logic lab=phi1}
+C {devices/lab_pin.sym} 1980 120 0 0 {name=l139 sig_type=std_logic lab=phi1_b}
+N 1820 150 1820 180 {lab=vbcm}
+C {devices/lab_pin.sym} 1820 180 0 1 {name=l140 sig_type=std_logic lab=vbcm}
+N 1420 -90 1420 -60 {lab=rtn}
+N 1420 -60 1620 -60 {lab=rtn}
+N 1620 -60 1820 -60 {lab=rtn}
+N 1820 -60 1820 -90 {lab=rtn}
+N 1620 -60 1620 -30 {lab=rtn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1620 0 2 0 {name=CRN model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+N 1620 30 1620 60 {lab=rbn}
+N 1420 60 1620 60 {lab=rbn}
+N 1620 60 1820 60 {lab=rbn}
+N 1420 60 1420 90 {lab=rbn}
+N 1820 60 1820 90 {lab=rbn}
+C {devices/ipin.sym} 100 -220 0 0 {name=p12 lab=vcm}
+C {devices/ipin.sym} 100 -190 0 0 {name=p13 lab=vbcm}
+C {devices/ipin.sym} 100 -150 0 0 {name=p14 lab=phi1}
+C {devices/ipin.sym} 100 -120 0 0 {name=p15 lab=phi1_b}
+C {devices/ipin.sym} 100 -90 0 0 {name=p16 lab=phi2}
+C {devices/ipin.sym} 100 -60 0 0 {name=p17 lab=phi2_b}
+C {devices/lab_wire.sym} 1520 -480 0 0 {name=l150 sig_type=std_logic lab=rtp}
+C {devices/lab_wire.sym} 1520 -360 0 0 {name=l151 sig_type=std_logic lab=rbp}
+C {devices/lab_wire.sym} 1520 -60 0 0 {name=l152 sig_type=std_logic lab=rtn}
+C {devices/lab_wire.sym} 1520 60 0 0 {name=l153 sig_type=std_logic lab=rbn}

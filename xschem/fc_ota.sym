@@ -22,6 +22,12 @@ L 4 -60 80 -60 100 {}
 L 4 -40 80 -40 100 {}
 L 4 -20 80 -20 100 {}
 L 4 0 80 0 100 {}
+L 4 20 80 20 100 {}
+L 4 40 80 40 100 {}
+L 4 -60 -100 -60 -80 {}
+L 4 -40 -100 -40 -80 {}
+L 4 40 -100 40 -80 {}
+L 4 60 -100 60 -80 {}
 B 5 -122.5 -42.5 -117.5 -37.5 {name=inp dir=in}
 B 5 -122.5 37.5 -117.5 42.5 {name=inn dir=in}
 B 5 117.5 -42.5 122.5 -37.5 {name=outp dir=out}
@@ -33,6 +39,12 @@ B 5 -42.5 97.5 -37.5 102.5 {name=vbp dir=in}
 B 5 -22.5 97.5 -17.5 102.5 {name=vcp dir=in}
 B 5 -2.5 97.5 2.5 102.5 {name=vcn dir=in}
 B 5 117.5 -2.5 122.5 2.5 {name=cmfb dir=inout}
+B 5 17.5 97.5 22.5 102.5 {name=vcm dir=in}
+B 5 37.5 97.5 42.5 102.5 {name=vbcm dir=in}
+B 5 -62.5 -102.5 -57.5 -97.5 {name=phi1 dir=in}
+B 5 -42.5 -102.5 -37.5 -97.5 {name=phi1_b dir=in}
+B 5 37.5 -102.5 42.5 -97.5 {name=phi2 dir=in}
+B 5 57.5 -102.5 62.5 -97.5 {name=phi2_b dir=in}
 T {@symname} 0 -30 0 0 0.3 0.3 {hcenter=true}
 T {@name} 105 -100 0 0 0.2 0.2 {}
 T {inp} -95 -46 0 0 0.2 0.2 {}
@@ -46,3 +58,9 @@ T {vbn} -54 75 3 0 0.2 0.2 {}
 T {vbp} -34 75 3 0 0.2 0.2 {}
 T {vcp} -14 75 3 0 0.2 0.2 {}
 T {vcn} 6 75 3 0 0.2 0.2 {}
+T {vcm} 26 75 3 0 0.2 0.2 {}
+T {vbcm} 46 75 3 0 0.2 0.2 {}
+T {phi1} -54 -75 1 1 0.2 0.2 {}
+T {phi1_b} -34 -75 1 1 0.2 0.2 {}
+T {phi2} 46 -75 1 1 0.2 0.2 {}
+T {phi2_b} 66 -75 1 1 0.2 0.2 {}
