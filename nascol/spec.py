@@ -47,6 +47,7 @@ KEYS = {
         "amplify": "time",
         "step_delay": "time",
         "refresh_cycles": "count",
+        "refresh_phase": "time",
     },
     "devices": {"nfet_finger": "length", "pfet_finger": "length", "margin": "voltage"},
     "cmfb": {"cc": "capacitance", "refresh": "capacitance"},
@@ -100,6 +101,7 @@ class Design:
     amplify: float  # s
     step_delay: float  # s
     refresh_cycles: int
+    refresh_phase: float  # s, each of phi1 and phi2 in a preamble cycle
     fingers: dict  # device: um
     margin: float  # V
     cc: float  # F
@@ -407,6 +409,7 @@ def load(path=DEFAULT, limits=LIMITS):
         amplify=value["timing.amplify"],
         step_delay=value["timing.step_delay"],
         refresh_cycles=value["timing.refresh_cycles"],
+        refresh_phase=value["timing.refresh_phase"],
         fingers={device: value[f"devices.{key}"] for key, device in FINGERS.items()},
         margin=value["devices.margin"],
         cc=value["cmfb.cc"],

@@ -70,6 +70,7 @@ def test_default_values_in_si_units():
     assert design.fingers == {"nfet_01v8": 2.0, "pfet_01v8": 4.0}
     assert (design.pair_shortest, design.shortest) == (0.5, 1.0)
     assert (design.cf_units, design.refresh_cycles, design.ic_points, design.solve_limit) == (1, 10, 9, 80000)
+    assert design.refresh_phase == pytest.approx(200e-9, rel=1e-12)
 
 
 def test_default_limits_come_from_the_locked_file():

@@ -16,7 +16,8 @@ autozero = "1 us"
 non_overlap = "10 ns"
 amplify = "2.5 us"
 step_delay = "1 us"  # column step after the pedestal
-refresh_cycles = 10
+refresh_cycles = 10  # preamble before the measured row, benches only
+refresh_phase = "200 ns"  # each of phi1 and phi2 in a preamble cycle, between non-overlaps
 
 [devices]
 nfet_finger = "2 um"
