@@ -299,7 +299,7 @@ class SchematicError(RuntimeError):
 @dataclass(frozen=True)
 class Instance:
     name: str
-    size: object  # Size or Segment
+    size: object  # Size, Segment or design.Capacitor
     pins: dict  # pin name to net
 
 
@@ -364,6 +364,8 @@ def sized_attributes(item):
     if isinstance(size, Size):
         values = {"W": f"{size.width:g}", "L": f"{size.length:g}", "nf": str(size.fingers)}
         return f"sky130_fd_pr/{size.device}.sym", size.device, values
+    if isinstance(size, design.Capacitor):
+        return f"sky130_fd_pr/{size.kind}.sym", size.kind, {"W": f"{size.width:g}", "L": f"{size.length:g}"}
     values = {"L": f"{size.length:g}"}
     if not size.kind.endswith("0p35"):
         values["W"] = f"{size.width:g}"

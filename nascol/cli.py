@@ -1,8 +1,9 @@
 import argparse
 import os
 import sys
+from pathlib import Path
 
-from . import agreement, cgm_bias, checkout, fc_ota, headroom, ic, lookup, resistors, schematic, size, spec, spice, sweep, tables
+from . import agreement, cgm_bias, checkout, cmfb_sizing, fc_ota, headroom, ic, lookup, resistors, schematic, size, spec, spice, sweep, tables
 
 
 def numbers(text):
@@ -95,12 +96,13 @@ def run_bias(args):
 def run_size(args):
     design = spec.load(args.design, args.limits)
     run = checkout.run_name(size.ROOT, size.OUTPUTS)
-    outcome = size.run(design, lookup.Tables(args.tables), ic.Technology(args.tables), cgm_bias.kit_resistance(args.tables))
+    outcome = size.run(design, lookup.Tables(args.tables), ic.Technology(args.tables), cgm_bias.kit_resistance(args.tables),
+                       runs=Path(args.out) / "switches")
     size.write_outputs(outcome, design, args.out, args.doc, args.plot, run)
     if args.schematics:
         changed = size.write_schematics(outcome, args.schematics)
-        print(f"size: {'wrote new sizes into ' + ', '.join(changed) if changed else 'sizes unchanged in'} "
-              f"the schematics of {args.schematics}")
+        print(f"size: {'wrote new sizes into ' + ' and '.join(changed) if changed else 'sizes unchanged'} "
+              f"in {args.schematics}")
     core, figures = outcome.core, outcome.figures
     print(f"size: Itail {core.itail * 1e6:g} uA, Ip {core.ip * 1e6:g} uA at tt, 27 C")
     for role in size.ROLES:
@@ -163,7 +165,8 @@ def main(argv=None):
         return args.handler(args)
     except (sweep.SweepError, tables.TableError, agreement.AgreementError, fc_ota.SolveError,
             headroom.NetlistError, lookup.LookupRangeError, spice.SpiceError, resistors.ResistorError,
-            cgm_bias.SchematicError, spec.SpecError, size.SizingError, schematic.NetlistError, OSError) as error:
+            cgm_bias.SchematicError, spec.SpecError, size.SizingError, cmfb_sizing.CmfbError, schematic.NetlistError,
+            OSError) as error:
         print(f"nascol {args.command}: {error}", file=sys.stderr)
         return 1
 

@@ -50,7 +50,8 @@ KEYS = {
         "refresh_phase": "time",
     },
     "devices": {"nfet_finger": "length", "pfet_finger": "length", "margin": "voltage"},
-    "cmfb": {"cc": "capacitance", "refresh": "capacitance"},
+    "cmfb": {"cc": "capacitance", "refresh": "capacitance", "start": "voltage", "residual": "voltage",
+             "speed": "number"},
     "targets": {"gain": "gain", "settling": "time", "offset": "voltage"},
     "search": {
         "ic_low": "number",
@@ -106,6 +107,9 @@ class Design:
     margin: float  # V
     cc: float  # F
     refresh: float  # F
+    cmfb_start: float  # V, output common mode off vcm before the preamble
+    cmfb_residual: float  # V, after it
+    cmfb_speed: float  # common-mode loop crossover against the differential loop's
     targets: dict  # gain in dB, settling in s, offset in V
     ic_low: float
     ic_high: float
@@ -353,6 +357,9 @@ def _check_design(values, written, fail):
             fail(f"{name} = {written[name]} differs from the {FINGER_WIDTH[device]:g} um finger "
                  f"that the {device} tables are swept at")
 
+    if values["cmfb.residual"] >= values["cmfb.start"]:
+        fail(f"cmfb.residual = {written['cmfb.residual']} is not below cmfb.start = {written['cmfb.start']}")
+
     # the phases of one row, and the step with its settling target inside the amplify phase
     phases = values["timing.autozero"] + 2 * values["timing.non_overlap"] + values["timing.amplify"]
     if phases > values["timing.row"]:
@@ -414,6 +421,9 @@ def load(path=DEFAULT, limits=LIMITS):
         margin=value["devices.margin"],
         cc=value["cmfb.cc"],
         refresh=value["cmfb.refresh"],
+        cmfb_start=value["cmfb.start"],
+        cmfb_residual=value["cmfb.residual"],
+        cmfb_speed=float(value["cmfb.speed"]),
         targets={key: value[f"targets.{key}"] for key in KEYS["targets"]},
         ic_low=float(value["search.ic_low"]),
         ic_high=float(value["search.ic_high"]),

@@ -7,7 +7,7 @@ import tomllib
 import numpy as np
 import pytest
 
-from nascol import cgm_bias, cli, ic, size, spec, tables
+from nascol import cgm_bias, cli, cmfb_sizing, ic, size, spec, tables
 
 TABLES = tables.DEFAULT_FOLDER
 # The search's own behaviour is tested on a small design file: five IC points, twelve survivors and three
@@ -140,17 +140,18 @@ def setting(built):
 
 
 @pytest.fixture(scope="module")
-def default(setting):
+def default(setting, tmp_path_factory):
     design = spec.load(SMALL)
     table, technology, resistance = setting
     engine = size.Engine(table, design.grid)
-    outcome = size.run(design, table, technology, resistance, say=lambda line: None, engine=engine)
+    outcome = size.run(design, table, technology, resistance, say=lambda line: None, engine=engine,
+                       runs=tmp_path_factory.mktemp("switches"))
     return design, outcome, engine
 
 
-def run(setting, engine, design):
+def run(setting, engine, design, runs):
     table, technology, resistance = setting
-    return size.run(design, table, technology, resistance, say=lambda line: None, engine=engine)
+    return size.run(design, table, technology, resistance, say=lambda line: None, engine=engine, runs=runs)
 
 
 def test_small_design_file_is_the_default_with_a_smaller_search():
@@ -204,7 +205,7 @@ def test_slower_settling_target_takes_less_current(setting, default, tmp_path):
 
     _, outcome, engine = default
     slow = design_with(tmp_path, 'settling = "0.5 us"', 'settling = "1 us"')
-    relaxed = run(setting, engine, slow)
+    relaxed = run(setting, engine, slow, tmp_path / "switches")
     assert relaxed.figures["idd_ua"].max() < outcome.figures["idd_ua"].max()
     assert relaxed.figures["settling_us"].max() <= 1.0
 
@@ -220,20 +221,30 @@ def test_slower_settling_target_takes_less_current(setting, default, tmp_path):
 def test_gain_of_two_gives_new_capacitors(setting, default, tmp_path):
     _, outcome, engine = default
     # the pedestal brings the output to minus half the step, so it doubles with half the gain
-    design = design_with(tmp_path, "gain = 4  # Cs / Cf", "gain = 2  # Cs / Cf", 'pedestal = "125 mV"', 'pedestal = "250 mV"')
+    # The larger feedback factor asks more of the common-mode loop, whose speed is eased here so that the CMFB
+    # fits the same allowance; test_cmfb_beyond_its_allowance_stops_the_run keeps the full speed.
+    design = design_with(tmp_path, "gain = 4  # Cs / Cf", "gain = 2  # Cs / Cf", 'pedestal = "125 mV"', 'pedestal = "250 mV"',
+                         "speed = 1 ", "speed = 0.6 ")
     assert design.cs == pytest.approx(200e-15)
-    found = run(setting, engine, design)
+    found = run(setting, engine, design, tmp_path / "switches")
     size.write_outputs(found, design, tmp_path / "sizing", tmp_path / "sizing.md", tmp_path / "p.svg")
     sizes = tomllib.loads((tmp_path / "sizing" / "sizes.toml").read_text())
     assert sizes["capacitors"]["cs_ff"] == pytest.approx(200)
     assert found.figures["gain_swing_db"].min() >= design.targets["gain"] + design.gain_allowance
 
 
+def test_cmfb_beyond_its_allowance_stops_the_run(setting, default, tmp_path):
+    _, _, engine = default
+    design = design_with(tmp_path, "gain = 4  # Cs / Cf", "gain = 2  # Cs / Cf", 'pedestal = "125 mV"', 'pedestal = "250 mV"')
+    with pytest.raises(cmfb_sizing.CmfbError, match=r"puts 1\d\d.\d fF on each output, more than the 100 fF"):
+        run(setting, engine, design, tmp_path / "switches")
+
+
 def test_unreachable_settling_stops_naming_row_and_point(setting, default, tmp_path):
     _, _, engine = default
     design = design_with(tmp_path, 'settling = "0.5 us"', 'settling = "20 ns"')
     with pytest.raises(size.SizingError) as caught:
-        run(setting, engine, design)
+        run(setting, engine, design, tmp_path / "switches")
     message = str(caught.value)
     assert message.startswith("settling:")
     assert any(str(point) in message for point in design.grid)
@@ -257,7 +268,7 @@ def test_solve_limit_stops_a_run(setting, default, tmp_path):
     limit = outcome.counter.solves - 1
     design = design_with(tmp_path, "solve_limit = 80000", f"solve_limit = {limit}")
     with pytest.raises(size.SizingError, match=f"exceed the limit of {limit}"):
-        run(setting, engine, design)
+        run(setting, engine, design, tmp_path / "switches")
 
 
 @pytest.mark.parametrize("text", ["[column\ngain = 4\n", ""])

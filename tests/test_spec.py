@@ -71,6 +71,7 @@ def test_default_values_in_si_units():
     assert (design.pair_shortest, design.shortest) == (0.5, 1.0)
     assert (design.cf_units, design.refresh_cycles, design.ic_points, design.solve_limit) == (1, 10, 9, 80000)
     assert design.refresh_phase == pytest.approx(200e-9, rel=1e-12)
+    assert (design.cmfb_start, design.cmfb_residual, design.cmfb_speed) == (pytest.approx(0.2), pytest.approx(5e-3), 1.0)
 
 
 def test_default_limits_come_from_the_locked_file():
@@ -162,6 +163,9 @@ def test_unit_of_the_wrong_dimension(tmp_path):
     ("cf_units = 1", "cf_units = 1.0", "column.cf_units"),
     ("refresh_cycles = 10", "refresh_cycles = 0", "timing.refresh_cycles"),
     ("passes = 5", "passes = -5", "search.passes"),
+    ('residual = "5 mV"', 'residual = "200 mV"', "cmfb.residual"),
+    ('residual = "5 mV"', 'residual = "5 us"', "cmfb.residual"),
+    ("speed = 1 ", "speed = 0 ", "cmfb.speed"),
     ("cf_units = 1", "cf_units = 1" + "0" * 400, "column.cf_units"),
 ])
 def test_value_of_the_wrong_kind(tmp_path, old, new, key):

@@ -25,8 +25,11 @@ pfet_finger = "4 um"
 margin = "50 mV"  # above VDSsat
 
 [cmfb]
-cc = "50 fF"  # first sense capacitor
-refresh = "50 fF"  # first refresh capacitor
+cc = "50 fF"  # sense capacitor allowance: the search loads each output with cc and refresh
+refresh = "50 fF"  # refresh capacitor allowance
+start = "200 mV"  # output common mode off vcm before the preamble
+residual = "5 mV"  # left after the preamble's refresh cycles
+speed = 1  # common-mode loop crossover against the differential loop's, at least
 
 [targets]
 gain = "70 dB"  # over the output swing, at every grid point
