@@ -1,8 +1,8 @@
-# fc_ota core
+# fc_ota
 
-The core is a fully differential folded cascode with an NMOS input pair. M1 and M2 sit on the tail M0 and fold into the PMOS sources M3 and M4. The PMOS cascodes M5 and M6 carry the signal to the outputs, and the NMOS cascodes M7 and M8 stand on the sinks M9 and M10, whose gates form the CMFB node. Every device is nfet_01v8 or pfet_01v8. The pair stays on nfet_01v8 because the headroom bench passes at every grid point on the lines of cgm_bias without nfet_01v8_lvt.
+The cell is the folded-cascode core below and its switched-capacitor CMFB. The core is a fully differential folded cascode with an NMOS input pair. M1 and M2 sit on the tail M0 and fold into the PMOS sources M3 and M4. The PMOS cascodes M5 and M6 carry the signal to the outputs, and the NMOS cascodes M7 and M8 stand on the sinks M9 and M10, whose gates form the CMFB node. Every device is nfet_01v8 or pfet_01v8. The pair stays on nfet_01v8 because the headroom bench passes at every grid point on the lines of cgm_bias without nfet_01v8_lvt.
 
-The subcircuit is `fc_ota` with the ports inp inn outp outn vdd vss vbn vbp vcp vcn cmfb, in that order. A rise of inp makes outp rise.
+The subcircuit is `fc_ota` with the ports inp inn outp outn vdd vss vbn vbp vcp vcn cmfb vcm vbcm phi1 phi1_b phi2 phi2_b, in that order. A rise of inp makes outp rise.
 
 ## Sizes
 
@@ -20,6 +20,31 @@ The subcircuit is `fc_ota` with the ports inp inn outp outn vdd vss vbn vbp vcp 
 The currents at 27 C are Itail = 7.5 uA and Ip = 10 uA, as in the first cut, because the least tail that settles the step within the design's 0.5 us in whole mirror units is again 7.5 uA. The pair is two units of the ABBA over BAAB array (16 fingers each). The tool meets the design's 70 dB over the swing with 1 dB to spare in its own prediction (search.gain_allowance), because on the first choice without that allowance ngspice read 69.30 dB at fs, 125 C, 1.62 V, 0.73 dB below the prediction (doc/sizing.md).
 
 The laid-out cell is 120.02 um by 25.315 um, against 47.97 um by 25.315 um for the first cut (views/lef/fc_ota.lef, `make views`). The length comes from the wider sinks and cascodes, which sit in one row with the pair. It is far from the column pitch of 20 um, which the pitch row will measure on cds_column.
+
+## SC CMFB
+
+Two sense capacitors Cc join outp and outn to cmfb, the gates of the sinks M9 and M10. Two refresh capacitors Cr are charged between vcm and vbcm while phi1 is high and are placed across Cc while phi2 is high, so each refresh moves the charge on Cc towards vcm - vbcm. Every capacitor is cap_mim_m3_1 with its met3 bottom plate (c1) on the output side, so the bottom plate's capacitance to the substrate loads a driven node rather than the control node. Every switch is a transmission gate of nfet_01v8_lvt (bulk on vss) and pfet_01v8_lvt (bulk on vdd), because a gate of nfet_01v8 and pfet_01v8 is nearly off between 0.77 V and 0.91 V at ss, -40 C, 1.62 V (doc/design_review.rst, C1).
+
+| port | kind | meaning |
+|---|---|---|
+| cmfb | test | control node, held by the benches through 1 Tohm from a common-mode servo |
+| vcm | bias | common-mode reference from cgm_bias |
+| vbcm | bias | control-node reference from cgm_bias, the sink gate voltage that its replica needs |
+| phi1, phi1_b | clock | refresh phase, Cr across vcm and vbcm, and its complement |
+| phi2, phi2_b | clock | transfer phase, Cr across Cc, and its complement |
+
+`nascol size` chooses the sizes below and writes them into xschem/fc_ota.sch; doc/sizing.md, section CMFB, gives how. The CMFB records of the schematic (devices, wires and labels of both halves) were typed out once by xschem/draw_cmfb.py, which is kept beside the drawing.
+
+| device | joins | phase | type | W (um) | L (um) |
+|---|---|---|---|---|---|
+| CCP, CCN | outp, outn to cmfb | | cap_mim_m3_1 | 4.25 | 4.25 |
+| CRP, CRN | rtp to rbp, rtn to rbn | | cap_mim_m3_1 | 2.85 | 2.85 |
+| M11/M12, M19/M20 | outp to rtp, outn to rtn | phi2 | nfet_01v8_lvt / pfet_01v8_lvt | 0.42 / 0.42 | 0.15 / 0.35 |
+| M13/M14, M21/M22 | vcm to rtp, vcm to rtn | phi1 | nfet_01v8_lvt / pfet_01v8_lvt | 0.42 / 0.42 | 0.15 / 0.35 |
+| M15/M16, M23/M24 | cmfb to rbp, cmfb to rbn | phi2 | nfet_01v8_lvt / pfet_01v8_lvt | 0.42 / 0.42 | 0.15 / 0.35 |
+| M17/M18, M25/M26 | vbcm to rbp, vbcm to rbn | phi1 | nfet_01v8_lvt / pfet_01v8_lvt | 0.42 / 0.42 | 0.15 / 0.35 |
+
+At the nominal capacitor corner Cc is 38.7 fF and Cr 18.0 fF, so a refresh leaves 0.687 of the output common-mode error and 200 mV falls to 4.7 mV in the 10 cycles of the preamble. In phi2 each output carries up to 66.4 fF of them at the high capacitor corner, which the predictions of doc/sizing.md count.
 
 ## History: the first cut
 
