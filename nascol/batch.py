@@ -309,7 +309,7 @@ def block_lines(rows, legs, core, loop_nb, loop_pb, rcm):
     """Lines of the bias legs that copy each row's core, as cgm_bias.predict_block solves them one at a time.
 
     legs holds the mirror roles (tail, branch_sink, pair_sink, vcp_sink, vcn_source, vbcm_source, vcm_source)
-    and the two cascode diodes (vcp_diode, vcn_diode); core holds M0, M1, M3, M5 and M9; loop_nb and loop_pb
+    and the two cascode diodes (vcp_diode, vcn_diode); core holds M0, M1, M3, M5, M7 and M9; loop_nb and loop_pb
     are the loop's gate lines at each row's point and rcm the vcm resistor there.
     """
     vdd = rows.vdd
@@ -355,10 +355,12 @@ def block_lines(rows, legs, core, loop_nb, loop_pb, rcm):
     lines["vcn"], = settle(rows, vcn_step, (np.full(rows.count, 1.0),), "vcn leg")
 
     def vbcm_step(state):
-        vbcm, = state
-        return (rows.vgs(core["M9"], source("vbcm_source", vbcm), low_vds(vbcm), 0.0, "sink replica"),)
+        vbcm, node = state
+        current = source("vbcm_source", vbcm)
+        node = lines["vcn"] - rows.vgs(core["M7"], current, low_vds(vbcm - node), node, "cascode replica")
+        return rows.vgs(core["M9"], current, low_vds(node), 0.0, "sink replica"), node
 
-    lines["vbcm"], = settle(rows, vbcm_step, (np.full(rows.count, 0.7),), "vbcm leg")
+    lines["vbcm"], _ = settle(rows, vbcm_step, (np.full(rows.count, 0.7), np.full(rows.count, 0.25)), "vbcm leg")
 
     def vbp_step(state):
         vbp, fold = state

@@ -244,13 +244,20 @@ def predict_block(devices, core, sizing, vdd, resistance, res="nom", body=True):
                           (vdd - 0.9,), "vcp leg")[0]
     currents["vcp"] = sink("vcp_sink", lines["vcp"])
 
-    # vcn and vbcm: NMOS diodes fed by PMOS sources
+    # vcn: NMOS diode fed by a PMOS source
     vcn_diode = Size("vcn_diode", "nfet_01v8", core["M9"].width / core["M9"].fingers, sizing.vcn_length, 1)
     lines["vcn"] = settle(lambda state: (diode(devices, vcn_diode, source("vcn_source", state[0])),),
                           (1.0,), "vcn leg")[0]
     currents["vcn"] = source("vcn_source", lines["vcn"])
-    lines["vbcm"] = settle(lambda state: (diode(devices, core["M9"], source("vbcm_source", state[0])),),
-                           (0.7,), "vbcm leg")[0]
+    # vbcm: the M9 replica under an M7 replica on vcn, so that it stands at the sinks' own VDS
+    def vbcm_step(state):
+        vbcm, node = state
+        current = source("vbcm_source", vbcm)
+        node = lines["vcn"] - devices.vgs(core["M7"], current, max(vbcm - node, sweep.VDS[0]), node)
+        vbcm = devices.vgs(core["M9"], current, max(node, sweep.VDS[0]), 0.0)
+        return vbcm, node
+
+    lines["vbcm"], _ = settle(vbcm_step, (0.7, 0.25), "vbcm leg")
     currents["vbcm"] = source("vbcm_source", lines["vbcm"])
 
     # vbp: M3 replica over the M5 replica, with sinks for the branch and the pair's share
@@ -337,7 +344,8 @@ def instances(sizing, core):
         Instance("MDN", vcn_diode, n("vcn", "vcn", "vss")),
         # CMFB REFERENCES
         Instance("MPM", pfet("MPM", fingers["vbcm_source"]), p("vbcm", "pb", "vdd")),
-        Instance("MR9", core["M9"], n("vbcm", "vbcm", "vss")),
+        Instance("MR7", core["M7"], n("vbcm", "vcn", "rbcm")),
+        Instance("MR9", core["M9"], n("rbcm", "vbcm", "vss")),
         Instance("MPV", pfet("MPV", fingers["vcm_source"]), p("vcm", "pb", "vdd")),
         Instance("MRV", core["M1"], n("vcm", "vcm", "vcmx")),
     ]

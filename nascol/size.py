@@ -379,6 +379,7 @@ def solve(engine, cores, bias, loop, resistance, design, counter):
         "cin_ff": cin * 1e15, "beta": beta, "load_ff": load * 1e15, "margin_mv": least * 1e3,
         "gm_pair_us": gm * 1e6, "gm_sink_us": (rest.devices["M9"]["gm"] + rest.devices["M10"]["gm"]) / 2 * 1e6,
         "cgg_sink_ff": (rest.devices["M9"]["cgg"] + rest.devices["M10"]["cgg"]) * 1e15,
+        "vbcm_error_mv": (rest.gate - lines["vbcm"]) * 1e3,  # sink gate at rest against vbcm
         "idd_spread_ua": spread.supply_current * 1e6,
         **{name: value for name, value in lines.items()},
         **{f"margin_{name}_rest_mv": rest_margins[name] * 1e3 for name in rest_margins},

@@ -142,6 +142,7 @@ HAND_CORE = {
     "M2": Size("M2", "nfet_01v8", 6, 0.75, 3),
     "M3": Size("M3", "pfet_01v8", 36, 2.25, 9),
     "M5": Size("M5", "pfet_01v8", 28, 1.15, 7),
+    "M7": Size("M7", "nfet_01v8", 8, 1.5, 4),
     "M9": Size("M9", "nfet_01v8", 6, 2.5, 3),
 }
 HAND_SIZING = Sizing(Resistor((Segment("generic_nd", 187.35, 1.0),)), Resistor((Segment("generic_nd", 401.2, 1.0),)),

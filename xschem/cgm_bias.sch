@@ -16,7 +16,7 @@ T {MS1 injects pb into nb until MS3 sees the loop run} 600 -780 0 0 0.25 0.25 {}
 T {MRA, MRB, MR0 copy M1, M2, M0} 1020 -780 0 0 0.25 0.25 {}
 T {MR3, MR5 copy M3, M5} 1540 -780 0 0 0.25 0.25 {}
 T {MDC, MDN: one finger of M5, M9} 2000 -780 0 0 0.25 0.25 {}
-T {MR9 copies M9, MRV copies M1} 2480 -780 0 0 0.25 0.25 {}
+T {MR9 and MR7 copy M9 and M7, MRV copies M1} 2480 -780 0 0 0.25 0.25 {}
 N 180 -720 240 -720 {lab=vdd}
 N 240 -720 400 -720 {lab=vdd}
 N 240 -720 240 -690 {lab=vdd}
@@ -149,13 +149,15 @@ N 2580 -660 2640 -660 {lab=vdd}
 N 2800 -660 2860 -660 {lab=vdd}
 N 2540 -660 2510 -660 {lab=pb}
 N 2760 -660 2730 -660 {lab=pb}
-N 2580 -630 2580 -500 {lab=vbcm}
-N 2580 -500 2580 -400 {lab=vbcm}
-N 2580 -400 2580 -370 {lab=vbcm}
-N 2580 -500 2640 -500 {lab=vbcm}
-N 2580 -400 2520 -400 {lab=vbcm}
-N 2520 -400 2520 -340 {lab=vbcm}
-N 2520 -340 2540 -340 {lab=vbcm}
+N 2580 -630 2580 -590 {lab=vbcm}
+N 2580 -590 2580 -560 {lab=vbcm}
+N 2580 -560 2580 -510 {lab=vbcm}
+N 2580 -560 2640 -560 {lab=vbcm}
+N 2580 -590 2490 -590 {lab=vbcm}
+N 2490 -590 2490 -340 {lab=vbcm}
+N 2490 -340 2540 -340 {lab=vbcm}
+N 2580 -480 2610 -480 {lab=vss}
+N 2580 -450 2580 -370 {lab=rbcm}
 N 2580 -340 2640 -340 {lab=vss}
 N 2800 -630 2800 -590 {lab=vcm}
 N 2800 -590 2800 -560 {lab=vcm}
@@ -465,6 +467,20 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
+C {sky130_fd_pr/nfet_01v8.sym} 2560 -480 0 0 {name=MR7
+W=20
+L=2
+nf=10
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
 C {sky130_fd_pr/nfet_01v8.sym} 2560 -340 0 0 {name=MR9
 W=36
 L=2
@@ -568,7 +584,10 @@ C {devices/lab_pin.sym} 2640 -660 0 1 {name=l52 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2860 -660 0 1 {name=l53 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2510 -660 0 0 {name=l54 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 2730 -660 0 0 {name=l55 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 2640 -500 0 1 {name=l56 sig_type=std_logic lab=vbcm}
+C {devices/lab_pin.sym} 2640 -560 0 1 {name=l56 sig_type=std_logic lab=vbcm}
+C {devices/lab_pin.sym} 2610 -480 0 1 {name=l91 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2540 -480 0 0 {name=l92 sig_type=std_logic lab=vcn}
+C {devices/lab_wire.sym} 2580 -410 3 0 {name=l93 sig_type=std_logic lab=rbcm}
 C {devices/lab_pin.sym} 2860 -590 0 1 {name=l57 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 2640 -340 0 1 {name=l58 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2860 -500 0 1 {name=l59 sig_type=std_logic lab=vss}
