@@ -234,6 +234,8 @@ class Cmfb:
     share_least: float  # 2 (Cc + Cr) / (2 (Cc + Cr) + Cg), least over the grid, against the need there
     share_need: float
     share_point: object
+    offset: float  # V, largest |sink gate - vbcm| over the grid
+    offset_point: object
     switches: dict = field(default_factory=dict)  # kind -> SwitchRun
 
     def items(self):
@@ -250,11 +252,19 @@ class Cmfb:
 def size(design, points, figures, folder, say=print, kit=None):
     """Cc from the common-mode loop's speed, Cr from the refresh count, each switch from its run.
 
-    FIGURES are the chosen core's figures over POINTS (beta, gm_pair_us, gm_sink_us, cgg_sink_ff, vcm, vbcm).
+    FIGURES are the chosen core's figures over POINTS (beta, gm_pair_us, gm_sink_us, cgg_sink_ff, vcm, vbcm,
+    vbcm_error_mv).
     """
     mims = {corner: mim(corner, kit) for corner in sorted({point.cap for point in points})}
     nominal = mim("nom", kit)
-    ratio_limit = largest_ratio(design.cmfb_start, design.cmfb_residual, design.refresh_cycles)
+
+    # The refresh settles the output common mode where the sink gate meets vbcm, so vbcm's offset from the gate
+    # that the sinks need stays after any number of cycles, and the decaying part gets what is left.
+    offset, offset_point = worst(np.abs(figures["vbcm_error_mv"]) * 1e-3, points, "max")
+    if offset >= design.cmfb_residual:
+        raise CmfbError(f"vbcm stands {offset * 1e3:.2f} mV from the sink gate voltage at {offset_point}, which leaves "
+                        f"nothing of the {design.cmfb_residual * 1e3:g} mV residual for the refresh")
+    ratio_limit = largest_ratio(design.cmfb_start, design.cmfb_residual - offset, design.refresh_cycles)
     need = needed_share(figures["beta"], figures["gm_pair_us"], figures["gm_sink_us"], design.cmfb_speed)
     cgg = np.asarray(figures["cgg_sink_ff"], float) * 1e-15
 
@@ -282,10 +292,10 @@ def size(design, points, figures, folder, say=print, kit=None):
                 for m in mims.values())
     found = Cmfb(side, cr_side, cc, cr, cc_largest, cr_largest, ratio, ratio_limit,
                  residual_after(design.cmfb_start, ratio, design.refresh_cycles), float(have[place]),
-                 float(need[place]), points[place])
+                 float(need[place]), points[place], offset, offset_point)
     say(f"size: CMFB Cc {side:g} x {side:g} um ({cc * 1e15:.1f} fF), Cr {cr_side:g} x {cr_side:g} um ({cr * 1e15:.1f} fF): "
         f"{ratio:.4f} of the error left per refresh (at most {ratio_limit:.4f}), {found.residual * 1e3:.2f} mV after "
-        f"{design.refresh_cycles} cycles; control-node share {found.share_least:.3f} against {found.share_need:.3f} "
+        f"{design.refresh_cycles} cycles beside vbcm's {offset * 1e3:.2f} mV offset at {offset_point}; control-node share {found.share_least:.3f} against {found.share_need:.3f} "
         f"at {found.share_point}")
 
     # switches
