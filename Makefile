@@ -6,7 +6,7 @@ CELL := fc_ota
 
 # Every target but the tables rebuilds from source, so a patched copy of the tree never reuses stale
 # output. The tables take a minute and are remade whenever the code that makes them changes.
-.PHONY: all setup tables table-check size ac-grid ac-check bias agree startup netlist layout vias check-layout headroom views signoff test lock clean
+.PHONY: all setup tables table-check size ac-grid ac-check bias agree startup netlist layout vias check-layout headroom cmfb views signoff test lock clean
 
 all: tables table-check size agree ac-grid startup headroom check-layout signoff
 
@@ -76,6 +76,10 @@ check-layout: layout
 
 headroom: netlist
 	$(PYTHON) -m nascol.headroom $(BUILD)/netlist/$(CELL).spice --bias $(BUILD)/netlist/cgm_bias.spice --build $(BUILD)/headroom
+
+# the SC CMFB in a transient at the locked corners, and the hand ratio of one refresh cycle against tt
+cmfb: netlist
+	$(PYTHON) -m nascol.cmfb --core $(BUILD)/netlist/$(CELL).spice --bias $(BUILD)/netlist/cgm_bias.spice --build $(BUILD)/cmfb
 
 # refresh the committed LEF after a layout change
 views: layout

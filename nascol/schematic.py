@@ -247,8 +247,11 @@ def summary(problems, limit=6):
     return shown or "no message"
 
 
-def run_xschem(schematic, rundir):
-    """Netlist text that xschem writes for one schematic in a fresh RUNDIR, after its own checks."""
+def run_xschem(schematic, rundir, lvs=True, library=None):
+    """Netlist text that xschem writes for one schematic in a fresh RUNDIR, after its own checks.
+
+    A bench is netlisted with lvs=False, as a top-level deck, and LIBRARY is the folder of the cell symbols
+    that it places."""
     schematic = Path(schematic).resolve()
     rundir = Path(rundir).resolve()
     executable = shutil.which("xschem")
@@ -264,13 +267,16 @@ def run_xschem(schematic, rundir):
     rundir.mkdir(parents=True)
     log = rundir / "xschem.log"
     command = [executable, "-n", "-s", "-q", "-x", "-l", str(log), "--rcfile", str(rcfile),
-               "--tcl", "set undo_type memory; set lvs_netlist 1",
+               "--tcl", "set undo_type memory; set lvs_netlist " + ("1" if lvs else "0"),
                "-o", str(rundir), str(schematic)]
     (rundir / "command").write_text(shlex.join(command) + "\n")
 
     # Run
+    environment = xschem_environment()
+    if library is not None:
+        environment["XSCHEM_USER_LIBRARY_PATH"] = str(Path(library).resolve())
     try:
-        result = subprocess.run(command, cwd=rundir, env=xschem_environment(), capture_output=True,
+        result = subprocess.run(command, cwd=rundir, env=environment, capture_output=True,
                                 text=True, timeout=XSCHEM_SECONDS, stdin=subprocess.DEVNULL)
     except subprocess.TimeoutExpired:
         raise NetlistError(f"xschem did not finish within {XSCHEM_SECONDS} s on {schematic}") from None
