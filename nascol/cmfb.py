@@ -226,7 +226,7 @@ def read_capacitors(path, cell=None):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
-            inside = cell is not None and len(words) > 1 and words[1].lower() == cell.lower()
+            inside = cell is None or (len(words) > 1 and words[1].lower() == cell.lower())
             seen = seen or inside
         elif keyword.startswith(".ends"):
             inside = cell is None
