@@ -248,6 +248,7 @@ def read_capacitors(path, cell=None):
     return found
 
 
+INPUTS = {"inp": "vcm", "inn": "vcm"}  # both inputs sit on vcm, as on the bench
 MOS_TERMINALS = {"cgd": ("g", "d"), "cgs": ("g", "s"), "cgb": ("g", "b"), "capbd": ("b", "d"), "capbs": ("b", "s")}
 
 
@@ -268,7 +269,7 @@ def model_deck(cell, core, bias):
         "vphi2_b phi2_b 0 0",
         "xbias vdd vss vbn vbp vcp vcn vcm vbcm cgm_bias",
         ".nodeset v(xbias.nb)=0.65 v(xbias.pb)=0.7",
-        "xota vcm vcm outp outn vdd vss vbn vbp vcp vcn cmfb vcm vbcm phi1 phi1_b phi2 phi2_b fc_ota",
+        f"xota {' '.join(INPUTS.get(port.lower(), port.lower()) for port in cell.ports)} {cell.name}",
         "bservo cmfb vss i = 1e-6 * (v(cmfb) - v(vbcm) - 0.3 * tanh(1000 * ((v(outp) + v(outn)) / 2 - v(vcm))))",
         ".control",
         "op",
@@ -362,8 +363,21 @@ def agrees(hand, simulated, bound=AGREEMENT):
 
 # COMMAND
 
+def check_ports(path, cell):
+    """The bench wires each cell in the pin order of its symbol, so a netlist in any other order is refused."""
+    try:
+        ports = [port.lower() for port in netlist.read_subcircuit(path, cell).ports]
+        pins = [pin.lower() for pin in schematic.symbol_pins(SYMBOLS / f"{cell}.sym")]
+    except (OSError, ValueError) as error:
+        raise BenchError(str(error)) from None
+    if ports != pins:
+        raise BenchError(f"{path}: {cell} has the ports {' '.join(ports)}, the bench wires {' '.join(pins)}")
+
+
 def run(core, bias, build, design, jobs=2):
     build = Path(build)
+    check_ports(core, "fc_ota")
+    check_ports(bias, "cgm_bias")
     deck = bench_deck(build / "xschem")
     timing = Timing.of(design)
     cases = [(corner, True) for corner in corners()] + [(TYPICAL, False)]

@@ -223,3 +223,12 @@ def test_model_capacitance_of_the_mim_by_hand(tmp_path):
         width, length = drawn[name[1:]].width, drawn[name[1:]].length
         assert cell[name].farads == pytest.approx(2e-15 * (width + 0.15) * (length + 0.15), rel=1e-6)
     assert cell["XM9.cgs"].farads > 0 and cell["XM9.cgs"].a == "cmfb"
+
+
+def test_core_in_another_port_order_is_refused(tmp_path):
+    text = CORE.read_text()
+    swapped = tmp_path / "fc_ota.spice"
+    swapped.write_text(text.replace(".subckt fc_ota inp inn outp outn", ".subckt fc_ota inp inn outn outp", 1))
+    cmfb.check_ports(CORE, "fc_ota")
+    with pytest.raises(cmfb.BenchError):
+        cmfb.check_ports(swapped, "fc_ota")
