@@ -194,6 +194,103 @@ The hand figure is the tt, 27 C probe result, gm/ID = 19.3 /V times 3.75 uA, tha
 
 Not run: Monte Carlo of the offset, the AC, noise and transient benches, the CMFB, and any extracted netlist.
 
+## CMFB transient
+
+The SC CMFB holds the output common mode with charge alone. The sense capacitors XCCP and XCCN join outp and outn to cmfb, the gate node of the sinks M9 and M10. In phi1 the refresh capacitors XCRP and XCRN are charged between vcm (rtp, rtn) and vbcm (rbp, rbn), and in phi2 they are placed across the sense capacitors (rtp to outp, rtn to outn, rbp and rbn to cmfb). Each phi2 moves the voltage across Cc towards vcm - vbcm and so moves the output common mode towards vcm.
+
+### Bench
+
+The testbench is xschem/benches/cmfb.sch. It places cgm_bias and fc_ota by name, loads each output with CL (design.load, 500 fF), and ties inp and inn to the vcm line of cgm_bias. The differential path has no servo. Each clock is a preamble pulse source in series with a row pulse source, and phi1_b and phi2_b are vdd less phi1 and phi2, so every clock swings between vss and the core's vdd. The edges take 1 ns.
+
+| time | phi1 | phi2 |
+|---|---|---|
+| 10 preamble cycles of 420 ns (10 ns gap, 200 ns phi1, 10 ns gap, 200 ns phi2) | pulses | pulses |
+| autozero, 1 us after a 10 ns gap | high | low |
+| amplify, 2.5 us after a 10 ns gap | low | high |
+
+The timing comes from specs/column.toml (timing.refresh_cycles, refresh_phase, non_overlap, autozero and amplify), so the run lasts 7.72 us. In the operating point a current source on cmfb (bservo) sets the output common mode 200 mV above vcm, which puts on Cc the charge that this offset needs. The source conducts only at time zero, as an .ic would, and an .ic cannot be used because vcm is not known before the operating point. Its gain of 300 is limited to 0.3 V either side of vbcm by a tanh, which keeps Newton on a smooth curve.
+
+The deck prints these figures as `name = number` lines. All errors are the output common mode, (outp + outn) / 2, against vcm.
+
+| figure | meaning |
+|---|---|
+| cm_initial_mv | error in the operating point, which must lie within 5 mV of 200 mV |
+| sink_offset_mv | cmfb - vbcm in the operating point |
+| cm_cycle_1_mv to cm_cycle_10_mv | error at the end of each preamble phi2, just before its falling edge |
+| cm_autozero_mv | error at the end of autozero |
+| cm_end_mv | error at the end of amplify |
+| step_mv, step_at_ns | largest change of the output common mode across one clock edge (1 ns), and where that edge starts |
+
+The step is read at the seven edges of the last preamble cycle and of the row. On earlier phi2 edges the correction of the start offset is still large and would hide the injection.
+
+`make cmfb` runs `python -m nascol.cmfb`. It netlists the bench with xschem, strips the cells that xschem expands, and includes build/netlist/fc_ota.spice and cgm_bias.spice instead, so `--core` can name an extracted netlist later. A netlist whose ports are not in the symbol's order is refused. The runner reads the corners from the locked table (nascol/pvt.py) and runs each process with its res and cap corner at -40 C and 125 C, all at 1.62 V, plus one run at tt, 27 C, 1.8 V for the hand ratio. Each run has its own folder under build/cmfb, one ngspice thread and at most 2 ns per step, so it holds at least 3,860 points (4,198 to 4,204 here). Two runs go at a time by default (`-j` takes up to 3). A run fails when a figure is missing or not a number, when the start lies outside its band, or when cm_cycle_10_mv is more than 5 mV from zero. The tt run at 1.8 V is not held to the 5 mV bound. The command prints the worst corner of each figure and exits 1 when any run fails or the hand ratio misses.
+
+### Results
+
+`make cmfb` on commit 462319b took about 8 s (6 s for the 11 runs with two at a time). It failed, because 7 of the 10 corners end the preamble more than 5 mV above vcm.
+
+| corner | cycle 1 (mV) | cycle 5 (mV) | cycle 10 (mV) | end of amplify (mV) | end of autozero (mV) | cmfb - vbcm (mV) | worst step (mV) | result |
+|---|---|---|---|---|---|---|---|---|
+| tt -40 C 1.62 V | 100.70 | 10.73 | 5.05 | 4.94 | 8.83 | 4.86 | -0.23 | fail |
+| tt 125 C 1.62 V | 101.10 | 11.10 | 5.45 | 5.36 | 8.01 | 5.27 | -0.07 | fail |
+| ss -40 C 1.62 V (res high) | 100.83 | 11.18 | 5.44 | 5.32 | 8.96 | 5.25 | -0.29 | fail |
+| ss 125 C 1.62 V (res high) | 100.77 | 11.66 | 5.91 | 5.79 | 8.78 | 5.70 | +0.07 | fail |
+| ff -40 C 1.62 V (res low) | 100.75 | 10.14 | 4.57 | 4.47 | 7.96 | 4.45 | -0.11 | pass |
+| ff 125 C 1.62 V (res low) | 101.82 | 10.69 | 5.02 | 4.93 | 6.24 | 4.81 | +0.22 | fail |
+| sf -40 C 1.62 V | 98.08 | 9.05 | 3.18 | 3.05 | 10.47 | 2.97 | -0.51 | pass |
+| sf 125 C 1.62 V | 97.33 | 9.05 | 3.60 | 3.48 | 13.23 | 3.37 | -0.40 | pass |
+| fs -40 C 1.62 V | 103.30 | 12.98 | 7.07 | 6.99 | 7.49 | 6.70 | +0.39 | fail |
+| fs 125 C 1.62 V | 104.69 | 13.50 | 7.47 | 7.42 | 5.32 | 7.14 | +0.72 | fail |
+| tt 27 C 1.8 V (not gated) | 98.82 | 11.32 | 6.09 | 5.99 | 14.33 | 6.02 | -0.30 | - |
+
+The worst points are fs, 125 C for the error after every cycle (7.47 mV after the tenth), sf, 125 C for the end of autozero (13.23 mV) and fs, 125 C for the step (+0.72 mV). The worst step lies on the falling edge of the last preamble phi2 at 9 of the 11 runs.
+
+- The preamble is long enough. From the ninth to the tenth cycle the error changes by 0.2 mV or less, so it sits within about 0.2 mV of where it settles.
+- What is left is the offset of vbcm. The error after the preamble exceeds cmfb - vbcm by 0.07 mV to 0.37 mV at every corner. The replica of M9 in cgm_bias gives a vbcm 3.0 mV to 7.1 mV below the gate voltage that the sinks need in the operating point, and the SC CMFB copies that offset onto the outputs. More cycles or larger refresh capacitors cannot remove it. A closer vbcm can.
+- The falling edge of phi2 leaves charge on cmfb, and the loop turns it into a move of the output common mode over the next 100 ns to 200 ns, which the next phi2 takes back. The direct step across each edge stays below 0.75 mV, but the error at the end of autozero differs from the error after the preamble by -2.15 mV (fs, 125 C) to +9.63 mV (sf, 125 C), and by +8.25 mV at tt, 27 C, 1.8 V. Autozero follows a phi2 falling edge, while amplify has phi2 high, so the offset is stored at a common mode up to 14.33 mV from vcm.
+
+### Hand ratio of one refresh cycle
+
+The loop brings cmfb back to the gate voltage that the sinks need at the end of every phase. The charge of the cluster cmfb, rbp and rbn is conserved through each phi2, so a capacitor from the cluster to a driven node (vss, a clock or a bias line) returns the same charge each cycle and cannot change the ratio. It only moves the settled error. The part of the error that one cycle leaves is then
+
+    r = C(cluster to outputs) / (C(cluster to outputs) + C(cluster to rtp and rtn))
+
+which for the drawn circuit is Cc / (Cc + Cr). `nascol.cmfb` reads every capacitor element of a netlist (`--capacitors`, the core netlist by default) and adds the models' own capacitances of its kit devices from one operating point at tt, 27 C, 1.8 V in the amplify state (the MIM value, the gate capacitances of each FET to drain, source and bulk and its junctions). It sums the capacitors that touch each node and between the node groups.
+
+We have no extracted netlist of the CMFB yet, so the figures below come from the schematic netlist build/netlist/fc_ota.spice with the models' capacitances alone, on commit 462319b. Once the layout exists, `python -m nascol.cmfb --capacitors build/signoff/column/netlists/fc_ota.spice` reads the extracted one, whose nets must keep the names cmfb, rtp, rbp, rtn, rbn, outp and outn. The MIM capacitors read 53.05 fF each, which is the kit's 2 fF/um2 over 5.15 um by 5.15 um (the drawn 5 um plus 0.15 um), as a test checks.
+
+| node | all capacitance (fF) | besides Cc and Cr (fF) | mostly |
+|---|---|---|---|
+| cmfb | 857.71 | 751.62 | gates of M9 and M10 (290 fF to the source, 38 fF to the drain and 48 fF to the bulk each) |
+| rbp, rbn | 53.51 | 0.46 | switch junctions |
+| rtp, rtn | 53.89 | 0.85 | switch junctions |
+| outp, outn | 61.60 | 8.55 | M5, M6, M7, M8, switches |
+
+The hand ratio is 106.09 / (106.09 + 106.09) = 0.5000. The least-squares ratio of each cycle's change of the error to the one before it, from the tt, 27 C, 1.8 V run, is 0.4732, 5.7% below. `make cmfb` fails when the two are more than 20% apart, which a factor of 2 would be. Over the ten gated runs the simulated ratio lies between 0.4698 (sf, 125 C) and 0.5068 (fs, 125 C).
+
+To check that parasitics to driven nodes leave the ratio alone, we added capacitors to hand-edited copies of the tt deck (in build/probe_par, not committed) and ran them once.
+
+| added | ratio | error after the preamble (mV) |
+|---|---|---|
+| nothing | 0.4732 | 6.09 |
+| 1 pF from cmfb to vss | 0.4806 | 6.11 |
+| 100 fF from rbp and from rbn to vss | 0.4808 | 17.77 |
+| 100 fF from rtp and from rtn to vss | 0.4786 | 6.45 |
+
+The ratio holds, but a parasitic Cpb on the rbp and rbn plates scales the vbcm offset by 1 + Cpb / Cr (6.02 mV times 2.89 is 17.4 mV, against 17.77 mV simulated). The refresh capacitors must therefore keep their top plate (c0, capm) on rbp and rbn, and the extracted netlist must be read again for this term once the layout exists.
+
+### Tests of the CMFB transient
+
+`python -m pytest tests/test_cmfb.py` gave 47 passed on commit 462319b, in under a second.
+
+- The bound after the preamble passes at 4.99 mV and fails at 5.01 mV of either sign, and the start passes at 195.01 mV and 204.99 mV and fails at 194.99 mV and 205.01 mV. The hand ratio passes at 0.801 and 1.199 times the simulated one and fails at 0.799 and 1.201 times, at 2 and 0.5 times, and against a ratio that is not a number.
+- The worst corner is picked with unequal values in both orders, and an empty list or a value that is not a number fails.
+- A log with a figure missing, garbled, printed as nan or printed twice fails, and so does a figure that is not a number in the judgement.
+- The capacitor reader is run on a netlist in the form Magic writes (tests/cases/cmfb/capacitors.spice), whose node sums and hand ratio were added up by hand. A capacitor value that is not a number, a missing cell and a missing file fail.
+- The bench is netlisted with xschem and its instances checked, a core netlist in another port order is refused, and the MIM capacitance of the capacitance run equals 2 fF/um2 on the drawn sides each grown by 0.15 um.
+
+Not run: the extracted netlist of the CMFB (the layout is being built in another branch), Monte Carlo, and supplies other than 1.62 V at the gated corners.
+
 ## Layout
 
 `make layout` runs nascol/layout/fc_ota.py, which reads the sizes from the schematic's netlist, has Magic draw each kind of device once with its own generator to read the terminal positions, and then writes the Magic Tcl of the cell. Magic saves build/mag/fc_ota.mag, build/gds/fc_ota.gds and build/lef/fc_ota.lef.
