@@ -6,6 +6,8 @@ GENERATORS = {
     "nfet_01v8": "sky130::sky130_fd_pr__nfet_01v8",
     "nfet_01v8_lvt": "sky130::sky130_fd_pr__nfet_01v8_lvt",
     "pfet_01v8": "sky130::sky130_fd_pr__pfet_01v8",
+    "pfet_01v8_lvt": "sky130::sky130_fd_pr__pfet_01v8_lvt",
+    "cap_mim_m3_1": "sky130::sky130_fd_pr__cap_mim_m3_1",
 }
 
 # GDS layers
@@ -13,6 +15,9 @@ DIFF = (65, 20)
 POLY = (66, 20)
 LI = (67, 20)
 MET1 = (68, 20)
+MET3 = (70, 20)
+MET4 = (71, 20)
+CAPM = (89, 44)
 
 
 @dataclass(frozen=True)
@@ -98,3 +103,57 @@ def read_geometry(layout, cell_name):
     geometry.stripes.sort()
     geometry.pads.sort()
     return geometry
+
+
+@dataclass(frozen=True)
+class CapSpec:
+    """One MIM capacitor: W across and L up, in um."""
+
+    model: str
+    w: float
+    l: float
+
+    def key(self):
+        return f"{self.model}_w{self.w:g}_l{self.l:g}"
+
+    def parameters(self):
+        if self.model not in GENERATORS:
+            raise ValueError(f"no generator for device {self.model}")
+        return (f"w {self.w:g} l {self.l:g} nx 1 ny 1 dummy 0 square 0 bconnect 1 tconnect 1")
+
+
+@dataclass
+class CapGeometry:
+    """A generated MIM capacitor in its own coordinates (internal units)."""
+
+    bbox: tuple
+    plate: tuple  # met3 bottom plate
+    capm: tuple
+    top: tuple  # met4 over capm
+    strip: tuple  # met4 that the generator joins to the bottom plate
+
+
+def read_cap_geometry(layout, cell_name):
+    import klayout.db as db
+
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise ValueError(f"generated capacitor {cell_name} is not in the probe GDS")
+
+    def shapes(layer):
+        index = layout.find_layer(*layer)
+        if index is None:
+            return []
+        region = db.Region(cell.begin_shapes_rec(index)).merged()
+        return sorted(to_units(polygon.bbox()) for polygon in region.each())
+
+    plates, capms, metal4 = shapes(MET3), shapes(CAPM), shapes(MET4)
+    if len(plates) != 1 or len(capms) != 1 or len(metal4) != 2:
+        raise ValueError(f"{cell_name}: expected one met3 plate, one capm and two met4 shapes, found "
+                         f"{len(plates)}, {len(capms)} and {len(metal4)}")
+    capm = capms[0]
+    over = [box for box in metal4 if box[0] < capm[2] and box[2] > capm[0]]
+    if len(over) != 1:
+        raise ValueError(f"{cell_name}: no single met4 top plate over the capm")
+    strip = next(box for box in metal4 if box is not over[0])
+    return CapGeometry(bbox=to_units(cell.bbox()), plate=plates[0], capm=capm, top=over[0], strip=strip)

@@ -5,13 +5,13 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from nascol.design import CORE_PORTS as PORTS, PAIR_UNIT
+from nascol.design import CMFB_CAPACITORS, CMFB_SWITCHES, CORE_PORTS as PORTS, PAIR_UNIT, SWITCH_MODELS
 from nascol.layout import magic
-from nascol.layout.devices import GENERATORS, Spec, read_geometry
+from nascol.layout.devices import GENERATORS, CapSpec, Spec, read_cap_geometry, read_geometry
 from nascol.netlist import read_subcircuit
 
 CELL = "fc_ota"
-INTERNAL = ["tail", "fn", "fp", "sn", "sp"]
+INTERNAL = ["tail", "fn", "fp", "sn", "sp", "rtp", "rbp", "rtn", "rbn"]
 UM = 200  # internal units per um
 
 # ROUTING RULES (internal units)
@@ -25,6 +25,8 @@ MET3_SPACE = 60
 MET4_SPACE = 60
 STRAP_INSET = 40  # strap centre from the diffusion edge
 LANDING = 720  # shortest strap, for five met3 stubs side by side
+SIDE_STRAPS_BELOW = 1.0  # um of finger width; narrower switches take their source and drain straps out sideways
+SIDE_REACH = 200  # side strap beyond the device footprint
 
 # PLACEMENT (internal units)
 UNIT_GAP = 80  # diffusion gap between pair fingers
@@ -33,6 +35,14 @@ RING_CLEAR = 80  # pair fingers to the inner edge of the ring metal
 RING_METAL = 46
 DEVICE_GAP = 160  # between guard rings of neighbouring devices
 WELL_GAP = 300  # between the p-tap of an NMOS ring and an nwell
+
+# CMFB BLOCK, right of the core (internal units)
+SWITCH_GAP = 160  # between switch footprints in a row
+CAP_GAP = 300  # between capacitor plates
+CAP_CHANNEL = 600  # least gap from the PMOS switch row to the capacitor tabs
+TAB_SPACE = 260  # met3 plate edge to the end of a top plate's stub
+PLATE_CLEAR = 250  # unrelated met3 to a bottom plate (capm.2b_a asks 1.2 um, capm.11 1.34 um from the capm)
+TAB_WIDTH = 100
 
 # PAIR ARRAY
 UNIT_ROWS = ("ABBA", "BAAB")  # one unit, bottom row first: A is M1 and B is M2
@@ -64,19 +74,29 @@ class Terminal:
     x1: int
     on_met1: bool = False  # a ring side, which needs its own via1 and met2 pad
     ring: str = ""  # device whose ring this side belongs to
+    layer: str = "met2"  # met3 for a bottom plate, met4 for a top plate tab
 
 
 # SIZES FROM THE SCHEMATIC
+
+SWITCHES = [f"X{name}" for switch in CMFB_SWITCHES.values() for name in switch[:2]]
+CAPACITORS = [f"X{name}" for name in CMFB_CAPACITORS]
+
 
 def device_specs(netlist):
     circuit = read_subcircuit(netlist, CELL)
     if circuit.ports != list(PORTS):
         raise ValueError(f"{CELL} ports are {circuit.ports}, expected {PORTS}")
-    expected = {f"XM{n}" for n in range(11)}
+    expected = {f"XM{n}" for n in range(11)} | set(SWITCHES) | set(CAPACITORS)
     if set(circuit.devices) != expected:
-        raise ValueError(f"{CELL} devices are {sorted(circuit.devices)}, expected XM0 to XM10")
+        missing = sorted(expected - set(circuit.devices))
+        extra = sorted(set(circuit.devices) - expected)
+        raise ValueError(f"{CELL} devices differ from the core and its CMFB: missing {missing}, extra {extra}")
     specs = {}
     for name, device in circuit.devices.items():
+        if name in CAPACITORS:
+            specs[name] = (device, capacitor_spec(name, device))
+            continue
         width = device.number("w")
         length = device.number("l")
         fingers = int(round(device.number("nf"))) if "nf" in device.params else 1
@@ -85,7 +105,12 @@ def device_specs(netlist):
         finger = round(width / fingers, 3)
         if abs(finger * fingers - width) > 1e-6 or round(finger * 1000) % 5:
             raise ValueError(f"{name}: W {width} is not {fingers} whole fingers on the 5 nm grid")
-        if finger < 1.0:
+        if name in SWITCHES:
+            if device.model not in SWITCH_MODELS or fingers != 1:
+                raise ValueError(f"{name}: a CMFB switch is one finger of {' or '.join(SWITCH_MODELS)}")
+            if finger < 0.42:
+                raise ValueError(f"{name}: finger width {finger} um is below the 0.42 um of the low-threshold devices")
+        elif finger < SIDE_STRAPS_BELOW:
             raise ValueError(f"{name}: finger width {finger} um is below the 1 um that the straps need")
         specs[name] = (device, Spec(device.model, finger, length, fingers, guard=True))
     pair = [specs["XM1"][1], specs["XM2"][1]]
@@ -98,6 +123,18 @@ def device_specs(netlist):
     if pair[0].w < 1.4:
         raise ValueError("pair fingers must be at least 1.4 um wide for three straps")
     return circuit, specs
+
+
+def capacitor_spec(name, device):
+    if device.model != "cap_mim_m3_1":
+        raise ValueError(f"{name} is {device.model}, not cap_mim_m3_1")
+    width, length = device.number("w"), device.number("l")
+    for value in (width, length):
+        if abs(value * 100 - round(value * 100)) > 1e-6:
+            raise ValueError(f"{name}: W and L must be whole multiples of 0.01 um, not {width:g} and {length:g}")
+        if not 2.0 <= value <= 30.0:
+            raise ValueError(f"{name}: W and L must lie between 2 um and 30 um, not {width:g} and {length:g}")
+    return CapSpec(device.model, width, length)
 
 
 # PROBE: GENERATE EVERY DEVICE ONCE AND READ ITS GEOMETRY
@@ -121,7 +158,12 @@ def probe(specs, workdir):
     names = dict(re.findall(r"^DEF (\S+) (\S+)$", output, re.M))
     layout = db.Layout()
     layout.read(str(Path(workdir) / "probe.gds"))
-    return {spec.key(): (names[spec.key()], read_geometry(layout, names[spec.key()])) for spec in specs}
+    found = {}
+    for spec in specs:
+        name = names[spec.key()]
+        reader = read_cap_geometry if isinstance(spec, CapSpec) else read_geometry
+        found[spec.key()] = (name, reader(layout, name))
+    return found
 
 
 def spec_generator(spec):
@@ -139,8 +181,12 @@ class Builder:
         self.met2 = []
         self.met3 = []  # (rect, net)
         self.met4 = []
+        self.blocked3 = []  # (rect, net) drawn by a generator: capacitor plates
+        self.blocked4 = []
         self.vias = []  # (layer, rect)
         self.terminals = []
+        self.ring_pieces = {}
+        self.ring_owner = {}  # device: the group of rings joined on met1 that it belongs to
         self.rings = []  # pair ring: centre x, centre y, width, height
         self.extent = None
 
@@ -158,7 +204,10 @@ class Builder:
         A narrow device offers too few places for the stubs of its own nets and of the nets that
         pass over it. Room for three stubs left a column of single-finger devices unroutable.
         """
-        stripes = self.geom(spec).stripes
+        geometry = self.geom(spec)
+        if spec.w < SIDE_STRAPS_BELOW:
+            return geometry.bbox[0] - SIDE_REACH, geometry.bbox[2] + SIDE_REACH
+        stripes = geometry.stripes
         x0, x1 = stripes[0][0], stripes[-1][2]
         short = LANDING - (x1 - x0)
         if short > 0:
@@ -188,11 +237,17 @@ class Builder:
         lower = diff[1] + STRAP_INSET
         upper = diff[3] - STRAP_INSET
         x0, x1 = (end + ox for end in self.strap_span(spec))
-        for net, y, chosen in ((source, lower, stripes[0::2]), (drain, upper, stripes[1::2])):
-            self.met2.append((x0 - 10, y - STRAP // 2, x1 + 10, y + STRAP // 2))
-            for stripe in chosen:
-                via1(self, (stripe[0] + stripe[2]) // 2, y, vertical=True)
-            self.terminals.append(Terminal(net, y, x0, x1))
+        if spec.w < SIDE_STRAPS_BELOW:
+            # both halves of a transmission gate put the same node on the left, so one stub serves both
+            ends = next(((a, b) for *_, a, b, _ in CMFB_SWITCHES.values() if {a, b} == {source, drain}),
+                        (source, drain))
+            self.side_straps(*ends, diff, stripes, x0, x1)
+        else:
+            for net, y, chosen in ((source, lower, stripes[0::2]), (drain, upper, stripes[1::2])):
+                self.met2.append((x0 - 10, y - STRAP // 2, x1 + 10, y + STRAP // 2))
+                for stripe in chosen:
+                    via1(self, (stripe[0] + stripe[2]) // 2, y, vertical=True)
+                self.terminals.append(Terminal(net, y, x0, x1))
 
         # gate bar over the contact pads
         py0, py1 = pads[0][1], pads[0][3]
@@ -204,7 +259,25 @@ class Builder:
         self.terminals.append(Terminal(gate, yc, x0, x1))
 
         # guard ring to the bulk net
-        self.ring_terminals(name, bulk, [shift(r, ox, oy) for r in geometry.ring])
+        pieces = [shift(r, ox, oy) for r in geometry.ring]
+        self.ring_pieces[name] = pieces
+        self.ring_terminals(self.ring_owner.get(name, name), bulk, pieces)
+
+    def side_straps(self, left_net, right_net, diff, stripes, x0, x1):
+        """One strap out to the left and one out to the right, both on the diffusion's centre line.
+
+        A finger under 1 um has no room for two straps one above the other.
+        """
+        if len(stripes) != 2:
+            raise ValueError("side straps need a single finger")
+        y = (diff[1] + diff[3]) // 2
+        left, right = ((stripe[0] + stripe[2]) // 2 for stripe in stripes)
+        for x in (left, right):
+            via1(self, x, y, vertical=True)
+        self.met2.append((x0 - 10, y - STRAP // 2, left + VIA1 // 2, y + STRAP // 2))
+        self.met2.append((right - VIA1 // 2, y - STRAP // 2, x1 + 10, y + STRAP // 2))
+        self.terminals.append(Terminal(left_net, y, x0, left + VIA1 // 2))
+        self.terminals.append(Terminal(right_net, y, right - VIA1 // 2, x1))
 
     def ring_terminals(self, owner, net, pieces):
         """Offer the bottom and top sides of a guard ring as landing places."""
@@ -311,8 +384,8 @@ class Builder:
     def floorplan(self, specs):
         pair_spec = specs["XM1"][1]
         size = {}
-        for name, (_, spec) in specs.items():
-            size[name] = self.device_size(spec)
+        for name in (name for row in ROWS for name in row if name and name != "pair"):
+            size[name] = self.device_size(specs[name][1])
         pair_w, pair_h, _ = self.pair_size(pair_spec)
         size["pair"] = (pair_w, pair_h)
 
@@ -345,7 +418,85 @@ class Builder:
                 else:
                     device, spec = specs[name]
                     self.draw_device(name, device, spec, x, y)
-        self.extent = (0, 0, col_x[-1] + col_w[-1], row_y[-1] + row_h[-1])
+        right, top = self.floorplan_cmfb(specs, col_x[-1] + col_w[-1] + WELL_GAP, row_y[-1] + row_h[-1])
+        self.extent = (0, 0, right, top)
+
+    def floorplan_cmfb(self, specs, x, top):
+        """Switches in an NMOS row under a PMOS row, one column per switch, and the capacitors in a row above.
+
+        The capacitors stand beside the core, because the core routes on met3 and met4 over its devices.
+        Returns the right and top edges of the block.
+        """
+        columns = [(f"X{nmos}", f"X{pmos}") for nmos, pmos, *_ in CMFB_SWITCHES.values()]
+        for row, group in enumerate(("nmos switches", "pmos switches")):
+            self.ring_owner.update({column[row]: group for column in columns})
+        size = {name: self.device_size(specs[name][1]) for column in columns for name in column}
+        slot = max(width for width, _ in size.values())
+        heights = [max(size[column[row]][1] for column in columns) for row in (0, 1)]
+        rows_y = [0, heights[0] + WELL_GAP]
+        for index, column in enumerate(columns):
+            left = x + index * (slot + SWITCH_GAP)
+            for row, name in enumerate(column):
+                width, height = size[name]
+                device_x = left + (slot - width) // 2
+                device_y = rows_y[row] + (heights[row] - height) // 2
+                device, spec = specs[name]
+                self.draw_device(name, device, spec, device_x - device_x % 2, device_y - device_y % 2)
+        right = x + len(columns) * (slot + SWITCH_GAP) - SWITCH_GAP
+
+        # The generator leaves the met1 sides of a small ring 0.08 um apart at the corners, closer than
+        # met1.2 allows, so the ring is closed with a frame of met1.
+        for name in (name for column in columns for name in column):
+            sides = self.ring_pieces[name]
+            west, east = min(sides, key=lambda piece: piece[0]), max(sides, key=lambda piece: piece[2])
+            south, north = min(sides, key=lambda piece: piece[1]), max(sides, key=lambda piece: piece[3])
+            self.met1.extend([(west[0], south[1], east[2], south[3]), (west[0], north[1], east[2], north[3]),
+                              (west[0], south[1], west[2], north[3]), (east[0], south[1], east[2], north[3])])
+
+        # neighbouring rings of a row join on met1, so each row needs one stub to its bulk
+        for row in (0, 1):
+            for first, second in zip(columns, columns[1:]):
+                near = max(self.ring_pieces[first[row]], key=lambda piece: piece[2])
+                far = min(self.ring_pieces[second[row]], key=lambda piece: piece[0])
+                low, high = max(near[1], far[1]), min(near[3], far[3])
+                middle = (low + high) // 2
+                self.met1.append((near[2] - 20, middle - 40, far[0] + 20, middle + 40))
+
+        # capacitors, bottoms aligned, with their tabs reaching down toward the switches
+        order = ["XCCP", "XCRP", "XCRN", "XCCN"]
+        boxes = {name: self.geom(specs[name][1]).bbox for name in order}
+        row_height = max(box[3] - box[1] for box in boxes.values())
+        bottom = max(top - row_height, rows_y[1] + heights[1] + CAP_CHANNEL + TAB_SPACE + 2 * TAB_WIDTH)
+        bottom -= bottom % 2
+        left = x
+        for name in order:
+            device, spec = specs[name]
+            self.draw_capacitor(device, spec, left, bottom)
+            left += boxes[name][2] - boxes[name][0] + CAP_GAP
+        return max(right, left - CAP_GAP), max(top, bottom + row_height)
+
+    def draw_capacitor(self, device, spec, x, y):
+        """Place a MIM capacitor with its lower left at x, y and offer both plates to the router.
+
+        The bottom plate is reached by a met3 stub that runs into it from below. The top plate gets a met4
+        tab down past the bottom plate, where a via3 drops to the stub.
+        """
+        geometry = self.geom(spec)
+        ox, oy = x - geometry.bbox[0], y - geometry.bbox[1]
+        self.place(spec, ox, oy)
+        top_net, bottom_net = device.pins
+        plate, top, strip = (shift(box, ox, oy) for box in (geometry.plate, geometry.top, geometry.strip))
+        x0, y0, x1, y1 = plate
+        margin = PLATE_CLEAR - MET3_SPACE
+        self.blocked3.append(((x0 - margin, y0 - margin, x1 + margin, y1 + margin), bottom_net))
+        self.blocked4.extend([(top, top_net), (strip, bottom_net)])
+
+        middle = (top[0] + top[2]) // 2
+        self.terminals.append(Terminal(bottom_net, plate[1] + 60, plate[0], middle - 60, layer="met3"))
+        landing = plate[1] - TAB_SPACE - TAB_WIDTH // 2
+        tab = (middle + 60, landing - TAB_WIDTH // 2, top[2], top[1] + 20)
+        self.met4.append((tab, top_net))
+        self.terminals.append(Terminal(top_net, landing, tab[0], tab[2], layer="met4"))
 
     # ROUTING: met2 straps, met3 stubs, met4 trunks
 
@@ -360,7 +511,7 @@ class Builder:
 
     def stub_free(self, rect, net):
         x0, y0, x1, y1 = rect
-        for other, other_net in self.met3:
+        for other, other_net in self.met3 + self.blocked3:
             if other_net == net:
                 continue
             if x0 < other[2] + MET3_SPACE and other[0] < x1 + MET3_SPACE and y0 < other[3] + MET3_SPACE and other[1] < y1 + MET3_SPACE:
@@ -369,7 +520,7 @@ class Builder:
 
     def trunk_free(self, rect, net):
         x0, y0, x1, y1 = rect
-        for other, other_net in self.met4:
+        for other, other_net in self.met4 + self.blocked4:
             if other_net == net:
                 continue
             if x0 < other[2] + MET4_SPACE and other[0] < x1 + MET4_SPACE and y0 < other[3] + MET4_SPACE and other[1] < y1 + MET4_SPACE:
@@ -384,13 +535,19 @@ class Builder:
             plan = self.plan_net(net, terminals, trunk_y)
             if plan is not None:
                 stubs, trunk = plan
-                self.met3.extend((stub, net) for stub, _, _ in stubs)
+                self.met3.extend((stub, net) for stub, _, _ in stubs if stub)
                 self.met4.append((trunk, net))
                 for stub, terminal, x in stubs:
+                    if stub is None:
+                        self.vias.append(("via2", centred(x, terminal.y, VIA2)))
+                        continue
                     if terminal.on_met1:
                         self.met2.append(centred(x, terminal.y, STRAP + 16, STRAP))
                         via1(self, x, terminal.y, vertical=False)
-                    self.vias.append(("via2", centred(x, terminal.y, VIA2)))
+                    if terminal.layer == "met4":
+                        self.vias.append(("via3", centred(x, terminal.y, VIA3)))
+                    elif terminal.layer == "met2":
+                        self.vias.append(("via2", centred(x, terminal.y, VIA2)))
                     self.vias.append(("via3", centred(x, trunk_y, VIA3)))
                 self.trunks[net] = trunk
                 return
@@ -411,6 +568,12 @@ class Builder:
 
         stubs = []
         for terminal in sorted(chosen, key=lambda t: (t.x1 - t.x0, t.x0)):
+            # a strap that a stub of its net already crosses takes a via2 on that stub
+            crossed = [x for rect, _, x in stubs if rect and rect[1] + 50 <= terminal.y <= rect[3] - 50
+                       and terminal.x0 + 40 <= x <= terminal.x1 - 40]
+            if crossed and terminal.layer == "met2" and not terminal.on_met1:
+                stubs.append((None, terminal, crossed[0]))
+                continue
             y0 = min(terminal.y, trunk_y) - 50
             y1 = max(terminal.y, trunk_y) + 50
             if y1 - y0 < 160:
@@ -427,7 +590,7 @@ class Builder:
                     break
             else:
                 return None
-        xs = [x for _, _, x in stubs]
+        xs = [x for rect, _, x in stubs if rect]
         x0, x1 = min(xs) - TRUNK // 2, max(xs) + TRUNK // 2
         if x1 - x0 < 240:
             x1 = x0 + 240
