@@ -14,6 +14,7 @@ TAP = (65, 44)
 POLY = (66, 20)
 LICON = (66, 44)
 PSDM = (94, 20)
+CAPM = (89, 44)
 METALS = [(67, 20), (68, 20), (69, 20), (70, 20), (71, 20)]  # li1, met1 to met4
 CUTS = [(67, 44), (68, 44), (69, 44), (70, 44)]  # mcon, via1 to via3
 LABEL_TYPES = (5, 16)
@@ -42,6 +43,8 @@ class Count:
     devices: dict  # device -> {terminal: via1}
     rings: dict  # devices inside the ring, as a tuple -> via1
     dummies: int
+    capacitors: tuple = ()  # MIM capacitors, which have no via1 to count
+    joined: tuple = ()  # groups of device rings that met1 joins into one
 
     def least(self, kind):
         if kind == "ring":
@@ -60,12 +63,18 @@ class Count:
             rows.append(f"{label(device):<8}{counts['gate']:>6}{counts['source']:>8}{counts['drain']:>7}"
                         f"{ring_of.get(device, '-'):>6}")
         for owners in self.rings:
-            if len(owners) > 1:
+            if len(owners) > 1 and owners in self.joined:
+                rows.append(f"the rings of {', '.join(map(label, owners))} are joined on met1")
+            elif len(owners) > 1:
                 rows.append(f"{' and '.join(map(label, owners))} share one ring")
         terminals = sum(sum(counts.values()) for counts in self.devices.values())
         rings = sum(self.rings.values())
-        rows.append(f"{terminals} via1 on terminals and {rings} on {len(self.rings)} rings, "
+        sets = " (a set of rings joined on met1 counts as one)" if self.joined else ""
+        rows.append(f"{terminals} via1 on terminals and {rings} on {len(self.rings)} rings{sets}, "
                     f"{self.dummies} dummies")
+        if self.capacitors:
+            rows.append(f"left out: {', '.join(map(label, self.capacitors))}, MIM capacitors, whose plates "
+                        f"are met3 and met4 and carry no via1")
         for kind in (*TERMINALS, "ring"):
             fewest, names = self.least(kind)
             rows.append(f"least {kind} via1: {fewest} at {', '.join(names)}")
@@ -114,22 +123,27 @@ def read_layout(gds_path, cell):
 
 
 def placed_devices(layout, top):
+    """The generated transistors of the top cell, and the number of generated MIM capacitors."""
     def region(cell, spec, trans):
         return kdb.Region(cell.begin_shapes_rec(layout.layer(*spec))).transformed(trans).merged()
 
     placed = []
+    capacitors = 0
     for instance in top.each_inst():
         cell = instance.cell
         match = DEVICE_CELL.match(cell.name)
         if not match:
             raise ViaCountError(f"{top.name} holds {cell.name}, which is not a generated kit device")
+        if match.group(1).startswith("cap_mim_"):
+            capacitors += instance.cell_inst.size()
+            continue
         for trans in instance.cell_inst.each_cplx_trans():
             poly = region(cell, POLY, trans)
             box = cell.bbox().transformed(trans)
             corner = kdb.DPoint(box.left * layout.dbu, box.bottom * layout.dbu)
             placed.append(Placed(match.group(1), poly, (region(cell, DIFF, trans) - poly).merged(),
                                  region(cell, TAP, trans), f"{cell.name} at {where(corner)}"))
-    return placed
+    return placed, capacitors
 
 
 # CONNECTIVITY
@@ -145,6 +159,15 @@ class Nets:
         self.poly = drawn(POLY)
         self.metals = [drawn(spec) for spec in METALS[:metals]]
         self.cuts = [drawn(spec) for spec in CUTS[:metals - 1]]
+
+        # a via3 over capm joins the top plate to met4 and never touches the met3 bottom plate
+        plates = []
+        if metals == len(METALS):
+            capm = drawn(CAPM)
+            plates = [capm, self.cuts[-1] & capm]
+            self.cuts[-1] = self.cuts[-1] - capm
+            l2n.register(plates[1], "via3_capm")
+            l2n.register(self.cuts[-1], "via3_met3")
 
         # p-tap and n-tap are kept apart so that a butted tap does not join two nets
         self.source_drain = diff - self.poly
@@ -163,6 +186,11 @@ class Nets:
             l2n.connect(cut)
             l2n.connect(lower, cut)
             l2n.connect(cut, upper)
+        for plate, cut in zip(plates[:1], plates[1:]):
+            l2n.connect(plate)
+            l2n.connect(cut)
+            l2n.connect(plate, cut)
+            l2n.connect(cut, self.metals[-1])
 
         if labels:
             for metal, spec in zip(self.metals, METALS):
@@ -185,6 +213,11 @@ class Nets:
 
 # DEVICES AND RINGS
 
+def is_capacitor(device):
+    return device.model.startswith("cap_mim_")
+
+
+
 def match_devices(placed, circuit, nets, dbu):
     """Give each placed cell the netlist device of the same model and nets, or count it a dummy."""
     dummies = 0
@@ -202,7 +235,8 @@ def match_devices(placed, circuit, nets, dbu):
             raise ViaCountError(f"{item.where} (gate {', '.join(sorted(gates))}, source and drain "
                                 f"{', '.join(sorted(sides))}) matches {' and '.join(found) or 'no'} device")
         item.device = found[0]
-    missing = sorted(set(circuit.devices) - {item.device for item in placed}, key=device_order)
+    transistors = {name for name, device in circuit.devices.items() if not is_capacitor(device)}
+    missing = sorted(transistors - {item.device for item in placed}, key=device_order)
     if missing:
         raise ViaCountError(f"no placed cell for {', '.join(missing)}")
     return dummies
@@ -218,6 +252,24 @@ def top_rings(tap, placed):
     return rings
 
 
+def joined_rings(nets, placed, dbu):
+    """The devices whose own rings li1 and met1 join, as one tuple per group."""
+    groups = set()
+    for item in placed:
+        if not item.device or item.tap.is_empty():
+            continue
+        point = inside(next(item.tap.each()), dbu)
+        net = next((found for found in (nets.l2n.probe_net(layer, point) for layer in nets.taps) if found), None)
+        if net is None:
+            raise ViaCountError(f"no net on the ring of {label(item.device)} at {where(point)}")
+        tap = kdb.Region()
+        for layer in nets.taps:
+            tap += nets.shapes(net, layer)
+        members = {other.device for other in placed if other.device and other.tap.interacting(tap).count()}
+        groups.add(tuple(sorted(members, key=device_order)))
+    return groups
+
+
 def attribute(base, nets, placed, rings, place):
     """What the met1 under a via1 reaches: ("gate" or "diffusion", device) or ("ring", devices inside it)."""
     poly = nets.shapes(base, nets.poly)
@@ -230,13 +282,13 @@ def attribute(base, nets, placed, rings, place):
 
     # dummies join their ring on met1, so a ring may reach their gate, source and drain
     if not tap.is_empty():
-        owners = {(item.device,) for item in placed if item.tap.interacting(tap).count()}
-        owners |= {devices for region, devices in rings if region.interacting(tap).count()}
+        owners = {item.device for item in placed if item.tap.interacting(tap).count()}
+        groups = {devices for region, devices in rings if region.interacting(tap).count()}
         terminals = (gates | sides) - {None}
-        if len(owners) != 1 or terminals or not all(next(iter(owners))):
+        if terminals or None in owners or len(groups) > 1 or (groups and owners) or not (groups or owners):
             raise ViaCountError(f"via1 at {place} reaches tap that is not the ring of one device or group, "
                                 f"or a ring and a terminal")
-        return "ring", owners.pop()
+        return "ring", groups.pop() if groups else tuple(sorted(owners, key=device_order))
 
     if gates and sides:
         raise ViaCountError(f"via1 at {place} reaches both a gate and a source or drain")
@@ -256,7 +308,11 @@ def count(gds_path, netlist_path, cell="fc_ota"):
         circuit = read_subcircuit(netlist_path, cell)
     except (OSError, ValueError) as error:
         raise ViaCountError(str(error)) from None
-    placed = placed_devices(layout, top)
+    placed, capacitor_cells = placed_devices(layout, top)
+    capacitors = tuple(sorted((name for name, device in circuit.devices.items() if is_capacitor(device)),
+                              key=device_order))
+    if capacitor_cells != len(capacitors):
+        raise ViaCountError(f"{cell} has {capacitor_cells} generated MIM capacitors and its netlist {len(capacitors)}")
     own_tap = kdb.Region(top.shapes(layout.layer(*TAP))).merged()
 
     # labels inside device cells name local nodes, so only the top cell's labels name nets
@@ -273,8 +329,10 @@ def count(gds_path, netlist_path, cell="fc_ota"):
     dummies = match_devices(placed, circuit, full, dbu)
     rings = [(ring, owners) for ring, owners in top_rings(own_tap, placed) if owners]
 
-    devices = {name: dict.fromkeys(TERMINALS, 0) for name in sorted(circuit.devices, key=device_order)}
-    ring_vias = {(item.device,): 0 for item in placed if item.device and not item.tap.is_empty()}
+    devices = {name: dict.fromkeys(TERMINALS, 0) for name in sorted(circuit.devices, key=device_order)
+               if name not in capacitors}
+    joined = joined_rings(below, placed, dbu)
+    ring_vias = dict.fromkeys(joined, 0)
     ring_vias.update({owners: 0 for _, owners in rings})
     cuts = kdb.Region(top.shapes(layout.layer(*CUTS[1]))).merged()
     if cuts.is_empty():
@@ -304,7 +362,7 @@ def count(gds_path, netlist_path, cell="fc_ota"):
         devices[owner][terminal] += 1
 
     ordered = dict(sorted(ring_vias.items(), key=lambda item: device_order(item[0][0])))
-    return Count(devices, ordered, dummies)
+    return Count(devices, ordered, dummies, capacitors, tuple(group for group in joined if len(group) > 1))
 
 
 def main(argv=None):

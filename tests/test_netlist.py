@@ -5,7 +5,7 @@ from nascol.layout.devices import Geometry, Spec
 from nascol.netlist import parse_number, read_subcircuit
 
 CORE = """** test input
-.subckt fc_ota inp inn outp outn vdd vss vbn vbp vcp vcn cmfb
+.subckt fc_ota inp inn outp outn vdd vss vbn vbp vcp vcn cmfb vcm vbcm phi1 phi1_b phi2 phi2_b
 XM0 tail vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=4 m=1
 XM1 fn inp tail vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=4 m=1
 XM2 fp inn tail vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=4 m=1
@@ -18,6 +18,26 @@ XM8 outp vcn sp vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=2 m=1
 XM9 sn cmfb vss vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=2 m=1
 XM10 sp cmfb vss vss
 + sky130_fd_pr__nfet_01v8 L=2 W=4 nf=2 m=1
+XCCP cmfb outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m=1
+XCCN cmfb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m=1
+XCRP rbp rtp sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m=1
+XCRN rbn rtn sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m=1
+XM11 outp phi2 rtp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 m=1
+XM12 rtp phi2_b outp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 m=1
+XM13 vcm phi1 rtp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 m=1
+XM14 rtp phi1_b vcm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 m=1
+XM15 rbp phi2 cmfb vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 m=1
+XM16 cmfb phi2_b rbp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 m=1
+XM17 rbp phi1 vbcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 m=1
+XM18 vbcm phi1_b rbp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 m=1
+XM19 outn phi2 rtn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 m=1
+XM20 rtn phi2_b outn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 m=1
+XM21 vcm phi1 rtn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 m=1
+XM22 rtn phi1_b vcm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 m=1
+XM23 rbn phi2 cmfb vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 m=1
+XM24 cmfb phi2_b rbn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 m=1
+XM25 rbn phi1 vbcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 m=1
+XM26 vbcm phi1_b rbn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 m=1
 .ends
 """
 
@@ -43,7 +63,7 @@ def test_garbled_numbers_fail(text):
 def test_core_with_a_continuation_line(tmp_path):
     circuit = read_subcircuit(write(tmp_path, CORE), "fc_ota")
     assert circuit.ports == list(fc_ota.PORTS)
-    assert len(circuit.devices) == 11
+    assert len(circuit.devices) == 31
     assert circuit.devices["XM10"].model == "nfet_01v8"
     assert circuit.devices["XM10"].pins == ["sp", "cmfb", "vss", "vss"]
 
@@ -64,6 +84,8 @@ def test_foreign_device_fails(tmp_path):
 def test_specs_from_the_core(tmp_path):
     _, specs = fc_ota.device_specs(write(tmp_path, CORE))
     assert specs["XM3"][1].w == 4.0 and specs["XM3"][1].nf == 4 and specs["XM3"][1].l == 2.0
+    assert specs["XM11"][1].w == 0.42 and specs["XM11"][1].nf == 1
+    assert (specs["XCRN"][1].w, specs["XCRN"][1].l) == (5.0, 5.0)
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -73,6 +95,19 @@ def test_specs_from_the_core(tmp_path):
      "equal"),
     ("inp inn outp outn vdd", "inn inp outp outn vdd", "ports"),
     ("W=4 nf=2 m=1\nXM8", "W=1.8 nf=2 m=1\nXM8", "below"),
+    ("XCRN rbn rtn sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m=1\n", "", "missing \\['XCRN'\\]"),
+    ("XCCN cmfb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5", "XCCN cmfb outn sky130_fd_pr__cap_mim_m3_1 W=5.005 L=5",
+     "multiples of 0.01 um"),
+    ("XCCN cmfb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5", "XCCN cmfb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=1.99",
+     "between 2 um and 30 um"),
+    ("XCCN cmfb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5", "XCCN cmfb outn sky130_fd_pr__cap_mim_m3_2 W=5 L=5",
+     "not cap_mim_m3_1"),
+    ("rtp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1", "rtp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 nf=2",
+     "one finger"),
+    ("rtp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1", "rtp vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1",
+     "one finger"),
+    ("rtp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1", "rtp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.41 nf=1",
+     "0.42 um"),
 ])
 def test_sizes_the_layout_cannot_draw(tmp_path, old, new, message):
     assert old in CORE
