@@ -122,6 +122,17 @@ def test_spacing_is_exact():
     assert fc_ota.overlaps((139, 0, 219, 400), stub, 60)
 
 
+@pytest.mark.parametrize("other, other_net, expected", [
+    ((140, 0, 220, 400), "b", True),  # exactly the spacing away
+    ((139, 0, 219, 400), "b", False),
+    ((139, 0, 219, 400), "a", False),  # own net, near but apart: the gap would break met3.2
+    ((79, 0, 159, 400), "a", True),  # own net, overlapping
+    ((79, 0, 159, 400), "b", False),
+])
+def test_clearance_to_other_and_own_net(other, other_net, expected):
+    assert fc_ota.clear((0, 0, 80, 400), "a", other, other_net, 60) is expected
+
+
 # SIZED CORES
 PAIR = ("L=1 W=8 nf=4 m=1\nXM2", "L=1 W=8 nf=4 m=1\nXM3")
 

@@ -486,9 +486,7 @@ class Builder:
         self.place(spec, ox, oy)
         top_net, bottom_net = device.pins
         plate, top, strip = (shift(box, ox, oy) for box in (geometry.plate, geometry.top, geometry.strip))
-        x0, y0, x1, y1 = plate
-        margin = PLATE_CLEAR - MET3_SPACE
-        self.blocked3.append(((x0 - margin, y0 - margin, x1 + margin, y1 + margin), bottom_net))
+        self.blocked3.append((plate, bottom_net))
         self.blocked4.extend([(top, top_net), (strip, bottom_net)])
 
         middle = (top[0] + top[2]) // 2
@@ -509,23 +507,15 @@ class Builder:
         for net in order:
             self.route_net(net, nets[net])
 
-    def stub_free(self, rect, net):
-        x0, y0, x1, y1 = rect
-        for other, other_net in self.met3 + self.blocked3:
-            if other_net == net:
-                continue
-            if x0 < other[2] + MET3_SPACE and other[0] < x1 + MET3_SPACE and y0 < other[3] + MET3_SPACE and other[1] < y1 + MET3_SPACE:
-                return False
-        return True
+    def stub_free(self, rect, net, planned=()):
+        shapes = [(other, other_net, MET3_SPACE) for other, other_net in self.met3]
+        shapes += [(other, net, MET3_SPACE) for other in planned]
+        shapes += [(plate, plate_net, PLATE_CLEAR) for plate, plate_net in self.blocked3]
+        return all(clear(rect, net, *shape) for shape in shapes)
 
     def trunk_free(self, rect, net):
-        x0, y0, x1, y1 = rect
-        for other, other_net in self.met4 + self.blocked4:
-            if other_net == net:
-                continue
-            if x0 < other[2] + MET4_SPACE and other[0] < x1 + MET4_SPACE and y0 < other[3] + MET4_SPACE and other[1] < y1 + MET4_SPACE:
-                return False
-        return True
+        shapes = [(other, other_net, MET4_SPACE) for other, other_net in self.met4 + self.blocked4]
+        return all(clear(rect, net, *shape) for shape in shapes)
 
     def route_net(self, net, terminals):
         ys = sorted(t.y for t in terminals)
@@ -585,7 +575,7 @@ class Builder:
                 options = [middle - middle % 2]
             for x in options:
                 rect = (x - STUB // 2, y0, x + STUB // 2, y1)
-                if self.stub_free(rect, net):
+                if self.stub_free(rect, net, [stub for stub, _, _ in stubs if stub]):
                     stubs.append((rect, terminal, x))
                     break
             else:
@@ -688,6 +678,13 @@ def via1(builder, x, y, vertical):
 
 def overlaps(a, b, space):
     return a[0] < b[2] + space and b[0] < a[2] + space and a[1] < b[3] + space and b[1] < a[3] + space
+
+
+def clear(rect, net, other, other_net, space):
+    """A new shape keeps its spacing to another net, and to its own net unless the two shapes overlap."""
+    if not overlaps(rect, other, space):
+        return True
+    return other_net == net and overlaps(rect, other, 0)
 
 
 def build(netlist, build_dir):
