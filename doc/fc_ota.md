@@ -2,7 +2,7 @@
 
 The core is a fully differential folded cascode with an NMOS input pair. M1 and M2 sit on the tail M0 and fold into the PMOS sources M3 and M4. The PMOS cascodes M5 and M6 carry the signal to the outputs, and the NMOS cascodes M7 and M8 stand on the sinks M9 and M10, whose gates form the CMFB node. Every device is nfet_01v8 or pfet_01v8. The pair stays on nfet_01v8 because the headroom bench passes at every grid point on the lines of cgm_bias without nfet_01v8_lvt.
 
-The subcircuit is `fc_ota` with the ports inp inn outp outn vdd vss vbn vbp vcp vcn cmfb, in that order. A rise of inp makes outp rise.
+The subcircuit is `fc_ota` with the ports inp inn outp outn vdd vss vbn vbp vcp vcn cmfb vcm vbcm phi1 phi1_b phi2 phi2_b, in that order. A rise of inp makes outp rise. The switched-capacitor CMFB on the sink gates (sense capacitors CCP and CCN, refresh capacitors CRP and CRN, and eight transmission gates M11 to M26) is drawn in the same schematic.
 
 ## Sizes
 
@@ -19,7 +19,7 @@ The subcircuit is `fc_ota` with the ports inp inn outp outn vdd vss vbn vbp vcp 
 
 The currents at 27 C are Itail = 7.5 uA and Ip = 10 uA, as in the first cut, because the least tail that settles the step within the design's 0.5 us in whole mirror units is again 7.5 uA. The pair is two units of the ABBA over BAAB array (16 fingers each). The tool meets the design's 70 dB over the swing with 1 dB to spare in its own prediction (search.gain_allowance), because on the first choice without that allowance ngspice read 69.30 dB at fs, 125 C, 1.62 V, 0.73 dB below the prediction (doc/sizing.md).
 
-The laid-out cell is 120.02 um by 25.315 um, against 47.97 um by 25.315 um for the first cut (views/lef/fc_ota.lef, `make views`). The length comes from the wider sinks and cascodes, which sit in one row with the pair. It is far from the column pitch of 20 um, which the pitch row will measure on cds_column.
+The laid-out core was 120.02 um by 25.315 um, against 47.97 um by 25.315 um for the first cut. The length comes from the wider sinks and cascodes, which sit in one row with the pair. With its CMFB the cell is 162.345 um by 25.315 um (section Layout).
 
 ## History: the first cut
 
@@ -205,36 +205,64 @@ Not run: Monte Carlo of the offset, the AC, noise and transient benches, the CMF
 - Inside each device met1 joins the gate contacts and met2 straps join the sources, the drains and the gates. Between devices each terminal rises on a met3 stub to a met4 trunk, one trunk per net.
 - The ports are labelled on their met4 trunks in the top cell, and the internal nets tail, fn, fp, sn and sp carry plain labels.
 
-The layout routes on met3 and met4 over the devices. The plan puts the MIM capacitors of cds_column on met3 and met4 above the OTA, so the column slice will need the OTA re-routed below met3 or the capacitors placed beside it.
+### CMFB
 
-`signoff run signoff/column.toml --only drc,lvs,pex,lef -j 2` on the tool-sized core (the working tree of commit 28358d7 with the sizes that `nascol size` wrote) passed drc, lvs, pex and lef. The first cut's figures are from the full sign-off run of the earlier commits.
+The core routes on met3 stubs and met4 trunks over its devices, and a MIM capacitor needs met3 under it and met4 over it. We place the CMFB beside the core, to the right of the outp column, rather than re-route the core below met3 under the capacitors. The block is 40.9 um wide and stands within the core's height.
 
-| figure | sized core | first cut |
-|---|---|---|
-| cell size | 120.02 um by 25.315 um | 47.97 um by 25.315 um |
-| fc_ota.area_um2 | 3028.9 | 1211.7 |
-| fc_ota.wiring_fF (rc extraction) | 381.2 | 182.8 |
-| LVS | 11 devices and 11 ports match | 11 devices and 11 ports match |
+- The eight switches stand in columns, one transmission gate per column, with the NMOS half (nfet_01v8_lvt) in a row at the bottom of the cell and the PMOS half (pfet_01v8_lvt) in a row above it. The columns hold, from the left, outp to rtp, vcm to rtp, cmfb to rbp and vbcm to rbp, and then the same four for the n side.
+- Each switch is one generator finger with its own guard ring. A finger narrower than 1 um has no room for two straps one above the other, so its stripes take a via1 on the diffusion's centre line and one met2 strap leaves to the left and the other to the right. Both halves of a gate put the same node on the left, and a stub that crosses a strap of its own net takes a via2 there, so one stub serves both halves. Switches of 1 um and wider are strapped as the core devices are.
+- The generator leaves the met1 sides of such a small ring 0.08 um apart at the corners, below the 0.14 um of met1.2, so every switch ring is closed with a frame of met1. Met1 bars join the rings of each row, so the row reaches vss (NMOS) or vdd (PMOS) through one stub.
+- The four capacitors stand in a row at the top of the cell (CCP, CRP, CRN, CCN from the left), with their bottoms aligned. The bottom plate (c1, met3) is reached by a met3 stub that runs into it from below. The top plate (c0, capm and met4) gets a met4 tab down past the bottom plate, and a via3 at its end drops to the stub. The kit's Magic technology extracts sky130_fd_pr__cap_mim_m3_1 with the capm terminal first and the met3 terminal second, which is the order of c0 and c1 in the schematic.
+- Any met3 of another net keeps 1.25 um from a bottom plate, because capm.2b_a asks 1.2 um from the plate and capm.11 asks 1.34 um from the capm, which lies 0.2 um inside the plate. Neighbouring plates are 1.5 um apart.
+- vcm, vbcm, phi1, phi1_b, phi2 and phi2_b have met4 trunks over the switch rows and carry their port labels there. outn, cmfb, vdd and vss run across the core into the block, and rtp, rbp, rtn and rbn carry plain labels.
+- Two met3 or met4 shapes of one net either overlap or keep the full spacing, because the rule applies to every pair of shapes that do not touch.
 
-On the first cut the two halves load their nets almost equally. Summing the capacitors of the extracted netlist (build/signoff/column/netlists/fc_ota.spice, from `signoff run signoff/column.toml --only pex`) that touch each net, coupling counted on both sides, gives the figures below. The capacitors add up to 182.8 fF, the same as signoff's wiring_fF.
+Every size is read from the netlist. On the tree of commit 383e4f6, before it was committed, we also built the cell with 8 um by 8 um capacitors and 2 um switches, and with 3 um by 3 um sense and 3 um by 8 um refresh capacitors and 0.84 um and 1 um switches (copies of the netlist, not committed). `signoff run signoff/column.toml --only drc,lvs -j 2` passed both, at 165.405 um and 161.985 um wide.
 
-| net pair | wiring capacitance (fF) |
-|---|---|
-| fn, fp | 25.1, 24.5 |
-| outn, outp | 10.6, 10.6 |
-| sn, sp | 5.3, 5.2 |
-| inp, inn | 8.1, 8.0 |
-| tail | 15.2 |
+### Sign-off
 
-`make check-layout` runs our own check of the pair (nascol/layoutcheck.py) on the GDS. It reported a closed p-tap ring on vss around all 12 pair and dummy gates, a dummy at both ends of both rows, and the centroids of M1 and M2 both at (23.985, 8.280) um, so dx and dy are 0.
+The cell is 162.345 um by 25.315 um (views/lef/fc_ota.lef). The column pitch row asks 20 um, so the cell is about 8 pitches wide, and the core alone (120 um) is already 6. The pitch row is measured on cds_column, which is not laid out yet.
+
+`signoff run signoff/column.toml --only drc,lvs,pex,lef,rebuilt -j 2` on commit 383e4f6 passed all five. The sized core without its CMFB was run on the working tree of commit 28358d7, and the first cut's figures are from the full sign-off run of the earlier commits.
+
+| figure | with CMFB (383e4f6) | sized core | first cut |
+|---|---|---|---|
+| cell size | 162.345 um by 25.315 um | 120.02 um by 25.315 um | 47.97 um by 25.315 um |
+| fc_ota.area_um2 | 4099.4 | 3028.9 | 1211.7 |
+| fc_ota.wiring_fF (rc extraction) | 513.4 | 381.2 | 182.8 |
+| LVS | 31 devices and 17 ports match | 11 devices and 11 ports match | 11 devices and 11 ports match |
+
+`python -m nascol.wiring build/signoff/column/netlists/fc_ota.spice` sums the capacitors of the extracted netlist of that run that touch each net, a coupling capacitor counted on both of its nets. The capacitors add up to 513.4 fF, the same as signoff's wiring_fF.
+
+| net | wiring capacitance (fF) | net | wiring capacitance (fF) |
+|---|---|---|---|
+| outp | 30.1 | outn | 42.0 |
+| rtp | 11.9 | rtn | 13.7 |
+| rbp | 11.1 | rbn | 13.1 |
+| cmfb | 97.3 | tail | 36.7 |
+| fp | 46.8 | fn | 49.5 |
+| sp | 21.6 | sn | 21.3 |
+| inp | 25.7 | inn | 25.8 |
+| phi1 | 11.5 | phi1_b | 13.7 |
+| phi2 | 11.6 | phi2_b | 13.3 |
+| vcm | 7.8 | vbcm | 9.9 |
+| vbn | 2.9 | vbp | 49.8 |
+| vcn | 45.6 | vcp | 34.7 |
+| vdd | 158.6 | vss | 220.9 |
+
+The two outputs no longer load equally. On the first cut outn and outp carried 10.6 fF each, and now outn carries 11.9 fF more than outp, because its trunk runs from the left column across the whole core to the CMFB block. The n side of the block (rtn, rbn) is also about 2 fF above the p side. cmfb gathers the sink gates of both columns, both sense capacitors and two switches on one long trunk.
+
+The fault tests/faults/no_cmfb_cap.patch leaves CCN out of the layout. In `signoff run signoff/column.toml --only faults -j 2` on commit 383e4f6, lvs caught it (three cap_mim_m3_1 in the layout against four, and the top plate missing on cmfb and the bottom plate on outn), and the clean copy passed lvs. The same run ended in error on the fault swap_ss_ff, whose clean `make agree` fails because the agreement deck does not drive the new CMFB ports yet, and the other four faults were caught.
+
+`make check-layout` runs our own check of the pair (nascol/layoutcheck.py) on the GDS. On the build of commit 383e4f6 it reported a closed p-tap ring on vss around all 36 pair and dummy gates, a dummy at both ends of both rows, and the centroids of M1 and M2 both at (59.955, 8.280) um, so dx and dy are 0.
 
 ### Vias
 
-Each terminal of a device rises from met1 to its met2 strap through via1 cuts, one over each gate pad and one on each source or drain stripe. A device of nf fingers has nf + 1 stripes, with the sources on the even stripes and the drains on the odd ones, and each single-finger unit of the pair has one cut of each kind. A guard ring reaches its bulk net through one via1, under the met3 stub that the router lands on one of its sides. The dummies of the pair have no via1, because their gate, source and drain join the ring on met1.
+Each terminal of a device rises from met1 to its met2 strap through via1 cuts, one over each gate pad and one on each source or drain stripe. A device of nf fingers has nf + 1 stripes, with the sources on the even stripes and the drains on the odd ones, and each single-finger unit of the pair has one cut of each kind. A guard ring reaches its bulk net through one via1, under the met3 stub that the router lands on one of its sides. The dummies of the pair have no via1, because their gate, source and drain join the ring on met1. A switch of the CMFB has one stripe on each side of its single finger and one gate pad, so each of its terminals stands on one via1, and the met1-joined rings of each switch row share one via1.
 
-`make vias` runs `python -m nascol.vias build/gds/fc_ota.gds --netlist build/netlist/fc_ota.spice`, which counts the cuts in the GDS. It follows each via1 down through met1 and li1 to the poly, diffusion or tap below it and up to the labelled met4 trunk of its net. Each generated device cell is matched to one of M0 to M10 by its model and its three nets. The count stops with an error on a via1 whose net is not the netlist's net for the terminal below it, on one that reaches two devices, and on a cell that matches no device.
+`make vias` runs `python -m nascol.vias build/gds/fc_ota.gds --netlist build/netlist/fc_ota.spice`, which counts the cuts in the GDS. It follows each via1 down through met1 and li1 to the poly, diffusion or tap below it and up to the labelled met4 trunk of its net. Each generated transistor cell is matched to one of M0 to M26 by its model and its three nets, so the sixteen switches are counted with the core. Rings that li1 and met1 join count as one, with every device inside them. The four MIM capacitors are left out and named in the output, because their plates are met3 and met4 and carry no via1. The count checks only that the layout holds as many generated capacitors as the netlist. A via3 over capm is taken to join the top plate to met4, so the two plates stay two nets. The count stops with an error on a via1 whose net is not the netlist's net for the terminal below it, on one that reaches two devices, on a cell that matches no device, and on a capacitor count that differs.
 
-`make vias` on commit 7014ef3 gave the table below. For M1 and M2 the cuts are summed over the 16 units of each device, and the two devices share the pair's ring. The two devices of each other group gave the same counts.
+`make vias` on commit 383e4f6 gave the table below. For M1 and M2 the cuts are summed over the 16 units of each device, and the two devices share the pair's ring. The two devices of each other group gave the same counts, and the core's counts are those of commit 7014ef3.
 
 | device | gate | source | drain | ring |
 |---|---|---|---|---|
@@ -244,9 +272,10 @@ Each terminal of a device rises from met1 to its met2 strap through via1 cuts, o
 | M5, M6 | 8 | 5 | 4 | 1 |
 | M7, M8 | 10 | 6 | 5 | 1 |
 | M9, M10 | 18 | 10 | 9 | 1 |
+| M11 to M26 (each) | 1 | 1 | 1 | 1 (one for each row of eight) |
 
-The run found 305 via1 on device terminals and 10 on the ten rings, and 4 dummies. The fewest are at M0, with 2 on its gate (vbn), 2 on its source (vss) and 1 on its drain (tail). A hand count from the placement rules of nascol/layout/fc_ota.py, as given in the first paragraph, gives the same figure at every terminal and ring.
+The run found 353 via1 on device terminals, 12 on the ten core rings and the two switch rows, and 4 dummies. In the core the fewest are at M0, with 2 on its gate (vbn), 2 on its source (vss) and 1 on its drain (tail). Every switch stands on 1 via1 at each terminal. A hand count from the placement rules of nascol/layout/fc_ota.py, as given in the first paragraph, gives the same figure at every terminal and ring.
 
-tests/test_vias.py builds a two-device layout in a temporary folder and checks the counts, a dropped gate via1 (one fewer) and a dropped ring via1 (zero). It also checks the least pick with unequal values in both orders, and that a missing or garbled GDS, a missing netlist, a missing cell and a device that cannot be matched each fail. `python -m pytest tests/test_vias.py` gave 15 passed on the tree of commit e25bc19 before it was committed. On a copy of the GDS with one gate via1 of M0 removed by a klayout script that is not committed, the count read 1 at the gate of M0 and 304 on the terminals, and `python -m nascol.layoutcheck` passed on that copy.
+tests/test_vias.py builds a two-device layout in a temporary folder and checks the counts, a dropped gate via1 (one fewer) and a dropped ring via1 (zero). It also checks the least pick with unequal values in both orders, and that a missing or garbled GDS, a missing netlist, a missing cell and a device that cannot be matched each fail. `python -m pytest tests/test_vias.py` gave 15 passed on the tree of commit e25bc19 before it was committed. The tests now also count a pair of nfet_01v8_lvt devices, count two rings joined by a met1 bar as one ring with two via1, keep the plates of a MIM capacitor on two nets (its via3 over capm would short them otherwise), name the capacitor they leave out, and fail when the layout holds a capacitor that the netlist lacks or the other way round. `python -m pytest tests/test_vias.py` gave 21 passed on commit 383e4f6. On a copy of the GDS with one gate via1 of M0 removed by a klayout script that is not committed, the count read 1 at the gate of M0 and 304 on the terminals, and `python -m nascol.layoutcheck` passed on that copy.
 
-Nothing checks for a single via, neither `make check-layout` nor signoff's drc, lvs or pex. The met1 bar over the gate pads joins every finger, so a lost gate via1 leaves the circuit unchanged. On the first cut, the third review dropped the first gate via1 of the nine devices outside the pair, and make check-layout and signoff's drc, lvs and pex all passed, with only the rebuilt LEF differing from views/lef/fc_ota.lef. That was not repeated on the sized core, and signoff was not run on the copy above. The cases are listed as nascol:case:single_gate_vias and nascol:case:single_ring_vias in signoff/pending.
+Nothing checks for a single via, neither `make check-layout` nor signoff's drc, lvs or pex. The met1 bar over the gate pads joins every finger, so a lost gate via1 leaves the circuit unchanged. On the first cut, the third review dropped the first gate via1 of the nine devices outside the pair, and make check-layout and signoff's drc, lvs and pex all passed, with only the rebuilt LEF differing from views/lef/fc_ota.lef. That was not repeated on the sized core, and signoff was not run on the copy above. The switches of the CMFB add 48 terminals on a single via1 each. The cases are listed as nascol:case:single_gate_vias and nascol:case:single_ring_vias in signoff/pending.
