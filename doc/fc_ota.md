@@ -210,7 +210,7 @@ Not run: Monte Carlo of the offset, the AC, noise and transient benches, the CMF
 The core routes on met3 stubs and met4 trunks over its devices, and a MIM capacitor needs met3 under it and met4 over it. We place the CMFB beside the core, to the right of the outp column, rather than re-route the core below met3 under the capacitors. The block is 40.9 um wide and stands within the core's height.
 
 - The eight switches stand in columns, one transmission gate per column, with the NMOS half (nfet_01v8_lvt) in a row at the bottom of the cell and the PMOS half (pfet_01v8_lvt) in a row above it. The columns hold, from the left, outp to rtp, vcm to rtp, cmfb to rbp and vbcm to rbp, and then the same four for the n side.
-- Each switch is one generator finger with its own guard ring. A finger narrower than 1 um has no room for two straps one above the other, so its stripes take a via1 on the diffusion's centre line and one met2 strap leaves to the left and the other to the right. Both halves of a gate put the same node on the left, and a stub that crosses a strap of its own net takes a via2 there, so one stub serves both halves. Switches of 1 um and wider are strapped as the core devices are.
+- Each switch is one generator finger with its own guard ring. A finger narrower than 1 um has no room for two straps one above the other, so its stripes take a via1 on the diffusion's centre line and one met2 strap leaves to the left and the other to the right. Both halves of a gate put the same node on the left, and a stub that crosses a strap of its own net takes a via2 there instead of a second stub. In the layout of commit 383e4f6, 11 of the 16 PMOS straps of the switches sit on the stub of the NMOS strap below them. Switches of 1 um and wider are strapped as the core devices are.
 - The generator leaves the met1 sides of such a small ring 0.08 um apart at the corners, below the 0.14 um of met1.2, so every switch ring is closed with a frame of met1. Met1 bars join the rings of each row, so the row reaches vss (NMOS) or vdd (PMOS) through one stub.
 - The four capacitors stand in a row at the top of the cell (CCP, CRP, CRN, CCN from the left), with their bottoms aligned. The bottom plate (c1, met3) is reached by a met3 stub that runs into it from below. The top plate (c0, capm and met4) gets a met4 tab down past the bottom plate, and a via3 at its end drops to the stub. The kit's Magic technology extracts sky130_fd_pr__cap_mim_m3_1 with the capm terminal first and the met3 terminal second, which is the order of c0 and c1 in the schematic.
 - Any met3 of another net keeps 1.25 um from a bottom plate, because capm.2b_a asks 1.2 um from the plate and capm.11 asks 1.34 um from the capm, which lies 0.2 um inside the plate. Neighbouring plates are 1.5 um apart.
