@@ -308,8 +308,8 @@ def low_vds(value):
 def block_lines(rows, legs, core, loop_nb, loop_pb, rcm):
     """Lines of the bias legs that copy each row's core, as cgm_bias.predict_block solves them one at a time.
 
-    legs holds the mirror roles (tail, branch_sink, pair_sink, vcp_sink, vcn_source, vbcm_source, vcm_source)
-    and the two cascode diodes (vcp_diode, vcn_diode); core holds M0, M1, M3, M5, M7 and M9; loop_nb and loop_pb
+    legs holds the mirror roles (tail, branch_sink, pair_sink, vcp_sink, vcn_source, vcm_source)
+    and the two cascode diodes (vcp_diode, vcn_diode); core holds M0, M1, M3, M5, M7 and M9, which the legs copy; loop_nb and loop_pb
     are the loop's gate lines at each row's point and rcm the vcm resistor there.
     """
     vdd = rows.vdd
@@ -354,14 +354,6 @@ def block_lines(rows, legs, core, loop_nb, loop_pb, rcm):
 
     lines["vcn"], = settle(rows, vcn_step, (np.full(rows.count, 1.0),), "vcn leg")
 
-    def vbcm_step(state):
-        vbcm, node = state
-        current = source("vbcm_source", vbcm)
-        node = lines["vcn"] - rows.vgs(core["M7"], current, low_vds(vbcm - node), node, "cascode replica")
-        return rows.vgs(core["M9"], current, low_vds(node), 0.0, "sink replica"), node
-
-    lines["vbcm"], _ = settle(rows, vbcm_step, (np.full(rows.count, 0.7), np.full(rows.count, 0.25)), "vbcm leg")
-
     def vbp_step(state):
         vbp, fold = state
         branch = sink("branch_sink", vbp)
@@ -371,6 +363,21 @@ def block_lines(rows, legs, core, loop_nb, loop_pb, rcm):
         return vbp, fold
 
     lines["vbp"], _ = settle(rows, vbp_step, (vdd - 1.1, vdd - 0.3), "vbp leg")
+
+    # vbcm: one half of the core with its output on the sink gate
+    def vbcm_step(state):
+        vbcm, fold, sink_node, tail_node = state
+        tail = rows.current(core["M0"], lines["vbn"], low_vds(tail_node), 0.0, "tail replica")
+        tail_node = lines["vcm"] - rows.vgs(core["M1"], tail / 2, low_vds(fold - tail_node), tail_node, "pair replica")
+        top = rows.current(core["M3"], vdd - lines["vbp"], low_vds(vdd - fold), 0.0, "source replica")
+        branch = top - tail / 2
+        fold = lines["vcp"] + rows.vgs(core["M5"], branch, low_vds(fold - vbcm), vdd - fold, "cascode replica")
+        sink_node = lines["vcn"] - rows.vgs(core["M7"], branch, low_vds(vbcm - sink_node), sink_node, "cascode replica")
+        vbcm = rows.vgs(core["M9"], branch, low_vds(sink_node), 0.0, "sink replica")
+        return vbcm, fold, sink_node, tail_node
+
+    start = (np.full(rows.count, 0.6), vdd - 0.3, np.full(rows.count, 0.25), np.full(rows.count, 0.2))
+    lines["vbcm"], _, _, _ = settle(rows, vbcm_step, start, "vbcm leg")
     return lines
 
 

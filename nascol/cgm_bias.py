@@ -180,7 +180,6 @@ def leg_fingers(itail, ip):
         "pair_sink": units(itail / 2),  # NMOS out of the folding replica
         "vcp_sink": units(branch),  # NMOS out of the vcp diode
         "vcn_source": units(branch),  # PMOS into the vcn diode
-        "vbcm_source": units(branch),  # PMOS into the M9 replica
         "vcm_source": units(itail / 2),  # PMOS into the pair replica of the vcm leg
     }
 
@@ -249,17 +248,6 @@ def predict_block(devices, core, sizing, vdd, resistance, res="nom", body=True):
     lines["vcn"] = settle(lambda state: (diode(devices, vcn_diode, source("vcn_source", state[0])),),
                           (1.0,), "vcn leg")[0]
     currents["vcn"] = source("vcn_source", lines["vcn"])
-    # vbcm: the M9 replica under an M7 replica on vcn, so that it stands at the sinks' own VDS
-    def vbcm_step(state):
-        vbcm, node = state
-        current = source("vbcm_source", vbcm)
-        node = lines["vcn"] - devices.vgs(core["M7"], current, max(vbcm - node, sweep.VDS[0]), node)
-        vbcm = devices.vgs(core["M9"], current, max(node, sweep.VDS[0]), 0.0)
-        return vbcm, node
-
-    lines["vbcm"], _ = settle(vbcm_step, (0.7, 0.25), "vbcm leg")
-    currents["vbcm"] = source("vbcm_source", lines["vbcm"])
-
     # vbp: M3 replica over the M5 replica, with sinks for the branch and the pair's share
     def vbp_step(state):
         vbp, fold = state
@@ -272,8 +260,32 @@ def predict_block(devices, core, sizing, vdd, resistance, res="nom", body=True):
     lines["vbp"], fold = settle(vbp_step, (vdd - 1.1, vdd - 0.3), "vbp leg")
     currents["vbp"] = sink("branch_sink", lines["vbp"]) + sink("pair_sink", fold)
 
+    # vbcm: one half of the core with its output on the sink gate, so vbcm is the gate that the sinks need
+    lines["vbcm"], currents["vbcm"] = replica_vbcm(devices, core, lines, vdd)
+
     injector, currents["startup"] = startup_currents(devices, sizing, lines, loop, vdd)
     return Block(loop, lines, currents, injector)
+
+
+def replica_vbcm(devices, core, lines, vdd):
+    """vbcm and the supply current of its leg: copies of M3, M5, M7 and M9 in series, the output tied to the sink
+    gate, and copies of M1 and M2 at vcm on a copy of M0 taking the pair's share from the folding node."""
+
+    def step(state):
+        vbcm, fold, sink_node, tail_node = state
+        tail = devices.current(core["M0"], lines["vbn"], max(tail_node, sweep.VDS[0]), 0.0)
+        tail_node = lines["vcm"] - devices.vgs(core["M1"], tail / 2, max(fold - tail_node, sweep.VDS[0]), tail_node)
+        top = devices.current(core["M3"], vdd - lines["vbp"], max(vdd - fold, sweep.VDS[0]), 0.0)
+        branch = top - tail / 2
+        fold = lines["vcp"] + devices.vgs(core["M5"], branch, max(fold - vbcm, sweep.VDS[0]), vdd - fold)
+        sink_node = lines["vcn"] - devices.vgs(core["M7"], branch, max(vbcm - sink_node, sweep.VDS[0]), sink_node)
+        vbcm = devices.vgs(core["M9"], branch, max(sink_node, sweep.VDS[0]), 0.0)
+        return vbcm, fold, sink_node, tail_node
+
+    vbcm, fold, _, tail_node = settle(step, (0.6, vdd - 0.3, 0.25, 0.2), "vbcm leg")
+    top = devices.current(core["M3"], vdd - lines["vbp"], max(vdd - fold, sweep.VDS[0]), 0.0)
+    tail = devices.current(core["M0"], lines["vbn"], max(tail_node, sweep.VDS[0]), 0.0)
+    return vbcm, top + tail / 2
 
 
 # START-UP LEG
@@ -343,9 +355,13 @@ def instances(sizing, core):
         Instance("MPC", pfet("MPC", fingers["vcn_source"]), p("vcn", "pb", "vdd")),
         Instance("MDN", vcn_diode, n("vcn", "vcn", "vss")),
         # CMFB REFERENCES
-        Instance("MPM", pfet("MPM", fingers["vbcm_source"]), p("vbcm", "pb", "vdd")),
-        Instance("MR7", core["M7"], n("vbcm", "vcn", "rbcm")),
-        Instance("MR9", core["M9"], n("rbcm", "vbcm", "vss")),
+        Instance("MB3", core["M3"], p("rbf", "vbp", "vdd")),
+        Instance("MB5", core["M5"], p("vbcm", "vcp", "rbf")),
+        Instance("MB7", core["M7"], n("vbcm", "vcn", "rbs")),
+        Instance("MB9", core["M9"], n("rbs", "vbcm", "vss")),
+        Instance("MBA", core["M1"], n("rbf", "vcm", "rbt")),
+        Instance("MBB", core["M2"], n("vdd", "vcm", "rbt")),
+        Instance("MB0", core["M0"], n("rbt", "vbn", "vss")),
         Instance("MPV", pfet("MPV", fingers["vcm_source"]), p("vcm", "pb", "vdd")),
         Instance("MRV", core["M1"], n("vcm", "vcm", "vcmx")),
     ]

@@ -257,7 +257,7 @@ def test_writer_refuses_another_device_type():
     with pytest.raises(SchematicError, match="RB1 is drawn as sky130_fd_pr/res_generic_nd.sym"):
         cgm_bias.sized_schematic(drawn_text(), cgm_bias.instances(flat, HAND_CORE))
     core = dict(HAND_CORE, M9=Size("M9", "pfet_01v8", 6, 2.5, 3))
-    with pytest.raises(SchematicError, match="MR9 is drawn as sky130_fd_pr/nfet_01v8.sym with model nfet_01v8"):
+    with pytest.raises(SchematicError, match="MB9 is drawn as sky130_fd_pr/nfet_01v8.sym with model nfet_01v8"):
         cgm_bias.sized_schematic(drawn_text(), cgm_bias.instances(HAND_SIZING, core))
 
 

@@ -183,7 +183,7 @@ def test_outputs_name_every_device_and_point(default, tmp_path):
                        "on commit 0123abc")
     sizes = tomllib.loads((tmp_path / "sizing" / "sizes.toml").read_text())
     assert [item["name"] for item in sizes["device"]] == [f"M{index}" for index in range(11)]
-    assert {item["name"] for item in sizes["bias"]} >= {"MN1", "MN2", "MR9", "RB1"}
+    assert {item["name"] for item in sizes["bias"]} >= {"MN1", "MN2", "MB9", "RB1"}
     rows = list(csv.DictReader(open(tmp_path / "sizing" / "predictions.csv")))
     assert len(rows) == 2 * len(design.grid)
     assert {row["swing"] for row in rows} == {"rest", "spread"}

@@ -16,7 +16,7 @@ T {MS1 injects pb into nb until MS3 sees the loop run} 600 -780 0 0 0.25 0.25 {}
 T {MRA, MRB, MR0 copy M1, M2, M0} 1020 -780 0 0 0.25 0.25 {}
 T {MR3, MR5 copy M3, M5} 1540 -780 0 0 0.25 0.25 {}
 T {MDC, MDN: one finger of M5, M9} 2000 -780 0 0 0.25 0.25 {}
-T {MR9 and MR7 copy M9 and M7, MRV copies M1} 2480 -780 0 0 0.25 0.25 {}
+T {MB3, MB5, MB7, MB9 copy one half of the core, MBA, MBB, MB0 its pair and tail; MRV copies M1} 2480 -780 0 0 0.25 0.25 {}
 N 180 -720 240 -720 {lab=vdd}
 N 240 -720 400 -720 {lab=vdd}
 N 240 -720 240 -690 {lab=vdd}
@@ -142,37 +142,25 @@ N 2320 -310 2320 -260 {lab=vss}
 N 2000 -260 2100 -260 {lab=vss}
 N 2100 -260 2320 -260 {lab=vss}
 N 2480 -720 2580 -720 {lab=vdd}
-N 2580 -720 2800 -720 {lab=vdd}
 N 2580 -720 2580 -690 {lab=vdd}
-N 2800 -720 2800 -690 {lab=vdd}
+N 3160 -720 3160 -690 {lab=vdd}
 N 2580 -660 2640 -660 {lab=vdd}
-N 2800 -660 2860 -660 {lab=vdd}
-N 2540 -660 2510 -660 {lab=pb}
-N 2760 -660 2730 -660 {lab=pb}
-N 2580 -630 2580 -590 {lab=vbcm}
-N 2580 -590 2580 -560 {lab=vbcm}
-N 2580 -560 2580 -510 {lab=vbcm}
-N 2580 -560 2640 -560 {lab=vbcm}
-N 2580 -590 2490 -590 {lab=vbcm}
-N 2490 -590 2490 -340 {lab=vbcm}
-N 2490 -340 2540 -340 {lab=vbcm}
-N 2580 -480 2610 -480 {lab=vss}
-N 2580 -450 2580 -370 {lab=rbcm}
+N 3160 -660 3220 -660 {lab=vdd}
+N 3120 -660 3090 -660 {lab=pb}
 N 2580 -340 2640 -340 {lab=vss}
-N 2800 -630 2800 -590 {lab=vcm}
-N 2800 -590 2800 -560 {lab=vcm}
-N 2800 -560 2800 -530 {lab=vcm}
-N 2800 -590 2860 -590 {lab=vcm}
-N 2800 -560 2740 -560 {lab=vcm}
-N 2740 -560 2740 -500 {lab=vcm}
-N 2740 -500 2760 -500 {lab=vcm}
-N 2800 -500 2860 -500 {lab=vss}
-N 2800 -470 2800 -370 {lab=vcmx}
-N 2780 -340 2750 -340 {lab=vss}
+N 3160 -630 3160 -590 {lab=vcm}
+N 3160 -590 3160 -560 {lab=vcm}
+N 3160 -560 3160 -530 {lab=vcm}
+N 3160 -590 3220 -590 {lab=vcm}
+N 3160 -560 3100 -560 {lab=vcm}
+N 3100 -560 3100 -500 {lab=vcm}
+N 3100 -500 3120 -500 {lab=vcm}
+N 3160 -500 3220 -500 {lab=vss}
+N 3160 -470 3160 -370 {lab=vcmx}
+N 3140 -340 3110 -340 {lab=vss}
 N 2580 -310 2580 -260 {lab=vss}
-N 2800 -310 2800 -260 {lab=vss}
+N 3160 -310 3160 -260 {lab=vss}
 N 2480 -260 2580 -260 {lab=vss}
-N 2580 -260 2800 -260 {lab=vss}
 C {devices/iopin.sym} 20 -660 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} 20 -630 0 0 {name=p2 lab=vss}
 C {devices/opin.sym} 20 -590 0 0 {name=p3 lab=vbn}
@@ -453,49 +441,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 2560 -660 0 0 {name=MPM
-W=20
-L=2
-nf=5
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 2560 -480 0 0 {name=MR7
-W=20
-L=2
-nf=10
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 2560 -340 0 0 {name=MR9
-W=36
-L=2
-nf=18
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8.sym} 2780 -660 0 0 {name=MPV
+C {sky130_fd_pr/pfet_01v8.sym} 3140 -660 0 0 {name=MPV
 W=12
 L=2
 nf=3
@@ -509,7 +455,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 2780 -500 0 0 {name=MRV
+C {sky130_fd_pr/nfet_01v8.sym} 3140 -500 0 0 {name=MRV
 W=32
 L=0.7
 nf=16
@@ -523,7 +469,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/res_generic_nd.sym} 2800 -340 0 0 {name=RC1
+C {sky130_fd_pr/res_generic_nd.sym} 3160 -340 0 0 {name=RC1
 W=1
 L=466.46
 model=res_generic_nd
@@ -581,16 +527,152 @@ C {devices/lab_pin.sym} 2380 -340 0 1 {name=l49 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2000 -260 0 0 {name=l50 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2480 -720 0 0 {name=l51 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2640 -660 0 1 {name=l52 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2860 -660 0 1 {name=l53 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2510 -660 0 0 {name=l54 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 2730 -660 0 0 {name=l55 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 2640 -560 0 1 {name=l56 sig_type=std_logic lab=vbcm}
-C {devices/lab_pin.sym} 2610 -480 0 1 {name=l91 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2540 -480 0 0 {name=l92 sig_type=std_logic lab=vcn}
-C {devices/lab_wire.sym} 2580 -410 3 0 {name=l93 sig_type=std_logic lab=rbcm}
-C {devices/lab_pin.sym} 2860 -590 0 1 {name=l57 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 3220 -660 0 1 {name=l53 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3090 -660 0 0 {name=l55 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 3220 -590 0 1 {name=l57 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 2640 -340 0 1 {name=l58 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2860 -500 0 1 {name=l59 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2750 -340 0 0 {name=l60 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3220 -500 0 1 {name=l59 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3110 -340 0 0 {name=l60 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2480 -260 0 0 {name=l61 sig_type=std_logic lab=vss}
-C {devices/lab_wire.sym} 2800 -420 3 0 {name=l62 sig_type=std_logic lab=vcmx}
+C {devices/lab_wire.sym} 3160 -420 3 0 {name=l62 sig_type=std_logic lab=vcmx}
+N 2580 -720 2860 -720 {lab=vdd}
+N 2860 -720 3160 -720 {lab=vdd}
+N 2580 -260 2780 -260 {lab=vss}
+N 2780 -260 3160 -260 {lab=vss}
+N 2540 -660 2510 -660 {lab=vbp}
+N 2580 -630 2580 -615 {lab=rbf}
+N 2580 -615 2580 -600 {lab=rbf}
+N 2580 -615 2700 -615 {lab=rbf}
+N 2700 -615 2700 -590 {lab=rbf}
+N 2580 -570 2610 -570 {lab=vdd}
+N 2580 -540 2580 -525 {lab=vbcm}
+N 2580 -525 2580 -510 {lab=vbcm}
+N 2580 -525 2640 -525 {lab=vbcm}
+N 2580 -525 2490 -525 {lab=vbcm}
+N 2490 -525 2490 -340 {lab=vbcm}
+N 2490 -340 2540 -340 {lab=vbcm}
+N 2580 -480 2610 -480 {lab=vss}
+N 2580 -450 2580 -370 {lab=rbs}
+N 2700 -560 2730 -560 {lab=vss}
+N 2860 -560 2890 -560 {lab=vss}
+N 2860 -590 2860 -720 {lab=vdd}
+N 2700 -530 2700 -500 {lab=rbt}
+N 2700 -500 2780 -500 {lab=rbt}
+N 2780 -500 2860 -500 {lab=rbt}
+N 2860 -500 2860 -530 {lab=rbt}
+N 2780 -500 2780 -470 {lab=rbt}
+N 2780 -440 2810 -440 {lab=vss}
+N 2780 -410 2780 -260 {lab=vss}
+C {devices/lab_pin.sym} 2510 -660 0 0 {name=l91 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 2610 -570 0 1 {name=l92 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2640 -525 0 1 {name=l93 sig_type=std_logic lab=vbcm}
+C {devices/lab_pin.sym} 2610 -480 0 1 {name=l94 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2540 -480 0 0 {name=l95 sig_type=std_logic lab=vcn}
+C {devices/lab_pin.sym} 2540 -570 0 0 {name=l96 sig_type=std_logic lab=vcp}
+C {devices/lab_pin.sym} 2660 -560 0 0 {name=l97 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 2730 -560 0 1 {name=l98 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2820 -560 0 0 {name=l99 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 2890 -560 0 1 {name=l100 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2740 -440 0 0 {name=l101 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 2810 -440 0 1 {name=l102 sig_type=std_logic lab=vss}
+C {devices/lab_wire.sym} 2580 -410 3 0 {name=l103 sig_type=std_logic lab=rbs}
+C {devices/lab_wire.sym} 2640 -615 0 0 {name=l104 sig_type=std_logic lab=rbf}
+C {devices/lab_wire.sym} 2740 -500 0 0 {name=l105 sig_type=std_logic lab=rbt}
+C {sky130_fd_pr/pfet_01v8.sym} 2560 -660 0 0 {name=MB3
+W=52
+L=1.5
+nf=13
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 2560 -570 0 0 {name=MB5
+W=32
+L=1.5
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 2560 -480 0 0 {name=MB7
+W=20
+L=2
+nf=10
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 2560 -340 0 0 {name=MB9
+W=36
+L=2
+nf=18
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 2680 -560 0 0 {name=MBA
+W=32
+L=0.7
+nf=16
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 2840 -560 0 0 {name=MBB
+W=32
+L=0.7
+nf=16
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 2760 -440 0 0 {name=MB0
+W=4
+L=1
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}

@@ -242,7 +242,7 @@ C {devices/lab_pin.sym} 1240 -600 0 0 {name=l101 sig_type=std_logic lab=outp}
 N 1240 -600 1280 -600 {lab=outp}
 N 1280 -600 1420 -600 {lab=outp}
 N 1280 -600 1280 -450 {lab=outp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 -420 2 0 {name=CCP model=cap_mim_m3_1 W=3.8 L=3.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 -420 2 0 {name=CCP model=cap_mim_m3_1 W=4.25 L=4.25 MF=1 spiceprefix=X}
 N 1280 -390 1280 -240 {lab=cmfb}
 N 1240 -240 1280 -240 {lab=cmfb}
 N 1280 -240 1420 -240 {lab=cmfb}
@@ -402,7 +402,7 @@ N 1420 -480 1620 -480 {lab=rtp}
 N 1620 -480 1820 -480 {lab=rtp}
 N 1820 -480 1820 -510 {lab=rtp}
 N 1620 -480 1620 -450 {lab=rtp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1620 -420 2 0 {name=CRP model=cap_mim_m3_1 W=3.4 L=3.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1620 -420 2 0 {name=CRP model=cap_mim_m3_1 W=2.85 L=2.85 MF=1 spiceprefix=X}
 N 1620 -390 1620 -360 {lab=rbp}
 N 1420 -360 1620 -360 {lab=rbp}
 N 1620 -360 1820 -360 {lab=rbp}
@@ -412,7 +412,7 @@ C {devices/lab_pin.sym} 1240 -180 0 0 {name=l121 sig_type=std_logic lab=outn}
 N 1240 -180 1280 -180 {lab=outn}
 N 1280 -180 1420 -180 {lab=outn}
 N 1280 -180 1280 -30 {lab=outn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 0 2 0 {name=CCN model=cap_mim_m3_1 W=3.8 L=3.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 0 2 0 {name=CCN model=cap_mim_m3_1 W=4.25 L=4.25 MF=1 spiceprefix=X}
 N 1280 30 1280 180 {lab=cmfb}
 N 1240 180 1280 180 {lab=cmfb}
 N 1280 180 1420 180 {lab=cmfb}
@@ -572,7 +572,7 @@ N 1420 -60 1620 -60 {lab=rtn}
 N 1620 -60 1820 -60 {lab=rtn}
 N 1820 -60 1820 -90 {lab=rtn}
 N 1620 -60 1620 -30 {lab=rtn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1620 0 2 0 {name=CRN model=cap_mim_m3_1 W=3.4 L=3.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1620 0 2 0 {name=CRN model=cap_mim_m3_1 W=2.85 L=2.85 MF=1 spiceprefix=X}
 N 1620 30 1620 60 {lab=rbn}
 N 1420 60 1620 60 {lab=rbn}
 N 1620 60 1820 60 {lab=rbn}
