@@ -50,14 +50,19 @@ def number(text, where):
     return value
 
 
-def read_predictions(path, grid):
-    """Every point and swing of predictions.csv, checked against the grid."""
+def read_rows(path):
+    """The rows of a CSV file and the names of its columns."""
     try:
         with open(path, newline="") as handle:
             rows = list(csv.DictReader(handle))
-            fields = rows[0].keys() if rows else []
     except (OSError, csv.Error, UnicodeDecodeError) as error:
         raise GridError(f"cannot read {path}: {error}") from None
+    return rows, list(rows[0].keys()) if rows else []
+
+
+def read_predictions(path, grid):
+    """Every point and swing of predictions.csv, checked against the grid."""
+    rows, fields = read_rows(path)
     margins = [name for name in fields if name.startswith("margin_M") and name.endswith("_mv")]
     missing = [name for name in ("point", "swing", *PREDICTED) if name not in fields]
     if not rows or missing or not margins:
@@ -401,12 +406,7 @@ def read_section(text, where):
 
 def read_run(path, grid):
     """The three least figures of an ac.csv that holds both swings at every grid point: dB, Hz and mV."""
-    try:
-        with open(path, newline="") as handle:
-            rows = list(csv.DictReader(handle))
-    except (OSError, csv.Error, UnicodeDecodeError) as error:
-        raise GridError(f"cannot read {path}: {error}") from None
-    fields = rows[0].keys() if rows else []
+    rows, fields = read_rows(path)
     missing = [name for name in ("point", "swing", "gain_db", "ugf_hz", "margin_mv") if name not in fields]
     if not rows or missing:
         raise GridError(f"{path}: no rows, or no column {' '.join(missing)}")

@@ -1,11 +1,11 @@
 import csv
 import math
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from conftest import git
 from nascol import acgrid, agreement, headroom, pvt, size, spec, spice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -228,29 +228,13 @@ def test_size_keeps_the_section_when_it_rewrites_the_document(tmp_path):
 
 # RUN NAME
 
-def git(root, *arguments):
-    return subprocess.run(["git", "-c", "user.name=tests", "-c", "user.email=tests@localhost", *arguments], cwd=root,
-                          capture_output=True, text=True, check=True).stdout.strip()
-
-
-def committed_tree(tmp_path):
-    root = tmp_path / "tree"
-    for name in ("nascol/size.py", "doc/sizing.md", "doc/sizing/current_settling.svg", "xschem/fc_ota.sch"):
-        (root / name).parent.mkdir(parents=True, exist_ok=True)
-        (root / name).write_text(f"committed {name}\n")
-    git(root, "init", "-q")
-    git(root, "add", ".")
-    git(root, "commit", "-q", "-m", "tree")
-    return root
-
-
-def test_clean_tree_names_its_commit(tmp_path):
-    root = committed_tree(tmp_path)
+def test_clean_tree_names_its_commit(committed_tree):
+    root = committed_tree
     assert acgrid.run_name(root) == f"on commit {git(root, 'rev-parse', '--short', 'HEAD')}"
 
 
-def test_outputs_of_size_and_schematics_rewritten_as_committed_keep_the_commit(tmp_path):
-    root = committed_tree(tmp_path)
+def test_outputs_of_size_and_schematics_rewritten_as_committed_keep_the_commit(committed_tree):
+    root = committed_tree
     (root / "doc" / "sizing.md").write_text("sizing of this run\n")
     (root / "doc" / "sizing" / "current_settling.svg").write_text("<svg/>\n")
     (root / "xschem" / "fc_ota.sch").write_text("committed xschem/fc_ota.sch\n")
@@ -258,8 +242,8 @@ def test_outputs_of_size_and_schematics_rewritten_as_committed_keep_the_commit(t
 
 
 @pytest.mark.parametrize("change", ["edited", "staged", "untracked", "schematic", "deleted"])
-def test_tree_with_local_changes_names_no_run(tmp_path, change):
-    root = committed_tree(tmp_path)
+def test_tree_with_local_changes_names_no_run(committed_tree, change):
+    root = committed_tree
     changed = {"schematic": "xschem/fc_ota.sch", "untracked": "nascol/new.py"}.get(change, "nascol/size.py")
     if change == "deleted":
         (root / changed).unlink()
@@ -281,8 +265,8 @@ def test_tree_outside_git_names_no_run(tmp_path, monkeypatch):
 # COMMAND
 
 @pytest.fixture
-def sizing(tmp_path, monkeypatch):
-    monkeypatch.setattr(acgrid, "ROOT", committed_tree(tmp_path))
+def sizing(tmp_path, monkeypatch, committed_tree):
+    monkeypatch.setattr(acgrid, "ROOT", committed_tree)
     design = spec.load()
     folder = tmp_path / "sizing"
     (folder / "netlist").mkdir(parents=True)

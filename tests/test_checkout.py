@@ -1,40 +1,24 @@
 import re
-import subprocess
 
+from conftest import git
 from nascol import checkout, size
 
 
-def git(root, *arguments):
-    return subprocess.run(["git", "-c", "user.name=tests", "-c", "user.email=tests@localhost", *arguments], cwd=root,
-                          capture_output=True, text=True, check=True).stdout.strip()
-
-
-def committed_tree(tmp_path):
-    root = tmp_path / "tree"
-    for name in ["nascol/size.py", *size.OUTPUTS]:
-        (root / name).parent.mkdir(parents=True, exist_ok=True)
-        (root / name).write_text(f"committed {name}\n")
-    git(root, "init", "-q")
-    git(root, "add", ".")
-    git(root, "commit", "-q", "-m", "tree")
-    return root
-
-
-def test_clean_tree_names_its_commit(tmp_path):
-    root = committed_tree(tmp_path)
+def test_clean_tree_names_its_commit(committed_tree):
+    root = committed_tree
     assert checkout.run_name(root, size.OUTPUTS) == f"on commit {git(root, 'rev-parse', '--short', 'HEAD')}"
 
 
-def test_rewritten_outputs_keep_the_commit(tmp_path):
-    root = committed_tree(tmp_path)
+def test_rewritten_outputs_keep_the_commit(committed_tree):
+    root = committed_tree
     for name in size.OUTPUTS:
         (root / name).write_text("written by this run\n")
     assert checkout.changes(root, size.OUTPUTS) == []
     assert checkout.changes(root) == sorted(size.OUTPUTS)
 
 
-def test_local_change_is_named_and_flagged(tmp_path):
-    root = committed_tree(tmp_path)
+def test_local_change_is_named_and_flagged(committed_tree):
+    root = committed_tree
     (root / "nascol" / "size.py").write_text("local change\n")
     (root / "nascol" / "new.py").write_text("untracked\n")
     name = checkout.run_name(root, size.OUTPUTS)
