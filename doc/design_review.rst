@@ -16,7 +16,7 @@ Each finding R1 to R7 was raised against the plan, with its failing case, before
      - ss, -40 C, 1.62 V: the input needs vcm near 1.0 V, so a 1 V differential step from zero would drive one output to about 1.45 V and leave 0.17 V for M3 and M5. A settle bench that measures to its own final value would pass a clipped step.
      - high
      - The reference line steps by 125 mV at the start of amplify, so each output moves only 0.25 V around vcm. The headroom is checked as one joint inequality with the body effect, and the pair moves to nfet_01v8_lvt only if it fails.
-     - ``python3 -m nascol.headroom`` and tests/test_headroom.py hold every device of the core at VDS above VDSsat plus 50 mV with the outputs at vcm +- 0.25 V, at ss, -40 C, 1.62 V and at ff, 125 C, 1.98 V. On the schematic's netlist the worst margins are 40.0 mV (M4, ss, -40 C) and 96.3 mV (M4, ff, 125 C), from ``python3 -m nascol.headroom build/netlist/fc_ota.spice``. At ff, 125 C, 1.62 V with 1.8 times the bias current M7 falls 66 mV short on the bench's references. On the lines of cgm_bias, whose current rises 1.11 times, that corner, ss at 125 C and 1.62 V and both corners above pass, the worst by 8.7 mV (M9, ss, -40 C, doc/bias.md). The settle bench and the settling_step row belong to the benches part and are not built yet.
+     - ``make headroom`` (nascol/headroom.py) and tests/test_headroom.py hold every device of the core at VDS above VDSsat plus 50 mV with the outputs at vcm and at vcm +- 0.25 V, at the 30 grid points on the lines of cgm_bias. On the sized core every point passes, the least margin being 11.2 mV (M3, ss, -40 C, 1.62 V) in the clean-clone CI run of commit d83babd (doc/bias.md). The hand-sized first cut at ff, 125 C, 1.62 V with 1.8 times the bias current, on the bench's references, left M7 66 mV short, and that case stays as a test that must fail. The settle bench and the settling_step row belong to the benches part and are not built yet.
    * - R2 CMFB node without a DC path
      - Any bench on cds_column: the SC CMFB leaves the sink gates floating at DC, and a gain of about 3,900 from that node to the output common mode parks the outputs at a rail.
      - high
@@ -81,12 +81,12 @@ Each finding R1 to R7 was raised against the plan, with its failing case, before
      - On the lines of cgm_bias vcm is near 0.80 V, so at 1.98 V the pair stands at \|VDS\| above 1.5 V at every point, where the lookup refused, and no candidate could be solved at half the grid.
      - high (simulated)
      - The VDS axis runs to 2.0 V, and a test checks that the largest VDS solved at 1.98 V lies inside it.
-     - The tables sweep VDS from 0.05 V to 0.6 V in 50 mV steps and on to 2.0 V (doc/tables.md). tests/test_fc_ota.py solves the core on the predicted lines of cgm_bias at the 15 points at 1.98 V, at rest and spread, and reads 1.678 V at most (M2, ss, -40 C, outputs spread), inside the axis and beyond the old end, as the case said.
+     - The tables sweep VDS from 0.05 V to 0.6 V in 50 mV steps and on to 2.0 V (doc/tables.md). tests/test_fc_ota.py solves the core on the predicted lines of cgm_bias at the 15 points at 1.98 V, at rest and spread, and reads 1.655 V at most on the sized core of commit a11b30c (M2, ss, -40 C, outputs spread, 1.678 V on the first cut), inside the axis and beyond the old end, as the case said.
    * - E2 a full candidate grid cannot be solved
      - 30 candidates a device over six roles is about 7e8 cores, each solved at 60 points, years of solving against a few minutes of CI.
      - high (counted)
      - Currents first, each device screened alone, only M3 with M5 and M7 with M9 enumerated together, the full solve on 100 or fewer survivors, and a stated solve count above which the tool fails.
-     - ``make size`` (nascol/size.py) fixes the tail current in whole mirror units from the settling target, screens 17370 device points alone, assembles 12096 cores per current level from the kept groups and solves 100 in full. The default run makes 12150 solves against search.solve_limit = 80000 of the design file and takes 85 s on this machine (doc/sizing.md). tests/test_size.py fails the counter just past its limit and a run whose limit is too small for one pass.
+     - ``make size`` (nascol/size.py) fixes the tail current in whole mirror units from the settling target, screens 17370 device points alone, assembles 12096 cores per current level from the kept groups and solves 100 in full. The default run makes 12150 solves against search.solve_limit = 80000 of the design file, and took 38 s on commit 8dfe0a5 (doc/sizing.md, Search) and 43 s as the size step of the clean-clone CI run of commit d83babd. tests/test_size.py fails the counter just past its limit and a run whose limit is too small for one pass.
    * - E3 candidates solved on another core's bias lines
      - A tail candidate on the first-cut vbn line runs at 1.9 uA to 46 uA instead of 7.5 uA, so a ranking by current favours few fingers, and the loop that resizes the legs has no bound.
      - high (computed)
@@ -96,7 +96,7 @@ Each finding R1 to R7 was raised against the plan, with its failing case, before
      - With the cascodes forced to 0.15 um no candidate meets the gain target, so the tool writes nothing and signoff runs the committed sizes, which pass.
      - medium-high (reasoned)
      - The patch changes the sized schematic, and its build regenerates the netlist and the layout.
-     - Half built: `make size` writes the sizes into xschem/fc_ota.sch, so a patch on that schematic reaches the netlist and the layout, but ac_open does not exist yet, so the fault waits on the pending list (nascol:fault:short_cascode). The tool does refuse such a design: in the default run the next shorter NMOS cascode (L 2 um against the chosen 2.8 um) already falls short of the gain target (doc/sizing.md).
+     - Half built: `make size` writes the sizes into xschem/fc_ota.sch, so a patch on that schematic reaches the netlist and the layout, but ac_open does not exist yet, so the fault waits on the pending list (nascol:fault:short_cascode). The tool does refuse such a design: in the default run the next shorter NMOS cascode (8 fingers at L 1.5 um against the chosen 10 at 2 um) already falls short of the gain target, with 70.58 dB against 71 dB at fs, 125 C, 1.62 V (doc/sizing.md, Devices).
    * - E5 the refresh capacitors load the outputs in phi2
      - Cc and Cr both hang on each output in amplify, 100 fF at the first values, so a UGF on CL alone reads about 25% high once the CMFB is clocked, and the settling budget is about 8% optimistic.
      - medium (computed)

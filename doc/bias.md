@@ -8,9 +8,9 @@ The schematic (xschem/cgm_bias.sch) is drawn, with the loop, the start-up leg an
 |---|---|---|
 | vbn | tail gate | a copy of M0 under two copies of the pair at vcm, fed 7.5 uA, as in the headroom bench |
 | vbp | PMOS source gate | a copy of M3 over a copy of M5, with sinks of 6.25 uA (branch) and 3.75 uA (pair share) |
-| vcp | PMOS cascode gate | a diode of one finger of M5 at 1.71 um, pulled down by 6.25 uA |
-| vcn | NMOS cascode gate | a diode of one finger of M9 at 5.31 um, fed 6.25 uA |
-| vcm | CMFB common-mode reference | a copy of the pair as a diode on 355.8 um of n-diffusion, fed 3.75 uA |
+| vcp | PMOS cascode gate | a diode of one finger of M5 at 1.85 um, pulled down by 6.25 uA |
+| vcn | NMOS cascode gate | a diode of one finger of M9 at 2.12 um, fed 6.25 uA |
+| vcm | CMFB common-mode reference | a copy of the pair as a diode on 466.46 um of n-diffusion, fed 3.75 uA |
 | vbcm | CMFB sink-gate reference | a copy of M9 as a diode, fed 6.25 uA |
 | vdd, vss | supply | |
 
@@ -24,13 +24,13 @@ The schematic (xschem/cgm_bias.sch) is drawn, with the loop, the start-up leg an
 | MPT, MPC, MPM, MPV | PMOS mirror outputs (tail, vcn, vbcm, vcm) | pfet_01v8 | 24, 20, 20, 12 | 2 | 6, 5, 5, 3 |
 | MNB, MNP, MNC | NMOS mirror outputs (branch, pair share, vcp) | nfet_01v8 | 10, 6, 10 | 2 | 5, 3, 5 |
 | MRA, MRB, MR0, MR3, MR5, MR9, MRV | copies of M1, M2, M0, M3, M5, M9, M1 | as in fc_ota | | | |
-| MDC | vcp diode | pfet_01v8 | 4 | 1.71 | 1 |
-| MDN | vcn diode | nfet_01v8 | 2 | 5.31 | 1 |
+| MDC | vcp diode | pfet_01v8 | 4 | 1.85 | 1 |
+| MDN | vcn diode | nfet_01v8 | 2 | 2.12 | 1 |
 | MS1 | start-up injector, pb to nb | nfet_01v8 | 2 | 1 | 1 |
 | MS2 | start-up pull-up, gate on vcn | pfet_01v8 | 4 | 8 | 1 |
 | MS3 | start-up detector, gate on nb | nfet_01v8 | 4 | 2 | 2 |
 | RB1 | loop resistor | res_generic_nd | 1 | 202.76 | |
-| RC1 | vcm resistor | res_generic_nd | 1 | 355.8 | |
+| RC1 | vcm resistor | res_generic_nd | 1 | 466.46 | |
 
 The loop runs 2.5 uA in each branch at tt, 27 C, and every mirror finger (2/2 um NMOS, 4/2 um PMOS) carries 1.25 uA, so the legs deliver the OTA's currents of doc/fc_ota.md in whole fingers. The sizing took these steps, each from the device tables at the device's own VDS and VSB:
 
@@ -66,17 +66,17 @@ The drawing replaced a generated form in which every pin carried a net label and
 
 `make agree` (nascol/agreement.py) solves the netlist build/netlist/cgm_bias.spice in ngspice at the five locked corners, each with its own res and cap corner, and compares it with the prediction from the tables. The resistor table measures each res corner at the FET corner that the locked table pairs it with (high with ss, low with ff), because the FET corner also moves the resistor widths. Measured at tt, the ss and ff loop currents had read 6% and 7% off.
 
-Bounds: loop current and supply current within 15%, each line within 25 mV, and the ratio of the loop current at 125 C to that at 27 C (tt, 1.8 V) within 5%. From `make agree` on commit a245b95 (prediction / ngspice):
+Bounds: loop current and supply current within 15%, each line within 25 mV, and the ratio of the loop current at 125 C to that at 27 C (tt, 1.8 V) within 5%. From `make agree` in the clean-clone CI run of commit d83babd, on the block whose legs copy the sized core (prediction / ngspice):
 
 | corner | loop (uA) | supply (uA) | vbn (V) | vbp (V) | vcp (V) | vcn (V) | vcm (V) | vbcm (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt, 27 C, 1.8 V | 2.501 / 2.503 | 45.2 / 45.2 | 0.621 / 0.622 | 0.692 / 0.692 | 0.517 / 0.517 | 0.926 / 0.926 | 0.808 / 0.808 | 0.719 / 0.719 |
-| ss, 125 C, 1.62 V, res high | 2.572 / 2.603 | 46.3 / 47.1 | 0.585 / 0.584 | 0.646 / 0.645 | 0.434 / 0.431 | 0.968 / 0.972 | 0.818 / 0.820 | 0.701 / 0.702 |
-| ff, -40 C, 1.98 V, res low | 2.514 / 2.479 | 45.7 / 44.8 | 0.649 / 0.650 | 0.783 / 0.783 | 0.633 / 0.636 | 0.898 / 0.895 | 0.808 / 0.806 | 0.733 / 0.733 |
-| sf, -40 C, 1.62 V | 2.204 / 2.143 | 39.5 / 38.3 | 0.630 / 0.633 | 0.378 / 0.383 | 0.239 / 0.245 | 0.868 / 0.865 | 0.778 / 0.776 | 0.712 / 0.712 |
-| fs, 125 C, 1.98 V | 2.839 / 2.894 | 52.0 / 53.0 | 0.604 / 0.601 | 1.050 / 1.046 | 0.828 / 0.823 | 1.002 / 1.006 | 0.849 / 0.850 | 0.723 / 0.722 |
+| tt, 27 C, 1.8 V | 2.501 / 2.503 | 45.3 / 45.3 | 0.706 / 0.706 | 0.726 / 0.726 | 0.503 / 0.503 | 0.794 / 0.794 | 0.801 / 0.801 | 0.584 / 0.584 |
+| ss, 125 C, 1.62 V, res high | 2.572 / 2.603 | 46.4 / 47.1 | 0.687 / 0.687 | 0.689 / 0.688 | 0.418 / 0.415 | 0.793 / 0.796 | 0.808 / 0.809 | 0.535 / 0.534 |
+| ff, -40 C, 1.98 V, res low | 2.514 / 2.479 | 45.9 / 45.0 | 0.721 / 0.721 | 0.811 / 0.812 | 0.621 / 0.624 | 0.796 / 0.794 | 0.803 / 0.801 | 0.617 / 0.618 |
+| sf, -40 C, 1.62 V | 2.204 / 2.143 | 39.5 / 38.3 | 0.701 / 0.702 | 0.406 / 0.411 | 0.229 / 0.235 | 0.773 / 0.770 | 0.769 / 0.768 | 0.599 / 0.602 |
+| fs, 125 C, 1.98 V | 2.839 / 2.894 | 53.1 / 54.1 | 0.708 / 0.707 | 1.094 / 1.089 | 0.811 / 0.805 | 0.818 / 0.820 | 0.841 / 0.842 | 0.553 / 0.550 |
 
-The largest errors are 2.9% on the loop current (sf), 5.9 mV on vcp (sf and fs) and 4.9 mV on vbp (fs). The ratio of the loop current from 27 C to 125 C at tt reads 1.113 predicted and 1.114 simulated. Every figure agrees, so no bias row is on the pending list. The supply current is the loop plus every leg and the start-up pull-up. With ss and ff exchanged in the table lookup (the swap_ss_ff fault) every line misses by 26 mV to 53 mV at ss and at ff, while the loop current stays within 2.5%, as the plan expected of a constant-gm loop (`make agree` on a copy of commit ee0a149 with tests/faults/swap_ss_ff.patch applied). The OTA's own figures on these lines stay within their bounds under the same fault (doc/equations.md).
+The largest errors are 2.9% on the loop current (sf), 6.1 mV on vcp (sf and fs) and 4.7 mV on vbp (fs). The ratio of the loop current from 27 C to 125 C at tt reads 1.113 predicted and 1.114 simulated. Every figure agrees, so no bias row is on the pending list. The supply current is the loop plus every leg and the start-up pull-up. With ss and ff exchanged in the table lookup (the swap_ss_ff fault) every line of the first-cut block missed by 26 mV to 53 mV at ss and at ff, while the loop current stayed within 2.5%, as the plan expected of a constant-gm loop (`make agree` on a copy of commit ee0a149 with tests/faults/swap_ss_ff.patch applied). The OTA's own figures on these lines stayed within their bounds under the same fault (doc/equations.md). The fault entry of signoff/column.toml plants the patch again in every sign-off run.
 
 ## Body effect
 
@@ -142,28 +142,24 @@ Attempts 1 and 2 were run with the same check on netlists of the first sizing (c
 
 The run prints the worst margin of each point with its device and case, then the least margin of each device over the grid and the tightest point. It exits nonzero when any device at any point stands 50 mV or less above VDSsat, when Ip falls below 1.25 Itail, or when a point is missing, a value is missing or garbled, or a servo leaves 1 nA or more in an output source.
 
-From `make headroom` on commit d472f13 (margin = |VDS| - |VDSsat| - 50 mV, the least over the 30 points and the three cases):
+From `make headroom` in the clean-clone CI run of commit d83babd, on the sized core and its block (margin = |VDS| - |VDSsat| - 50 mV, the least over the 30 points and the three cases):
 
 | device | least margin (mV) | point | case |
 |---|---|---|---|
-| M0 | 15.9 | sf, -40 C, 1.62 V | rest |
-| M1 | 1023.8 | fs, 125 C, 1.62 V | hi |
-| M2 | 1023.8 | fs, 125 C, 1.62 V | lo |
-| M3 | 11.8 | sf, -40 C, 1.62 V | lo |
-| M4 | 11.8 | sf, -40 C, 1.62 V | hi |
-| M5 | 124.5 | fs, 125 C, 1.62 V | lo |
-| M6 | 124.5 | fs, 125 C, 1.62 V | hi |
-| M7 | 60.3 | sf, 125 C, 1.62 V | hi |
-| M8 | 60.3 | sf, 125 C, 1.62 V | lo |
-| M9 | 5.5 | fs, -40 C, 1.98 V | hi |
-| M10 | 5.5 | fs, -40 C, 1.98 V | lo |
+| M0 | 17.3 | sf, -40 C, 1.62 V | rest |
+| M1, M2 | 1018.7 | fs, 125 C, 1.62 V | hi, lo |
+| M3, M4 | 11.2 | ss, -40 C, 1.62 V | lo, hi |
+| M5, M6 | 145.3 | fs, 125 C, 1.62 V | lo, hi |
+| M7, M8 | 176.0 | sf, 125 C, 1.62 V | hi, lo |
+| M9, M10 | 14.2 | sf, -40 C, 1.98 V | hi, lo |
 
-- All 30 points pass. The tightest point is fs, -40 C, 1.98 V, where M9 keeps 5.5 mV of margin (55.5 mV above VDSsat) with outp high, M10 the same with outp low, and both 7.0 mV at rest.
-- The least Ip/Itail is 1.3031, at sf, -40 C, 1.62 V.
-- At rest every device lies between its hi and lo figures, to within about 1 uV, so the spread cases bound the rest case. M0 does not move with the outputs, and its pick falls on rest by 0.3 uV.
-- The run took 12.8 s of wall clock through make, netlist step included, with two runs at a time.
+- All 30 points pass. The tightest point is ss, -40 C, 1.62 V, where M3 keeps 11.2 mV of margin with outp low, and M4 the same with outp high.
+- The least Ip/Itail is 1.3094, at sf, -40 C, 1.62 V.
+- The step took 9 s in that CI run, with two runs at a time.
 
 Nothing misses, so the pending list holds no headroom rows.
+
+The first-cut core on its block (`make headroom` on commit d472f13) was tighter: M9 and M10 kept 5.5 mV at fs, -40 C, 1.98 V, M3 and M4 11.8 mV and M0 15.9 mV at sf, -40 C, 1.62 V, and the least Ip/Itail was 1.3031. The rest of this section describes that core. At rest every device lay between its hi and lo figures, to within about 1 uV, so the spread cases bound the rest case.
 
 Before commit d472f13 the command ran four corners with the outputs spread only: ss, -40 C, 1.62 V and ff, 125 C, 1.98 V of the check, and ss and ff at 125 C and 1.62 V, the corners of the former listed miss headroom_hot_1v62. On commit 4b8f2c7 those gave 8.7 mV (M9), 42.8 mV (M9), 39.8 mV (M4) and 42.4 mV (M4), and the grid run repeats those four figures. The grid finds tighter points that the four did not cover. At -40 C every process is tighter at 1.98 V than at 1.62 V (5.5 mV to 8.1 mV against 8.1 mV to 10.8 mV, all M9), and fs, -40 C, 1.98 V sits 3.2 mV below the old cold corner. M3 and M4 reach their least, 11.8 mV, at sf, -40 C, 1.62 V, and M0 its least, 15.9 mV, at the same point. The four corners stay in the test `test_hot_corners_at_low_supply_on_the_bias_lines`.
 
@@ -171,19 +167,19 @@ The hot corners at 1.62 V failed on the bench's references, whose currents rose 
 
 ## Cascode margins over temperature
 
-At tt and 1.8 V, on the block's own lines and a core branch at rest (`make bias` on commit a245b95):
+At tt and 1.8 V, on the block's own lines and a core branch at rest of the sized core (`python -m nascol.cli bias --schematic ""` on commit a11b30c, which sizes nothing and prints the margins):
 
 | device | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| M3, VDS - VDSsat | 66.7 mV | 80.0 mV | 96.9 mV |
-| M9, VDS - VDSsat | 64.0 mV | 79.9 mV | 101.8 mV |
+| M3, VDS - VDSsat | 65.6 mV | 79.8 mV | 98.7 mV |
+| M9, VDS - VDSsat | 70.0 mV | 79.8 mV | 95.2 mV |
 
-The plan asks for about 60 mV to 80 mV. The diodes' VGS falls more slowly with temperature than the cascodes' VGS, so the margins spread by 30 mV to 38 mV over the range, more than the 20 mV band is wide, and the diode lengths can only place that spread. We placed it for the headroom bench, which passes at all 30 points. The band stays on the pending list (nascol:case:cascode_tracking).
+The plan asks for about 60 mV to 80 mV. The diodes' VGS falls more slowly with temperature than the cascodes' VGS, so the margins spread by 25 mV to 33 mV over the range (30 mV to 38 mV on the first-cut block, commit a245b95), more than the 20 mV band is wide, and the diode lengths can only place that spread. We placed it for the headroom bench, which passes at all 30 points. The band stays on the pending list (nascol:case:cascode_tracking).
 
 ## vcm and the supply
 
-vcm is a copy of the pair's VGS at the pair's current density on top of the resistor drop, so it does not follow vdd. `make agree` reads 0.8018 V, 0.8078 V and 0.8133 V at tt, 27 C and 1.62 V, 1.8 V and 1.98 V, 0.032 V/V, against 0.5 V/V for a line that follows vdd (D3 of the design review). Over the five corners it lies between 0.776 V and 0.850 V. The loop current moves 4.8% over the same supply range, through the output resistance of the 2 um mirrors.
+vcm is a copy of the pair's VGS at the pair's current density on top of the resistor drop, so it does not follow vdd. `make agree` in the CI run of commit d83babd reads 0.7938 V, 0.8011 V and 0.8078 V at tt, 27 C and 1.62 V, 1.8 V and 1.98 V, 0.039 V/V, against 0.5 V/V for a line that follows vdd (D3 of the design review). Over the five corners it lies between 0.768 V and 0.842 V. On the first-cut block (`make agree` on commit a245b95) the loop current moved 4.8% over the same supply range, through the output resistance of the 2 um mirrors.
 
 ## Supply current
 
-The block draws 38.3 uA to 53.0 uA over the five corners (ngspice, table above), 45.2 uA at tt. It is shared by the whole array, and the supply-current row of the specification counts only the column.
+The block draws 38.3 uA to 54.1 uA over the five corners (ngspice, table above), 45.3 uA at tt. It is shared by the whole array, and the supply-current row of the specification counts only the column.

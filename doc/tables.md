@@ -129,4 +129,4 @@ tests/test_tables.py holds these, each run in CI by `make test`. tests/test_tabl
 | PCHIP of the lookup against scipy's PchipInterpolator, 2 to 21 points, with a flat secant | equal to 1e-12 |
 | the imports of sweep, tables, lookup and ic | each imports only those before it |
 | the sized devices between swept lengths: only those off the L axis taken, a resistor segment left out, the VGS, VDS and VSB of each type in its own sense, a node without a predicted voltage, a missing or garbled netlist, a point just inside and just past its bound, listed or not, and the percentiles taken without these points (tests/test_tablecheck.py) | each as stated |
-| the largest \|VDS\| of the core on the predicted lines of cgm_bias at the 15 points at 1.98 V, at rest and spread (tests/test_fc_ota.py) | 1.678 V, inside the axis and beyond its old 1.5 V end |
+| the largest \|VDS\| of the core on the predicted lines of cgm_bias at the 15 points at 1.98 V, at rest and spread (tests/test_fc_ota.py) | 1.655 V (M2, ss, -40 C, outputs spread), inside the axis and beyond its old 1.5 V end, on the sized core of commit a11b30c; 1.678 V on the first cut |
