@@ -236,7 +236,7 @@ With ss and ff exchanged in the table lookup (tests/faults/swap_ss_ff.patch, the
 
 The predicted gain, UGF and margins above VDSsat are compared at all 30 points with ngspice by `make ac-grid` (nascol/acgrid.py), which runs the agreement's AC bench and the headroom bench on the sized netlists and writes its table into doc/sizing.md. On the chosen core the least gain over the swing reads 70.98 dB in ngspice against 71.39 dB predicted (fs, 125 C, 1.62 V), and the least margin 61.2 mV against 60.1 mV (M4, ss, -40 C, 1.62 V).
 
-Without the gain allowance the tool chose a smaller core whose least gain over the swing was predicted at 70.04 dB and read 69.30 dB in ngspice at fs, 125 C, 1.62 V, 0.70 dB below the design's 70 dB. The prediction runs 0.4 dB to 0.7 dB high at the fs points, so the design file now asks the predicted gain to clear the target by search.gain_allowance = 1 dB, the agreement's aim. The second attempt met the target at every point.
+Without the gain allowance the tool chose a smaller core whose least gain over the swing was predicted at 70.04 dB and read 69.30 dB in ngspice at fs, 125 C, 1.62 V, 0.70 dB below the design's 70 dB. That run was made on the tree before commit 190bb12 added the allowance, and its own commit was not recorded. The prediction runs 0.4 dB to 0.7 dB high at the fs points, so the design file now asks the predicted gain to clear the target by search.gain_allowance = 1 dB, the agreement's aim. The second attempt met the target at every point.
 
 The binding constraint of each device is what the full solve reports when that device alone is made one step narrower or shorter. `make size` took 80 s of wall clock on this machine's 8 cores and 84 s pinned to two (`taskset -c 0,1 make size`), both on commit 56bf087 with the tables built. The search runs in one Python process, so the core count hardly matters; its peak memory was 8.1 GB, most of it the stacked tables. Every solve is counted, and the run fails above search.solve_limit of the design file. The design file may not ease a row, so a settling target of 2 us, looser than the 1 us row, is refused by nascol/spec.py.
 

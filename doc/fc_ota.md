@@ -17,7 +17,7 @@ The subcircuit is `fc_ota` with the ports inp inn outp outn vdd vss vbn vbp vcp 
 | M7, M8 | cascode | nfet_01v8 | 20 | 2 | 10 |
 | M9, M10 | sink | nfet_01v8 | 36 | 2 | 18 |
 
-The currents at 27 C are Itail = 7.5 uA and Ip = 10 uA, as in the first cut, because the least tail that settles the step within the design's 0.5 us in whole mirror units is again 7.5 uA. The pair is two units of the ABBA over BAAB array (16 fingers each). The tool meets the design's 70 dB over the swing with 1 dB to spare in its own prediction (search.gain_allowance), because on the first choice without that allowance ngspice read 69.30 dB at fs, 125 C, 1.62 V, 0.73 dB below the prediction (doc/sizing.md).
+The currents at 27 C are Itail = 7.5 uA and Ip = 10 uA, as in the first cut, because the least tail that settles the step within the design's 0.5 us in whole mirror units is again 7.5 uA. The pair is two units of the ABBA over BAAB array (16 fingers each). The tool meets the design's 70 dB over the swing with 1 dB to spare in its own prediction (search.gain_allowance), because on the first choice without that allowance ngspice read 69.30 dB at fs, 125 C, 1.62 V, 0.73 dB below the prediction (doc/equations.md, on a tree before commit 190bb12 whose commit was not recorded).
 
 The laid-out cell is 120.02 um by 25.315 um, against 47.97 um by 25.315 um for the first cut (views/lef/fc_ota.lef, `make views`). The length comes from the wider sinks and cascodes, which sit in one row with the pair. It is far from the column pitch of 20 um, which the pitch row will measure on cds_column.
 
