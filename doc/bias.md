@@ -11,7 +11,7 @@ The schematic (xschem/cgm_bias.sch) is drawn, with the loop, the start-up leg an
 | vcp | PMOS cascode gate | a diode of one finger of M5 at 1.85 um, pulled down by 6.25 uA |
 | vcn | NMOS cascode gate | a diode of one finger of M9 at 2.12 um, fed 6.25 uA |
 | vcm | CMFB common-mode reference | a copy of the pair as a diode on 466.46 um of n-diffusion, fed 3.75 uA |
-| vbcm | CMFB sink-gate reference | a copy of M9 as a diode, fed 6.25 uA |
+| vbcm | CMFB sink-gate reference | one half of the core (copies of M3, M5, M7 and M9 in series, with copies of M1 and M2 at vcm on a copy of M0 taking the pair's share), its output tied to the sink gate |
 | vdd, vss | supply | |
 
 ## Sizes
@@ -21,9 +21,10 @@ The schematic (xschem/cgm_bias.sch) is drawn, with the loop, the start-up leg an
 | MN1 | loop diode | nfet_01v8 | 4 | 2 | 2 |
 | MN2 | loop, on RB | nfet_01v8 | 16 | 2 | 8 |
 | MP1, MP2 | loop mirror | pfet_01v8 | 8 | 2 | 2 |
-| MPT, MPC, MPM, MPV | PMOS mirror outputs (tail, vcn, vbcm, vcm) | pfet_01v8 | 24, 20, 20, 12 | 2 | 6, 5, 5, 3 |
+| MPT, MPC, MPV | PMOS mirror outputs (tail, vcn, vcm) | pfet_01v8 | 24, 20, 12 | 2 | 6, 5, 3 |
 | MNB, MNP, MNC | NMOS mirror outputs (branch, pair share, vcp) | nfet_01v8 | 10, 6, 10 | 2 | 5, 3, 5 |
-| MRA, MRB, MR0, MR3, MR5, MR9, MRV | copies of M1, M2, M0, M3, M5, M9, M1 | as in fc_ota | | | |
+| MRA, MRB, MR0, MR3, MR5, MRV | copies of M1, M2, M0, M3, M5, M1 | as in fc_ota | | | |
+| MB3, MB5, MB7, MB9, MBA, MBB, MB0 | the vbcm half-core: copies of M3, M5, M7, M9, M1, M2, M0 | as in fc_ota | | | |
 | MDC | vcp diode | pfet_01v8 | 4 | 1.85 | 1 |
 | MDN | vcn diode | nfet_01v8 | 2 | 2.12 | 1 |
 | MS1 | start-up injector, pb to nb | nfet_01v8 | 2 | 1 | 1 |
@@ -41,6 +42,20 @@ The loop runs 2.5 uA in each branch at tt, 27 C, and every mirror finger (2/2 um
 
 The xhigh_po resistor was the other candidate. Its body carries a tc1 of -2.47e-3/K in the kit, but it is written as a voltage-dependent resistance, and ngspice-45 applies no temperature coefficient to such an element, so our runs read it flat. tests/test_resistors.py keeps that reading as an expected failure, and the pending list names it. RB uses none of it, so the design does not depend on that reading.
 
+### vbcm
+
+The SC CMFB settles the output common mode where the sink gates stand at vbcm, so any difference between vbcm and the gate voltage that the sinks need at rest stays on the outputs after every refresh. vbcm is therefore the sink gate of a copy of one half of the core: a copy of M3 on vbp feeds a folding node, from which copies of M1 and M2 at vcm on a copy of M0 take the pair's share (MBB returns the other half of the tail to vdd), and copies of M5, M7 and M9 carry the rest to vss. The output of that half is tied to the gate of its sink, so the sink carries exactly the branch current at the VDS that M7 leaves it, as in the core. The leg draws one folding branch and half a tail from vdd.
+
+Two earlier forms were measured with `make cmfb` (fc_ota, section CMFB transient), which reads cmfb - vbcm in the operating point:
+
+| form of the vbcm leg | cmfb - vbcm, ten corners at 1.62 V | run |
+|---|---|---|
+| copy of M9 as a diode, fed 6.25 uA by a PMOS mirror | 2.97 mV to 7.14 mV | commit 462319b |
+| copy of M9 under a copy of M7 on vcn, fed the same way | 0.36 mV to 3.92 mV (1.21 mV to 6.01 mV at 1.98 V) | commit c52a1e1 |
+| one half of the core, as above | -0.46 mV to -0.28 mV (-0.42 mV to -0.26 mV at 1.98 V) | the tree committed as a393428 |
+
+The figures at 1.98 V come from the same runner with its supply constant set to 1.98 V, a change that was not committed. The diode stood at VDS = VGS, about 0.58 V, while the sinks stand near 0.25 V, and the PMOS mirror's current followed vdd differently from the core's branch current. The tables predict the half-core's offset at -0.04 mV at most over the grid (doc/sizing.md, CMFB).
+
 ## Schematic
 
 The groups stand left to right, each with its own vdd rail above and vss rail below:
@@ -52,10 +67,10 @@ The groups stand left to right, each with its own vdd rail above and vss rail be
 | tail line | MPT, MRA, MRB, MR0 | vbn |
 | PMOS source line | MR3, MR5, MNB, MNP | vbp |
 | cascode lines | MDC, MNC, MPC, MDN | vcp, vcn |
-| CMFB references | MPM, MR9, MPV, MRV, RC1 | vbcm, vcm |
+| CMFB references | MB3, MB5, MB7, MB9, MBA, MBB, MB0, MPV, MRV, RC1 | vbcm, vcm |
 
 - Devices are wired to their neighbours inside a group. Net labels stand on the ports, on the lines that pass between groups (vdd, vss, nb, pb, vcm, vcp, vcn) and at the end of each bulk tie, a short wire to a vdd or vss label.
-- The internal nets rs, sx, rtail, rfold and vcmx carry wire labels, so the netlist keeps the names of the earlier generated form.
+- The internal nets rs, sx, rtail, rfold and vcmx carry wire labels, so the netlist keeps the names of the earlier generated form, and so do rbf, rbs and rbt of the vbcm half-core.
 - The file was written directly in xschem's format, record by record, and no script produces it. `make netlist`, which fails on any xschem warning, netlists it, and the netlist has no unnamed net (xschem names a wire that misses its pin net1, net2 and so on).
 
 `make bias` finds each device by its name= attribute and rewrites the values of W, L and nf of a FET, and of L and W of a resistor. Every other byte of the file is kept. It refuses, naming the instance, when the sizing has a device that is not drawn, when a drawn device is not sized, when a device is drawn with another symbol or model, and when a sized value is missing, doubled or quoted. The resistor chains are drawn with the segment count of the present sizing, one segment each for RB and RC. A sizing that asks for another count is refused, and the chain must then be redrawn in xschem.
