@@ -16,7 +16,7 @@ COMMAND = "python -m nascol.cmfb"
 CELLS = ("cgm_bias", "fc_ota")  # subcircuits the bench places; the runner includes them from the netlists
 
 TEMPS = (-40.0, 125.0)
-VDD = 1.62
+SUPPLIES = pvt.SUPPLIES
 TYPICAL = pvt.block_corner("tt", 27.0, 1.8)  # the run that the hand ratio is compared with
 
 START = 0.200  # V, output common mode above vcm in the operating point
@@ -42,9 +42,9 @@ class BenchError(RuntimeError):
 # CORNERS
 
 def corners(path=pvt.LIMITS):
-    """Each locked process with its res and cap corner, at both temperatures and 1.62 V."""
-    return [pvt.block_corner(process, temp, VDD, res, cap)
-            for process, _, _, res, cap in pvt.locked_corners(path) for temp in TEMPS]
+    """Each locked process with its res and cap corner, at both temperatures and both supplies of the grid."""
+    return [pvt.block_corner(process, temp, vdd, res, cap)
+            for process, _, _, res, cap in pvt.locked_corners(path) for temp in TEMPS for vdd in SUPPLIES]
 
 
 def label(corner):

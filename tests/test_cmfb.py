@@ -28,20 +28,20 @@ def figures(last=2.0, start=200.0, **changed):
 # LOGS
 
 def test_complete_log_gives_every_figure():
-    found = cmfb.read_log((CASES / "tt_27C_1.8V.log").read_text(), CYCLES)
+    found = cmfb.read_log((CASES / "tt_27C_1.8V.out").read_text(), CYCLES)
     assert set(found) == set(cmfb.figure_names(CYCLES))
     assert found["cm_cycle_10_mv"] == pytest.approx(6.085595)
     assert found["step_mv"] == pytest.approx(-0.2991)
 
 
-@pytest.mark.parametrize("case", ["missing.log", "garbled.log", "nan.log"])
+@pytest.mark.parametrize("case", ["missing.out", "garbled.out", "nan.out"])
 def test_missing_or_garbled_log_fails(case):
     with pytest.raises(spice.SpiceError):
         cmfb.read_log((CASES / case).read_text(), CYCLES)
 
 
 def test_figure_printed_twice_fails():
-    text = (CASES / "tt_27C_1.8V.log").read_text() + "cm_end_mv = 1.0\n"
+    text = (CASES / "tt_27C_1.8V.out").read_text() + "cm_end_mv = 1.0\n"
     with pytest.raises(spice.SpiceError):
         cmfb.read_log(text, CYCLES)
 
@@ -118,7 +118,7 @@ def test_simulated_ratio_of_a_halving_error():
 
 
 def test_simulated_ratio_of_the_committed_log():
-    found = cmfb.read_log((CASES / "tt_27C_1.8V.log").read_text(), CYCLES)
+    found = cmfb.read_log((CASES / "tt_27C_1.8V.out").read_text(), CYCLES)
     assert cmfb.simulated_ratio(found, CYCLES) == pytest.approx(0.4732, abs=1e-4)
 
 
@@ -166,13 +166,13 @@ def test_no_refresh_capacitance_fails():
 
 # BENCH
 
-def test_corners_are_the_locked_processes_cold_and_hot_at_1v62():
+def test_corners_are_the_locked_processes_cold_and_hot_at_both_supplies():
     found = cmfb.corners()
     locked = pvt.locked_corners()
-    assert len(found) == 2 * len(locked)
+    assert len(found) == 4 * len(locked)
     assert {(corner.process, corner.res, corner.cap) for corner in found} == \
         {(process, res, cap) for process, _, _, res, cap in locked}
-    assert {(corner.temp, corner.vdd) for corner in found} == {(-40.0, 1.62), (125.0, 1.62)}
+    assert {(corner.temp, corner.vdd) for corner in found} == {(-40.0, 1.62), (125.0, 1.62), (-40.0, 1.98), (125.0, 1.98)}
     assert len({corner.name for corner in found}) == len(found)
 
 
