@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import cgm_bias, fc_ota, headroom, lookup, netlist, pdk, pvt, spice
+from . import cgm_bias, design, fc_ota, headroom, lookup, netlist, pdk, pvt, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = pvt.LIMITS
@@ -15,6 +15,10 @@ SERVO_GAIN = 10.0  # V/V on the output difference
 # The sink gate that balances a core sits up to 15 mV from the block's vbcm, and a proportional servo leaves
 # that offset divided by its gain on the outputs' common mode.
 CM_SERVO_GAIN = 1000.0  # V/V
+# The common-mode servo drives cmfb through 1 Tohm. While ngspice steps gmin down, cmfb carries far more than
+# that resistor, and a servo clamped at the rails (or at 10 V) lost the operating point at ff and sf, -40 C.
+# The servo may therefore swing far past the rails, and the run fails unless cmfb ends between them.
+CM_SERVO_SWING = 100.0  # V
 SERVO_R = 1e12  # ohm, with SERVO_C a filter that leaves the servos inert above a few picohertz
 SERVO_C = 1.0  # F
 
@@ -44,6 +48,26 @@ def corners(path=LIMITS):
     return [headroom.Corner(process, temp, vdd, None, 1.0, res, cap) for process, temp, vdd, res, cap in locked_corners(path)]
 
 
+def cmfb_load(cell, cap="nom"):
+    """What the CMFB hangs on each output in amplify: the sense capacitor with the refresh capacitor across it."""
+    found = [name for name in design.CMFB_CAPACITORS if name in cell.devices]
+    if not found:
+        return 0.0
+    if len(found) != len(design.CMFB_CAPACITORS):
+        missing = sorted(set(design.CMFB_CAPACITORS) - set(found))
+        raise AgreementError(f"fc_ota has {', '.join(found)} of the CMFB capacitors but no {', '.join(missing)}")
+    total = 0.0
+    for name in found:
+        device = cell.devices[name]
+        if not isinstance(device, design.Capacitor):
+            raise AgreementError(f"X{name} is not a capacitor")
+        try:
+            total += pdk.mim_capacitance(device.kind, device.width, device.length, cap)
+        except ValueError as error:
+            raise AgreementError(f"X{name}: {error}") from None
+    return total / 2
+
+
 # SIMULATION
 
 VCM_GUESS = 0.8  # V, near the block's vcm at every corner, only for the nodesets of the outputs
@@ -52,7 +76,8 @@ VCM_GUESS = 0.8  # V, near the block's vcm at every corner, only for the nodeset
 def core_lines(case, ports, spread, load, vdd):
     """One core on its own supply, with a differential servo on its inputs and a common-mode servo on cmfb."""
     nets = {port: f"{port}_{case}" for port in ports}
-    nets.update(vss="vss", vbn="vbn", vbp="vbp", vcp="vcp", vcn="vcn", vdd=f"vddc_{case}")
+    nets.update(vss="vss", vbn="vbn", vbp="vbp", vcp="vcp", vcn="vcn", vcm="vcm", vbcm="vbcm", vdd=f"vddc_{case}",
+                **headroom.clock_nets(f"vddc_{case}"))
     difference = f"(v({nets['outp']}) - v({nets['outn']}) - {spread:g})"
     common = f"((v({nets['outp']}) + v({nets['outn']})) / 2 - v(vcm))"
     return [
@@ -68,10 +93,13 @@ def core_lines(case, ports, spread, load, vdd):
         f"eacp_{case} xp_{case} vcmin acin 0 0.5",
         f"einn_{case} {nets['inn']} xn_{case} dfil_{case} 0 0.5",
         f"eacn_{case} xn_{case} vcmin acin 0 -0.5",
-        f"bcm_{case} cerr_{case} 0 v = max(0, min({vdd:g}, v(vbcm) + {CM_SERVO_GAIN:g} * {common}))",
-        f"rcm_{case} cerr_{case} {nets['cmfb']} {SERVO_R:g}",
-        f"ccm_{case} {nets['cmfb']} 0 {SERVO_C:g}",
-        f".nodeset v({nets['outp']})={VCM_GUESS + spread / 2:g} v({nets['outn']})={VCM_GUESS - spread / 2:g}",
+        f"bcme_{case} cerr_{case} 0 v = {common}",
+        f"rcme_{case} cerr_{case} cfil_{case} {SERVO_R:g}",
+        f"ccme_{case} cfil_{case} 0 {SERVO_C:g}",
+        f"bcm_{case} cset_{case} 0 v = max({-CM_SERVO_SWING:g}, min({CM_SERVO_SWING:g}, v(vbcm) + {CM_SERVO_GAIN:g} * v(cfil_{case})))",
+        f"rcm_{case} cset_{case} {nets['cmfb']} {headroom.CMFB_R:g}",
+        f".nodeset v({nets['outp']})={VCM_GUESS + spread / 2:g} v({nets['outn']})={VCM_GUESS - spread / 2:g} "
+        f"v({nets['cmfb']})={headroom.SINK_GUESS:g}",
     ]
 
 
@@ -92,7 +120,7 @@ def deck(cell, netlist_path, bias_path, corner, load=fc_ota.LOAD + fc_ota.WIRING
     lines = [
         f"* fc_ota agreement bench on the lines of cgm_bias, {corner}, res {corner.res}, cap {corner.cap}",
         pdk.model_header(corner.process, corner.temp, res=corner.res, cap=corner.cap).rstrip(),
-        ".option itl1=500",
+        f".option itl1=500 gmin={headroom.GMIN:g}",
         f".include {Path(netlist_path).resolve()}",
         f".include {Path(bias_path).resolve()}",
         f"vdd vdd 0 {vdd:g}",
@@ -118,6 +146,8 @@ def deck(cell, netlist_path, bias_path, corner, load=fc_ota.LOAD + fc_ota.WIRING
         "let voc_rest = (v(outp_rest) + v(outn_rest)) / 2",
         "let voc_spread = (v(outp_spread) + v(outn_spread)) / 2",
         "let bias_vcm = v(vcm)",
+        "let vsink_rest = v(cmfb_rest)",
+        "let vsink_spread = v(cmfb_spread)",
         *[f"print {name}" for name in OP_VALUES],
         "ac dec 20 1 1e9",
         "let grest = db(v(outp_rest) - v(outn_rest))",
@@ -132,7 +162,7 @@ def deck(cell, netlist_path, bias_path, corner, load=fc_ota.LOAD + fc_ota.WIRING
     return "\n".join(lines)
 
 
-OP_VALUES = ("idd_rest", "vod_rest", "vod_spread", "voc_rest", "voc_spread", "bias_vcm")
+OP_VALUES = ("idd_rest", "vod_rest", "vod_spread", "voc_rest", "voc_spread", "bias_vcm", "vsink_rest", "vsink_spread")
 AC_VALUES = ("gain_rest_db", "gain_spread_db", "ugf_rest")
 HOLD = 1e-3  # V, largest servo error left on an output
 
@@ -143,12 +173,16 @@ def simulate(cell, netlist_path, bias_path, corner, folder):
     for name, target in (("vod_rest", 0.0), ("vod_spread", 2 * fc_ota.SWING), ("voc_rest", vcm), ("voc_spread", vcm)):
         if abs(values[name] - target) > HOLD:
             raise AgreementError(f"{corner}: the servo left {name} at {values[name]:.4f} V against {target:.4f} V")
+    for name in ("vsink_rest", "vsink_spread"):
+        if not 0 < values[name] < corner.vdd:
+            raise AgreementError(f"{corner}: {name} at {values[name]:.4f} V lies outside the rails")
     return {
         "gain_db": values["gain_rest_db"],
         "gain_spread_db": values["gain_spread_db"],
         "ugf_hz": values["ugf_rest"],
         "idd_ua": values["idd_rest"] * 1e6,
         "vcm": vcm,
+        "vsink": values["vsink_rest"],
     }
 
 
@@ -300,7 +334,9 @@ def run(netlist_path, tables_folder, out, pending=PENDING, jobs=2, bias_path=Non
     for corner in where:
         devices = cgm_bias.devices_at(table, corner.process, corner.temp, corner.vdd)
         block = cgm_bias.predict_block(devices, sizes, sizing, corner.vdd, resistance, corner.res)
-        predictions[corner_name(corner)] = fc_ota.predict(table, sizes, corner, lines=block.lines, vcm=block.lines["vcm"])
+        load = fc_ota.LOAD + fc_ota.WIRING_OUT + cmfb_load(cell, corner.cap)
+        predictions[corner_name(corner)] = fc_ota.predict(table, sizes, corner, load=load, lines=block.lines,
+                                                          vcm=block.lines["vcm"])
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         simulations = list(pool.map(

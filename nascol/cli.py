@@ -2,7 +2,7 @@ import argparse
 import os
 import sys
 
-from . import agreement, cgm_bias, checkout, fc_ota, headroom, ic, lookup, resistors, schematic, size, spec, spice, sweep, tables
+from . import agreement, cgm_bias, checkout, fc_ota, headroom, ic, lookup, pdk, resistors, schematic, size, spec, spice, sweep, tables
 
 
 def numbers(text):
@@ -163,7 +163,8 @@ def main(argv=None):
         return args.handler(args)
     except (sweep.SweepError, tables.TableError, agreement.AgreementError, fc_ota.SolveError,
             headroom.NetlistError, lookup.LookupRangeError, spice.SpiceError, resistors.ResistorError,
-            cgm_bias.SchematicError, spec.SpecError, size.SizingError, schematic.NetlistError, OSError) as error:
+            cgm_bias.SchematicError, spec.SpecError, size.SizingError, schematic.NetlistError, pdk.KitMissing,
+            OSError) as error:
         print(f"nascol {args.command}: {error}", file=sys.stderr)
         return 1
 

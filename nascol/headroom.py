@@ -22,6 +22,19 @@ TITLES = {0: "OUTPUTS AT VCM", 1: "OUTP ABOVE VCM", -1: "OUTP BELOW VCM"}
 NODES = ("outp", "outn", "inp", "inn", "cmfb")
 BIAS_LINES = ("vbn", "vbp", "vcp", "vcn", "vbcm")
 
+# CMFB in the amplify state: phi2 closes the refresh capacitors across Cc, phi1 stays open
+AMPLIFY = {"phi1": False, "phi1_b": True, "phi2": True, "phi2_b": False}
+CMFB_R = 1e12  # ohm, from the common-mode servo to the cmfb port
+# The junctions of the CMFB switches on cmfb each carry ngspice's gmin, 1e-12 S by default, which outweighs
+# CMFB_R and pulls cmfb towards mid-supply. The benches lower gmin so that the servo sets cmfb.
+GMIN = 1e-15  # S
+SINK_GUESS = 0.6  # V, near vbcm at every grid point, only for the nodeset of cmfb
+
+
+def clock_nets(supply, ground="vss"):
+    """The clock ports of a core in the amplify state, high at the core's own supply."""
+    return {phase: supply if high else ground for phase, high in AMPLIFY.items()}
+
 
 # vcm is the middle of the window that the probed corners share at each supply.
 VCM = {1.62: 0.90, 1.8: 0.99, 1.98: 1.08}
@@ -139,7 +152,7 @@ def bench_deck(cell, corner, bias=BENCH_BIAS, block=None):
     lines = [
         f"* fc_ota headroom bench, {corner}",
         pdk.model_header(corner.process, corner.temp, res=corner.res, cap=corner.cap).rstrip(),
-        ".option itl1=500",
+        f".option itl1=500 gmin={GMIN:g}",
         ".include fc_ota.spice",
         f"vdd vdd 0 {corner.vdd:g}",
         "vss vss 0 0",
@@ -161,7 +174,8 @@ def bench_deck(cell, corner, bias=BENCH_BIAS, block=None):
     # gate at hundreds of volts, where the model's current folds back.
     for case, sign in CASES.items():
         pins = {port: f"{port}_{case}" for port in PORTS}
-        pins.update(vdd="vdd", vss="vss", vbn="vbn", vbp="vbp", vcp="vcp", vcn="vcn")
+        pins.update(vdd="vdd", vss="vss", vbn="vbn", vbp="vbp", vcp="vcp", vcn="vcn", vcm="vcm", vbcm="vbcm",
+                    **clock_nets("vdd"))
         high, low = SWING * sign, SWING * -sign
         lines += [
             "",
@@ -172,7 +186,9 @@ def bench_deck(cell, corner, bias=BENCH_BIAS, block=None):
             f"bdiff_{case} vid_{case} 0 v = max(-0.5, min(0.5, {-SERVO_GAIN:g}*(i(vop_{case}) - i(von_{case}))))",
             f"einp_{case} {pins['inp']} vcm vid_{case} 0 0.5",
             f"einn_{case} {pins['inn']} vcm vid_{case} 0 -0.5",
-            f"bcm_{case} {pins['cmfb']} 0 v = max(0, min({corner.vdd:g}, v(vbcm) + {SERVO_GAIN:g}*(i(vop_{case}) + i(von_{case}))))",
+            f"bcm_{case} cset_{case} 0 v = max(0, min({corner.vdd:g}, v(vbcm) + {SERVO_GAIN:g}*(i(vop_{case}) + i(von_{case}))))",
+            f"rcm_{case} cset_{case} {pins['cmfb']} {CMFB_R:g}",
+            f".nodeset v({pins['cmfb']})={SINK_GUESS:g}",
         ]
 
     control = ["op"]
@@ -354,6 +370,11 @@ def run_all(netlist_path, corners=CORNERS, build=None, bias=BENCH_BIAS, block_pa
         return list(pool.map(lambda corner: run_corner(cell, corner, build / corner.name, bias, block), corners))
 
 
+def locked_points(path=pvt.LIMITS):
+    """Each corner of the locked table at its own temperature and supply, on the lines of cgm_bias."""
+    return [pvt.block_corner(*corner) for corner in pvt.locked_corners(path)]
+
+
 # SUMMARY OVER THE GRID
 
 @dataclass(frozen=True)
@@ -481,11 +502,15 @@ def main(argv=None):
     parser.add_argument("netlist", help="netlist holding .subckt fc_ota (build/netlist/fc_ota.spice)")
     parser.add_argument("--build", help="run folder root (build/headroom)")
     parser.add_argument("--bias", help="netlist of cgm_bias, whose lines then bias the core at every point of the 30-point grid")
+    parser.add_argument("--locked", action="store_true", help="with --bias, the five corners of the locked table "
+                        "instead of the grid")
     parser.add_argument("-j", "--jobs", type=int, default=2, help="ngspice runs at a time (2)")
     arguments = parser.parse_args(argv)
+    if arguments.locked and not arguments.bias:
+        parser.error("--locked runs on the lines of cgm_bias and needs --bias")
 
     try:
-        corners = pvt.grid() if arguments.bias else CORNERS
+        corners = (locked_points() if arguments.locked else pvt.grid()) if arguments.bias else CORNERS
         results = run_all(arguments.netlist, corners, build=arguments.build, block_path=arguments.bias, jobs=arguments.jobs)
     except (NetlistError, pdk.KitMissing, spice.SpiceError, pvt.CornerError) as error:
         print(f"FAIL {error}")

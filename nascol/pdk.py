@@ -1,4 +1,5 @@
 import os
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -89,3 +90,40 @@ def model_header(process, temp, kit=None, res="nom", cap="nom"):
     lines += [f".include {path}" for path in files]
     lines.append(f".temp {temp:g}")
     return "\n".join(lines) + "\n"
+
+
+# MIM CAPACITORS
+
+MIM_MODELS = ("cap_mim_m3_1", "cap_mim_m3_2")
+CORNER_FACTOR = 1.0  # as model_header sets it
+PARAMETER = r"^\.param\s+{name}\s*=\s*\{{\s*(\S+?)\s*\+\s*corner_factor\s*\*\s*(\S+?)\s*\}}"
+
+
+def mim_parameters(cap="nom", kit=None):
+    """Area density (F/um2) and the width and length added to the drawn size (um) of the kit's MIM model at a cap corner."""
+    if cap not in RES_CAP_CORNERS:
+        raise ValueError(f"unknown cap corner {cap!r}, expected one of {', '.join(RES_CAP_CORNERS)}")
+    path = combined_models(kit) / "continuous" / f"parameters_cap_{cap}.spice"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise KitMissing(f"cannot read {path}: {error}") from None
+    values = []
+    for name in ("sw_cap_mim_ca", "sw_cap_mim_dw"):
+        match = re.search(PARAMETER.format(name=name), text, re.MULTILINE)
+        try:
+            values.append(float(match[1]) + CORNER_FACTOR * float(match[2]))
+        except (TypeError, ValueError):
+            raise KitMissing(f"{path}: no {name} of the form {{A+corner_factor*B}}") from None
+    density, grow = values
+    return density, grow * 1e6
+
+
+def mim_capacitance(model, width, length, cap="nom", kit=None):
+    """Capacitance (F) of one MIM capacitor of width and length in um, as the kit's model gives it without mismatch."""
+    if model not in MIM_MODELS:
+        raise ValueError(f"{model} is not one of {', '.join(MIM_MODELS)}")
+    if not (width > 0 and length > 0):
+        raise ValueError(f"{model} of {width:g} um by {length:g} um")
+    density, grow = mim_parameters(cap, kit)
+    return density * (width + grow) * (length + grow)

@@ -140,7 +140,8 @@ def test_ac_value_that_is_not_a_number_fails(value):
 
 def ngspice_output(**changes):
     values = dict(idd_rest="1.8e-05", vod_rest="0", vod_spread="0.5", voc_rest="0.88", voc_spread="0.88",
-                  bias_vcm="0.88", gain_rest_db="73.1", gain_spread_db="72.4", ugf_rest="2.5e+07")
+                  bias_vcm="0.88", vsink_rest="0.6", vsink_spread="0.6", gain_rest_db="73.1", gain_spread_db="72.4",
+                  ugf_rest="2.5e+07")
     values.update(changes)
     return "".join(f"{name} = {value}\n" for name, value in values.items())
 

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from nascol import agreement, cgm_bias, fc_ota, headroom, spice
+from nascol import agreement, cgm_bias, fc_ota, headroom, pdk, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 HAND_NETLIST = Path(__file__).parent / "cases" / "headroom" / "fc_ota_hand.spice"
@@ -264,13 +264,28 @@ def test_deck_runs_both_cores_on_the_lines_of_cgm_bias():
     assert "res_high__cap_high.spice" in text and "parameters_res_high.spice" in text
     # no forced reference current or fixed vcm is left on the bench
     assert not [item for item in lines if item.split()[:1] and item.split()[0].lower().startswith(("i", "vcm"))]
+    # the CMFB of each core in the amplify state, its clocks on that core's own supply
+    clocks = {"phi1": "vss", "phi1_b": "vddc", "phi2": "vddc", "phi2_b": "vss"}
     for case in ("rest", "spread"):
         assert f"vddc_{case} vddc_{case} 0 1.62" in lines
-        servo = next(item for item in lines if item.startswith(f"bcm_{case} "))
-        assert "- v(vcm))" in servo
+        error = next(item for item in lines if item.startswith(f"bcme_{case} "))
+        assert error.endswith("- v(vcm))")
         core = next(item for item in lines if item.startswith(f"x{case} ")).split()
         assert core[1:-1] == [f"{port}_{case}" if port in ("inp", "inn", "outp", "outn", "cmfb") else
-                              f"vddc_{case}" if port == "vdd" else port for port in headroom.PORTS]
+                              f"vddc_{case}" if port == "vdd" or clocks.get(port) == "vddc" else
+                              clocks.get(port, port) for port in headroom.PORTS]
+        assert core[headroom.PORTS.index("vcm") + 1] == "vcm" and core[headroom.PORTS.index("vbcm") + 1] == "vbcm"
+
+
+def test_deck_holds_cmfb_through_a_teraohm_from_a_filtered_servo():
+    lines = deck().splitlines()
+    for case in ("rest", "spread"):
+        feed = [item.split() for item in lines if len(item.split()) == 4 and f"cmfb_{case}" in item.split()[1:3]]
+        assert feed == [[f"rcm_{case}", f"cset_{case}", f"cmfb_{case}", "1e+12"]]
+        assert f"ccme_{case} cfil_{case} 0 1" in lines
+        servo = next(item for item in lines if item.startswith(f"bcm_{case} cset_{case} 0 "))
+        assert f"v(cfil_{case})" in servo and "max(-100, min(100," in servo
+    assert next(item for item in lines if item.startswith(".option")).endswith("gmin=1e-15")
 
 
 def test_deck_follows_the_port_order_of_the_core(tmp_path):
@@ -306,11 +321,14 @@ def test_typical_simulation_of_the_core(tmp_path):
     assert 0.75 < figures["vcm"] < 0.87
     assert figures["idd_ua"] == pytest.approx(20.6, rel=0.05)
     assert 60 < figures["gain_db"] < 90
-    # gm1 / (2 pi CL) with a gm1 near 80 uS into 510.6 fF is near 25 MHz; the load and gm must be counted once
+    # gm1 / (2 pi CL) with a gm1 near 80 uS into 510.6 fF and the 106 fF of the CMFB is near 21 MHz; the load
+    # and gm must be counted once
     assert 15e6 < figures["ugf_hz"] < 30e6
+    assert 0 < figures["vsink"] < 1.8
 
 
-SERVOED = {"vod_rest": 0.0, "vod_spread": 0.5, "voc_rest": 0.81, "voc_spread": 0.81, "bias_vcm": 0.81}
+SERVOED = {"vod_rest": 0.0, "vod_spread": 0.5, "voc_rest": 0.81, "voc_spread": 0.81, "bias_vcm": 0.81,
+           "vsink_rest": 0.6, "vsink_spread": 0.6}
 
 
 @pytest.mark.parametrize("name, held, lost", [
@@ -330,6 +348,19 @@ def test_servo_that_does_not_hold_fails(tmp_path, monkeypatch, name, held, lost)
     assert simulate(tmp_path)["vcm"] == 0.81
 
 
+@pytest.mark.parametrize("name", ["vsink_rest", "vsink_spread"])
+@pytest.mark.parametrize("held, lost", [(0.001, -0.001), (1.799, 1.801)])
+def test_sink_gate_outside_the_rails_fails(tmp_path, monkeypatch, name, held, lost):
+    values = {item: 0.0 for item in agreement.OP_VALUES + agreement.AC_VALUES}
+    values.update(SERVOED)
+    monkeypatch.setattr(spice, "run", lambda deck, folder, names: dict(values))
+    values[name] = lost
+    with pytest.raises(agreement.AgreementError, match=f"{name} at .* outside the rails"):
+        simulate(tmp_path)
+    values[name] = held
+    assert simulate(tmp_path)["vcm"] == 0.81
+
+
 def test_missing_printed_value_fails(tmp_path, monkeypatch):
     original = agreement.deck
     monkeypatch.setattr(agreement, "deck", lambda *args: original(*args).replace("print bias_vcm\n", ""))
@@ -343,6 +374,94 @@ def test_csv_holds_every_row(tmp_path):
     lines = (tmp_path / "ota.csv").read_text().splitlines()
     assert lines[0].startswith("block,corner,figure,predicted,simulated,error")
     assert lines[1].endswith(",0") and lines[2].endswith(",1")
+
+
+# CMFB LOAD
+
+def with_capacitors(tmp_path, capacitors):
+    """The hand core with CMFB capacitors added, each as (name, model, W, L)."""
+    lines = [f"X{name} cmfb {'outp' if name.endswith('P') else 'outn'} sky130_fd_pr__{model} W={width:g} L={length:g} m=1"
+             for name, model, width, length in capacitors]
+    path = tmp_path / "fc_ota.spice"
+    path.write_text(HAND_NETLIST.read_text().replace(".ends", "\n".join(lines) + "\n.ends"))
+    return headroom.read_netlist(path)
+
+
+UNEQUAL = [("CCP", "cap_mim_m3_1", 5, 5), ("CCN", "cap_mim_m3_1", 5, 5),
+           ("CRP", "cap_mim_m3_1", 4, 6), ("CRN", "cap_mim_m3_1", 4, 6)]
+
+
+def test_bare_core_adds_no_load():
+    assert agreement.cmfb_load(headroom.read_netlist(HAND_NETLIST)) == 0.0
+
+
+@pytest.mark.parametrize("cap, expected", [
+    # 2 fF/um2 on each side grown by 0.15 um: 5.15 x 5.15 and 4.15 x 6.15 um
+    ("nom", 2e-15 * (5.15 * 5.15 + 4.15 * 6.15)),
+    # 2.23 fF/um2, grown by 0.245 um
+    ("high", 2.23e-15 * (5.245 * 5.245 + 4.245 * 6.245)),
+])
+def test_load_is_one_sense_and_one_refresh_capacitor(tmp_path, cap, expected):
+    cell = with_capacitors(tmp_path, UNEQUAL)
+    assert agreement.cmfb_load(cell, cap) == pytest.approx(expected, rel=1e-9)
+    assert agreement.cmfb_load(with_capacitors(tmp_path, UNEQUAL[::-1]), cap) == pytest.approx(expected, rel=1e-9)
+
+
+def test_core_with_part_of_the_capacitors_fails(tmp_path):
+    with pytest.raises(agreement.AgreementError, match="no CRN, CRP"):
+        agreement.cmfb_load(with_capacitors(tmp_path, UNEQUAL[:2]))
+
+
+def test_capacitor_of_another_kind_fails(tmp_path):
+    cell = with_capacitors(tmp_path, UNEQUAL[:3] + [("CRN", "cap_mim_m4_2", 4, 6)])
+    with pytest.raises(agreement.AgreementError, match="XCRN"):
+        agreement.cmfb_load(cell)
+
+
+def test_capacitance_against_ngspice(tmp_path):
+    # second source: the kit's own model of one 5 by 5 um capacitor, read as a current at 1 MHz
+    for cap in ("nom", "high"):
+        deck = "\n".join([
+            f"* mim capacitor, cap {cap}",
+            pdk.model_header("tt", 27, res=cap, cap=cap).rstrip(),
+            "xc top 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5",
+            "vin top 0 dc 0 ac 1",
+            ".control", "ac lin 1 1e6 1e6", "let cap = -imag(i(vin)) / (2 * pi * 1e6)", "print cap", ".endc", ".end", ""])
+        value = spice.run(deck, tmp_path / cap, ["cap"])["cap"]
+        assert pdk.mim_capacitance("cap_mim_m3_1", 5, 5, cap) == pytest.approx(value, rel=1e-3)
+
+
+def fake_kit(tmp_path, monkeypatch, text=None):
+    folder = tmp_path / "kit" / "libs.tech" / "combined" / "continuous"
+    folder.mkdir(parents=True)
+    (folder / "models_fet.spice").write_text("")
+    if text is not None:
+        (folder / "parameters_cap_nom.spice").write_text(text)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    return "kit"
+
+
+def test_kit_parameters_by_hand(tmp_path, monkeypatch):
+    kit = fake_kit(tmp_path, monkeypatch, ".param sw_cap_mim_ca = {1e-15+corner_factor*5e-16} + x\n"
+                                          ".param sw_cap_mim_dw = {1e-07+corner_factor*-1e-07} + y\n")
+    assert pdk.mim_parameters("nom", kit) == pytest.approx((1.5e-15, 0.0))
+    assert pdk.mim_capacitance("cap_mim_m3_1", 2, 3, "nom", kit) == pytest.approx(9e-15)
+
+
+@pytest.mark.parametrize("text", [None, "", ".param sw_cap_mim_ca = {2e-15+corner_factor*x}\n"
+                                  ".param sw_cap_mim_dw = {1.5e-07+corner_factor*0.0}\n",
+                                  ".param sw_cap_mim_ca = {2e-15+corner_factor*0.0}\n"])
+def test_missing_or_garbled_kit_parameters_fail(tmp_path, monkeypatch, text):
+    kit = fake_kit(tmp_path, monkeypatch, text)
+    with pytest.raises(pdk.KitMissing):
+        pdk.mim_capacitance("cap_mim_m3_1", 5, 5, "nom", kit)
+
+
+@pytest.mark.parametrize("model, width, cap", [("cap_mim_m4_2", 5, "nom"), ("cap_mim_m3_1", 0, "nom"),
+                                                ("cap_mim_m3_1", 5, "typical")])
+def test_capacitor_the_model_does_not_cover_fails(model, width, cap):
+    with pytest.raises(ValueError):
+        pdk.mim_capacitance(model, width, 5, cap)
 
 
 # BIAS BLOCK

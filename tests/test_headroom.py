@@ -85,6 +85,28 @@ def test_rest_core_holds_both_outputs_at_vcm():
     assert "vop_hi outp_hi vcm 0.25\n" in deck and "vop_lo outp_lo vcm -0.25\n" in deck
 
 
+def test_cmfb_stands_in_the_amplify_state_on_the_bench_supply():
+    deck = headroom.bench_deck(headroom.read_netlist(HAND_NETLIST), headroom.TYPICAL)
+    lines = deck.splitlines()
+    for case in headroom.CASES:
+        core = dict(zip(headroom.PORTS, next(line for line in lines if line.startswith(f"x{case} ")).split()[1:-1]))
+        assert (core["phi1"], core["phi1_b"], core["phi2"], core["phi2_b"]) == ("vss", "vdd", "vdd", "vss")
+        assert (core["vcm"], core["vbcm"]) == ("vcm", "vbcm")
+
+        # cmfb hangs on the servo through 1 Tohm and nothing else of the bench drives it
+        touching = [line.split()[0] for line in lines if f"cmfb_{case}" in line.split()[1:3]]
+        assert touching == [f"rcm_{case}"]
+        assert f"rcm_{case} cset_{case} cmfb_{case} 1e+12" in lines
+        assert next(line for line in lines if line.startswith(f"bcm_{case} ")).startswith(f"bcm_{case} cset_{case} 0 v = ")
+        assert f".nodeset v(cmfb_{case})=0.6" in lines
+    assert ".option itl1=500 gmin=1e-15" in lines
+
+
+def test_clock_nets_follow_the_supply_given():
+    assert headroom.clock_nets("vddc_rest") == {"phi1": "vss", "phi1_b": "vddc_rest", "phi2": "vddc_rest", "phi2_b": "vss"}
+    assert headroom.clock_nets("vdd", "0")["phi2_b"] == "0"
+
+
 # CURRENT RATIO
 
 def test_ratio_just_under_limit_fails():
@@ -211,13 +233,13 @@ def test_hand_netlist_is_read():
 
 
 def test_netlist_without_a_device_fails(tmp_path):
-    path = edited_netlist(tmp_path, "XM5 ", "XM15 ")
+    path = edited_netlist(tmp_path, "XM5 ", "XM55 ")
     with pytest.raises(headroom.NetlistError, match="XM5"):
         headroom.read_netlist(path)
 
 
 def test_netlist_with_other_ports_fails(tmp_path):
-    path = edited_netlist(tmp_path, " vcn cmfb\n", " vcn\n")
+    path = edited_netlist(tmp_path, " phi2 phi2_b\n", " phi2\n")
     with pytest.raises(headroom.NetlistError, match="ports"):
         headroom.read_netlist(path)
 
@@ -398,7 +420,7 @@ def test_tightest_point_is_the_least_device(reverse):
     assert (worst.point, worst.device, worst.case) == ("fs_m40C_1.98V", "M9", "hi")
 
 
-def grid_run(monkeypatch, capsys, edit=None, drop=None):
+def grid_run(monkeypatch, capsys, edit=None, drop=None, options=()):
     """main on the grid with printed logs made up for each point; edit changes the log of one point."""
     def run_all(netlist_path, corners, **options):
         results = []
@@ -413,8 +435,33 @@ def grid_run(monkeypatch, capsys, edit=None, drop=None):
         return results
 
     monkeypatch.setattr(headroom, "run_all", run_all)
-    code = headroom.main([str(BUILT_NETLIST), "--bias", str(ROOT / "build" / "netlist" / "cgm_bias.spice")])
+    code = headroom.main([str(BUILT_NETLIST), "--bias", str(ROOT / "build" / "netlist" / "cgm_bias.spice"), *options])
     return code, capsys.readouterr().out
+
+
+def test_locked_corners_run_on_the_bias_lines(monkeypatch, capsys):
+    code, out = grid_run(monkeypatch, capsys, options=["--locked"])
+    assert code == 0
+    assert "headroom: PASS, 5 of 5 points pass" in out
+    names = [corner.name for corner in headroom.locked_points()]
+    assert names == ["tt_27C_1.8V", "ss_125C_1.62V", "ff_m40C_1.98V", "sf_m40C_1.62V", "fs_125C_1.98V"]
+    assert [corner.res for corner in headroom.locked_points()] == ["nom", "high", "low", "nom", "nom"]
+    assert all(corner.vcm is None for corner in headroom.locked_points())
+    for name in names:
+        assert f"\n{name} " in out
+
+
+def test_locked_corners_with_a_point_left_out_fail(monkeypatch, capsys):
+    code, out = grid_run(monkeypatch, capsys, drop="sf_m40C_1.62V", options=["--locked"])
+    assert code == 1
+    assert "sf_m40C_1.62V: 0 results" in out
+
+
+def test_locked_corners_need_the_bias_netlist(capsys):
+    with pytest.raises(SystemExit) as stop:
+        headroom.main([str(BUILT_NETLIST), "--locked"])
+    assert stop.value.code == 2
+    assert "needs --bias" in capsys.readouterr().err
 
 
 def test_grid_run_passes_on_good_values(monkeypatch, capsys):

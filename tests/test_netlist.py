@@ -5,7 +5,7 @@ from nascol.layout.devices import Geometry, Spec
 from nascol.netlist import parse_number, read_subcircuit
 
 CORE = """** test input
-.subckt fc_ota inp inn outp outn vdd vss vbn vbp vcp vcn cmfb
+.subckt fc_ota inp inn outp outn vdd vss vbn vbp vcp vcn cmfb vcm vbcm phi1 phi1_b phi2 phi2_b
 XM0 tail vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=4 m=1
 XM1 fn inp tail vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=4 m=1
 XM2 fp inn tail vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=4 m=1

@@ -15,11 +15,15 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "schematic"
 FC_OTA = ROOT / "xschem" / "fc_ota.sch"
 
-FC_OTA_PORTS = ["inp", "inn", "outp", "outn", "vdd", "vss", "vbn", "vbp", "vcp", "vcn", "cmfb"]
+FC_OTA_PORTS = ["inp", "inn", "outp", "outn", "vdd", "vss", "vbn", "vbp", "vcp", "vcn", "cmfb", "vcm", "vbcm",
+                "phi1", "phi1_b", "phi2", "phi2_b"]
 FOLLOWER_PORTS = ["in", "out", "vb", "vdd", "vss"]
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
+NLVT = "sky130_fd_pr__nfet_01v8_lvt"
+PLVT = "sky130_fd_pr__pfet_01v8_lvt"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
 FC_OTA_DEVICES = {  # model, then D G S B
     "XM0": (NFET, ("tail", "vbn", "vss", "vss")),
     "XM1": (NFET, ("fn", "inp", "tail", "vss")),
@@ -32,6 +36,28 @@ FC_OTA_DEVICES = {  # model, then D G S B
     "XM8": (NFET, ("outp", "vcn", "sp", "vss")),
     "XM9": (NFET, ("sn", "cmfb", "vss", "vss")),
     "XM10": (NFET, ("sp", "cmfb", "vss", "vss")),
+}
+CMFB_DEVICES = {  # model, then D G S B of each switch half and the two plates of each capacitor
+    "XCCP": (MIM, ("cmfb", "outp")),
+    "XCRP": (MIM, ("rbp", "rtp")),
+    "XM11": (NLVT, ("outp", "phi2", "rtp", "vss")),
+    "XM12": (PLVT, ("rtp", "phi2_b", "outp", "vdd")),
+    "XM13": (NLVT, ("vcm", "phi1", "rtp", "vss")),
+    "XM14": (PLVT, ("rtp", "phi1_b", "vcm", "vdd")),
+    "XM15": (NLVT, ("rbp", "phi2", "cmfb", "vss")),
+    "XM16": (PLVT, ("cmfb", "phi2_b", "rbp", "vdd")),
+    "XM17": (NLVT, ("rbp", "phi1", "vbcm", "vss")),
+    "XM18": (PLVT, ("vbcm", "phi1_b", "rbp", "vdd")),
+    "XCCN": (MIM, ("cmfb", "outn")),
+    "XCRN": (MIM, ("rbn", "rtn")),
+    "XM19": (NLVT, ("outn", "phi2", "rtn", "vss")),
+    "XM20": (PLVT, ("rtn", "phi2_b", "outn", "vdd")),
+    "XM21": (NLVT, ("vcm", "phi1", "rtn", "vss")),
+    "XM22": (PLVT, ("rtn", "phi1_b", "vcm", "vdd")),
+    "XM23": (NLVT, ("rbn", "phi2", "cmfb", "vss")),
+    "XM24": (PLVT, ("cmfb", "phi2_b", "rbn", "vdd")),
+    "XM25": (NLVT, ("rbn", "phi1", "vbcm", "vss")),
+    "XM26": (PLVT, ("vbcm", "phi1_b", "rbn", "vdd")),
 }
 
 
@@ -69,12 +95,13 @@ def test_fc_ota_subckt_line(fc_ota_netlist):
 
 def test_fc_ota_devices(fc_ota_netlist):
     devices = {device.name: device for device in check_netlist(fc_ota_netlist.read_text(), "fc_ota", FC_OTA_PORTS)}
-    assert sorted(devices) == sorted(FC_OTA_DEVICES)
-    for name, (model, nodes) in FC_OTA_DEVICES.items():
+    assert sorted(devices) == sorted({**FC_OTA_DEVICES, **CMFB_DEVICES})
+    for name, (model, nodes) in {**FC_OTA_DEVICES, **CMFB_DEVICES}.items():
         device = devices[name]
         assert (device.model, device.nodes) == (model, nodes), name
         assert float(device.params["W"]) > 0 and float(device.params["L"]) > 0, name
-        assert int(device.params["nf"]) >= 1, name
+        if model != MIM:
+            assert int(device.params["nf"]) >= 1, name
         assert device.params.get("m") == "1" and device.params.get("mult", "1") == "1", name
 
 
@@ -85,9 +112,10 @@ def test_fc_ota_netlist_simulates(fc_ota_netlist, tmp_path):
         "fc_ota schematic netlist operating point\n"
         + model_header("tt", 27)
         + f".include {fc_ota_netlist}\n"
-        "xdut inp inn outp outn vdd vss vbn vbp vcp vcn cmfb fc_ota\n"
+        "xdut inp inn outp outn vdd vss vbn vbp vcp vcn cmfb vcm vbcm vss vdd vdd vss fc_ota\n"
         "vdd vdd 0 1.8\nvss vss 0 0\nvinp inp 0 1.0\nvinn inn 0 1.0\n"
         "vbn vbn 0 0.8\nvbp vbp 0 0.5\nvcp vcp 0 0.3\nvcn vcn 0 1.1\nvcmfb cmfb 0 0.8\n"
+        "vvcm vcm 0 0.8\nvvbcm vbcm 0 0.6\n"
         ".control\nop\nprint i(vdd) v(xdut.tail) v(xdut.fn) v(xdut.sn)\n.endc\n.end\n")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
                             timeout=120, stdin=subprocess.DEVNULL)

@@ -1,6 +1,7 @@
 * fc_ota core, first-cut sizes. Test input of the headroom bench, standing in for the xschem netlist.
-* Written by the retired generator of the first cut; kept as it was.
-.subckt fc_ota inp inn outp outn vdd vss vbn vbp vcp vcn cmfb
+* Written by the retired generator of the first cut. The ports of the SC CMFB were added to its subcircuit
+* line later, and it holds no CMFB device, so the benches run it as the bare core.
+.subckt fc_ota inp inn outp outn vdd vss vbn vbp vcp vcn cmfb vcm vbcm phi1 phi1_b phi2 phi2_b
 XM0 tail vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=16 nf=8
 XM1 fn inp tail vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=4
 XM2 fp inn tail vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=4
