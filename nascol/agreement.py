@@ -16,8 +16,8 @@ SERVO_GAIN = 10.0  # V/V on the output difference
 # that offset divided by its gain on the outputs' common mode.
 CM_SERVO_GAIN = 1000.0  # V/V
 # The common-mode servo drives cmfb through 1 Tohm. While ngspice steps gmin down, cmfb carries far more than
-# that resistor, and a servo clamped at the rails (or at 10 V) lost the operating point at ff and sf, -40 C.
-# The servo may therefore swing far past the rails, and the run fails unless cmfb ends between them.
+# that resistor, and a servo clamped at the rails or at 10 V lost the operating point at -40 C. The servo may
+# therefore swing far past the rails, and the run fails unless cmfb ends between them.
 CM_SERVO_SWING = 100.0  # V
 SERVO_R = 1e12  # ohm, with SERVO_C a filter that leaves the servos inert above a few picohertz
 SERVO_C = 1.0  # F

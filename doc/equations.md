@@ -165,7 +165,7 @@ The offset reaches the column input as Vos Cf / Cs because the autozero stores i
 
 ## Agreement with ngspice
 
-`make agree` (nascol/agreement.py) simulates the schematic netlist of fc_ota (build/netlist/fc_ota.spice) at the five corners of the locked table and compares each figure with the prediction. The bench includes the netlist of cgm_bias (build/netlist/cgm_bias.spice, the --bias argument) and runs two cores on its lines, as in the column. The model cards take the corner's res and cap corners from the locked table. Each core has its own supply, so its current is measured alone, and each output is loaded with 510.6 fF. Two servos through 1 Tohm and 1 F, which are inert above a few picohertz, hold the outputs: a differential one on the inputs (outputs together, or spread by 0.5 V) and a common-mode one on cmfb that sets the outputs to the block's own v(vcm). The inputs sit on a buffered copy of vcm, so the line carries no bench current. A run whose servo leaves an output more than 1 mV off fails. The gain is read at 10 Hz and the unity-gain frequency where the differential gain crosses 0 dB.
+`make agree` (nascol/agreement.py) simulates the schematic netlist of fc_ota (build/netlist/fc_ota.spice) at the five corners of the locked table and compares each figure with the prediction. The bench includes the netlist of cgm_bias (build/netlist/cgm_bias.spice, the --bias argument) and runs two cores on its lines, as in the column. The model cards take the corner's res and cap corners from the locked table. Each core has its own supply, so its current is measured alone, and each output is loaded with 510.6 fF. The CMFB of each core stands in the amplify state, with phi2 and phi1_b at that core's supply and phi1 and phi2_b at 0 V, so the refresh capacitors sit across the sense capacitors. Two servos, each filtered by 1 Tohm and 1 F and inert above a few picohertz, hold the outputs: a differential one on the inputs (outputs together, or spread by 0.5 V) and a common-mode one that drives cmfb through 1 Tohm and sets the outputs to the block's own v(vcm). A run fails when cmfb ends outside the rails. The UGF is predicted on the 510.6 fF plus the sense and refresh capacitor of each output, read from the netlist and taken at the corner's cap corner with the kit's area density and edge growth (nascol.pdk.mim_capacitance). The inputs sit on a buffered copy of vcm, so the line carries no bench current. A run whose servo leaves an output more than 1 mV off fails. The gain is read at 10 Hz and the unity-gain frequency where the differential gain crosses 0 dB.
 
 The prediction first solves cgm_bias at the same corner (doc/bias.md) and then the core on those predicted lines, with the block's predicted vcm as the common mode. The bias lines themselves are compared in the bias block's rows, so the OTA rows hold four figures.
 
@@ -216,6 +216,10 @@ Every figure is within its bound and its aim, so no agreement row is on the pend
 ### On the sized core
 
 Since `make size` writes the tool's sizes into xschem/fc_ota.sch and xschem/cgm_bias.sch, `make agree` runs on the sized core. On the core of doc/sizing.md (M1 and M2 16 x 2 um at L 0.7 um, tail 7.5 uA) every figure is within its bound, and all but the UGF within its aim. The worst errors are +0.32 dB on the gain at rest and with the outputs spread (ff), +10.78% on the UGF (sf) and +4.67% on the current (sf). ngspice reads 72.7 dB to 73.9 dB at rest and 71.3 dB to 73.2 dB spread over the five corners, the least at ss (`python -m nascol.cli agree` on the working tree of commit 587f538 with the written schematics). The prediction counts CL and the wiring on each output but not the drain junctions of M5 and M7, which grow with the larger cascodes of the sized core; we have not checked that they account for the UGF's difference.
+
+### With the CMFB
+
+Since the core carries its SC CMFB (doc/fc_ota.md, section CMFB in the amplify state), the prediction adds the sense and refresh capacitors to each output. `make agree` on commit f9b5f61 gives worst errors of +0.32 dB on the gain at rest (ff), +0.34 dB with the outputs spread (ff), +9.56% on the UGF (sf) and +4.67% on the current (sf). The simulated UGF fell by 14.5% to 18.3%, and the gains moved by 0.05 dB or less.
 
 ### Listed misses and the fault
 

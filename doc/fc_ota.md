@@ -2,7 +2,7 @@
 
 The core is a fully differential folded cascode with an NMOS input pair. M1 and M2 sit on the tail M0 and fold into the PMOS sources M3 and M4. The PMOS cascodes M5 and M6 carry the signal to the outputs, and the NMOS cascodes M7 and M8 stand on the sinks M9 and M10, whose gates form the CMFB node. Every device is nfet_01v8 or pfet_01v8. The pair stays on nfet_01v8 because the headroom bench passes at every grid point on the lines of cgm_bias without nfet_01v8_lvt.
 
-The subcircuit is `fc_ota` with the ports inp inn outp outn vdd vss vbn vbp vcp vcn cmfb, in that order. A rise of inp makes outp rise.
+The subcircuit is `fc_ota` with the ports inp inn outp outn vdd vss vbn vbp vcp vcn cmfb vcm vbcm phi1 phi1_b phi2 phi2_b, in that order. A rise of inp makes outp rise.
 
 ## Sizes
 
@@ -23,7 +23,7 @@ The laid-out cell is 120.02 um by 25.315 um, against 47.97 um by 25.315 um for t
 
 ## History: the first cut
 
-The sections from here to "Second source for the pair gm" describe the first cut, which was sized by hand before the tool existed. The module that held its sizes, wrote its netlist and ran the probes and attempts below (nascol.firstcut) is retired, and its netlist stays as a test input in tests/cases/headroom/fc_ota_hand.spice. The figures are those of the runs made then.
+The sections from here to "CMFB in the amplify state" describe the first cut, which was sized by hand before the tool existed. The module that held its sizes, wrote its netlist and ran the probes and attempts below (nascol.firstcut) is retired, and its netlist stays as a test input in tests/cases/headroom/fc_ota_hand.spice. The figures are those of the runs made then.
 
 | device | role | type | W (um) | L (um) | nf | wf (um) | ID (uA) | gm/ID (1/V) | VDSsat (V) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -115,11 +115,12 @@ The bench takes the fc_ota subcircuit from the netlist and sizes its own referen
 - vbn comes from a copy of M0 under two copies of the pair device, whose gates sit at vcm, with Itail forced in. M0 then sees the same VDS as in the core.
 - vbp comes from a copy of M3 under a copy of M5, with Ip forced through M3 and Itail/2 drawn off between them, so both see the core's currents and voltages.
 - vcp comes from a diode of one finger of M5 at twice its length, and vcn from a diode of one finger of M9 at four times its length, both at the branch current (a wide-swing bias).
-- The deck holds three copies of the core. Voltage sources hold the outputs of one at vcm (rest), of the next at vcm + 0.25 V and vcm - 0.25 V (hi) and of the last at the mirror image (lo). A differential servo drives the inputs around vcm from the difference of the two source currents, and a common-mode servo drives cmfb from their sum, starting from a diode copy of M9 at the branch current. Both have a gain of 1e8 V/A and are clamped to the rails, because without the clamp Newton can settle on a false solution with the sink gates at hundreds of volts. A run counts only when each output source carries less than 1 nA.
+- The deck holds three copies of the core. Voltage sources hold the outputs of one at vcm (rest), of the next at vcm + 0.25 V and vcm - 0.25 V (hi) and of the last at the mirror image (lo). A differential servo drives the inputs around vcm from the difference of the two source currents, and a common-mode servo drives cmfb through 1 Tohm from their sum, starting from vbcm (a diode copy of M9 at the branch current on the bench's references). Both have a gain of 1e8 V/A and are clamped to the rails, because without the clamp Newton can settle on a false solution with the sink gates at hundreds of volts. A run counts only when each output source carries less than 1 nA.
+- Each core stands its CMFB in the amplify state (section CMFB in the amplify state), with its clocks on the bench's vdd and its vcm and vbcm ports on the bench's lines. Until commit f9b5f61 the servo drove cmfb directly and the core had no CMFB. The margins did not move with that change.
 
 The check reads vds, vdsat, id and gm of every BSIM4 instance (for example `@m.xhi.xm1.msky130_fd_pr__nfet_01v8[vdsat]`). BSIM4 reports these in the device's own polarity, so a conducting PMOS shows positive vds, vdsat and id (at tt, M3 reports vds = 0.287 V while its drain sits 0.287 V below vdd). The check uses magnitudes. It fails unless, at both corners and in every case, every device keeps |VDS| above |VDSsat| + 50 mV and the smaller of the M3 and M4 currents is at least 1.25 times the M0 current. A missing value, a number that does not parse, an ngspice error, a transient operating point or a servo that does not settle fails the corner. The command exits 0 only when both corners pass.
 
-The operating point is bounded by counts (itl1 = 500 and ngspice's default gmin and source stepping). When both stepping methods fail, ngspice falls back to a transient operating point that can run for minutes, so the runner also ends a run after 300 s as a hang guard, and that is a failure.
+The operating point is bounded by counts (itl1 = 500 and ngspice's gmin and source stepping, with gmin lowered to 1e-15 S and a nodeset of 0.6 V on cmfb, see CMFB in the amplify state). When both stepping methods fail, ngspice falls back to a transient operating point that can run for minutes, so the runner also ends a run after 300 s as a hang guard, and that is a failure.
 
 ### Results
 
@@ -175,6 +176,46 @@ Each attempt was run with `python3 -m nascol.firstcut attempt N` (since retired)
 | ss, -40 C, 1.98 V | x1 | 1.08 | 40.6 mV (M4) | 77.1 | 82.4 | pass |
 
 The hot corners at 1.62 V fail when the bias current rises by 1.8 times. The window shared at 1.62 V is only 0.83 V to 0.96 V, and the bench's cascode diodes grow faster with temperature than the VDSsat they protect, so M7 (and M6) lose their margin. These corners are in the signoff grid. Before signoff, the cascode bias of cgm_bias must hold VDS of M3 and M9 within about 60 mV to 80 mV above VDSsat over temperature, or the current rise at 125 C must stay nearer 1.5 times, or M3 to M6 must become wider.
+
+## CMFB in the amplify state
+
+Since commit abfd98f the core carries its SC CMFB, with the ports vcm, vbcm, phi1, phi1_b, phi2 and phi2_b after cmfb. Two sense capacitors Cc join outp and outn to cmfb, and two refresh capacitors Cr are charged between vcm and vbcm in phi1 and placed across Cc in phi2. Each is a 5 um by 5 um cap_mim_m3_1 in the current schematic, and every switch is a low-threshold transmission gate.
+
+Every bench that instantiates fc_ota stands the CMFB in the amplify state. phi2 and phi1_b sit at the supply of that core (vddc_rest and vddc_spread in the agreement bench, vdd in the headroom bench) and phi1 and phi2_b at 0 V, so Cr lies across Cc as it does while the output settles. vcm and vbcm come from cgm_bias, or from the bench's references in the headroom bench without `--bias`.
+
+- The common-mode servo of each core drives cmfb through 1 Tohm. In the agreement bench its error is filtered by 1 Tohm and 1 F first, so cmfb sees 1 Tohm to AC ground and the CMFB capacitors stay live in the AC run.
+- ngspice puts gmin (1e-12 S by default) across every junction, and the CMFB switches put twelve junctions on cmfb and the nodes behind its phi2 gates. That outweighs the 1 Tohm and pulled cmfb to mid-supply, so both benches set gmin to 1e-15 S and a nodeset of 0.6 V on cmfb.
+- While ngspice steps gmin down, the agreement bench's servo must drive cmfb through 1 Tohm against a much larger gmin. Clamped at the rails it lost the operating point at ff and sf, -40 C, and clamped at 10 V it lost 6 of the 35 runs of the locked corners and the 30-point grid, all at -40 C. At 20 V and above all 35 converged, so the servo may swing to 100 V, and a run fails when cmfb ends outside the rails. The headroom bench's servo, clamped at the rails, converged at all 35 points.
+- The agreement's UGF prediction adds the sense and refresh capacitors of each output, read from the netlist, to CL and the wiring. The kit's model gives each 53.0 fF at the nominal cap corner, 61.3 fF at high and 45.5 fF at low (2 fF/um2 on a square grown by 0.15 um at nominal), so each output gains 106.1 fF, 122.7 fF and 91.0 fF.
+
+We ran the benches at the five locked corners once on the core without the CMFB and once with it. Without the CMFB, the tree of commit d83babd (the parent of abfd98f) ran on its own schematic, netlisted into a temporary folder:
+
+    python -m nascol.cli agree --netlist TMP/fc_ota.spice --bias build/netlist/cgm_bias.spice --out TMP/agreement -j 2
+
+and its headroom bench ran at the locked corners through `headroom.run_all` with `pvt.block_corner` of each corner, because that commit has no `--locked`. With the CMFB, on commit f9b5f61:
+
+    make agree
+    python -m nascol.headroom build/netlist/fc_ota.spice --bias build/netlist/cgm_bias.spice --locked
+
+Each cell gives the figure without the CMFB, then with it. The margin is the least |VDS| - |VDSsat| over the three headroom cases.
+
+| corner | gain at rest (dB) | gain spread (dB) | UGF (MHz) | UGF ratio | load ratio | least margin above VDSsat (mV) |
+|---|---|---|---|---|---|---|
+| tt, 27 C, 1.8 V | 73.72 / 73.72 | 73.16 / 73.15 | 24.80 / 20.71 | 0.835 | 0.828 | 75.3 / 75.3 (M9, M10) |
+| ss, 125 C, 1.62 V, cap high | 72.91 / 72.91 | 71.32 / 71.27 | 20.83 / 17.00 | 0.817 | 0.806 | 90.5 / 90.5 (M9) |
+| ff, -40 C, 1.98 V, cap low | 72.88 / 72.88 | 72.56 / 72.53 | 28.26 / 24.16 | 0.855 | 0.849 | 65.0 / 65.0 (M4) |
+| sf, -40 C, 1.62 V | 72.73 / 72.73 | 72.17 / 72.17 | 24.73 / 20.70 | 0.837 | 0.828 | 61.4 / 61.4 (M4) |
+| fs, 125 C, 1.98 V | 73.86 / 73.86 | 73.14 / 73.10 | 23.00 / 19.17 | 0.833 | 0.828 | 90.7 / 90.7 (M10) |
+
+The load ratio is 510.6 fF over 510.6 fF plus the CMFB's capacitors at the corner's cap corner.
+
+- The UGF falls by 14.5% to 18.3%, close to the ratio of loads. It falls 0.5 to 1.1 points less, because the output node also carries the capacitance of the devices on it, which the 510.6 fF leaves out. The ratios imply 20 fF to 35 fF there.
+- The gain at rest does not move (within 0.01 dB). The phi1 gates are held firmly off (the NMOS gate at 0 V against nodes near 0.8 V, the PMOS gate at the supply), so they load the outputs far less than the core's own output resistance, and the phi2 capacitors carry no DC.
+- The gain with the outputs spread moves by up to 0.05 dB at these corners. With the outputs spread the two halves differ, so a differential drive also moves the output common mode, and the gain then depends on what holds cmfb at AC. The earlier agreement bench grounded cmfb for AC with 1 F. On the core without the CMFB, the new bench leaves cmfb on the sink gates alone, and the spread gain at ss reads 71.18 dB, 0.14 dB below the earlier bench (commit f9b5f61, the netlist of d83babd with the six ports added to its subcircuit line). With the CMFB, Cc and Cr tie cmfb to the outputs and the figure comes back to within 0.05 dB of the earlier bench here, but not everywhere on the grid (below).
+- The margins do not move (within 0.1 mV), and neither did they in all 30 points of `make headroom`. In an operating point the capacitors are open and the switches carry no current, and the servo sets cmfb, so the CMFB reaches the margins only through the output common mode that it leaves, which the transient benches will measure.
+- The agreement's UGF error now lies between +4.8% (ss) and +9.6% (sf), against +5.8% to +10.8% before. Every figure is still within its bound, and `make agree` passes with no agreement row on the pending list.
+
+The AC run of the sized core (`python -m nascol.acgrid --sizing DIR --no-doc`) ran on the sizing folder that `nascol size` wrote on commit d83babd. It ran once as written, with the code of d83babd, and once with its fc_ota.spice replaced by the netlist of commit f9b5f61, whose core devices are the same, with the code of f9b5f61. The least gain over the swing fell from 70.98 dB to 70.81 dB (fs, 125 C, 1.62 V, spread), the least UGF from 20.83 MHz to 17.00 MHz (ss, 125 C, 1.62 V), and the least margin stayed at 61.2 mV (M4, hi, ss, -40 C, 1.62 V). The new bench on the core without the CMFB reads 70.73 dB at that point, so the fall comes from how the bench holds cmfb for AC, as above, and not from the CMFB's load. The earlier 1 F held cmfb still, which the column does not. The predictions of `nascol size` still load each output with CL and the wiring only, so their UGF now lies 26.7% to 32.3% above the simulated one. The AC section of doc/sizing.md is the run before the CMFB.
 
 ## Second source for the pair gm
 
