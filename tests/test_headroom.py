@@ -420,7 +420,7 @@ def test_tightest_point_is_the_least_device(reverse):
     assert (worst.point, worst.device, worst.case) == ("fs_m40C_1.98V", "M9", "hi")
 
 
-def grid_run(monkeypatch, capsys, edit=None, drop=None, options=()):
+def grid_run(monkeypatch, capsys, edit=None, drop=None, extra=()):
     """main on the grid with printed logs made up for each point; edit changes the log of one point."""
     def run_all(netlist_path, corners, **options):
         results = []
@@ -435,12 +435,12 @@ def grid_run(monkeypatch, capsys, edit=None, drop=None, options=()):
         return results
 
     monkeypatch.setattr(headroom, "run_all", run_all)
-    code = headroom.main([str(BUILT_NETLIST), "--bias", str(ROOT / "build" / "netlist" / "cgm_bias.spice"), *options])
+    code = headroom.main([str(BUILT_NETLIST), "--bias", str(ROOT / "build" / "netlist" / "cgm_bias.spice"), *extra])
     return code, capsys.readouterr().out
 
 
 def test_locked_corners_run_on_the_bias_lines(monkeypatch, capsys):
-    code, out = grid_run(monkeypatch, capsys, options=["--locked"])
+    code, out = grid_run(monkeypatch, capsys, extra=["--locked"])
     assert code == 0
     assert "headroom: PASS, 5 of 5 points pass" in out
     names = [corner.name for corner in headroom.locked_points()]
@@ -452,7 +452,7 @@ def test_locked_corners_run_on_the_bias_lines(monkeypatch, capsys):
 
 
 def test_locked_corners_with_a_point_left_out_fail(monkeypatch, capsys):
-    code, out = grid_run(monkeypatch, capsys, drop="sf_m40C_1.62V", options=["--locked"])
+    code, out = grid_run(monkeypatch, capsys, drop="sf_m40C_1.62V", extra=["--locked"])
     assert code == 1
     assert "sf_m40C_1.62V: 0 results" in out
 
