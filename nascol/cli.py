@@ -3,7 +3,8 @@ import os
 import sys
 from pathlib import Path
 
-from . import agreement, cgm_bias, checkout, cmfb_sizing, fc_ota, headroom, ic, lookup, resistors, schematic, size, spec, spice, sweep, tables
+from . import (agreement, cgm_bias, checkout, cmfb_sizing, fc_ota, headroom, ic, lookup, pdk, resistors, schematic, size,
+               spec, spice, sweep, tables)
 
 
 def numbers(text):
@@ -166,7 +167,7 @@ def main(argv=None):
     except (sweep.SweepError, tables.TableError, agreement.AgreementError, fc_ota.SolveError,
             headroom.NetlistError, lookup.LookupRangeError, spice.SpiceError, resistors.ResistorError,
             cgm_bias.SchematicError, spec.SpecError, size.SizingError, cmfb_sizing.CmfbError, schematic.NetlistError,
-            OSError) as error:
+            pdk.KitMissing, OSError) as error:
         print(f"nascol {args.command}: {error}", file=sys.stderr)
         return 1
 

@@ -1,5 +1,4 @@
 import math
-import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -41,29 +40,11 @@ class Mim:
         return round(side, 4)
 
 
-def kit_value(text, name, where):
-    found = re.search(rf"\.param\s+{name}\s*=\s*\{{\s*([-+0-9.eE]+)\s*\+\s*corner_factor\s*\*\s*([-+0-9.eE]+)\s*\}}", text)
-    if not found:
-        raise CmfbError(f"{where}: no {name} of the form {{A+corner_factor*B}}")
-    try:
-        return float(found.group(1)) + float(found.group(2))  # pdk.model_header sets corner_factor to 1
-    except ValueError:
-        raise CmfbError(f"{where}: {name} is not a number") from None
-
-
 def mim(corner="nom", kit=None):
-    if corner not in pdk.RES_CAP_CORNERS:
-        raise CmfbError(f"unknown capacitor corner {corner!r}")
-    path = pdk.combined_models(kit) / "continuous" / f"parameters_cap_{corner}.spice"
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise CmfbError(f"cannot read {path}: {error}") from None
-    area = kit_value(text, "sw_cap_mim_ca", path)
-    grow = kit_value(text, "sw_cap_mim_dw", path) * 1e6
-    if not (area > 0 and math.isfinite(area) and math.isfinite(grow)):
-        raise CmfbError(f"{path}: sw_cap_mim_ca {area!r} or sw_cap_mim_dw {grow!r} is not usable")
-    return Mim(corner, area, grow)
+        return Mim(corner, *pdk.mim_parameters(corner, kit))
+    except ValueError as error:
+        raise CmfbError(str(error)) from None
 
 
 # REFRESH

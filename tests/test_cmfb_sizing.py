@@ -27,12 +27,6 @@ def test_capacitance_against_ngspice(tmp_path):
     assert cmfb_sizing.mim("nom").capacitance(4.25, 4.25) == pytest.approx(simulated, rel=2e-3)
 
 
-@pytest.mark.parametrize("text", ["", ".param sw_cap_mim_ca = 2e-15\n", ".param sw_cap_mim_ca = {2e-15+corner_factor*x}\n"])
-def test_missing_or_garbled_kit_value_fails(text):
-    with pytest.raises(CmfbError, match="sw_cap_mim_ca"):
-        cmfb_sizing.kit_value(text, "sw_cap_mim_ca", "parameters")
-
-
 def test_unknown_capacitor_corner_fails():
     with pytest.raises(CmfbError, match="nokit"):
         cmfb_sizing.mim("nokit")
