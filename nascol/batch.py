@@ -376,8 +376,12 @@ def block_lines(rows, legs, core, loop_nb, loop_pb, rcm):
         vbcm = rows.vgs(core["M9"], branch, low_vds(sink_node), 0.0, "sink replica")
         return vbcm, fold, sink_node, tail_node
 
+    # half steps, as cgm_bias.replica_vbcm takes them
+    def half_step(state):
+        return tuple(old + (new - old) / 2 for old, new in zip(state, vbcm_step(state)))
+
     start = (np.full(rows.count, 0.6), vdd - 0.3, np.full(rows.count, 0.25), np.full(rows.count, 0.2))
-    lines["vbcm"], _, _, _ = settle(rows, vbcm_step, start, "vbcm leg")
+    lines["vbcm"], _, _, _ = settle(rows, half_step, start, "vbcm leg")
     return lines
 
 

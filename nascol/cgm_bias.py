@@ -282,7 +282,11 @@ def replica_vbcm(devices, core, lines, vdd):
         vbcm = devices.vgs(core["M9"], branch, max(sink_node, sweep.VDS[0]), 0.0)
         return vbcm, fold, sink_node, tail_node
 
-    vbcm, fold, _, tail_node = settle(step, (0.6, vdd - 0.3, 0.25, 0.2), "vbcm leg")
+    # M3 stands near the edge of saturation, so the folding node can swing from step to step; half steps settle it.
+    def half_step(state):
+        return tuple(old + (new - old) / 2 for old, new in zip(state, step(state)))
+
+    vbcm, fold, _, tail_node = settle(half_step, (0.6, vdd - 0.3, 0.25, 0.2), "vbcm leg")
     top = devices.current(core["M3"], vdd - lines["vbp"], max(vdd - fold, sweep.VDS[0]), 0.0)
     tail = devices.current(core["M0"], lines["vbn"], max(tail_node, sweep.VDS[0]), 0.0)
     return vbcm, top + tail / 2
