@@ -8,7 +8,7 @@ from .design import Size
 
 DEVICE_NAMES = ("M0", "M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M10")
 LOAD = 500e-15  # F on each output, the bench's CL
-WIRING_OUT = 10.6e-15  # F on each output from the extracted core (doc/fc_ota.md)
+WIRING_OUT = 42e-15  # F on each output, the larger of outp and outn in the extracted cell (doc/fc_ota.md)
 WIRING_FOLD = 25.1e-15  # F on each folding node from the extracted core
 SWING = headroom.SWING
 MARGIN = 0.050  # V above VDSsat for every device of the window

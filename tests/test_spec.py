@@ -62,7 +62,7 @@ def test_default_capacitors_and_swing():
 def test_default_values_in_si_units():
     design = spec.load()
     assert design.load == pytest.approx(500e-15, rel=1e-12)
-    assert design.wiring == pytest.approx(10.6e-15, rel=1e-12)
+    assert design.wiring == pytest.approx(42e-15, rel=1e-12)
     assert design.non_overlap == pytest.approx(10e-9, rel=1e-12)
     assert design.amplify == pytest.approx(2.5e-6, rel=1e-12)
     assert design.margin == pytest.approx(0.05, rel=1e-12)
@@ -173,7 +173,7 @@ def test_value_of_the_wrong_kind(tmp_path, old, new, key):
 
 
 def test_zero_wiring_is_allowed(tmp_path):
-    design = spec.load(write(tmp_path, changed('wiring = "10.6 fF"', 'wiring = "0 fF"')))
+    design = spec.load(write(tmp_path, changed('wiring = "42 fF"', 'wiring = "0 fF"')))
     assert design.wiring == 0.0
 
 
