@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import checkout, netlist, pdk, pvt, schematic, spec, spice
+from . import checkout, netlist, pdk, pvt, schematic, spec, spice, wiring
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "xschem" / "benches" / "cmfb.sch"
@@ -214,6 +214,11 @@ def farads(text, where):
     return float(match[1]) * SCALE.get(match[2] or "", 1.0)
 
 
+def net_of(node):
+    """The net of a node, in lower case; Magic names the pieces of a net NET__labelNxtM when it extracts resistance."""
+    return wiring.net_of(node.lower())
+
+
 def read_capacitors(path, cell=None):
     """Every capacitor element of a SPICE netlist, inside subcircuit CELL where it is given, with its two nets."""
     try:
@@ -242,7 +247,7 @@ def read_capacitors(path, cell=None):
                 value = named["c"]
             else:
                 raise BenchError(f"{where} has no value")
-            found.append(Capacitor(words[0], positional[0].lower(), positional[1].lower(), farads(value, where)))
+            found.append(Capacitor(words[0], net_of(positional[0]), net_of(positional[1]), farads(value, where)))
     if not seen:
         raise BenchError(f"no subcircuit {cell} in {path}")
     return found
@@ -306,9 +311,9 @@ def model_capacitors(core, bias, folder, cell_name="fc_ota"):
     found = []
     for name, device in cell.devices.items():
         if device.model.startswith("cap_mim_"):
-            found.append(Capacitor(name, device.pins[0].lower(), device.pins[1].lower(), values[f"{name.lower()}_c"]))
+            found.append(Capacitor(name, net_of(device.pins[0]), net_of(device.pins[1]), values[f"{name.lower()}_c"]))
         elif device.model.split("_")[0] in ("nfet", "pfet"):
-            pins = dict(zip("dgsb", (pin.lower() for pin in device.pins)))
+            pins = dict(zip("dgsb", (net_of(pin) for pin in device.pins)))
             for quantity, (first, second) in MOS_TERMINALS.items():
                 value = values[f"{name.lower()}_{quantity}"]
                 value = -value if quantity.startswith("cg") else value

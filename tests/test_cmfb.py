@@ -232,3 +232,13 @@ def test_core_in_another_port_order_is_refused(tmp_path):
     cmfb.check_ports(CORE, "fc_ota")
     with pytest.raises(cmfb.BenchError):
         cmfb.check_ports(swapped, "fc_ota")
+
+
+def test_pieces_of_a_net_join_their_net(tmp_path):
+    # Magic's resistance extraction names the pieces of cmfb cmfb__label3xt1 and so on
+    path = tmp_path / "pieces.spice"
+    path.write_text(".subckt fc_ota a b\nC1 cmfb__label3xt1 outp__label7xt0 20f\nC2 cmfb__label3xt4 rtp 10f\n"
+                    "C3 CMFB outp 1f\n.ends\n")
+    found = cmfb.read_capacitors(path, "fc_ota")
+    assert {(item.a, item.b) for item in found} == {("cmfb", "outp"), ("cmfb", "rtp")}
+    assert cmfb.between(found, ["cmfb"], ["outp"]) == pytest.approx(21e-15)
