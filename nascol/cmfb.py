@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import checkout, netlist, pdk, pvt, schematic, spec, spice, wiring
+from . import checkout, design, netlist, pdk, pvt, schematic, spec, spice, wiring
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "xschem" / "benches" / "cmfb.sch"
@@ -128,7 +128,7 @@ def setup_text(corner, timing, load, core, bias):
         *[f".param {name} = {value:.10g}" for name, value in values.items()],
         ".param period = {2 * (gap + phase)}",
         ".param stop = {cycles * period + 2 * gap + autozero + amplify}",
-        f".nodeset v(xbias.nb)=0.65 v(xbias.pb)={corner.vdd - 1.1:g}",
+        design.bias_nodeset("xbias", corner.vdd, "vbcm"),
         "",
     ])
 
@@ -273,7 +273,7 @@ def model_deck(cell, core, bias):
         "vphi1 phi1 0 0",
         "vphi2_b phi2_b 0 0",
         "xbias vdd vss vbn vbp vcp vcn vcm vbcm cgm_bias",
-        ".nodeset v(xbias.nb)=0.65 v(xbias.pb)=0.7",
+        design.bias_nodeset("xbias", 1.8, "vbcm"),
         f"xota {' '.join(INPUTS.get(port.lower(), port.lower()) for port in cell.ports)} {cell.name}",
         "bservo cmfb vss i = 1e-6 * (v(cmfb) - v(vbcm) - 0.3 * tanh(1000 * ((v(outp) + v(outn)) / 2 - v(vcm))))",
         ".control",

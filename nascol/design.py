@@ -132,3 +132,12 @@ def read(path, name, ports=None):
             devices[key] = Size(key, item.model, width, length, int(round(fingers)))
         pins[key] = tuple(item.pins)
     return Cell(name, found, devices, pins, subcircuit_text(path))
+
+
+def bias_nodeset(instance, vdd, vbcm):
+    """A .nodeset near the running state for an instance of cgm_bias whose vbcm port is on the net VBCM.
+
+    Without the nodes of the vbcm half-core Newton can wander at the cold, high-supply corners.
+    """
+    return (f".nodeset v({instance}.nb)=0.65 v({instance}.pb)={vdd - 1.1:g} v({instance}.rbf)={vdd - 0.3:g} "
+            f"v({instance}.rbs)=0.25 v({instance}.rbt)=0.2 v({vbcm})=0.6")

@@ -167,7 +167,7 @@ def bench_deck(cell, corner, bias=BENCH_BIAS, block=None):
             "* BIAS LINES OF CGM_BIAS",
             ".include cgm_bias.spice",
             "xbias vdd vss vbn vbp vcp vcn vcm vbcm cgm_bias",
-            f".nodeset v(xbias.nb)=0.65 v(xbias.pb)={corner.vdd - 1.1:g}",
+            design.bias_nodeset("xbias", corner.vdd, "vbcm"),
         ]
 
     # The servo outputs are clamped to the rails. Unclamped, Newton can settle on a false solution with a sink

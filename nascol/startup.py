@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cgm_bias, fc_ota, lookup, pdk, pvt, spice
+from . import cgm_bias, design, fc_ota, lookup, pdk, pvt, spice
 from .pvt import grid
 
 SETTLE = 0.05  # within 5% of the on-state reference
@@ -49,7 +49,7 @@ def deck(netlist_text, corner):
         "* ON-STATE REFERENCE",
         f"vdd_on vdd_on 0 {vdd:g}",
         instance("on", corner),
-        f".nodeset v(xon.nb)=0.65 v(xon.pb)={vdd - 1.1:g}",
+        design.bias_nodeset("xon", vdd, "vbcm_on"),
         "",
         "* SUPPLY RAMPS",
         f"vdd_fast vdd_fast 0 pwl(0 0 {FAST_RAMP:g} {vdd:g})",
