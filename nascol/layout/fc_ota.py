@@ -77,6 +77,12 @@ class Terminal:
     layer: str = "met2"  # met3 for a bottom plate, met4 for a top plate tab
 
 
+class NoRoute(RuntimeError):
+    def __init__(self, net, detail=""):
+        super().__init__(f"no route for net {net}" + (f" {detail}" if detail else ""))
+        self.net = net
+
+
 # SIZES FROM THE SCHEMATIC
 
 SWITCHES = [f"X{name}" for switch in CMFB_SWITCHES.values() for name in switch[:2]]
@@ -499,13 +505,28 @@ class Builder:
     # ROUTING: met2 straps, met3 stubs, met4 trunks
 
     def route(self):
+        """Route every net in turn, narrowest landing first.
+
+        Each net takes the first stubs and trunk that fit, so a net can find its way shut by the nets before
+        it. Such a net moves to the head of the order and the routing starts again from the placed devices,
+        at most once for each net.
+        """
         nets = {}
         for terminal in self.terminals:
             nets.setdefault(terminal.net, []).append(terminal)
         order = sorted(nets, key=lambda net: (min(t.x1 - t.x0 for t in nets[net]), -len(nets[net]), net))
-        self.trunks = {}
-        for net in order:
-            self.route_net(net, nets[net])
+        placed = [list(shapes) for shapes in (self.met1, self.met2, self.met3, self.met4, self.vias)]
+        for _ in range(len(order)):
+            self.met1, self.met2, self.met3, self.met4, self.vias = (list(shapes) for shapes in placed)
+            self.trunks = {}
+            try:
+                for net in order:
+                    self.route_net(net, nets[net])
+                return order
+            except NoRoute as error:
+                order.remove(error.net)
+                order.insert(0, error.net)
+        raise NoRoute(order[0], f"after {len(order)} orders")
 
     def stub_free(self, rect, net, planned=()):
         shapes = [(other, other_net, MET3_SPACE) for other, other_net in self.met3]
@@ -541,7 +562,7 @@ class Builder:
                     self.vias.append(("via3", centred(x, trunk_y, VIA3)))
                 self.trunks[net] = trunk
                 return
-        raise RuntimeError(f"no route for net {net}")
+        raise NoRoute(net)
 
     def plan_net(self, net, terminals, trunk_y):
         # one ring side of each ring is enough: take the side nearer the trunk
