@@ -18,6 +18,7 @@ UM = 200  # internal units per um
 VIA1 = 52
 VIA2 = 56
 VIA3 = 64
+CUT_SPACE = {"via2": 24, "via3": 16}  # between contact areas, from the cut spacing less both enclosures
 STRAP = 64  # met2 strap height
 STUB = 80  # met3 stub width
 TRUNK = 80  # met4 trunk width
@@ -522,6 +523,7 @@ class Builder:
             try:
                 for net in order:
                     self.route_net(net, nets[net])
+                self.vias = join_close_vias(self.vias)
                 return order
             except NoRoute as error:
                 order.remove(error.net)
@@ -695,6 +697,34 @@ def via1(builder, x, y, vertical):
         builder.met1.append(centred(x, y, VIA1, VIA1 + 12))
     else:
         builder.met1.append(centred(x, y, VIA1 + 12, VIA1))
+
+
+def join_close_vias(vias):
+    """Draw two contact areas of one layer in one row or column, closer than their spacing, as one.
+
+    Two stubs of one net may overlap by less than a via, which leaves their via2 or via3 too close to
+    each other. The stubs and the strap, trunk or tab under them already cover the gap, so the contact
+    area spans it and Magic places the cuts.
+    """
+    joined = list(vias)
+    merged = True
+    while merged:
+        merged = False
+        for first, (layer, a) in enumerate(joined):
+            space = CUT_SPACE.get(layer)
+            for second in range(first + 1, len(joined)):
+                other_layer, b = joined[second]
+                in_line = (a[1], a[3]) == (b[1], b[3]) or (a[0], a[2]) == (b[0], b[2])
+                if other_layer != layer or not space or not in_line:
+                    continue
+                if overlaps(a, b, space) and not overlaps(a, b, 0):
+                    joined[first] = (layer, (min(a[0], b[0]), min(a[1], b[1]), max(a[2], b[2]), max(a[3], b[3])))
+                    del joined[second]
+                    merged = True
+                    break
+            if merged:
+                break
+    return joined
 
 
 def overlaps(a, b, space):
