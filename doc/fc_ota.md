@@ -366,6 +366,7 @@ Not run: the extracted netlist of the CMFB (the layout is being built in another
 - The pair is two rows of single fingers. For M1 (A) and M2 (B) of nf = 4k each, the lower row holds k ABBA groups and the upper row k BAAB groups, so the first cut (k = 1) reads DABBAD over DBAABD. The dummy (D) at each end of each row has its gate, source and drain strapped to the ring. Every finger has its source on the left, so all fingers carry current in the same direction. A p-tap ring on li and met1, drawn by the kit's ring procedure, surrounds the pair and the dummies. A pair whose nf is not a multiple of 4 is refused.
 - The straps of a device narrower than 3.6 um between its outer source and drain stripes are widened to 3.6 um, centred on the device, so that five met3 stubs can land on it side by side. A single-finger tail device is one such case.
 - Inside each device met1 joins the gate contacts and met2 straps join the sources, the drains and the gates. Between devices each terminal rises on a met3 stub to a met4 trunk, one trunk per net.
+- The router takes one net at a time, the net with the narrowest landing first, and gives it the first stubs and trunk that keep their spacing. A net that finds no room is moved to the head of the order and the routing starts again from the placed devices, at most once for each net. The default core routes in the first order.
 - The ports are labelled on their met4 trunks in the top cell, and the internal nets tail, fn, fp, sn and sp carry plain labels.
 
 ### CMFB
@@ -379,8 +380,24 @@ The core routes on met3 stubs and met4 trunks over its devices, and a MIM capaci
 - Any met3 of another net keeps 1.25 um from a bottom plate, because capm.2b_a asks 1.2 um from the plate and capm.11 asks 1.34 um from the capm, which lies 0.2 um inside the plate. Neighbouring plates are 1.5 um apart.
 - vcm, vbcm, phi1, phi1_b, phi2 and phi2_b have met4 trunks over the switch rows and carry their port labels there. outn, cmfb, vdd and vss run across the core into the block, and rtp, rbp, rtn and rbn carry plain labels.
 - Two met3 or met4 shapes of one net either overlap or keep the full spacing, because the rule applies to every pair of shapes that do not touch.
+- Two stubs of one net can overlap by less than a via, which would leave their via2 areas closer than 0.12 um or their via3 areas closer than 0.08 um. Such areas in one row or column are drawn as one, and Magic places the cuts in it.
 
 Every size is read from the netlist. On the tree of commit 383e4f6, before it was committed, we also built the cell with 8 um by 8 um capacitors and 2 um switches, and with 3 um by 3 um sense and 3 um by 8 um refresh capacitors and 0.84 um and 1 um switches (copies of the netlist, not committed). `signoff run signoff/column.toml --only drc,lvs -j 2` passed both, at 165.405 um and 161.985 um wide.
+
+On the core that `nascol size` chooses for a settling target of 1 us (tests/cases/layout/fc_ota_relaxed.spice), the stubs of vcm, rtp and rbp, two of them on their way up to the capacitors, leave phi1_b no place on the gate strap of M14 at any trunk height. The first order therefore finds no route for phi1_b, and the fourth order routes. On commit 91a2642 we built four size sets, the default in the working tree and the others each in a scratch copy of the tree with its netlist in build/netlist (not committed). `python -m nascol.layoutcheck` and `signoff run signoff/column.toml --only drc,lvs -j 2` passed all four, and LVS matched 31 devices and 17 ports in each.
+
+| size set | first order | cell size |
+|---|---|---|
+| default core | routes | 162.345 um by 25.315 um |
+| core for 1 us settling (Cc 2.9 um, Cr 2 um, 0.42 um switches) | no route for phi1_b, routes in the fourth | 122.385 um by 25.315 um |
+| default core, 8 um by 8 um capacitors, 2 um switches | routes | 165.405 um by 25.315 um |
+| default core, 3 um by 3 um Cc, 3 um by 8 um Cr, 0.84 um NMOS and 1 um PMOS switches | no route for phi2_b, routes in the second | 159.865 um by 25.315 um |
+
+Before the via areas were joined, the last set failed drc on via3.2, with two via3 of one net 0.03 um apart.
+
+tests/test_route.py builds the layout of fc_ota_relaxed.spice and runs the layout check on it. It also checks the order of nets, a net that never routes, and the joining of via areas just inside and at their spacing, without Magic. `python -m pytest tests/test_route.py` gave 11 passed, and the whole suite 1071 passed and 3 expected failures, on the tree of commit 9ad79e1.
+
+A script that is not committed also ran the router of commit 60efa1b, without Magic's final run, on 400 size sets. They hold the default core and the core for 1 us settling, square capacitors (Cc from 2 um to 8 um, Cr from 2 um to 5 um) and the switch widths of nascol.cmfb_sizing, one width for all switches in 240 sets and a random width for each half of each switch in the other 160. The first order left a net without a route in 119 sets, and every set routed within 7 orders. 52 of the sets, 26 of them from among those 119, were built and passed the layout check and `--only drc,lvs` on that commit.
 
 ### Sign-off
 
