@@ -18,6 +18,7 @@ UM = 200  # internal units per um
 VIA1 = 52
 VIA2 = 56
 VIA3 = 64
+CUT_SPACE = {"via2": 24, "via3": 16}  # between contact areas, from the cut spacing less both enclosures
 STRAP = 64  # met2 strap height
 STUB = 80  # met3 stub width
 TRUNK = 80  # met4 trunk width
@@ -75,6 +76,12 @@ class Terminal:
     on_met1: bool = False  # a ring side, which needs its own via1 and met2 pad
     ring: str = ""  # device whose ring this side belongs to
     layer: str = "met2"  # met3 for a bottom plate, met4 for a top plate tab
+
+
+class NoRoute(RuntimeError):
+    def __init__(self, net, detail=""):
+        super().__init__(f"no route for net {net}" + (f" {detail}" if detail else ""))
+        self.net = net
 
 
 # SIZES FROM THE SCHEMATIC
@@ -499,13 +506,29 @@ class Builder:
     # ROUTING: met2 straps, met3 stubs, met4 trunks
 
     def route(self):
+        """Route every net in turn, narrowest landing first.
+
+        Each net takes the first stubs and trunk that fit, so a net can find its way shut by the nets before
+        it. Such a net moves to the head of the order and the routing starts again from the placed devices,
+        at most once for each net.
+        """
         nets = {}
         for terminal in self.terminals:
             nets.setdefault(terminal.net, []).append(terminal)
         order = sorted(nets, key=lambda net: (min(t.x1 - t.x0 for t in nets[net]), -len(nets[net]), net))
-        self.trunks = {}
-        for net in order:
-            self.route_net(net, nets[net])
+        placed = [list(shapes) for shapes in (self.met1, self.met2, self.met3, self.met4, self.vias)]
+        for _ in range(len(order)):
+            self.met1, self.met2, self.met3, self.met4, self.vias = (list(shapes) for shapes in placed)
+            self.trunks = {}
+            try:
+                for net in order:
+                    self.route_net(net, nets[net])
+                self.vias = join_close_vias(self.vias)
+                return order
+            except NoRoute as error:
+                order.remove(error.net)
+                order.insert(0, error.net)
+        raise NoRoute(order[0], f"after {len(order)} orders")
 
     def stub_free(self, rect, net, planned=()):
         shapes = [(other, other_net, MET3_SPACE) for other, other_net in self.met3]
@@ -541,7 +564,7 @@ class Builder:
                     self.vias.append(("via3", centred(x, trunk_y, VIA3)))
                 self.trunks[net] = trunk
                 return
-        raise RuntimeError(f"no route for net {net}")
+        raise NoRoute(net)
 
     def plan_net(self, net, terminals, trunk_y):
         # one ring side of each ring is enough: take the side nearer the trunk
@@ -674,6 +697,34 @@ def via1(builder, x, y, vertical):
         builder.met1.append(centred(x, y, VIA1, VIA1 + 12))
     else:
         builder.met1.append(centred(x, y, VIA1 + 12, VIA1))
+
+
+def join_close_vias(vias):
+    """Draw two contact areas of one layer in one row or column, closer than their spacing, as one.
+
+    Two stubs of one net may overlap by less than a via, which leaves their via2 or via3 too close to
+    each other. The stubs and the strap, trunk or tab under them already cover the gap, so the contact
+    area spans it and Magic places the cuts.
+    """
+    joined = list(vias)
+    merged = True
+    while merged:
+        merged = False
+        for first, (layer, a) in enumerate(joined):
+            space = CUT_SPACE.get(layer)
+            for second in range(first + 1, len(joined)):
+                other_layer, b = joined[second]
+                in_line = (a[1], a[3]) == (b[1], b[3]) or (a[0], a[2]) == (b[0], b[2])
+                if other_layer != layer or not space or not in_line:
+                    continue
+                if overlaps(a, b, space) and not overlaps(a, b, 0):
+                    joined[first] = (layer, (min(a[0], b[0]), min(a[1], b[1]), max(a[2], b[2]), max(a[3], b[3])))
+                    del joined[second]
+                    merged = True
+                    break
+            if merged:
+                break
+    return joined
 
 
 def overlaps(a, b, space):
