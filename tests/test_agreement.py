@@ -260,7 +260,8 @@ def test_deck_runs_both_cores_on_the_lines_of_cgm_bias():
     lines = text.splitlines()
     assert f".include {BIAS_NETLIST.resolve()}" in lines
     assert "xbias vdd vss vbn vbp vcp vcn vcm vbcm cgm_bias" in lines
-    assert ".nodeset v(xbias.nb)=0.65 v(xbias.pb)=0.52" in lines
+    assert (".nodeset v(xbias.nb)=0.65 v(xbias.pb)=0.52 v(xbias.rbf)=1.32 v(xbias.rbs)=0.25 v(xbias.rbt)=0.2 "
+            "v(vbcm)=0.6") in lines
     assert "res_high__cap_high.spice" in text and "parameters_res_high.spice" in text
     # no forced reference current or fixed vcm is left on the bench
     assert not [item for item in lines if item.split()[:1] and item.split()[0].lower().startswith(("i", "vcm"))]
