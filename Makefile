@@ -84,6 +84,7 @@ cmfb: netlist
 # refresh the committed LEF after a layout change
 views: layout
 	cp $(BUILD)/lef/$(CELL).lef views/lef/$(CELL).lef
+	$(PYTHON) -m nascol.layout.picture $(BUILD)/gds/$(CELL).gds doc/$(CELL)/layout.png
 
 signoff: layout
 	signoff run signoff/column.toml

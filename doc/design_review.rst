@@ -21,7 +21,7 @@ Each finding R1 to R7 was raised against the plan, with its failing case, before
      - Any bench on cds_column: the SC CMFB leaves the sink gates floating at DC, and a gain of about 3,900 from that node to the output common mode parks the outputs at a rail.
      - high
      - fc_ota and cds_column bring out cmfb as a labelled port. Benches hold it through 1 Tohm from a common-mode servo, run 10 refresh cycles first and print cm_start_mv.
-     - The cmfb port exists on fc_ota, is labelled on metal4 in the top cell and matches in signoff's lvs. The servo, the preamble and cm_start_mv belong to the benches part and are not built yet.
+     - The cmfb port exists on fc_ota, is labelled on metal4 in the top cell and matches in signoff's lvs. The agreement and headroom benches hold it through 1 Tohm from a common-mode servo with the CMFB in the amplify state (doc/fc_ota.md, CMFB in the amplify state). ``make cmfb`` runs the preamble of 10 refresh cycles from outputs 200 mV above vcm and prints the error after each cycle. All 20 corners (five processes, -40 C and 125 C, 1.62 V and 1.98 V) end within 5 mV of vcm on commit 5001eb6. On the extracted cell 10 of the 20 do not (nascol:case:cmfb_extracted). cm_start_mv belongs to the benches of cds_column, which are not built yet.
    * - R3 no source-bulk axis in the tables
      - cgm_bias at tt, 27 C: a table at VSB = 0 predicts the constant-gm current about 40% high, so the agreement test misses at every corner and hides the swapped-corner fault.
      - high
@@ -51,7 +51,7 @@ Each finding R1 to R7 was raised against the plan, with its failing case, before
      - ss, -40 C, 1.62 V: the case said that a minimum transmission gate at vcm = 1.0 V is below threshold on both sides. Our run (``python3 -m nascol.switch``) gives 245 kohm at 1.0 V, under the 1.45 Mohm that clears Cf to 0.1% in 1 us, but 4.0 Mohm at 0.85 V, and the limit is crossed at 0.771 V and 0.907 V. A wider gate (4.2 um each) stays under 351 kohm, a minimum low-threshold gate under 84 kohm, and a gate driven 0.5 V beyond the rails under 13 kohm. The first-cut vcm at 1.62 V is 0.90 V (doc/fc_ota.md), inside the failing range, so the case holds for the plan.
      - high
      - Every switch that passes vcm, vbcm, an output or a summing node is built from nfet_01v8_lvt and pfet_01v8_lvt (W of at least 0.42 um), and must pass the switch run over its own node range, with the limit set by its own capacitor and time, before layout.
-     - tests/test_switch.py holds the dead zone of the minimum gate and compares the on-resistance with an RC discharge. The switches themselves are not built yet and the case stays on the pending list (nascol:case:switch_ron).
+     - tests/test_switch.py holds the dead zone of the minimum gate and compares the on-resistance with an RC discharge. The eight switches of the CMFB are transmission gates of nfet_01v8_lvt and pfet_01v8_lvt, and ``nascol size`` runs each across its own nodes at every grid point against the limit that its refresh capacitor and the 200 ns preamble phase set. The 0.42 um gates read 80.1 kohm at most (ss, -40 C, 1.62 V, 0.817 V) against 678 kohm (doc/sizing.md, CMFB), and tests/test_cmfb_sizing.py compares that run with the single-gate run of nascol.switch. The autozero switches of cds_column are not built yet, so the case stays on the pending list (nascol:case:switch_ron).
    * - C2 loop closed inside cds_column
      - The phase margin row runs on the extracted cds_column, whose feedback through Cf runs from each output to the opposite input inside the cell. A probe at outp or outn sits between the cell and CL, outside the loop, and no deck reaches a net inside a subcircuit.
      - high

@@ -289,31 +289,40 @@ The deck prints these figures as `name = number` lines. All errors are the outpu
 
 The step is read at the seven edges of the last preamble cycle and of the row. On earlier phi2 edges the correction of the start offset is still large and would hide the injection.
 
-`make cmfb` runs `python -m nascol.cmfb`. It netlists the bench with xschem, strips the cells that xschem expands, and includes build/netlist/fc_ota.spice and cgm_bias.spice instead, so `--core` can name an extracted netlist later. A netlist whose ports are not in the symbol's order is refused. The runner reads the corners from the locked table (nascol/pvt.py) and runs each process with its res and cap corner at -40 C and 125 C, all at 1.62 V, plus one run at tt, 27 C, 1.8 V for the hand ratio. Each run has its own folder under build/cmfb, one ngspice thread and at most 2 ns per step, so it holds at least 3,860 points (4,198 to 4,204 here). Two runs go at a time by default (`-j` takes up to 3). A run fails when a figure is missing or not a number, when the start lies outside its band, or when cm_cycle_10_mv is more than 5 mV from zero. The tt run at 1.8 V is not held to the 5 mV bound. The command prints the worst corner of each figure and exits 1 when any run fails or the hand ratio misses.
+`make cmfb` runs `python -m nascol.cmfb`. It netlists the bench with xschem, strips the cells that xschem expands, and includes build/netlist/fc_ota.spice and cgm_bias.spice instead, so `--core` can name an extracted netlist. A netlist whose ports are not in the symbol's order is refused. The runner reads the corners from the locked table (nascol/pvt.py) and runs each process with its res and cap corner at -40 C and 125 C and at 1.62 V and 1.98 V, plus one run at tt, 27 C, 1.8 V for the hand ratio. Each run has its own folder under build/cmfb, one ngspice thread and at most 2 ns per step, so it holds at least 3,860 points. Two runs go at a time by default (`-j` takes up to 3). A run fails when a figure is missing or not a number, when the start lies outside its band, or when cm_cycle_10_mv is more than 5 mV from zero. The tt run at 1.8 V is not held to the 5 mV bound. The command prints the worst corner of each figure and exits 1 when any run fails or the hand ratio misses.
 
 ### Results
 
-`make cmfb` on commit 462319b took about 8 s (6 s for the 11 runs with two at a time). It failed, because 7 of the 10 corners end the preamble more than 5 mV above vcm.
+`make cmfb` on commit 5001eb6 ran 21 runs in 16 s, two at a time, and passed: every corner ends the preamble within 5 mV of vcm. The run covers both supplies of the grid, 1.62 V and 1.98 V, at each temperature.
 
-| corner | cycle 1 (mV) | cycle 5 (mV) | cycle 10 (mV) | end of amplify (mV) | end of autozero (mV) | cmfb - vbcm (mV) | worst step (mV) | result |
-|---|---|---|---|---|---|---|---|---|
-| tt -40 C 1.62 V | 100.70 | 10.73 | 5.05 | 4.94 | 8.83 | 4.86 | -0.23 | fail |
-| tt 125 C 1.62 V | 101.10 | 11.10 | 5.45 | 5.36 | 8.01 | 5.27 | -0.07 | fail |
-| ss -40 C 1.62 V (res high) | 100.83 | 11.18 | 5.44 | 5.32 | 8.96 | 5.25 | -0.29 | fail |
-| ss 125 C 1.62 V (res high) | 100.77 | 11.66 | 5.91 | 5.79 | 8.78 | 5.70 | +0.07 | fail |
-| ff -40 C 1.62 V (res low) | 100.75 | 10.14 | 4.57 | 4.47 | 7.96 | 4.45 | -0.11 | pass |
-| ff 125 C 1.62 V (res low) | 101.82 | 10.69 | 5.02 | 4.93 | 6.24 | 4.81 | +0.22 | fail |
-| sf -40 C 1.62 V | 98.08 | 9.05 | 3.18 | 3.05 | 10.47 | 2.97 | -0.51 | pass |
-| sf 125 C 1.62 V | 97.33 | 9.05 | 3.60 | 3.48 | 13.23 | 3.37 | -0.40 | pass |
-| fs -40 C 1.62 V | 103.30 | 12.98 | 7.07 | 6.99 | 7.49 | 6.70 | +0.39 | fail |
-| fs 125 C 1.62 V | 104.69 | 13.50 | 7.47 | 7.42 | 5.32 | 7.14 | +0.72 | fail |
-| tt 27 C 1.8 V (not gated) | 98.82 | 11.32 | 6.09 | 5.99 | 14.33 | 6.02 | -0.30 | - |
+| corner | cycle 1 (mV) | cycle 5 (mV) | cycle 10 (mV) | end of amplify (mV) | end of autozero (mV) | cmfb - vbcm (mV) | worst step (mV) |
+|---|---|---|---|---|---|---|---|
+| tt -40 C 1.62 V | 133.22 | 27.78 | 3.67 | 2.33 | 8.87 | -0.29 | -0.22 |
+| tt -40 C 1.98 V | 125.45 | 26.85 | 3.89 | 2.49 | 20.37 | -0.27 | -0.59 |
+| tt 125 C 1.62 V | 134.24 | 27.55 | 3.45 | 2.14 | 7.14 | -0.45 | -0.14 |
+| tt 125 C 1.98 V | 126.89 | 24.97 | 3.17 | 1.94 | 17.60 | -0.41 | +0.25 |
+| ss -40 C 1.62 V (res high) | 132.49 | 27.07 | 3.52 | 2.23 | 8.31 | -0.29 | -0.29 |
+| ss -40 C 1.98 V (res high) | 128.85 | 27.27 | 3.74 | 2.36 | 13.92 | -0.27 | -0.61 |
+| ss 125 C 1.62 V (res high) | 132.97 | 27.11 | 3.40 | 2.11 | 7.38 | -0.45 | +0.07 |
+| ss 125 C 1.98 V (res high) | 126.57 | 24.35 | 2.94 | 1.73 | 16.24 | -0.41 | -0.38 |
+| ff -40 C 1.62 V (res low) | 134.59 | 28.25 | 3.75 | 2.39 | 8.56 | -0.29 | -0.10 |
+| ff -40 C 1.98 V (res low) | 122.00 | 24.51 | 3.04 | 1.90 | 26.01 | -0.27 | -0.45 |
+| ff 125 C 1.62 V (res low) | 136.57 | 28.63 | 3.73 | 2.34 | 5.81 | -0.45 | -0.29 |
+| ff 125 C 1.98 V (res low) | 128.81 | 25.71 | 3.61 | 2.30 | 16.78 | -0.42 | -0.26 |
+| sf -40 C 1.62 V | 130.30 | 28.63 | 4.08 | 2.58 | 13.88 | -0.29 | -0.51 |
+| sf -40 C 1.98 V | 124.66 | 27.61 | 3.93 | 2.38 | 21.55 | -0.28 | -0.91 |
+| sf 125 C 1.62 V | 127.86 | 24.10 | 3.02 | 1.74 | 16.14 | -0.46 | -0.38 |
+| sf 125 C 1.98 V | 123.93 | 27.48 | 4.11 | 2.52 | 23.05 | -0.42 | -0.80 |
+| fs -40 C 1.62 V | 136.43 | 29.77 | 4.26 | 2.88 | 4.83 | -0.28 | +0.39 |
+| fs -40 C 1.98 V | 134.25 | 26.54 | 3.28 | 2.08 | 6.83 | -0.26 | -0.12 |
+| fs 125 C 1.62 V | 138.71 | 29.95 | 4.03 | 2.66 | 1.20 | -0.44 | +0.73 |
+| fs 125 C 1.98 V | 135.84 | 27.82 | 3.53 | 2.22 | 4.69 | -0.41 | -0.36 |
+| tt 27 C 1.8 V (not gated) | 128.88 | 24.91 | 3.09 | 1.91 | 14.57 | -0.33 | -0.28 |
 
-The worst points are fs, 125 C for the error after every cycle (7.47 mV after the tenth), sf, 125 C for the end of autozero (13.23 mV) and fs, 125 C for the step (+0.72 mV). The worst step lies on the falling edge of the last preamble phi2 at 9 of the 11 runs.
-
-- The preamble is long enough. From the ninth to the tenth cycle the error changes by 0.2 mV or less, so it sits within about 0.2 mV of where it settles.
-- What is left is the offset of vbcm. The error after the preamble exceeds cmfb - vbcm by 0.07 mV to 0.37 mV at every corner. The replica of M9 in cgm_bias gives a vbcm 3.0 mV to 7.1 mV below the gate voltage that the sinks need in the operating point, and the SC CMFB copies that offset onto the outputs. More cycles or larger refresh capacitors cannot remove it. A closer vbcm can.
-- The falling edge of phi2 leaves charge on cmfb, and the loop turns it into a move of the output common mode over the next 100 ns to 200 ns, which the next phi2 takes back. The direct step across each edge stays below 0.75 mV, but the error at the end of autozero differs from the error after the preamble by -2.15 mV (fs, 125 C) to +9.63 mV (sf, 125 C), and by +8.25 mV at tt, 27 C, 1.8 V. Autozero follows a phi2 falling edge, while amplify has phi2 high, so the offset is stored at a common mode up to 14.33 mV from vcm.
+- The worst error after the preamble is 4.26 mV (fs, -40 C, 1.62 V), the worst at the end of amplify 2.88 mV at the same corner, the worst at the end of autozero 26.01 mV (ff, -40 C, 1.98 V), and the worst step -0.91 mV (sf, -40 C, 1.98 V).
+- The refresh capacitors are smaller than the sense capacitors (nascol size, doc/sizing.md), so each cycle leaves about two thirds of the error, and what is left after ten cycles is the decay of the 200 mV start, not an offset. vbcm stands 0.26 mV to 0.46 mV below the sink gate voltage at every corner.
+- The first two forms of the vbcm leg left 2.97 mV to 7.14 mV (a diode of M9, commit 462319b) and 0.36 mV to 3.92 mV (M9 under a copy of M7, commit c52a1e1) of offset at 1.62 V, which the refresh cannot remove. With the diode, 7 of the 10 corners at 1.62 V ended the preamble more than 5 mV from vcm. cgm_bias now makes vbcm from one half of the core (doc/bias.md, section vbcm).
+- The falling edge of phi2 leaves charge on cmfb, and the loop turns it into a move of the output common mode over the next 100 ns to 200 ns, which the next phi2 takes back. The direct step across each edge stays below 1 mV, but the output common mode at the end of autozero lies up to 26 mV from vcm, so the offset is stored at that common mode. The case is listed as nascol:case:cmfb_autozero_cm.
 
 ### Hand ratio of one refresh cycle
 
@@ -323,16 +332,18 @@ The loop brings cmfb back to the gate voltage that the sinks need at the end of 
 
 which for the drawn circuit is Cc / (Cc + Cr). `nascol.cmfb` reads every capacitor element of a netlist (`--capacitors`, the core netlist by default) and adds the models' own capacitances of its kit devices from one operating point at tt, 27 C, 1.8 V in the amplify state (the MIM value, the gate capacitances of each FET to drain, source and bulk and its junctions). It sums the capacitors that touch each node and between the node groups.
 
-We have no extracted netlist of the CMFB yet, so the figures below come from the schematic netlist build/netlist/fc_ota.spice with the models' capacitances alone, on commit 462319b. Once the layout exists, `python -m nascol.cmfb --capacitors build/signoff/column/netlists/fc_ota.spice` reads the extracted one, whose nets must keep the names cmfb, rtp, rbp, rtn, rbn, outp and outn. The MIM capacitors read 53.05 fF each, which is the kit's 2 fF/um2 over 5.15 um by 5.15 um (the drawn 5 um plus 0.15 um), as a test checks.
+On the schematic netlist build/netlist/fc_ota.spice, with the models' capacitances alone, `make cmfb` on commit 5001eb6 gave the figures below. The MIM capacitors read 38.72 fF (Cc) and 18.00 fF (Cr), the kit's 2 fF/um2 over the drawn sides each grown by 0.15 um, as a test checks.
 
 | node | all capacitance (fF) | besides Cc and Cr (fF) | mostly |
 |---|---|---|---|
-| cmfb | 857.71 | 751.62 | gates of M9 and M10 (290 fF to the source, 38 fF to the drain and 48 fF to the bulk each) |
-| rbp, rbn | 53.51 | 0.46 | switch junctions |
-| rtp, rtn | 53.89 | 0.85 | switch junctions |
-| outp, outn | 61.60 | 8.55 | M5, M6, M7, M8, switches |
+| cmfb | 829.06 | 751.62 | gates of M9 and M10 |
+| rbp, rbn | 18.46 | 0.46 | switch junctions |
+| rtp, rtn | 18.85 | 0.85 | switch junctions |
+| outp, outn | 47.27 | 8.55 | M5, M6, M7, M8, switches |
 
-The hand ratio is 106.09 / (106.09 + 106.09) = 0.5000. The least-squares ratio of each cycle's change of the error to the one before it, from the tt, 27 C, 1.8 V run, is 0.4732, 5.7% below. `make cmfb` fails when the two are more than 20% apart, which a factor of 2 would be. Over the ten gated runs the simulated ratio lies between 0.4698 (sf, 125 C) and 0.5068 (fs, 125 C).
+The hand ratio is 77.44 / (77.44 + 36.00) = 0.6827. The least-squares ratio of each cycle's change of the error to the one before it, from the tt, 27 C, 1.8 V run, is 0.6319, 8.0% below. `make cmfb` fails when the two are more than 20% apart, which a factor of 2 would be. The cause of the 8% is not found (nascol:case:cmfb_hand_ratio). With the equal 5 um capacitors of the first drawing the two read 0.5000 and 0.4732 (commit 462319b), 5.7% apart in the same sense.
+
+The extracted netlist of the sign-off run (build/signoff/column/netlists/fc_ota.spice of commit 45191cd's tree, extracted with "rc") was run once through the same runner, as core and as capacitor source (`python -m nascol.cmfb --core X --capacitors X`, with X a copy of that netlist, on commit 9842d76's code). The reader joins the pieces that resistance extraction names NET__labelN. The hand ratio reads 0.6696 (86.78 fF to the outputs against 42.83 fF to the refresh plates, the wiring included) against 0.7548 simulated, 11.3% apart. The extracted cell does not hold the 5 mV bound: 10 of the 20 corners end the preamble between -14.5 mV (sf, -40 C, 1.62 V) and -5.3 mV from vcm, the step at a phase edge grows to -5.4 mV, and the end of autozero to 66.7 mV (ff, -40 C, 1.98 V). cmfb - vbcm also spreads from -7.4 mV (sf) to +6.5 mV (fs), against the schematic's -0.46 mV to -0.26 mV, because the laid-out core meets a vbcm half-core that is not laid out yet. The case is listed as nascol:case:cmfb_extracted, and CI runs `make cmfb` on the schematic netlist only.
 
 To check that parasitics to driven nodes leave the ratio alone, we added capacitors to hand-edited copies of the tt deck (in build/probe_par, not committed) and ran them once.
 
@@ -347,7 +358,7 @@ The ratio holds, but a parasitic Cpb on the rbp and rbn plates scales the vbcm o
 
 ### Tests of the CMFB transient
 
-`python -m pytest tests/test_cmfb.py` gave 47 passed on commit 462319b, in under a second.
+`python -m pytest tests/test_cmfb.py` gave 48 passed on commit 9842d76, in under a second.
 
 - The bound after the preamble passes at 4.99 mV and fails at 5.01 mV of either sign, and the start passes at 195.01 mV and 204.99 mV and fails at 194.99 mV and 205.01 mV. The hand ratio passes at 0.801 and 1.199 times the simulated one and fails at 0.799 and 1.201 times, at 2 and 0.5 times, and against a ratio that is not a number.
 - The worst corner is picked with unequal values in both orders, and an empty list or a value that is not a number fails.
@@ -355,7 +366,7 @@ The ratio holds, but a parasitic Cpb on the rbp and rbn plates scales the vbcm o
 - The capacitor reader is run on a netlist in the form Magic writes (tests/cases/cmfb/capacitors.spice), whose node sums and hand ratio were added up by hand. A capacitor value that is not a number, a missing cell and a missing file fail.
 - The bench is netlisted with xschem and its instances checked, a core netlist in another port order is refused, and the MIM capacitance of the capacitance run equals 2 fF/um2 on the drawn sides each grown by 0.15 um.
 
-Not run: the extracted netlist of the CMFB (the layout is being built in another branch), Monte Carlo, and supplies other than 1.62 V at the gated corners.
+Not run: Monte Carlo, and the extracted netlist in CI.
 
 ## Layout
 
@@ -401,38 +412,42 @@ A script that is not committed also ran the router of commit 60efa1b, without Ma
 
 ### Sign-off
 
+![fc_ota with its CMFB](fc_ota/layout.png)
+
+The picture is the layout of commit 45191cd, written by `make views` (nascol/layout/picture.py). The core stands on the left, the CMFB on the right, with its capacitors in the top row and its switches in the two rows below.
+
 The cell is 162.345 um by 25.315 um (views/lef/fc_ota.lef). The column pitch row asks 20 um, so the cell is about 8 pitches wide, and the core alone (120 um) is already 6. The pitch row is measured on cds_column, which is not laid out yet.
 
-`signoff run signoff/column.toml --only drc,lvs,pex,lef,rebuilt -j 2` on commit 383e4f6 passed all five. The sized core without its CMFB was run on the working tree of commit 28358d7, and the first cut's figures are from the full sign-off run of the earlier commits.
+`signoff run signoff/column.toml -j 3` on commit 45191cd ended SIGNOFF OPEN: drc, lvs, pex, lef, rebuilt and the six faults passed, and spec stays open because its benches are not built (signoff/pending). The sized core without its CMFB was run on the working tree of commit 28358d7, and the first cut's figures are from the full sign-off run of the earlier commits.
 
-| figure | with CMFB (383e4f6) | sized core | first cut |
+| figure | with CMFB (45191cd) | sized core | first cut |
 |---|---|---|---|
 | cell size | 162.345 um by 25.315 um | 120.02 um by 25.315 um | 47.97 um by 25.315 um |
 | fc_ota.area_um2 | 4099.4 | 3028.9 | 1211.7 |
-| fc_ota.wiring_fF (rc extraction) | 513.4 | 381.2 | 182.8 |
+| fc_ota.wiring_fF (rc extraction) | 510.1 | 381.2 | 182.8 |
 | LVS | 31 devices and 17 ports match | 11 devices and 11 ports match | 11 devices and 11 ports match |
 
-`python -m nascol.wiring build/signoff/column/netlists/fc_ota.spice` sums the capacitors of the extracted netlist of that run that touch each net, a coupling capacitor counted on both of its nets. The capacitors add up to 513.4 fF, the same as signoff's wiring_fF.
+`python -m nascol.wiring build/signoff/column/netlists/fc_ota.spice` sums the capacitors of the extracted netlist of that run that touch each net, a coupling capacitor counted on both of its nets. The capacitors add up to 510.1 fF, the same as signoff's wiring_fF.
 
 | net | wiring capacitance (fF) | net | wiring capacitance (fF) |
 |---|---|---|---|
-| outp | 30.1 | outn | 42.0 |
-| rtp | 11.9 | rtn | 13.7 |
-| rbp | 11.1 | rbn | 13.1 |
-| cmfb | 97.3 | tail | 36.7 |
-| fp | 46.8 | fn | 49.5 |
-| sp | 21.6 | sn | 21.3 |
+| outp | 29.2 | outn | 41.4 |
+| rtp | 8.8 | rtn | 12.2 |
+| rbp | 9.6 | rbn | 11.6 |
+| cmfb | 99.5 | tail | 37.0 |
+| fp | 47.4 | fn | 49.5 |
+| sp | 21.1 | sn | 20.6 |
 | inp | 25.7 | inn | 25.8 |
-| phi1 | 11.5 | phi1_b | 13.7 |
-| phi2 | 11.6 | phi2_b | 13.3 |
-| vcm | 7.8 | vbcm | 9.9 |
+| phi1 | 12.3 | phi1_b | 13.6 |
+| phi2 | 11.6 | phi2_b | 13.8 |
+| vcm | 8.3 | vbcm | 8.6 |
 | vbn | 2.9 | vbp | 49.8 |
-| vcn | 45.6 | vcp | 34.7 |
-| vdd | 158.6 | vss | 220.9 |
+| vcn | 45.5 | vcp | 34.8 |
+| vdd | 161.4 | vss | 218.1 |
 
-The two outputs no longer load equally. On the first cut outn and outp carried 10.6 fF each, and now outn carries 11.9 fF more than outp, because its trunk runs from the left column across the whole core to the CMFB block. The n side of the block (rtn, rbn) is also about 2 fF above the p side. cmfb gathers the sink gates of both columns, both sense capacitors and two switches on one long trunk.
+The two outputs no longer load equally. On the first cut outn and outp carried 10.6 fF each, and now outn carries 12.2 fF more than outp, because its trunk runs from the left column across the whole core to the CMFB block. The design file therefore loads each output with 42 fF of wiring (specs/column.toml, column.wiring), and the difference is listed as nascol:case:output_wiring. The n side of the block (rtn, rbn) is also 2 fF to 3 fF above the p side. cmfb gathers the sink gates of both columns, both sense capacitors and two switches on one long trunk.
 
-The fault tests/faults/no_cmfb_cap.patch leaves CCN out of the layout. In `signoff run signoff/column.toml --only faults -j 2` on commit 383e4f6, lvs caught it (three cap_mim_m3_1 in the layout against four, and the top plate missing on cmfb and the bottom plate on outn), and the clean copy passed lvs. The same run ended in error on the fault swap_ss_ff, whose clean `make agree` fails because the agreement deck does not drive the new CMFB ports yet, and the other four faults were caught.
+The fault tests/faults/no_cmfb_cap.patch leaves CCN out of the layout. In that run lvs caught it (three cap_mim_m3_1 in the layout against four, the top plate missing on cmfb and the bottom plate on outn), and the clean copy passed lvs. The other five faults were caught as well, swap_ss_ff by the bias rows of `make agree`.
 
 `make check-layout` runs our own check of the pair (nascol/layoutcheck.py) on the GDS. On the build of commit 383e4f6 it reported a closed p-tap ring on vss around all 36 pair and dummy gates, a dummy at both ends of both rows, and the centroids of M1 and M2 both at (59.955, 8.280) um, so dx and dy are 0.
 
