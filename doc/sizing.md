@@ -7,7 +7,7 @@ The tool chose a tail of 7.5 uA and sources of 10 uA at tt, 27 C. Over the 30 gr
 | figure | worst | at | design target |
 |---|---|---|---|
 | gain over the swing | 71.39 dB | fs 125 C 1.62 V | 70 dB, predicted 1 dB above it |
-| settling of the 1 V step to 0.1% | 404 ns | ss 125 C 1.62 V | 500 ns |
+| settling of the 1 V step to 0.1% | 403 ns | ss 125 C 1.62 V | 500 ns |
 | column offset sigma | 0.593 mV | ss -40 C 1.98 V | 1 mV |
 | core supply current | 25.40 uA | ff 125 C 1.98 V | 45 uA (row) |
 | least margin above VDSsat | 60.1 mV (M4 spread) | ss -40 C 1.62 V | 50 mV |
@@ -29,11 +29,26 @@ The binding constraint is what the full solve reports when the device is made on
 
 RB is generic_nd 1 x 202.76 um, the vcm resistor generic_nd 1 x 466.46 um, the vcp diode L 1.85 um and the vcn diode L 2.12 um. Every leg copies the chosen core's devices, and build/sizing/sizes.toml lists each device of the block.
 
+## CMFB
+
+The sense capacitors Cc are 4.25 x 4.25 um and the refresh capacitors Cr 2.85 x 2.85 um of cap_mim_m3_1, 38.7 fF and 18.0 fF at the nominal capacitor corner. In phi2 each output carries both, up to 66.4 fF over the grid's capacitor corners, and the figures above count that much on each output. The search itself loaded each output with cmfb.cc and cmfb.refresh of the design file (100 fF).
+
+The refresh brings the output common mode to where the sink gates meet vbcm, so vbcm's offset from the gate voltage that the sinks need stays on the outputs. It is predicted at 0.04 mV at most, at sf 125 C 1.62 V. Each refresh leaves Cc / (Cc + Cr) = 0.6871 of the rest of the error, against at most 0.6910 for 200 mV to fall within the 4.96 mV that the offset leaves of 5 mV in the 10 cycles of the preamble. It falls to 4.69 mV. Cc is the smallest square that, with its Cr, gives the control node a capacitive share 2 (Cc + Cr) / (2 (Cc + Cr) + Cg) at which the common-mode loop crosses over at 1 times the differential loop's frequency or above, Cg being the gate capacitance of M9 and M10. The least share is 0.109 against 0.107 at ff -40 C 1.62 V.
+
+Each switch is a transmission gate of nfet_01v8_lvt and pfet_01v8_lvt at the kit's shortest L. Its run takes every candidate width through an operating point at every grid point, with the gates at vdd and 0 V, across the nodes it passes there. Two switches in series charge Cr in one 200 ns phase of the preamble, so each must stay under the phase time over 2 Cr ln(1/0.001) with Cr at the point's capacitor corner. The narrowest width that holds everywhere is kept.
+
+| switch | nodes | W (um) | worst on-resistance | at | limit there |
+|---|---|---|---|---|---|
+| out (M11/M12, M19/M20) | outp or outn and rtp or rtn | 0.42 | 80.1 kohm | ss -40 C 1.62 V, 0.817 V | 678 kohm |
+| vcm (M13/M14, M21/M22) | vcm and rtp or rtn | 0.42 | 80.1 kohm | ss -40 C 1.62 V, 0.817 V | 678 kohm |
+| cmfb (M15/M16, M23/M24) | cmfb and rbp or rbn | 0.42 | 11.2 kohm | ss -40 C 1.62 V, 0.650 V | 678 kohm |
+| vbcm (M17/M18, M25/M26) | vbcm and rbp or rbn | 0.42 | 11.2 kohm | ss -40 C 1.62 V, 0.650 V | 678 kohm |
+
 ## Search
 
 The grid holds each locked corner at each temperature and supply of the gain row, and the core was sized at all of its points (search.grid = "all" in the design file). A list of points in search.grid, as in `grid = ["ss 125 C 1.62 V"]`, serves short runs and tests.
 
-The run, on commit 8dfe0a5, screened 17370 device points alone, solved 100 assembled cores in full at every point, at rest and with the outputs at plus and minus 250 mV, and kept 51. The bias block settled after 1 pass. It made 12150 solves against a limit of 80000 and took 38 s.
+The run, on commit 5306474, screened 17370 device points alone, solved 100 assembled cores in full at every point, at rest and with the outputs at plus and minus 250 mV, and kept 50. The bias block settled after 1 pass. It made 12240 solves against a limit of 80000 and took 54 s.
 
 ![worst-corner current against settling time of the cores kept](sizing/current_settling.svg)
 
