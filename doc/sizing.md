@@ -56,49 +56,49 @@ Each dot is a kept core, with its worst settling time and its worst-corner suppl
 
 ## AC run of the sized core
 
-`python -m nascol.acgrid` (`make ac-grid`) ran the AC bench of the agreement on the sized netlists in build/sizing (fc_ota with its cgm_bias) at the 30 grid points, on commit 699d186. Each point has two cores on the block's lines, one with its outputs at rest and one with them spread to plus and minus 250 mV, loaded by CL and the wiring. The gain is read at 10 Hz and the UGF where the gain at rest crosses 0 dB. The margins come from the headroom bench on the same netlists, with each output either side of vcm. The run took 20 s with two ngspice runs at a time and wrote build/sizing/ac.csv.
+`python -m nascol.acgrid` (`make ac-grid`) ran the AC bench of the agreement on the sized netlists in build/sizing (fc_ota with its cgm_bias) at the 30 grid points, on commit 48555cc. Each point has two cores on the block's lines, one with its outputs at rest and one with them spread to plus and minus 250 mV, loaded by CL and the wiring. The gain is read at 10 Hz and the UGF where the gain at rest crosses 0 dB. The margins come from the headroom bench on the same netlists, with each output either side of vcm. The run took 28 s with two ngspice runs at a time and wrote build/sizing/ac.csv.
 
 | figure | simulated | at | predicted there |
 |---|---|---|---|
-| least gain over the swing | 70.98 dB | fs 125 C 1.62 V | 71.39 dB |
-| least UGF | 20.83 MHz | ss 125 C 1.62 V | 22.11 MHz |
+| least gain over the swing | 70.81 dB | fs 125 C 1.62 V | 71.39 dB |
+| least UGF | 17.57 MHz | ss 125 C 1.62 V | 18.56 MHz |
 | least margin above VDSsat | 61.2 mV (M4, hi) | ss -40 C 1.62 V | 60.1 mV (M4, spread) |
 
-The prediction's worst gain error is +0.43 dB (predicted less simulated, fs 27 C 1.62 V, spread). Its UGF lies +5.8% (fs 125 C 1.98 V) to +10.8% (sf -40 C 1.62 V) from the simulated one.
+The prediction's worst gain error is +0.58 dB (predicted less simulated, fs 125 C 1.62 V, spread). Its UGF lies +3.7% (fs 125 C 1.98 V) to +8.0% (sf -40 C 1.62 V) from the simulated one.
 
 The design's 70 dB target is met at every point.
 
 | point | gain at rest (dB) | gain spread (dB) | UGF (MHz) | least margin above VDSsat |
 |---|---|---|---|---|
-| tt -40 C 1.62 V | 72.58 / 72.75 | 71.99 / 72.17 | 25.26 / 27.47 | 61.5 mV (M4, hi) / 61.5 mV (M4, spread) |
-| tt -40 C 1.98 V | 72.89 / 73.03 | 72.59 / 72.73 | 26.86 / 29.01 | 64.4 mV (M4, hi) / 64.4 mV (M4, spread) |
-| tt 27 C 1.62 V | 73.36 / 73.57 | 72.50 / 72.71 | 24.18 / 26.13 | 74.9 mV (M4, hi) / 75.0 mV (M4, spread) |
-| tt 27 C 1.98 V | 73.91 / 74.12 | 73.46 / 73.67 | 25.38 / 27.32 | 74.8 mV (M9, hi) / 74.8 mV (M9, spread) |
-| tt 125 C 1.62 V | 72.92 / 73.07 | 71.34 / 71.51 | 21.81 / 23.42 | 90.1 mV (M10, lo) / 89.7 mV (M9, spread) |
-| tt 125 C 1.98 V | 73.89 / 74.03 | 73.10 / 73.23 | 22.69 / 24.29 | 89.2 mV (M9, hi) / 88.8 mV (M9, spread) |
-| ss -40 C 1.62 V | 72.62 / 72.63 | 72.02 / 72.05 | 24.24 / 25.89 | 61.2 mV (M4, hi) / 60.1 mV (M4, spread) |
-| ss -40 C 1.98 V | 72.96 / 72.92 | 72.67 / 72.64 | 25.72 / 27.35 | 64.1 mV (M4, hi) / 63.0 mV (M4, spread) |
-| ss 27 C 1.62 V | 73.37 / 73.45 | 72.50 / 72.60 | 23.13 / 24.65 | 74.4 mV (M4, hi) / 73.5 mV (M4, spread) |
-| ss 27 C 1.98 V | 73.96 / 74.02 | 73.53 / 73.59 | 24.29 / 25.78 | 75.5 mV (M9, hi) / 74.0 mV (M9, spread) |
-| ss 125 C 1.62 V | 72.91 / 72.99 | 71.32 / 71.45 | 20.83 / 22.11 | 90.5 mV (M9, hi) / 88.7 mV (M9, spread) |
-| ss 125 C 1.98 V | 73.93 / 73.96 | 73.19 / 73.23 | 21.67 / 22.93 | 89.6 mV (M9, hi) / 87.8 mV (M9, spread) |
-| ff -40 C 1.62 V | 72.59 / 72.93 | 72.01 / 72.34 | 26.64 / 29.42 | 62.0 mV (M4, hi) / 63.2 mV (M4, spread) |
-| ff -40 C 1.98 V | 72.88 / 73.20 | 72.56 / 72.88 | 28.26 / 31.05 | 65.0 mV (M4, hi) / 66.2 mV (M4, spread) |
-| ff 27 C 1.62 V | 73.39 / 73.74 | 72.53 / 72.85 | 25.51 / 27.97 | 75.5 mV (M9, hi) / 76.9 mV (M4, spread) |
-| ff 27 C 1.98 V | 73.92 / 74.28 | 73.44 / 73.79 | 26.83 / 29.24 | 74.6 mV (M9, hi) / 76.1 mV (M9, spread) |
-| ff 125 C 1.62 V | 72.97 / 73.20 | 71.36 / 71.56 | 23.08 / 25.05 | 90.2 mV (M9, hi) / 91.3 mV (M9, spread) |
-| ff 125 C 1.98 V | 73.90 / 74.15 | 73.05 / 73.28 | 24.03 / 25.97 | 89.3 mV (M9, hi) / 90.5 mV (M9, spread) |
-| sf -40 C 1.62 V | 72.73 / 72.71 | 72.17 / 72.13 | 24.73 / 27.39 | 61.4 mV (M4, hi) / 60.6 mV (M4, spread) |
-| sf -40 C 1.98 V | 72.95 / 72.94 | 72.63 / 72.61 | 26.34 / 28.95 | 64.2 mV (M9, hi) / 63.8 mV (M4, spread) |
-| sf 27 C 1.62 V | 73.50 / 73.54 | 72.67 / 72.68 | 23.76 / 26.07 | 74.4 mV (M9, hi) / 74.2 mV (M4, spread) |
-| sf 27 C 1.98 V | 73.95 / 74.02 | 73.45 / 73.50 | 24.96 / 27.28 | 73.4 mV (M9, hi) / 74.5 mV (M9, spread) |
-| sf 125 C 1.62 V | 73.08 / 73.06 | 71.54 / 71.47 | 21.52 / 23.38 | 88.6 mV (M9, hi) / 89.3 mV (M9, spread) |
-| sf 125 C 1.98 V | 73.90 / 73.90 | 73.01 / 72.97 | 22.39 / 24.24 | 87.7 mV (M9, hi) / 88.4 mV (M9, spread) |
-| fs -40 C 1.62 V | 72.41 / 72.78 | 71.76 / 72.17 | 25.82 / 27.54 | 61.6 mV (M4, hi) / 62.4 mV (M4, spread) |
-| fs -40 C 1.98 V | 72.83 / 73.12 | 72.53 / 72.84 | 27.36 / 29.07 | 64.5 mV (M4, hi) / 65.1 mV (M4, spread) |
-| fs 27 C 1.62 V | 73.19 / 73.58 | 72.25 / 72.68 | 24.60 / 26.19 | 74.8 mV (M4, hi) / 75.7 mV (M4, spread) |
-| fs 27 C 1.98 V | 73.86 / 74.21 | 73.44 / 73.80 | 25.81 / 27.38 | 76.3 mV (M9, hi) / 75.1 mV (M9, spread) |
-| fs 125 C 1.62 V | 72.71 / 73.05 | 70.98 / 71.39 | 22.10 / 23.47 | 91.5 mV (M10, lo) / 90.2 mV (M9, spread) |
-| fs 125 C 1.98 V | 73.86 / 74.14 | 73.14 / 73.44 | 23.00 / 24.33 | 90.7 mV (M10, lo) / 89.3 mV (M9, spread) |
+| tt -40 C 1.62 V | 72.58 / 72.75 | 71.99 / 72.17 | 21.71 / 23.05 | 61.5 mV (M4, hi) / 61.5 mV (M4, spread) |
+| tt -40 C 1.98 V | 72.89 / 73.03 | 72.56 / 72.73 | 23.04 / 24.34 | 64.4 mV (M4, hi) / 64.4 mV (M4, spread) |
+| tt 27 C 1.62 V | 73.36 / 73.57 | 72.50 / 72.71 | 20.75 / 21.93 | 74.9 mV (M4, hi) / 75.0 mV (M4, spread) |
+| tt 27 C 1.98 V | 73.91 / 74.12 | 73.42 / 73.67 | 21.78 / 22.93 | 74.8 mV (M9, hi) / 74.8 mV (M9, spread) |
+| tt 125 C 1.62 V | 72.92 / 73.07 | 71.32 / 71.51 | 18.71 / 19.66 | 90.1 mV (M10, lo) / 89.7 mV (M9, spread) |
+| tt 125 C 1.98 V | 73.89 / 74.03 | 73.02 / 73.23 | 19.45 / 20.38 | 89.2 mV (M10, lo) / 88.8 mV (M9, spread) |
+| ss -40 C 1.62 V | 72.62 / 72.63 | 72.01 / 72.05 | 20.55 / 21.73 | 61.2 mV (M4, hi) / 60.1 mV (M4, spread) |
+| ss -40 C 1.98 V | 72.96 / 72.92 | 72.65 / 72.64 | 21.76 / 22.96 | 64.1 mV (M4, hi) / 63.0 mV (M4, spread) |
+| ss 27 C 1.62 V | 73.37 / 73.45 | 72.49 / 72.60 | 19.56 / 20.69 | 74.4 mV (M4, hi) / 73.5 mV (M4, spread) |
+| ss 27 C 1.98 V | 73.96 / 74.02 | 73.50 / 73.59 | 20.52 / 21.64 | 75.5 mV (M10, lo) / 74.0 mV (M9, spread) |
+| ss 125 C 1.62 V | 72.91 / 72.99 | 71.27 / 71.45 | 17.57 / 18.56 | 90.5 mV (M10, lo) / 88.7 mV (M9, spread) |
+| ss 125 C 1.98 V | 73.93 / 73.96 | 73.13 / 73.23 | 18.29 / 19.24 | 89.6 mV (M10, lo) / 87.8 mV (M9, spread) |
+| ff -40 C 1.62 V | 72.59 / 72.93 | 72.01 / 72.34 | 23.18 / 24.69 | 62.0 mV (M4, hi) / 63.2 mV (M4, spread) |
+| ff -40 C 1.98 V | 72.88 / 73.20 | 72.53 / 72.88 | 24.60 / 26.06 | 65.0 mV (M4, hi) / 66.2 mV (M4, spread) |
+| ff 27 C 1.62 V | 73.39 / 73.74 | 72.53 / 72.85 | 22.18 / 23.47 | 75.5 mV (M10, lo) / 76.9 mV (M4, spread) |
+| ff 27 C 1.98 V | 73.92 / 74.28 | 73.39 / 73.79 | 23.32 / 24.53 | 74.6 mV (M9, hi) / 76.1 mV (M9, spread) |
+| ff 125 C 1.62 V | 72.97 / 73.20 | 71.35 / 71.56 | 20.04 / 21.02 | 90.2 mV (M9, hi) / 91.3 mV (M9, spread) |
+| ff 125 C 1.98 V | 73.90 / 74.15 | 72.93 / 73.28 | 20.88 / 21.79 | 89.3 mV (M9, hi) / 90.5 mV (M9, spread) |
+| sf -40 C 1.62 V | 72.73 / 72.71 | 72.17 / 72.13 | 21.28 / 22.99 | 61.4 mV (M4, hi) / 60.6 mV (M4, spread) |
+| sf -40 C 1.98 V | 72.95 / 72.94 | 72.59 / 72.61 | 22.62 / 24.30 | 64.2 mV (M9, hi) / 63.8 mV (M4, spread) |
+| sf 27 C 1.62 V | 73.50 / 73.54 | 72.67 / 72.68 | 20.40 / 21.88 | 74.4 mV (M10, lo) / 74.2 mV (M4, spread) |
+| sf 27 C 1.98 V | 73.95 / 74.02 | 73.39 / 73.50 | 21.46 / 22.89 | 73.4 mV (M10, lo) / 74.5 mV (M9, spread) |
+| sf 125 C 1.62 V | 73.08 / 73.06 | 71.54 / 71.47 | 18.46 / 19.62 | 88.6 mV (M10, lo) / 89.3 mV (M9, spread) |
+| sf 125 C 1.98 V | 73.90 / 73.90 | 72.85 / 72.97 | 19.22 / 20.35 | 87.7 mV (M10, lo) / 88.4 mV (M9, spread) |
+| fs -40 C 1.62 V | 72.41 / 72.78 | 71.75 / 72.17 | 22.15 / 23.12 | 61.6 mV (M4, hi) / 62.4 mV (M4, spread) |
+| fs -40 C 1.98 V | 72.83 / 73.12 | 72.52 / 72.84 | 23.47 / 24.40 | 64.5 mV (M4, hi) / 65.1 mV (M4, spread) |
+| fs 27 C 1.62 V | 73.19 / 73.58 | 72.22 / 72.68 | 21.12 / 21.98 | 74.8 mV (M4, hi) / 75.7 mV (M4, spread) |
+| fs 27 C 1.98 V | 73.86 / 74.21 | 73.42 / 73.80 | 22.11 / 22.97 | 76.3 mV (M10, lo) / 75.1 mV (M9, spread) |
+| fs 125 C 1.62 V | 72.71 / 73.05 | 70.81 / 71.39 | 18.96 / 19.70 | 91.5 mV (M10, lo) / 90.2 mV (M9, spread) |
+| fs 125 C 1.98 V | 73.86 / 74.14 | 73.10 / 73.44 | 19.69 / 20.42 | 90.7 mV (M9, hi) / 89.3 mV (M9, spread) |
 
 Each cell gives the simulated value, then the prediction of `nascol size`. The margin is |VDS| - |VDSsat| of the device with the least over both swings. The headroom cases hi and lo put outp above and below vcm, and the predicted spread case puts outp above it.
