@@ -81,15 +81,15 @@ The drawing replaced a generated form in which every pin carried a net label and
 
 `make agree` (nascol/agreement.py) solves the netlist build/netlist/cgm_bias.spice in ngspice at the five locked corners, each with its own res and cap corner, and compares it with the prediction from the tables. The resistor table measures each res corner at the FET corner that the locked table pairs it with (high with ss, low with ff), because the FET corner also moves the resistor widths. Measured at tt, the ss and ff loop currents had read 6% and 7% off.
 
-Bounds: loop current and supply current within 15%, each line within 25 mV, and the ratio of the loop current at 125 C to that at 27 C (tt, 1.8 V) within 5%. From `make agree` in the clean-clone CI run of commit d83babd, on the block whose legs copy the sized core (prediction / ngspice):
+Bounds: loop current and supply current within 15%, each line within 25 mV, and the ratio of the loop current at 125 C to that at 27 C (tt, 1.8 V) within 5%. From `make agree` on commit 652b5ea, on the block whose legs copy the sized core and whose vbcm comes from the half-core (prediction / ngspice):
 
 | corner | loop (uA) | supply (uA) | vbn (V) | vbp (V) | vcp (V) | vcn (V) | vcm (V) | vbcm (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt, 27 C, 1.8 V | 2.501 / 2.503 | 45.3 / 45.3 | 0.706 / 0.706 | 0.726 / 0.726 | 0.503 / 0.503 | 0.794 / 0.794 | 0.801 / 0.801 | 0.584 / 0.584 |
-| ss, 125 C, 1.62 V, res high | 2.572 / 2.603 | 46.4 / 47.1 | 0.687 / 0.687 | 0.689 / 0.688 | 0.418 / 0.415 | 0.793 / 0.796 | 0.808 / 0.809 | 0.535 / 0.534 |
-| ff, -40 C, 1.98 V, res low | 2.514 / 2.479 | 45.9 / 45.0 | 0.721 / 0.721 | 0.811 / 0.812 | 0.621 / 0.624 | 0.796 / 0.794 | 0.803 / 0.801 | 0.617 / 0.618 |
-| sf, -40 C, 1.62 V | 2.204 / 2.143 | 39.5 / 38.3 | 0.701 / 0.702 | 0.406 / 0.411 | 0.229 / 0.235 | 0.773 / 0.770 | 0.769 / 0.768 | 0.599 / 0.602 |
-| fs, 125 C, 1.98 V | 2.839 / 2.894 | 53.1 / 54.1 | 0.708 / 0.707 | 1.094 / 1.089 | 0.811 / 0.805 | 0.818 / 0.820 | 0.841 / 0.842 | 0.553 / 0.550 |
+| tt, 27 C, 1.8 V | 2.501 / 2.503 | 53.1 / 53.2 | 0.706 / 0.706 | 0.726 / 0.726 | 0.503 / 0.503 | 0.794 / 0.794 | 0.801 / 0.801 | 0.590 / 0.591 |
+| ss, 125 C, 1.62 V, res high | 2.572 / 2.603 | 54.4 / 55.3 | 0.687 / 0.687 | 0.689 / 0.688 | 0.418 / 0.415 | 0.793 / 0.796 | 0.808 / 0.809 | 0.541 / 0.540 |
+| ff, -40 C, 1.98 V, res low | 2.514 / 2.479 | 53.9 / 52.9 | 0.721 / 0.721 | 0.811 / 0.812 | 0.621 / 0.624 | 0.796 / 0.794 | 0.803 / 0.801 | 0.624 / 0.625 |
+| sf, -40 C, 1.62 V | 2.204 / 2.143 | 46.2 / 44.7 | 0.701 / 0.702 | 0.406 / 0.411 | 0.229 / 0.235 | 0.773 / 0.770 | 0.769 / 0.768 | 0.604 / 0.605 |
+| fs, 125 C, 1.98 V | 2.839 / 2.894 | 62.1 / 63.5 | 0.708 / 0.707 | 1.094 / 1.089 | 0.811 / 0.805 | 0.818 / 0.820 | 0.841 / 0.842 | 0.561 / 0.560 |
 
 The largest errors are 2.9% on the loop current (sf), 6.1 mV on vcp (sf and fs) and 4.7 mV on vbp (fs). The ratio of the loop current from 27 C to 125 C at tt reads 1.113 predicted and 1.114 simulated. Every figure agrees, so no bias row is on the pending list. The supply current is the loop plus every leg and the start-up pull-up. With ss and ff exchanged in the table lookup (the swap_ss_ff fault) every line of the first-cut block missed by 26 mV to 53 mV at ss and at ff, while the loop current stayed within 2.5%, as the plan expected of a constant-gm loop (`make agree` on a copy of commit ee0a149 with tests/faults/swap_ss_ff.patch applied). The OTA's own figures on these lines stayed within their bounds under the same fault (doc/equations.md). The fault entry of signoff/column.toml plants the patch again in every sign-off run.
 
@@ -157,20 +157,20 @@ Attempts 1 and 2 were run with the same check on netlists of the first sizing (c
 
 The run prints the worst margin of each point with its device and case, then the least margin of each device over the grid and the tightest point. It exits nonzero when any device at any point stands 50 mV or less above VDSsat, when Ip falls below 1.25 Itail, or when a point is missing, a value is missing or garbled, or a servo leaves 1 nA or more in an output source.
 
-From `make headroom` in the clean-clone CI run of commit d83babd, on the sized core and its block (margin = |VDS| - |VDSsat| - 50 mV, the least over the 30 points and the three cases):
+From `make headroom` on commit c404d20, on the sized core with its CMFB in the amplify state and its block (margin = |VDS| - |VDSsat| - 50 mV, the least over the 30 points and the three cases):
 
 | device | least margin (mV) | point | case |
 |---|---|---|---|
 | M0 | 17.3 | sf, -40 C, 1.62 V | rest |
 | M1, M2 | 1018.7 | fs, 125 C, 1.62 V | hi, lo |
 | M3, M4 | 11.2 | ss, -40 C, 1.62 V | lo, hi |
-| M5, M6 | 145.3 | fs, 125 C, 1.62 V | lo, hi |
+| M5, M6 | 145.4 | fs, 125 C, 1.62 V | lo, hi |
 | M7, M8 | 176.0 | sf, 125 C, 1.62 V | hi, lo |
 | M9, M10 | 14.2 | sf, -40 C, 1.98 V | hi, lo |
 
 - All 30 points pass. The tightest point is ss, -40 C, 1.62 V, where M3 keeps 11.2 mV of margin with outp low, and M4 the same with outp high.
 - The least Ip/Itail is 1.3094, at sf, -40 C, 1.62 V.
-- The step took 9 s in that CI run, with two runs at a time.
+- The step took 13 s, with two runs at a time.
 
 Nothing misses, so the pending list holds no headroom rows.
 
@@ -193,8 +193,8 @@ The plan asks for about 60 mV to 80 mV. The diodes' VGS falls more slowly with t
 
 ## vcm and the supply
 
-vcm is a copy of the pair's VGS at the pair's current density on top of the resistor drop, so it does not follow vdd. `make agree` in the CI run of commit d83babd reads 0.7938 V, 0.8011 V and 0.8078 V at tt, 27 C and 1.62 V, 1.8 V and 1.98 V, 0.039 V/V, against 0.5 V/V for a line that follows vdd (D3 of the design review). Over the five corners it lies between 0.768 V and 0.842 V. On the first-cut block (`make agree` on commit a245b95) the loop current moved 4.8% over the same supply range, through the output resistance of the 2 um mirrors.
+vcm is a copy of the pair's VGS at the pair's current density on top of the resistor drop, so it does not follow vdd. `make agree` on commit 652b5ea reads 0.7938 V, 0.8011 V and 0.8078 V at tt, 27 C and 1.62 V, 1.8 V and 1.98 V, 0.039 V/V, against 0.5 V/V for a line that follows vdd (D3 of the design review). Over the five corners it lies between 0.768 V and 0.842 V. On the first-cut block (`make agree` on commit a245b95) the loop current moved 4.8% over the same supply range, through the output resistance of the 2 um mirrors.
 
 ## Supply current
 
-The block draws 38.3 uA to 54.1 uA over the five corners (ngspice, table above), 45.3 uA at tt. It is shared by the whole array, and the supply-current row of the specification counts only the column.
+The block draws 44.7 uA to 63.5 uA over the five corners (ngspice, table above), 53.2 uA at tt, of which the vbcm half-core takes one folding branch and half a tail (about 13.75 uA at tt). It is shared by the whole array, and the supply-current row of the specification counts only the column.
