@@ -98,7 +98,8 @@ class Report:
 
 
 # INPUT
-def _read_layout(gds_path):
+def read_layout(gds_path):
+    """The layout of a GDS file; a missing file, another format or a file klayout cannot read fails."""
     path = Path(gds_path)
     if not path.is_file():
         raise LayoutCheckError(f"{gds_path}: no such GDS file")
@@ -342,7 +343,7 @@ def _check_centroid(centroids, dx, dy):
 
 
 def check(gds_path, cell=None):
-    layout = _read_layout(gds_path)
+    layout = read_layout(gds_path)
     source_cell = _top_cell(layout, gds_path, cell)
     work, top = _flat_copy(layout, source_cell)
     dbu = Fraction(str(work.dbu))

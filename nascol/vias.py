@@ -2,10 +2,10 @@ import argparse
 import re
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as kdb
 
+from nascol import layoutcheck
 from nascol.netlist import KIT_PREFIX, read_subcircuit
 
 # GDS LAYERS
@@ -20,7 +20,6 @@ CUTS = [(67, 44), (68, 44), (69, 44), (70, 44)]  # mcon, via1 to via3
 LABEL_TYPES = (5, 16)
 
 TERMINALS = ("gate", "source", "drain")
-GDS_HEADER = b"\x00\x06\x00\x02"
 DEVICE_CELL = re.compile(rf"^{KIT_PREFIX}(\w+)_[0-9A-Z]{{6}}$")
 
 
@@ -102,21 +101,10 @@ def inside(polygon, dbu):
 # INPUT
 
 def read_layout(gds_path, cell):
-    path = Path(gds_path)
     try:
-        with open(path, "rb") as stream:
-            start = stream.read(len(GDS_HEADER))
-    except OSError as error:
-        raise ViaCountError(f"{gds_path}: cannot read ({error.strerror})") from None
-
-    # klayout reads OASIS, CIF and DXF as well, so a file without the GDSII header is refused here
-    if start != GDS_HEADER:
-        raise ViaCountError(f"{gds_path}: not a GDS file")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise ViaCountError(f"{gds_path}: cannot read GDS ({error})") from None
+        layout = layoutcheck.read_layout(gds_path)
+    except layoutcheck.LayoutCheckError as error:
+        raise ViaCountError(str(error)) from None
     if not layout.has_cell(cell):
         raise ViaCountError(f"{gds_path}: no cell named {cell}")
     return layout, layout.cell(cell)

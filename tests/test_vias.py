@@ -190,7 +190,7 @@ def test_least_without_connections_fails():
 
 # INPUTS THAT MUST FAIL
 def test_missing_gds_fails(tmp_path):
-    with pytest.raises(ViaCountError, match="cannot read"):
+    with pytest.raises(ViaCountError, match="no such GDS file"):
         count(tmp_path / "none.gds", NETLIST, "pair")
 
 
