@@ -99,24 +99,29 @@ def place(key, length, vds, vsb):
     return Place(key, length, vds_index, np.clip(vds, VDS_AXIS[0], VDS_AXIS[-1]), vsb_index, vsb_weight, outside)
 
 
-def along_vds(stack, where, quantity, columns=None):
-    """Rows of one quantity, Hermite along VDS and linear along VSB, at the given VGS columns (or all)."""
+def along_vds(stack, where, quantities, columns=None):
+    """Rows of the given quantities, Hermite along VDS and linear along VSB, at the given VGS columns (or all).
+
+    Returns an array of row, quantity and column.
+    """
     x0, x1 = VDS_AXIS[where.vds_index], VDS_AXIS[where.vds_index + 1]
     step = x1 - x0
     t = (where.vds - x0) / step
     h00, h10, h01, h11 = 2 * t**3 - 3 * t**2 + 1, t**3 - 2 * t**2 + t, -2 * t**3 + 3 * t**2, t**3 - t**2
-    weights = [h[:, None] for h in (h00, h10 * step, h01, h11 * step)]
+    weights = [h[:, None, None] for h in (h00, h10 * step, h01, h11 * step)]
+    quantities = np.asarray(quantities)[None, :]
     mixed = []
     for offset in (0, 1):
-        near = stack.rows(where.key, where.length, where.vds_index, where.vsb_index + offset, quantity)
-        far = stack.rows(where.key, where.length, where.vds_index + 1, where.vsb_index + offset, quantity)
+        near = stack.rows(where.key, where.length, where.vds_index, where.vsb_index + offset, 0)[:, None] + quantities
+        far = stack.rows(where.key, where.length, where.vds_index + 1, where.vsb_index + offset, 0)[:, None] + quantities
         if columns is None:
             parts = (stack.values[near], stack.slopes[near], stack.values[far], stack.slopes[far])
         else:
-            parts = (stack.values[near[:, None], columns], stack.slopes[near[:, None], columns],
-                     stack.values[far[:, None], columns], stack.slopes[far[:, None], columns])
+            picked = columns[:, None, :]
+            parts = (stack.values[near[..., None], picked], stack.slopes[near[..., None], picked],
+                     stack.values[far[..., None], picked], stack.slopes[far[..., None], picked])
         mixed.append(sum(weight * part for weight, part in zip(weights, parts)))
-    share = where.vsb_weight[:, None]
+    share = where.vsb_weight[:, None, None]
     return mixed[0] * (1 - share) + mixed[1] * share
 
 
@@ -197,7 +202,7 @@ def lookup_rows(stack, where, fingers, quantities=NAMES, vgs=None, current=None)
         x = VGS_AXIS[columns]
     else:
         # The branch next to strong inversion, where the current rises monotonically, as the scalar lookup takes it
-        curve = along_vds(stack, where, id_row)
+        curve = along_vds(stack, where, [id_row])[:, 0]
         falling = np.diff(curve, axis=1) <= 0
         last = columns_all - 2 - np.argmax(falling[:, ::-1], axis=1)
         low = np.where(falling.any(axis=1), last + 1, 0)
@@ -215,7 +220,7 @@ def lookup_rows(stack, where, fingers, quantities=NAMES, vgs=None, current=None)
 
     wanted = [name for name in quantities if name != ("vgs" if vgs is not None else None)]
     rows = [NAMES.index(name) for name in wanted]
-    y = np.stack([along_vds(stack, where, row, columns) for row in rows], axis=1)  # rows, quantity, column
+    y = along_vds(stack, where, rows, columns)
     start, end = branch_slopes(x, y, index, low, high)
     found = hermite(x[:, 1], x[:, 2], y[..., 1], y[..., 2], start, end, position)
 

@@ -524,8 +524,14 @@ def kit_resistance(source=None):
 
     # The same few values are asked for many times over, and each one reads the whole table.
     @functools.lru_cache(maxsize=None)
+    def readings(kind, res, temp):
+        return resistors.readings(kind, res, temp, frame)
+
+    @functools.lru_cache(maxsize=None)
     def resistance(kind, length, res, temp):
-        return resistors.resistance(kind, length, res, temp, frame)
+        if not length > 0:
+            raise resistors.ResistorError(f"length {length!r} um is not positive")
+        return resistors.ohms(readings(kind, res, temp), length, temp)
 
     return resistance
 

@@ -48,9 +48,9 @@ def check_range(axis, value, low, high):
 
 def bracket(axis, value):
     """Index of the interval of a rising axis that holds value, and the fraction of the way across it."""
-    index = int(np.clip(np.searchsorted(axis, value, side="right") - 1, 0, len(axis) - 2))
-    fraction = (value - axis[index]) / (axis[index + 1] - axis[index])
-    return index, float(np.clip(fraction, 0.0, 1.0))
+    index = min(max(int(np.searchsorted(axis, value, side="right")) - 1, 0), len(axis) - 2)
+    fraction = float((value - axis[index]) / (axis[index + 1] - axis[index]))
+    return index, min(max(fraction, 0.0), 1.0)
 
 
 def edge_slope(h0, h1, m0, m1):
@@ -85,17 +85,35 @@ def hermite(x0, x1, y0, y1, slope0, slope1, position):
             + (-2 * t**3 + 3 * t**2) * y1 + (t**3 - t**2) * step * slope1)
 
 
+def slope_at(x, y, point):
+    """The PCHIP slope of pchip_slopes(x, y) at one point, from the secants next to it alone."""
+    count = len(x)
+    if count == 2:
+        return (y[1] - y[0]) / (x[1] - x[0])
+    if point == 0:
+        step0, step1 = x[1] - x[0], x[2] - x[1]
+        return edge_slope(step0, step1, (y[1] - y[0]) / step0, (y[2] - y[1]) / step1)
+    if point == count - 1:
+        step0, step1 = x[-1] - x[-2], x[-2] - x[-3]
+        return edge_slope(step0, step1, (y[-1] - y[-2]) / step0, (y[-2] - y[-3]) / step1)
+    before, after = x[point] - x[point - 1], x[point + 1] - x[point]
+    secant0, secant1 = (y[point] - y[point - 1]) / before, (y[point + 1] - y[point]) / after
+    right, left = 2 * after + before, after + 2 * before
+    same = (np.sign(secant0) == np.sign(secant1)) & (secant0 != 0) & (secant1 != 0)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        mean = (right + left) / (right / secant0 + left / secant1)
+    return np.where(same, mean, 0.0)
+
+
 def pchip_at(x, y, position):
     """The PCHIP of y (first axis along the rising x) at one position inside x.
 
-    A PCHIP slope depends only on the secants either side of its point, so the points next to the interval
-    give the same value as the whole axis.
+    A PCHIP slope depends only on the secants either side of its point, so only the two slopes of the
+    interval are worked out, each as pchip_slopes works it out over the whole axis.
     """
-    index = int(np.clip(np.searchsorted(x, position, side="right") - 1, 0, len(x) - 2))
-    window = slice(max(0, index - 1), min(len(x), index + 3))
-    slopes = pchip_slopes(x[window], y[window])
-    first = index - window.start
-    return hermite(x[index], x[index + 1], y[index], y[index + 1], slopes[first], slopes[first + 1], position)
+    index = min(max(int(np.searchsorted(x, position, side="right")) - 1, 0), len(x) - 2)
+    return hermite(x[index], x[index + 1], y[index], y[index + 1], slope_at(x, y, index), slope_at(x, y, index + 1),
+                   position)
 
 
 def pick_worst(readings, sense):
@@ -133,6 +151,9 @@ class Tables:
 
     def grid(self, device, corner, temp):
         """Log L, VDS and VSB axes, every quantity over them, and its PCHIP slope along VDS."""
+        key = (device, corner, temp)
+        if key in self._grids:
+            return self._grids[key]
         self.frame(device)
         keys = self._parts[device]
         corners = sorted({key[0] for key in keys})
@@ -162,6 +183,7 @@ class Tables:
             values = np.stack(stack, axis=3)  # L, VDS, VSB, quantity, VGS
             slopes = np.moveaxis(pchip_slopes(VDS_AXIS, np.moveaxis(values, 1, 0)), 0, 1)
             self._grids[key] = Grid(lengths, np.log(lengths), values, slopes)
+        self._grids[(device, corner, temp)] = self._grids[key]
         return self._grids[key]
 
     def stored_curve(self, device, corner, temp, l, vds, vsb, names=QUANTITIES):
@@ -178,7 +200,7 @@ class Tables:
         length_index, _ = bracket(grid.log_lengths, math.log(l))
         vsb_index, vsb_weight = bracket(VSB_AXIS, vsb)
         vds_index, _ = bracket(VDS_AXIS, vds)
-        position = float(np.clip(vds, VDS_AXIS[0], VDS_AXIS[-1]))
+        position = min(max(float(vds), float(VDS_AXIS[0])), float(VDS_AXIS[-1]))
 
         lengths = slice(max(0, length_index - 1), min(len(grid.lengths), length_index + 3))
         rows = [INDEX[name] for name in names]
@@ -187,7 +209,7 @@ class Tables:
         along = hermite(VDS_AXIS[vds_index], VDS_AXIS[vds_index + 1], grid.values[near][:, :, rows],
                         grid.values[far][:, :, rows], grid.slopes[near][:, :, rows], grid.slopes[far][:, :, rows],
                         position)  # L, VSB, quantity, VGS
-        position = float(np.clip(math.log(l), grid.log_lengths[0], grid.log_lengths[-1]))
+        position = min(max(math.log(l), float(grid.log_lengths[0])), float(grid.log_lengths[-1]))
         along = pchip_at(grid.log_lengths[lengths], along, position)
         return along[0] * (1 - vsb_weight) + along[1] * vsb_weight
 
@@ -225,7 +247,7 @@ class Tables:
         low, high = (math.exp(x[0]), math.exp(x[-1])) if axis in ("ic", "id_w") else (x[0], x[-1])
         check_range(axis, value, low, high)
         position = math.log(value) if axis in ("ic", "id_w") else value
-        position = float(np.clip(position, x[0], x[-1]))
+        position = min(max(position, float(x[0])), float(x[-1]))
 
         y = np.stack([stored[quantity][start:] for quantity in quantities], axis=1)
         if axis == "gm_id":

@@ -287,7 +287,11 @@ def resistance(type_name, length, res_corner, temp, source=None):
     """Ohms of one resistor of drawn length in um, at the type's width: Rend + Rsq * L / W."""
     if not length > 0:
         raise ResistorError(f"length {length!r} um is not positive")
-    rows = readings(type_name, res_corner, temp, source)
+    return ohms(readings(type_name, res_corner, temp, source), length, temp)
+
+
+def ohms(rows, length, temp):
+    """Rend + Rsq * L / W from the readings of one type and corner."""
     width = rows["width"].iloc[0]
     return interpolate(rows["temp"], rows["rend"], temp) + interpolate(rows["temp"], rows["rsq"], temp) * length / width
 

@@ -160,6 +160,19 @@ class Engine:
         self.diodes = {}
         self.keys = np.array([self.stacks["nfet_01v8"].key_index(point.process, point.temp) for point in points])
         self.vdd = np.array([point.vdd for point in points])
+        self.loop, self.loop_for = None, None
+
+    def bias_loop(self, resistance):
+        """RB, its target and split, the loop at every point and the resistor lines, once for each resistor function.
+
+        None of these depends on the design file, so runs that share an engine share them.
+        """
+        if self.loop_for is not resistance:
+            rb, target, split = cgm_bias.loop_resistor(self.table, resistance)
+            self.loop = (rb, target, split, solve_loops(self.table, self.points, rb, resistance),
+                         Resistance(resistance, self.points))
+            self.loop_for = resistance
+        return self.loop
 
     def rows(self, repeat):
         """Rows of REPEAT items at every point: item-major, point-minor."""
@@ -675,11 +688,9 @@ def run(design, table, technology, resistance_function, say=print, engine=None, 
         f"+ wiring {design.wiring * 1e15:g} fF")
 
     # STAGE 2: tail currents from the settling target, on the bias loop's own current at every point
-    resistance = Resistance(resistance_function, points)
-    rb, rb_target, split = cgm_bias.loop_resistor(table, resistance_function)
-    loop = solve_loops(table, points, rb, resistance_function)
     if engine is None or engine.table is not table or engine.points != points:
         engine = Engine(table, points)
+    rb, rb_target, split, loop, resistance = engine.bias_loop(resistance_function)
     slowest = int(np.argmin(loop.ratio))
     say(f"size: stage 2, bias loop {loop.ratio.min():.3f} to {loop.ratio.max():.3f} of its 27 C current "
         f"(least at {points[slowest]})")

@@ -218,26 +218,37 @@ def test_slower_settling_target_takes_less_current(setting, default, tmp_path):
     assert layoutcheck.check(gds, "fc_ota").passed
 
 
-def test_gain_of_two_gives_new_capacitors(setting, default, tmp_path):
-    _, outcome, engine = default
-    # the pedestal brings the output to minus half the step, so it doubles with half the gain
+GAIN_OF_TWO = ("gain = 4  # Cs / Cf", "gain = 2  # Cs / Cf", 'pedestal = "125 mV"', 'pedestal = "250 mV"')
+
+
+@pytest.fixture(scope="module")
+def gain_of_two(setting, default, tmp_path_factory):
     # The larger feedback factor asks more of the common-mode loop, whose speed is eased here so that the CMFB
-    # fits the same allowance; test_cmfb_beyond_its_allowance_stops_the_run keeps the full speed.
-    design = design_with(tmp_path, "gain = 4  # Cs / Cf", "gain = 2  # Cs / Cf", 'pedestal = "125 mV"', 'pedestal = "250 mV"',
-                         "speed = 1 ", "speed = 0.6 ")
+    # fits the same allowance; test_cmfb_beyond_its_allowance_stops_the_sizing keeps the full speed.
+    _, _, engine = default
+    folder = tmp_path_factory.mktemp("gain_of_two")
+    design = design_with(folder, *GAIN_OF_TWO, "speed = 1 ", "speed = 0.6 ")
+    return design, run(setting, engine, design, folder / "switches")
+
+
+def test_gain_of_two_gives_new_capacitors(gain_of_two, tmp_path):
+    # the pedestal brings the output to minus half the step, so it doubles with half the gain
+    design, found = gain_of_two
     assert design.cs == pytest.approx(200e-15)
-    found = run(setting, engine, design, tmp_path / "switches")
     size.write_outputs(found, design, tmp_path / "sizing", tmp_path / "sizing.md", tmp_path / "p.svg")
     sizes = tomllib.loads((tmp_path / "sizing" / "sizes.toml").read_text())
     assert sizes["capacitors"]["cs_ff"] == pytest.approx(200)
     assert found.figures["gain_swing_db"].min() >= design.targets["gain"] + design.gain_allowance
 
 
-def test_cmfb_beyond_its_allowance_stops_the_run(setting, default, tmp_path):
-    _, _, engine = default
-    design = design_with(tmp_path, "gain = 4  # Cs / Cf", "gain = 2  # Cs / Cf", 'pedestal = "125 mV"', 'pedestal = "250 mV"')
+def test_cmfb_beyond_its_allowance_stops_the_sizing(gain_of_two, tmp_path):
+    # The run's last stage on the gain-of-two core at the full common-mode speed. No stage before it reads the
+    # speed, so a run at full speed reaches the same core. The figures carry the eased CMFB's capacitors, which
+    # are load only and move none of the DC figures (beta, gm, Cgg, vbcm) that the CMFB is sized from.
+    _, found = gain_of_two
+    design = design_with(tmp_path, *GAIN_OF_TWO)
     with pytest.raises(cmfb_sizing.CmfbError, match=r"puts 1\d\d.\d fF on each output, more than the 100 fF"):
-        run(setting, engine, design, tmp_path / "switches")
+        cmfb_sizing.size(design, design.grid, found.figures, tmp_path / "switches", say=lambda line: None)
 
 
 def test_unreachable_settling_stops_naming_row_and_point(setting, default, tmp_path):
@@ -250,7 +261,9 @@ def test_unreachable_settling_stops_naming_row_and_point(setting, default, tmp_p
     assert any(str(point) in message for point in design.grid)
 
 
-def test_unreachable_design_writes_nothing(tmp_path, capsys):
+def test_unreachable_design_writes_nothing(built, tmp_path, capsys, monkeypatch):
+    # the command line's run on the session's loaded tables, which take longer to load than the run takes
+    monkeypatch.setattr(cli.lookup, "Tables", lambda folder: built)
     text = SMALL.read_text().replace('settling = "0.5 us"', 'settling = "20 ns"')
     path = tmp_path / "column.toml"
     path.write_text(text)
