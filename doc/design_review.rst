@@ -16,7 +16,7 @@ Each finding R1 to R7 was raised against the plan, with its failing case, before
      - ss, -40 C, 1.62 V: the input needs vcm near 1.0 V, so a 1 V differential step from zero would drive one output to about 1.45 V and leave 0.17 V for M3 and M5. A settle bench that measures to its own final value would pass a clipped step.
      - high
      - The reference line steps by 125 mV at the start of amplify, so each output moves only 0.25 V around vcm. The headroom is checked as one joint inequality with the body effect, and the pair moves to nfet_01v8_lvt only if it fails.
-     - ``make headroom`` (nascol/headroom.py) and tests/test_headroom.py hold every device of the core at VDS above VDSsat plus 50 mV with the outputs at vcm and at vcm +- 0.25 V, at the 30 grid points on the lines of cgm_bias. On the sized core every point passes, the least margin being 11.2 mV (M3, ss, -40 C, 1.62 V) in the clean-clone CI run of commit d83babd (doc/bias.md). The hand-sized first cut at ff, 125 C, 1.62 V with 1.8 times the bias current, on the bench's references, left M7 66 mV short, and that case stays as a test that must fail. The settle bench and the settling_step row belong to the benches part and are not built yet.
+     - ``make headroom`` (nascol/headroom.py) and tests/test_headroom.py hold every device of the core at VDS above VDSsat plus 50 mV with the outputs at vcm and at vcm +- 0.25 V, at the 30 grid points on the lines of cgm_bias. On the sized core every point passes, the least margin being 11.2 mV (M3, ss, -40 C, 1.62 V) from ``make headroom`` on commit c404d20, with the CMFB in the amplify state (doc/bias.md, Headroom on the bias block's lines). The hand-sized first cut at ff, 125 C, 1.62 V with 1.8 times the bias current, on the bench's references, left M7 66 mV short, and that case stays as a test that must fail. The settle bench and the settling_step row belong to the benches part and are not built yet.
    * - R2 CMFB node without a DC path
      - Any bench on cds_column: the SC CMFB leaves the sink gates floating at DC, and a gain of about 3,900 from that node to the output common mode parks the outputs at a rail.
      - high

@@ -238,7 +238,7 @@ With ss and ff exchanged in the table lookup (tests/faults/swap_ss_ff.patch, the
 5. A core is kept where every device holds 50 mV above VDSsat, the gain over the swing meets the target, the settling and offset estimates meet theirs, Ip stays above 1.25 Itail, and the current stays within the supply row, at every point. Among those kept the least worst-corner current wins, and currents within 1% go to the smaller core. A descent then tries each device one step narrower or shorter and takes the smallest neighbour that still holds every target at an equal current.
 6. cgm_bias is sized again for the chosen core. RB does not depend on the core, and the cascode diode lengths carry to the next pass. The passes end when the lengths come back unchanged or when the chosen core holds every target on the lines of its own legs, and fail after five or on a repeat (E3).
 
-The predicted gain, UGF and margins above VDSsat are compared at all 30 points with ngspice by `make ac-grid` (nascol/acgrid.py), which runs the agreement's AC bench and the headroom bench on the sized netlists and writes its table into doc/sizing.md. On the chosen core the least gain over the swing reads 70.98 dB in ngspice against 71.39 dB predicted (fs, 125 C, 1.62 V), and the least margin 61.2 mV against 60.1 mV (M4, ss, -40 C, 1.62 V).
+The predicted gain, UGF and margins above VDSsat are compared at all 30 points with ngspice by `make ac-grid` (nascol/acgrid.py), which runs the agreement's AC bench and the headroom bench on the sized netlists and writes its table into doc/sizing.md. On the chosen core, with its CMFB in the amplify state, the least gain over the swing reads 70.81 dB in ngspice against 71.39 dB predicted (fs, 125 C, 1.62 V), and the least margin 61.2 mV against 60.1 mV (M4, ss, -40 C, 1.62 V), in the AC section of doc/sizing.md from `make ac-grid` on commit 48555cc.
 
 Without the gain allowance the tool chose a smaller core whose least gain over the swing was predicted at 70.04 dB and read 69.30 dB in ngspice at fs, 125 C, 1.62 V, 0.70 dB below the design's 70 dB. That run was made on the tree before commit 190bb12 added the allowance, and its own commit was not recorded. The prediction runs 0.4 dB to 0.7 dB high at the fs points, so the design file now asks the predicted gain to clear the target by search.gain_allowance = 1 dB, the agreement's aim. The second attempt met the target at every point.
 
