@@ -6,7 +6,7 @@ CELL := fc_ota
 
 # Every target but the tables rebuilds from source, so a patched copy of the tree never reuses stale
 # output. The tables take a minute and are remade whenever the code that makes them changes.
-.PHONY: all setup tables table-check size ac-grid ac-check bias agree startup netlist layout vias check-layout headroom cmfb views signoff test lock clean
+.PHONY: all setup tables table-check size ac-grid ac-check bias agree startup netlist benches layout vias check-layout headroom cmfb views signoff test lock clean
 
 all: tables table-check size agree ac-grid startup headroom check-layout signoff
 
@@ -57,6 +57,12 @@ bias: setup
 netlist: setup
 	$(PYTHON) -m nascol.schematic xschem/$(CELL).sch $(BUILD)/netlist
 	$(PYTHON) -m nascol.schematic xschem/cgm_bias.sch $(BUILD)/netlist
+
+# the signoff benches, each a top-level deck in build/benches
+BENCHES :=
+
+benches: netlist
+	for bench in $(BENCHES); do $(PYTHON) -m nascol.schematic --bench xschem/benches/$$bench.sch $(BUILD)/benches || exit 1; done
 
 layout: netlist
 	$(PYTHON) -m nascol.layout.fc_ota $(BUILD)/netlist/$(CELL).spice --build $(BUILD)

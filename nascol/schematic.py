@@ -9,6 +9,8 @@ from pathlib import Path
 
 from nascol.pdk import pdk_root
 
+ROOT = Path(__file__).resolve().parent.parent
+
 XSCHEM_SECONDS = 120
 
 # Fields after the tag that are not in braces, per record kind. P has 2 plus 2 per point.
@@ -327,13 +329,39 @@ def netlist(schematic, outdir, rundir=None):
     return target
 
 
+def bench_netlist(schematic, outdir, library=ROOT / "xschem", rundir=None):
+    """Write OUTDIR/BENCH.spice, the top-level deck of one bench schematic that places the cells of LIBRARY."""
+    schematic = Path(schematic).resolve()
+    outdir = Path(outdir)
+    target = outdir / f"{schematic.stem}.spice"
+    rundir = Path(rundir) if rundir else outdir.parent / "xschem" / f"bench_{schematic.stem}"
+    target.unlink(missing_ok=True)
+    if not schematic.is_file():
+        raise NetlistError(f"bench {schematic} not found")
+    read_records(schematic.read_text(errors="replace"), str(schematic))
+
+    text = run_xschem(schematic, rundir, lvs=False, library=library)
+    if not text.strip():
+        raise NetlistError(f"xschem wrote an empty deck for {schematic}")
+    if ".end" not in [line.strip().lower() for line in text.splitlines()]:
+        raise NetlistError(f"the deck of {schematic} has no .end line")
+
+    outdir.mkdir(parents=True, exist_ok=True)
+    partial = target.with_suffix(".spice.partial")
+    partial.write_text(text)
+    os.replace(partial, target)
+    return target
+
+
 def main(argv=None):
     arguments = sys.argv[1:] if argv is None else argv
+    bench = arguments[:1] == ["--bench"]
+    arguments = arguments[1:] if bench else arguments
     if len(arguments) != 2:
-        print("usage: python3 -m nascol.schematic SCHEMATIC.sch OUTDIR", file=sys.stderr)
+        print("usage: python3 -m nascol.schematic [--bench] SCHEMATIC.sch OUTDIR", file=sys.stderr)
         return 2
     try:
-        target = netlist(arguments[0], arguments[1])
+        target = (bench_netlist if bench else netlist)(arguments[0], arguments[1])
     except NetlistError as error:
         print(f"schematic: {error}", file=sys.stderr)
         return 1

@@ -275,3 +275,32 @@ def test_block_spans_point_into_the_text():
     text = 'v {xschem version=3.4.7 file_version=1.2}\nK {format="a \\{b\\} c" {d}}\n'
     record = read_records(text)[1]
     assert text[slice(*record.spans[0])] == record.blocks[0] == 'format="a \\{b\\} c" {d}'
+
+
+# BENCH DECKS
+
+BENCHES = Path(__file__).resolve().parent.parent / "xschem" / "benches"
+
+
+def test_bench_deck_is_top_level_with_its_cells_placed(tmp_path):
+    target = schematic.bench_netlist(BENCHES / "cmfb.sch", tmp_path / "benches")
+    lines = [line.strip().lower() for line in target.read_text().splitlines()]
+    assert ".end" in lines
+    assert not any(line.startswith(".subckt cmfb") for line in lines)
+    assert any(line.startswith("xota ") and line.endswith(" fc_ota") for line in lines)
+
+
+def test_missing_bench_fails(tmp_path):
+    with pytest.raises(NetlistError, match="not found"):
+        schematic.bench_netlist(tmp_path / "absent.sch", tmp_path / "benches")
+    assert not (tmp_path / "benches" / "absent.spice").exists()
+
+
+def test_bench_deck_without_end_fails(tmp_path, monkeypatch):
+    stub = stub_xschem(tmp_path / "bin", (
+        'while [ $# -gt 1 ]; do [ "$1" = -o ] && out=$2; shift; done\n'
+        'printf "** a deck\\nv1 a 0 1\\n" > "$out/$(basename "$1" .sch).spice"\n'))
+    monkeypatch.setenv("PATH", f"{stub}:{os.environ['PATH']}")
+    with pytest.raises(NetlistError, match="no .end line"):
+        schematic.bench_netlist(BENCHES / "cmfb.sch", tmp_path / "benches")
+    assert not (tmp_path / "benches" / "cmfb.spice").exists()
