@@ -240,7 +240,7 @@ The load ratio is 510.6 fF over 510.6 fF plus the CMFB's capacitors at the corne
 - The margins do not move (within 0.1 mV), and neither did they in all 30 points of `make headroom`. In an operating point the capacitors are open and the switches carry no current, and the servo sets cmfb, so the CMFB reaches the margins only through the output common mode that it leaves, which the transient benches will measure.
 - The agreement's UGF error now lies between +4.8% (ss) and +9.6% (sf), against +5.8% to +10.8% before. Every figure is still within its bound, and `make agree` passes with no agreement row on the pending list.
 
-The AC run of the sized core (`python -m nascol.acgrid --sizing DIR --no-doc`) ran on the sizing folder that `nascol size` wrote on commit d83babd. It ran once as written, with the code of d83babd, and once with its fc_ota.spice replaced by the netlist of commit f9b5f61, whose core devices are the same, with the code of f9b5f61. The least gain over the swing fell from 70.98 dB to 70.81 dB (fs, 125 C, 1.62 V, spread), the least UGF from 20.83 MHz to 17.00 MHz (ss, 125 C, 1.62 V), and the least margin stayed at 61.2 mV (M4, hi, ss, -40 C, 1.62 V). The new bench on the core without the CMFB reads 70.73 dB at that point, so the fall comes from how the bench holds cmfb for AC, as above, and not from the CMFB's load. The earlier 1 F held cmfb still, which the column does not. The predictions of `nascol size` still load each output with CL and the wiring only, so their UGF now lies 26.7% to 32.3% above the simulated one. The AC section of doc/sizing.md is the run before the CMFB.
+The AC run of the sized core (`python -m nascol.acgrid --sizing DIR --no-doc`) ran on the sizing folder that `nascol size` wrote on commit d83babd. It ran once as written, with the code of d83babd, and once with its fc_ota.spice replaced by the netlist of commit f9b5f61, whose core devices are the same, with the code of f9b5f61. The least gain over the swing fell from 70.98 dB to 70.81 dB (fs, 125 C, 1.62 V, spread), the least UGF from 20.83 MHz to 17.00 MHz (ss, 125 C, 1.62 V), and the least margin stayed at 61.2 mV (M4, hi, ss, -40 C, 1.62 V). The new bench on the core without the CMFB reads 70.73 dB at that point, so the fall comes from how the bench holds cmfb for AC, as above, and not from the CMFB's load. The earlier 1 F held cmfb still, which the column does not. The predictions of `nascol size` then loaded each output with CL and the wiring only, so their UGF lay 26.7% to 32.3% above the simulated one. They now count Cc and Cr on each output, and the AC section of doc/sizing.md (`make ac-grid` on commit 48555cc, with the CMFB) puts them 3.7% to 8.0% above it.
 
 ## Second source for the pair gm
 
