@@ -57,6 +57,7 @@ bias: setup
 netlist: setup
 	$(PYTHON) -m nascol.schematic xschem/$(CELL).sch $(BUILD)/netlist
 	$(PYTHON) -m nascol.schematic xschem/cgm_bias.sch $(BUILD)/netlist
+	$(PYTHON) -m nascol.schematic xschem/cds_column.sch $(BUILD)/netlist
 
 # the signoff benches, each a top-level deck in build/benches
 BENCHES :=

@@ -208,6 +208,32 @@ def parse_device(words):
     return Device(words[0], tuple(positional[:-1]), positional[-1], params)
 
 
+def own_subcircuit(text, cell, library):
+    """TEXT without the subcircuits of the library's cells that CELL places, and the names of those cells.
+
+    Each placed cell has its own netlist beside this one, and signoff takes it from there.
+    """
+    kept, placed, skipping = [], [], False
+    for line in text.splitlines(keepends=True):
+        words = line.split()
+        if words[:3] == ["*", "expanding", "symbol:"]:
+            skipping = True
+        elif words and words[0].lower() == ".subckt" and words[1:2] != [cell]:
+            name = words[1] if len(words) > 1 else ""
+            if not ((Path(library) / f"{name}.sym").is_file() and (Path(library) / f"{name}.sch").is_file()):
+                raise NetlistError(f"{cell} places subcircuit '{name}', which is no cell of {library}")
+            placed.append(name)
+            skipping = True
+        elif skipping and words and words[0].lower() == ".ends":
+            skipping = False
+            continue
+        if not skipping:
+            kept.append(line)
+    if skipping:
+        raise NetlistError(f"a subcircuit that {cell} places has no .ends")
+    return "".join(kept), placed
+
+
 # XSCHEM RUN
 
 def xschem_environment():
@@ -319,7 +345,7 @@ def netlist(schematic, outdir, rundir=None):
     ports = symbol_pins(symbol)
 
     # Netlist
-    text = run_xschem(schematic, rundir)
+    text, _ = own_subcircuit(run_xschem(schematic, rundir, library=schematic.parent), cell, schematic.parent)
     check_netlist(text, cell, ports)
 
     outdir.mkdir(parents=True, exist_ok=True)
