@@ -313,6 +313,8 @@ def startup_currents(devices, sizing, lines, loop, vdd):
 PORTS = ("vdd", "vss", "vbn", "vbp", "vcp", "vcn", "vcm", "vbcm")
 CONNECTORS = ("devices/lab_pin.sym", "devices/lab_wire.sym", "devices/ipin.sym", "devices/opin.sym",
               "devices/iopin.sym")
+CELLS = ("fc_ota.sym", "cgm_bias.sym")  # our own cells, placed whole; the writer leaves them as drawn
+UNITS = {"RB": "segment", "RC": "segment", "CSP": "unit", "CSN": "unit", "CFP": "unit", "CFN": "unit"}
 
 
 class SchematicError(RuntimeError):
@@ -401,16 +403,19 @@ def sized_attributes(item):
 
 
 def chain_note(name, sized, drawn):
+    """Where a repeated device has more or fewer pieces than drawn, a note that says so."""
     prefix = name.rstrip("0123456789")
-    if prefix not in ("RB", "RC"):
+    if prefix not in UNITS:
         return ""
+    piece = UNITS[prefix]
 
-    def segments(names):
+    def pieces(names):
         count = sum(1 for other in names if other.rstrip("0123456789") == prefix)
-        return f"{count} segment" + ("" if count == 1 else "s")
+        return f"{count} {piece}" + ("" if count == 1 else "s")
 
-    return (f" ({prefix} is drawn with {segments(drawn)} and sized with {segments(sized)},"
-            f" so the chain must be redrawn in xschem)")
+    what = "chain" if piece == "segment" else "capacitor"
+    return (f" ({prefix} is drawn with {pieces(drawn)} and sized with {pieces(sized)},"
+            f" so the {what} must be redrawn in xschem)")
 
 
 def sized_schematic(text, items, source="schematic"):
@@ -424,7 +429,7 @@ def sized_schematic(text, items, source="schematic"):
     # DEVICES OF THE DRAWING
     drawn = {}
     for record in records:
-        if record.tag != "C" or record.blocks[0] in CONNECTORS:
+        if record.tag != "C" or record.blocks[0] in CONNECTORS + CELLS:
             continue
         name = schematic.attribute(record.blocks[1], "name")
         if not name:

@@ -3,8 +3,8 @@ import os
 import sys
 from pathlib import Path
 
-from . import (agreement, cgm_bias, checkout, cmfb_sizing, fc_ota, headroom, ic, lookup, pdk, resistors, schematic, size,
-               spec, spice, sweep, tables)
+from . import (agreement, cgm_bias, checkout, cmfb_sizing, column_sizing, fc_ota, headroom, ic, lookup, pdk, resistors,
+               schematic, size, spec, spice, sweep, tables)
 
 
 def numbers(text):
@@ -158,7 +158,7 @@ def main(argv=None):
     sizing.add_argument("--out", default=str(size.OUT))
     sizing.add_argument("--doc", default=str(size.DOC))
     sizing.add_argument("--plot", default=str(size.PLOT))
-    sizing.add_argument("--schematics", default="", help="folder of the drawn fc_ota.sch and cgm_bias.sch to write the sizes into")
+    sizing.add_argument("--schematics", default="", help="folder of the drawn fc_ota.sch, cgm_bias.sch and cds_column.sch to write the sizes into")
     sizing.set_defaults(handler=run_size)
 
     args = parser.parse_args(argv)
@@ -166,8 +166,8 @@ def main(argv=None):
         return args.handler(args)
     except (sweep.SweepError, tables.TableError, agreement.AgreementError, fc_ota.SolveError,
             headroom.NetlistError, lookup.LookupRangeError, spice.SpiceError, resistors.ResistorError,
-            cgm_bias.SchematicError, spec.SpecError, size.SizingError, cmfb_sizing.CmfbError, schematic.NetlistError,
-            pdk.KitMissing, OSError) as error:
+            cgm_bias.SchematicError, spec.SpecError, size.SizingError, cmfb_sizing.CmfbError, column_sizing.ColumnError,
+            schematic.NetlistError, pdk.KitMissing, OSError) as error:
         print(f"nascol {args.command}: {error}", file=sys.stderr)
         return 1
 

@@ -132,12 +132,12 @@ def label(kind, width, index):
     return f"ron_{kind}_{round(width * 100):03d}_{index}"
 
 
-def point_deck(point, nodes):
+def point_deck(point, nodes, kinds=KINDS, title="cmfb switches"):
     """Every candidate gate at every node of every switch at one grid point, in one operating point."""
-    lines = [f"cmfb switches at {point.name}", pdk.model_header(point.process, point.temp),
+    lines = [f"{title} at {point.name}", pdk.model_header(point.process, point.temp),
              f"vdd vdd 0 {point.vdd:g}", f"vphi phi 0 {point.vdd:g}", "vphib phib 0 0"]
     prints = []
-    for kind in KINDS:
+    for kind in kinds:
         for index, node in enumerate(nodes[kind]):
             for width in SWITCH_WIDTHS:
                 name = label(kind, width, index)
@@ -159,13 +159,13 @@ class SwitchRun:
     node: float  # V
 
 
-def choose_switches(readings, limits, points, nodes):
+def choose_switches(readings, limits, points, nodes, kinds=KINDS):
     """The narrowest width of each kind that holds its limit at every point and node.
 
     READINGS[point][(kind, width, index)] is an on-resistance; LIMITS[point] the limit there.
     """
     runs = {}
-    for kind in KINDS:
+    for kind in kinds:
         chosen = None
         for width in SWITCH_WIDTHS:
             found = []
@@ -186,13 +186,13 @@ def choose_switches(readings, limits, points, nodes):
     return runs
 
 
-def measure_switches(points, nodes, folder, workers=4):
+def measure_switches(points, nodes, folder, workers=4, kinds=KINDS, title="cmfb switches"):
     """On-resistance of every candidate at every node of each point; one ngspice run per point."""
     def one(place):
         point = points[place]
-        wanted = {label(kind, width, index): (kind, width, index) for kind in KINDS
+        wanted = {label(kind, width, index): (kind, width, index) for kind in kinds
                   for index in range(len(nodes[place][kind])) for width in SWITCH_WIDTHS}
-        values = spice.run(point_deck(point, nodes[place]), Path(folder) / point.name, list(wanted))
+        values = spice.run(point_deck(point, nodes[place], kinds, title), Path(folder) / point.name, list(wanted))
         return {key: values[name] for name, key in wanted.items()}
 
     with ThreadPoolExecutor(max_workers=workers) as pool:

@@ -19,6 +19,12 @@ CMFB_SWITCHES = {  # switch: NMOS and PMOS of its transmission gate, the two nod
     "vbcm_n": ("M25", "M26", "vbcm", "rbn", "phi1"),
 }
 SWITCH_MODELS = ("nfet_01v8_lvt", "pfet_01v8_lvt")
+COLUMN_PORTS = ("colp", "refn", "outp", "outn", "fbp", "fbn", "sump", "sumn", "vdd", "vss", "vbn", "vbp", "vcp", "vcn",
+                "cmfb", "vcm", "vbcm", "phi1", "phi1_b", "phi2", "phi2_b", "phi_az", "phi_az_b")
+AUTOZERO_SWITCHES = {  # side: NMOS and PMOS of the gate across Cf, the two nodes it joins, the phase that closes it
+    "p": ("MNP", "MPP", "sump", "fbn", "phi_az"),
+    "n": ("MNN", "MPN", "sumn", "fbp", "phi_az"),
+}
 SWITCH_NAMES = tuple(name for switch in CMFB_SWITCHES.values() for name in switch[:2])
 BIAS_PORTS = ("vdd", "vss", "vbn", "vbp", "vcp", "vcn", "vcm", "vbcm")
 PAIR_UNIT = 4  # fingers of each pair device in one ABBA over BAAB unit of the common-centroid array

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import batch, cds, cgm_bias, cmfb_sizing, headroom, ic, lookup, sweep
+from . import batch, cds, cgm_bias, cmfb_sizing, column_sizing, headroom, ic, lookup, sweep
 from .design import PAIR_UNIT, Size
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -641,6 +641,7 @@ class Outcome:
     passes: int
     counter: Counter
     cmfb: object = None  # cmfb_sizing.Cmfb
+    column: object = None  # column_sizing.Column
     binding: dict = field(default_factory=dict)  # device name -> sentence
     seconds: float = 0.0
 
@@ -749,7 +750,10 @@ def run(design, table, technology, resistance_function, say=print, engine=None, 
     kept_list = [(cores[item], float(result.figures["idd_ua"][item].max()), float(result.figures["settling_us"][item].max()))
                  for item in kept if cores[item] != core]
     kept_list.append((core, float(figures["idd_ua"].max()), float(figures["settling_us"].max())))
-    outcome = Outcome(core, bias, sizing, figures, kept_list, len(cores), number, counter, cmfb)
+
+    # STAGE 8: the column slice's capacitors and autozero gates around the chosen core
+    column = column_sizing.size(design, points, figures, Path(runs) / "autozero", say)
+    outcome = Outcome(core, bias, sizing, figures, kept_list, len(cores), number, counter, cmfb, column)
     outcome.binding = binding(engine, outcome, loop, resistance, design, technology, counter)
     outcome.seconds = time.time() - started
     return outcome
@@ -913,6 +917,13 @@ def sizes_text(outcome, design):
                       f"nf = {size.fingers}"]
         else:
             lines += [f'model = "sky130_fd_pr__res_{size.kind}"', f"w = {size.width:.6g}", f"l = {size.length:.6g}"]
+    column = outcome.column
+    lines += ["", "[column]", f"unit_w = {column.unit_side:.6g}", f"unit_l = {column.unit_side:.6g}",
+              f"unit_ff = {column.unit * 1e15:.6g}", f"cs_units = {column.cs_units}", f"cf_units = {column.cf_units}"]
+    for name, item in column.items().items():
+        model = item.kind if isinstance(item, cmfb_sizing.cells.Capacitor) else item.device
+        lines += ["", "[[column_device]]", f'name = "{name}"', f'model = "sky130_fd_pr__{model}"',
+                  f"w = {item.width:.6g}", f"l = {item.length:.6g}"]
     return "\n".join(lines) + "\n"
 
 
@@ -993,6 +1004,33 @@ def cmfb_text(cmfb, design):
     return lines + [""]
 
 
+def column_text(column, design):
+    run = column.switch
+    gates = ", ".join(f"{nmos}/{pmos} from {summing} to {feedback}"
+                      for nmos, pmos, summing, feedback, _ in column_sizing.cells.AUTOZERO_SWITCHES.values())
+    return [
+        "## Column slice", "",
+        f"Cs and Cf of each side of cds_column are drawn from one square unit of cap_mim_m3_1, {column.unit_side:g} x "
+        f"{column.unit_side:g} um, the smallest on the grid that reaches column.unit_capacitor "
+        f"({design.unit_capacitor * 1e15:g} fF) at the nominal capacitor corner. The unit gives {column.unit * 1e15:.1f} fF "
+        f"there and up to {column.unit_largest * 1e15:.1f} fF over the grid's capacitor corners. Cs is {column.cs_units} "
+        f"units and Cf {column.cf_units}, so Cs / Cf is {column.cs_units / column.cf_units:g} at every corner. The search "
+        f"above took Cs and Cf at the design file's {design.cs * 1e15:g} fF and {design.cf * 1e15:g} fF.", "",
+        f"Each autozero switch is a transmission gate of nfet_01v8_lvt and pfet_01v8_lvt at the kit's shortest L across "
+        f"Cf ({gates}). It must clear Cf to {cmfb_sizing.switch.RESIDUE:g} of its charge in the "
+        f"{design.autozero * 1e6:g} us autozero phase, so it must stay under the phase time over Cf "
+        f"ln(1/{cmfb_sizing.switch.RESIDUE:g}), with Cf at the point's capacitor corner. Its run takes every candidate "
+        f"width through an operating point at every grid point, with the gates at vdd and 0 V, at "
+        f"{cmfb_sizing.OUTPUT_NODES} nodes from vcm - {design.swing * 1e3:g} mV to vcm + {design.swing * 1e3:g} mV, as "
+        "the output comes back to vcm from either end of its swing. Both gates pass the same nodes, so one run serves "
+        "both. The narrowest width that holds everywhere is kept.", "",
+        "| switch | nodes | W (um) | worst on-resistance | at | limit there |", "|---|---|---|---|---|---|",
+        f"| autozero ({', '.join('/'.join(entry[:2]) for entry in column_sizing.cells.AUTOZERO_SWITCHES.values())}) | "
+        f"sump and fbn, sumn and fbp | {run.width:g} | {run.worst / 1e3:.1f} kohm | {run.point}, {run.node:.3f} V | "
+        f"{run.limit / 1e3:.0f} kohm |", "",
+    ]
+
+
 def doc_text(outcome, design, plot_name, run):
     core, figures, points = outcome.core, outcome.figures, design.grid
     gain, gain_at = worst(figures["gain_swing_db"], points, "min")
@@ -1033,6 +1071,7 @@ def doc_text(outcome, design, plot_name, run):
         f"vcp diode L {sizing.vcp_length:g} um and the vcn diode L {sizing.vcn_length:g} um. Every leg copies the chosen "
         "core's devices, and build/sizing/sizes.toml lists each device of the block.", "",
         *cmfb_text(outcome.cmfb, design),
+        *column_text(outcome.column, design),
         "## Search", "",
         grid_text(design), "",
         f"The run, {run}, screened {outcome.counter.screens} device points alone, solved {outcome.solved} assembled cores in full at "
@@ -1051,10 +1090,12 @@ SCHEMATICS = ROOT / "xschem"
 
 
 def schematic_items(outcome):
-    """What each drawn schematic sizes: fc_ota's core and CMFB, and every device and resistor of cgm_bias."""
+    """What each drawn schematic sizes: fc_ota's core and CMFB, every device and resistor of cgm_bias, and the
+    capacitors and autozero gates of cds_column."""
     core = [cgm_bias.Instance(name, item, {}) for name, item in outcome.core.sizes().items()]
     core += [cgm_bias.Instance(name, item, {}) for name, item in outcome.cmfb.items().items()]
-    return {"fc_ota": core, "cgm_bias": bias_items(outcome)}
+    column = [cgm_bias.Instance(name, item, {}) for name, item in outcome.column.items().items()]
+    return {"fc_ota": core, "cgm_bias": bias_items(outcome), "cds_column": column}
 
 
 def write_schematics(outcome, folder=SCHEMATICS):

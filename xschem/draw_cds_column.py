@@ -111,6 +111,8 @@ def ota():
 
 
 def schematic():
+    records.clear()
+    labels[0] = 0
     header = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
     text(0, -780, "cds_column: autozeroed CDS amplifier with a gain of Cs / Cf = 4", 0.6)
     text(0, -720, f"Cs is {CS_UNITS} units and Cf {CF_UNITS} unit of one cap_mim_m3_1 on each side, with the top "
