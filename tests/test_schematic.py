@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from nascol import schematic
+from nascol import design, schematic
 from nascol.pdk import model_header, pdk_root
 from nascol.schematic import NetlistError, check_netlist, netlist, read_records, run_xschem, symbol_pins
 
@@ -125,6 +125,66 @@ def test_fc_ota_netlist_simulates(fc_ota_netlist, tmp_path):
     current = re.search(r"^i\(vdd\) = (\S+)", output, re.MULTILINE)
     assert current, output
     assert abs(float(current[1])) > 1e-6
+
+
+# CDS_COLUMN
+
+CDS_COLUMN = ROOT / "xschem" / "cds_column.sch"
+CDS_COLUMN_DEVICES = {  # model, then the two plates of each capacitor (top first) and D G S B of each switch half
+    **{f"XCSP{index}": (MIM, ("sump", "colp")) for index in range(1, 5)},
+    **{f"XCSN{index}": (MIM, ("sumn", "refn")) for index in range(1, 5)},
+    "XCFP1": (MIM, ("sump", "fbn")),
+    "XCFN1": (MIM, ("sumn", "fbp")),
+    "XMNP": (NLVT, ("fbn", "phi_az", "sump", "vss")),
+    "XMPP": (PLVT, ("sump", "phi_az_b", "fbn", "vdd")),
+    "XMNN": (NLVT, ("sumn", "phi_az", "fbp", "vss")),
+    "XMPN": (PLVT, ("fbp", "phi_az_b", "sumn", "vdd")),
+    "xota": ("fc_ota", ("sump", "sumn", "outp", "outn", "vdd", "vss", "vbn", "vbp", "vcp", "vcn", "cmfb", "vcm", "vbcm",
+                        "phi1", "phi1_b", "phi2", "phi2_b")),
+}
+
+
+@pytest.fixture(scope="module")
+def cds_column_netlist(tmp_path_factory):
+    return netlist(CDS_COLUMN, tmp_path_factory.mktemp("cds_column") / "netlist")
+
+
+def test_cds_column_symbol_port_order():
+    assert tuple(symbol_pins(CDS_COLUMN.with_suffix(".sym"))) == design.COLUMN_PORTS
+
+
+def test_cds_column_devices_around_the_placed_ota(cds_column_netlist):
+    text = cds_column_netlist.read_text()
+    devices = {device.name: device for device in check_netlist(text, "cds_column", design.COLUMN_PORTS)}
+    assert sorted(devices) == sorted(CDS_COLUMN_DEVICES)
+    for name, (model, nodes) in CDS_COLUMN_DEVICES.items():
+        assert (devices[name].model, devices[name].nodes) == (model, nodes), name
+        assert devices[name].params.get("m", "1") == "1" and "mult" not in devices[name].params, name
+    assert "fc_ota" not in [line.split()[1] for line in text.splitlines() if line.lower().startswith(".subckt")]
+
+
+def test_placed_cell_is_left_to_its_own_netlist(tmp_path):
+    for name in ("follower.sym", "follower.sch"):
+        shutil.copy(CASES / name, tmp_path / name)
+    text, placed = schematic.own_subcircuit((CASES / "netlists" / "placed_cell.spice").read_text(), "pair", tmp_path)
+    assert placed == ["follower"]
+    devices = check_netlist(text, "pair", FOLLOWER_PORTS)
+    assert [(device.name, device.model) for device in devices] == [("x1", "follower"), ("x2", "follower")]
+
+
+def test_placed_subcircuit_of_no_cell_fails(tmp_path):
+    shutil.copy(CASES / "follower.sch", tmp_path / "follower.sch")
+    with pytest.raises(NetlistError, match="places subcircuit 'follower', which is no cell of"):
+        schematic.own_subcircuit((CASES / "netlists" / "placed_cell.spice").read_text(), "pair", tmp_path)
+
+
+def test_placed_subcircuit_without_its_end_fails(tmp_path):
+    for name in ("follower.sym", "follower.sch"):
+        shutil.copy(CASES / name, tmp_path / name)
+    text = (CASES / "netlists" / "placed_cell.spice").read_text().rstrip("\n")
+    text = text[:text.rindex(".ends")]
+    with pytest.raises(NetlistError, match="has no .ends"):
+        schematic.own_subcircuit(text, "pair", tmp_path)
 
 
 # COMMAND LINE

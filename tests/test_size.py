@@ -7,7 +7,7 @@ import tomllib
 import numpy as np
 import pytest
 
-from nascol import cgm_bias, cli, cmfb_sizing, ic, size, spec, tables
+from nascol import cgm_bias, cli, cmfb_sizing, design as cells, ic, size, spec, tables
 
 TABLES = tables.DEFAULT_FOLDER
 # The search's own behaviour is tested on a small design file: five IC points, twelve survivors and three
@@ -184,13 +184,18 @@ def test_outputs_name_every_device_and_point(default, tmp_path):
     sizes = tomllib.loads((tmp_path / "sizing" / "sizes.toml").read_text())
     assert [item["name"] for item in sizes["device"]] == [f"M{index}" for index in range(11)]
     assert {item["name"] for item in sizes["bias"]} >= {"MN1", "MN2", "MB9", "RB1"}
+    assert (sizes["column"]["cs_units"], sizes["column"]["cf_units"]) == (4, 1)
+    assert {item["name"] for item in sizes["column_device"]} == {"CSP1", "CSP2", "CSP3", "CSP4", "CFP1", "CSN1", "CSN2",
+                                                                 "CSN3", "CSN4", "CFN1", "MNP", "MPP", "MNN", "MPN"}
     rows = list(csv.DictReader(open(tmp_path / "sizing" / "predictions.csv")))
     assert len(rows) == 2 * len(design.grid)
     assert {row["swing"] for row in rows} == {"rest", "spread"}
     text = (tmp_path / "sizing.md").read_text()
     assert size.COMMAND in text and "p.svg" in text and "The run, on commit 0123abc, screened" in text
     assert "sized at only 3 of its points" in text and 'search.grid = "all"' not in text
+    assert "## Column slice" in text and "| autozero (MNP/MPP, MNN/MPN) |" in text
     assert (tmp_path / "sizing" / "netlist" / "fc_ota.spice").is_file()
+    assert (tmp_path / "sizing" / "netlist" / "cds_column.spice").is_file()
 
 
 def test_settling_target_of_two_microseconds_is_looser_than_its_row(tmp_path):
@@ -212,7 +217,7 @@ def test_slower_settling_target_takes_less_current(setting, default, tmp_path):
     # the new core goes into copies of the drawn schematics and through the layout and its check
     assert relaxed.core != outcome.core
     folder = drawn_copy(tmp_path)
-    assert set(size.write_schematics(relaxed, folder)) == {"fc_ota", "cgm_bias"}
+    assert {"fc_ota", "cgm_bias"} <= set(size.write_schematics(relaxed, folder)) <= {"fc_ota", "cgm_bias", "cds_column"}
     netlist = schematic.netlist(folder / "fc_ota.sch", tmp_path / "netlist")
     gds = layout.build(netlist, tmp_path / "build")
     assert layoutcheck.check(gds, "fc_ota").passed
@@ -235,10 +240,15 @@ def test_gain_of_two_gives_new_capacitors(gain_of_two, tmp_path):
     # the pedestal brings the output to minus half the step, so it doubles with half the gain
     design, found = gain_of_two
     assert design.cs == pytest.approx(200e-15)
-    size.write_outputs(found, design, tmp_path / "sizing", tmp_path / "sizing.md", tmp_path / "p.svg")
-    sizes = tomllib.loads((tmp_path / "sizing" / "sizes.toml").read_text())
+    sizes = tomllib.loads(size.sizes_text(found, design))
     assert sizes["capacitors"]["cs_ff"] == pytest.approx(200)
+    assert (sizes["column"]["cs_units"], sizes["column"]["cf_units"]) == (2, 1)
     assert found.figures["gain_swing_db"].min() >= design.targets["gain"] + design.gain_allowance
+
+    # cds_column is drawn with four units of Cs on each side, so its sized copy is refused
+    with pytest.raises(cgm_bias.SchematicError, match=r"CSP3 is drawn but the sizing does not size it \(CSP is drawn "
+                                                      r"with 4 units and sized with 2 units, so the capacitor must be redrawn"):
+        size.write_outputs(found, design, tmp_path / "sizing", tmp_path / "sizing.md", tmp_path / "p.svg")
 
 
 def test_cmfb_beyond_its_allowance_stops_the_sizing(gain_of_two, tmp_path):
@@ -318,7 +328,7 @@ VALUE = re.compile(r"(?<=\s)(W|L|nf)=[^\s\"{}]+")
 def drawn_copy(tmp_path):
     folder = tmp_path / "xschem"
     folder.mkdir()
-    for name in ("fc_ota.sch", "fc_ota.sym", "cgm_bias.sch", "cgm_bias.sym"):
+    for name in ("fc_ota.sch", "fc_ota.sym", "cgm_bias.sch", "cgm_bias.sym", "cds_column.sch", "cds_column.sym"):
         shutil.copy(DRAWN / name, folder / name)
     return folder
 
@@ -328,13 +338,17 @@ def test_written_schematics_read_back_and_keep_every_other_record(default, tmp_p
 
     _, outcome, _ = default
     folder = drawn_copy(tmp_path)
-    assert set(size.write_schematics(outcome, folder)) <= {"fc_ota", "cgm_bias"}
-    for cell in ("fc_ota", "cgm_bias"):
+    assert set(size.write_schematics(outcome, folder)) <= {"fc_ota", "cgm_bias", "cds_column"}
+    for cell in ("fc_ota", "cgm_bias", "cds_column"):
         before, after = (DRAWN / f"{cell}.sch").read_text(), (folder / f"{cell}.sch").read_text()
         assert VALUE.sub("", before) == VALUE.sub("", after)
     netlists = tmp_path / "netlist"
     schematic.netlist(folder / "fc_ota.sch", netlists)
     schematic.netlist(folder / "cgm_bias.sch", netlists)
+    column = {device.name: device for device in schematic.check_netlist(
+        schematic.netlist(folder / "cds_column.sch", netlists).read_text(), "cds_column", cells.COLUMN_PORTS)}
+    for name, item in outcome.column.items().items():
+        assert (float(column[f"X{name}"].params["W"]), float(column[f"X{name}"].params["L"])) == (item.width, item.length)
     assert fc_ota.sizes_from_netlist(netlists / "fc_ota.spice") == outcome.core.sizes()
     assert cgm_bias.sizing_from_netlist(netlists / "cgm_bias.spice") == outcome.sizing
     assert size.write_schematics(outcome, folder) == []

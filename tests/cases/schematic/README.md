@@ -21,3 +21,4 @@ netlists/ holds netlist texts for the netlist check. follower.spice is the LVS n
 | missing_instance.spice | M2 replaced by the IS MISSING comment |
 | model_include.spice | a .lib line of the kit models after .ends |
 | port_order.spice | port vb moved to the end |
+| placed_cell.spice | written in the form xschem gives a cell that places another: pair places follower twice, and the follower subcircuit follows it |
