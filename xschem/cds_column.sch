@@ -37,10 +37,10 @@ C {devices/ipin.sym} 40 0 0 0 {name=p20 lab=phi2}
 C {devices/ipin.sym} 40 30 0 0 {name=p21 lab=phi2_b}
 C {devices/ipin.sym} 40 60 0 0 {name=p22 lab=phi_az}
 C {devices/ipin.sym} 40 90 0 0 {name=p23 lab=phi_az_b}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -130 0 0 {name=CSP1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 460 -130 0 0 {name=CSP2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 -130 0 0 {name=CSP3 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 -130 0 0 {name=CSP4 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -130 0 0 {name=CSP1 model=cap_mim_m3_1 W=6.95 L=6.95 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 -130 0 0 {name=CSP2 model=cap_mim_m3_1 W=6.95 L=6.95 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 -130 0 0 {name=CSP3 model=cap_mim_m3_1 W=6.95 L=6.95 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 -130 0 0 {name=CSP4 model=cap_mim_m3_1 W=6.95 L=6.95 MF=1 spiceprefix=X}
 N 300 -100 460 -100 {lab=colp}
 N 300 -160 460 -160 {lab=sump}
 N 460 -100 620 -100 {lab=colp}
@@ -56,7 +56,7 @@ N 960 -380 960 -470 {lab=sump}
 N 960 -40 1240 -40 {lab=sump}
 N 920 -40 960 -40 {lab=sump}
 C {devices/lab_pin.sym} 920 -40 0 0 {name=l2 sig_type=std_logic lab=sump}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 -380 3 0 {name=CFP1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 -380 3 0 {name=CFP1 model=cap_mim_m3_1 W=6.95 L=6.95 MF=1 spiceprefix=X}
 N 960 -380 1130 -380 {lab=sump}
 N 1190 -380 1560 -380 {lab=fbn}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1120 -500 0 0 {name=MNP
@@ -100,10 +100,10 @@ N 1340 -500 1370 -500 {lab=vdd}
 C {devices/lab_pin.sym} 1370 -500 0 1 {name=l5 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1100 -500 0 0 {name=l6 sig_type=std_logic lab=phi_az}
 C {devices/lab_pin.sym} 1300 -500 0 0 {name=l7 sig_type=std_logic lab=phi_az_b}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 130 2 0 {name=CSN1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 460 130 2 0 {name=CSN2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 130 2 0 {name=CSN3 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 130 2 0 {name=CSN4 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 130 2 0 {name=CSN1 model=cap_mim_m3_1 W=6.95 L=6.95 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 130 2 0 {name=CSN2 model=cap_mim_m3_1 W=6.95 L=6.95 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 130 2 0 {name=CSN3 model=cap_mim_m3_1 W=6.95 L=6.95 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 130 2 0 {name=CSN4 model=cap_mim_m3_1 W=6.95 L=6.95 MF=1 spiceprefix=X}
 N 300 100 460 100 {lab=refn}
 N 300 160 460 160 {lab=sumn}
 N 460 100 620 100 {lab=refn}
@@ -119,7 +119,7 @@ N 960 350 960 500 {lab=sumn}
 N 960 40 1240 40 {lab=sumn}
 N 920 40 960 40 {lab=sumn}
 C {devices/lab_pin.sym} 920 40 0 0 {name=l9 sig_type=std_logic lab=sumn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 500 3 0 {name=CFN1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 500 3 0 {name=CFN1 model=cap_mim_m3_1 W=6.95 L=6.95 MF=1 spiceprefix=X}
 N 960 500 1130 500 {lab=sumn}
 N 1190 500 1560 500 {lab=fbp}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1120 380 0 0 {name=MNN

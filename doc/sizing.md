@@ -44,11 +44,21 @@ Each switch is a transmission gate of nfet_01v8_lvt and pfet_01v8_lvt at the kit
 | cmfb (M15/M16, M23/M24) | cmfb and rbp or rbn | 0.42 | 11.2 kohm | ss -40 C 1.62 V, 0.650 V | 678 kohm |
 | vbcm (M17/M18, M25/M26) | vbcm and rbp or rbn | 0.42 | 11.2 kohm | ss -40 C 1.62 V, 0.650 V | 678 kohm |
 
+## Column slice
+
+Cs and Cf of each side of cds_column are drawn from one square unit of cap_mim_m3_1, 6.95 x 6.95 um, the smallest on the grid that reaches column.unit_capacitor (100 fF) at the nominal capacitor corner. The unit gives 100.8 fF there and up to 115.4 fF over the grid's capacitor corners. Cs is 4 units and Cf 1, so Cs / Cf is 4 at every corner. The search above took Cs and Cf at the design file's 400 fF and 100 fF.
+
+Each autozero switch is a transmission gate of nfet_01v8_lvt and pfet_01v8_lvt at the kit's shortest L across Cf (MNP/MPP from sump to fbn, MNN/MPN from sumn to fbp). It must clear Cf to 0.001 of its charge in the 1 us autozero phase, so it must stay under the phase time over Cf ln(1/0.001), with Cf at the point's capacitor corner. Its run takes every candidate width through an operating point at every grid point, with the gates at vdd and 0 V, at 5 nodes from vcm - 250 mV to vcm + 250 mV, as the output comes back to vcm from either end of its swing. Both gates pass the same nodes, so one run serves both. The narrowest width that holds everywhere is kept.
+
+| switch | nodes | W (um) | worst on-resistance | at | limit there |
+|---|---|---|---|---|---|
+| autozero (MNP/MPP, MNN/MPN) | sump and fbn, sumn and fbp | 0.42 | 80.1 kohm | ss -40 C 1.62 V, 0.817 V | 1254 kohm |
+
 ## Search
 
 The grid holds each locked corner at each temperature and supply of the gain row, and the core was sized at all of its points (search.grid = "all" in the design file). A list of points in search.grid, as in `grid = ["ss 125 C 1.62 V"]`, serves short runs and tests.
 
-The run, on commit 5306474, screened 17370 device points alone, solved 100 assembled cores in full at every point, at rest and with the outputs at plus and minus 250 mV, and kept 50. The bias block settled after 1 pass. It made 12240 solves against a limit of 80000 and took 54 s.
+The run, on commit e6569e2, screened 17370 device points alone, solved 100 assembled cores in full at every point, at rest and with the outputs at plus and minus 250 mV, and kept 50. The bias block settled after 1 pass. It made 12240 solves against a limit of 80000 and took 60 s.
 
 ![worst-corner current against settling time of the cores kept](sizing/current_settling.svg)
 
