@@ -51,17 +51,17 @@ Each finding R1 to R7 was raised against the plan, with its failing case, before
      - ss, -40 C, 1.62 V: the case said that a minimum transmission gate at vcm = 1.0 V is below threshold on both sides. Our run (``python3 -m nascol.switch``) gives 245 kohm at 1.0 V, under the 1.45 Mohm that clears Cf to 0.1% in 1 us, but 4.0 Mohm at 0.85 V, and the limit is crossed at 0.771 V and 0.907 V. A wider gate (4.2 um each) stays under 351 kohm, a minimum low-threshold gate under 84 kohm, and a gate driven 0.5 V beyond the rails under 13 kohm. The first-cut vcm at 1.62 V is 0.90 V (doc/fc_ota.md), inside the failing range, so the case holds for the plan.
      - high
      - Every switch that passes vcm, vbcm, an output or a summing node is built from nfet_01v8_lvt and pfet_01v8_lvt (W of at least 0.42 um), and must pass the switch run over its own node range, with the limit set by its own capacitor and time, before layout.
-     - tests/test_switch.py holds the dead zone of the minimum gate and compares the on-resistance with an RC discharge. The eight switches of the CMFB are transmission gates of nfet_01v8_lvt and pfet_01v8_lvt, and ``nascol size`` runs each across its own nodes at every grid point against the limit that its refresh capacitor and the 200 ns preamble phase set. The 0.42 um gates read 80.1 kohm at most (ss, -40 C, 1.62 V, 0.817 V) against 678 kohm (doc/sizing.md, CMFB), and tests/test_cmfb_sizing.py compares that run with the single-gate run of nascol.switch. The autozero switches of cds_column are not built yet, so the case stays on the pending list (nascol:case:switch_ron).
+     - tests/test_switch.py holds the dead zone of the minimum gate and compares the on-resistance with an RC discharge. The eight switches of the CMFB are transmission gates of nfet_01v8_lvt and pfet_01v8_lvt, and ``nascol size`` runs each across its own nodes at every grid point against the limit that its refresh capacitor and the 200 ns preamble phase set. The 0.42 um gates read 80.1 kohm at most (ss, -40 C, 1.62 V, 0.817 V) against 678 kohm (doc/sizing.md, CMFB), and tests/test_cmfb_sizing.py compares that run with the single-gate run of nascol.switch. The same run sizes the two autozero gates of cds_column against the limit that Cf at the point's capacitor corner and the 1 us autozero phase set. Their 0.42 um gates read 80.1 kohm at most (ss, -40 C, 1.62 V, 0.817 V) against 1254 kohm, on commit e6569e2 (doc/sizing.md, Column slice), and tests/test_column_sizing.py holds the choice just past its limit and compares the run with nascol.switch. No transient bench shows Cf cleared in the autozero phase yet, so the case stays on the pending list (nascol:case:switch_ron).
    * - C2 loop closed inside cds_column
      - The phase margin row runs on the extracted cds_column, whose feedback through Cf runs from each output to the opposite input inside the cell. A probe at outp or outn sits between the cell and CL, outside the loop, and no deck reaches a net inside a subcircuit.
      - high
      - cds_column brings out fbp and fbn, the output ends of Cf and of the autozero switches. Every other bench ties them to outp and outn, and ac_loop places its probes there.
-     - No simulation is needed to show it, because ngspice cannot address an inner net of an instance. cds_column and ac_loop are not built yet. The port rule stands in the pending rows of the cell and the bench, and the case stays on the pending list (nascol:case:ac_loop_break).
+     - No simulation is needed to show it, because ngspice cannot address an inner net of an instance. cds_column is drawn with fbp and fbn as ports, and tests/test_schematic.py holds Cf and the autozero gate of each side between its summing node and fb port in the netlist. ac_loop is not built yet. The port rule stands in the pending rows of the cell and the bench, and the case stays on the pending list (nascol:case:ac_loop_break).
    * - C3 summing nodes unset in the AC benches
      - ss, -40 C, 1.62 V, phi_az low: with the autozero gates off nothing but leakage and gmin sets the summing nodes, so the pair runs at the wrong common mode while the output common mode, which a servo holds, looks right.
      - high (measured smaller than stated)
      - cds_column brings out sump and sumn. ac_loop and noise hold them at their amplify-phase level through 1 Gohm in series with 1e13 H from a servo, print in_cm_mv, and print no figure when they are more than 30 mV off.
-     - tests/test_review_c3.py runs the first-cut core with fixed bias lines and off low-threshold gates. The summing nodes settle at 0.810 V, half of vdd, set by the gmin of the junctions, against 0.900 V when held, while both output common modes read 0.900 V. The tail current falls 4.4% and gm of M1 4.1%. The tail node drops from 184 mV to 112 mV, and M0 stays just in saturation at this vcm, so the tail does not collapse as the case said. The benches are not built yet, and the case stays on the pending list (nascol:case:summing_nodes).
+     - tests/test_review_c3.py runs the first-cut core with fixed bias lines and off low-threshold gates. The summing nodes settle at 0.810 V, half of vdd, set by the gmin of the junctions, against 0.900 V when held, while both output common modes read 0.900 V. The tail current falls 4.4% and gm of M1 4.1%. The tail node drops from 184 mV to 112 mV, and M0 stays just in saturation at this vcm, so the tail does not collapse as the case said. cds_column is drawn with sump and sumn as ports, but the benches are not built yet, and the case stays on the pending list (nascol:case:summing_nodes).
    * - C4 ramps start the bias without its start-up leg
      - ss, -40 C, 1.62 V: the displacement current of a fast supply ramp can start the constant-gm loop even when the start-up leg never conducts, so a startup bench with ramps alone passes a dead leg.
      - medium (partly confirmed)
