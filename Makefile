@@ -6,7 +6,7 @@ CELL := fc_ota
 
 # Every target but the tables rebuilds from source, so a patched copy of the tree never reuses stale
 # output. The tables take a minute and are remade whenever the code that makes them changes.
-.PHONY: all setup tables table-check size ac-grid ac-check bias agree startup netlist benches layout vias check-layout headroom cmfb views signoff test lock clean
+.PHONY: all setup tables table-check size ac-grid ac-check bias agree startup startup-prediction netlist benches layout vias check-layout headroom cmfb views signoff test lock clean
 
 all: tables table-check size agree ac-grid startup headroom check-layout signoff
 
@@ -59,7 +59,7 @@ netlist: setup
 	$(PYTHON) -m nascol.schematic xschem/cgm_bias.sch $(BUILD)/netlist
 
 # the signoff benches, each a top-level deck in build/benches
-BENCHES :=
+BENCHES := startup
 
 benches: netlist
 	for bench in $(BENCHES); do $(PYTHON) -m nascol.schematic --bench xschem/benches/$$bench.sch $(BUILD)/benches || exit 1; done
@@ -76,6 +76,10 @@ agree: netlist
 
 startup: netlist
 	$(PYTHON) -m nascol.startup --netlist $(BUILD)/netlist/cgm_bias.spice --core $(BUILD)/netlist/$(CELL).spice --tables $(BUILD)/tables --build $(BUILD)/startup
+
+# the predicted bias current at every point of the startup row, which the signoff bench reads; committed
+startup-prediction: netlist
+	$(PYTHON) -m nascol.startup --netlist $(BUILD)/netlist/cgm_bias.spice --core $(BUILD)/netlist/$(CELL).spice --tables $(BUILD)/tables --predictions xschem/benches/startup_prediction.csv
 
 check-layout: layout
 	$(PYTHON) -m nascol.layoutcheck $(BUILD)/gds/$(CELL).gds --cell $(CELL)

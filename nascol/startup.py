@@ -7,33 +7,20 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cgm_bias, design, fc_ota, lookup, pdk, pvt, spice
+from . import cgm_bias, design, fc_ota, lookup, pdk, pvt, spice, startup_bench
 from .pvt import grid
+from .startup_bench import CASES, DATA, StartupError, device, entry_time
 
-SETTLE = 0.05  # within 5% of the on-state reference
-LEG_SHARE = 0.01  # the leg may carry 1% of the bias current once the loop runs
-PREDICTION_SHARE = 0.5  # the reference must exceed half of the prediction
 FAST_RAMP = 1e-9  # s
 SLOW_RAMP = 1e-3  # s
 STOP = 1.2e-3  # s of simulated time
 MAX_STEP = 1e-6  # s; with STOP this bounds the run to about 1,200 accepted points and more
-CASES = ("fast", "slow", "dead")
-DATA = "startup.dat"
-
-
-class StartupError(RuntimeError):
-    pass
-
 
 corner = pvt.block_corner
 
 
 def instance(case, corner):
     return f"x{case} vdd_{case} 0 vbn_{case} vbp_{case} vcp_{case} vcn_{case} vcm_{case} vbcm_{case} cgm_bias"
-
-
-def device(case, name):
-    return f"@m.x{case}.x{name}.msky130_fd_pr__nfet_01v8[id]"
 
 
 def deck(netlist_text, corner):
@@ -106,66 +93,13 @@ class Result:
 
 def read_waves(path):
     """Time and the MN1 and injector currents of each case from the wrdata file; anything short or garbled fails."""
-    path = Path(path)
-    if not path.is_file():
-        raise StartupError(f"{path} was not written")
-    lines = path.read_text().splitlines()
-    if len(lines) < 3:
-        raise StartupError(f"{path} holds no transient")
-    header = lines[0].split()
-    expected = ["time"] + [device(case, name) for case in CASES for name in ("mn1", "ms1")]
-    if [name.lower() for name in header] != [name.lower() for name in expected]:
-        raise StartupError(f"{path}: unexpected columns {' '.join(header)}")
-    try:
-        values = np.array([line.split() for line in lines[1:] if line.strip()], dtype=float)
-    except ValueError:
-        raise StartupError(f"{path}: a value does not parse") from None
-    if values.ndim != 2 or values.shape[1] != len(expected) or not np.all(np.isfinite(values)):
-        raise StartupError(f"{path}: a row is short or not finite")
-    if values[-1, 0] < STOP * (1 - 1e-6) or np.any(np.diff(values[:, 0]) <= 0):
-        raise StartupError(f"{path}: the transient stops at {values[-1, 0]:g} s, short of {STOP:g} s")
-    waves = {"time": values[:, 0]}
-    for index, case in enumerate(CASES):
-        waves[case] = values[:, 1 + 2 * index]
-        waves[f"{case}_leg"] = values[:, 2 + 2 * index]
-    return waves
-
-
-def entry_time(time, current, reference, band=SETTLE):
-    """The time after which the current stays within the band around the reference; nan if it ends outside."""
-    outside = np.abs(current - reference) > band * abs(reference)
-    if outside[-1]:
-        return math.nan
-    if not outside.any():
-        return float(time[0])
-    return float(time[np.nonzero(outside)[0][-1] + 1])
+    return {name: np.array(values) for name, values in startup_bench.read_waves(path, STOP).items()}
 
 
 def judge(corner, reference, reference_leg, prediction, waves):
-    """started = 1 only when every case ends within 5% of the reference, the reference exceeds half of the
-    prediction and the start-up leg then carries under 1% of the bias current."""
-    problems = []
-    for name, value in (("reference", reference), ("prediction", prediction)):
-        if value is None or not math.isfinite(value) or value <= 0:
-            problems.append(f"{name} current {value!r} is not a positive number")
-    if problems:
-        return Result(corner, reference, prediction, {}, {}, {}, problems)
-
-    if not reference > PREDICTION_SHARE * prediction:
-        problems.append(f"reference {reference * 1e6:.4g} uA is not above half of the prediction {prediction * 1e6:.4g} uA")
-    if not abs(reference_leg) < LEG_SHARE * reference:
-        problems.append(f"the start-up leg carries {abs(reference_leg) * 1e9:.4g} nA in the on-state, 1% is {LEG_SHARE * reference * 1e9:.4g} nA")
-
-    finals, legs, times = {}, {}, {}
-    for case in CASES:
-        finals[case] = float(waves[case][-1])
-        legs[case] = float(waves[f"{case}_leg"][-1])
-        times[case] = entry_time(waves["time"], waves[case], reference)
-        if not math.isfinite(times[case]):
-            problems.append(f"{case}: ends at {finals[case] * 1e6:.4g} uA, not within 5% of {reference * 1e6:.4g} uA")
-        elif not abs(legs[case]) < LEG_SHARE * reference:
-            problems.append(f"{case}: the start-up leg still carries {abs(legs[case]) * 1e9:.4g} nA, 1% is {LEG_SHARE * reference * 1e9:.4g} nA")
-    return Result(corner, reference, prediction, finals, legs, times, problems)
+    """The startup bench's judgement (nascol.startup_bench.judge) at one corner."""
+    verdict = startup_bench.judge(reference, reference_leg, prediction, waves)
+    return Result(corner, reference, prediction, verdict.finals, verdict.legs, verdict.times, verdict.problems)
 
 
 def run_corner(netlist_text, corner, prediction, folder):
@@ -188,13 +122,22 @@ def predictions(tables, core, sizing, resistance, corners):
     return found
 
 
+def predicted(netlist_path, core_path, tables_folder, corners):
+    sizing = cgm_bias.sizing_from_netlist(netlist_path)
+    return predictions(lookup.Tables(tables_folder), fc_ota.sizes_from_netlist(core_path), sizing,
+                       cgm_bias.kit_resistance(tables_folder), corners)
+
+
+def write_predictions(expected, path):
+    """The committed file that the startup bench reads, since a deck cannot load the tables."""
+    rows = [(corner.process, corner.temp, corner.vdd, corner.res, corner.cap, current) for corner, current in expected.items()]
+    Path(path).write_text(startup_bench.prediction_text(rows))
+
+
 def run(netlist_path, core_path, tables_folder, build, corners=None, jobs=2):
     corners = corners or grid()
     text = Path(netlist_path).read_text()
-    table = lookup.Tables(tables_folder)
-    sizing = cgm_bias.sizing_from_netlist(netlist_path)
-    expected = predictions(table, fc_ota.sizes_from_netlist(core_path), sizing,
-                           cgm_bias.kit_resistance(tables_folder), corners)
+    expected = predicted(netlist_path, core_path, tables_folder, corners)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         return list(pool.map(lambda corner: run_corner(text, corner, expected[corner], Path(build) / corner.name), corners))
 
@@ -213,7 +156,17 @@ def main(argv=None):
     parser.add_argument("--tables", default="build/tables")
     parser.add_argument("--build", default="build/startup")
     parser.add_argument("-j", "--jobs", type=int, default=2)
+    parser.add_argument("--predictions", help="only write the predicted MN1 current at every point of the row to this file")
     args = parser.parse_args(argv)
+    if args.predictions:
+        try:
+            write_predictions(predicted(args.netlist, args.core, args.tables, grid()), args.predictions)
+        except (fc_ota.SolveError, lookup.LookupRangeError, OSError, RuntimeError) as error:
+            print(f"startup: FAIL {error}")
+            return 1
+        print(f"startup: wrote {args.predictions}")
+        return 0
+
     try:
         results = run(args.netlist, args.core, args.tables, args.build, jobs=args.jobs)
     except (fc_ota.SolveError, lookup.LookupRangeError, OSError, RuntimeError) as error:
