@@ -4,10 +4,15 @@ K {}
 V {}
 S {}
 E {}
+T {startup: cgm_bias started three ways and judged against a copy forced into its on-state} -80 -420 0 0 0.6 0.6 {}
 T {ON-STATE REFERENCE (operating point forced by .nodeset)} -80 -300 0 0 0.4 0.4 {}
+T {MN1 current of the op analysis is the reference} -80 -260 0 0 0.25 0.25 {}
 T {1 NS SUPPLY RAMP} 620 -300 0 0 0.4 0.4 {}
+T {its displacement current through MP1 can start the loop without the leg} 620 -260 0 0 0.25 0.25 {}
 T {1 MS SUPPLY RAMP} 1320 -300 0 0 0.4 0.4 {}
+T {slow enough that displacement current cannot stand in for the leg} 1320 -260 0 0 0.25 0.25 {}
 T {FULL VDD FROM THE ZERO-CURRENT STATE (.ic without uic)} 2020 -300 0 0 0.4 0.4 {}
+T {pb at vdd and nb at 0 V, every other node at its dead-state value} 2020 -260 0 0 0.25 0.25 {}
 N 0 -10 0 20 {lab=GND}
 N 0 -70 0 -180 {lab=#net}
 N 0 -180 200 -180 {lab=#net}
