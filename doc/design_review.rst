@@ -31,7 +31,7 @@ Each finding R1 to R7 was raised against the plan, with its failing case, before
      - ff or ss at -40 C: a started bias settles at 0.74 to 0.80 of its 27 C current and fails a 90% bound, while a run that converged to zero current passes against itself.
      - medium
      - The startup deck solves the on-state with .nodeset as its reference, both ramps must settle within 5% of it, the reference must exceed half the prediction, and the start-up leg must carry under 1% afterwards.
-     - ``make startup`` (nascol/startup.py) solves the on-state by .nodeset as its reference and requires every case to settle within 5% of it, the reference to exceed half of the tables' prediction, and the injector to carry under 1% afterwards. tests/test_startup.py holds each bound just inside and outside. All 30 corners of the row start on the sized cgm_bias (doc/bias.md), with the reference between 0.971 and 1.030 of the prediction. The signoff startup bench is not built yet.
+     - ``make startup`` (nascol/startup.py) solves the on-state by .nodeset as its reference and requires every case to settle within 5% of it, the reference to exceed half of the tables' prediction, and the injector to carry under 1% afterwards. tests/test_startup.py holds each bound just inside and outside. The signoff bench xschem/benches/startup.sch applies the same judgement (nascol/startup_bench.py, which ``make startup`` imports) with the prediction from a committed file that CI regenerates. In signoff's startup row all 30 points start on the sized cgm_bias, on the schematic until the block is laid out, with the reference between 0.972 and 1.031 of the prediction (doc/bias.md, commit 356c303).
    * - R5 starved folding branch
      - A 0.25 V input step steers the whole 8 uA tail into one folding node fed by 6 uA, M5 cuts off and each output slews at Ip / (2 CLeff).
      - medium
@@ -66,12 +66,12 @@ Each finding R1 to R7 was raised against the plan, with its failing case, before
      - ss, -40 C, 1.62 V: the displacement current of a fast supply ramp can start the constant-gm loop even when the start-up leg never conducts, so a startup bench with ramps alone passes a dead leg.
      - medium (partly confirmed)
      - The startup bench adds a start at full vdd from the zero-current state (vbp at vdd, vbn at 0 V by .ic, without uic) and started = 1 needs every case.
-     - tests/test_review_c4.py runs a constant-gm core with no start-up leg and 0.1 pF on vbp. The 1 ns and 10 us ramps start it (4.64 uA), as the case said. The 1 ms ramp starts it too, because this core leaves its zero-current state by itself once vdd passes about 1.2 V. The start from the zero-current state without uic stays at 1.5 pA, and with uic at 3.9 pA, because the supply step pushes vbp above vdd. Only the case without ramps separates a working leg from a dead one here, which supports the fix. The two claims that this core does not show are kept as expected failures in the test. ``make startup`` now requires the zero-current case at every corner of the row. On the sized cgm_bias with its pull-up deleted (tests/faults/startup_no_pullup.patch) it reports 24 of 30 corners that never start, and the 1 ns ramp alone would not have started it at ss, -40 C, 1.62 V either.
+     - tests/test_review_c4.py runs a constant-gm core with no start-up leg and 0.1 pF on vbp. The 1 ns and 10 us ramps start it (4.64 uA), as the case said. The 1 ms ramp starts it too, because this core leaves its zero-current state by itself once vdd passes about 1.2 V. The start from the zero-current state without uic stays at 1.5 pA, and with uic at 3.9 pA, because the supply step pushes vbp above vdd. Only the case without ramps separates a working leg from a dead one here, which supports the fix. The two claims that this core does not show are kept as expected failures in the test. The startup bench requires the zero-current case at every point of the row. On the sized cgm_bias with its pull-up deleted (tests/faults/startup_no_pullup.patch) signoff and ``make startup`` both report 20 of 30 points that never start (commit b13de2a), and the 1 ns ramp alone would not have started it at any -40 C or 27 C point either.
    * - D1 a uic start passes a leg that a real ramp cannot start
      - ss, -40 C, 1.62 V: with uic the supply steps across every capacitance at the first time point, which is a fast ramp again, so a leg with no DC pull-up passes a start that a 1 ms ramp or a true zero-current state would fail.
      - high (simulated)
      - The cases are a 1 ns ramp, a 1 ms ramp and a start at full vdd from the zero-current state by .ic without uic. A test patch that removes the leg's DC path must give started = 0.
-     - ``make startup`` runs exactly these cases at 30 corners. tests/faults/startup_no_pullup.patch removes the pull-up that is the leg's DC path, and both tests/test_startup.py and signoff's faults check require the check to fail on it. tests/faults/startup_stays_on.patch keeps the injector on and fails the 1% bound. tests/test_review_c4.py found that on a core without any leg the uic start stayed dead in its 1.2 ms, against D1's reading, and keeps that claim as an expected failure.
+     - The startup bench in signoff runs exactly these cases at 30 points, as ``make startup`` does outside it. tests/faults/startup_no_pullup.patch removes the pull-up that is the leg's DC path. tests/test_startup.py requires the check to fail on it, and signoff's faults check requires it to fail the startup row. tests/faults/startup_stays_on.patch keeps the injector on and fails the 1% bound, and fails the startup row too. tests/test_review_c4.py found that on a core without any leg the uic start stayed dead in its 1.2 ms, against D1's reading, and keeps that claim as an expected failure.
    * - D3 vcm that follows vdd
      - A vcm that follows vdd at 0.5 V/V is copied onto the output common mode at every refresh, so one output moves 0.49 V per volt of supply and the rejection is about 12 dB. An .ac run in the amplify phase cannot see that path.
      - low (reasoned)

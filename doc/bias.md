@@ -122,24 +122,32 @@ The square law reads the current 3.3 times low at 27 C. MN1 runs at IC near 1 (1
 
 The start-up leg follows the thesis (section 2.1.2) in that it opens a path from vdd through the PMOS diode MP1 into the NMOS diode MN1 while the loop is dead. An injector MS1 joins pb to nb. Its gate is held high by the pull-up MS2, whose gate is vcn, and pulled low by the detector MS3, a two-finger copy of MN1 on nb. In the zero-current state vcn and nb sit at 0 V, so MS2 is on, MS3 is off and MS1 conducts with its gate at vdd. Once the loop runs, MS3, which can sink 2.5 uA, holds the injector's gate near 0 V, below nb, against the weak MS2 (its gate at vcn near 0.9 V). The injector then carries nothing the loop would notice. The pull-up's current flows through the detector to vss: a few nanoamperes at most corners and 0.35 uA at fs, 125 C, 1.98 V, by the tables.
 
-`make startup` (`python3 -m nascol.startup`) proves it on the schematic netlist at the 30 corners of the startup row: the five process corners, each with the res and cap corner of the locked table, at -40, 27 and 125 C and at 1.62 V and 1.98 V. Each corner is one ngspice run in its own folder, with one thread. The deck first solves the on-state by .nodeset as the reference, then runs one transient to 1.2 ms with steps of at most 1 us on three more copies of the block: a 1 ns ramp of vdd, a 1 ms ramp, and a copy at full vdd whose pb and nb start at vdd and 0 V by .ic without uic, so that the operating point charges every other node to its dead state. started = 1 only when every copy ends within 5% of the reference and has stayed there, the reference exceeds half of the tables' prediction, and the injector then carries under 1% of the loop current.
+The startup row of the specification is judged by signoff on the testbench xschem/benches/startup.sch. It places four copies of cgm_bias, each with its own supply. The first is forced into its on-state by .nodeset, and the MN1 current of its operating point is the reference. One transient to 1.2 ms, with steps of at most 1 us, then runs the other three: a 1 ns ramp of vdd, a 1 ms ramp, and a copy at full vdd whose pb and nb start at vdd and 0 V by .ic without uic, so that the operating point charges every other node to its dead state. The deck writes the MN1 and injector currents of the three copies to startup.dat, and the bench's post script (nascol/startup_bench.py) prints started, t_start_us and i_startup_ua. started = 1 only when every copy ends within 5% of the reference and has stayed there, the reference exceeds half of the tool's prediction, and the injector then carries under 1% of the loop current, both in the on-state copy and in each started copy.
 
-From `make startup` on commit 4b8f2c7, every corner started:
+A deck cannot load the device tables, so the prediction reaches the bench through xschem/benches/startup_prediction.csv, which holds the predicted MN1 current at each of the 30 points of the row. `make startup-prediction` writes it, and CI writes it again after `make netlist` and fails when it differs from the committed file, so it follows the drawn sizes. We chose this over a fixed lower bound so that the half-prediction test is the same at every corner as in `make startup`.
 
-| figure | worst | corner |
+cgm_bias has no layout yet, so signoff runs the bench on the schematic netlist. The item startup/schematic holds the schematic to the row, while the row itself stays on the pending list until the block is laid out. The bench reads MN1 and MS1 by their device names, which signoff keeps only in a schematic netlist, so it must read them another way once the block is extracted (nascol:bench:startup).
+
+From `signoff run signoff/column.toml --only spec` on commit 356c303, every point of the row started:
+
+| figure | worst | point |
 |---|---|---|
-| 1 ns ramp, time to stay within 5% | 4.30 us | ss, -40 C, 1.62 V |
-| zero-current start, time to stay within 5% | 1.70 us | ss, -40 C, 1.62 V |
-| 1 ms ramp, time to stay within 5% (from the start of the ramp) | 882 us | sf, -40 C, 1.62 V |
-| injector current once running | 1.8 fA | |
-| reference over the tables' prediction | 0.971 to 1.030 | |
+| 1 ns ramp, time to stay within 5% | 3.37 us | ss, -40 C, 1.62 V |
+| zero-current start, time to stay within 5% | 1.57 us | ss, -40 C, 1.62 V |
+| 1 ms ramp, time to stay within 5% (from the start of the ramp) | 881 us | sf, -40 C, 1.62 V |
+| injector current once running | 4.0 fA | sf, 125 C, 1.98 V |
+| reference over the tool's prediction | 0.972 to 1.031 | |
 
-The 1 ms ramp settles while the supply is still rising, between 756 us and 882 us. `make agree` reads the injector at 1e-18 pA to 7e-8 pA at the five locked corners.
+The 1 ms ramp settles while the supply is still rising, between 757 us and 881 us. `make agree` reads the injector at 1e-18 pA to 7e-8 pA at the five locked corners.
 
-Two planted cases, applied by tests/test_startup.py and by signoff's faults check to a copy of the schematic, show that the check can fail. The figures below were measured on the generated form and read the same when the patches were run again on the drawing (`python3 -m nascol.startup` on each patched netlist, commit 87a19ac):
+The 30 runs took 21.1 s with `-j 3` and 31.8 s with `-j 2`, and 60.0 s and 61.9 s of CPU in all (signoff, ngspice and the post script), about 2.0 s of CPU per run. The same decks run alone in ngspice, three at once, read 2.4 s of CPU per run on average and 3.9 s at most (sf, -40 C, 1.62 V). Other jobs shared the machine during both measurements, which raises the CPU time of each run.
 
-- tests/faults/startup_no_pullup.patch deletes MS2, so nothing raises the injector's gate. `make startup` then reports 24 of 30 corners that never start. At ss, -40 C, 1.62 V none of the three copies starts, so the 1 ns ramp alone would not have passed it there. At ff, 125 C, 1.98 V all three start, because the hot loop leaves its zero-current state on leakage, and that corner alone would pass.
-- tests/faults/startup_stays_on.patch cuts the injector's gate from sx and ties it to vdd, so it conducts after start-up. It fails the 1% bound at 29 of 30 corners (up to 4.6 uA, at ff, 125 C, 1.98 V). At ss, 125 C, 1.62 V it carries 17.9 nA, 0.7% of the loop current, and that corner passes.
+`make startup` (`python3 -m nascol.startup`) runs the same cases with the same judgement outside signoff, with the prediction taken straight from the tables, and prints every corner's times and reasons in one table. It is kept for designers and is no longer a CI step. On commit b13de2a it started at all 30 points, as signoff did. Its t_start_us lies within 1.1 us of signoff's at 29 points and 5.0 us away at tt, -40 C, 1.62 V (872.3 us against 867.4 us), and the references agree within 0.002%. We have not traced the small differences. The two decks include the same model files, but order the cells and instances differently and start ngspice with different settings.
+
+Two planted cases, applied by tests/test_startup.py and by signoff's faults check to a copy of the schematic, show that the check can fail. Signoff's faults check requires each to fail the startup row. Run on the netlist of each patched schematic (commit b13de2a), `signoff sim` and `make startup` gave the same started at every one of the 30 points:
+
+- tests/faults/startup_no_pullup.patch deletes MS2, so nothing raises the injector's gate. 20 of 30 points never start. None of the three copies starts at any -40 C or 27 C point, so the 1 ns ramp alone would not have passed it there. At the ten 125 C points all three start, because the hot loop leaves its zero-current state on leakage, and those points alone would pass.
+- tests/faults/startup_stays_on.patch cuts the injector's gate from sx and ties it to vdd, so it conducts after start-up. It fails the 1% bound at 29 of 30 points (up to 4.6 uA, at ff, 125 C, 1.98 V), and at the 1.62 V points of -40 C and 27 C its on-state reference also falls below half of the prediction. At ss, 125 C, 1.62 V it carries 18.0 nA, 0.7% of the loop current, and that point passes.
 
 ### Attempts
 
