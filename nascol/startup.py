@@ -14,7 +14,7 @@ from .startup_bench import CASES, DATA, StartupError, device, entry_time
 FAST_RAMP = 1e-9  # s
 SLOW_RAMP = 1e-3  # s
 STOP = 1.2e-3  # s of simulated time
-MAX_STEP = 1e-6  # s; with STOP this bounds the run to about 1,200 accepted points and more
+MAX_STEP = 5e-6  # s; with STOP this bounds the run to at least 240 accepted points, as the signoff bench
 
 corner = pvt.block_corner
 

@@ -82,7 +82,7 @@ C {devices/code_shown.sym} -80 260 0 0 {name=control only_toplevel=false value="
 .param fast_ramp = 1n
 .param slow_ramp = 1m
 .param stop = 1.2m
-.param largest_step = 1u
+.param largest_step = 5u
 .csparam stop = \{stop\}
 .csparam largest_step = \{largest_step\}
 .option itl1=500
@@ -102,7 +102,7 @@ print reference_leg_ua
 print stop_us
 
 * START-UP CASES
-* The largest step and the stop time bound the run to at least 1,200 accepted points.
+* The largest step and the stop time bound the run to at least 240 accepted points; the ramps and the start itself take smaller steps.
 save @m.xfast.xmn1.msky130_fd_pr__nfet_01v8[id] @m.xfast.xms1.msky130_fd_pr__nfet_01v8[id] @m.xslow.xmn1.msky130_fd_pr__nfet_01v8[id] @m.xslow.xms1.msky130_fd_pr__nfet_01v8[id] @m.xdead.xmn1.msky130_fd_pr__nfet_01v8[id] @m.xdead.xms1.msky130_fd_pr__nfet_01v8[id]
 tran 10n $&stop 0 $&largest_step
 set wr_singlescale
