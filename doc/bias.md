@@ -122,13 +122,13 @@ The square law reads the current 3.3 times low at 27 C. MN1 runs at IC near 1 (1
 
 The start-up leg follows the thesis (section 2.1.2) in that it opens a path from vdd through the PMOS diode MP1 into the NMOS diode MN1 while the loop is dead. An injector MS1 joins pb to nb. Its gate is held high by the pull-up MS2, whose gate is vcn, and pulled low by the detector MS3, a two-finger copy of MN1 on nb. In the zero-current state vcn and nb sit at 0 V, so MS2 is on, MS3 is off and MS1 conducts with its gate at vdd. Once the loop runs, MS3, which can sink 2.5 uA, holds the injector's gate near 0 V, below nb, against the weak MS2 (its gate at vcn near 0.9 V). The injector then carries nothing the loop would notice. The pull-up's current flows through the detector to vss: a few nanoamperes at most corners and 0.35 uA at fs, 125 C, 1.98 V, by the tables.
 
-The startup row of the specification is judged by signoff on the testbench xschem/benches/startup.sch. It places four copies of cgm_bias, each with its own supply. The first is forced into its on-state by .nodeset, and the MN1 current of its operating point is the reference. One transient to 1.2 ms, with steps of at most 1 us, then runs the other three: a 1 ns ramp of vdd, a 1 ms ramp, and a copy at full vdd whose pb and nb start at vdd and 0 V by .ic without uic, so that the operating point charges every other node to its dead state. The deck writes the MN1 and injector currents of the three copies to startup.dat, and the bench's post script (nascol/startup_bench.py) prints started, t_start_us and i_startup_ua. started = 1 only when every copy ends within 5% of the reference and has stayed there, the reference exceeds half of the tool's prediction, and the injector then carries under 1% of the loop current, both in the on-state copy and in each started copy.
+The startup row of the specification is judged by signoff on the testbench xschem/benches/startup.sch. It places four copies of cgm_bias, each with its own supply. The first is forced into its on-state by .nodeset, and the MN1 current of its operating point is the reference. One transient to 1.2 ms, with steps of at most 5 us, then runs the other three: a 1 ns ramp of vdd, a 1 ms ramp, and a copy at full vdd whose pb and nb start at vdd and 0 V by .ic without uic, so that the operating point charges every other node to its dead state. The deck writes the MN1 and injector currents of the three copies to startup.dat, and the bench's post script (nascol/startup_bench.py) prints started, t_start_us and i_startup_ua. started = 1 only when every copy ends within 5% of the reference and has stayed there, the reference exceeds half of the tool's prediction, and the injector then carries under 1% of the loop current, both in the on-state copy and in each started copy.
 
 A deck cannot load the device tables, so the prediction reaches the bench through xschem/benches/startup_prediction.csv, which holds the predicted MN1 current at each of the 30 points of the row. `make startup-prediction` writes it, and CI writes it again after `make netlist` and fails when it differs from the committed file, so it follows the drawn sizes. We chose this over a fixed lower bound so that the half-prediction test is the same at every corner as in `make startup`.
 
 cgm_bias has no layout yet, so signoff runs the bench on the schematic netlist. The item startup/schematic holds the schematic to the row, while the row itself stays on the pending list until the block is laid out. The bench reads MN1 and MS1 by their device names, which signoff keeps only in a schematic netlist, so it must read them another way once the block is extracted (nascol:bench:startup).
 
-From `signoff run signoff/column.toml --only spec` on commit 356c303, every point of the row started:
+From `signoff run signoff/column.toml --only spec` on commit 53ef7db, every point of the row started. The largest step was 1 us on commit 356c303, whose run gave the same figures:
 
 | figure | worst | point |
 |---|---|---|
@@ -140,7 +140,7 @@ From `signoff run signoff/column.toml --only spec` on commit 356c303, every poin
 
 The 1 ms ramp settles while the supply is still rising, between 757 us and 881 us. `make agree` reads the injector at 1e-18 pA to 7e-8 pA at the five locked corners.
 
-The 30 runs took 21.1 s with `-j 3` and 31.8 s with `-j 2`, and 60.0 s and 61.9 s of CPU in all (signoff, ngspice and the post script), about 2.0 s of CPU per run. The same decks run alone in ngspice, three at once, read 2.4 s of CPU per run on average and 3.9 s at most (sf, -40 C, 1.62 V). Other jobs shared the machine during both measurements, which raises the CPU time of each run.
+With steps of at most 1 us (commit 356c303) the 30 runs took 21.1 s with `-j 3` and 31.8 s with `-j 2`, and 60.0 s and 61.9 s of CPU in all (signoff, ngspice and the post script), about 2.0 s of CPU per run. The same decks run alone in ngspice, three at once, read 2.4 s of CPU per run on average and 3.9 s at most (sf, -40 C, 1.62 V), more than the 2 s that a short form may take. Other jobs shared the machine during both measurements, which raises the CPU time of each run. The largest step is therefore 5 us, which bounds a run to at least 240 accepted points while the ramps and the starts take smaller steps. On commit 53ef7db the 30 runs took 16.0 s with `-j 3` and 44.3 s of CPU in all, about 1.5 s per run, with the same starts and worst times as above.
 
 `make startup` (`python3 -m nascol.startup`) runs the same cases with the same judgement outside signoff, with the prediction taken straight from the tables, and prints every corner's times and reasons in one table. It is kept for designers and is no longer a CI step. On commit b13de2a it started at all 30 points, as signoff did. Its t_start_us lies within 1.1 us of signoff's at 29 points and 5.0 us away at tt, -40 C, 1.62 V (872.3 us against 867.4 us), and the references agree within 0.002%. We have not traced the small differences. The two decks include the same model files, but order the cells and instances differently and start ngspice with different settings.
 
