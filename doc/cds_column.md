@@ -78,7 +78,7 @@ The bench prints the average current of each supply from the start of autozero t
 | cm_start_mv | output common mode against vcm at the start of amplify |
 | step_v | differential output change from just before the column step to the end of amplify |
 
-The operating point already puts the outputs at vcm, so the preamble is half as long as in the other transient benches. With 10 cycles the row's average at tt, 27 C, 1.8 V moved by 0.05 nA. The run is bounded by its stop time of 5.62 us, a largest step of 10 ns and the iteration limits itl1 = 500 and itl4 = 100.
+The operating point already puts the outputs at vcm, so the preamble has 5 cycles, half as many as the cmfb bench. A copy of the deck of commit 245b710 with 10 cycles, run in ngspice at tt, 27 C, 1.8 V, moved the row's average by 0.04 nA and cm_start_mv from 8.3 mV to 9.5 mV. The run is bounded by its stop time of 5.62 us, a largest step of 10 ns and the iteration limits itl1 = 500 and itl4 = 100.
 
 ### Results
 
