@@ -6,7 +6,7 @@ CELL := fc_ota
 
 # Every target but the tables rebuilds from source, so a patched copy of the tree never reuses stale
 # output. The tables take a minute and are remade whenever the code that makes them changes.
-.PHONY: all setup tables table-check size ac-grid ac-check bias agree startup startup-prediction netlist benches layout vias check-layout headroom cmfb views signoff test lock clean
+.PHONY: all setup tables table-check size ac-grid ac-check bias agree startup startup-prediction netlist benches loop-check layout vias check-layout headroom cmfb views signoff test lock clean
 
 all: tables table-check size agree ac-grid startup headroom check-layout signoff
 
@@ -60,10 +60,17 @@ netlist: setup
 	$(PYTHON) -m nascol.schematic xschem/cds_column.sch $(BUILD)/netlist
 
 # the signoff benches, each a top-level deck in build/benches
-BENCHES := startup
+BENCHES := startup ac_loop
 
 benches: netlist
 	for bench in $(BENCHES); do $(PYTHON) -m nascol.schematic --bench xschem/benches/$$bench.sch $(BUILD)/benches || exit 1; done
+
+# ac_loop against the same loop broken by an inductor, and both against the sizing's crossover and folding pole,
+# at tt 27 C 1.8 V; reads build/sizing/predictions.csv of make size
+loop-check: netlist
+	$(PYTHON) -m nascol.schematic --bench xschem/benches/ac_loop.sch $(BUILD)/loop
+	$(PYTHON) -m nascol.schematic --bench xschem/benches/ac_loop_lc.sch $(BUILD)/loop
+	$(PYTHON) -m nascol.loopcheck --benches $(BUILD)/loop --netlists $(BUILD)/netlist --predictions $(BUILD)/sizing/predictions.csv --runs $(BUILD)/loop/runs
 
 layout: netlist
 	$(PYTHON) -m nascol.layout.fc_ota $(BUILD)/netlist/$(CELL).spice --build $(BUILD)

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import batch, cds, cgm_bias, cmfb_sizing, column_sizing, headroom, ic, lookup, sweep
+from . import batch, cds, cgm_bias, cmfb_sizing, column_sizing, fc_ota, headroom, ic, lookup, sweep
 from .design import PAIR_UNIT, Size
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -390,6 +390,10 @@ def solve(engine, cores, bias, loop, resistance, design, counter):
         "settling_us": settling * 1e6, "offset_mv": offset * 1e3, "idd_ua": rest.supply_current * 1e6,
         "itail_ua": rest.itail * 1e6, "ip_ua": ip * 1e6, "ip_itail": ip / rest.itail,
         "cin_ff": cin * 1e15, "beta": beta, "load_ff": load * 1e15, "margin_mv": least * 1e3,
+        # loop crossover beta gm / CLeff and the folding pole, the loop's first non-dominant pole
+        "loop_ugf_hz": beta * gm / (2 * math.pi * load),
+        "fold_pole_hz": (rest.devices["M5"]["gm"] + rest.devices["M6"]["gm"]) / 2
+        / (2 * math.pi * ((rest.devices["M5"]["cgg"] + rest.devices["M6"]["cgg"]) / 2 + fc_ota.WIRING_FOLD)),
         "gm_pair_us": gm * 1e6, "gm_sink_us": (rest.devices["M9"]["gm"] + rest.devices["M10"]["gm"]) / 2 * 1e6,
         "cgg_sink_ff": (rest.devices["M9"]["cgg"] + rest.devices["M10"]["cgg"]) * 1e15,
         "vbcm_error_mv": (rest.gate - lines["vbcm"]) * 1e3,  # sink gate at rest against vbcm
@@ -930,8 +934,8 @@ def sizes_text(outcome, design):
 def prediction_rows(outcome, design):
     """One row per point and swing: every figure of the chosen core."""
     figures, rows = outcome.figures, []
-    shared = ("ugf_hz", "settling_us", "offset_mv", "itail_ua", "ip_ua", "ip_itail", "cin_ff", "beta", "load_ff",
-              "vcm", "vbn", "vbp", "vcp", "vcn", "vbcm")
+    shared = ("ugf_hz", "loop_ugf_hz", "fold_pole_hz", "settling_us", "offset_mv", "itail_ua", "ip_ua", "ip_itail",
+              "cin_ff", "beta", "load_ff", "vcm", "vbn", "vbp", "vcp", "vcn", "vbcm")
     names = sorted({key.split("_")[1] for key in figures if key.startswith("margin_M")}, key=lambda name: int(name[1:]))
     for index, point in enumerate(design.grid):
         for swing in ("rest", "spread"):

@@ -190,6 +190,7 @@ def test_outputs_name_every_device_and_point(default, tmp_path):
     rows = list(csv.DictReader(open(tmp_path / "sizing" / "predictions.csv")))
     assert len(rows) == 2 * len(design.grid)
     assert {row["swing"] for row in rows} == {"rest", "spread"}
+    assert all(float(row["fold_pole_hz"]) > float(row["loop_ugf_hz"]) > 0 for row in rows)
     text = (tmp_path / "sizing.md").read_text()
     assert size.COMMAND in text and "p.svg" in text and "The run, on commit 0123abc, screened" in text
     assert "sized at only 3 of its points" in text and 'search.grid = "all"' not in text
