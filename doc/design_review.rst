@@ -56,12 +56,12 @@ Each finding R1 to R7 was raised against the plan, with its failing case, before
      - The phase margin row runs on the extracted cds_column, whose feedback through Cf runs from each output to the opposite input inside the cell. A probe at outp or outn sits between the cell and CL, outside the loop, and no deck reaches a net inside a subcircuit.
      - high
      - cds_column brings out fbp and fbn, the output ends of Cf and of the autozero switches. Every other bench ties them to outp and outn, and ac_loop places its probes there.
-     - No simulation is needed to show it, because ngspice cannot address an inner net of an instance. cds_column is drawn with fbp and fbn as ports, and tests/test_schematic.py holds Cf and the autozero gate of each side between its summing node and fb port in the netlist. ac_loop is not built yet. The port rule stands in the pending rows of the cell and the bench, and the case stays on the pending list (nascol:case:ac_loop_break).
+     - No simulation is needed to show the failing case, because ngspice cannot address an inner net of an instance. cds_column is drawn with fbp and fbn as ports, and tests/test_schematic.py holds Cf and the autozero gate of each side between its summing node and fb port in the netlist. The ac_loop bench (xschem/benches/ac_loop.sch) breaks the loop there with a Middlebrook probe in each half, driven in antiphase, and signoff runs the phase_margin row on it at all 30 points: 86.82 deg to 87.29 deg on the schematic, on commit 7a405a9. ``make loop-check`` breaks the same loop at the same ports with 1e15 H and 1 F (xschem/benches/ac_loop_lc.sch) at tt, 27 C, 1.8 V and agrees within 0.45 deg and 14.7% in crossover, the part that the inductor break leaves out of the load (doc/cds_column.md, Loop).
    * - C3 summing nodes unset in the AC benches
      - ss, -40 C, 1.62 V, phi_az low: with the autozero gates off nothing but leakage and gmin sets the summing nodes, so the pair runs at the wrong common mode while the output common mode, which a servo holds, looks right.
      - high (measured smaller than stated)
      - cds_column brings out sump and sumn. ac_loop and noise hold them at their amplify-phase level through 1 Gohm in series with 1e13 H from a servo, print in_cm_mv, and print no figure when they are more than 30 mV off.
-     - tests/test_review_c3.py runs the first-cut core with fixed bias lines and off low-threshold gates. The summing nodes settle at 0.810 V, half of vdd, set by the gmin of the junctions, against 0.900 V when held, while both output common modes read 0.900 V. The tail current falls 4.4% and gm of M1 4.1%. The tail node drops from 184 mV to 112 mV, and M0 stays just in saturation at this vcm, so the tail does not collapse as the case said. cds_column is drawn with sump and sumn as ports, but the benches are not built yet, and the case stays on the pending list (nascol:case:summing_nodes).
+     - tests/test_review_c3.py runs the first-cut core with fixed bias lines and off low-threshold gates. The summing nodes settle at 0.810 V, half of vdd, set by the gmin of the junctions, against 0.900 V when held, while both output common modes read 0.900 V. The tail current falls 4.4% and gm of M1 4.1%. The tail node drops from 184 mV to 112 mV, and M0 stays just in saturation at this vcm, so the tail does not collapse as the case said. cds_column is drawn with sump and sumn as ports. The ac_loop bench holds them through 1 Gohm in series with 1e13 H and reads in_cm_mv within 0.5 uV of vcm at all 30 points of the phase_margin row on commit 7a405a9. tests/test_loopcheck.py runs the bench with the summing nodes held 29.5 mV and 30.5 mV off vcm and requires the loop figures in the first case and none in the second, so a run with the nodes off fails the row. The noise bench, which must hold them the same way, is not built yet (nascol:bench:noise).
    * - C4 ramps start the bias without its start-up leg
      - ss, -40 C, 1.62 V: the displacement current of a fast supply ramp can start the constant-gm loop even when the start-up leg never conducts, so a startup bench with ramps alone passes a dead leg.
      - medium (partly confirmed)
@@ -72,6 +72,11 @@ Each finding R1 to R7 was raised against the plan, with its failing case, before
      - high (simulated)
      - The cases are a 1 ns ramp, a 1 ms ramp and a start at full vdd from the zero-current state by .ic without uic. A test patch that removes the leg's DC path must give started = 0.
      - The startup bench in signoff runs exactly these cases at 30 points, as ``make startup`` does outside it. tests/faults/startup_no_pullup.patch removes the pull-up that is the leg's DC path. tests/test_startup.py requires the check to fail on it, and signoff's faults check requires it to fail the startup row. tests/faults/startup_stays_on.patch keeps the injector on and fails the 1% bound, and fails the startup row too. tests/test_review_c4.py found that on a core without any leg the uic start stayed dead in its 1.2 ms, against D1's reading, and keeps that claim as an expected failure.
+   * - D2 summing-node servo sets the noise figure
+     - tt, 27 C, 1.8 V: below about 1.6 kHz a plain 1 Gohm from the servo takes the summing nodes over from Cf, so the noise gain climbs toward the open-loop gain and the integral reads several times high.
+     - medium (simulated)
+     - The servo path is 1 Gohm without noise in series with 1e13 H, which conducts at DC only. The noise figure is the output integral divided by the closed-loop gain of 4.
+     - The ac_loop bench uses this path. A copy of its deck with the 1e13 H set to 0 H, run once at tt, 27 C, 1.8 V on commit 7a405a9, reads a loop gain of 9.76 dB at 1 Hz instead of 57.38 dB, with the crossover and the phase margin unchanged (doc/cds_column.md, Loop). tests/test_loopcheck.py requires at least 40 dB less on that copy. The noise bench is not built yet (nascol:bench:noise), so the noise figure itself is not measured.
    * - D3 vcm that follows vdd
      - A vcm that follows vdd at 0.5 V/V is copied onto the output common mode at every refresh, so one output moves 0.49 V per volt of supply and the rejection is about 12 dB. An .ac run in the amplify phase cannot see that path.
      - low (reasoned)

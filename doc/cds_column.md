@@ -56,16 +56,63 @@ The run is on commit e6569e2. The narrowest candidate holds the limit about 15 t
 
 ## Netlist
 
-`make netlist` writes build/netlist/cds_column.spice. xschem expands the subcircuit of every cell that a schematic places, and nascol.schematic leaves out fc_ota's, which has its own netlist in the same folder, so the file holds the one subcircuit cds_column. A deck that places cds_column includes fc_ota's netlist as well. Which fc_ota signoff puts under cds_column is not seen yet, because no bench places the cell.
+`make netlist` writes build/netlist/cds_column.spice. xschem expands the subcircuit of every cell that a schematic places, and nascol.schematic leaves out fc_ota's, which has its own netlist in the same folder, so the file holds the one subcircuit cds_column. A deck that places cds_column includes fc_ota's netlist as well. For the item ROW/schematic signoff puts fc_ota's schematic under cds_column, even when the same run extracts fc_ota (`signoff run --only pex,spec`): build/signoff/column/netlists/cds_column.schematic.spice holds both subcircuits from the schematics. The benches on cds_column therefore run on the schematic of the whole slice until the slice is laid out.
+
+## Loop
+
+The ac_loop bench (xschem/benches/ac_loop.sch) measures the differential loop gain of the slice in the amplify phase, and signoff judges the phase_margin row on it. cgm_bias makes the lines, the clocks stand with phi2 high and phi1 and phi_az low, colp and refn sit on a copy of vcm, and each output carries 500 fF. The bench and its second source below were typed out by xschem/draw_ac_loop.py, and a test holds both files to its output.
+
+The loop is broken where it leaves the cell (design review C2). A voltage source joins outp to fbp and another outn to fbn, and a current source feeds each of fbp and fbn. The two halves are driven in antiphase, so only the differential loop is excited. A voltage run gives Tv = -(v(outp) - v(outn)) / (v(fbp) - v(fbn)). A current run then gives Ti, the part of the injected current that turns into the outputs over the part that enters fbp and fbn. The control script combines them as T = (Tv Ti - 1) / (Tv + Ti + 2), which takes the loading on both sides of the break into account. loop_ugf_hz is where |T| falls through 1, pm_deg is 180 degrees plus the phase of T there, and loop_gain_db is |T| at 1 Hz.
+
+The probes carry no DC, so servos set the operating point:
+
+| node | held by | target |
+|---|---|---|
+| sump, sumn | 1 Gohm (noisy=0) in series with 1e13 H from a servo | mean at vcm, difference where the outputs balance |
+| cmfb | 1 Tohm from a servo | output common mode at vcm |
+
+Each servo reads its error through 1 Tohm and 1 F, so it is inert at every frequency of the AC runs. The bench prints in_cm_mv, out_cm_mv and out_diff_mv of the operating point. It prints no loop figure when the summing nodes sit more than 30 mV from vcm (design review C3), when the outputs miss their servos by more than 1 mV, or when cmfb leaves the rails, so such a run fails the row.
+
+### Results
+
+`signoff run signoff/column.toml --only spec -j 3` on commit 7a405a9 passes phase_margin/schematic at all 30 points of the row, from 86.82 deg (sf, -40 C, 1.62 V) to 87.29 deg against the row's 55 deg. `python -m nascol.loopcheck --summary` on that run's folders gives each corner's least figures:
+
+| corner | least PM (deg) | at | least crossover (MHz) | at | least loop gain (dB) | at | largest in_cm_mv | at |
+|---|---|---|---|---|---|---|---|---|
+| tt | 86.91 | -40 C 1.62 V | 2.916 | 125 C 1.62 V | 56.28 | -40 C 1.62 V | 0.00036 | 125 C 1.98 V |
+| ss | 87.01 | -40 C 1.98 V | 2.761 | 125 C 1.62 V | 56.60 | -40 C 1.62 V | 0.00033 | 125 C 1.98 V |
+| ff | 86.88 | -40 C 1.62 V | 3.087 | 125 C 1.62 V | 55.94 | -40 C 1.62 V | 0.00039 | 27 C 1.98 V |
+| sf | 86.82 | -40 C 1.62 V | 2.878 | 125 C 1.62 V | 56.45 | -40 C 1.62 V | 0.00043 | 125 C 1.98 V |
+| fs | 87.01 | -40 C 1.62 V | 2.955 | 125 C 1.62 V | 56.09 | -40 C 1.62 V | 0.00030 | 125 C 1.98 V |
+
+The phase margin stays within 0.3 deg of 87 deg, as for a single-pole loop with its next pole about 20 times above the crossover. The summing nodes stay within 0.5 uV of vcm at every point, so the pair runs at its amplify-phase common mode.
+
+Each run takes 0.45 s to 0.77 s of CPU (0.49 s on average), from ngspice run again with /usr/bin/time in each of signoff's 30 run folders of that run. The spec stage with the startup and ac_loop rows took 31.5 s of wall time with `-j 3`.
+
+The row stands on the schematic of fc_ota (see Netlist). The same deck was run once at tt, 27 C, 1.8 V with the extracted fc_ota of `signoff run --only pex` on commit 7a405a9 under cds_column, through nascol.loopcheck's deck builder. It reads a crossover of 2.885 MHz against 3.308 MHz on the schematic, 86.70 deg against 87.01 deg and a loop gain of 61.57 dB against 57.38 dB. Without node sets that operating point took about a minute of CPU.
+
+### Second simulation
+
+`make loop-check` runs ac_loop and xschem/benches/ac_loop_lc.sch at tt, 27 C, 1.8 V outside signoff, with the same models and cell netlists. ac_loop_lc breaks the same loop with 1e15 H from each output to its feedback port and drives fbp and fbn through 1 F in antiphase, so T = -(v(outp) - v(outn)) / (v(fbp) - v(fbn)). The prediction is the sizing's loop crossover, beta gm / (2 pi CLeff), and its folding pole gm5 / (2 pi (Cgg5 + 25.1 fF)), from build/sizing/predictions.csv. The grid has no 1.8 V point, so both are taken halfway between the rows at 1.62 V and 1.98 V, and the predicted phase margin is 90 deg less atan(crossover / folding pole).
+
+| figure | Middlebrook | inductor break | error | prediction | error |
+|---|---|---|---|---|---|
+| crossover | 3.308 MHz | 3.793 MHz | +14.7% | 3.347 MHz | +1.2% |
+| phase margin | 87.01 deg | 86.56 deg | -0.45 deg | 87.04 deg | +0.03 deg |
+| loop gain at 1 Hz | 57.38 dB | 57.38 dB | 0.00 dB | | |
+
+The figures are from `make loop-check` on commit 7a405a9, where the predicted folding pole is 64.8 MHz. The bounds are 25% on the crossover, 10 deg on the phase margin and 1 dB on the loop gain, so a crossover off by a factor of 2 or a loop of the wrong sign (180 deg) fails. The inductor break leaves out the load that the feedback network puts on each output, Cf (1 - beta) or about 84 fF, so its crossover reads high by CLeff / (CLeff - 84 fF). The 14.7% measured corresponds to a CLeff near 655 fF. At 1 Hz that load is negligible, and the two loop gains agree. The sizing's effective load (691 fF) counts 42 fF of wiring and the design file's 100 fF of CMFB allowance, against 57 fF of Cc and Cr and no wiring in the schematic. We have not split the 1.2% of the predicted crossover into its load and gm parts.
+
+tests/test_loopcheck.py holds each bound just inside and just past it in both directions, a crossover off by a factor of 2 and a phase off by 180 deg, and a prediction file or run log that is missing, garbled or printed twice, which must fail. It runs the bench itself with the summing nodes held 29.5 mV and 30.5 mV (and -30.5 mV) off vcm, and the output servos 0.9 mV and 1.1 mV off, and requires the figures in the first case of each and none in the second. It also sets the summing-node servo's 1e13 H to 0 H (design review D2) and requires the loop gain at 1 Hz to fall by at least 40 dB. Run once on commit 7a405a9, that copy reads 9.76 dB instead of 57.38 dB, because the 1 Gohm takes the summing nodes over from Cs and Cf, while the crossover and the phase margin stay as they are.
 
 ## Sign-off
 
 signoff/column.toml lists cds_column with layout = "" and parasitics "rc", which applies once the layout exists. `signoff run signoff/column.toml --only drc,lvs` on commit 5639654 passes drc and lvs on fc_ota and notes cgm_bias and cds_column as not laid out, so not checked.
 
-No bench on cds_column exists yet, so the rows phase_margin, supply_current, settling, settling_step, offset and settling_yield each fail on their missing bench and stand on the pending list. Once a bench runs on the schematic, signoff judges the item ROW/schematic, which then needs a pending row of its own until the layout exists. Such a row cannot be listed before the bench: with column:spec:phase_margin/schematic in signoff/pending, `signoff run --only spec` fails because nothing fails under it.
+The phase_margin row runs on ac_loop. It fails because cds_column has no layout, and its item phase_margin/schematic passes, so only column:spec:phase_margin stands on the pending list. The rows supply_current, settling, settling_step, offset and settling_yield still fail on their missing benches and stand on the pending list. Once a bench runs on the schematic, signoff judges the item ROW/schematic, which needs a pending row of its own only while it fails: signoff refuses a pending row under which nothing fails.
 
 ## Open
 
 - The layout of cds_column (nascol:cell:cds_column), with every port labelled on metal in the top cell, and its LEF (nascol:view:cds_column_lef).
-- The benches on cds_column, none of which is built yet (ac_loop, idd, settle, offset, noise, psrr, droop).
+- The benches on cds_column other than ac_loop (idd, settle, offset, noise, psrr, droop).
 - A transient that shows Cf cleared in the autozero phase (nascol:case:switch_ron).
