@@ -9,7 +9,6 @@ from pathlib import Path
 
 from . import pdk, spice
 
-ROOT = Path(__file__).resolve().parents[1]
 COMMAND = "python -m nascol.loopcheck"
 CELLS = ("cgm_bias", "fc_ota", "cds_column")
 FIGURES = ("in_cm_mv", "loop_gain_db", "loop_ugf_hz", "pm_deg")
@@ -19,7 +18,7 @@ PREDICTED_SUPPLIES = (1.62, 1.98)  # the sizing grid has no 1.8 V point, so the 
 
 # BOUNDS
 # A crossover off by a factor of 2 or a loop of the wrong sign (180 degrees) must fail. The inductor break leaves
-# out the load that the feedback network puts on each output, Cf (1 - beta), so its crossover reads about 12% high.
+# out the load that the feedback network puts on each output, Cf (1 - beta), so its crossover reads about 15% high.
 CROSSOVER_BOUND = 0.25  # relative
 PHASE_BOUND = 10.0  # deg
 GAIN_BOUND = 1.0  # dB, loop gain at 1 Hz, where the break loads nothing
