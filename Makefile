@@ -59,7 +59,7 @@ netlist: setup
 	$(PYTHON) -m nascol.schematic xschem/cgm_bias.sch $(BUILD)/netlist
 
 # the signoff benches, each a top-level deck in build/benches
-BENCHES :=
+BENCHES := ac_open
 
 benches: netlist
 	for bench in $(BENCHES); do $(PYTHON) -m nascol.schematic --bench xschem/benches/$$bench.sch $(BUILD)/benches || exit 1; done
