@@ -1,8 +1,10 @@
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
 from nascol.layout import fc_ota
+from nascol.layout.devices import Geometry
 from nascol.layoutcheck import check
 
 RELAXED = Path(__file__).resolve().parent / "cases" / "layout" / "fc_ota_relaxed.spice"
@@ -81,6 +83,36 @@ def test_contact_areas_out_of_line_or_on_other_layers_stay_apart():
     assert fc_ota.join_close_vias(layers) == layers
     via1 = [("via1", (0, 0, 52, 52)), ("via1", (60, 0, 112, 52))]
     assert fc_ota.join_close_vias(via1) == via1
+
+
+# GATE PADS
+
+def drawn_gate(pad_rows):
+    """Gate terminals and via1 centres of a two-finger device whose gate pads stand in the given rows."""
+    stripes = [(x, -400, x + 46, 400) for x in (-200, -20, 160)]
+    pads = [(x, bottom, x + 58, bottom + 46) for x, bottom in zip((-130, 50), pad_rows)]
+    ring = [(-300, -600, 300, -554), (-300, 554, 300, 600)]
+    geometry = Geometry(bbox=(-320, -620, 320, 620), diff=(-210, -400, 210, 400), stripes=stripes, pads=pads, ring=ring)
+    spec = fc_ota.Spec("pfet_01v8", 4, 0.15, 2, True)
+    builder = fc_ota.Builder({spec.key(): ("probe", geometry)})
+    builder.draw_device("XM5", SimpleNamespace(pins=("d", "g", "s", "b")), spec, 0, 0)
+    gates = [terminal for terminal in builder.terminals if terminal.net == "g"]
+    vias = {((x0 + x1) // 2, (y0 + y1) // 2) for layer, (x0, y0, x1, y1) in builder.vias if layer == "via1"}
+    ox, oy = builder.places[0][1:]
+    missing = [pad for pad in pads if ((pad[0] + pad[2]) // 2 + ox, (pad[1] + pad[3]) // 2 + oy) not in vias]
+    return gates, missing
+
+
+def test_gate_pads_in_one_row_take_one_strap():
+    gates, missing = drawn_gate((441, 441))
+    assert len(gates) == 1
+    assert missing == []
+
+
+def test_gate_pads_on_both_sides_take_a_strap_each():
+    gates, missing = drawn_gate((-487, 441))
+    assert sorted(gate.y for gate in gates)[1] - sorted(gate.y for gate in gates)[0] == 441 + 487
+    assert missing == []
 
 
 # RELAXED CORE

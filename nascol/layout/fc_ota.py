@@ -256,14 +256,19 @@ class Builder:
                     via1(self, (stripe[0] + stripe[2]) // 2, y, vertical=True)
                 self.terminals.append(Terminal(net, y, x0, x1))
 
-        # gate bar over the contact pads
-        py0, py1 = pads[0][1], pads[0][3]
-        yc = (py0 + py1) // 2
-        self.met1.append((pads[0][0], py0, pads[-1][2], py1))
-        self.met2.append((x0 - 10, yc - STRAP // 2, x1 + 10, yc + STRAP // 2))
+        # gate bars over the contact pads
+        # Below about 0.3 um of L the generator puts every other gate contact under the diffusion, so
+        # each row of pads gets its own bar and strap.
+        rows = {}
         for pad in pads:
-            via1(self, (pad[0] + pad[2]) // 2, yc, vertical=False)
-        self.terminals.append(Terminal(gate, yc, x0, x1))
+            rows.setdefault((pad[1], pad[3]), []).append(pad)
+        for (py0, py1), row in rows.items():
+            yc = (py0 + py1) // 2
+            self.met1.append((row[0][0], py0, row[-1][2], py1))
+            self.met2.append((x0 - 10, yc - STRAP // 2, x1 + 10, yc + STRAP // 2))
+            for pad in row:
+                via1(self, (pad[0] + pad[2]) // 2, yc, vertical=False)
+            self.terminals.append(Terminal(gate, yc, x0, x1))
 
         # guard ring to the bulk net
         pieces = [shift(r, ox, oy) for r in geometry.ring]

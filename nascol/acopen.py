@@ -1,0 +1,196 @@
+import argparse
+import csv
+import math
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import pvt
+
+ROOT = Path(__file__).resolve().parents[1]
+RUNS = ROOT / "build" / "signoff" / "column" / "spec" / "ac_open"
+GRID_RUN = ROOT / "build" / "sizing" / "ac.csv"
+BOUND = 0.5  # dB, between the bench and the grid run at any point and swing
+FIGURES = ("gain_rest_db", "gain_spread_db", "ugf_hz")
+FOLDER = re.compile(r"(tt|ss|ff|sf|fs)_temp_(-?\d+(?:\.\d+)?)_vdd_(\d+(?:\.\d+)?)")
+VALUE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+class CompareError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    name: str  # grid point, as in ac.csv
+    rest_db: float
+    spread_db: float
+    ugf_hz: float
+
+
+def number(text, where):
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise CompareError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise CompareError(f"{where}: {text!r} is not a finite number")
+    return value
+
+
+def grid_name(process, temp, vdd):
+    return pvt.block_corner(process, temp, vdd).name
+
+
+# BENCH RUNS
+
+def read_log(path):
+    """gain_rest_db, gain_spread_db and ugf_hz of one run log, each printed exactly once."""
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise CompareError(f"cannot read {path}: {error}") from None
+    seen = {}
+    for line in text.splitlines():
+        match = VALUE_LINE.match(line)
+        if match and match[1] in FIGURES:
+            seen.setdefault(match[1], []).append(match[2])
+    values = {}
+    for name in FIGURES:
+        found = seen.get(name, [])
+        if len(found) != 1:
+            raise CompareError(f"{path}: {name} is printed {len(found)} times, expected once")
+        values[name] = number(found[0], f"{path} {name}")
+    if values["ugf_hz"] <= 0:
+        raise CompareError(f"{path}: UGF of {values['ugf_hz']:g} Hz")
+    return values
+
+
+def read_runs(folder, grid):
+    """The bench's figures at every grid point, from the run folders of a signoff run."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise CompareError(f"no run folder {folder}")
+    found = {}
+    for run in sorted(folder.iterdir()):
+        match = FOLDER.fullmatch(run.name)
+        if not run.is_dir() or not match:
+            continue
+        name = grid_name(match[1], float(match[2]), float(match[3]))
+        if name in found:
+            raise CompareError(f"{folder}: two runs at {name}")
+        values = read_log(run / "run.log")
+        found[name] = Point(name, values["gain_rest_db"], values["gain_spread_db"], values["ugf_hz"])
+    wanted = [corner.name for corner in grid]
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        raise CompareError(f"{folder}: no run at {', '.join(missing[:3])}")
+    extra = sorted(set(found) - set(wanted))
+    if extra:
+        raise CompareError(f"{folder}: a run off the grid at {', '.join(extra[:3])}")
+    return found
+
+
+# GRID RUN
+
+def read_grid_run(path, grid):
+    """The gain at rest and spread and the UGF at every grid point of an ac.csv."""
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except (OSError, csv.Error, UnicodeDecodeError) as error:
+        raise CompareError(f"cannot read {path}: {error}") from None
+    fields = rows[0].keys() if rows else []
+    missing = [name for name in ("point", "swing", "gain_db", "ugf_hz") if name not in fields]
+    if not rows or missing:
+        raise CompareError(f"{path}: no rows, or no column {' '.join(missing)}")
+    gains, ugf = {}, {}
+    for line, row in enumerate(rows, start=2):
+        key = (row["point"], row["swing"])
+        if key in gains:
+            raise CompareError(f"{path}:{line}: {key[0]} {key[1]} appears twice")
+        if row["swing"] not in ("rest", "spread"):
+            raise CompareError(f"{path}:{line}: swing {row['swing']!r}")
+        gains[key] = number(row["gain_db"], f"{path}:{line} gain_db")
+        if row["swing"] == "rest":
+            ugf[row["point"]] = number(row["ugf_hz"], f"{path}:{line} ugf_hz")
+    wanted = {(corner.name, swing) for corner in grid for swing in ("rest", "spread")}
+    if gains.keys() != wanted:
+        shown = ", ".join(f"{point} {swing}" for point, swing in sorted(wanted ^ gains.keys())[:3])
+        raise CompareError(f"{path}: the rows differ from the grid at {shown}")
+    return {corner.name: Point(corner.name, gains[(corner.name, "rest")], gains[(corner.name, "spread")],
+                               ugf[corner.name]) for corner in grid}
+
+
+# COMPARISON
+
+@dataclass(frozen=True)
+class Difference:
+    point: str
+    swing: str
+    bench_db: float
+    grid_db: float
+
+    @property
+    def db(self):
+        return self.bench_db - self.grid_db
+
+    @property
+    def within(self):
+        return abs(self.db) <= BOUND
+
+
+def differences(bench, grid_run, grid):
+    found = []
+    for corner in grid:
+        ours, theirs = bench[corner.name], grid_run[corner.name]
+        found.append(Difference(corner.name, "rest", ours.rest_db, theirs.rest_db))
+        found.append(Difference(corner.name, "spread", ours.spread_db, theirs.spread_db))
+    return found
+
+
+def worst(found):
+    """The difference of largest size; the first one wins a tie."""
+    if not found:
+        raise CompareError("no difference to take the worst of")
+    return max(found, key=lambda difference: abs(difference.db))
+
+
+def table(bench, grid_run, grid):
+    lines = ["| point | gain at rest (dB) | gain spread (dB) | UGF (MHz) |", "|---|---|---|---|"]
+    for corner in grid:
+        ours, theirs = bench[corner.name], grid_run[corner.name]
+        lines.append(f"| {corner} | {ours.rest_db:.2f} / {theirs.rest_db:.2f} | {ours.spread_db:.2f} / "
+                     f"{theirs.spread_db:.2f} | {ours.ugf_hz / 1e6:.2f} / {theirs.ugf_hz / 1e6:.2f} |")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m nascol.acopen",
+                                     description="ac_open figures of a signoff run against the AC grid run")
+    parser.add_argument("--runs", default=str(RUNS), help="run folders of the ac_open bench")
+    parser.add_argument("--grid-run", default=str(GRID_RUN), help="ac.csv of make ac-grid")
+    parser.add_argument("--limits", default=str(pvt.LIMITS), help="locked limits, for the grid")
+    arguments = parser.parse_args(argv)
+    try:
+        grid = pvt.grid(arguments.limits)
+        bench = read_runs(arguments.runs, grid)
+        grid_run = read_grid_run(arguments.grid_run, grid)
+    except (CompareError, pvt.CornerError) as error:
+        print(f"ac_open compare: FAIL {error}")
+        return 1
+
+    found = differences(bench, grid_run, grid)
+    for line in table(bench, grid_run, grid):
+        print(line)
+    largest = worst(found)
+    beyond = [difference for difference in found if not difference.within]
+    print(f"ac_open compare: largest difference {largest.db:+.2f} dB (bench less grid run) at {largest.point} "
+          f"{largest.swing}; {len(beyond)} of {len(found)} beyond {BOUND:g} dB")
+    print(f"ac_open compare: {'PASS' if not beyond else 'FAIL'}")
+    return 0 if not beyond else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
