@@ -92,7 +92,7 @@ views: layout
 	cp $(BUILD)/lef/$(CELL).lef views/lef/$(CELL).lef
 	$(PYTHON) -m nascol.layout.picture $(BUILD)/gds/$(CELL).gds doc/$(CELL)/layout.png
 
-signoff: layout
+signoff: layout benches
 	signoff run signoff/column.toml
 
 test: netlist tables

@@ -89,7 +89,7 @@ def read_runs(folder, grid):
     extra = sorted(set(found) - set(wanted))
     if extra:
         raise CompareError(f"{folder}: a run off the grid at {', '.join(extra[:3])}")
-    return found
+    return {name: found[name] for name in wanted}
 
 
 # GRID RUN

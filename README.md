@@ -16,7 +16,7 @@ Run the tests:
 
 Both commands set themselves up: they make a virtual environment in build/venv and install the package with its test extra (numpy, scipy, pandas, pyarrow, tqdm, klayout, pytest) from PyPI. The package runs on Python 3.11 to 3.13. `make test PYTHON3=/usr/bin/python3 VENV=build/venv-debian` runs the suite under another interpreter in a venv of its own, which CI does with the system's Debian python3. CI runs .ci/run, which builds the tables, calls `make test`, and then sizes, builds and signs off everything from source.
 
-`make tables` (or `build/venv/bin/nascol tables`, with `-j N` for the number of ngspice runs at once) sweeps the devices into build/tables. `make tables` also measures the kit's resistors into build/tables/resistors.csv. `make table-check` compares the tables with direct ngspice operating points at 90 points between the swept values. `make agree` then runs the fc_ota core on the lines of cgm_bias, compares the predictions of both with ngspice at the five corners and writes build/agreement/ota.csv and bias.csv. `make size` runs `nascol size specs/column.toml`, which chooses the OTA core's sizes from the design file specs/column.toml and the locked rows, writes W, L and nf into the drawn xschem/fc_ota.sch and xschem/cgm_bias.sch, and writes build/sizing/sizes.toml, build/sizing/predictions.csv, sized copies of the schematics with their netlists in build/sizing, and doc/sizing.md. CI checks that a fresh `make size` leaves both schematics exactly as committed. `make ac-grid` runs the AC bench of the agreement and the headroom bench on the same netlists at the 30 grid points, writes build/sizing/ac.csv and replaces the section on the AC run at the end of doc/sizing.md. `make headroom` runs the headroom bench on the lines of cgm_bias at the 30 grid points. `make cmfb` runs the transient testbench xschem/benches/cmfb.sch of fc_ota with its SC CMFB at the five locked process corners at -40 C and 125 C and 1.62 V, and compares the error left by one refresh cycle at tt with a hand calculation from the netlist's capacitors (doc/fc_ota.md, CMFB transient). `make bias` resizes cgm_bias alone for the core in the schematic and writes its sizes into xschem/cgm_bias.sch; a test checks that it reproduces the committed file. `make startup` proves that cgm_bias starts from a 1 ns ramp, a 1 ms ramp and the zero-current state at the 30 corners of the startup row. The plots in doc/tables are redrawn by `python3 -m nascol.plots` after `pip install -e '.[plot]'`.
+`make tables` (or `build/venv/bin/nascol tables`, with `-j N` for the number of ngspice runs at once) sweeps the devices into build/tables. `make tables` also measures the kit's resistors into build/tables/resistors.csv. `make table-check` compares the tables with direct ngspice operating points at 90 points between the swept values. `make agree` then runs the fc_ota core on the lines of cgm_bias, compares the predictions of both with ngspice at the five corners and writes build/agreement/ota.csv and bias.csv. `make size` runs `nascol size specs/column.toml`, which chooses the OTA core's sizes from the design file specs/column.toml and the locked rows, writes W, L and nf into the drawn xschem/fc_ota.sch and xschem/cgm_bias.sch, and writes build/sizing/sizes.toml, build/sizing/predictions.csv, sized copies of the schematics with their netlists in build/sizing, and doc/sizing.md. CI checks that a fresh `make size` leaves both schematics exactly as committed. `make ac-grid` runs the AC bench of the agreement and the headroom bench on the same netlists at the 30 grid points, writes build/sizing/ac.csv and replaces the section on the AC run at the end of doc/sizing.md. `make headroom` runs the headroom bench on the lines of cgm_bias at the 30 grid points. `make cmfb` runs the transient testbench xschem/benches/cmfb.sch of fc_ota with its SC CMFB at the five locked process corners at -40 C and 125 C and 1.62 V, and compares the error left by one refresh cycle at tt with a hand calculation from the netlist's capacitors (doc/fc_ota.md, CMFB transient). `make bias` resizes cgm_bias alone for the core in the schematic and writes its sizes into xschem/cgm_bias.sch; a test checks that it reproduces the committed file. `make startup` proves that cgm_bias starts from a 1 ns ramp, a 1 ms ramp and the zero-current state at the 30 corners of the startup row. `make benches` netlists the sign-off benches in xschem/benches (the ac_open bench) into build/benches, and `python -m nascol.acopen` compares the ac_open figures of a sign-off run with build/sizing/ac.csv (doc/fc_ota.md, ac_open bench). The plots in doc/tables are redrawn by `python3 -m nascol.plots` after `pip install -e '.[plot]'`.
 
 ## Tools
 
