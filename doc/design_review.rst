@@ -96,9 +96,9 @@ Each finding R1 to R7 was raised against the plan, with its failing case, before
      - With the cascodes forced to 0.15 um no candidate meets the gain target, so the tool writes nothing and signoff runs the committed sizes, which pass.
      - medium-high (reasoned)
      - The patch changes the sized schematic, and its build regenerates the netlist and the layout.
-     - Half built: `make size` writes the sizes into xschem/fc_ota.sch, so a patch on that schematic reaches the netlist and the layout, but ac_open does not exist yet, so the fault waits on the pending list (nascol:fault:short_cascode). The tool does refuse such a design: in the default run the next shorter NMOS cascode (8 fingers at L 1.5 um against the chosen 10 at 2 um) already falls short of the gain target, with 70.58 dB against 71 dB at fs, 125 C, 1.62 V (doc/sizing.md, Devices).
+     - Built: tests/faults/short_cascode.patch cuts L of M5 to M8 to 0.15 um in xschem/fc_ota.sch, and its [[fault]] rebuilds the netlist, the layout and the ac_open deck. On commit 7daebea signoff caught it with spec:gain, at 42.23 dB with the outputs spread at fs, 125 C, 1.62 V, and all 30 runs below 60 dB (doc/fc_ota.md, Short-cascode fault). The layout generator first left every other gate of such short devices open, and now straps the gate contacts on both sides of the diffusion. The tool does refuse such a design: in the default run the next shorter NMOS cascode (8 fingers at L 1.5 um against the chosen 10 at 2 um) already falls short of the gain target, with 70.58 dB against 71 dB at fs, 125 C, 1.62 V (doc/sizing.md, Devices).
    * - E5 the refresh capacitors load the outputs in phi2
      - Cc and Cr both hang on each output in amplify, 100 fF at the first values, so a UGF on CL alone reads about 25% high once the CMFB is clocked, and the settling budget is about 8% optimistic.
      - medium (computed)
      - The effective load in amplify is CL + Cwire + Cc + Cr, in fc_ota.py and cds.py.
-     - nascol/size.py settles on CL + Cf (1 - beta) + Cc + Cr + Cwire and gives the open-loop UGF on CL + Cwire + Cc + Cr (ugf_hz of build/sizing/predictions.csv). The search loads each output with the design file's allowance for Cc and Cr, and the figures of the chosen core are solved again with the CMFB's own capacitors at the largest capacitor corner (doc/sizing.md, CMFB). fc_ota.py's slew figure adds cds.CR. The first cut's settling estimate at ss, 125 C grows from 476 ns to 513 ns (doc/equations.md). The agreement and headroom benches and `make ac-grid` stand the CMFB in the amplify state with both capacitors across each output (doc/fc_ota.md, CMFB in the amplify state), and the agreement's UGF prediction counts them from the netlist. ac_open is not built yet.
+     - nascol/size.py settles on CL + Cf (1 - beta) + Cc + Cr + Cwire and gives the open-loop UGF on CL + Cwire + Cc + Cr (ugf_hz of build/sizing/predictions.csv). The search loads each output with the design file's allowance for Cc and Cr, and the figures of the chosen core are solved again with the CMFB's own capacitors at the largest capacitor corner (doc/sizing.md, CMFB). fc_ota.py's slew figure adds cds.CR. The first cut's settling estimate at ss, 125 C grows from 476 ns to 513 ns (doc/equations.md). The agreement and headroom benches and `make ac-grid` stand the CMFB in the amplify state with both capacitors across each output (doc/fc_ota.md, CMFB in the amplify state), and the agreement's UGF prediction counts them from the netlist. The ac_open bench clocks the extracted cell the same way (doc/fc_ota.md, ac_open bench).

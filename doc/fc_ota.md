@@ -474,3 +474,114 @@ The run found 353 via1 on device terminals, 12 on the ten core rings and the two
 tests/test_vias.py builds a two-device layout in a temporary folder and checks the counts, a dropped gate via1 (one fewer) and a dropped ring via1 (zero). It also checks the least pick with unequal values in both orders, and that a missing or garbled GDS, a missing netlist, a missing cell and a device that cannot be matched each fail. `python -m pytest tests/test_vias.py` gave 15 passed on the tree of commit e25bc19 before it was committed. The tests now also count a pair of nfet_01v8_lvt devices, count two rings joined by a met1 bar as one ring with two via1, keep the plates of a MIM capacitor on two nets (its via3 over capm would short them otherwise), name the capacitor they leave out, and fail when the layout holds a capacitor that the netlist lacks or the other way round. `python -m pytest tests/test_vias.py` gave 21 passed on commit 383e4f6. On a copy of the GDS with one gate via1 of M0 removed by a klayout script that is not committed, the count read 1 at the gate of M0 and 304 on the terminals, and `python -m nascol.layoutcheck` passed on that copy.
 
 Nothing checks for a single via, neither `make check-layout` nor signoff's drc, lvs or pex. The met1 bar over the gate pads joins every finger, so a lost gate via1 leaves the circuit unchanged. On the first cut, the third review dropped the first gate via1 of the nine devices outside the pair, and make check-layout and signoff's drc, lvs and pex all passed, with only the rebuilt LEF differing from views/lef/fc_ota.lef. That was not repeated on the sized core, and signoff was not run on the copy above. The switches of the CMFB add 48 terminals on a single via1 each. The cases are listed as nascol:case:single_gate_vias and nascol:case:single_ring_vias in signoff/pending.
+
+## ac_open bench
+
+The gain row of the specification is measured by the testbench xschem/benches/ac_open.sch. `make benches` netlists it with xschem into build/benches/ac_open.spice, a top-level deck that places cgm_bias and two fc_ota cores by name. signoff replaces the cells with its own netlists, so fc_ota runs extracted with parasitics rc and cgm_bias on its schematic until it is laid out.
+
+| group | contents |
+|---|---|
+| supply | vdd at the run's supply, vss at 0 V |
+| clocks | the amplify state, with phi2 and phi1_b at vdd and phi1 and phi2_b at vss |
+| bias | cgm_bias, which drives vbn, vbp, vcp, vcn, vcm and vbcm of both cores |
+| core at rest (xrest) | outputs servoed to vcm with no difference between them |
+| core spread (xspread) | outputs servoed to vcm + 0.25 V (outp) and vcm - 0.25 V (outn) |
+| loads | 500 fF from each output of each core to vss |
+| input servo | 10 times the output difference less its target, clamped to 0.5 V, through 1 Tohm and 1 F, sets inp and inn either side of vcm |
+| common-mode servo | the output common mode less vcm through 1 Tohm and 1 F, times 1e6 and clamped to 1 kV, drives cmfb through 1 Tohm |
+| AC input | 1 V on acin, applied as +0.5 and -0.5 of it to inp and inn |
+
+Both servos have their corner near 1.6e-13 Hz, so at 1 Hz, where the gain is read, they are inert. The inputs follow a copy of vcm and draw nothing from the line. The deck sets gmin to 1e-15 S, because the junctions of the CMFB switches would otherwise outweigh the 1 Tohm into cmfb.
+
+The common-mode servo first had the agreement's gain of 1000 and a 100 V clamp. At 125 C the servo must supply about 36 pA to cmfb, which 1 Tohm carries only with 36 V across it, so the outputs stood 35.8 mV above vcm at every 125 C run and no gain was printed. The current is the leakage of the switch junctions on cmfb and on the refresh plates behind it. The schematic netlists of make agree and make ac-grid carry no junction areas, and there the servo held with 3.4 pA. With a gain of 1e6 the error is 0.036 mV.
+
+The deck prints these figures.
+
+| figure | meaning |
+|---|---|
+| servo_mv | largest error of the four servoed output voltages |
+| gain_rest_db | differential gain of xrest at 1 Hz |
+| gain_spread_db | differential gain of xspread at 1 Hz |
+| gain_db | the lower of the two, which the gain row judges |
+| ugf_hz | where the gain of xrest crosses 0 dB, from a sweep at 10 points a decade |
+
+A run whose servo_mv exceeds 1 mV, or whose cmfb nodes leave the rails, prints no gain and so fails the row.
+
+The operating point starts from a .nodeset on every bias line, output, cmfb node and labelled inner node of the cores (fn, fp, sn, sp, tail, rtp, rtn, rbp, rbn) and of cgm_bias. The guesses are straight lines in vdd and temperature, fitted to the solved points of the schematic at the 30 runs. The control block copies the run's temperature into the parameter celsius with alterparam and reset. With guesses on the outputs and five nodes of cgm_bias alone, ngspice fell back to gmin stepping, which took about 2,500 iterations and 55 s of CPU on the two extracted cores. Guesses that ignored temperature fell back to it at -40 C. With the fitted guesses the operating point took 6 to 9 iterations at the 30 runs of the schematic, and 7 and 8 in the two extracted runs that we counted. A guess on a node that does not exist is ignored by ngspice, so a later layout of cgm_bias only slows the run.
+
+### Results
+
+`signoff run signoff/column.toml --only spec -j 3` on commit 7daebea ran the bench at the 30 points of the gain row. Every run printed its gain, with servo errors of 0.011 mV to 0.036 mV. The least gain is 69.64 dB with the outputs spread at fs, 125 C, 1.62 V, and the largest 74.88 dB, so item gain/schematic passes the 60 dB row. Item gain fails and stays on the pending list, because the bench holds cgm_bias, which has no layout yet. The least UGF is 16.78 MHz at ss, 125 C, 1.62 V.
+
+### Comparison with the AC grid run
+
+`python -m nascol.acopen` compares the figures of the sign-off run with build/sizing/ac.csv of `make ac-grid`, which runs the agreement's AC bench on the schematic netlists with the same servos, clocks and gmin, on 542 fF a side (CL and the design's wiring allowance) and with the gain read at 10 Hz. We ran `make ac-grid` on commit 721eb8e, whose figures equal those in doc/sizing.md. Each cell gives the bench on the extracted core, then the grid run.
+
+| point | gain at rest (dB) | gain spread (dB) | UGF (MHz) |
+|---|---|---|---|
+| tt -40 C 1.62 V | 72.53 / 72.58 | 71.94 / 71.99 | 20.97 / 21.71 |
+| tt -40 C 1.98 V | 72.85 / 72.89 | 72.54 / 72.56 | 22.32 / 23.04 |
+| tt 27 C 1.62 V | 73.31 / 73.36 | 72.44 / 72.50 | 19.95 / 20.75 |
+| tt 27 C 1.98 V | 73.87 / 73.91 | 73.40 / 73.42 | 21.05 / 21.78 |
+| tt 125 C 1.62 V | 72.89 / 72.92 | 71.26 / 71.32 | 18.11 / 18.71 |
+| tt 125 C 1.98 V | 73.85 / 73.89 | 73.01 / 73.02 | 18.83 / 19.45 |
+| ss -40 C 1.62 V | 72.30 / 72.62 | 71.70 / 72.01 | 19.53 / 20.55 |
+| ss -40 C 1.98 V | 72.63 / 72.96 | 72.34 / 72.65 | 20.65 / 21.76 |
+| ss 27 C 1.62 V | 73.10 / 73.37 | 72.21 / 72.49 | 18.63 / 19.56 |
+| ss 27 C 1.98 V | 73.67 / 73.96 | 73.24 / 73.50 | 19.49 / 20.52 |
+| ss 125 C 1.62 V | 72.70 / 72.91 | 71.05 / 71.27 | 16.78 / 17.57 |
+| ss 125 C 1.98 V | 73.70 / 73.93 | 72.93 / 73.13 | 17.49 / 18.29 |
+| ff -40 C 1.62 V | 72.82 / 72.59 | 72.22 / 72.01 | 22.83 / 23.18 |
+| ff -40 C 1.98 V | 73.12 / 72.88 | 72.80 / 72.53 | 24.19 / 24.60 |
+| ff 27 C 1.62 V | 73.58 / 73.39 | 72.70 / 72.53 | 21.79 / 22.18 |
+| ff 27 C 1.98 V | 74.12 / 73.92 | 73.62 / 73.39 | 22.90 / 23.32 |
+| ff 125 C 1.62 V | 73.10 / 72.97 | 71.45 / 71.35 | 19.59 / 20.04 |
+| ff 125 C 1.98 V | 74.06 / 73.90 | 73.13 / 72.93 | 20.41 / 20.88 |
+| sf -40 C 1.62 V | 74.47 / 72.73 | 73.91 / 72.17 | 21.16 / 21.28 |
+| sf -40 C 1.98 V | 74.72 / 72.95 | 74.39 / 72.59 | 22.56 / 22.62 |
+| sf 27 C 1.62 V | 74.92 / 73.50 | 74.08 / 72.67 | 20.13 / 20.40 |
+| sf 27 C 1.98 V | 75.40 / 73.95 | 74.88 / 73.39 | 21.26 / 21.46 |
+| sf 125 C 1.62 V | 74.19 / 73.08 | 72.63 / 71.54 | 18.25 / 18.46 |
+| sf 125 C 1.98 V | 75.06 / 73.90 | 74.05 / 72.85 | 18.99 / 19.22 |
+| fs -40 C 1.62 V | 70.61 / 72.41 | 69.95 / 71.75 | 20.76 / 22.15 |
+| fs -40 C 1.98 V | 70.99 / 72.83 | 70.70 / 72.52 | 22.05 / 23.47 |
+| fs 27 C 1.62 V | 71.70 / 73.19 | 70.73 / 72.22 | 19.80 / 21.12 |
+| fs 27 C 1.98 V | 72.33 / 73.86 | 71.90 / 73.42 | 20.82 / 22.11 |
+| fs 125 C 1.62 V | 71.55 / 72.71 | 69.64 / 70.81 | 17.96 / 18.96 |
+| fs 125 C 1.98 V | 72.63 / 73.86 | 71.90 / 73.10 | 18.66 / 19.69 |
+
+The command reads 24 of the 60 gains more than 0.5 dB apart, all at sf and fs. The largest is -1.84 dB at fs, -40 C, 1.98 V at rest. At tt the bench reads 0.00 dB to 0.06 dB low, at ss 0.20 dB to 0.33 dB low and at ff 0.10 dB to 0.27 dB high.
+
+The difference comes from the kit's process corners, not from the layout. The models shift the threshold of each corner by an amount that scales with the instance's W (the factor 0.035 * 7 / w + 0.965 on delvto of nfet_01v8 in the kit's continuous models). The schematic gives a device of nf fingers as one instance with the total W, and the extraction gives nf instances of W / nf each, which take a larger shift. At tt the shift is zero. A single nfet_01v8 of W = 20 um and nf = 10 at sf, -40 C carries 43.35 uA, and ten of 2 um each carry 45.11 uA, at the same bias. We checked this on the decks of the sign-off run, with the extracted cells swapped for the schematic netlists (not committed):
+
+- With the schematic netlists, as they are, the bench reads the figures of ac.csv within 0.003 dB at all 60 gains.
+- With every device of fc_ota split into single-finger instances, the bench reads within 0.08 dB of the extracted core at all 60 gains, between -0.08 dB and +0.01 dB.
+
+The wiring of the layout therefore moves the gain by less than 0.1 dB. The UGF of the bench lies 0.3% to 6.3% below that of the grid run. The extracted core carries its own wiring and the finger-wise corner shift, while the grid run adds a fixed 42 fF to each output.
+
+The sizing and `make ac-grid` simulate the schematic, so they miss the finger-wise shift. On the extracted core the spread gain at fs falls to 69.64 dB (125 C, 1.62 V) and 69.95 dB (-40 C, 1.62 V), below the design's own 70 dB target, while the locked row asks 60 dB. This stands as nascol:case:finger_corners in signoff/pending.
+
+### Short-cascode fault
+
+tests/faults/short_cascode.patch cuts L of M5, M6, M7 and M8 to 0.15 um in xschem/fc_ota.sch, and its [[fault]] rebuilds the netlist, the layout and the bench deck (`make layout benches`) before signoff runs the gain row. At L = 0.15 um the kit's generator puts every other gate contact below the diffusion. The layout generator then strapped only one row, so half the fingers of each cascode had open gates and LVS failed. ngspice fell back to a transient operating point with the servos 0.8 V off, and the fault was caught only because no gain was printed. The generator now straps each row of gate pads, and on the patched tree the layout passes drc and lvs. The default core's Magic script is unchanged.
+
+On commit 7daebea, `signoff run` with the fault alone (a copy of signoff/column.toml without the other faults, not committed) caught it with spec:gain. The patched core read 42.23 dB at fs, 125 C, 1.62 V with the outputs spread, and all 30 runs fell below 60 dB.
+
+| figure | least | at | greatest | at |
+|---|---|---|---|---|
+| gain at rest | 50.52 dB | ff 125 C 1.62 V | 55.06 dB | sf -40 C 1.98 V |
+| gain spread | 42.23 dB | fs 125 C 1.62 V | 54.57 dB | sf -40 C 1.98 V |
+| UGF | 17.37 MHz | ss 125 C 1.62 V | 25.07 MHz | ff -40 C 1.98 V |
+
+signoff reports the caught figure in the fault's item of build/signoff/column/report.json and keeps each run's log under faults/short_cascode/run/spec/ac_open.
+
+### Run time
+
+One run solves one operating point and one AC sweep of 91 points on about 3,450 equations. Run one after another on commit 7daebea, the 30 decks took 3.5 s to 6.2 s of CPU each (median 4.5 s, 138 s in all), with wall time equal to CPU time. On one deck (tt, 27 C, 1.62 V) reading the kit's models and the two extracted cores took 1.4 s, the operating point with its reset 0.6 s and the AC sweep 1.7 s.
+
+| command | wall | CPU (user) |
+|---|---|---|
+| `signoff run signoff/column.toml --only spec -j 3` | 47 s (spec stage 46 s) | 120 s |
+| `signoff run signoff/column.toml --only spec -j 2` | 72 s (spec stage 71 s) | 128 s |
+
+The bench has no transient to shorten, and its 2.0 s before the first AC point stays whatever the sweep. A sweep of 5 points a decade saved 0.6 s but moved the UGF by 2.4%. The short-cascode fault adds 110 s of wall time on -j 3, which includes rebuilding the layout and a clean run of the row.
