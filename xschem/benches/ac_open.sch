@@ -4,16 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {SUPPLY} -1000 -780 0 0 0.4 0.4 {}
-T {CLOCKS (amplify state)} -720 -780 0 0 0.4 0.4 {}
-T {AC INPUT} -240 -780 0 0 0.4 0.4 {}
+T {SUPPLY} -1000 -800 0 0 0.4 0.4 {}
+T {CLOCKS (amplify state)} -720 -800 0 0 0.4 0.4 {}
+T {AC INPUT} -240 -800 0 0 0.4 0.4 {}
 T {BIAS} -1000 -300 0 0 0.4 0.4 {}
-T {CORE AT REST} -80 -300 0 0 0.4 0.4 {}
-T {CORE SPREAD (outp 0.25 V above vcm, outn 0.25 V below)} 1020 -300 0 0 0.4 0.4 {}
-T {INPUT SERVO} -80 230 0 0 0.4 0.4 {}
-T {COMMON-MODE SERVO (1 Tohm into cmfb)} 360 230 0 0 0.4 0.4 {}
-T {INPUT SERVO} 1020 230 0 0 0.4 0.4 {}
-T {COMMON-MODE SERVO (1 Tohm into cmfb)} 1460 230 0 0 0.4 0.4 {}
+T {CORE AT REST} -240 -300 0 0 0.4 0.4 {}
+T {INPUT SERVO} -240 200 0 0 0.4 0.4 {}
+T {COMMON-MODE SERVO (1 Tohm into cmfb)} 600 200 0 0 0.4 0.4 {}
+T {CORE SPREAD (outp 0.25 V above vcm, outn 0.25 V below)} 2060 -300 0 0 0.4 0.4 {}
+T {INPUT SERVO} 2060 200 0 0 0.4 0.4 {}
+T {COMMON-MODE SERVO (1 Tohm into cmfb)} 2900 200 0 0 0.4 0.4 {}
 N -960 -720 -960 -700 {lab=vdd}
 N -960 -640 -960 -620 {lab=vss}
 N -860 -720 -860 -700 {lab=vss}
@@ -36,8 +36,10 @@ N -700 -20 -680 -20 {lab=vcp}
 N -700 0 -680 0 {lab=vcn}
 N -700 20 -680 20 {lab=vcm}
 N -700 40 -680 40 {lab=vbcm}
-N 0 -40 80 -40 {lab=#net1}
-N -80 40 80 40 {lab=#net2}
+N -240 -40 80 -40 {lab=#net1}
+N -240 80 50 80 {lab=#net2}
+N 50 80 50 40 {lab=#net2}
+N 50 40 80 40 {lab=#net2}
 N 200 -120 200 -100 {lab=vdd}
 N 140 -120 140 -100 {lab=phi1}
 N 160 -140 160 -100 {lab=phi1_b}
@@ -50,50 +52,52 @@ N 200 100 200 120 {lab=vcn}
 N 220 100 220 120 {lab=vcm}
 N 240 100 240 140 {lab=vbcm}
 N 260 100 260 160 {lab=vss}
-N 320 -40 420 -40 {lab=outp_rest}
-N 420 -40 520 -40 {lab=outp_rest}
-N 320 40 480 40 {lab=outn_rest}
-N 480 40 560 40 {lab=outn_rest}
-N 320 0 360 0 {lab=cmfb_rest}
-N 0 300 0 280 {lab=#net3}
-N 0 280 100 280 {lab=#net3}
-N 100 340 200 340 {lab=dfil_rest}
-N 200 340 260 340 {lab=dfil_rest}
-N 400 300 400 280 {lab=#net4}
-N 400 280 500 280 {lab=#net4}
-N 500 340 600 340 {lab=cfil_rest}
-N 600 340 660 340 {lab=cfil_rest}
-N 800 300 800 280 {lab=#net5}
-N 800 280 900 280 {lab=#net5}
-N 1100 -40 1180 -40 {lab=#net6}
-N 1020 40 1180 40 {lab=#net7}
-N 1300 -120 1300 -100 {lab=vdd}
-N 1240 -120 1240 -100 {lab=phi1}
-N 1260 -140 1260 -100 {lab=phi1_b}
-N 1340 -120 1340 -100 {lab=phi2}
-N 1360 -140 1360 -100 {lab=phi2_b}
-N 1240 100 1240 180 {lab=vbn}
-N 1260 100 1260 160 {lab=vbp}
-N 1280 100 1280 140 {lab=vcp}
-N 1300 100 1300 120 {lab=vcn}
-N 1320 100 1320 120 {lab=vcm}
-N 1340 100 1340 140 {lab=vbcm}
-N 1360 100 1360 160 {lab=vss}
-N 1420 -40 1520 -40 {lab=outp_spread}
-N 1520 -40 1620 -40 {lab=outp_spread}
-N 1420 40 1580 40 {lab=outn_spread}
-N 1580 40 1660 40 {lab=outn_spread}
-N 1420 0 1460 0 {lab=cmfb_spread}
-N 1100 300 1100 280 {lab=#net8}
-N 1100 280 1200 280 {lab=#net8}
-N 1200 340 1300 340 {lab=dfil_spread}
-N 1300 340 1360 340 {lab=dfil_spread}
-N 1500 300 1500 280 {lab=#net9}
-N 1500 280 1600 280 {lab=#net9}
-N 1600 340 1700 340 {lab=cfil_spread}
-N 1700 340 1760 340 {lab=cfil_spread}
-N 1900 300 1900 280 {lab=#net10}
-N 1900 280 2000 280 {lab=#net10}
+N 320 -40 560 -40 {lab=outp_rest}
+N 560 -40 660 -40 {lab=outp_rest}
+N 320 40 620 40 {lab=outn_rest}
+N 620 40 720 40 {lab=outn_rest}
+N 320 0 380 0 {lab=cmfb_rest}
+N -240 300 -240 280 {lab=#net3}
+N -240 280 180 280 {lab=#net3}
+N 180 340 360 340 {lab=dfil_rest}
+N 360 340 440 340 {lab=dfil_rest}
+N 600 300 600 280 {lab=#net4}
+N 600 280 940 280 {lab=#net4}
+N 940 340 1120 340 {lab=cfil_rest}
+N 1120 340 1200 340 {lab=cfil_rest}
+N 1400 300 1400 280 {lab=#net5}
+N 1400 280 1760 280 {lab=#net5}
+N 2060 -40 2380 -40 {lab=#net6}
+N 2060 80 2350 80 {lab=#net7}
+N 2350 80 2350 40 {lab=#net7}
+N 2350 40 2380 40 {lab=#net7}
+N 2500 -120 2500 -100 {lab=vdd}
+N 2440 -120 2440 -100 {lab=phi1}
+N 2460 -140 2460 -100 {lab=phi1_b}
+N 2540 -120 2540 -100 {lab=phi2}
+N 2560 -140 2560 -100 {lab=phi2_b}
+N 2440 100 2440 180 {lab=vbn}
+N 2460 100 2460 160 {lab=vbp}
+N 2480 100 2480 140 {lab=vcp}
+N 2500 100 2500 120 {lab=vcn}
+N 2520 100 2520 120 {lab=vcm}
+N 2540 100 2540 140 {lab=vbcm}
+N 2560 100 2560 160 {lab=vss}
+N 2620 -40 2860 -40 {lab=outp_spread}
+N 2860 -40 2960 -40 {lab=outp_spread}
+N 2620 40 2920 40 {lab=outn_spread}
+N 2920 40 3020 40 {lab=outn_spread}
+N 2620 0 2680 0 {lab=cmfb_spread}
+N 2060 300 2060 280 {lab=#net8}
+N 2060 280 2480 280 {lab=#net8}
+N 2480 340 2660 340 {lab=dfil_spread}
+N 2660 340 2740 340 {lab=dfil_spread}
+N 2900 300 2900 280 {lab=#net9}
+N 2900 280 3240 280 {lab=#net9}
+N 3240 340 3420 340 {lab=cfil_spread}
+N 3420 340 3500 340 {lab=cfil_spread}
+N 3700 300 3700 280 {lab=#net10}
+N 3700 280 4060 280 {lab=#net10}
 C {devices/vsource.sym} -960 -670 0 0 {name=vdd value=\{vdd\} savecurrent=false}
 C {devices/lab_pin.sym} -960 -720 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -960 -620 0 0 {name=l2 sig_type=std_logic lab=vss}
@@ -125,10 +129,10 @@ C {devices/lab_pin.sym} -680 0 0 1 {name=l20 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} -680 20 0 1 {name=l21 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} -680 40 0 1 {name=l22 sig_type=std_logic lab=vbcm}
 C {fc_ota.sym} 200 0 0 0 {name=xrest}
-C {devices/bsource.sym} 0 -10 0 0 {name=binp_rest VAR=V FUNC="v(vcm) - 0.5 * v(dfil_rest) + 0.5 * v(acin)" m=1}
-C {devices/lab_pin.sym} 0 20 0 0 {name=l23 sig_type=std_logic lab=vss}
-C {devices/bsource.sym} -80 70 0 0 {name=binn_rest VAR=V FUNC="v(vcm) + 0.5 * v(dfil_rest) - 0.5 * v(acin)" m=1}
-C {devices/lab_pin.sym} -80 100 0 0 {name=l24 sig_type=std_logic lab=vss}
+C {devices/bsource.sym} -240 -10 0 0 {name=binp_rest VAR=V FUNC="v(vcm) - 0.5 * v(dfil_rest) + 0.5 * v(acin)" m=1}
+C {devices/lab_pin.sym} -240 20 0 0 {name=l23 sig_type=std_logic lab=vss}
+C {devices/bsource.sym} -240 110 0 0 {name=binn_rest VAR=V FUNC="v(vcm) + 0.5 * v(dfil_rest) - 0.5 * v(acin)" m=1}
+C {devices/lab_pin.sym} -240 140 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 200 -120 0 0 {name=l25 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 140 -120 0 0 {name=l26 sig_type=std_logic lab=phi1}
 C {devices/lab_pin.sym} 160 -140 0 0 {name=l27 sig_type=std_logic lab=phi1_b}
@@ -141,69 +145,69 @@ C {devices/lab_pin.sym} 200 120 0 0 {name=l33 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 220 120 0 1 {name=l34 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 240 140 0 1 {name=l35 sig_type=std_logic lab=vbcm}
 C {devices/lab_pin.sym} 260 160 0 1 {name=l36 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 420 -10 0 0 {name=clp_rest m=1 value=500f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 420 20 0 0 {name=l37 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 480 70 0 0 {name=cln_rest m=1 value=500f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 480 100 0 0 {name=l38 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 520 -40 0 1 {name=l39 sig_type=std_logic lab=outp_rest}
-C {devices/lab_pin.sym} 560 40 0 1 {name=l40 sig_type=std_logic lab=outn_rest}
-C {devices/lab_pin.sym} 360 0 0 1 {name=l41 sig_type=std_logic lab=cmfb_rest}
-C {devices/bsource.sym} 0 330 0 0 {name=bdiff_rest VAR=V FUNC="max(-0.5, min(0.5, 10 * (v(outp_rest) - v(outn_rest))))" m=1}
-C {devices/lab_pin.sym} 0 360 0 0 {name=l42 sig_type=std_logic lab=vss}
-C {devices/res.sym} 100 310 0 0 {name=rdiff_rest value=1T footprint=1206 device=resistor m=1}
-C {devices/capa.sym} 200 370 0 0 {name=cdiff_rest m=1 value=1 footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 200 400 0 0 {name=l43 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 260 340 0 1 {name=l44 sig_type=std_logic lab=dfil_rest}
-C {devices/bsource.sym} 400 330 0 0 {name=bcme_rest VAR=V FUNC="(v(outp_rest) + v(outn_rest)) / 2 - v(vcm)" m=1}
-C {devices/lab_pin.sym} 400 360 0 0 {name=l45 sig_type=std_logic lab=vss}
-C {devices/res.sym} 500 310 0 0 {name=rcme_rest value=1T footprint=1206 device=resistor m=1}
-C {devices/capa.sym} 600 370 0 0 {name=ccme_rest m=1 value=1 footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 600 400 0 0 {name=l46 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 660 340 0 1 {name=l47 sig_type=std_logic lab=cfil_rest}
-C {devices/bsource.sym} 800 330 0 0 {name=bcm_rest VAR=V FUNC="max(-1000, min(1000, v(vbcm) + 1e6 * v(cfil_rest)))" m=1}
-C {devices/lab_pin.sym} 800 360 0 0 {name=l48 sig_type=std_logic lab=vss}
-C {devices/res.sym} 900 310 0 0 {name=rcm_rest value=1T footprint=1206 device=resistor m=1}
-C {devices/lab_pin.sym} 900 340 0 1 {name=l49 sig_type=std_logic lab=cmfb_rest}
-C {fc_ota.sym} 1300 0 0 0 {name=xspread}
-C {devices/bsource.sym} 1100 -10 0 0 {name=binp_spread VAR=V FUNC="v(vcm) - 0.5 * v(dfil_spread) + 0.5 * v(acin)" m=1}
-C {devices/lab_pin.sym} 1100 20 0 0 {name=l50 sig_type=std_logic lab=vss}
-C {devices/bsource.sym} 1020 70 0 0 {name=binn_spread VAR=V FUNC="v(vcm) + 0.5 * v(dfil_spread) - 0.5 * v(acin)" m=1}
-C {devices/lab_pin.sym} 1020 100 0 0 {name=l51 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1300 -120 0 0 {name=l52 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1240 -120 0 0 {name=l53 sig_type=std_logic lab=phi1}
-C {devices/lab_pin.sym} 1260 -140 0 0 {name=l54 sig_type=std_logic lab=phi1_b}
-C {devices/lab_pin.sym} 1340 -120 0 1 {name=l55 sig_type=std_logic lab=phi2}
-C {devices/lab_pin.sym} 1360 -140 0 1 {name=l56 sig_type=std_logic lab=phi2_b}
-C {devices/lab_pin.sym} 1240 180 0 0 {name=l57 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 1260 160 0 0 {name=l58 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 1280 140 0 0 {name=l59 sig_type=std_logic lab=vcp}
-C {devices/lab_pin.sym} 1300 120 0 0 {name=l60 sig_type=std_logic lab=vcn}
-C {devices/lab_pin.sym} 1320 120 0 1 {name=l61 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 1340 140 0 1 {name=l62 sig_type=std_logic lab=vbcm}
-C {devices/lab_pin.sym} 1360 160 0 1 {name=l63 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1520 -10 0 0 {name=clp_spread m=1 value=500f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1520 20 0 0 {name=l64 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1580 70 0 0 {name=cln_spread m=1 value=500f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1580 100 0 0 {name=l65 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1620 -40 0 1 {name=l66 sig_type=std_logic lab=outp_spread}
-C {devices/lab_pin.sym} 1660 40 0 1 {name=l67 sig_type=std_logic lab=outn_spread}
-C {devices/lab_pin.sym} 1460 0 0 1 {name=l68 sig_type=std_logic lab=cmfb_spread}
-C {devices/bsource.sym} 1100 330 0 0 {name=bdiff_spread VAR=V FUNC="max(-0.5, min(0.5, 10 * (v(outp_spread) - v(outn_spread) - 0.5)))" m=1}
-C {devices/lab_pin.sym} 1100 360 0 0 {name=l69 sig_type=std_logic lab=vss}
-C {devices/res.sym} 1200 310 0 0 {name=rdiff_spread value=1T footprint=1206 device=resistor m=1}
-C {devices/capa.sym} 1300 370 0 0 {name=cdiff_spread m=1 value=1 footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1300 400 0 0 {name=l70 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1360 340 0 1 {name=l71 sig_type=std_logic lab=dfil_spread}
-C {devices/bsource.sym} 1500 330 0 0 {name=bcme_spread VAR=V FUNC="(v(outp_spread) + v(outn_spread)) / 2 - v(vcm)" m=1}
-C {devices/lab_pin.sym} 1500 360 0 0 {name=l72 sig_type=std_logic lab=vss}
-C {devices/res.sym} 1600 310 0 0 {name=rcme_spread value=1T footprint=1206 device=resistor m=1}
-C {devices/capa.sym} 1700 370 0 0 {name=ccme_spread m=1 value=1 footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1700 400 0 0 {name=l73 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1760 340 0 1 {name=l74 sig_type=std_logic lab=cfil_spread}
-C {devices/bsource.sym} 1900 330 0 0 {name=bcm_spread VAR=V FUNC="max(-1000, min(1000, v(vbcm) + 1e6 * v(cfil_spread)))" m=1}
-C {devices/lab_pin.sym} 1900 360 0 0 {name=l75 sig_type=std_logic lab=vss}
-C {devices/res.sym} 2000 310 0 0 {name=rcm_spread value=1T footprint=1206 device=resistor m=1}
-C {devices/lab_pin.sym} 2000 340 0 1 {name=l76 sig_type=std_logic lab=cmfb_spread}
+C {devices/capa.sym} 560 -10 0 0 {name=clp_rest m=1 value=500f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 560 20 0 0 {name=l37 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 620 70 0 0 {name=cln_rest m=1 value=500f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 620 100 0 0 {name=l38 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 660 -40 0 1 {name=l39 sig_type=std_logic lab=outp_rest}
+C {devices/lab_pin.sym} 720 40 0 1 {name=l40 sig_type=std_logic lab=outn_rest}
+C {devices/lab_pin.sym} 380 0 0 1 {name=l41 sig_type=std_logic lab=cmfb_rest}
+C {devices/bsource.sym} -240 330 0 0 {name=bdiff_rest VAR=V FUNC="max(-0.5, min(0.5, 10 * (v(outp_rest) - v(outn_rest))))" m=1}
+C {devices/lab_pin.sym} -240 360 0 0 {name=l42 sig_type=std_logic lab=vss}
+C {devices/res.sym} 180 310 0 0 {name=rdiff_rest value=1T footprint=1206 device=resistor m=1}
+C {devices/capa.sym} 360 370 0 0 {name=cdiff_rest m=1 value=1 footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 360 400 0 0 {name=l43 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 440 340 0 1 {name=l44 sig_type=std_logic lab=dfil_rest}
+C {devices/bsource.sym} 600 330 0 0 {name=bcme_rest VAR=V FUNC="(v(outp_rest) + v(outn_rest)) / 2 - v(vcm)" m=1}
+C {devices/lab_pin.sym} 600 360 0 0 {name=l45 sig_type=std_logic lab=vss}
+C {devices/res.sym} 940 310 0 0 {name=rcme_rest value=1T footprint=1206 device=resistor m=1}
+C {devices/capa.sym} 1120 370 0 0 {name=ccme_rest m=1 value=1 footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1120 400 0 0 {name=l46 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1200 340 0 1 {name=l47 sig_type=std_logic lab=cfil_rest}
+C {devices/bsource.sym} 1400 330 0 0 {name=bcm_rest VAR=V FUNC="max(-1000, min(1000, v(vbcm) + 1e6 * v(cfil_rest)))" m=1}
+C {devices/lab_pin.sym} 1400 360 0 0 {name=l48 sig_type=std_logic lab=vss}
+C {devices/res.sym} 1760 310 0 0 {name=rcm_rest value=1T footprint=1206 device=resistor m=1}
+C {devices/lab_pin.sym} 1760 340 0 1 {name=l49 sig_type=std_logic lab=cmfb_rest}
+C {fc_ota.sym} 2500 0 0 0 {name=xspread}
+C {devices/bsource.sym} 2060 -10 0 0 {name=binp_spread VAR=V FUNC="v(vcm) - 0.5 * v(dfil_spread) + 0.5 * v(acin)" m=1}
+C {devices/lab_pin.sym} 2060 20 0 0 {name=l50 sig_type=std_logic lab=vss}
+C {devices/bsource.sym} 2060 110 0 0 {name=binn_spread VAR=V FUNC="v(vcm) + 0.5 * v(dfil_spread) - 0.5 * v(acin)" m=1}
+C {devices/lab_pin.sym} 2060 140 0 0 {name=l51 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2500 -120 0 0 {name=l52 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2440 -120 0 0 {name=l53 sig_type=std_logic lab=phi1}
+C {devices/lab_pin.sym} 2460 -140 0 0 {name=l54 sig_type=std_logic lab=phi1_b}
+C {devices/lab_pin.sym} 2540 -120 0 1 {name=l55 sig_type=std_logic lab=phi2}
+C {devices/lab_pin.sym} 2560 -140 0 1 {name=l56 sig_type=std_logic lab=phi2_b}
+C {devices/lab_pin.sym} 2440 180 0 0 {name=l57 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 2460 160 0 0 {name=l58 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 2480 140 0 0 {name=l59 sig_type=std_logic lab=vcp}
+C {devices/lab_pin.sym} 2500 120 0 0 {name=l60 sig_type=std_logic lab=vcn}
+C {devices/lab_pin.sym} 2520 120 0 1 {name=l61 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 2540 140 0 1 {name=l62 sig_type=std_logic lab=vbcm}
+C {devices/lab_pin.sym} 2560 160 0 1 {name=l63 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 2860 -10 0 0 {name=clp_spread m=1 value=500f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2860 20 0 0 {name=l64 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 2920 70 0 0 {name=cln_spread m=1 value=500f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2920 100 0 0 {name=l65 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2960 -40 0 1 {name=l66 sig_type=std_logic lab=outp_spread}
+C {devices/lab_pin.sym} 3020 40 0 1 {name=l67 sig_type=std_logic lab=outn_spread}
+C {devices/lab_pin.sym} 2680 0 0 1 {name=l68 sig_type=std_logic lab=cmfb_spread}
+C {devices/bsource.sym} 2060 330 0 0 {name=bdiff_spread VAR=V FUNC="max(-0.5, min(0.5, 10 * (v(outp_spread) - v(outn_spread) - 0.5)))" m=1}
+C {devices/lab_pin.sym} 2060 360 0 0 {name=l69 sig_type=std_logic lab=vss}
+C {devices/res.sym} 2480 310 0 0 {name=rdiff_spread value=1T footprint=1206 device=resistor m=1}
+C {devices/capa.sym} 2660 370 0 0 {name=cdiff_spread m=1 value=1 footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2660 400 0 0 {name=l70 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2740 340 0 1 {name=l71 sig_type=std_logic lab=dfil_spread}
+C {devices/bsource.sym} 2900 330 0 0 {name=bcme_spread VAR=V FUNC="(v(outp_spread) + v(outn_spread)) / 2 - v(vcm)" m=1}
+C {devices/lab_pin.sym} 2900 360 0 0 {name=l72 sig_type=std_logic lab=vss}
+C {devices/res.sym} 3240 310 0 0 {name=rcme_spread value=1T footprint=1206 device=resistor m=1}
+C {devices/capa.sym} 3420 370 0 0 {name=ccme_spread m=1 value=1 footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 3420 400 0 0 {name=l73 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3500 340 0 1 {name=l74 sig_type=std_logic lab=cfil_spread}
+C {devices/bsource.sym} 3700 330 0 0 {name=bcm_spread VAR=V FUNC="max(-1000, min(1000, v(vbcm) + 1e6 * v(cfil_spread)))" m=1}
+C {devices/lab_pin.sym} 3700 360 0 0 {name=l75 sig_type=std_logic lab=vss}
+C {devices/res.sym} 4060 310 0 0 {name=rcm_spread value=1T footprint=1206 device=resistor m=1}
+C {devices/lab_pin.sym} 4060 340 0 1 {name=l76 sig_type=std_logic lab=cmfb_spread}
 C {devices/code_shown.sym} -1000 520 0 0 {name=control only_toplevel=false value="
 .option gmin=1e-15 itl1=500
 
