@@ -585,3 +585,32 @@ One run solves one operating point and one AC sweep of 91 points on about 3,450 
 | `signoff run signoff/column.toml --only spec -j 2` | 72 s (spec stage 71 s) | 128 s |
 
 The bench has no transient to shorten, and its 2.0 s before the first AC point stays whatever the sweep. A sweep of 5 points a decade saved 0.6 s but moved the UGF by 2.4%. The short-cascode fault adds 110 s of wall time on -j 3, which includes rebuilding the layout and a clean run of the row.
+
+## CI
+
+The spec stage of `signoff run` now runs four benches at the 30 points of their rows, 120 runs in all. We timed it with `signoff run signoff/column.toml --only spec` on commit e710765, on an otherwise quiet machine, once on all 8 cores and once with `-j 2`.
+
+| cores | wall | CPU (user and system) |
+|---|---|---|
+| 8 | 38.5 s | 260.8 s |
+| 2 | 127.6 s | 246.2 s |
+
+| bench | row | runs | CPU per run | measured by |
+|---|---|---|---|---|
+| startup | startup | 30 | about 1.5 s | doc/bias.md, Start-up |
+| idd | supply_current | 30 | 0.70 s to 1.42 s, mean 1.03 s | doc/cds_column.md, Supply current |
+| ac_loop | phase_margin | 30 | 0.45 s to 0.77 s, mean 0.49 s | doc/cds_column.md, Loop |
+| ac_open | gain | 30 | 3.5 s to 6.2 s, median 4.5 s | ac_open bench, Run time |
+
+The three transient and AC short forms on cds_column and cgm_bias stay under 2 s of CPU per run. ac_open takes 4.5 s, because it reads two extracted cores (1.4 s with the models) before its operating point, and it has no transient to shorten. The faults check runs the gain and startup rows again under their planted faults: the short-cascode fault adds about 110 s of wall time on 3 cores, with the layout rebuilt, and each start-up fault one more pass of the startup row.
+
+The rows still to come are settling, settling_step and settling_yield on the settle bench, offset on its bench, and the stretch rows noise, psrr and droop. Taking a transient row of cds_column at about 1.5 s of CPU (the idd bench runs the same row) and an AC run at about 0.5 s:
+
+| bench | runs | CPU estimate |
+|---|---|---|
+| settle, at the 30 points | 30 | 45 s |
+| settle, 40 mismatch samples at ss (settling_yield) | 40 | 60 s |
+| offset, 40 samples at three corners | 120 | 180 s |
+| noise, psrr and droop (stretch, five corners each, psrr two rows a run) | 15 | 25 s |
+
+That adds about 310 s of CPU to the 250 s of today, so the whole spec stage would take about 80 s of wall time on 8 cores and about 5 minutes on 2. These are estimates from the benches that exist, not runs.
