@@ -404,26 +404,36 @@ def read_section(text, where):
     return found
 
 
-def read_run(path, grid):
-    """The three least figures of an ac.csv that holds both swings at every grid point: dB, Hz and mV."""
+def read_points(path, grid, columns=("gain_db", "ugf_hz", "margin_mv")):
+    """The named figures of an ac.csv that holds both swings at every grid point, keyed by point and swing.
+
+    The UGF is read at rest only.
+    """
     rows, fields = read_rows(path)
-    missing = [name for name in ("point", "swing", "gain_db", "ugf_hz", "margin_mv") if name not in fields]
+    missing = [name for name in ("point", "swing", *columns) if name not in fields]
     if not rows or missing:
         raise GridError(f"{path}: no rows, or no column {' '.join(missing)}")
 
-    gain, ugf, margin = {}, {}, {}
+    found = {}
     for line, row in enumerate(rows, start=2):
         key = (row["point"], row["swing"])
-        if key in gain:
+        if key in found:
             raise GridError(f"{path}:{line}: {key[0]} {key[1]} appears twice")
-        gain[key] = number(row["gain_db"], f"{path}:{line} gain_db")
-        margin[key] = number(row["margin_mv"], f"{path}:{line} margin_mv")
-        if row["swing"] == "rest":
-            ugf[key] = number(row["ugf_hz"], f"{path}:{line} ugf_hz")
+        found[key] = {name: number(row[name], f"{path}:{line} {name}") for name in columns
+                      if name != "ugf_hz" or row["swing"] == "rest"}
     wanted = {(corner.name, swing) for corner in grid for swing in SWINGS}
-    if gain.keys() != wanted:
-        shown = ", ".join(f"{point} {swing}" for point, swing in sorted(wanted ^ gain.keys())[:3])
+    if found.keys() != wanted:
+        shown = ", ".join(f"{point} {swing}" for point, swing in sorted(wanted ^ found.keys())[:3])
         raise GridError(f"{path}: the rows differ from the grid at {shown}")
+    return found
+
+
+def read_run(path, grid):
+    """The three least figures of an ac.csv that holds both swings at every grid point: dB, Hz and mV."""
+    found = read_points(path, grid)
+    gain = {key: values["gain_db"] for key, values in found.items()}
+    margin = {key: values["margin_mv"] for key, values in found.items()}
+    ugf = {key: values["ugf_hz"] for key, values in found.items() if "ugf_hz" in values}
     found = {"gain": least(gain)[1], "ugf": least(ugf)[1], "margin": least(margin)[1]}
     if found["ugf"] <= 0:
         raise GridError(f"{path}: UGF of {found['ugf']:g} Hz")

@@ -1,12 +1,10 @@
 import argparse
-import csv
-import math
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import pvt
+from . import acgrid, pvt
 
 ROOT = Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build" / "signoff" / "column" / "spec" / "ac_open"
@@ -31,12 +29,9 @@ class Point:
 
 def number(text, where):
     try:
-        value = float(text)
-    except (TypeError, ValueError):
-        raise CompareError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise CompareError(f"{where}: {text!r} is not a finite number")
-    return value
+        return acgrid.number(text, where)
+    except acgrid.GridError as error:
+        raise CompareError(str(error)) from None
 
 
 def grid_name(process, temp, vdd):
@@ -97,30 +92,12 @@ def read_runs(folder, grid):
 def read_grid_run(path, grid):
     """The gain at rest and spread and the UGF at every grid point of an ac.csv."""
     try:
-        with open(path, newline="") as handle:
-            rows = list(csv.DictReader(handle))
-    except (OSError, csv.Error, UnicodeDecodeError) as error:
-        raise CompareError(f"cannot read {path}: {error}") from None
-    fields = rows[0].keys() if rows else []
-    missing = [name for name in ("point", "swing", "gain_db", "ugf_hz") if name not in fields]
-    if not rows or missing:
-        raise CompareError(f"{path}: no rows, or no column {' '.join(missing)}")
-    gains, ugf = {}, {}
-    for line, row in enumerate(rows, start=2):
-        key = (row["point"], row["swing"])
-        if key in gains:
-            raise CompareError(f"{path}:{line}: {key[0]} {key[1]} appears twice")
-        if row["swing"] not in ("rest", "spread"):
-            raise CompareError(f"{path}:{line}: swing {row['swing']!r}")
-        gains[key] = number(row["gain_db"], f"{path}:{line} gain_db")
-        if row["swing"] == "rest":
-            ugf[row["point"]] = number(row["ugf_hz"], f"{path}:{line} ugf_hz")
-    wanted = {(corner.name, swing) for corner in grid for swing in ("rest", "spread")}
-    if gains.keys() != wanted:
-        shown = ", ".join(f"{point} {swing}" for point, swing in sorted(wanted ^ gains.keys())[:3])
-        raise CompareError(f"{path}: the rows differ from the grid at {shown}")
-    return {corner.name: Point(corner.name, gains[(corner.name, "rest")], gains[(corner.name, "spread")],
-                               ugf[corner.name]) for corner in grid}
+        found = acgrid.read_points(path, grid, ("gain_db", "ugf_hz"))
+    except acgrid.GridError as error:
+        raise CompareError(str(error)) from None
+    return {corner.name: Point(corner.name, found[(corner.name, "rest")]["gain_db"],
+                               found[(corner.name, "spread")]["gain_db"], found[(corner.name, "rest")]["ugf_hz"])
+            for corner in grid}
 
 
 # COMPARISON
