@@ -168,14 +168,45 @@ The figures are from `make loop-check` on commit 7a405a9, where the predicted fo
 
 tests/test_loopcheck.py holds each bound just inside and just past it in both directions, a crossover off by a factor of 2 and a phase off by 180 deg, and a prediction file or run log that is missing, garbled or printed twice, which must fail. It runs the bench itself with the summing nodes held 29.5 mV and 30.5 mV (and -30.5 mV) off vcm, and the output servos 0.9 mV and 1.1 mV off, and requires the figures in the first case of each and none in the second. It also sets the summing-node servo's 1e13 H to 0 H (design review D2) and requires the loop gain at 1 Hz to fall by at least 40 dB. Run once on commit 7a405a9, that copy reads 9.76 dB instead of 57.38 dB, because the 1 Gohm takes the summing nodes over from Cs and Cf, while the crossover and the phase margin stay as they are.
 
+## Settling
+
+The settle bench (xschem/benches/settle.sch) is drawn like idd, with cgm_bias and cds_column on one supply. Each output carries 500 fF, fbp is tied to outp and fbn to outn, and cmfb hangs on 1 Tohm from the common-mode servo. The clocks take the row timing of the design file (specs/column.toml): 10 preamble cycles of 420 ns, 1 us of autozero, 10 ns of non-overlap and 2.5 us of amplify. refn rises by 125 mV at the start of amplify and colp by 250 mV 1 us later, so the differential output moves from -0.5 V to +0.5 V. tests/test_settle_bench.py holds these values to the design file.
+
+| figure | meaning |
+|---|---|
+| t_settle_us | time from the column step until the differential output stays within 1 mV of its final value |
+| step_v | differential output change from just before the step to the final value |
+| settled | 1 when t_settle_us is at most 1.0 and step_v lies within 2% of 1 V, else 0 |
+| cm_start_mv | output common mode against vcm at the start of amplify |
+
+The final value is read at the end of amplify, 1.5 us after the step. All four figures are measured in the deck's control block. A run whose output common mode starts amplify more than 30 mV from vcm prints cm_start_mv and no settling figure, so it fails every settling row. tests/test_settle_bench.py runs that control block on outputs drawn by PWL sources and holds each bound just inside and just past it: the 1 mV band on either side, 1.0 us, the 2% step above and below, and 30 mV either way. A drawing with an output missing, or a row that ends before its step, must fail in ngspice.
+
+### Results
+
+`signoff run signoff/column.toml --only spec -j 3` on commit 551f7d8 passes settling/schematic and settling_step/schematic at all 30 points and settling_yield/schematic with 40 of 40 samples settled. The rows settling, settling_step and settling_yield fail only because cds_column and cgm_bias have no layout, and stay on the pending list. Each corner's worst point over its six temperatures and supplies is given below, and in every corner the slowest point and the smallest step are at 125 C and 1.62 V.
+
+| corner | worst t_settle_us | worst step_v | cm_start_mv range | largest cm_start_mv at |
+|---|---|---|---|---|
+| tt | 0.367 | 0.99844 | 2.8 to 15.1 | 27 C, 1.98 V |
+| ss | 0.389 | 0.99849 | 3.0 to 11.3 | 125 C, 1.98 V |
+| ff | 0.345 | 0.99837 | 1.4 to 18.9 | -40 C, 1.98 V |
+| sf | 0.371 | 0.99848 | 7.8 to 16.0 | 125 C, 1.98 V |
+| fs | 0.361 | 0.99833 | -3.4 to 3.1 | 125 C, 1.62 V |
+
+The slowest point, ss at 125 C and 1.62 V (res and cap high), settles in 0.389 us against the 1.0 us row. The fastest is 0.293 us at ff, -40 C, 1.98 V. The step lies 0.13% to 0.17% below 1 V at every point, which is the error that a loop gain of 56 dB to 57 dB leaves (Loop). The common mode at the start of amplify stays within 19 mV of vcm, under the bench's 30 mV bound but above the design file's 5 mV residual after the preamble, because of the charge that the phi2 edge leaves on cmfb (nascol:case:cmfb_autozero_cm).
+
+The yield row runs 40 mismatch samples with fixed seeds at ss, 125 C, 1.62 V. All 40 settle (yield 1.0 against 0.95), t_settle_us spreads from 0.358 to 0.435 (mean 0.387, the slowest is sample 36), step_v from 0.99720 to 0.99945 and cm_start_mv from -1.6 to 7.1.
+
+Each run took 0.78 s to 1.24 s of CPU (user and system, mean 0.89 s over the 30 points and 0.87 s over the 40 samples, the most at ss, 125 C, 1.62 V). We measured this by running the 70 decks of that signoff run again in ngspice under /usr/bin/time, three at a time, and each printed the same t_settle_us as in signoff. The spec stage of that run took 47 s of wall time with `-j 3`, but it is no CI figure: build/gds/fc_ota.gds was not built in that tree, so gain/schematic gave no value and ac_open did not run.
+
 ## Sign-off
 
 signoff/column.toml lists cds_column with layout = "" and parasitics "rc", which applies once the layout exists. `signoff run signoff/column.toml --only drc,lvs` on commit 5639654 passes drc and lvs on fc_ota and notes cgm_bias and cds_column as not laid out, so not checked.
 
-The phase_margin and supply_current rows run on ac_loop and idd. Each fails because cds_column has no layout, and its item ROW/schematic passes at all 30 points (Loop, Supply current), so only column:spec:phase_margin and column:spec:supply_current stand on the pending list. The rows settling, settling_step, offset and settling_yield still fail on their missing benches and stand on the pending list. Once a bench runs on the schematic, signoff judges the item ROW/schematic, which needs a pending row of its own only while it fails: signoff refuses a pending row under which nothing fails.
+The phase_margin and supply_current rows run on ac_loop and idd. Each fails because cds_column has no layout, and its item ROW/schematic passes at all 30 points (Loop, Supply current), so only column:spec:phase_margin and column:spec:supply_current stand on the pending list. The settling, settling_step and settling_yield rows run on the settle bench and fail only for the missing layout (Settling). The offset row still fails on its missing bench and stands on the pending list. Once a bench runs on the schematic, signoff judges the item ROW/schematic, which needs a pending row of its own only while it fails: signoff refuses a pending row under which nothing fails.
 
 ## Open
 
 - The layout of cds_column (nascol:cell:cds_column), with every port labelled on metal in the top cell, and its LEF (nascol:view:cds_column_lef).
-- The benches on cds_column other than ac_loop and idd (settle, offset, noise, psrr, droop).
+- The benches on cds_column other than ac_loop, idd and settle (offset, noise, psrr, droop).
 - A transient that shows Cf cleared in the autozero phase (nascol:case:switch_ron).
