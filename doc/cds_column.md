@@ -199,14 +199,48 @@ The yield row runs 40 mismatch samples with fixed seeds at ss, 125 C, 1.62 V. Al
 
 Each run took 0.78 s to 1.24 s of CPU (user and system, mean 0.89 s over the 30 points and 0.87 s over the 40 samples, the most at ss, 125 C, 1.62 V). We measured this by running the 70 decks of that signoff run again in ngspice under /usr/bin/time, three at a time, and each printed the same t_settle_us as in signoff. The spec stage of that run took 47 s of wall time with `-j 3`, but it is no CI figure: build/gds/fc_ota.gds was not built in that tree, so gain/schematic gave no value and ac_open did not run.
 
+## Offset
+
+The offset bench (xschem/benches/offset.sch) is the settle bench with refn and colp held at 1 V through the whole row, so it has no pedestal and no step. It runs the same preamble of 10 cycles, 1 us of autozero, 10 ns of non-overlap and 2.5 us of amplify. With no signal, the difference left on the outputs at the end of amplify is the offset that autozero did not remove, times the gain of 4.
+
+| figure | meaning |
+|---|---|
+| vos_mv | differential output at the end of amplify divided by 4, in mV |
+| cm_start_mv | output common mode against vcm at the start of amplify |
+
+Both figures are measured in the deck's control block. As in settle, a run whose output common mode starts amplify more than 30 mV from vcm prints no vos_mv, so it fails the row. tests/test_offset_bench.py runs that control block on drawn outputs. It checks the division by 4 on known differences of either sign, that the difference is read at the end of amplify, 30 mV either way just inside and just past, and that a drawing with an output missing fails in ngspice.
+
+### Results
+
+The offset row takes the sigma of 40 fixed-seed mismatch samples at tt, ss and ff, each at -40 C and 125 C and at 1.62 V and 1.98 V, which is 480 runs. `signoff run signoff/column.toml --only spec -j 4` on commit 2763f66 passes offset/schematic at all 12 points. All 480 runs printed vos_mv. The row itself fails only because cds_column and cgm_bias have no layout, and it stays on the pending list.
+
+| corner | temp | vdd | sigma (mV) | vos_mv range | cm_start_mv range |
+|---|---|---|---|---|---|
+| tt | -40 C | 1.62 V | 0.570 | -1.084 to 1.386 | -0.7 to 8.1 |
+| tt | -40 C | 1.98 V | 0.580 | -1.103 to 1.411 | 7.9 to 19.0 |
+| tt | 125 C | 1.62 V | 0.547 | -1.024 to 1.292 | -2.2 to 6.8 |
+| tt | 125 C | 1.98 V | 0.554 | -1.037 to 1.308 | 6.2 to 18.1 |
+| ss | -40 C | 1.62 V | 0.568 | -1.077 to 1.431 | -0.6 to 8.3 |
+| ss | -40 C | 1.98 V | 0.577 | -1.092 to 1.458 | 4.5 to 14.4 |
+| ss | 125 C | 1.62 V | 0.547 | -1.024 to 1.317 | -1.6 to 7.1 |
+| ss | 125 C | 1.98 V | 0.554 | -1.037 to 1.333 | 6.2 to 16.7 |
+| ff | -40 C | 1.62 V | 0.570 | -1.082 to 1.348 | -1.6 to 9.2 |
+| ff | -40 C | 1.98 V | 0.580 | -1.105 to 1.374 | 13.4 to 25.5 |
+| ff | 125 C | 1.62 V | 0.547 | -1.022 to 1.297 | -3.4 to 4.6 |
+| ff | 125 C | 1.98 V | 0.554 | -1.036 to 1.314 | 4.9 to 16.6 |
+
+The worst point is ff at -40 C and 1.98 V with a sigma of 0.580 mV against the 2.0 mV row. The sigma barely moves with the corner and falls by about 5% from -40 C to 125 C. The mean of the 40 samples is 0.23 mV to 0.25 mV at every point, which is about 2.7 times the standard error of the mean, so part of the offset is systematic and not mismatch. We have not traced it. The common mode at the start of amplify spreads from -3.4 mV to 25.5 mV over the 480 runs. The largest value, at ff, -40 C, 1.98 V (sample 27), is 4.5 mV inside the bench's 30 mV bound (nascol:case:cmfb_autozero_cm).
+
+`signoff sim signoff/column.toml offset --corner tt --schematic --at temp=27 --at vdd=1.8` on commit 2763f66 gives a sigma of 0.551 mV and took 43.9 s of CPU (user and system) for its 40 samples, or 1.10 s per run with signoff's own work included. We ran the deck of sample 1 again in ngspice under /usr/bin/time three times, with the same compatibility mode as signoff, and it took 0.82 s, 1.25 s and 0.94 s while the spec run above shared the machine. At 1.10 s a run, the row's 480 runs take about 530 s of CPU, which is about 66 s on 8 cores and 265 s on 2 if they divide evenly. The spec stage of the run above took 184 s of wall time with `-j 4` for every bench. It is no CI figure because build/gds/fc_ota.gds was not built in that tree, so gain/schematic gave no value and ac_open did not run.
+
 ## Sign-off
 
 signoff/column.toml lists cds_column with layout = "" and parasitics "rc", which applies once the layout exists. `signoff run signoff/column.toml --only drc,lvs` on commit 5639654 passes drc and lvs on fc_ota and notes cgm_bias and cds_column as not laid out, so not checked.
 
-The phase_margin and supply_current rows run on ac_loop and idd. Each fails because cds_column has no layout, and its item ROW/schematic passes at all 30 points (Loop, Supply current), so only column:spec:phase_margin and column:spec:supply_current stand on the pending list. The settling, settling_step and settling_yield rows run on the settle bench and fail only for the missing layout (Settling). The offset row still fails on its missing bench and stands on the pending list. Once a bench runs on the schematic, signoff judges the item ROW/schematic, which needs a pending row of its own only while it fails: signoff refuses a pending row under which nothing fails.
+The phase_margin and supply_current rows run on ac_loop and idd. Each fails because cds_column has no layout, and its item ROW/schematic passes at all 30 points (Loop, Supply current), so only column:spec:phase_margin and column:spec:supply_current stand on the pending list. The settling, settling_step and settling_yield rows run on the settle bench and fail only for the missing layout (Settling). The offset row runs on the offset bench and fails only for the missing layout (Offset). Once a bench runs on the schematic, signoff judges the item ROW/schematic, which needs a pending row of its own only while it fails: signoff refuses a pending row under which nothing fails.
 
 ## Open
 
 - The layout of cds_column (nascol:cell:cds_column), with every port labelled on metal in the top cell, and its LEF (nascol:view:cds_column_lef).
-- The benches on cds_column other than ac_loop, idd and settle (offset, noise, psrr, droop).
+- The benches on cds_column other than ac_loop, idd, settle and offset (noise, psrr, droop).
 - A transient that shows Cf cleared in the autozero phase (nascol:case:switch_ron).
