@@ -229,7 +229,7 @@ The offset row takes the sigma of 40 fixed-seed mismatch samples at tt, ss and f
 | ff | 125 C | 1.62 V | 0.547 | -1.022 to 1.297 | -3.4 to 4.6 |
 | ff | 125 C | 1.98 V | 0.554 | -1.036 to 1.314 | 4.9 to 16.6 |
 
-The worst point is ff at -40 C and 1.98 V with a sigma of 0.580 mV against the 2.0 mV row. The sigma barely moves with the corner and falls by about 5% from -40 C to 125 C. The mean of the 40 samples is 0.23 mV to 0.25 mV at every point, which is about 2.7 times the standard error of the mean, so part of the offset is systematic and not mismatch. We have not traced it. The common mode at the start of amplify spreads from -3.4 mV to 25.5 mV over the 480 runs. The largest value, at ff, -40 C, 1.98 V (sample 27), is 4.5 mV inside the bench's 30 mV bound (nascol:case:cmfb_autozero_cm).
+The worst point is ff at -40 C and 1.98 V with a sigma of 0.580 mV against the 2.0 mV row. The sigma barely moves with the corner and falls by 4% to 5% from -40 C to 125 C. The mean of the 40 samples is 0.23 mV to 0.25 mV at every point, which is about 2.7 times the standard error of the mean, so part of the offset is systematic and not mismatch. We have not traced it. The common mode at the start of amplify spreads from -3.4 mV to 25.5 mV over the 480 runs. The largest value, at ff, -40 C, 1.98 V (sample 27), is 4.5 mV inside the bench's 30 mV bound (nascol:case:cmfb_autozero_cm).
 
 `signoff sim signoff/column.toml offset --corner tt --schematic --at temp=27 --at vdd=1.8` on commit 2763f66 gives a sigma of 0.551 mV and took 43.9 s of CPU (user and system) for its 40 samples, or 1.10 s per run with signoff's own work included. We ran the deck of sample 1 again in ngspice under /usr/bin/time three times, with the same compatibility mode as signoff, and it took 0.82 s, 1.25 s and 0.94 s while the spec run above shared the machine. At 1.10 s a run, the row's 480 runs take about 530 s of CPU, which is about 66 s on 8 cores and 265 s on 2 if they divide evenly. The spec stage of the run above took 184 s of wall time with `-j 4` for every bench. It is no CI figure because build/gds/fc_ota.gds was not built in that tree, so gain/schematic gave no value and ac_open did not run.
 
