@@ -6,7 +6,7 @@ CELL := fc_ota
 
 # Every target but the tables rebuilds from source, so a patched copy of the tree never reuses stale
 # output. The tables take a minute and are remade whenever the code that makes them changes.
-.PHONY: all setup tables table-check size ac-grid ac-check bias agree startup startup-prediction netlist benches loop-check layout vias check-layout headroom cmfb views signoff test lock clean
+.PHONY: all setup tables table-check size ac-grid ac-check bias agree startup startup-prediction netlist benches loop-check mc mc-full layout vias check-layout headroom cmfb views signoff test lock clean
 
 all: tables table-check size agree ac-grid startup headroom check-layout signoff
 
@@ -103,6 +103,19 @@ cmfb: netlist
 views: layout
 	cp $(BUILD)/lef/$(CELL).lef views/lef/$(CELL).lef
 	$(PYTHON) -m nascol.layout.picture $(BUILD)/gds/$(CELL).gds doc/$(CELL)/layout.png
+
+# Monte Carlo outside CI: the offset and settling-yield rows with SAMPLES fixed-seed samples each, and offset and
+# settling with 40 samples at every point of the grid. Each run folder is signoff's own (build/signoff/column.sim.*).
+SAMPLES ?= 200
+GRID := --corner tt,ss,ff,sf,fs --at temp=-40,27,125 --at vdd=1.62,1.98
+
+mc: benches
+	signoff sim signoff/column.toml offset --schematic --samples $(SAMPLES)
+	signoff sim signoff/column.toml settle --schematic --samples $(SAMPLES) --corner ss --at temp=125 --at vdd=1.62
+
+mc-full: benches
+	signoff sim signoff/column.toml offset --schematic --samples 40 $(GRID)
+	signoff sim signoff/column.toml settle --schematic --samples 40 $(GRID)
 
 signoff: layout benches
 	signoff run signoff/column.toml

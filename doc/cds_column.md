@@ -233,6 +233,20 @@ The worst point is ff at -40 C and 1.98 V with a sigma of 0.580 mV against the 2
 
 `signoff sim signoff/column.toml offset --corner tt --schematic --at temp=27 --at vdd=1.8` on commit 2763f66 gives a sigma of 0.551 mV and took 43.9 s of CPU (user and system) for its 40 samples, or 1.10 s per run with signoff's own work included. We ran the deck of sample 1 again in ngspice under /usr/bin/time three times, with the same compatibility mode as signoff, and it took 0.82 s, 1.25 s and 0.94 s while the spec run above shared the machine. At 1.10 s a run, the row's 480 runs take about 530 s of CPU, which is about 66 s on 8 cores and 265 s on 2 if they divide evenly. The spec stage of the run above took 184 s of wall time with `-j 4` for every bench. It is no CI figure because build/gds/fc_ota.gds was not built in that tree, so gain/schematic gave no value and ac_open did not run.
 
+## Monte Carlo
+
+`make mc SAMPLES=N` runs the offset row and the settling-yield row with N fixed-seed samples through `signoff sim`, and `make mc-full` runs offset and settling with 40 samples at all 30 points of the grid, sf and fs included. Neither is a CI step. Both ran once on the benches and cells of commit 8273a6a, with the targets as the following commit adds them.
+
+| run | figure | result | worst at |
+|---|---|---|---|
+| `make mc SAMPLES=200` | offset sigma at the row's 12 points | 0.588 mV to 0.626 mV | ss, -40 C, 1.98 V |
+| `make mc SAMPLES=200` | offset sigma at ff, -40 C, 1.98 V (the worst point of the 40 samples in CI, 0.580 mV) | 0.621 mV | |
+| `make mc SAMPLES=200` | settling yield at ss, 125 C, 1.62 V | 200 of 200, t_settle_us 0.336 to 0.456 | |
+| `make mc-full` | offset sigma at the 30 points | 0.532 mV to 0.591 mV | fs, -40 C, 1.98 V |
+| `make mc-full` | settling yield at the 30 points | 40 of 40 at each, slowest sample 0.435 us | ss, 125 C, 1.62 V |
+
+With 200 samples the sigma at the worst point of the CI run reads 7% above the 40-sample figure, within what 40 samples can tell (a sigma from 40 samples carries about 11% of standard error). Every figure stays under a third of the 2.0 mV row.
+
 ## Sign-off
 
 signoff/column.toml lists cds_column with layout = "" and parasitics "rc", which applies once the layout exists. `signoff run signoff/column.toml --only drc,lvs` on commit 5639654 passes drc and lvs on fc_ota and notes cgm_bias and cds_column as not laid out, so not checked.
