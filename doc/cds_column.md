@@ -235,7 +235,7 @@ The worst point is ff at -40 C and 1.98 V with a sigma of 0.580 mV against the 2
 
 ## Monte Carlo
 
-`make mc SAMPLES=N` runs the offset row and the settling-yield row with N fixed-seed samples through `signoff sim`, and `make mc-full` runs offset and settling with 40 samples at all 30 points of the grid, sf and fs included. Neither is a CI step. Both ran once on the benches and cells of commit 8273a6a, with the targets as the following commit adds them.
+`make mc SAMPLES=N` runs the offset row and the settling-yield row with N fixed-seed samples through `signoff sim`, and `make mc-full` runs offset and settling with 40 samples at all 30 points of the grid, sf and fs included. Neither is a CI step. Both ran once on the benches and cells of commit 8273a6a, with the two targets of commit 1726b74, which adds them and this section.
 
 | run | figure | result | worst at |
 |---|---|---|---|
