@@ -2,45 +2,16 @@ from pathlib import Path
 
 import pytest
 
+import bench_deck
+from bench_deck import BIAS_PORTS, COLUMN_PORTS, ports
 from nascol import schematic
 
 BENCH = Path(__file__).resolve().parents[1] / "xschem" / "benches" / "idd.sch"
-COLUMN_PORTS = ("colp refn outp outn fbp fbn sump sumn vdd vss vbn vbp vcp vcn cmfb vcm vbcm "
-                "phi1 phi1_b phi2 phi2_b phi_az phi_az_b").split()
-BIAS_PORTS = "vdd vss vbn vbp vcp vcn vcm vbcm".split()
 
 
 @pytest.fixture(scope="module")
 def elements(tmp_path_factory):
-    """Each top-level element of the netlisted bench by name, as its words, and each plain .param's value."""
-    deck = schematic.bench_netlist(BENCH, tmp_path_factory.mktemp("idd"))
-    found, inside = {}, False
-    for line in joined(deck):
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = True
-        elif keyword == ".ends":
-            inside = False
-        elif keyword == ".param" and len(words) == 4:
-            found[words[1].lower()] = words[3].lower()
-        elif not inside and not keyword.startswith((".", "*")):
-            found[keyword] = [word.lower() for word in words]
-    return found
-
-
-def joined(deck):
-    lines = []
-    for line in deck.read_text().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip():
-            lines.append(line)
-    return lines
-
-
-def ports(words, names):
-    return dict(zip(names, words[1:1 + len(names)]))
+    return bench_deck.elements(schematic.bench_netlist(BENCH, tmp_path_factory.mktemp("idd")))
 
 
 def test_feedback_ports_tied_to_the_outputs(elements):
