@@ -60,7 +60,7 @@ netlist: setup
 	$(PYTHON) -m nascol.schematic xschem/cds_column.sch $(BUILD)/netlist
 
 # the signoff benches, each a top-level deck in build/benches
-BENCHES := startup idd ac_loop ac_open settle offset
+BENCHES := startup idd ac_loop ac_loop_az ac_open settle offset
 
 benches: netlist
 	for bench in $(BENCHES); do $(PYTHON) -m nascol.schematic --bench xschem/benches/$$bench.sch $(BUILD)/benches || exit 1; done

@@ -1,4 +1,4 @@
-"""Types out xschem/benches/ac_loop.sch and its second source xschem/benches/ac_loop_lc.sch."""
+"""Types out xschem/benches/ac_loop.sch, its second source ac_loop_lc.sch and the autozero-phase bench ac_loop_az.sch."""
 import sys
 from pathlib import Path
 
@@ -61,10 +61,16 @@ MEASURES = r"""
   let pm_deg = 180 + loop_deg_at_ugf
   print pm_deg
 else
-  echo ac_loop: the operating point is off its servos, so no loop figure is printed
+  echo BENCH: the operating point is off its servos, so no loop figure is printed
 end
 .endc
 """
+
+# clock levels of each phase state
+AMPLIFY = (("phi1", "0"), ("phi1_b", "\\{vdd\\}"), ("phi2", "\\{vdd\\}"), ("phi2_b", "0"), ("phi_az", "0"),
+           ("phi_az_b", "\\{vdd\\}"))
+AUTOZERO = (("phi1", "\\{vdd\\}"), ("phi1_b", "0"), ("phi2", "0"), ("phi2_b", "\\{vdd\\}"), ("phi_az", "\\{vdd\\}"),
+            ("phi_az_b", "0"))
 
 
 class Drawing:
@@ -105,14 +111,13 @@ class Drawing:
         return f'C {{devices/code_shown.sym}} {x} {y} 0 0 {{name=control only_toplevel=false value="{escaped}"}}'
 
 
-def common(drawing):
+def common(drawing, clocks=AMPLIFY, servo=True):
     drawing.text(-1000, -780, "SUPPLY")
     drawing.source(-960, -670, "vdd", "\\{vdd\\}", "vdd", "vss")
     drawing.source(-860, -670, "vss", "0", "vss", "GND")
 
-    drawing.text(-740, -780, "CLOCKS (amplify state)")
-    for index, (net, value) in enumerate((("phi1", "0"), ("phi1_b", "\\{vdd\\}"), ("phi2", "\\{vdd\\}"),
-                                          ("phi2_b", "0"), ("phi_az", "0"), ("phi_az_b", "\\{vdd\\}"))):
+    drawing.text(-740, -780, f"CLOCKS ({'amplify' if clocks is AMPLIFY else 'autozero'} state)")
+    for index, (net, value) in enumerate(clocks):
         drawing.source(-700 + 100 * index, -670, f"v{net}", value, net, "vss")
 
     drawing.text(-80, -780, "LINES (colp and refn held at vcm)")
@@ -157,6 +162,32 @@ def common(drawing):
         drawing.wire(x, 140, x, end, net)
         drawing.lab(x, end, net, flip)
 
+    if servo:
+        summing_servo(drawing)
+
+    drawing.text(-300, 300, "COMMON-MODE SERVO (1 Tohm into cmfb)")
+    drawing.part("devices/bsource.sym", -260, 480, 'name=bcme VAR=V FUNC="(v(outp) + v(outn)) / 2 - v(vcm)" m=1')
+    drawing.wire(-260, 450, -260, 420, "#net2")
+    drawing.wire(-260, 420, -160, 420, "#net2")
+    drawing.part("devices/res.sym", -160, 450, "name=rcme value=1T footprint=1206 device=resistor m=1")
+    drawing.wire(-160, 480, -160, 500, "cfil")
+    drawing.wire(-160, 500, -60, 500, "cfil")
+    drawing.lab(-160, 500, "cfil")
+    drawing.part("devices/capa.sym", -60, 530, 'name=ccme m=1 value=1 footprint=1206 device="ceramic capacitor"')
+    drawing.wire(-260, 510, -260, 530, "vss")
+    drawing.lab(-260, 530, "vss")
+    drawing.wire(-60, 560, -60, 580, "vss")
+    drawing.lab(-60, 580, "vss")
+    drawing.part("devices/bsource.sym", 100, 480, 'name=bcm VAR=V FUNC="max(-100, min(100, v(vbcm) + 1000 * v(cfil)))" m=1')
+    drawing.part("devices/res.sym", 100, 400, "name=rcm value=1T footprint=1206 device=resistor m=1")
+    drawing.wire(100, 430, 100, 450, "#net3")
+    drawing.wire(100, 370, 100, 350, "cmfb")
+    drawing.lab(100, 350, "cmfb")
+    drawing.wire(100, 510, 100, 530, "vss")
+    drawing.lab(100, 530, "vss")
+
+
+def summing_servo(drawing):
     drawing.text(-1000, 300, "SUMMING-NODE SERVO")
     drawing.text(-1000, 340, "1 Gohm without noise in series with 1e13 H, so it conducts at DC only", 0.25)
     drawing.part("devices/bsource.sym", -960, 460, 'name=bdiff VAR=V FUNC="max(-0.5, min(0.5, 10 * (v(outp) - v(outn))))" m=1')
@@ -182,27 +213,6 @@ def common(drawing):
         drawing.wire(x, 510, x, 530, "vss")
         drawing.lab(x, 530, "vss")
 
-    drawing.text(-300, 300, "COMMON-MODE SERVO (1 Tohm into cmfb)")
-    drawing.part("devices/bsource.sym", -260, 480, 'name=bcme VAR=V FUNC="(v(outp) + v(outn)) / 2 - v(vcm)" m=1')
-    drawing.wire(-260, 450, -260, 420, "#net2")
-    drawing.wire(-260, 420, -160, 420, "#net2")
-    drawing.part("devices/res.sym", -160, 450, "name=rcme value=1T footprint=1206 device=resistor m=1")
-    drawing.wire(-160, 480, -160, 500, "cfil")
-    drawing.wire(-160, 500, -60, 500, "cfil")
-    drawing.lab(-160, 500, "cfil")
-    drawing.part("devices/capa.sym", -60, 530, 'name=ccme m=1 value=1 footprint=1206 device="ceramic capacitor"')
-    drawing.wire(-260, 510, -260, 530, "vss")
-    drawing.lab(-260, 530, "vss")
-    drawing.wire(-60, 560, -60, 580, "vss")
-    drawing.lab(-60, 580, "vss")
-    drawing.part("devices/bsource.sym", 100, 480, 'name=bcm VAR=V FUNC="max(-100, min(100, v(vbcm) + 1000 * v(cfil)))" m=1')
-    drawing.part("devices/res.sym", 100, 400, "name=rcm value=1T footprint=1206 device=resistor m=1")
-    drawing.wire(100, 430, 100, 450, "#net3")
-    drawing.wire(100, 370, 100, 350, "cmfb")
-    drawing.lab(100, 350, "cmfb")
-    drawing.wire(100, 510, 100, 530, "vss")
-    drawing.lab(100, 530, "vss")
-
 
 def loads(drawing, dx, out, half):
     x = 60 + dx
@@ -222,12 +232,17 @@ def feedback_node(drawing, x, feedback):
     drawing.lab(x, -60, feedback)
 
 
-def middlebrook():
+def middlebrook(name="ac_loop", clocks=AMPLIFY):
     drawing = Drawing()
-    drawing.text(-1000, -900, "ac_loop: loop gain of cds_column in amplify, broken at fbp and fbn by a Middlebrook "
-                 "probe in each half", 0.6)
+    if clocks is AMPLIFY:
+        drawing.text(-1000, -900, f"{name}: loop gain of cds_column in amplify, broken at fbp and fbn by a Middlebrook "
+                     "probe in each half", 0.6)
+    else:
+        drawing.text(-1000, -900, f"{name}: loop gain of cds_column in autozero, through Cf and the autozero gates, "
+                     "broken at fbp and fbn by a Middlebrook probe in each half", 0.6)
     drawing.text(-1000, -840, "Records typed out by xschem/draw_ac_loop.py", 0.25)
-    common(drawing)
+    # In autozero the gates tie each summing node to its feedback port, so the loop itself holds them.
+    common(drawing, clocks, servo=clocks is AMPLIFY)
     drawing.text(0, -300, "LOADS AND PROBES (driven in antiphase)")
     drawing.text(0, -260, "a voltage run, then a current run; the control combines them", 0.25)
     for dx, out, feedback, half, phase in ((0, "outp", "fbp", "p", ""), (300, "outn", "fbn", "n", " 180")):
@@ -238,7 +253,11 @@ def middlebrook():
         drawing.part("devices/isource.sym", x + 100, -50, f'name=iprobe_{half} value="dc 0 ac 0{phase}"', 2)
         drawing.wire(x + 100, -20, x + 100, 0, "vss")
         drawing.lab(x + 100, 0, "vss")
-    return drawing, OPERATING_POINT + MIDDLEBROOK + MEASURES
+    return drawing, OPERATING_POINT + MIDDLEBROOK + MEASURES.replace("BENCH", name)
+
+
+def autozero():
+    return middlebrook("ac_loop_az", AUTOZERO)
 
 
 def inductor_break():
@@ -259,7 +278,7 @@ def inductor_break():
         drawing.part("devices/vsource.sym", x + 100, 30, f'name=vdrive_{half} value="dc 0 ac 1{phase}" savecurrent=false')
         drawing.wire(x + 100, 60, x + 100, 80, "vss")
         drawing.lab(x + 100, 80, "vss")
-    return drawing, OPERATING_POINT + INDUCTOR_BREAK + MEASURES
+    return drawing, OPERATING_POINT + INDUCTOR_BREAK + MEASURES.replace("BENCH", "ac_loop")
 
 
 def schematic(variant):
@@ -268,7 +287,7 @@ def schematic(variant):
     return "\n".join(records) + "\n"
 
 
-VARIANTS = {"ac_loop": middlebrook, "ac_loop_lc": inductor_break}
+VARIANTS = {"ac_loop": middlebrook, "ac_loop_lc": inductor_break, "ac_loop_az": autozero}
 
 
 def main():
