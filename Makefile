@@ -66,10 +66,12 @@ benches: netlist
 	for bench in $(BENCHES); do $(PYTHON) -m nascol.schematic --bench xschem/benches/$$bench.sch $(BUILD)/benches || exit 1; done
 
 # ac_loop against the same loop broken by an inductor, and both against the sizing's crossover and folding pole,
-# at tt 27 C 1.8 V; reads build/sizing/predictions.csv of make size
+# at tt 27 C 1.8 V, and ac_loop_az against the sizing's autozero loop at ss -40 C 1.62 V; reads
+# build/sizing/predictions.csv of make size
 loop-check: netlist
 	$(PYTHON) -m nascol.schematic --bench xschem/benches/ac_loop.sch $(BUILD)/loop
 	$(PYTHON) -m nascol.schematic --bench xschem/benches/ac_loop_lc.sch $(BUILD)/loop
+	$(PYTHON) -m nascol.schematic --bench xschem/benches/ac_loop_az.sch $(BUILD)/loop
 	$(PYTHON) -m nascol.loopcheck --benches $(BUILD)/loop --netlists $(BUILD)/netlist --predictions $(BUILD)/sizing/predictions.csv --runs $(BUILD)/loop/runs
 
 layout: netlist

@@ -1,3 +1,4 @@
+import cmath
 import math
 import numbers
 
@@ -196,6 +197,51 @@ def column_offset(vos, cs, cf, injection=0.0):
     """
     vos, injection = _not_negative("vos", vos), _not_negative("injection", injection)
     return math.hypot(vos * _positive("cf", cf) / _positive("cs", cs), injection)
+
+
+# AUTOZERO LOOP
+
+def _autozero_factors(frequency, gm, ro, pole, cl, ron, cs, cf, cin):
+    """The OTA's transconductance, the feedback factor and the output admittance of one half in autozero."""
+    s = 2j * math.pi * _positive("frequency", frequency)
+    gm, ro, pole = _positive("gm", gm), _positive("ro", ro), _positive("pole", pole)
+    cl, ron, cf = _positive("cl", cl), _positive("ron", ron), _positive("cf", cf)
+    summing = _positive("cs", cs) + _not_negative("cin", cin)
+    across = ron / (1 + s * ron * cf)
+    beta = 1 / (1 + across * s * summing)
+    admittance = 1 / ro + s * cl + 1 / (across + 1 / (s * summing))
+    return gm / (1 + s / (2 * math.pi * pole)), beta, admittance
+
+
+def autozero_loop_gain(frequency, gm, ro, pole, cl, ron, cs, cf, cin):
+    """Differential loop gain of one half in autozero at FREQUENCY (Hz), positive at DC.
+
+    The gate (RON) sits across Cf from the output to the summing node, which Cs and the pair load. The OTA is
+    gm with its folding POLE (Hz) and RO, into CL and the feedback network.
+    """
+    transconductance, beta, admittance = _autozero_factors(frequency, gm, ro, pole, cl, ron, cs, cf, cin)
+    return transconductance * beta / admittance
+
+
+def autozero_margin(gm, ro, pole, cl, ron, cs, cf, cin, low=1e3, high=1e11):
+    """(crossover in Hz, phase margin in deg) of the autozero loop; a loop that never crosses 1 fails."""
+    values = (gm, ro, pole, cl, ron, cs, cf, cin)
+
+    def magnitude(frequency):
+        return abs(autozero_loop_gain(frequency, *values))
+
+    if not magnitude(low) > 1 > magnitude(high):
+        raise ValueError(f"the autozero loop does not fall through 1 between {low:g} Hz and {high:g} Hz")
+    # |T| falls all the way: the OTA's 1/s, a falling beta and a load whose admittance only grows
+    while high / low > 1 + 1e-9:
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if magnitude(middle) > 1 else (low, middle)
+    crossover = math.sqrt(low * high)
+
+    # Each factor's phase stays within a quarter turn, so their sum needs no unwrapping.
+    transconductance, beta, admittance = _autozero_factors(crossover, *values)
+    lag = cmath.phase(transconductance) + cmath.phase(beta) - cmath.phase(admittance)
+    return crossover, 180.0 + math.degrees(lag)
 
 
 # CURRENT

@@ -159,15 +159,15 @@ class SwitchRun:
     node: float  # V
 
 
-def choose_switches(readings, limits, points, nodes, kinds=KINDS):
-    """The narrowest width of each kind that holds its limit at every point and node.
+def choose_switches(readings, limits, points, nodes, kinds=KINDS, widths=SWITCH_WIDTHS):
+    """The narrowest of WIDTHS for each kind that holds its limit at every point and node.
 
     READINGS[point][(kind, width, index)] is an on-resistance; LIMITS[point] the limit there.
     """
     runs = {}
     for kind in kinds:
         chosen = None
-        for width in SWITCH_WIDTHS:
+        for width in widths:
             found = []
             for place, point in enumerate(points):
                 for index, node in enumerate(nodes[place][kind]):
@@ -180,7 +180,7 @@ def choose_switches(readings, limits, points, nodes, kinds=KINDS):
                 chosen = SwitchRun(kind, width, limit, ron, point, node)
                 break
         if chosen is None:
-            raise CmfbError(f"switch {kind}: no width up to {SWITCH_WIDTHS[-1]:g} um holds "
+            raise CmfbError(f"switch {kind}: no width up to {widths[-1]:g} um holds "
                             f"{limit / 1e3:.1f} kohm at {point} and {node:g} V ({ron / 1e3:.1f} kohm)")
         runs[kind] = chosen
     return runs

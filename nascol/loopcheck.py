@@ -14,6 +14,9 @@ CELLS = ("cgm_bias", "fc_ota", "cds_column")
 FIGURES = ("in_cm_mv", "loop_gain_db", "loop_ugf_hz", "pm_deg")
 BENCHES = {"middlebrook": "ac_loop", "inductor": "ac_loop_lc"}
 PROCESS, TEMP, VDD = "tt", 27.0, 1.8
+AUTOZERO = "ac_loop_az"
+# the grid point with the least autozero phase margin, with its passives, so no interpolation is needed
+AUTOZERO_POINT = {"process": "ss", "temp": -40.0, "vdd": 1.62, "res": "high"}
 PREDICTED_SUPPLIES = (1.62, 1.98)  # the sizing grid has no 1.8 V point, so the prediction is taken between these
 
 # BOUNDS
@@ -23,6 +26,8 @@ CROSSOVER_BOUND = 0.25  # relative
 PHASE_BOUND = 10.0  # deg
 GAIN_BOUND = 1.0  # dB, loop gain at 1 Hz, where the break loads nothing
 IN_CM_BOUND = 30.0  # mV, as the bench's own gate
+# At the autozero point a gate of half or twice the on-resistance moves the phase margin by about 8 deg.
+AUTOZERO_PHASE_BOUND = 3.0  # deg
 
 
 class LoopError(RuntimeError):
@@ -52,8 +57,11 @@ def own_cells_removed(text, cells=CELLS):
     return kept
 
 
-def standalone(bench_text, netlists, process=PROCESS, temp=TEMP, vdd=VDD):
-    """A bench deck made runnable outside signoff: models, temperature, supply and the cell netlists, as signoff adds them."""
+def standalone(bench_text, netlists, process=PROCESS, temp=TEMP, vdd=VDD, passives="nom"):
+    """A bench deck made runnable outside signoff: models, temperature, supply and the cell netlists, as signoff adds them.
+
+    PASSIVES is the res and cap corner, which the kit only moves together.
+    """
     lines = own_cells_removed(bench_text)
     body = [line for line in lines if line.strip()]
     if not body or body[-1].strip().lower() != ".end":
@@ -66,7 +74,8 @@ def standalone(bench_text, netlists, process=PROCESS, temp=TEMP, vdd=VDD):
         if not path.is_file():
             raise LoopError(f"{path} is missing, run make netlist first")
         includes.append(f".include {path.resolve()}")
-    header = [f"* {COMMAND}: bench at {process} {temp:g} C {vdd:g} V", pdk.model_header(process, temp).rstrip(),
+    header = [f"* {COMMAND}: bench at {process} {temp:g} C {vdd:g} V",
+              pdk.model_header(process, temp, res=passives, cap=passives).rstrip(),
               f".temp {temp:g}", f".param vdd={vdd:g}", *includes]
     return "\n".join(header + lines) + "\n"
 
@@ -86,17 +95,21 @@ def figures(printed):
 
 
 def simulate(benches, netlists, runs):
-    """Figures of each bench at tt, 27 C, 1.8 V, two ngspice runs at a time."""
-    def one(item):
-        method, bench = item
+    """Figures of each bench at tt, 27 C, 1.8 V, and of the autozero bench at its own point, two ngspice runs at a time."""
+    point = AUTOZERO_POINT
+    cases = [(method, bench, (PROCESS, TEMP, VDD, "nom")) for method, bench in BENCHES.items()]
+    cases.append(("autozero", AUTOZERO, (point["process"], point["temp"], point["vdd"], point["res"])))
+
+    def one(case):
+        method, bench, where = case
         deck = Path(benches) / f"{bench}.spice"
         if not deck.is_file():
             raise LoopError(f"{deck} is missing")
-        printed = spice.run_deck(standalone(deck.read_text(errors="replace"), netlists), Path(runs) / bench)
+        printed = spice.run_deck(standalone(deck.read_text(errors="replace"), netlists, *where), Path(runs) / bench)
         return method, figures(printed)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        return dict(pool.map(one, BENCHES.items()))
+        return dict(pool.map(one, cases))
 
 
 # PREDICTION
@@ -159,6 +172,43 @@ def read_prediction(path, process=PROCESS, temp=TEMP, supplies=PREDICTED_SUPPLIE
     return Prediction(crossover, pole)
 
 
+@dataclass(frozen=True)
+class AutozeroPrediction:
+    crossover_hz: float
+    pm_deg: float
+
+
+def read_autozero_prediction(path, point=AUTOZERO_POINT):
+    """The sizing's autozero loop crossover and phase margin at rest at POINT, a point of the grid."""
+    path = Path(path)
+    if not path.is_file():
+        raise LoopError(f"{path} is missing, run make size first")
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except (OSError, csv.Error, UnicodeDecodeError) as error:
+        raise LoopError(f"cannot read {path}: {error}") from None
+    needed = ("process", "temp", "vdd", "res", "swing", "az_ugf_hz", "az_pm_deg")
+    missing = [name for name in needed if not rows or name not in rows[0]]
+    if missing:
+        raise LoopError(f"{path}: no rows, or no column {' '.join(missing)}")
+
+    where = f"{point['process']} {point['temp']:g} C {point['vdd']:g} V"
+    found = []
+    for line, row in enumerate(rows, start=2):
+        if row["process"] != point["process"] or row["swing"] != "rest":
+            continue
+        temp, vdd = number(row["temp"], f"{path}:{line} temp", False), number(row["vdd"], f"{path}:{line} vdd")
+        if abs(temp - point["temp"]) < 1e-6 and abs(vdd - point["vdd"]) < 1e-6:
+            if row["res"] != point["res"]:
+                raise LoopError(f"{path}:{line}: {where} has res {row['res']}, not {point['res']}")
+            found.append(AutozeroPrediction(number(row["az_ugf_hz"], f"{path}:{line} az_ugf_hz"),
+                                            number(row["az_pm_deg"], f"{path}:{line} az_pm_deg")))
+    if len(found) != 1:
+        raise LoopError(f"{path}: {len(found)} rows at rest for {where}, not 1")
+    return found[0]
+
+
 # COMPARISON
 
 @dataclass(frozen=True)
@@ -191,6 +241,15 @@ def comparisons(middlebrook, inductor, prediction):
         Comparison("loop_ugf_hz", middlebrook["loop_ugf_hz"], prediction.crossover_hz, "prediction", "relative",
                    CROSSOVER_BOUND),
         Comparison("pm_deg", middlebrook["pm_deg"], prediction.pm_deg, "prediction", "difference", PHASE_BOUND),
+    ]
+
+
+def autozero_comparisons(autozero, prediction):
+    return [
+        Comparison("autozero loop_ugf_hz", autozero["loop_ugf_hz"], prediction.crossover_hz, "prediction", "relative",
+                   CROSSOVER_BOUND),
+        Comparison("autozero pm_deg", autozero["pm_deg"], prediction.pm_deg, "prediction", "difference",
+                   AUTOZERO_PHASE_BOUND),
     ]
 
 
@@ -273,7 +332,7 @@ def summary_text(summary):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND)
-    parser.add_argument("--benches", default="build/loop", help="folder of ac_loop.spice and ac_loop_lc.spice")
+    parser.add_argument("--benches", default="build/loop", help="folder of ac_loop.spice, ac_loop_lc.spice and ac_loop_az.spice")
     parser.add_argument("--netlists", default="build/netlist")
     parser.add_argument("--predictions", default="build/sizing/predictions.csv")
     parser.add_argument("--runs", default="build/loop/runs")
@@ -285,12 +344,14 @@ def main(argv=None):
             print(summary_text(corner_summary(args.summary)))
             return 0
         prediction = read_prediction(args.predictions)
+        autozero = read_autozero_prediction(args.predictions)
         results = simulate(args.benches, args.netlists, args.runs)
     except (LoopError, spice.SpiceError, pdk.KitMissing, OSError) as error:
         print(f"loopcheck: {error}", file=sys.stderr)
         return 1
 
     items = comparisons(results["middlebrook"], results["inductor"], prediction)
+    items += autozero_comparisons(results["autozero"], autozero)
     print(report(results, prediction, items))
     problems = input_problems(results) + [f"{item.figure} of the {item.source} misses: {error_text(item)}"
                                           for item in items if not item.holds]
@@ -299,8 +360,10 @@ def main(argv=None):
     if problems:
         print(f"loopcheck: FAIL, {len(problems)} problems")
         return 1
+    point = AUTOZERO_POINT
     print(f"loopcheck: pass, Middlebrook and the inductor break at {PROCESS} {TEMP:g} C {VDD:g} V agree with each "
-          "other and with the prediction")
+          f"other and with the prediction, and so do the autozero bench and its prediction at {point['process']} "
+          f"{point['temp']:g} C {point['vdd']:g} V")
     return 0
 
 

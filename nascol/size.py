@@ -756,7 +756,7 @@ def run(design, table, technology, resistance_function, say=print, engine=None, 
     kept_list.append((core, float(figures["idd_ua"].max()), float(figures["settling_us"].max())))
 
     # STAGE 8: the column slice's capacitors and autozero gates around the chosen core
-    column = column_sizing.size(design, points, figures, Path(runs) / "autozero", say)
+    column = column_sizing.size(design, points, figures, Path(runs) / "autozero", cmfb, say)
     outcome = Outcome(core, bias, sizing, figures, kept_list, len(cores), number, counter, cmfb, column)
     outcome.binding = binding(engine, outcome, loop, resistance, design, technology, counter)
     outcome.seconds = time.time() - started
@@ -944,6 +944,9 @@ def prediction_rows(outcome, design):
                    "gain_db": figures["gain_db" if swing == "rest" else "gain_spread_db"][index],
                    "idd_ua": figures["idd_ua" if swing == "rest" else "idd_spread_ua"][index]}
             row.update({name: figures[name][index] for name in shared})
+            if outcome.column is not None and outcome.column.loop is not None:
+                row["az_pm_deg"] = outcome.column.loop.margins[index]
+                row["az_ugf_hz"] = outcome.column.loop.crossovers[index]
             row.update({f"margin_{name}_mv": figures[f"margin_{name}_{swing}_mv"][index] for name in names})
             rows.append(row)
     return rows
@@ -1027,11 +1030,24 @@ def column_text(column, design):
         f"width through an operating point at every grid point, with the gates at vdd and 0 V, at "
         f"{cmfb_sizing.OUTPUT_NODES} nodes from vcm - {design.swing * 1e3:g} mV to vcm + {design.swing * 1e3:g} mV, as "
         "the output comes back to vcm from either end of its swing. Both gates pass the same nodes, so one run serves "
-        "both. The narrowest width that holds everywhere is kept.", "",
+        "both.", "",
+        "In autozero each gate also closes the OTA's own loop, in parallel with Cf from an output to the opposite "
+        "summing node, which Cs and the pair load. The gate's resistance puts a pole and a zero into the feedback "
+        "factor, which falls from 1 towards Cf / (Cf + Cs + Cin) between them, and a crossover that falls between the "
+        "two loses phase. The tool predicts that loop at every grid point from the core's gm, output resistance and "
+        "folding pole, with the bench's load, the wiring and Cc on each output (phi1 holds Cr away from it), Cs, Cf and "
+        "Cc at the point's capacitor corner, and the on-resistance of the gate at vcm from the same run. It keeps the "
+        "narrowest width that clears Cf and gives the loop the design file's "
+        f"{design.targets['phase_margin_autozero']:g} deg at every point. The phase_margin_autozero row asks for "
+        f"{design.limits['phase_margin_autozero'].low:g} deg, and the margin is left for the wiring of the slice and the "
+        "prediction's own error.", "",
         "| switch | nodes | W (um) | worst on-resistance | at | limit there |", "|---|---|---|---|---|---|",
         f"| autozero ({', '.join('/'.join(entry[:2]) for entry in column_sizing.cells.AUTOZERO_SWITCHES.values())}) | "
         f"sump and fbn, sumn and fbp | {run.width:g} | {run.worst / 1e3:.1f} kohm | {run.point}, {run.node:.3f} V | "
         f"{run.limit / 1e3:.0f} kohm |", "",
+        "| W (um) | least predicted autozero phase margin | at | crossover there |", "|---|---|---|---|",
+        *[f"| {each.width:g} | {each.least:.2f} deg | {design.grid[each.place]} | "
+          f"{each.crossovers[each.place] / 1e6:.2f} MHz |" for each in column.tried], "",
     ]
 
 

@@ -26,6 +26,7 @@ UNITS = {
     "nm": ("length", -3),
     "um": ("length", 0),
     "dB": ("gain", 0),
+    "deg": ("angle", 0),
 }
 QUANTITY = re.compile(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(\S+)\s*")
 
@@ -52,7 +53,7 @@ KEYS = {
     "devices": {"nfet_finger": "length", "pfet_finger": "length", "margin": "voltage"},
     "cmfb": {"cc": "capacitance", "refresh": "capacitance", "start": "voltage", "residual": "voltage",
              "speed": "number"},
-    "targets": {"gain": "gain", "settling": "time", "offset": "voltage"},
+    "targets": {"gain": "gain", "settling": "time", "offset": "voltage", "phase_margin_autozero": "angle"},
     "search": {
         "ic_low": "number",
         "ic_high": "number",
@@ -68,7 +69,7 @@ KEYS = {
 }
 MAY_BE_ZERO = {"column.wiring", "search.gain_allowance"}  # a pre-layout run leaves the wiring out
 FINGERS = {"nfet_finger": "nfet_01v8", "pfet_finger": "pfet_01v8"}
-REQUIRED_ROWS = ("gain", "settling", "offset", "supply_current")
+REQUIRED_ROWS = ("gain", "settling", "offset", "supply_current", "phase_margin_autozero")
 PEDESTAL_ERROR = 1e-6  # V
 COUNT_LIMIT = 2**53  # largest count that a float holds exactly
 WHOLE_GRID = "all"  # search.grid of a run at every point of the locked grid
@@ -110,7 +111,7 @@ class Design:
     cmfb_start: float  # V, output common mode off vcm before the preamble
     cmfb_residual: float  # V, after it
     cmfb_speed: float  # common-mode loop crossover against the differential loop's
-    targets: dict  # gain in dB, settling in s, offset in V
+    targets: dict  # gain in dB, settling in s, offset in V, phase_margin_autozero in deg
     ic_low: float
     ic_high: float
     ic_points: int
@@ -222,7 +223,8 @@ def _select(grid, names, fail):
 
 
 def _example(dimension):
-    return {"capacitance": "100 fF", "voltage": "1 V", "time": "1 us", "length": "1 um", "gain": "70 dB"}[dimension]
+    return {"capacitance": "100 fF", "voltage": "1 V", "time": "1 us", "length": "1 um", "gain": "70 dB",
+            "angle": "60 deg"}[dimension]
 
 
 def _design_values(table, fail):

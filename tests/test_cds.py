@@ -236,3 +236,59 @@ def test_beta_outside_range_fails(call, beta):
 def test_error_fraction_outside_range_fails(error):
     with pytest.raises(ValueError):
         cds.linear_time(50e-9, error)
+
+
+# AUTOZERO LOOP
+
+# the sized core at ss, -40 C, 1.62 V in round figures
+LOOP = {"gm": 60e-6, "ro": 50e6, "pole": 45e6, "cl": 580e-15, "cs": 460e-15, "cf": 115e-15, "cin": 30e-15}
+
+
+def single_pole(beta, load, gm=LOOP["gm"], pole=LOOP["pole"]):
+    """beta gm / (2 pi f C) with the folding pole's own loss of gain, solved for |T| = 1 in closed form."""
+    unity = beta * gm / (2 * math.pi * load)
+    crossover = pole * math.sqrt((math.sqrt(1 + 4 * unity**2 / pole**2) - 1) / 2)
+    return crossover, 90 - math.degrees(math.atan(crossover / pole))
+
+
+def test_closed_gate_is_a_follower_on_every_capacitor():
+    # a short across Cf: beta of 1, and the output carries CL with Cs + Cin
+    found = cds.autozero_margin(**{**LOOP, "ron": 1e-3})
+    hand = single_pole(1.0, LOOP["cl"] + LOOP["cs"] + LOOP["cin"])
+    assert found == pytest.approx(hand, rel=2e-3)
+
+
+def test_open_gate_is_the_amplify_loop():
+    # no gate: beta of Cf / (Cf + Cs + Cin), and Cf in series with the summing node on the output
+    found = cds.autozero_margin(**{**LOOP, "ron": 1e12})
+    beta = LOOP["cf"] / (LOOP["cf"] + LOOP["cs"] + LOOP["cin"])
+    hand = single_pole(beta, cds.effective_load(LOOP["cl"], LOOP["cf"], beta, 0.0, 0.0))
+    assert found == pytest.approx(hand, rel=2e-3)
+
+
+def test_gate_between_the_two_loses_phase():
+    # crossover between the feedback pole and zero, as at the 0.42 um gate
+    ron = 80e3
+    pole = 1 / (2 * math.pi * ron * (LOOP["cf"] + LOOP["cs"] + LOOP["cin"]))
+    zero = 1 / (2 * math.pi * ron * LOOP["cf"])
+    crossover, margin = cds.autozero_margin(**{**LOOP, "ron": ron})
+    assert pole < crossover < zero
+    shorted, wide_open = (cds.autozero_margin(**{**LOOP, "ron": value})[1] for value in (1e-3, 1e12))
+    assert margin < min(shorted, wide_open) - 10
+
+
+def test_halving_the_gate_resistance_raises_the_margin():
+    # a factor of 2 either way moves the margin by several degrees, and in the expected sense
+    low, middle, high = (cds.autozero_margin(**{**LOOP, "ron": ron})[1] for ron in (20e3, 40e3, 80e3))
+    assert low > middle + 3 and middle > high + 3
+
+
+def test_loop_that_never_crosses_fails():
+    with pytest.raises(ValueError, match="does not fall through 1"):
+        cds.autozero_margin(**{**LOOP, "gm": 1e-12, "ron": 40e3})
+
+
+@pytest.mark.parametrize("name, value", [("gm", 0.0), ("ron", -1.0), ("cl", math.nan), ("cin", -1e-15), ("pole", "1")])
+def test_garbled_loop_input_fails(name, value):
+    with pytest.raises(ValueError, match=name):
+        cds.autozero_margin(**{**LOOP, "ron": 40e3, name: value})

@@ -3,10 +3,11 @@ import importlib.util
 import math
 import re
 import shutil
+import types
 
 import pytest
 
-from nascol import cgm_bias, cmfb_sizing, column_sizing, design as cells, pvt, schematic, spec, spice, switch
+from nascol import cds, cgm_bias, cmfb_sizing, column_sizing, design as cells, pvt, schematic, spec, spice, switch
 from nascol.column_sizing import ColumnError
 
 ROOT = spec.ROOT
@@ -97,29 +98,134 @@ def test_missing_or_garbled_reading_fails(value):
         column_sizing.choose_switch(readings, [1e6, 1e6], POINTS, NODES)
 
 
+# AUTOZERO LOOP
+
+# the sized core at ss, -40 C, 1.62 V in round figures, on the bench's load
+LOOP = {"gm": 60e-6, "ro": 50e6, "pole": 45e6, "cl": 580e-15, "cs": 460e-15, "cf": 115e-15, "cin": 30e-15}
+TARGET = 60.0
+
+
+def resistance_at(target, inputs=LOOP):
+    """The gate resistance whose loop has exactly TARGET degrees; the margin falls as the resistance grows."""
+    low, high = 1e3, 1e6
+    while high / low > 1 + 1e-9:
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if cds.autozero_margin(ron=middle, **inputs)[1] > target else (low, middle)
+    return math.sqrt(low * high)
+
+
+def vcm_readings(values):
+    """Two points; VALUES maps (point, width) to the on-resistance at vcm, 1 kohm elsewhere."""
+    node = column_sizing.VCM_NODE
+    return [{(KIND, width, node): values.get((place, width), 1e3) for width in WIDTHS} for place in range(2)]
+
+
+@pytest.mark.parametrize("first", [0, 1])
+def test_loop_just_past_its_target_takes_the_next_width(first):
+    narrow, wider = WIDTHS[:2]
+    edge = resistance_at(TARGET)
+    readings = vcm_readings({(first, narrow): edge * 1.001, (1 - first, narrow): edge * 0.5,
+                             (first, wider): edge * 0.999, (1 - first, wider): edge * 0.5})
+    loop, tried = column_sizing.choose_loop(readings, [LOOP, LOOP], POINTS, TARGET)
+    assert loop.width == wider and [each.width for each in tried] == [narrow, wider]
+    assert tried[0].place == first and tried[0].least == pytest.approx(TARGET, abs=0.02) and tried[0].least < TARGET
+    assert loop.place == first and loop.least > TARGET
+
+
+@pytest.mark.parametrize("first", [0, 1])
+def test_loop_just_inside_its_target_stays_narrow(first):
+    narrow = WIDTHS[0]
+    edge = resistance_at(TARGET)
+    readings = vcm_readings({(first, narrow): edge * 0.999, (1 - first, narrow): edge * 0.998})
+    loop, tried = column_sizing.choose_loop(readings, [LOOP, LOOP], POINTS, TARGET)
+    assert (loop.width, loop.place, len(tried)) == (narrow, first, 1)
+
+
+def test_loop_reads_each_point_with_its_own_inputs():
+    # the same gate, but a faster core at p1 puts its crossover nearer the folding pole
+    faster = {**LOOP, "gm": 2 * LOOP["gm"]}
+    edge = resistance_at(TARGET)
+    loop = column_sizing.loop_of(WIDTHS[0], vcm_readings({(0, WIDTHS[0]): edge, (1, WIDTHS[0]): edge}),
+                                 [LOOP, faster], POINTS, TARGET)
+    assert loop.margins[0] == pytest.approx(TARGET, abs=0.02) and loop.place == 1
+
+
+def test_no_width_gives_the_loop_its_target_fails():
+    # every width reads 1.5 times the resistance that gives the target
+    readings = vcm_readings({(0, width): 1.5 * resistance_at(TARGET) for width in WIDTHS})
+    with pytest.raises(ColumnError, match="phase_margin_autozero: no gate width up to 2.1 um"):
+        column_sizing.choose_loop(readings, [LOOP, LOOP], POINTS, TARGET)
+
+
+@pytest.mark.parametrize("value", [None, math.nan, -1.0, 0.0])
+def test_missing_or_garbled_reading_at_vcm_fails(value):
+    readings = vcm_readings({})
+    if value is None:
+        del readings[1][(KIND, WIDTHS[0], column_sizing.VCM_NODE)]
+    else:
+        readings[1][(KIND, WIDTHS[0], column_sizing.VCM_NODE)] = value
+    with pytest.raises(ColumnError, match="p1 and vcm: no on-resistance"):
+        column_sizing.choose_loop(readings, [LOOP, LOOP], POINTS, TARGET)
+
+
 # RUN OUTPUT
+
+FIGURES = {"vcm": [0.85], "gm_pair_us": [60.0], "gain_db": [72.0], "fold_pole_hz": [45e6], "cin_ff": [30.0]}
+CMFB = types.SimpleNamespace(cc_side=4.25)
+
 
 def fake_run(monkeypatch, case):
     output = (CASES / case).read_text()
     monkeypatch.setattr(spice, "run_deck", lambda deck, folder: output)
 
 
-def sized_from(tmp_path, vcm=0.85):
+def sized_from(tmp_path, vcm=0.85, **figures):
     design = spec.load(SMALL)
     points = design.grid[:1]
-    return column_sizing.size(design, points, {"vcm": [vcm]}, tmp_path, say=lambda line: None), design
+    figures = {**FIGURES, "vcm": [vcm], **figures}
+    return column_sizing.size(design, points, figures, tmp_path, CMFB, say=lambda line: None), design
 
 
 def test_recorded_run_sizes_the_gate(tmp_path, monkeypatch):
     fake_run(monkeypatch, "ss_m40C_1.62V.out")
     column, design = sized_from(tmp_path)
     assert (column.cs_units, column.cf_units) == (4, 1)
-    assert column.switch.width == WIDTHS[0]
-    assert column.switch.worst == pytest.approx(83865.1)
+    assert column.switch.width == column.loop.width
     assert column.switch.node == pytest.approx(0.85)
     mim = cmfb_sizing.mim(design.grid[0].cap)
     assert column.switch.limit == pytest.approx(
         column_sizing.autozero_limit(mim.capacitance(column.unit_side, column.unit_side), design.autozero))
+
+    # the narrowest width whose loop holds the target, with the gate read at vcm and the passives of the point
+    unit = mim.capacitance(column.unit_side, column.unit_side)
+    inputs = {"gm": 60e-6, "ro": 10 ** 3.6 / 60e-6, "pole": 45e6, "cin": 30e-15, "cs": 4 * unit, "cf": unit,
+              "cl": design.load + design.wiring + mim.capacitance(4.25, 4.25)}
+    target = design.targets["phase_margin_autozero"]
+    readings = {0.84: 34449.6, 1.0: 27940.7}
+    assert column.loop.width == 1.0 and [each.width for each in column.tried] == list(WIDTHS[:5])
+    assert cds.autozero_margin(ron=readings[0.84], **inputs)[1] < target
+    assert column.loop.margins[0] == pytest.approx(cds.autozero_margin(ron=readings[1.0], **inputs)[1], rel=1e-9)
+    assert column.loop.margins[0] >= target
+
+
+@pytest.mark.parametrize("figures, message", [
+    ({"gm_pair_us": [math.nan]}, "give no autozero loop"),
+    ({"fold_pole_hz": [0.0]}, "give no autozero loop"),
+    ({"cin_ff": []}, "lack what the autozero loop needs"),
+    ({"gain_db": ["high"]}, "lack what the autozero loop needs"),
+])
+def test_garbled_core_figures_fail(tmp_path, monkeypatch, figures, message):
+    fake_run(monkeypatch, "ss_m40C_1.62V.out")
+    with pytest.raises(ColumnError, match=message):
+        sized_from(tmp_path, **figures)
+
+
+def test_missing_core_figure_fails(tmp_path, monkeypatch):
+    fake_run(monkeypatch, "ss_m40C_1.62V.out")
+    design = spec.load(SMALL)
+    figures = {name: value for name, value in FIGURES.items() if name != "gm_pair_us"}
+    with pytest.raises(ColumnError, match="gm_pair_us"):
+        column_sizing.size(design, design.grid[:1], figures, tmp_path, CMFB, say=lambda line: None)
 
 
 @pytest.mark.parametrize("case, message", [("missing.out", "is missing"), ("garbled.out", "not a number"),

@@ -159,6 +159,46 @@ def test_missing_prediction_fails(tmp_path):
         loopcheck.read_prediction(tmp_path / "predictions.csv")
 
 
+AZ_HEADER = "point,process,temp,vdd,res,swing,az_ugf_hz,az_pm_deg"
+AZ_ROWS = ["ss_m40C_1.62V,ss,-40,1.62,high,rest,9.97e6,60.01", "ss_m40C_1.62V,ss,-40,1.62,high,spread,1,1",
+           "ss_m40C_1.98V,ss,-40,1.98,high,rest,1,1", "tt_m40C_1.62V,tt,-40,1.62,nom,rest,1,1"]
+
+
+def autozero_file(tmp_path, rows, header=AZ_HEADER):
+    path = tmp_path / "predictions.csv"
+    path.write_text("\n".join([header, *rows]) + "\n")
+    return path
+
+
+def test_autozero_prediction_at_its_point(tmp_path):
+    found = loopcheck.read_autozero_prediction(autozero_file(tmp_path, AZ_ROWS))
+    assert (found.crossover_hz, found.pm_deg) == (9.97e6, 60.01)
+
+
+@pytest.mark.parametrize("rows, message", [
+    (AZ_ROWS[1:], "0 rows at rest for ss -40 C 1.62 V"),
+    (AZ_ROWS + AZ_ROWS[:1], "2 rows at rest"),
+    ([AZ_ROWS[0].replace(",high,", ",low,"), *AZ_ROWS[1:]], "has res low, not high"),
+    ([AZ_ROWS[0].replace("60.01", "nan"), *AZ_ROWS[1:]], "az_pm_deg"),
+    ([AZ_ROWS[0].replace("9.97e6", "fast"), *AZ_ROWS[1:]], "az_ugf_hz"),
+    ([], "no rows"),
+])
+def test_garbled_autozero_prediction_fails(tmp_path, rows, message):
+    with pytest.raises(loopcheck.LoopError, match=message):
+        loopcheck.read_autozero_prediction(autozero_file(tmp_path, rows))
+
+
+def test_prediction_without_autozero_columns_fails(tmp_path):
+    path = prediction_file(tmp_path, ROWS)
+    with pytest.raises(loopcheck.LoopError, match="az_ugf_hz az_pm_deg"):
+        loopcheck.read_autozero_prediction(path)
+
+
+def test_missing_autozero_prediction_fails(tmp_path):
+    with pytest.raises(loopcheck.LoopError, match="make size"):
+        loopcheck.read_autozero_prediction(tmp_path / "predictions.csv")
+
+
 # COMPARISON BOUNDS
 
 def crossover(other):
@@ -203,6 +243,22 @@ def test_nan_never_holds():
 def test_prediction_past_its_bound_is_named():
     items = loopcheck.comparisons(GOOD, GOOD, loopcheck.Prediction(3.3e6 * 1.26, 65e6))
     assert [(item.figure, item.source) for item in items if not item.holds] == [("loop_ugf_hz", "prediction")]
+
+
+def autozero(pm_deg, crossover_hz=10e6):
+    bench = {**GOOD, "pm_deg": 59.0, "loop_ugf_hz": 10e6}
+    return loopcheck.autozero_comparisons(bench, loopcheck.AutozeroPrediction(crossover_hz, pm_deg))
+
+
+def test_autozero_phase_just_inside_and_past_its_bound():
+    assert all(item.holds for item in autozero(61.99)) and all(item.holds for item in autozero(56.01))
+    for value in (62.01, 55.99):
+        assert [item.figure for item in autozero(value) if not item.holds] == ["autozero pm_deg"]
+
+
+def test_autozero_crossover_off_by_two_fails_in_both_directions():
+    for value in (20e6, 5e6):
+        assert [item.figure for item in autozero(59.0, value) if not item.holds] == ["autozero loop_ugf_hz"]
 
 
 def test_input_common_mode_just_inside_and_past_its_bound():

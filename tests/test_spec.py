@@ -24,6 +24,7 @@ ROWS = {
     "settling": 'name = "settling"\nfigure = "settle.t_settle_us"\nmax = 1.0\nunit = "us"\n',
     "offset": 'name = "offset"\nfigure = "offset.vos_mv"\nmax = 2.0\nunit = "mV"\n',
     "supply_current": 'name = "supply_current"\nfigure = "idd.idd_ua"\nmax = 45\nunit = "uA"\n',
+    "phase_margin_autozero": 'name = "phase_margin_autozero"\nfigure = "ac_loop_az.pm_deg"\nmin = 55\nunit = "deg"\n',
 }
 
 
@@ -66,7 +67,8 @@ def test_default_values_in_si_units():
     assert design.non_overlap == pytest.approx(10e-9, rel=1e-12)
     assert design.amplify == pytest.approx(2.5e-6, rel=1e-12)
     assert design.margin == pytest.approx(0.05, rel=1e-12)
-    assert design.targets == pytest.approx({"gain": 70.0, "settling": 0.5e-6, "offset": 1e-3}, rel=1e-12)
+    assert design.targets == pytest.approx({"gain": 70.0, "settling": 0.5e-6, "offset": 1e-3,
+                                            "phase_margin_autozero": 60.0}, rel=1e-12)
     assert design.fingers == {"nfet_01v8": 2.0, "pfet_01v8": 4.0}
     assert (design.pair_shortest, design.shortest) == (0.5, 1.0)
     assert (design.cf_units, design.refresh_cycles, design.ic_points, design.solve_limit) == (1, 10, 9, 80000)
@@ -202,6 +204,7 @@ def test_missing_limits_file(tmp_path):
     ('settling = "0.5 us"', 'settling = "1001 ns"', "settling row's max of 1 us"),
     ('offset = "1 mV"', 'offset = "2.001 mV"', "offset row's max of 2 mV"),
     ('offset = "1 mV"', 'offset = "2001 uV"', "offset row's max of 2 mV"),
+    ('phase_margin_autozero = "60 deg"', 'phase_margin_autozero = "54.99 deg"', "phase_margin_autozero row's min of 55 deg"),
 ])
 def test_target_just_past_its_row(tmp_path, old, new, row):
     message = refusal(tmp_path, changed(old, new))
@@ -214,6 +217,7 @@ def test_target_just_past_its_row(tmp_path, old, new, row):
     ('settling = "0.5 us"', 'settling = "1000 ns"'),
     ('offset = "1 mV"', 'offset = "2 mV"'),
     ('offset = "1 mV"', 'offset = "2000 uV"'),
+    ('phase_margin_autozero = "60 deg"', 'phase_margin_autozero = "55 deg"'),
 ])
 def test_target_exactly_at_its_row(tmp_path, old, new):
     spec.load(write(tmp_path, changed(old, new)))
@@ -223,6 +227,21 @@ def test_target_against_a_row_of_another_unit(tmp_path):
     rows = dict(ROWS, settling=ROWS["settling"].replace('"us"', '"mV"'))
     message = refusal(tmp_path, DEFAULT_TEXT, limits_text(rows))
     assert message.startswith(str(tmp_path / "limits.toml")) and "settling row's unit" in message
+
+
+def test_phase_margin_target_in_another_unit_fails(tmp_path):
+    message = refusal(tmp_path, changed('phase_margin_autozero = "60 deg"', 'phase_margin_autozero = "60 dB"'))
+    assert 'targets.phase_margin_autozero: unit "dB" is not one of deg' in message
+
+
+def test_missing_phase_margin_target_fails(tmp_path):
+    message = refusal(tmp_path, changed('phase_margin_autozero = "60 deg"', ""))
+    assert "targets.phase_margin_autozero is missing" in message
+
+
+def test_limits_without_the_autozero_row_fail(tmp_path):
+    rows = {name: row for name, row in ROWS.items() if name != "phase_margin_autozero"}
+    assert "the phase_margin_autozero row is missing" in refusal(tmp_path, DEFAULT_TEXT, limits_text(rows))
 
 
 # DESIGN CHECKS

@@ -60,7 +60,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 -380 3 0 {name=CFP1 model=cap_mim_m3_1 W=
 N 960 -380 1130 -380 {lab=sump}
 N 1190 -380 1560 -380 {lab=fbn}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1120 -500 0 0 {name=MNP
-W=0.42
+W=1
 L=0.15
 nf=1
 mult=1
@@ -74,7 +74,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 -500 0 0 {name=MPP
-W=0.42
+W=1
 L=0.35
 nf=1
 mult=1
@@ -123,7 +123,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 500 3 0 {name=CFN1 model=cap_mim_m3_1 W=6
 N 960 500 1130 500 {lab=sumn}
 N 1190 500 1560 500 {lab=fbp}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1120 380 0 0 {name=MNN
-W=0.42
+W=1
 L=0.15
 nf=1
 mult=1
@@ -137,7 +137,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 380 0 0 {name=MPN
-W=0.42
+W=1
 L=0.35
 nf=1
 mult=1

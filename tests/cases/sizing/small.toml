@@ -35,6 +35,7 @@ speed = 1  # common-mode loop crossover against the differential loop's, at leas
 gain = "70 dB"  # over the output swing, at every grid point
 settling = "0.5 us"
 offset = "1 mV"  # input-referred sigma
+phase_margin_autozero = "60 deg"  # autozero loop through the gates, predicted at every grid point
 
 [search]
 ic_low = 0.1
