@@ -51,7 +51,7 @@ Each finding R1 to R7 was raised against the plan, with its failing case, before
      - ss, -40 C, 1.62 V: the case said that a minimum transmission gate at vcm = 1.0 V is below threshold on both sides. Our run (``python3 -m nascol.switch``) gives 245 kohm at 1.0 V, under the 1.45 Mohm that clears Cf to 0.1% in 1 us, but 4.0 Mohm at 0.85 V, and the limit is crossed at 0.771 V and 0.907 V. A wider gate (4.2 um each) stays under 351 kohm, a minimum low-threshold gate under 84 kohm, and a gate driven 0.5 V beyond the rails under 13 kohm. The first-cut vcm at 1.62 V is 0.90 V (doc/fc_ota.md), inside the failing range, so the case holds for the plan.
      - high
      - Every switch that passes vcm, vbcm, an output or a summing node is built from nfet_01v8_lvt and pfet_01v8_lvt (W of at least 0.42 um), and must pass the switch run over its own node range, with the limit set by its own capacitor and time, before layout.
-     - tests/test_switch.py holds the dead zone of the minimum gate and compares the on-resistance with an RC discharge. The eight switches of the CMFB are transmission gates of nfet_01v8_lvt and pfet_01v8_lvt, and ``nascol size`` runs each across its own nodes at every grid point against the limit that its refresh capacitor and the 200 ns preamble phase set. The 0.42 um gates read 80.1 kohm at most (ss, -40 C, 1.62 V, 0.817 V) against 678 kohm (doc/sizing.md, CMFB), and tests/test_cmfb_sizing.py compares that run with the single-gate run of nascol.switch. The same run sizes the two autozero gates of cds_column against the limit that Cf at the point's capacitor corner and the 1 us autozero phase set. Their 0.42 um gates read 80.1 kohm at most (ss, -40 C, 1.62 V, 0.817 V) against 1254 kohm, on commit e6569e2 (doc/sizing.md, Column slice), and tests/test_column_sizing.py holds the choice just past its limit and compares the run with nascol.switch. No transient bench shows Cf cleared in the autozero phase yet, so the case stays on the pending list (nascol:case:switch_ron).
+     - tests/test_switch.py holds the dead zone of the minimum gate and compares the on-resistance with an RC discharge. The eight switches of the CMFB are transmission gates of nfet_01v8_lvt and pfet_01v8_lvt, and ``nascol size`` runs each across its own nodes at every grid point against the limit that its refresh capacitor and the 200 ns preamble phase set. The 0.42 um gates read 80.1 kohm at most (ss, -40 C, 1.62 V, 0.817 V) against 678 kohm (doc/sizing.md, CMFB), and tests/test_cmfb_sizing.py compares that run with the single-gate run of nascol.switch. The same run sizes the two autozero gates of cds_column against the limit that Cf at the point's capacitor corner and the 1 us autozero phase set, and against the autozero loop (F1). Their 1 um gates read 23.7 kohm at most (ss, -40 C, 1.62 V, 0.817 V) against 1254 kohm, on commit 95ed90a (doc/sizing.md, Column slice), and tests/test_column_sizing.py holds the choice just past its limit and compares the run with nascol.switch. No transient bench shows Cf cleared in the autozero phase yet, so the case stays on the pending list (nascol:case:switch_ron).
    * - C2 loop closed inside cds_column
      - The phase margin row runs on the extracted cds_column, whose feedback through Cf runs from each output to the opposite input inside the cell. A probe at outp or outn sits between the cell and CL, outside the loop, and no deck reaches a net inside a subcircuit.
      - high
@@ -107,3 +107,8 @@ Each finding R1 to R7 was raised against the plan, with its failing case, before
      - medium (computed)
      - The effective load in amplify is CL + Cwire + Cc + Cr, in fc_ota.py and cds.py.
      - nascol/size.py settles on CL + Cf (1 - beta) + Cc + Cr + Cwire and gives the open-loop UGF on CL + Cwire + Cc + Cr (ugf_hz of build/sizing/predictions.csv). The search loads each output with the design file's allowance for Cc and Cr, and the figures of the chosen core are solved again with the CMFB's own capacitors at the largest capacitor corner (doc/sizing.md, CMFB). fc_ota.py's slew figure adds cds.CR. The first cut's settling estimate at ss, 125 C grows from 476 ns to 513 ns (doc/equations.md). The agreement and headroom benches and `make ac-grid` stand the CMFB in the amplify state with both capacitors across each output (doc/fc_ota.md, CMFB in the amplify state), and the agreement's UGF prediction counts them from the netlist. The ac_open bench clocks the extracted cell the same way (doc/fc_ota.md, ac_open bench).
+   * - F1 autozero gates inside the OTA's loop
+     - ss, -40 C, 1.62 V, phi_az high: 0.42 um gates leave 50.4 deg.
+     - medium
+     - ``nascol size`` widens the gates until the predicted autozero loop holds 60 deg.
+     - ac_loop_az, ``make loop-check``, narrow_autozero_gates fault.

@@ -16,7 +16,7 @@ Run the tests:
 
 Both commands set themselves up: they make a virtual environment in build/venv and install the package with its test extra (numpy, scipy, pandas, pyarrow, tqdm, klayout, pytest) from PyPI. The package runs on Python 3.11 to 3.13. `make test PYTHON3=/usr/bin/python3 VENV=build/venv-debian` runs the suite under another interpreter in a venv of its own, which CI does with the system's Debian python3. CI runs .ci/run, which builds the tables, calls `make test`, and then sizes, builds and signs off everything from source.
 
-`make tables` (or `build/venv/bin/nascol tables`, with `-j N` for the number of ngspice runs at once) sweeps the devices into build/tables. `make tables` also measures the kit's resistors into build/tables/resistors.csv. `make table-check` compares the tables with direct ngspice operating points at 90 points between the swept values. `make agree` then runs the fc_ota core on the lines of cgm_bias, compares the predictions of both with ngspice at the five corners and writes build/agreement/ota.csv and bias.csv. `make size` runs `nascol size specs/column.toml`, which chooses the OTA core's sizes from the design file specs/column.toml and the locked rows, writes W, L and nf into the drawn xschem/fc_ota.sch, xschem/cgm_bias.sch and xschem/cds_column.sch, and writes build/sizing/sizes.toml, build/sizing/predictions.csv, sized copies of the schematics with their netlists in build/sizing, and doc/sizing.md. CI checks that a fresh `make size` leaves the schematics exactly as committed. `make ac-grid` runs the AC bench of the agreement and the headroom bench on the same netlists at the 30 grid points, writes build/sizing/ac.csv and replaces the section on the AC run at the end of doc/sizing.md. `make headroom` runs the headroom bench on the lines of cgm_bias at the 30 grid points. `make cmfb` runs the transient testbench xschem/benches/cmfb.sch of fc_ota with its SC CMFB at the five locked process corners at -40 C and 125 C and 1.62 V, and compares the error left by one refresh cycle at tt with a hand calculation from the netlist's capacitors (doc/fc_ota.md, CMFB transient). `make bias` resizes cgm_bias alone for the core in the schematic and writes its sizes into xschem/cgm_bias.sch; a test checks that it reproduces the committed file. `make benches` netlists the signoff benches in xschem/benches into build/benches. The gain row is judged by signoff on xschem/benches/ac_open.sch, and `python -m nascol.acopen` compares the ac_open figures of a sign-off run with build/sizing/ac.csv (doc/fc_ota.md, ac_open bench). The startup row is judged by signoff on xschem/benches/startup.sch, which starts cgm_bias from a 1 ns ramp, a 1 ms ramp and the zero-current state at the 30 corners of the row, and whose post script (nascol/startup_bench.py) reads the predicted bias current from xschem/benches/startup_prediction.csv. `make startup-prediction` writes that file from the tables, and CI checks that a fresh run leaves it as committed. The supply_current row is judged by signoff on xschem/benches/idd.sch, which runs cgm_bias and cds_column, each on a supply of its own, through one row of the operating sequence and prints the average current of each supply (doc/cds_column.md, Supply current). `make startup` runs the same cases and judgement outside signoff, with the prediction taken straight from the tables, and prints every corner's times and reasons in one table. It is kept for designers and is no longer a CI step. The settling, settling_step and settling_yield rows are judged by signoff on xschem/benches/settle.sch, which runs cgm_bias and cds_column through the preamble and one row with the pedestal and the column step, and prints the settling time, the step and the common mode at the start of amplify (doc/cds_column.md, Settling). The phase-margin row is judged by signoff on xschem/benches/ac_loop.sch, which breaks the loop of cds_column at fbp and fbn with a Middlebrook probe in each half. `make loop-check` runs that bench and its second source xschem/benches/ac_loop_lc.sch (the same loop broken by an inductor) at tt, 27 C, 1.8 V and compares both with the crossover and folding pole of build/sizing/predictions.csv (doc/cds_column.md, Loop). `make mc SAMPLES=N` runs the offset and settling-yield rows with N fixed-seed samples through `signoff sim`, and `make mc-full` runs offset and settling with 40 samples at every point of the grid, sf and fs included; neither is a CI step (doc/cds_column.md, Monte Carlo). The plots in doc/tables are redrawn by `python3 -m nascol.plots` after `pip install -e '.[plot]'`.
+`make tables` (or `build/venv/bin/nascol tables`, with `-j N` for the number of ngspice runs at once) sweeps the devices into build/tables. `make tables` also measures the kit's resistors into build/tables/resistors.csv. `make table-check` compares the tables with direct ngspice operating points at 90 points between the swept values. `make agree` then runs the fc_ota core on the lines of cgm_bias, compares the predictions of both with ngspice at the five corners and writes build/agreement/ota.csv and bias.csv. `make size` runs `nascol size specs/column.toml`, which chooses the OTA core's sizes from the design file specs/column.toml and the locked rows, writes W, L and nf into the drawn xschem/fc_ota.sch, xschem/cgm_bias.sch and xschem/cds_column.sch, and writes build/sizing/sizes.toml, build/sizing/predictions.csv, sized copies of the schematics with their netlists in build/sizing, and doc/sizing.md. CI checks that a fresh `make size` leaves the schematics exactly as committed. `make ac-grid` runs the AC bench of the agreement and the headroom bench on the same netlists at the 30 grid points, writes build/sizing/ac.csv and replaces the section on the AC run at the end of doc/sizing.md. `make headroom` runs the headroom bench on the lines of cgm_bias at the 30 grid points. `make cmfb` runs the transient testbench xschem/benches/cmfb.sch of fc_ota with its SC CMFB at the five locked process corners at -40 C and 125 C and 1.62 V, and compares the error left by one refresh cycle at tt with a hand calculation from the netlist's capacitors (doc/fc_ota.md, CMFB transient). `make bias` resizes cgm_bias alone for the core in the schematic and writes its sizes into xschem/cgm_bias.sch; a test checks that it reproduces the committed file. `make benches` netlists the signoff benches in xschem/benches into build/benches. The gain row is judged by signoff on xschem/benches/ac_open.sch, and `python -m nascol.acopen` compares the ac_open figures of a sign-off run with build/sizing/ac.csv (doc/fc_ota.md, ac_open bench). The startup row is judged by signoff on xschem/benches/startup.sch, which starts cgm_bias from a 1 ns ramp, a 1 ms ramp and the zero-current state at the 30 corners of the row, and whose post script (nascol/startup_bench.py) reads the predicted bias current from xschem/benches/startup_prediction.csv. `make startup-prediction` writes that file from the tables, and CI checks that a fresh run leaves it as committed. The supply_current row is judged by signoff on xschem/benches/idd.sch, which runs cgm_bias and cds_column, each on a supply of its own, through one row of the operating sequence and prints the average current of each supply (doc/cds_column.md, Supply current). `make startup` runs the same cases and judgement outside signoff, with the prediction taken straight from the tables, and prints every corner's times and reasons in one table. It is kept for designers and is no longer a CI step. The settling, settling_step and settling_yield rows are judged by signoff on xschem/benches/settle.sch, which runs cgm_bias and cds_column through the preamble and one row with the pedestal and the column step, and prints the settling time, the step and the common mode at the start of amplify (doc/cds_column.md, Settling). The phase-margin row is judged by signoff on xschem/benches/ac_loop.sch, which breaks the loop of cds_column at fbp and fbn with a Middlebrook probe in each half. The phase_margin_autozero row is judged on xschem/benches/ac_loop_az.sch, the same break with the clocks in the autozero state, where the OTA closes its loop through Cf and the autozero gates. `make loop-check` runs ac_loop and its second source xschem/benches/ac_loop_lc.sch (the same loop broken by an inductor) at tt, 27 C, 1.8 V and compares both with the crossover and folding pole of build/sizing/predictions.csv, and runs ac_loop_az at ss, -40 C, 1.62 V against the autozero loop that the sizing predicts there (doc/cds_column.md, Loop). `make mc SAMPLES=N` runs the offset and settling-yield rows with N fixed-seed samples through `signoff sim`, and `make mc-full` runs offset and settling with 40 samples at every point of the grid, sf and fs included; neither is a CI step (doc/cds_column.md, Monte Carlo). The plots in doc/tables are redrawn by `python3 -m nascol.plots` after `pip install -e '.[plot]'`.
 
 ## Tools
 

@@ -36,23 +36,25 @@ The ports are listed in the symbol's order, which is the subcircuit's.
 |---|---|---|---|
 | CSP1 to CSP4, CSN1 to CSN4 (Cs) | cap_mim_m3_1 | 6.95 x 6.95 um | 4 units |
 | CFP1, CFN1 (Cf) | cap_mim_m3_1 | 6.95 x 6.95 um | 1 unit |
-| MNP, MNN | nfet_01v8_lvt | W 0.42 um, L 0.15 um, nf 1 | 1 |
-| MPP, MPN | pfet_01v8_lvt | W 0.42 um, L 0.35 um, nf 1 | 1 |
+| MNP, MNN | nfet_01v8_lvt | W 1 um, L 0.15 um, nf 1 | 1 |
+| MPP, MPN | pfet_01v8_lvt | W 1 um, L 0.35 um, nf 1 | 1 |
 | xota | fc_ota | as doc/sizing.md gives it | |
 
-The sizes are those of `make size` on commit e6569e2 (doc/sizing.md, Column slice). The unit is the smallest square on the 0.05 um grid that reaches column.unit_capacitor of the design file (100 fF) at the nominal capacitor corner. It gives 100.8 fF there and up to 115.4 fF over the grid's capacitor corners. Cs and Cf are repeated instances of this one unit, so their ratio is exactly 4 at every corner. A design file with another gain or cf_units needs the unit counts of the generator changed and the drawing typed out again, because the writer refuses a schematic with more or fewer units than the sizing.
+The sizes are those of `make size` on commit 95ed90a (doc/sizing.md, Column slice). The unit is the smallest square on the 0.05 um grid that reaches column.unit_capacitor of the design file (100 fF) at the nominal capacitor corner. It gives 100.8 fF there and up to 115.4 fF over the grid's capacitor corners. Cs and Cf are repeated instances of this one unit, so their ratio is exactly 4 at every corner. A design file with another gain or cf_units needs the unit counts of the generator changed and the drawing typed out again, because the writer refuses a schematic with more or fewer units than the sizing.
 
 ## Autozero gates
 
 Each gate must clear Cf to 0.1% of its charge within the 1 us autozero phase, so its on-resistance must stay under 1 us / (Cf ln 1000) with Cf at the point's capacitor corner. Cf and not Cs sets the time constant, because the OTA holds the summing node while the gate is closed. The charge left on Cf then decays through the gate with Ron Cf, and Cs adds only Cs / (A + 1).
 
-The switch run of `nascol size` is the one that sizes the CMFB switches. It takes every candidate width, from 0.42 um to 2.1 um on both halves at the kit's shortest L, through an operating point at each of the 30 grid points, with the gates at vdd and 0 V. The nodes are five points from vcm - 250 mV to vcm + 250 mV, with vcm from the bias block at that point, because the output comes back to vcm from either end of its swing when the gate closes. Both gates pass the same nodes, so one run serves both, and the narrowest width that holds everywhere is kept.
+In autozero each gate also closes the OTA's own loop, in parallel with Cf from an output to the opposite summing node, which Cs and the pair's input capacitance Cin load. The feedback factor falls from 1 towards Cf / (Cf + Cs + Cin) through a pole near 1 / (2 pi Ron (Cf + Cs + Cin)) and a zero near 1 / (2 pi Ron Cf). A crossover between the two takes the lag of that doublet on top of the folding pole's, so the gate's on-resistance sets the phase margin of this loop (phase_margin_autozero row). The output carries the bench's 500 fF and Cc, while phi1 holds Cr between vcm and vbcm.
 
-| gates | nodes | W (um) | worst on-resistance | at | limit there |
-|---|---|---|---|---|---|
-| MNP/MPP, MNN/MPN | sump and fbn, sumn and fbp | 0.42 | 80.1 kohm | ss -40 C 1.62 V, 0.817 V | 1254 kohm |
+The switch run of `nascol size` is the one that sizes the CMFB switches. It takes every candidate width, from 0.42 um to 2.1 um on both halves at the kit's shortest L, through an operating point at each of the 30 grid points, with the gates at vdd and 0 V. The nodes are five points from vcm - 250 mV to vcm + 250 mV, with vcm from the bias block at that point, because the output comes back to vcm from either end of its swing when the gate closes. Both gates pass the same nodes, so one run serves both. For each width the tool then predicts the autozero loop at every grid point (autozero_margin in nascol/cds.py) from the core's gm, output resistance and folding pole, the gate's on-resistance at vcm, Cs, Cf and Cc at the point's capacitor corner and the design file's load and wiring. It keeps the narrowest width that clears Cf and gives the loop targets.phase_margin_autozero of the design file, 60 deg, at every point. The 5 deg above the row are for the prediction's own error and the wiring of the slice.
 
-The run is on commit e6569e2. The narrowest candidate holds the limit about 15 times over, so the width sets only the charge that the gate injects, which the offset bench will read. tests/test_column_sizing.py holds the choice just inside and just past the limit at either point, the worst point against its own limit, and a run output with a missing, garbled or nan value, which must fail. It also compares one gate of the bank with the single-gate run of nascol.switch at ss, -40 C, 1.62 V.
+| gates | nodes | W (um) | worst on-resistance | at | limit there | least predicted autozero phase margin | at |
+|---|---|---|---|---|---|---|---|
+| MNP/MPP, MNN/MPN | sump and fbn, sumn and fbp | 1 | 23.7 kohm | ss -40 C 1.62 V, 0.817 V | 1254 kohm | 60.01 deg | ss -40 C 1.62 V |
+
+The run is on commit 95ed90a. The narrowest candidate, 0.42 um, clears Cf about 15 times over but is predicted to give the loop 50.90 deg, and 0.84 um 57.61 deg, so the loop sets the width (doc/sizing.md, Column slice). tests/test_column_sizing.py holds the clearing choice and the loop choice each just inside and just past its bound at either point, and a run output or core figure that is missing, garbled or nan, which must fail. It also compares one gate of the bank with the single-gate run of nascol.switch at ss, -40 C, 1.62 V. tests/test_cds.py holds the loop prediction against two hand cases, a shorted gate, where the loop is a follower with CL, Cs and Cin on the output, and an open gate, where it is the amplify-phase loop.
 
 ## Netlist
 
@@ -82,7 +84,7 @@ The operating point already puts the outputs at vcm, so the preamble has 5 cycle
 
 ### Results
 
-`signoff run signoff/column.toml --only spec -j 3` on commit 245b710 passes supply_current/schematic at all 30 points of the row. The worst point is ff, 125 C, 1.98 V (res and cap low) at 25.03 uA against the 45 uA limit, where `nascol size` predicts 25.40 uA for the core (doc/sizing.md). The least is 17.05 uA at sf, -40 C, 1.62 V.
+`signoff run signoff/column.toml --only pex,spec -j 6` on commit 95ed90a passes supply_current/schematic at all 30 points of the row. The worst point is ff, 125 C, 1.98 V (res and cap low) at 25.03 uA against the 45 uA limit, where `nascol size` predicts 25.40 uA for the core (doc/sizing.md). The least is 17.05 uA at sf, -40 C, 1.62 V.
 
 | corner | temp | idd_ua at 1.62 V | idd_ua at 1.98 V | idd_bias_ua at 1.62 V | idd_bias_ua at 1.98 V |
 |---|---|---|---|---|---|
@@ -94,7 +96,7 @@ The operating point already puts the outputs at vcm, so the preamble has 5 cycle
 | ss | 125 C | 21.44 | 22.74 | 55.29 | 59.16 |
 | ff | -40 C | 18.77 | 20.62 | 48.79 | 52.88 |
 | ff | 27 C | 20.89 | 22.52 | 54.18 | 58.27 |
-| ff | 125 C | 23.60 | 25.03 | 61.12 | 65.67 |
+| ff | 125 C | 23.59 | 25.03 | 61.12 | 65.67 |
 | sf | -40 C | 17.05 | 18.79 | 44.71 | 48.53 |
 | sf | 27 C | 19.08 | 20.61 | 49.84 | 53.58 |
 | sf | 125 C | 21.67 | 23.02 | 56.44 | 60.57 |
@@ -102,9 +104,9 @@ The operating point already puts the outputs at vcm, so the preamble has 5 cycle
 | fs | 27 C | 20.70 | 22.27 | 53.06 | 56.87 |
 | fs | 125 C | 23.10 | 24.48 | 59.28 | 63.53 |
 
-The ss corner runs with res and cap high, ff with both low. In the same run cm_start_mv lay between -3.0 mV and +16.1 mV and step_v between 0.9983 V and 0.9988 V. No point missed, so the design was not changed. The bias block's current is shared by every column and has no row of its own.
+The ss corner runs with res and cap high, ff with both low. In the same run cm_start_mv lay between -2.8 mV and +15.6 mV and step_v between 0.9983 V and 0.9988 V. The bias block's current is shared by every column and has no row of its own.
 
-Each run took 0.70 s to 1.42 s of CPU (user and system, mean 1.03 s, the most at ss, -40 C, 1.62 V). We measured this by running each of the 30 decks of that signoff run again in ngspice under /usr/bin/time, three at a time on a machine shared with other jobs, and each run printed the same idd_ua as in signoff.
+Each run took 0.70 s to 1.42 s of CPU (user and system, mean 1.03 s, the most at ss, -40 C, 1.62 V) on commit 245b710, with the 0.42 um autozero gates of that commit. We measured this by running each of the 30 decks of the signoff run of that commit again in ngspice under /usr/bin/time, three at a time on a machine shared with other jobs, and each run printed the same idd_ua as in signoff.
 
 ### Hand comparison at tt, 27 C, 1.8 V
 
@@ -119,7 +121,7 @@ All of the core's current flows from vdd through the PMOS sources M3 and M4, so 
 
 Even with every transfer swinging the whole 1.8 V, the switching current would be 37 nA. Most of this charge does not pass through the column supply, because the folded cascode's output current is a share of the fixed currents of M3 and M4, and Cr is charged from vcm and vbcm of the bias block in phi1.
 
-`signoff sim signoff/column.toml idd --corner tt --at temp=27 --at vdd=1.8` on commit 245b710 reads idd_ua = 20.674 uA, 3.3% above the hand total, so a factor of 2 would show. The gap comes from the sources themselves. An operating point added to a copy of the same deck puts 10.335 uA in each of M3 and M4 (20.671 uA) on the vbp line of cgm_bias, against the 10 uA that the tool predicts on its own replica legs. The row's average lies 3.6 nA above that operating point, which is of the size of the Cr terms. We have not split the 3.6 nA further.
+`signoff sim signoff/column.toml idd --schematic --corner tt --at temp=27 --at vdd=1.8` on commit 95ed90a reads idd_ua = 20.674 uA, 3.3% above the hand total, so a factor of 2 would show, and the same on commit 245b710 with the 0.42 um autozero gates. The gap comes from the sources themselves. An operating point added to a copy of that commit's deck puts 10.335 uA in each of M3 and M4 (20.671 uA) on the vbp line of cgm_bias, against the 10 uA that the tool predicts on its own replica legs. The row's average lies 3.6 nA above that operating point, which is of the size of the Cr terms. We have not split the 3.6 nA further.
 
 ## Loop
 
@@ -138,21 +140,21 @@ Each servo reads its error through 1 Tohm and 1 F, so it is inert at every frequ
 
 ### Results
 
-`signoff run signoff/column.toml --only spec -j 3` on commit 7a405a9 passes phase_margin/schematic at all 30 points of the row, from 86.82 deg (sf, -40 C, 1.62 V) to 87.29 deg against the row's 55 deg. `python -m nascol.loopcheck --summary` on that run's folders gives each corner's least figures:
+`signoff run signoff/column.toml --only pex,spec -j 6` on commit 95ed90a passes phase_margin/schematic at all 30 points of the row, from 86.82 deg (sf, -40 C, 1.62 V) to 87.30 deg against the row's 55 deg. `python -m nascol.loopcheck --summary` on that run's folders gives each corner's least figures:
 
 | corner | least PM (deg) | at | least crossover (MHz) | at | least loop gain (dB) | at | largest in_cm_mv | at |
 |---|---|---|---|---|---|---|---|---|
-| tt | 86.91 | -40 C 1.62 V | 2.916 | 125 C 1.62 V | 56.28 | -40 C 1.62 V | 0.00036 | 125 C 1.98 V |
-| ss | 87.01 | -40 C 1.98 V | 2.761 | 125 C 1.62 V | 56.60 | -40 C 1.62 V | 0.00033 | 125 C 1.98 V |
-| ff | 86.88 | -40 C 1.62 V | 3.087 | 125 C 1.62 V | 55.94 | -40 C 1.62 V | 0.00039 | 27 C 1.98 V |
-| sf | 86.82 | -40 C 1.62 V | 2.878 | 125 C 1.62 V | 56.45 | -40 C 1.62 V | 0.00043 | 125 C 1.98 V |
-| fs | 87.01 | -40 C 1.62 V | 2.955 | 125 C 1.62 V | 56.09 | -40 C 1.62 V | 0.00030 | 125 C 1.98 V |
+| tt | 86.92 | -40 C 1.62 V | 2.913 | 125 C 1.62 V | 56.27 | -40 C 1.62 V | 0.00036 | 125 C 1.98 V |
+| ss | 87.01 | -40 C 1.98 V | 2.758 | 125 C 1.62 V | 56.60 | -40 C 1.62 V | 0.00033 | 125 C 1.98 V |
+| ff | 86.89 | -40 C 1.62 V | 3.084 | 125 C 1.62 V | 55.94 | -40 C 1.62 V | 0.00039 | 27 C 1.98 V |
+| sf | 86.82 | -40 C 1.62 V | 2.875 | 125 C 1.62 V | 56.44 | -40 C 1.62 V | 0.00043 | 125 C 1.98 V |
+| fs | 87.01 | -40 C 1.62 V | 2.952 | 125 C 1.62 V | 56.08 | 125 C 1.62 V | 0.00030 | 125 C 1.98 V |
 
 The phase margin stays within 0.3 deg of 87 deg, as for a single-pole loop with its next pole about 20 times above the crossover. The summing nodes stay within 0.5 uV of vcm at every point, so the pair runs at its amplify-phase common mode.
 
-Each run takes 0.45 s to 0.77 s of CPU (0.49 s on average), from ngspice run again with /usr/bin/time in each of signoff's 30 run folders of that run. The spec stage with the startup and ac_loop rows took 31.5 s of wall time with `-j 3`.
+Each run took 0.45 s to 0.77 s of CPU (0.49 s on average) on commit 7a405a9, from ngspice run again with /usr/bin/time in each of signoff's 30 run folders of the sign-off run of that commit.
 
-The row stands on the schematic of fc_ota (see Netlist). The same deck was run once at tt, 27 C, 1.8 V with the extracted fc_ota of `signoff run --only pex` on commit 7a405a9 under cds_column, through nascol.loopcheck's deck builder. It reads a crossover of 2.885 MHz against 3.308 MHz on the schematic, 86.70 deg against 87.01 deg and a loop gain of 61.57 dB against 57.38 dB. Without node sets that operating point took about a minute of CPU.
+The row stands on the schematic of fc_ota (see Netlist). The same deck was run once at tt, 27 C, 1.8 V with the extracted fc_ota of `signoff run --only pex` on commit 7a405a9 under cds_column, with the 0.42 um autozero gates of that commit, through nascol.loopcheck's deck builder. It reads a crossover of 2.885 MHz against 3.308 MHz on the schematic, 86.70 deg against 87.01 deg and a loop gain of 61.57 dB against 57.38 dB. Without node sets that operating point took about a minute of CPU.
 
 ### Second simulation
 
@@ -160,13 +162,44 @@ The row stands on the schematic of fc_ota (see Netlist). The same deck was run o
 
 | figure | Middlebrook | inductor break | error | prediction | error |
 |---|---|---|---|---|---|
-| crossover | 3.308 MHz | 3.793 MHz | +14.7% | 3.347 MHz | +1.2% |
+| crossover | 3.305 MHz | 3.791 MHz | +14.7% | 3.347 MHz | +1.3% |
 | phase margin | 87.01 deg | 86.56 deg | -0.45 deg | 87.04 deg | +0.03 deg |
 | loop gain at 1 Hz | 57.38 dB | 57.38 dB | 0.00 dB | | |
 
-The figures are from `make loop-check` on commit 7a405a9, where the predicted folding pole is 64.8 MHz. The bounds are 25% on the crossover, 10 deg on the phase margin and 1 dB on the loop gain, so a crossover off by a factor of 2 or a loop of the wrong sign (180 deg) fails. The inductor break leaves out the load that the feedback network puts on each output, Cf (1 - beta) or about 84 fF, so its crossover reads high by CLeff / (CLeff - 84 fF). The 14.7% measured corresponds to a CLeff near 655 fF. At 1 Hz that load is negligible, and the two loop gains agree. The sizing's effective load (691 fF) counts 42 fF of wiring and the design file's 100 fF of CMFB allowance, against 57 fF of Cc and Cr and no wiring in the schematic. We have not split the 1.2% of the predicted crossover into its load and gm parts.
+The figures are from `make loop-check` on commit 95ed90a, where the predicted folding pole is 64.8 MHz. The bounds are 25% on the crossover, 10 deg on the phase margin and 1 dB on the loop gain, so a crossover off by a factor of 2 or a loop of the wrong sign (180 deg) fails. The inductor break leaves out the load that the feedback network puts on each output, Cf (1 - beta) or about 84 fF, so its crossover reads high by CLeff / (CLeff - 84 fF). The 14.7% measured corresponds to a CLeff near 655 fF. At 1 Hz that load is negligible, and the two loop gains agree. The sizing's effective load (691 fF) counts 42 fF of wiring and the design file's 100 fF of CMFB allowance, against 57 fF of Cc and Cr and no wiring in the schematic. We have not split the 1.3% of the predicted crossover into its load and gm parts.
 
 tests/test_loopcheck.py holds each bound just inside and just past it in both directions, a crossover off by a factor of 2 and a phase off by 180 deg, and a prediction file or run log that is missing, garbled or printed twice, which must fail. It runs the bench itself with the summing nodes held 29.5 mV and 30.5 mV (and -30.5 mV) off vcm, and the output servos 0.9 mV and 1.1 mV off, and requires the figures in the first case of each and none in the second. It also sets the summing-node servo's 1e13 H to 0 H (design review D2) and requires the loop gain at 1 Hz to fall by at least 40 dB. Run once on commit 7a405a9, that copy reads 9.76 dB instead of 57.38 dB, because the 1 Gohm takes the summing nodes over from Cs and Cf, while the crossover and the phase margin stay as they are.
+
+### Autozero loop
+
+In autozero the OTA closes a loop of its own through Cf and the autozero gates (Autozero gates). The ac_loop_az bench (xschem/benches/ac_loop_az.sch, typed out by the same generator) breaks it at fbp and fbn exactly as ac_loop does, with the clocks in the autozero state: phi_az and phi1 high, phi2 low. signoff judges the phase_margin_autozero row on it. The gates tie each summing node to its feedback port, so the loop holds the summing nodes itself and the bench has no summing-node servo. cmfb is held as in ac_loop, and the probes, the loads and the operating-point gate are the same.
+
+`signoff run signoff/column.toml --only pex,spec -j 6` on commit 95ed90a passes phase_margin_autozero/schematic at all 30 points, from 59.01 deg (ss, -40 C, 1.62 V) to 77.75 deg against the row's 55 deg. `python -m nascol.loopcheck --summary` on that run's folders of ac_loop_az gives:
+
+| corner | least PM (deg) | at | least crossover (MHz) | at | least loop gain (dB) | at | largest in_cm_mv | at |
+|---|---|---|---|---|---|---|---|---|
+| tt | 69.90 | -40 C 1.62 V | 10.802 | 125 C 1.62 V | 72.58 | -40 C 1.62 V | -0.0022 | 125 C 1.98 V |
+| ss | 59.01 | -40 C 1.62 V | 9.625 | 125 C 1.62 V | 72.62 | -40 C 1.62 V | -0.0022 | 125 C 1.98 V |
+| ff | 73.52 | -40 C 1.62 V | 12.121 | 125 C 1.62 V | 72.59 | -40 C 1.62 V | -0.0023 | 125 C 1.98 V |
+| sf | 74.18 | -40 C 1.62 V | 10.700 | 125 C 1.62 V | 72.73 | -40 C 1.62 V | -0.0024 | 125 C 1.98 V |
+| fs | 65.08 | -40 C 1.62 V | 10.838 | 125 C 1.62 V | 72.41 | -40 C 1.62 V | -0.0021 | 125 C 1.98 V |
+
+The loop gain at 1 Hz is the OTA's own gain, because the feedback factor is 1 at DC. At 1.98 V every point reads 76.3 deg to 77.8 deg. Each corner's least margin lies at -40 C and 1.62 V, where the pfet_01v8_lvt half of each gate has the least overdrive, so the gate's resistance is highest. The slow-PMOS corners ss and fs read least.
+
+`make loop-check` runs ac_loop_az at ss, -40 C, 1.62 V (res and cap high, the grid point) against the autozero loop that `nascol size` predicts there, from build/sizing/predictions.csv. On commit 95ed90a the bench reads 59.01 deg and 9.892 MHz, the prediction 60.01 deg and 9.967 MHz (+0.99 deg, +0.8%). The bounds are 3 deg and 25%. At this point a gate of half or twice the resistance moves the margin by about 8 deg, and the crossover by a factor of 2 fails. The prediction leaves out the gates' own capacitance, which grows with their width. With the 0.42 um gates it read 50.90 deg against the bench's 50.41 deg.
+
+The row stands on the schematic of the slice (see Netlist). The same deck was run at ss, -40 C, 1.62 V with the extracted fc_ota (`signoff extract signoff/column.toml fc_ota`, "rc", on the layout of commit 95ed90a) under the schematic of cds_column, through nascol.loopcheck's deck builder with the passive corner given, and with each gate width set in a copy of the cds_column netlist. The low-passive case is a crossing of the ss transistors with res and cap low, which no row binds. There the low resistor corner raises the bias current, and the crossover moves up towards the folding pole.
+
+| gates (um) | passives | schematic fc_ota | extracted fc_ota |
+|---|---|---|---|
+| 0.42 | high | 50.41 deg, 7.05 MHz | 48.78 deg, 6.52 MHz |
+| 0.42 | low | 46.78 deg, 9.10 MHz | 44.93 deg, 8.35 MHz |
+| 1 (chosen) | high | 59.01 deg, 9.89 MHz | 57.89 deg, 9.09 MHz |
+| 1 (chosen) | low | 53.08 deg, 13.05 MHz | 51.80 deg, 11.93 MHz |
+| 1.26 | high | 62.50 deg, 10.42 MHz | 61.41 deg, 9.55 MHz |
+| 1.26 | low | 56.17 deg, 13.90 MHz | 54.98 deg, 12.67 MHz |
+
+Each extracted run took about two minutes of CPU. At 1 um the extracted fc_ota costs 1.1 deg at the row's worst point, which leaves 2.9 deg for the wiring of the slice. The low-passive crossing misses 55 deg at 1 um on both netlists, and is listed as nascol:case:autozero_low_passives.
 
 ## Settling
 
@@ -183,21 +216,21 @@ The final value is read at the end of amplify, 1.5 us after the step. All four f
 
 ### Results
 
-`signoff run signoff/column.toml --only spec -j 3` on commit 551f7d8 passes settling/schematic and settling_step/schematic at all 30 points and settling_yield/schematic with 40 of 40 samples settled. The rows settling, settling_step and settling_yield fail only because cds_column and cgm_bias have no layout, and stay on the pending list. Each corner's worst point over its six temperatures and supplies is given below, and in every corner the slowest point and the smallest step are at 125 C and 1.62 V.
+`signoff run signoff/column.toml --only pex,spec -j 6` on commit 95ed90a passes settling/schematic and settling_step/schematic at all 30 points and settling_yield/schematic with 40 of 40 samples settled. The rows settling, settling_step and settling_yield fail only because cds_column and cgm_bias have no layout, and stay on the pending list. Each corner's worst point over its six temperatures and supplies is given below, and in every corner the slowest point and the smallest step are at 125 C and 1.62 V.
 
 | corner | worst t_settle_us | worst step_v | cm_start_mv range | largest cm_start_mv at |
 |---|---|---|---|---|
-| tt | 0.367 | 0.99844 | 2.8 to 15.1 | 27 C, 1.98 V |
-| ss | 0.389 | 0.99849 | 3.0 to 11.3 | 125 C, 1.98 V |
-| ff | 0.345 | 0.99837 | 1.4 to 18.9 | -40 C, 1.98 V |
-| sf | 0.371 | 0.99848 | 7.8 to 16.0 | 125 C, 1.98 V |
-| fs | 0.361 | 0.99833 | -3.4 to 3.1 | 125 C, 1.62 V |
+| tt | 0.367 | 0.99844 | 2.7 to 14.7 | 27 C, 1.98 V |
+| ss | 0.389 | 0.99849 | 2.9 to 10.9 | 125 C, 1.98 V |
+| ff | 0.345 | 0.99837 | 1.4 to 18.5 | -40 C, 1.98 V |
+| sf | 0.371 | 0.99849 | 7.4 to 15.5 | 125 C, 1.98 V |
+| fs | 0.362 | 0.99835 | -3.2 to 2.9 | 27 C, 1.98 V |
 
 The slowest point, ss at 125 C and 1.62 V (res and cap high), settles in 0.389 us against the 1.0 us row. The fastest is 0.293 us at ff, -40 C, 1.98 V. The step lies 0.13% to 0.17% below 1 V at every point, which is the error that a loop gain of 56 dB to 57 dB leaves (Loop). The common mode at the start of amplify stays within 19 mV of vcm, under the bench's 30 mV bound but above the design file's 5 mV residual after the preamble, because of the charge that the phi2 edge leaves on cmfb (nascol:case:cmfb_autozero_cm).
 
-The yield row runs 40 mismatch samples with fixed seeds at ss, 125 C, 1.62 V. All 40 settle (yield 1.0 against 0.95), t_settle_us spreads from 0.358 to 0.435 (mean 0.387, the slowest is sample 36), step_v from 0.99720 to 0.99945 and cm_start_mv from -1.6 to 7.1.
+The yield row runs 40 mismatch samples with fixed seeds at ss, 125 C, 1.62 V. All 40 settle (yield 1.0 against 0.95), t_settle_us spreads from 0.359 to 0.435 (mean 0.387, the slowest is sample 36), step_v from 0.99720 to 0.99945 and cm_start_mv from -1.7 to 7.0.
 
-Each run took 0.78 s to 1.24 s of CPU (user and system, mean 0.89 s over the 30 points and 0.87 s over the 40 samples, the most at ss, 125 C, 1.62 V). We measured this by running the 70 decks of that signoff run again in ngspice under /usr/bin/time, three at a time, and each printed the same t_settle_us as in signoff. The spec stage of that run took 47 s of wall time with `-j 3`, but it is no CI figure: build/gds/fc_ota.gds was not built in that tree, so gain/schematic gave no value and ac_open did not run.
+Each run took 0.78 s to 1.24 s of CPU (user and system, mean 0.89 s over the 30 points and 0.87 s over the 40 samples, the most at ss, 125 C, 1.62 V) on commit 551f7d8, with the 0.42 um autozero gates of that commit. We measured this by running the 70 decks of the signoff run of that commit again in ngspice under /usr/bin/time, three at a time, and each printed the same t_settle_us as in signoff. The spec stage of that commit's run took 47 s of wall time with `-j 3`, but it is no CI figure: build/gds/fc_ota.gds was not built in that tree, so gain/schematic gave no value and ac_open did not run.
 
 ## Offset
 
@@ -212,24 +245,24 @@ Both figures are measured in the deck's control block. As in settle, a run whose
 
 ### Results
 
-The offset row takes the sigma of 40 fixed-seed mismatch samples at tt, ss and ff, each at -40 C and 125 C and at 1.62 V and 1.98 V, which is 480 runs. `signoff run signoff/column.toml --only spec -j 4` on commit 2763f66 passes offset/schematic at all 12 points. All 480 runs printed vos_mv. The row itself fails only because cds_column and cgm_bias have no layout, and it stays on the pending list.
+The offset row takes the sigma of 40 fixed-seed mismatch samples at tt, ss and ff, each at -40 C and 125 C and at 1.62 V and 1.98 V, which is 480 runs. `signoff run signoff/column.toml --only pex,spec -j 6` on commit 95ed90a passes offset/schematic at all 12 points. All 480 runs printed vos_mv. The row itself fails only because cds_column and cgm_bias have no layout, and it stays on the pending list.
 
 | corner | temp | vdd | sigma (mV) | vos_mv range | cm_start_mv range |
 |---|---|---|---|---|---|
-| tt | -40 C | 1.62 V | 0.570 | -1.084 to 1.386 | -0.7 to 8.1 |
-| tt | -40 C | 1.98 V | 0.580 | -1.103 to 1.411 | 7.9 to 19.0 |
-| tt | 125 C | 1.62 V | 0.547 | -1.024 to 1.292 | -2.2 to 6.8 |
-| tt | 125 C | 1.98 V | 0.554 | -1.037 to 1.308 | 6.2 to 18.1 |
-| ss | -40 C | 1.62 V | 0.568 | -1.077 to 1.431 | -0.6 to 8.3 |
-| ss | -40 C | 1.98 V | 0.577 | -1.092 to 1.458 | 4.5 to 14.4 |
-| ss | 125 C | 1.62 V | 0.547 | -1.024 to 1.317 | -1.6 to 7.1 |
-| ss | 125 C | 1.98 V | 0.554 | -1.037 to 1.333 | 6.2 to 16.7 |
-| ff | -40 C | 1.62 V | 0.570 | -1.082 to 1.348 | -1.6 to 9.2 |
-| ff | -40 C | 1.98 V | 0.580 | -1.105 to 1.374 | 13.4 to 25.5 |
-| ff | 125 C | 1.62 V | 0.547 | -1.022 to 1.297 | -3.4 to 4.6 |
-| ff | 125 C | 1.98 V | 0.554 | -1.036 to 1.314 | 4.9 to 16.6 |
+| tt | -40 C | 1.62 V | 0.576 | -1.096 to 1.371 | -0.9 to 7.9 |
+| tt | -40 C | 1.98 V | 0.586 | -1.112 to 1.395 | 7.4 to 18.6 |
+| tt | 125 C | 1.62 V | 0.556 | -1.039 to 1.331 | -2.3 to 6.8 |
+| tt | 125 C | 1.98 V | 0.562 | -1.052 to 1.350 | 5.9 to 17.9 |
+| ss | -40 C | 1.62 V | 0.571 | -1.081 to 1.407 | -0.9 to 8.1 |
+| ss | -40 C | 1.98 V | 0.580 | -1.092 to 1.435 | 3.9 to 13.9 |
+| ss | 125 C | 1.62 V | 0.554 | -1.037 to 1.316 | -1.7 to 7.0 |
+| ss | 125 C | 1.98 V | 0.560 | -1.049 to 1.333 | 5.8 to 16.4 |
+| ff | -40 C | 1.62 V | 0.580 | -1.100 to 1.395 | -1.8 to 9.0 |
+| ff | -40 C | 1.98 V | 0.590 | -1.121 to 1.423 | 12.9 to 25.1 |
+| ff | 125 C | 1.62 V | 0.558 | -1.040 to 1.348 | -3.4 to 4.5 |
+| ff | 125 C | 1.98 V | 0.565 | -1.053 to 1.367 | 4.6 to 16.5 |
 
-The worst point is ff at -40 C and 1.98 V with a sigma of 0.580 mV against the 2.0 mV row. The sigma barely moves with the corner and falls by 4% to 5% from -40 C to 125 C. The mean of the 40 samples is 0.23 mV to 0.25 mV at every point, which is about 2.7 times the standard error of the mean, so part of the offset is systematic and not mismatch. We have not traced it. The common mode at the start of amplify spreads from -3.4 mV to 25.5 mV over the 480 runs. The largest value, at ff, -40 C, 1.98 V (sample 27), is 4.5 mV inside the bench's 30 mV bound (nascol:case:cmfb_autozero_cm).
+The worst point is ff at -40 C and 1.98 V with a sigma of 0.590 mV against the 2.0 mV row. The sigma barely moves with the corner and falls by 4% from -40 C to 125 C. The mean of the 40 samples is 0.22 mV to 0.25 mV at every point, which is about 2.7 times the standard error of the mean, so part of the offset is systematic and not mismatch. We have not traced it. The common mode at the start of amplify spreads from -3.4 mV to 25.1 mV over the 480 runs. The largest value, at ff, -40 C, 1.98 V, is 4.9 mV inside the bench's 30 mV bound (nascol:case:cmfb_autozero_cm).
 
 `signoff sim signoff/column.toml offset --corner tt --schematic --at temp=27 --at vdd=1.8` on commit 2763f66 gives a sigma of 0.551 mV and took 43.9 s of CPU (user and system) for its 40 samples, or 1.10 s per run with signoff's own work included. We ran the deck of sample 1 again in ngspice under /usr/bin/time three times, with the same compatibility mode as signoff, and it took 0.82 s, 1.25 s and 0.94 s while the spec run above shared the machine. At 1.10 s a run, the row's 480 runs take about 530 s of CPU, which is about 66 s on 8 cores and 265 s on 2 if they divide evenly. The spec stage of the run above took 184 s of wall time with `-j 4` for every bench. It is no CI figure because build/gds/fc_ota.gds was not built in that tree, so gain/schematic gave no value and ac_open did not run.
 
@@ -251,7 +284,7 @@ With 200 samples the sigma at the worst point of the CI run reads 7% above the 4
 
 signoff/column.toml lists cds_column with layout = "" and parasitics "rc", which applies once the layout exists. `signoff run signoff/column.toml --only drc,lvs` on commit 5639654 passes drc and lvs on fc_ota and notes cgm_bias and cds_column as not laid out, so not checked.
 
-The phase_margin and supply_current rows run on ac_loop and idd. Each fails because cds_column has no layout, and its item ROW/schematic passes at all 30 points (Loop, Supply current), so only column:spec:phase_margin and column:spec:supply_current stand on the pending list. The settling, settling_step and settling_yield rows run on the settle bench and fail only for the missing layout (Settling). The offset row runs on the offset bench and fails only for the missing layout (Offset). Once a bench runs on the schematic, signoff judges the item ROW/schematic, which needs a pending row of its own only while it fails: signoff refuses a pending row under which nothing fails.
+The phase_margin, phase_margin_autozero and supply_current rows run on ac_loop, ac_loop_az and idd. Each fails because cds_column has no layout, and its item ROW/schematic passes at all 30 points (Loop, Supply current), so only column:spec:phase_margin, column:spec:phase_margin_autozero and column:spec:supply_current stand on the pending list. The settling, settling_step and settling_yield rows run on the settle bench and fail only for the missing layout (Settling). The offset row runs on the offset bench and fails only for the missing layout (Offset). Once a bench runs on the schematic, signoff judges the item ROW/schematic, which needs a pending row of its own only while it fails: signoff refuses a pending row under which nothing fails.
 
 ## Open
 

@@ -48,17 +48,27 @@ Each switch is a transmission gate of nfet_01v8_lvt and pfet_01v8_lvt at the kit
 
 Cs and Cf of each side of cds_column are drawn from one square unit of cap_mim_m3_1, 6.95 x 6.95 um, the smallest on the grid that reaches column.unit_capacitor (100 fF) at the nominal capacitor corner. The unit gives 100.8 fF there and up to 115.4 fF over the grid's capacitor corners. Cs is 4 units and Cf 1, so Cs / Cf is 4 at every corner. The search above took Cs and Cf at the design file's 400 fF and 100 fF.
 
-Each autozero switch is a transmission gate of nfet_01v8_lvt and pfet_01v8_lvt at the kit's shortest L across Cf (MNP/MPP from sump to fbn, MNN/MPN from sumn to fbp). It must clear Cf to 0.001 of its charge in the 1 us autozero phase, so it must stay under the phase time over Cf ln(1/0.001), with Cf at the point's capacitor corner. Its run takes every candidate width through an operating point at every grid point, with the gates at vdd and 0 V, at 5 nodes from vcm - 250 mV to vcm + 250 mV, as the output comes back to vcm from either end of its swing. Both gates pass the same nodes, so one run serves both. The narrowest width that holds everywhere is kept.
+Each autozero switch is a transmission gate of nfet_01v8_lvt and pfet_01v8_lvt at the kit's shortest L across Cf (MNP/MPP from sump to fbn, MNN/MPN from sumn to fbp). It must clear Cf to 0.001 of its charge in the 1 us autozero phase, so it must stay under the phase time over Cf ln(1/0.001), with Cf at the point's capacitor corner. Its run takes every candidate width through an operating point at every grid point, with the gates at vdd and 0 V, at 5 nodes from vcm - 250 mV to vcm + 250 mV, as the output comes back to vcm from either end of its swing. Both gates pass the same nodes, so one run serves both.
+
+In autozero each gate also closes the OTA's own loop, in parallel with Cf from an output to the opposite summing node, which Cs and the pair load. The gate's resistance puts a pole and a zero into the feedback factor, which falls from 1 towards Cf / (Cf + Cs + Cin) between them, and a crossover that falls between the two loses phase. The tool predicts that loop at every grid point from the core's gm, output resistance and folding pole, with the bench's load, the wiring and Cc on each output (phi1 holds Cr away from it), Cs, Cf and Cc at the point's capacitor corner, and the on-resistance of the gate at vcm from the same run. It keeps the narrowest width that clears Cf and gives the loop the design file's 60 deg at every point. The phase_margin_autozero row asks for 55 deg, and the margin is left for the wiring of the slice and the prediction's own error.
 
 | switch | nodes | W (um) | worst on-resistance | at | limit there |
 |---|---|---|---|---|---|
-| autozero (MNP/MPP, MNN/MPN) | sump and fbn, sumn and fbp | 0.42 | 80.1 kohm | ss -40 C 1.62 V, 0.817 V | 1254 kohm |
+| autozero (MNP/MPP, MNN/MPN) | sump and fbn, sumn and fbp | 1 | 23.7 kohm | ss -40 C 1.62 V, 0.817 V | 1254 kohm |
+
+| W (um) | least predicted autozero phase margin | at | crossover there |
+|---|---|---|---|
+| 0.42 | 50.90 deg | ss -40 C 1.62 V | 7.11 MHz |
+| 0.5 | 51.79 deg | ss -40 C 1.62 V | 7.75 MHz |
+| 0.64 | 54.10 deg | ss -40 C 1.62 V | 8.65 MHz |
+| 0.84 | 57.61 deg | ss -40 C 1.62 V | 9.52 MHz |
+| 1 | 60.01 deg | ss -40 C 1.62 V | 9.97 MHz |
 
 ## Search
 
 The grid holds each locked corner at each temperature and supply of the gain row, and the core was sized at all of its points (search.grid = "all" in the design file). A list of points in search.grid, as in `grid = ["ss 125 C 1.62 V"]`, serves short runs and tests.
 
-The run, on commit e6569e2, screened 17370 device points alone, solved 100 assembled cores in full at every point, at rest and with the outputs at plus and minus 250 mV, and kept 50. The bias block settled after 1 pass. It made 12240 solves against a limit of 80000 and took 60 s.
+The run, on commit 95ed90a, screened 17370 device points alone, solved 100 assembled cores in full at every point, at rest and with the outputs at plus and minus 250 mV, and kept 50. The bias block settled after 1 pass. It made 12240 solves against a limit of 80000 and took 60 s.
 
 ![worst-corner current against settling time of the cores kept](sizing/current_settling.svg)
 
