@@ -264,21 +264,21 @@ The offset row takes the sigma of 40 fixed-seed mismatch samples at tt, ss and f
 
 The worst point is ff at -40 C and 1.98 V with a sigma of 0.590 mV against the 2.0 mV row. The sigma barely moves with the corner and falls by 4% from -40 C to 125 C. The mean of the 40 samples is 0.22 mV to 0.25 mV at every point, which is about 2.7 times the standard error of the mean, so part of the offset is systematic and not mismatch. We have not traced it. The common mode at the start of amplify spreads from -3.4 mV to 25.1 mV over the 480 runs. The largest value, at ff, -40 C, 1.98 V, is 4.9 mV inside the bench's 30 mV bound (nascol:case:cmfb_autozero_cm).
 
-`signoff sim signoff/column.toml offset --corner tt --schematic --at temp=27 --at vdd=1.8` on commit 2763f66 gives a sigma of 0.551 mV and took 43.9 s of CPU (user and system) for its 40 samples, or 1.10 s per run with signoff's own work included. We ran the deck of sample 1 again in ngspice under /usr/bin/time three times, with the same compatibility mode as signoff, and it took 0.82 s, 1.25 s and 0.94 s while the spec run above shared the machine. At 1.10 s a run, the row's 480 runs take about 530 s of CPU, which is about 66 s on 8 cores and 265 s on 2 if they divide evenly. The spec stage of the run above took 184 s of wall time with `-j 4` for every bench. It is no CI figure because build/gds/fc_ota.gds was not built in that tree, so gain/schematic gave no value and ac_open did not run.
+`signoff sim signoff/column.toml offset --corner tt --schematic --at temp=27 --at vdd=1.8` gives a sigma of 0.559 mV on commit 95ed90a. On commit 2763f66, with the 0.42 um gates, it gave 0.551 mV and took 43.9 s of CPU (user and system) for its 40 samples, or 1.10 s per run with signoff's own work included. We ran the deck of sample 1 again in ngspice under /usr/bin/time three times, with the same compatibility mode as signoff, and it took 0.82 s, 1.25 s and 0.94 s while the spec run above shared the machine. At 1.10 s a run, the row's 480 runs take about 530 s of CPU, which is about 66 s on 8 cores and 265 s on 2 if they divide evenly. The spec stage of the run above took 184 s of wall time with `-j 4` for every bench. It is no CI figure because build/gds/fc_ota.gds was not built in that tree, so gain/schematic gave no value and ac_open did not run.
 
 ## Monte Carlo
 
-`make mc SAMPLES=N` runs the offset row and the settling-yield row with N fixed-seed samples through `signoff sim`, and `make mc-full` runs offset and settling with 40 samples at all 30 points of the grid, sf and fs included. Neither is a CI step. Both ran once on the benches and cells of commit 8273a6a, with the two targets of commit 1726b74, which adds them and this section.
+`make mc SAMPLES=N` runs the offset row and the settling-yield row with N fixed-seed samples through `signoff sim`, and `make mc-full` runs offset and settling with 40 samples at all 30 points of the grid, sf and fs included. Neither is a CI step. Both ran once on the benches and cells of commit 95ed90a, with the 1 um autozero gates, and took 7 min 12 s and 7 min 19 s of wall time on 8 cores.
 
 | run | figure | result | worst at |
 |---|---|---|---|
-| `make mc SAMPLES=200` | offset sigma at the row's 12 points | 0.588 mV to 0.626 mV | ss, -40 C, 1.98 V |
-| `make mc SAMPLES=200` | offset sigma at ff, -40 C, 1.98 V (the worst point of the 40 samples in CI, 0.580 mV) | 0.621 mV | |
+| `make mc SAMPLES=200` | offset sigma at the row's 12 points | 0.590 mV to 0.625 mV | ss, -40 C, 1.98 V |
+| `make mc SAMPLES=200` | offset sigma at ff, -40 C, 1.98 V (the worst point of the 40 samples in CI, 0.590 mV) | 0.622 mV | |
 | `make mc SAMPLES=200` | settling yield at ss, 125 C, 1.62 V | 200 of 200, t_settle_us 0.336 to 0.456 | |
-| `make mc-full` | offset sigma at the 30 points | 0.532 mV to 0.591 mV | fs, -40 C, 1.98 V |
+| `make mc-full` | offset sigma at the 30 points | 0.537 mV to 0.600 mV | fs, -40 C, 1.98 V |
 | `make mc-full` | settling yield at the 30 points | 40 of 40 at each, slowest sample 0.435 us | ss, 125 C, 1.62 V |
 
-With 200 samples the sigma at the worst point of the CI run reads 7% above the 40-sample figure, within what 40 samples can tell (a sigma from 40 samples carries about 11% of standard error). Every figure stays under a third of the 2.0 mV row.
+With 200 samples the sigma at the worst point of the CI run reads 5% above the 40-sample figure, within what 40 samples can tell (a sigma from 40 samples carries about 11% of standard error). Every figure stays under a third of the 2.0 mV row. The same runs on commit 8273a6a, with the 0.42 um gates, read 0.588 mV to 0.626 mV and 0.532 mV to 0.591 mV.
 
 ## Sign-off
 
