@@ -10,6 +10,8 @@ The schematic is xschem/cds_column.sch with its symbol xschem/cds_column.sym. Bo
 
 While phi_az is high each gate joins a summing node to its feedback port, so each OTA input sits at the opposite output. Cf is cleared and the OTA's offset is stored on Cs while colp holds its first level. phi1 is high at the same time, so the CMFB refreshes. After the non-overlap the gates open, phi2 rises, refn takes its pedestal and colp its step, and the output settles to 4 times the difference.
 
+After power-up, or after cmfb has been pulled to a rail, the SC CMFB needs more refresh cycles (phi1, then phi2) than the 10 of the bench preamble before the output common mode is back at vcm, and rows read before then are not valid. The number of cycles needed is not characterised.
+
 The gates use nfet_01v8_lvt and pfet_01v8_lvt, because a 1.8 V gate of the same size stops conducting near vcm at ss, -40 C, 1.62 V (design review C1). The top plate (c0) of every capacitor is on the summing node, so the bottom plate's capacitance to the substrate loads the line or the feedback port and not the summing node.
 
 ## Ports
@@ -23,7 +25,7 @@ The gates use nfet_01v8_lvt and pfet_01v8_lvt, because a 1.8 V gate of the same 
 | sump, sumn | test | summing nodes, the OTA's inp and inn |
 | vdd, vss | supply | 1.62 V to 1.98 V, and ground |
 | vbn, vbp, vcp, vcn | bias | tail, PMOS source and cascode lines of fc_ota |
-| cmfb | test | CMFB control node of fc_ota |
+| cmfb | test | CMFB control node, left unconnected on the chip, where only the SC CMFB drives it. The benches hold it only to set the operating point. |
 | vcm, vbcm | bias | CMFB references of fc_ota |
 | phi1, phi1_b, phi2, phi2_b | clock | CMFB refresh phases and their complements |
 | phi_az, phi_az_b | clock | autozero phase and its complement |

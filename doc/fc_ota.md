@@ -27,7 +27,7 @@ Two sense capacitors Cc join outp and outn to cmfb, the gates of the sinks M9 an
 
 | port | kind | meaning |
 |---|---|---|
-| cmfb | test | control node, held by the benches through 1 Tohm from a common-mode servo |
+| cmfb | test | CMFB control node, left unconnected on the chip, where only the SC CMFB drives it. The benches hold it only to set the operating point. |
 | vcm | bias | common-mode reference from cgm_bias |
 | vbcm | bias | control-node reference from cgm_bias, the sink gate voltage that its replica needs |
 | phi1, phi1_b | clock | refresh phase, Cr across vcm and vbcm, and its complement |
