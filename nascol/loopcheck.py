@@ -134,8 +134,8 @@ def number(text, where, positive=True):
     return value
 
 
-def read_prediction(path, process=PROCESS, temp=TEMP, supplies=PREDICTED_SUPPLIES, vdd=VDD):
-    """The sizing's loop crossover and folding pole at rest, interpolated in vdd between the grid's two supplies."""
+def prediction_rows(path, needed):
+    """The rows of the sizing's predictions.csv, each of which has the columns NEEDED."""
     path = Path(path)
     if not path.is_file():
         raise LoopError(f"{path} is missing, run make size first")
@@ -144,11 +144,15 @@ def read_prediction(path, process=PROCESS, temp=TEMP, supplies=PREDICTED_SUPPLIE
             rows = list(csv.DictReader(handle))
     except (OSError, csv.Error, UnicodeDecodeError) as error:
         raise LoopError(f"cannot read {path}: {error}") from None
-    needed = ("process", "temp", "vdd", "swing", "loop_ugf_hz", "fold_pole_hz")
     missing = [name for name in needed if not rows or name not in rows[0]]
     if missing:
         raise LoopError(f"{path}: no rows, or no column {' '.join(missing)}")
+    return path, rows
 
+
+def read_prediction(path, process=PROCESS, temp=TEMP, supplies=PREDICTED_SUPPLIES, vdd=VDD):
+    """The sizing's loop crossover and folding pole at rest, interpolated in vdd between the grid's two supplies."""
+    path, rows = prediction_rows(path, ("process", "temp", "vdd", "swing", "loop_ugf_hz", "fold_pole_hz"))
     found = {}
     for line, row in enumerate(rows, start=2):
         if row["process"] != process or row["swing"] != "rest":
@@ -180,19 +184,7 @@ class AutozeroPrediction:
 
 def read_autozero_prediction(path, point=AUTOZERO_POINT):
     """The sizing's autozero loop crossover and phase margin at rest at POINT, a point of the grid."""
-    path = Path(path)
-    if not path.is_file():
-        raise LoopError(f"{path} is missing, run make size first")
-    try:
-        with open(path, newline="") as handle:
-            rows = list(csv.DictReader(handle))
-    except (OSError, csv.Error, UnicodeDecodeError) as error:
-        raise LoopError(f"cannot read {path}: {error}") from None
-    needed = ("process", "temp", "vdd", "res", "swing", "az_ugf_hz", "az_pm_deg")
-    missing = [name for name in needed if not rows or name not in rows[0]]
-    if missing:
-        raise LoopError(f"{path}: no rows, or no column {' '.join(missing)}")
-
+    path, rows = prediction_rows(path, ("process", "temp", "vdd", "res", "swing", "az_ugf_hz", "az_pm_deg"))
     where = f"{point['process']} {point['temp']:g} C {point['vdd']:g} V"
     found = []
     for line, row in enumerate(rows, start=2):
